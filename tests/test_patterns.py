@@ -1,0 +1,170 @@
+from fractions import Fraction
+
+import pytest
+
+from zamtranslinear.patterns import (
+    PatternError, centroid_imbalance, check_loop, finger_row, interdigitate, loop_2x2)
+
+CLOCKWISE = ("M1", "M2")
+COUNTER = ("M3", "M4")
+
+
+def row_centroids(row):
+    places = {}
+    for index, label in enumerate(row):
+        if label != "D":
+            places.setdefault(label, []).append(index)
+    return {label: Fraction(sum(indices), len(indices)) for label, indices in places.items()}
+
+
+# LOOP
+
+def test_loop_2x2_defaults():
+    assert loop_2x2() == {"M1": (0, 1), "M4": (1, 1), "M3": (0, 0), "M2": (1, 0)}
+
+
+@pytest.mark.parametrize("clockwise, counter", [
+    (CLOCKWISE, COUNTER),
+    (("QA", "QB"), ("QC", "QD")),
+    (("M3", "M4"), ("M1", "M2")),
+    (("M2", "M1"), ("M4", "M3")),
+])
+def test_loop_2x2_is_balanced(clockwise, counter):
+    pattern = loop_2x2(clockwise, counter)
+    assert centroid_imbalance(pattern, clockwise, counter) == (0, 0)
+    assert centroid_imbalance(pattern, counter, clockwise) == (0, 0)
+    check_loop(pattern, clockwise, counter)
+
+
+def test_loop_2x2_needs_pairs():
+    with pytest.raises(PatternError):
+        loop_2x2(("M1",), COUNTER)
+
+
+def test_clockwise_in_one_column_is_refused():
+    swapped = {"M1": (0, 1), "M2": (0, 0), "M3": (1, 1), "M4": (1, 0)}
+    assert centroid_imbalance(swapped, CLOCKWISE, COUNTER) == (-2, 0)
+    with pytest.raises(PatternError, match=r"\(dx, dy\) = \(-2, 0\)"):
+        check_loop(swapped, CLOCKWISE, COUNTER)
+
+
+def test_clockwise_in_one_row_is_refused():
+    swapped = {"M1": (0, 1), "M2": (1, 1), "M3": (0, 0), "M4": (1, 0)}
+    with pytest.raises(PatternError, match=r"\(dx, dy\) = \(0, 2\)"):
+        check_loop(swapped, CLOCKWISE, COUNTER)
+
+
+# UNIT LISTS
+
+BALANCED_UNITS = {
+    "M1": [(0, 0), (1, 0)],
+    "M2": [(2, 1), (3, 1)],
+    "M3": [(0, 1), (1, 1)],
+    "M4": [(2, 0), (3, 0)],
+}
+
+
+def test_balanced_unit_lists_pass():
+    check_loop(BALANCED_UNITS, CLOCKWISE, COUNTER)
+
+
+def test_unit_centroid_is_the_mean():
+    pattern = {"M1": [(0, 0), (4, 0)], "M2": (0, 1), "M3": (1, 0), "M4": (1, 1)}
+    assert centroid_imbalance(pattern, CLOCKWISE, COUNTER) == (0, 0)
+
+
+@pytest.mark.parametrize("clockwise, counter, dx", [
+    (CLOCKWISE, COUNTER, Fraction(3, 2)),
+    (COUNTER, CLOCKWISE, Fraction(-3, 2)),
+])
+def test_unequal_unit_centroids_are_refused(clockwise, counter, dx):
+    pattern = dict(BALANCED_UNITS, M1=[(0, 0), (4, 0)])
+    assert centroid_imbalance(pattern, clockwise, counter) == (dx, 0)
+    with pytest.raises(PatternError, match=f"= \\({dx}, 0\\)"):
+        check_loop(pattern, clockwise, counter)
+
+
+def test_float_places_are_exact():
+    pattern = {"M1": (0.1, 0), "M2": (0.2, 1), "M3": (0.3, 0), "M4": (0, 1)}
+    assert centroid_imbalance(pattern, CLOCKWISE, COUNTER) == (0, 0)
+
+
+# MEMBERSHIP
+
+def test_missing_device_is_refused():
+    pattern = loop_2x2()
+    del pattern["M4"]
+    with pytest.raises(PatternError, match="not placed: M4"):
+        check_loop(pattern, CLOCKWISE, COUNTER)
+
+
+def test_device_on_both_sides_is_refused():
+    with pytest.raises(PatternError, match="M2 both clockwise and counter-clockwise"):
+        check_loop(loop_2x2(), ("M1", "M2"), ("M2", "M3"))
+
+
+def test_uneven_sides_are_refused():
+    with pytest.raises(PatternError, match="as many clockwise as counter-clockwise"):
+        check_loop(loop_2x2(), ("M1", "M2"), ("M3",))
+
+
+def test_shared_place_is_refused():
+    pattern = dict(BALANCED_UNITS, M4=[(2, 0), (1, 0)])
+    with pytest.raises(PatternError, match=r"M1 and M4 share the place \(1, 0\)"):
+        check_loop(pattern, CLOCKWISE, COUNTER)
+
+
+@pytest.mark.parametrize("value", [[], "ab", [(0, 0, 0)], (0, float("nan"))])
+def test_bad_place_is_refused(value):
+    with pytest.raises(PatternError):
+        check_loop(dict(loop_2x2(), M1=value), CLOCKWISE, COUNTER)
+
+
+# ROWS
+
+def test_finger_row():
+    assert finger_row(4) == ["D", "U", "U", "U", "U", "D"]
+    assert finger_row(2, dummies=2) == ["D", "D", "U", "U", "D", "D"]
+    assert finger_row(1, dummies=0) == ["U"]
+
+
+@pytest.mark.parametrize("units, dummies", [(0, 1), (-1, 1), (2, -1), (2.0, 1), (True, 1)])
+def test_finger_row_refuses(units, dummies):
+    with pytest.raises(PatternError):
+        finger_row(units, dummies)
+
+
+@pytest.mark.parametrize("counts, row", [
+    ({"A": 2, "B": 2}, ["D", "A", "B", "B", "A", "D"]),
+    ({"A": 4, "B": 4}, ["D", "A", "B", "A", "B", "B", "A", "B", "A", "D"]),
+    ({"A": 2, "B": 1}, ["D", "A", "B", "A", "D"]),
+    ({"A": 6, "B": 2}, ["D", "A", "B", "A", "A", "A", "A", "B", "A", "D"]),
+    ({"A": 1}, ["D", "A", "D"]),
+])
+def test_interdigitate(counts, row):
+    assert interdigitate(counts) == row
+
+
+@pytest.mark.parametrize("counts", [
+    {"A": 2, "B": 2}, {"A": 2, "B": 6}, {"A": 3, "B": 2, "C": 4}, {"A": 2, "B": 2, "C": 2, "D1": 8},
+])
+def test_interdigitate_centres_every_device(counts):
+    row = interdigitate(counts, dummies=2)
+    centre = Fraction(len(row) - 1, 2)
+    assert row[:2] == row[-2:] == ["D", "D"]
+    assert set(row_centroids(row).values()) == {centre}
+    assert {label: row.count(label) for label in counts} == counts
+
+
+@pytest.mark.parametrize("counts, dummies", [
+    ({"A": 1, "B": 1}, 1),
+    ({"A": 3, "B": 1}, 1),
+    ({"A": 2, "B": 3, "C": 5}, 1),
+    ({}, 1),
+    ({"A": 0, "B": 2}, 1),
+    ({"D": 2, "B": 2}, 1),
+    ({"A": 2, "B": 2}, -1),
+])
+def test_interdigitate_refuses(counts, dummies):
+    with pytest.raises(PatternError):
+        interdigitate(counts, dummies)

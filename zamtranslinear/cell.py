@@ -1,0 +1,106 @@
+"""Top-cell wiring: met2 stubs into met3 tracks, pins, and the Magic script that builds the cell."""
+from collections import defaultdict
+from pathlib import Path
+
+from zamtranslinear import rules as r
+from zamtranslinear.magic import Layout, Rect
+from zamtranslinear.primitives import point_via
+
+HALF = r.STRAP_WIDTH / 2
+TRACK_WIDTH = 0.6
+
+
+class RoutingError(ValueError):
+    pass
+
+
+class CellRecipe:
+    def __init__(self, name):
+        self.name = name
+        self.layout = Layout(name)
+        self.wires = []                       # (net, met2 rect)
+        self.points = defaultdict(list)       # (net, x) -> y of every via2 on the track
+        self.ends = {}
+        self.pins = []
+
+    # MET2 STUBS
+    def _horizontal(self, net, x_from, x_to, y):
+        rect = Rect(min(x_from, x_to), y - HALF, max(x_from, x_to), y + HALF)
+        self.layout.paint("metal2", rect)
+        self.wires.append((net, rect))
+        return rect
+
+    def _land(self, net, x, y):
+        point_via(self.layout, x, y, "m2", "m3")
+        self.points[(net, x)].append(y)
+
+    def stub_m1(self, net, rect, direction, track_x, at=None):
+        """From a met1 terminal up to met2 and across to a track."""
+        if rect.width < 1.0:
+            x = rect.cx
+        else:
+            x = rect.x1 + 0.3 if direction == "left" else rect.x2 - 0.3
+        y = rect.cy
+        point_via(self.layout, x, y, "m1", "m2")
+        self._horizontal(net, x, track_x, y)
+        self._land(net, track_x, y)
+
+    def stub_m2(self, net, rect, direction, track_x):
+        """A met2 terminal extended along its own height to a track."""
+        start = rect.x1 if direction == "left" else rect.x2
+        self._horizontal(net, start, track_x, rect.cy)
+        self._land(net, track_x, rect.cy)
+
+    def jog_m2(self, net, x_from, x_to, y, vias=("m3", "m3")):
+        """A met2 run between two points, landing on tracks or dropping to met1 rings."""
+        self._horizontal(net, x_from, x_to, y)
+        for x, via in zip((x_from, x_to), vias):
+            if via == "m3":
+                self._land(net, x, y)
+            else:
+                point_via(self.layout, x, y, "m1", "m2")
+
+    # MET3 TRACKS AND PINS
+    def track(self, net, x, y_low=None, y_high=None):
+        ys = list(self.points[(net, x)])
+        ys += [y for y in (y_low, y_high) if y is not None]
+        if not ys:
+            raise RoutingError(f"track {net} at x = {x:.3f} has nothing on it")
+        rect = Rect(x - TRACK_WIDTH / 2, min(ys) - 0.3, x + TRACK_WIDTH / 2, max(ys) + 0.3)
+        self.layout.paint("metal3", rect)
+        return rect
+
+    def pin(self, net, x, y):
+        pad = Rect(x - r.PIN_SIZE / 2, y - r.PIN_SIZE / 2, x + r.PIN_SIZE / 2, y + r.PIN_SIZE / 2)
+        self.layout.paint("metal3", pad)
+        self.layout.label(net, "metal3", pad, port=len(self.pins) + 1)
+        self.pins.append(net)
+
+    def pin_on_ring(self, net, ring, x, y):
+        """A via stack on the top side of a met1 ring and a met3 riser to a pin."""
+        ring_y = ring.y2 - (r.LICON + 2 * r.M1_ENCLOSE_MCON) / 2
+        point_via(self.layout, x, ring_y, "m1", "m3")
+        self.layout.paint("metal3", Rect(x - TRACK_WIDTH / 2, ring_y - 0.3, x + TRACK_WIDTH / 2, y))
+        self.pin(net, x, y)
+
+    # CHECKS
+    def check_stubs(self):
+        """Met2 runs of different nets must keep met2 spacing."""
+        for index, (net, rect) in enumerate(self.wires):
+            for other_net, other in self.wires[index + 1:]:
+                if net != other_net and rect.grow(r.M2_SPACE + 0.01).overlaps(other):
+                    raise RoutingError(f"met2 of {net} at {rect} runs into {other_net} at {other}")
+
+    # OUTPUT
+    def script(self):
+        body = self.layout.tcl()
+        return (body + f"select top cell\nsave {self.name}\n"
+                f"gds write ../gds/{self.name}.gds\nquit -noprompt\n")
+
+    def write(self, build_dir):
+        build_dir = Path(build_dir)
+        for sub in ("tcl", "mag", "gds"):
+            (build_dir / sub).mkdir(parents=True, exist_ok=True)
+        path = build_dir / "tcl" / f"{self.name}.tcl"
+        path.write_text(self.script())
+        return path
