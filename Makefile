@@ -1,4 +1,4 @@
-PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
+PYTHON = .venv/bin/python
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS = translinear_divider
 SOURCES = $(wildcard zamtranslinear/*.py)
@@ -8,20 +8,25 @@ export PYTHONPATH := $(CURDIR)
 
 all: layouts benches
 
+$(PYTHON): pyproject.toml
+	python3.11 -m venv .venv
+	$(PYTHON) -m pip install --quiet --no-cache-dir -e .
+	touch $@
+
 layouts: $(CELLS:%=build/gds/%.gds)
 
 # Magic loads an existing .mag before painting, so every build starts from an empty cell.
-build/gds/%.gds: cells/%.py cells/%.spice $(SOURCES)
+build/gds/%.gds: cells/%.py cells/%.spice $(SOURCES) | $(PYTHON)
 	rm -f build/mag/$*.mag $@
 	$(PYTHON) cells/$*.py build
 	cd build/mag && magic -dnull -noconsole -rcfile $(MAGICRC) ../tcl/$*.tcl > ../$*.magic.log 2>&1 </dev/null
 	@if grep -qi "^error" build/$*.magic.log; then grep -i "^error" build/$*.magic.log; exit 1; fi
 	test -s $@
 
-benches:
+benches: | $(PYTHON)
 	$(PYTHON) -m zamtranslinear.benches build/benches
 
-test:
+test: | $(PYTHON)
 	$(PYTHON) -m pytest -q
 
 signoff: all

@@ -7,6 +7,7 @@ from pathlib import Path
 
 from zamtranslinear import rules as r
 from zamtranslinear.cell import CellRecipe
+from zamtranslinear.devices import check_device
 from zamtranslinear.magic import Rect
 from zamtranslinear.netlist import group_units, read_subckt
 from zamtranslinear.patterns import loop_2x2
@@ -21,12 +22,14 @@ SIDE_TRACKS = ["d2", "d4", "d3", "in1", "out", "ibias", "r1", "r2", "bd"]
 
 def size(units, device):
     first = units[device][0]
+    check_device("sky130", first.model, first.params["w"], first.params["l"])
     return first.params["w"], first.params["l"], len(units[device])
 
 
 def build(build_dir):
-    units = group_units(read_subckt(SCHEMATIC, NAME), chains=("RD",))
-    cell = CellRecipe(NAME)
+    schematic = read_subckt(SCHEMATIC, NAME)
+    cell = CellRecipe(NAME, schematic.ports)
+    units = group_units(schematic, chains=("RD",))
     layout = cell.layout
 
     # LOOP TUBS
@@ -139,11 +142,11 @@ def build(build_dir):
         if level == "m1":
             layout.paint("metal1", Rect(rect.x2 - 0.3, rect.y1, side_vss.x2, rect.y2))
         else:
-            layout.paint("metal2", Rect(rect.x1, rect.y1, side_vss.x2 - 0.1, rect.y2))
+            cell.m2("vss", Rect(rect.x1, rect.y1, side_vss.x2 - 0.1, rect.y2))
             point_via(layout, side_vss.x2 - 0.2, rect.cy, "m1", "m2")
 
     def to_vdd(rect):
-        layout.paint("metal2", Rect(rect.x1, rect.y1, side_vdd.x2 - 0.1, rect.y2))
+        cell.m2("vdd", Rect(rect.x1, rect.y1, side_vdd.x2 - 0.1, rect.y2))
         point_via(layout, side_vdd.x2 - 0.2, rect.cy, "m1", "m2")
 
     # PERIPHERY WIRING
@@ -173,7 +176,7 @@ def build(build_dir):
         to_vss(t.get("source", "m1"), "m1")
         to_vss(t.get("drain", "m2"), "m2")
     cell.stub_m1("in1", res_terms.get("start", "m1"), "left", side["in1"], at="low")
-    cell.stub_m1("bd", res_terms.get("end", "m1"), "left", side["bd"], at="low" if len(units["RD"]) % 2 == 0 else "high")
+    cell.stub_m1("bd", res_terms.get("end", "m1"), "left", side["bd"], at="high")
 
     # RINGS TOGETHER
     loop_vdd = ring_terms.get("vdd", "m1")

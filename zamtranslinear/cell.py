@@ -15,8 +15,9 @@ class RoutingError(ValueError):
 
 
 class CellRecipe:
-    def __init__(self, name):
+    def __init__(self, name, ports):
         self.name = name
+        self.ports = list(ports)
         self.layout = Layout(name)
         self.wires = []                       # (net, met2 rect)
         self.points = defaultdict(list)       # (net, x) -> y of every via2 on the track
@@ -30,9 +31,21 @@ class CellRecipe:
         self.wires.append((net, rect))
         return rect
 
+    def _pad(self, net, x, y, bottom, top):
+        """A via stack at (x, y) whose met2 pad is kept for the spacing check."""
+        point_via(self.layout, x, y, bottom, top)
+        size = r.VIA1 + 2 * r.M2_ENCLOSE_VIA1 if bottom == "m1" else r.VIA2 + 2 * r.M2_ENCLOSE_VIA2
+        self.wires.append((net, Rect(x - size / 2, y - size / 2, x + size / 2, y + size / 2)))
+
     def _land(self, net, x, y):
-        point_via(self.layout, x, y, "m2", "m3")
+        self._pad(net, x, y, "m2", "m3")
         self.points[(net, x)].append(y)
+
+    def m2(self, net, rect):
+        """Met2 drawn by the recipe itself, kept for the spacing check."""
+        self.layout.paint("metal2", rect)
+        self.wires.append((net, rect))
+        return rect
 
     def stub_m1(self, net, rect, direction, track_x, at=None):
         """From a met1 terminal up to met2 and across to a track."""
@@ -40,13 +53,14 @@ class CellRecipe:
             x = rect.cx
         else:
             x = rect.x1 + 0.3 if direction == "left" else rect.x2 - 0.3
-        y = rect.cy
-        point_via(self.layout, x, y, "m1", "m2")
+        y = {None: rect.cy, "low": rect.y1 + 0.45, "high": rect.y2 - 0.45}[at]
+        self._pad(net, x, y, "m1", "m2")
         self._horizontal(net, x, track_x, y)
         self._land(net, track_x, y)
 
     def stub_m2(self, net, rect, direction, track_x):
         """A met2 terminal extended along its own height to a track."""
+        self.wires.append((net, rect))
         start = rect.x1 if direction == "left" else rect.x2
         self._horizontal(net, start, track_x, rect.cy)
         self._land(net, track_x, rect.cy)
@@ -58,7 +72,7 @@ class CellRecipe:
             if via == "m3":
                 self._land(net, x, y)
             else:
-                point_via(self.layout, x, y, "m1", "m2")
+                self._pad(net, x, y, "m1", "m2")
 
     # MET3 TRACKS AND PINS
     def track(self, net, x, y_low=None, y_high=None):
@@ -73,7 +87,9 @@ class CellRecipe:
     def pin(self, net, x, y):
         pad = Rect(x - r.PIN_SIZE / 2, y - r.PIN_SIZE / 2, x + r.PIN_SIZE / 2, y + r.PIN_SIZE / 2)
         self.layout.paint("metal3", pad)
-        self.layout.label(net, "metal3", pad, port=len(self.pins) + 1)
+        if net not in self.ports:
+            raise RoutingError(f"pin {net} is not a port of {self.name}")
+        self.layout.label(net, "metal3", pad, port=self.ports.index(net) + 1)
         self.pins.append(net)
 
     def pin_on_ring(self, net, ring, x, y):

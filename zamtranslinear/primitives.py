@@ -169,7 +169,6 @@ class FingerStrip:
         terms.add("gate", "m1", place(cut.grow(r.M1_ENCLOSE_MCON)))
 
         # DUMMY GATES TO SOURCE
-        source_bar = Rect(0, bottom, self.length, bottom + self.bar).grow(0, 0)
         for gx in dummy_gates:
             cut = Rect(gx + r.POLY_ENCLOSE_LICON, bottom + r.POLY_ENCLOSE_LICON,
                        gx + l - r.POLY_ENCLOSE_LICON, bottom + self.bar - r.POLY_ENCLOSE_LICON)
@@ -231,10 +230,6 @@ class IsolatedNfet:
         terms = self.strip.draw(layout, ox, oy, flip=flip)
         tap_outer = self.tap_outer.moved(ox, oy)
         ring_outer = self.ring_outer.moved(ox, oy)
-        if flip:
-            extent = self.strip.extent()
-            shift = (extent.y1 + extent.y2) - 2 * extent.y1
-            del shift
 
         # ISOLATED P-WELL TAP
         tap_ring(layout, tap_outer, "mvpsubdiff", "mvpsubdiffcont", self.tap_width)

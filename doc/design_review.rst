@@ -1,0 +1,94 @@
+Design review
+=============
+
+Before any layout was drawn, we gave the first-release plan and the requirements to three reviewers who had not worked on the plan. Each one searched the whole design for one kind of failure (normal operation, limits and mode changes, budgets), working at schematic level in ngspice with the kit's models. Their findings are recorded in *Design review of the first-release plan*, and the plan was corrected before layout started. A later change to the architecture is reviewed in the same way by a fresh reviewer who is given only the requirements and the plan. The table below lists every finding with its fix and the test or run that covers it.
+
+.. list-table:: Findings of the first-release review
+   :header-rows: 1
+   :widths: 6 40 8 34 12
+
+   * - Label
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The divider loop rings and fails the settling row. With 70/2 loop devices at tt and I1 stepping from 60 to 30 nA, Iout falls to about 20 nA, rings with a period near 5 us and needs 13.4 us to stay within 1 % (13.9 us on the I2 edge, 17 to 18 us once 70 to 100 fF of tub capacitance is placed on nodes a and c). The earlier figures timed the first entry into the band and so missed this. No loop of equal devices met settling and mismatch together (40/2 gives 8.3 us and 3.25 %, 70/2 gives 13.9 us and 2.46 %).
+     - high
+     - Node b is damped to vss by a series resistor and capacitor made of kit devices. An ideal 1 MOhm with 1 pF brings 70/2 to 7.8 us. The probe and the step bench both time the output until it stays inside 1 %, and the sizing study includes the tub capacitance.
+     - Partly. The damping network (RD, 12 segments of res_xhigh_po_0p35, and CD, a 20/6 MOS capacitor) is in the schematic and the layout. The step bench is not written yet, so the row stays in signoff/pending.
+   * - R2
+     - In the filter, the 3:1 PMOS summing diode sees about 0.9 V source-drain while its output sees about 2.7 V. The pfet_g5v0d10v5 output then carries 12 to 23 % extra current, and lengths from 2 to 20 um do not remove it. H reads 10 to 19 % low at tt with 30 nA inputs, and the supply shift is 2.9 to 6.4 % against a 1 % limit.
+     - high
+     - Every PMOS output (the Ir copies and the summing output) is cascoded, so that its source-drain voltage is within 50 mV of its diode's. The NMOS mirror output drain is matched to its diode in the same way. All PMOS devices are placed on the quiet rail.
+     - not covered yet
+   * - R3
+     - PMOS devices on vdd couple supply ripple into signal nodes. A 100 mV, 1 MHz sine on vdd gives 4.5 to 10 % peak-to-peak at the filter output over the five corners. One PMOS copy feeding in1 takes the divider ripple from 0.4 % to 4 to 8 %. A coupling of 1.4 fF on the summing node already uses the whole 2 % row, so the earlier 5 fF allowance was 3.5 times too large.
+     - high
+     - Every PMOS device sits on a local rail vq, the source of a native follower whose gate is referenced to vss and decoupled. The ibias pin feeds the cascode-bias replica directly, so cb needs no PMOS. The ripple on vq is budgeted at 1 mV peak-to-peak.
+     - not covered yet
+   * - R4
+     - The filter mismatch budget does not close. With every loop and mirror device at 140 um² in weak inversion, sigma of H is 4.7 to 4.9 % against the 3 % limit, and the four loops alone contribute 2.6 to 3.0 %. Meeting the limit by area alone would take about 42,000 um², above the 25,000 um² stretch row.
+     - high
+     - The budget is written term by term before sizing. The loop devices of the fourth divider get 300 um² or more each, which the filter allows because its smallest output is 5 nA. Mirror devices run in moderate or strong inversion, where a given threshold sigma gives a smaller current sigma.
+     - not covered yet
+   * - R5
+     - The filter is too slow. With 70/2 loops, a step of all inputs from 30 to 60 nA and back settles in 11.3 to 15.0 us. A 1:1 NMOS mirror stepping from 30 to 15 nA needs 25 us at 480 um² and 70 us at 1,400 um².
+     - high
+     - Node b of every divider in the filter is damped. The summing mirror is 1:1 and the factor of 3 is applied at in2 of the fourth divider, so the mirrors carry S (27 to 540 nA) and not S/3. The mirrors are sized for sigma and settling together.
+     - not covered yet
+   * - R6
+     - The double_width fault cancels in the filter. When all four dividers share one cell, doubling M1 there scales every divider alike and the ratio in H is unchanged. At tt, H went from 26.97 nA to 26.62 nA, so spec:error would still pass with the fault planted.
+     - high
+     - The fourth divider is a separate cell, translinear_divider_final, and the filter's double_width fault is planted only in that cell, where it halves H.
+     - not covered yet
+   * - R7
+     - The ring check could pass with the loop's guard ring removed. Each IsolatedNfet tub already has a closed p+ tap ring inside a closed deep n-well ring, which look like a guard ring. A check that only counts two closed rings around each transistor would still pass without the DoubleGuardRing of the loop.
+     - medium
+     - The check follows nets and requires a p+ ring on vss inside an n-well ring on vdd. The rings of a tub itself are not counted, and the ring_removed fault removes the loop's own guard ring.
+     - not covered yet
+   * - R8
+     - Body effect in the native cascodes shifts cb and the output compliance. With the native body on vss, the cascode source is 0.07 V above cb at 27 C and up to 0.09 V below it at ss and -40 C. At cb = 0.9 V, ss, -40 C, 3.0 V and 100 nA inputs, M3 is left with 0.07 V and the error is -4.7 % (-91 % at 0.7 V). A cb made of two stacked diodes ranges from 0.70 V at ff_hot to 1.36 V at ss_cold. With cb at 1.1 V the output needs about 1.4 V, not the 1.0 V first assumed, while the benches held out at 1.2 V.
+     - medium
+     - The cb replica includes the body effect of the native device, and cb is set to about 1.1 V or more. The benches hold out at 1.5 V, and the datasheet gives the compliance from a sweep.
+     - The dc bench through signoff run on the extracted netlist at ss_cold with 100 nA inputs and out at 1.5 V (-1.28 to +1.57 % over all corners). The compliance sweep is not written yet.
+   * - R9
+     - Open items under plan: keys would keep CI failing. A configured block whose bench or layout is missing fails signoff run unless the row is listed under signoff's own key (NAME:spec:ROW), and a plan: row does not open it. Every landing would then fail CI until the whole design was built.
+     - medium
+     - Open items of a configured block are listed under signoff's keys, and each row is removed once nothing fails under it. plan: rows are kept for items that have no configuration yet.
+     - The first landing's CI: every open item of the configured divider is listed under signoff's own keys, plan: rows only for items without a configuration, and the run ends in SIGNOFF OPEN.
+   * - R10
+     - The hot, low-current corner has little margin. 70/2 loop devices at ss, 85 C and 5 nA on both inputs give -4.4 % against the -5 % limit (-3.85 % with 24 um² drain junctions). Scaling S3·S4 by 2 moves that point to +0.9 % but raises the loop sigma from 2.46 % to 2.61 %.
+     - medium
+     - The divider sizing study chooses between the S3·S4 lever, channel length and current density with every row in view.
+     - The dc bench at ss_hot and ff_hot on the extracted netlist in signoff run (5/5 nA point inside the row). The crossing run is not done yet.
+
+Second review
+-------------
+
+A second review of the plan read the plan and the specification without simulating. We ran the shortest simulation for each case and kept the ones that held.
+
+.. list-table:: Cases of the second review
+   :header-rows: 1
+   :widths: 6 40 8 34 12
+
+   * - Label
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The quiet rail of the filter has no start-up path. Its follower's gate must sit near or above vq, which no device on vq can lift, and a reference fed from vq can stay at 0 V after power-up while every bench starts from a solved operating point.
+     - high
+     - Not built yet. The rule (a current for the gate reference that does not come from vq, and a vdd ramp bench) is in the filter's note, and the case is a plan: row in signoff/pending.
+     - not covered yet
+   * - S2
+     - Pin in3 of the divider falls to 0.087 V at ff_hot and 0.140 V at ss_hot with I1 = I2 = 5 nA, because node c is the gate of M4 at 0.83 nA. A real sink needs more, while the bench's ideal sink works at any voltage. Pin in2 falls to 0.208 V at ff_hot.
+     - medium
+     - Still open. The dc bench prints the lowest in2 and in3 voltages and the project rows in2_headroom and in3_headroom hold them to 0.3 V. Both miss at the hot corners and are listed in signoff/pending. Lifting the sources of M1 and M4 would raise the loop and the cascode bias at ss_cold, where the output at 1.5 V has about 0.13 V to spare.
+     - signoff run, rows in2_headroom and in3_headroom (open)
+   * - S3
+     - In the filter, node c of the fourth divider is lowest when the S mirror carries its largest current, so the mirror may leave saturation at ff_hot with all inputs at 5 nA. With the standalone divider's sizes node c sits at 0.36 V there.
+     - medium
+     - Not built yet. The rule (lift the joined sources of M1 and M4 of the fourth divider when the mirror needs it) is in the filter's note, and the case is a plan: row in signoff/pending.
+     - not covered yet
