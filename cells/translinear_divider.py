@@ -17,7 +17,11 @@ from zamtranslinear.primitives import (DoubleGuardRing, IsolatedNfet, SeriesResi
 NAME = "translinear_divider"
 SCHEMATIC = Path(__file__).with_suffix(".spice")
 LOOP_TRACKS = ["in3", "in1", "in2"]            # central channel, left to right
-SIDE_TRACKS = ["d2", "d4", "d3", "in1", "out", "ibias", "r1", "r2", "bd"]
+COLUMNS = [(["MC3", "MC2", "MC4", "MB", "CB"], ["d2", "d4", "d3", "out", "ibias", "r1"]),
+           (["MR1", "MR2"], ["r1", "r2"]),
+           (["CD", "RD"], ["in1", "bd"])]
+PINS = ["in1", "in2", "in3", "ibias", "out"]
+TUB_KEEPOUT = 2.7                               # with the ring gap, 4.5 um from deep n-well to the ring's n-well
 
 
 def size(units, device):
@@ -79,123 +83,132 @@ def build(build_dir):
             layout.paint("metal1", Rect(tub.x2 - 1.0, bar.y1, vss_ring.x2, bar.y2))
 
     # D3 ROUND THE LEFT
-    d3_x = core.x1 - 3.0
-    cell.stub_m2("d3", drain("M3"), "left", d3_x)
+    spots = {"in1": [tracks["in1"]], "in2": [tracks["in2"]], "in3": [tracks["in3"]], "d3": [core.x1 - 3.0]}
+    cell.stub_m2("d3", drain("M3"), "left", spots["d3"][0])
 
-    # SIDE CHANNEL AND PERIPHERY
-    side_x0 = outline.x2 + 1.5
-    side = {net: side_x0 + index * 1.3 for index, net in enumerate(SIDE_TRACKS)}
-    column_x = side[SIDE_TRACKS[-1]] + 1.5 + 4.0
-    cell.stub_m2("d2", drain("M2"), "right", side["d2"])
-    cell.stub_m2("d4", drain("M4"), "right", side["d4"])
-
-    top = outline.y2 + 1.0
-    cell.track("d3", d3_x, None, top + 0.8)
-    cell.jog_m2("d3", d3_x, side["d3"], top + 0.8)
-    cell.jog_m2("in1", tracks["in1"], side["in1"], top + 2.0)
-
-    # PERIPHERY COLUMN, TOP DOWN
-    periphery = []
-    y = top + 4.0
-    spacing = 2.0
-
-    def place(name, primitive, keepout=0.0):
-        """Stack a primitive under the previous one, left-aligned in the column."""
-        nonlocal y
-        if isinstance(primitive, IsolatedNfet):
-            width, height = primitive.size()
-            found = primitive.draw(layout, column_x + keepout, y - keepout - height)
-        else:
-            extent = primitive.extent()
-            width, height = extent.width, extent.height
-            found = primitive.draw(layout, column_x + keepout - extent.x1, y - keepout - height - extent.y1)
-        periphery.append((name, found, Rect(column_x, y - height - 2 * keepout, column_x + width + 2 * keepout, y)))
-        y -= height + 2 * keepout + spacing
-        return found
-
+    # PERIPHERY COLUMNS, EACH WITH ITS CHANNEL ON THE LEFT AND ITS OWN GUARD RING
+    left = outline
+    rings = [ring_terms]
     strips = {}
-    for name in ("MC3", "MC2", "MC4", "MB"):
-        w, l, count = size(units, name)
-        strips[name] = place(name, native_nfet(w, l, count))
-    w, l, count = size(units, "MR1")
-    strips["MR1"] = place("MR1", IsolatedNfet(w, l, count, dummies=1 if count % 2 == 0 else 0), keepout=2.7)
-    w, l, count = size(units, "MR2")
-    strips["MR2"] = place("MR2", mos_capacitor(w, l, count))
-    w, l, count = size(units, "CB")
-    strips["CB"] = place("CB", mos_capacitor(w, l, count))
-    w, l, count = size(units, "CD")
-    strips["CD"] = place("CD", mos_capacitor(w, l, count))
-    segment = units["RD"][0].params["l"]
-    resistor = SeriesResistor(segment, len(units["RD"]))
-    res_terms = resistor.draw(layout, column_x + 1.0, y - resistor.size()[1])
-    periphery.append(("RD", res_terms, res_terms.get("extent").grow(0.5)))
-    y -= resistor.size()[1] + spacing
+    resistor_terms = None
+    for devices, nets in COLUMNS:
+        channel = {net: left.x2 + 1.5 + index * 1.3 for index, net in enumerate(nets)}
+        for net, x in channel.items():
+            spots.setdefault(net, []).append(x)
+        column_x = max(channel.values()) + 1.5 + 3.4
+        y = core.y2
+        extent = None
+        for name in devices:
+            if name == "RD":
+                resistor = SeriesResistor(units["RD"][0].params["l"], len(units["RD"]))
+                width, height = resistor.size()
+                resistor_terms = resistor.draw(layout, column_x, y - height)
+                box = Rect(column_x, y - height, column_x + width, y)
+            else:
+                w, l, count = size(units, name)
+                if name == "MR1":
+                    primitive = IsolatedNfet(w, l, count, dummies=1 if count % 2 == 0 else 0)
+                    width, height = primitive.size()
+                    keep = TUB_KEEPOUT
+                    strips[name] = primitive.draw(layout, column_x + keep, y - keep - height)
+                    box = Rect(column_x, y - height - 2 * keep, column_x + width + 2 * keep, y)
+                else:
+                    primitive = native_nfet(w, l, count) if name.startswith("M") and units[name][0].model.endswith("nvt") \
+                        else mos_capacitor(w, l, count)
+                    bounds = primitive.extent()
+                    strips[name] = primitive.draw(layout, column_x - bounds.x1, y - bounds.height - bounds.y1)
+                    box = Rect(column_x, y - bounds.height, column_x + bounds.width, y)
+            extent = box if extent is None else extent.union(box)
+            y = box.y1 - 2.0
+        guard = DoubleGuardRing(extent, gap=1.0, spacing=0.6)
+        found = guard.draw(layout)
+        found.add("tracks", None, channel)
+        rings.append(found)
+        for name in devices:
+            found.add("member", None, name)
+        left = guard.outline
 
-    column = Rect(column_x, y + spacing, max(p[2].x2 for p in periphery), top + 4.0)
-    side_ring = DoubleGuardRing(column, gap=1.5, spacing=2.4)
-    side_terms = side_ring.draw(layout)
-    side_vss = side_terms.get("vss", "m1")
-    side_vdd = side_terms.get("vdd", "m1")
+    def channel_of(name):
+        for found in rings[1:]:
+            if name in [rect for _, rect in found.shapes["member"]]:
+                return found.get("tracks"), found.get("vss", "m1"), found.get("vdd", "m1")
+        raise KeyError(name)
 
-    def to_vss(rect, level):
-        """Bridge a terminal rightwards onto the periphery p+ ring."""
+    cell.stub_m2("d2", drain("M2"), "right", channel_of("MC2")[0]["d2"])
+    cell.stub_m2("d4", drain("M4"), "right", channel_of("MC4")[0]["d4"])
+
+    def to_vss(name, rect, level):
+        """Bridge a terminal rightwards onto its column's p+ ring."""
+        ring_vss = channel_of(name)[1]
         if level == "m1":
-            layout.paint("metal1", Rect(rect.x2 - 0.3, rect.y1, side_vss.x2, rect.y2))
+            layout.paint("metal1", Rect(rect.x2 - 0.3, rect.y1, ring_vss.x2, rect.y2))
         else:
-            cell.m2("vss", Rect(rect.x1, rect.y1, side_vss.x2 - 0.1, rect.y2))
-            point_via(layout, side_vss.x2 - 0.2, rect.cy, "m1", "m2")
+            cell.m2("vss", Rect(rect.x1, rect.y1, ring_vss.x2 - 0.1, rect.y2))
+            point_via(layout, ring_vss.x2 - 0.2, rect.cy, "m1", "m2")
 
-    def to_vdd(rect):
-        cell.m2("vdd", Rect(rect.x1, rect.y1, side_vdd.x2 - 0.1, rect.y2))
-        point_via(layout, side_vdd.x2 - 0.2, rect.cy, "m1", "m2")
+    def to_vdd(name, rect):
+        ring_vdd = channel_of(name)[2]
+        cell.m2("vdd", Rect(rect.x1, rect.y1, ring_vdd.x2 - 0.1, rect.y2))
+        point_via(layout, ring_vdd.x2 - 0.2, rect.cy, "m1", "m2")
+
+    def stub(net, name, terminal, level, **where):
+        rect = strips[name].get(terminal, level)
+        track = channel_of(name)[0][net]
+        if level == "m1":
+            cell.stub_m1(net, rect, "left", track, **where)
+        else:
+            cell.stub_m2(net, rect, "left", track)
 
     # PERIPHERY WIRING
     for name, cascode in (("MC2", "d2"), ("MC3", "d3"), ("MC4", "d4")):
-        t = strips[name]
-        cell.stub_m1("ibias", t.get("gate", "m1"), "left", side["ibias"])
-        cell.stub_m1(cascode, t.get("source", "m1"), "left", side[cascode])
+        stub("ibias", name, "gate", "m1")
+        stub(cascode, name, "source", "m1")
         if name == "MC4":
-            cell.stub_m2("out", t.get("drain", "m2"), "left", side["out"])
+            stub("out", name, "drain", "m2")
         else:
-            to_vdd(t.get("drain", "m2"))
-    t = strips["MB"]
-    cell.stub_m1("ibias", t.get("gate", "m1"), "left", side["ibias"])
-    cell.stub_m2("ibias", t.get("drain", "m2"), "left", side["ibias"])
-    cell.stub_m1("r1", t.get("source", "m1"), "left", side["r1"])
-    t = strips["MR1"]
-    cell.stub_m1("r1", t.get("gate", "m1"), "left", side["r1"])
-    cell.stub_m2("r1", t.get("drain", "m2"), "left", side["r1"])
-    cell.stub_m1("r2", t.get("source", "m1"), "left", side["r2"])
-    t = strips["MR2"]
-    cell.stub_m1("r2", t.get("gate", "m1"), "left", side["r2"])
-    cell.stub_m2("r2", t.get("drain", "m2"), "left", side["r2"])
-    to_vss(t.get("source", "m1"), "m1")
+            to_vdd(name, strips[name].get("drain", "m2"))
+    stub("ibias", "MB", "gate", "m1")
+    stub("ibias", "MB", "drain", "m2")
+    stub("r1", "MB", "source", "m1")
+    stub("r1", "MR1", "gate", "m1")
+    stub("r1", "MR1", "drain", "m2")
+    stub("r2", "MR1", "source", "m1")
+    stub("r2", "MR2", "gate", "m1")
+    stub("r2", "MR2", "drain", "m2")
+    to_vss("MR2", strips["MR2"].get("source", "m1"), "m1")
     for name, net in (("CB", "ibias"), ("CD", "bd")):
-        t = strips[name]
-        cell.stub_m1(net, t.get("gate", "m1"), "left", side[net])
-        to_vss(t.get("source", "m1"), "m1")
-        to_vss(t.get("drain", "m2"), "m2")
-    cell.stub_m1("in1", res_terms.get("start", "m1"), "left", side["in1"], at="low")
-    cell.stub_m1("bd", res_terms.get("end", "m1"), "left", side["bd"], at="high")
+        stub(net, name, "gate", "m1")
+        to_vss(name, strips[name].get("source", "m1"), "m1")
+        to_vss(name, strips[name].get("drain", "m2"), "m2")
+    tracks_rd = channel_of("RD")[0]
+    cell.stub_m1("in1", resistor_terms.get("start", "m1"), "left", tracks_rd["in1"], at="low")
+    cell.stub_m1("bd", resistor_terms.get("end", "m1"), "left", tracks_rd["bd"], at="high")
 
     # RINGS TOGETHER
-    loop_vdd = ring_terms.get("vdd", "m1")
-    bridge_y = outline.y1 + 3.0
-    layout.paint("metal1", Rect(loop_vdd.x2 - 0.5, bridge_y, side_vdd.x1 + 0.5, bridge_y + 1.0))
-    loop_vss = ring_terms.get("vss", "m1")
-    cell.jog_m2("vss", loop_vss.x2 - 0.2, side_vss.x1 + 0.2, bridge_y + 2.5, vias=("m1", "m1"))
+    for index, (inner, outer) in enumerate(zip(rings, rings[1:])):
+        inner_vdd, outer_vdd = inner.get("vdd", "m1"), outer.get("vdd", "m1")
+        inner_vss, outer_vss = inner.get("vss", "m1"), outer.get("vss", "m1")
+        low = max(inner_vdd.y1, outer_vdd.y1)
+        layout.paint("metal1", Rect(inner_vdd.x2 - 0.5, low + 0.5, outer_vdd.x1 + 0.5, low + 1.5))
+        cell.jog_m2("vss", inner_vss.x2 - 0.2, outer_vss.x1 + 0.2, max(inner_vss.y1, outer_vss.y1) + 2.2,
+                    vias=("m1", "m1"))
 
-    # PINS
-    pin_y = max(side_ring.outline.y2, top + 3.0) + 2.0
-    for net in LOOP_TRACKS:
-        cell.track(net, tracks[net], None, pin_y)
-    for net in SIDE_TRACKS:
-        cell.track(net, side[net], None, pin_y if net in ("out", "ibias") else None)
-    for net, x in (("in1", tracks["in1"]), ("in2", tracks["in2"]), ("in3", tracks["in3"]),
-                   ("out", side["out"]), ("ibias", side["ibias"])):
-        cell.pin(net, x, pin_y)
-    cell.pin_on_ring("vdd", loop_vdd, core.x1 + 4.0, pin_y)
-    cell.pin_on_ring("vss", loop_vss, core.x1 + 7.0, pin_y)
+    # JOGS OVER THE TOP AND PINS
+    top = max(found.get("outline").y2 for found in rings) + 1.0
+    joined = [net for net, xs in spots.items() if len(xs) > 1]
+    for index, net in enumerate(joined):
+        xs = sorted(spots[net])
+        for x_from, x_to in zip(xs, xs[1:]):
+            cell.jog_m2(net, x_from, x_to, top + 0.8 + 1.2 * index)
+    pin_y = top + 0.8 + 1.2 * len(joined) + 1.5
+    for net, xs in spots.items():
+        for x in xs:
+            cell.track(net, x, None, pin_y if net in PINS and x == xs[0] else
+                       (top + 0.8 + 1.2 * joined.index(net) if net in joined else None))
+    for net in PINS:
+        cell.pin(net, spots[net][0], pin_y)
+    cell.pin_on_ring("vdd", ring_terms.get("vdd", "m1"), core.x1 + 4.0, pin_y)
+    cell.pin_on_ring("vss", ring_terms.get("vss", "m1"), core.x1 + 7.0, pin_y)
 
     cell.check_stubs()
     cell.write(build_dir)

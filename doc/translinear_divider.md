@@ -150,7 +150,7 @@ Each loop device is an `IsolatedNfet`: one diffusion strip with four fingers and
 
 The placement comes from `patterns.loop_2x2`, with the clockwise devices M1 and M2 on one diagonal, so a linear threshold gradient cancels in the loop. The right-hand tubs are flipped so that, in each row, every met2 connection reaches its met3 track in the 5.5 um channel between the tubs without crossing another net's connection. The tracks run c, b, a from left to right and rise to the pins in3, in1 and in2. The tubs are 6.3 um apart in deep n-well (dnwell.3), and the loop's double guard ring (p+ on vss inside an n-well ring on vdd) keeps its n-well 4.5 um from every deep n-well (dnwell.5).
 
-The cascodes, the bias replica, the capacitors and the damping resistor stand in one column to the right, inside a second double guard ring. Their connections run left in met2 to a channel of met3 tracks between the two rings. MR1 sits in its own tub with a 2.7 um keep-out, so that the column's guard ring clears its deep n-well. RD is twelve straight res_xhigh_po_0p35 bars of 40 um joined end to end in met1. Pins are met3 squares at the top edge, and vdd and vss are taken from the loop's guard rings.
+The cascodes, the bias replica, the capacitors and the damping resistor stand in three columns to the right of the loop, each inside its own double guard ring: the natives and CB, then MR1 and MR2, then CD and RD. Each column's connections run left in met2 to a channel of met3 tracks between its ring and the ring before it, and nets that reach more than one channel (in1, d3 and r1) are joined by met2 runs above the rings. MR1 sits in its own tub with a 2.7 um keep-out, so that its column's guard ring clears its deep n-well by 4.5 um. RD is twelve straight res_xhigh_po_0p35 bars of 40 um joined end to end in met1. Pins are met3 squares at the top edge, and vdd and vss are taken from the loop's guard rings. The rings of neighbouring columns are joined in met1 (vdd) and met2 (vss) near their bottom edges.
 
 | Figure | Value | Run |
 |---|---|---|
@@ -159,6 +159,10 @@ The cascodes, the bias replica, the capacitors and the damping resistor stand in
 | error_pct, 25 points at five corners, extracted | -1.28 to +1.57 % | same run |
 | idd_ua, extracted | 0.0900 to 0.0901 uA | same run |
 | vin2_min_v, vin3_min_v at ff_hot, extracted | 0.208 V, 0.087 V | same run |
-| bounding box | 20,463 um² | same run |
+| bounding box | 12,523 um² | same run |
 
-The area is four times the 5,000 um² stretch row. The loop with its guard ring takes about 56 by 69 um, while the single column of periphery devices makes the cell 205 um tall and 100 um wide. Splitting the periphery into shorter columns, each in its own ring, is the next step for area.
+The area is 2.5 times the 5,000 um² stretch row. The loop with its guard ring takes 56 by 69 um, and the deep n-well spacings (6.3 um between tubs, 4.5 um to the guard ring's n-well) take about a third of it. The three periphery columns each pay about 6.6 um of width for their rings.
+
+## Sign-off in CI
+
+`bash .ci/run` on a clean clone of main, with an empty HOME, took 37 s in all on this 8-core machine (venv 21 s, make 1 s, make test 1 s, signoff run 13 s), and its last signoff line was SIGNOFF OPEN. Every open item is listed in `signoff/pending`.
