@@ -17,9 +17,9 @@ from zamtranslinear.primitives import (DoubleGuardRing, IsolatedNfet, SeriesResi
 NAME = "translinear_divider"
 SCHEMATIC = Path(__file__).with_suffix(".spice")
 LOOP_TRACKS = ["in3", "in1", "in2"]            # central channel, left to right
-COLUMNS = [(["MC3", "MC2", "MC4", "MB", "CB"], ["d2", "d4", "d3", "out", "ibias", "r1"]),
+COLUMNS = [(["MC4", "MC3", "MB", "MC2", "CB"], ["d2", "d4", "d3", "out", "ibias", "r1"]),
            (["MR1", "MR2"], ["r1", "r2"]),
-           (["CD", "RD"], ["in1", "bd"])]
+           (["RD", "CD"], ["in1", "bd"])]
 PINS = ["in1", "in2", "in3", "ibias", "out"]
 TUB_KEEPOUT = 2.7                               # with the ring gap, 4.5 um from deep n-well to the ring's n-well
 
@@ -83,7 +83,9 @@ def build(build_dir):
             layout.paint("metal1", Rect(tub.x2 - 1.0, bar.y1, vss_ring.x2, bar.y2))
 
     # D3 ROUND THE LEFT
-    spots = {"in1": [tracks["in1"]], "in2": [tracks["in2"]], "in3": [tracks["in3"]], "d3": [core.x1 - 3.0]}
+    # d3 climbs over the loop's p+ ring, the vss line farthest from the n-well ring
+    d3_x = ring_terms.get("vss", "m1").x1 + (r.LICON + 2 * r.M1_ENCLOSE_MCON) / 2
+    spots = {"in1": [tracks["in1"]], "in2": [tracks["in2"]], "in3": [tracks["in3"]], "d3": [d3_x]}
     cell.stub_m2("d3", drain("M3"), "left", spots["d3"][0])
 
     # PERIPHERY COLUMNS, EACH WITH ITS CHANNEL ON THE LEFT AND ITS OWN GUARD RING
@@ -100,7 +102,7 @@ def build(build_dir):
         extent = None
         for name in devices:
             if name == "RD":
-                resistor = SeriesResistor(units["RD"][0].params["l"], len(units["RD"]))
+                resistor = SeriesResistor(units["RD"][0].params["l"], len(units["RD"]), flip=True)
                 width, height = resistor.size()
                 resistor_terms = resistor.draw(layout, column_x, y - height)
                 box = Rect(column_x, y - height, column_x + width, y)
@@ -131,7 +133,7 @@ def build(build_dir):
     def channel_of(name):
         for found in rings[1:]:
             if name in [rect for _, rect in found.shapes["member"]]:
-                return found.get("tracks"), found.get("vss", "m1"), found.get("vdd", "m1")
+                return found.get("tracks"), found.get("vss", "m1"), found.get("vdd", "li")
         raise KeyError(name)
 
     cell.stub_m2("d2", drain("M2"), "right", channel_of("MC2")[0]["d2"])
@@ -148,8 +150,8 @@ def build(build_dir):
 
     def to_vdd(name, rect):
         ring_vdd = channel_of(name)[2]
-        cell.m2("vdd", Rect(rect.x1, rect.y1, ring_vdd.x2 - 0.1, rect.y2))
-        point_via(layout, ring_vdd.x2 - 0.2, rect.cy, "m1", "m2")
+        cell.m2("vdd", Rect(rect.x1, rect.y1, ring_vdd.x2, rect.y2))
+        cell.tie_vdd(ring_vdd, ring_vdd.x2 - r.LICON / 2, rect.cy, top="m2")
 
     def stub(net, name, terminal, level, **where):
         rect = strips[name].get(terminal, level)
@@ -181,15 +183,17 @@ def build(build_dir):
         to_vss(name, strips[name].get("source", "m1"), "m1")
         to_vss(name, strips[name].get("drain", "m2"), "m2")
     tracks_rd = channel_of("RD")[0]
-    cell.stub_m1("in1", resistor_terms.get("start", "m1"), "left", tracks_rd["in1"], at="low")
-    cell.stub_m1("bd", resistor_terms.get("end", "m1"), "left", tracks_rd["bd"], at="high")
+    cell.stub_m1("in1", resistor_terms.get("start", "m1"), "left", tracks_rd["in1"], at="high")
+    cell.stub_m1("bd", resistor_terms.get("end", "m1"), "left", tracks_rd["bd"], at="low")
 
     # RINGS TOGETHER
     for index, (inner, outer) in enumerate(zip(rings, rings[1:])):
-        inner_vdd, outer_vdd = inner.get("vdd", "m1"), outer.get("vdd", "m1")
+        inner_vdd, outer_vdd = inner.get("vdd", "li"), outer.get("vdd", "li")
         inner_vss, outer_vss = inner.get("vss", "m1"), outer.get("vss", "m1")
-        low = max(inner_vdd.y1, outer_vdd.y1)
-        layout.paint("metal1", Rect(inner_vdd.x2 - 0.5, low + 0.5, outer_vdd.x1 + 0.5, low + 1.5))
+        low = max(inner_vdd.y1, outer_vdd.y1) + 1.0
+        cell.tie_vdd(inner_vdd, inner_vdd.x2 - r.LICON / 2, low)
+        cell.tie_vdd(outer_vdd, outer_vdd.x1 + r.LICON / 2, low)
+        cell.supply_m1_rect(Rect(inner_vdd.x2 - r.LICON / 2, low - 0.25, outer_vdd.x1 + r.LICON / 2, low + 0.25))
         cell.jog_m2("vss", inner_vss.x2 - 0.2, outer_vss.x1 + 0.2, max(inner_vss.y1, outer_vss.y1) + 2.2,
                     vias=("m1", "m1"))
 
@@ -207,8 +211,9 @@ def build(build_dir):
                        (top + 0.8 + 1.2 * joined.index(net) if net in joined else None))
     for net in PINS:
         cell.pin(net, spots[net][0], pin_y)
-    cell.pin_on_ring("vdd", ring_terms.get("vdd", "m1"), core.x1 + 4.0, pin_y)
+    cell.pin_on_ring("vdd", ring_terms.get("vdd", "li"), core.x1 + 4.0, pin_y, bottom="li")
     cell.pin_on_ring("vss", ring_terms.get("vss", "m1"), core.x1 + 7.0, pin_y)
+    cell.shield_rings(rings)
 
     cell.check_stubs()
     cell.write(build_dir)

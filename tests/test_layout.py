@@ -414,3 +414,58 @@ def test_recipe_missing_schematic_fails(recipe, tmp_path, monkeypatch):
     with pytest.raises(NetlistError, match="cannot read"):
         recipe.build(tmp_path / "build")
     assert not (tmp_path / "build").exists()
+
+
+# SHIELDS AND FLIPPED RESISTOR
+def shield_setup():
+    cell = CellRecipe("shields", PORTS)
+    guard = DoubleGuardRing(Rect(0, 0, 20, 20), gap=1.0, spacing=0.6)
+    found = guard.draw(cell.layout)
+    return cell, guard, found
+
+
+def test_signal_crossing_ring_gets_vss_shield():
+    cell, guard, found = shield_setup()
+    before = len(cell.layout.rects("metal1"))
+    cell._horizontal("in1", 10, guard.outline.x2 + 3, 10)
+    cell.shield_rings([found])
+    shields = cell.layout.rects("metal1")[before:]
+    assert len(shields) == 1
+    vss, outer = found.get("band")
+    assert shields[0].x2 >= outer.x2 and shields[0].x1 < vss.x2
+
+
+@pytest.mark.parametrize("net", ["vdd", "vss"])
+def test_supply_wires_get_no_shield(net):
+    cell, guard, found = shield_setup()
+    before = len(cell.layout.rects("metal1"))
+    cell._horizontal(net, 10, guard.outline.x2 + 3, 10)
+    cell.shield_rings([found])
+    assert len(cell.layout.rects("metal1")) == before
+
+
+def test_shield_into_vdd_contact_fails():
+    cell, guard, found = shield_setup()
+    ring_vdd = found.get("vdd", "li")
+    cell.tie_vdd(ring_vdd, ring_vdd.x2 - r.LICON / 2, 10.9)
+    cell._horizontal("in1", 10, guard.outline.x2 + 3, 10)
+    with pytest.raises(RoutingError, match="vdd met1"):
+        cell.shield_rings([found])
+
+
+def test_shield_clear_of_distant_vdd_contact():
+    cell, guard, found = shield_setup()
+    ring_vdd = found.get("vdd", "li")
+    cell.tie_vdd(ring_vdd, ring_vdd.x2 - r.LICON / 2, 12.0)
+    cell._horizontal("in1", 10, guard.outline.x2 + 3, 10)
+    cell.shield_rings([found])
+
+
+@pytest.mark.parametrize("segments", [1, 2, 3, 12])
+def test_flipped_resistor_starts_on_top(segments):
+    layout = Layout("flip")
+    found = SeriesResistor(10, segments, flip=True).draw(layout, 0, 0)
+    start, end = found.get("start", "m1"), found.get("end", "m1")
+    middle = found.get("extent").cy
+    assert start.cy > middle
+    assert (end.cy > middle) == (segments % 2 == 0)

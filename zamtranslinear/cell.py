@@ -21,8 +21,9 @@ class CellRecipe:
         self.layout = Layout(name)
         self.wires = []                       # (net, met2 rect)
         self.points = defaultdict(list)       # (net, x) -> y of every via2 on the track
-        self.ends = {}
         self.pins = []
+        self.tracks = []                      # (net, met3 rect)
+        self.supply_m1 = []                   # vdd met1 that a vss shield must not touch
 
     # MET2 STUBS
     def _horizontal(self, net, x_from, x_to, y):
@@ -82,6 +83,7 @@ class CellRecipe:
             raise RoutingError(f"track {net} at x = {x:.3f} has nothing on it")
         rect = Rect(x - TRACK_WIDTH / 2, min(ys) - 0.3, x + TRACK_WIDTH / 2, max(ys) + 0.3)
         self.layout.paint("metal3", rect)
+        self.tracks.append((net, rect))
         return rect
 
     def pin(self, net, x, y):
@@ -92,12 +94,59 @@ class CellRecipe:
         self.layout.label(net, "metal3", pad, port=self.ports.index(net) + 1)
         self.pins.append(net)
 
-    def pin_on_ring(self, net, ring, x, y):
-        """A via stack on the top side of a met1 ring and a met3 riser to a pin."""
-        ring_y = ring.y2 - (r.LICON + 2 * r.M1_ENCLOSE_MCON) / 2
-        point_via(self.layout, x, ring_y, "m1", "m3")
-        self.layout.paint("metal3", Rect(x - TRACK_WIDTH / 2, ring_y - 0.3, x + TRACK_WIDTH / 2, y))
+    def pin_on_ring(self, net, ring, x, y, bottom="m1"):
+        """A via stack on the top side of a ring line and a met3 riser to a pin."""
+        ring_y = (ring.y2 - r.LICON / 2) if bottom == "li" else ring.y2 - (r.LICON + 2 * r.M1_ENCLOSE_MCON) / 2
+        point_via(self.layout, x, ring_y, bottom, "m3")
+        riser = Rect(x - TRACK_WIDTH / 2, ring_y - 0.3, x + TRACK_WIDTH / 2, y)
+        self.layout.paint("metal3", riser)
+        self.tracks.append((net, riser))
+        if net == "vdd":
+            self.supply_m1.append(Rect(x - 0.25, ring_y - 0.25, x + 0.25, ring_y + 0.25))
         self.pin(net, x, y)
+
+    def tie_vdd(self, ring, x, y, top="m1"):
+        """A contact from an li-strapped n+ ring line up to met1 or met2 at (x, y)."""
+        point_via(self.layout, x, y, "li", top)
+        pad = Rect(x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+        self.supply_m1.append(pad)
+        if top == "m2":
+            self.wires.append(("vdd", pad))
+        return pad
+
+    def supply_m1_rect(self, rect):
+        self.layout.paint("metal1", rect)
+        self.supply_m1.append(rect)
+
+    # SHIELDS
+    def shield_rings(self, rings):
+        """Vss met1 under every signal wire where it crosses a guard ring's n-well ring.
+
+        The n+ ring carries vdd in li, and a signal in met2 or met3 above it would otherwise couple to vdd.
+        """
+        crossing = [(net, rect) for net, rect in self.wires + self.tracks if net not in ("vdd", "vss")]
+        for found in rings:
+            vss, outer = found.get("band")
+            bands = {"left": Rect(outer.x1, outer.y1, vss.x1, outer.y2),
+                     "right": Rect(vss.x2, outer.y1, outer.x2, outer.y2),
+                     "bottom": Rect(outer.x1, outer.y1, outer.x2, vss.y1),
+                     "top": Rect(outer.x1, vss.y2, outer.x2, outer.y2)}
+            for side, band in bands.items():
+                for net, rect in crossing:
+                    if not rect.overlaps(band):
+                        continue
+                    if side in ("left", "right"):
+                        lo, hi = max(rect.y1, vss.y1) - 0.4, min(rect.y2, vss.y2) + 0.4
+                        x1, x2 = (band.x1, band.x2 + r.M1_WIDTH) if side == "left" else (band.x1 - r.M1_WIDTH, band.x2)
+                        shield = Rect(x1, lo, x2, hi)
+                    else:
+                        lo, hi = max(rect.x1, vss.x1) - 0.4, min(rect.x2, vss.x2) + 0.4
+                        y1, y2 = (band.y1, band.y2 + r.M1_WIDTH) if side == "bottom" else (band.y1 - r.M1_WIDTH, band.y2)
+                        shield = Rect(lo, y1, hi, y2)
+                    for supply in self.supply_m1:
+                        if shield.grow(r.M1_SPACE + 0.01).overlaps(supply):
+                            raise RoutingError(f"vss shield under {net} at {shield} runs into vdd met1 at {supply}")
+                    self.layout.paint("metal1", shield)
 
     # CHECKS
     def check_stubs(self):

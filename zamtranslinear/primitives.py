@@ -267,6 +267,7 @@ class SeriesResistor:
     """Straight res_xhigh_po_0p35 bars side by side, joined end to end in met1."""
     l: float
     segments: int
+    flip: bool = False             # start on the top head of the first bar
     pitch: float = 1.2
     end: float = 2.16              # xpolycontact head, as Magic's generator draws it
     width: float = 0.35
@@ -293,12 +294,13 @@ class SeriesResistor:
                 layout.paint("viali", cut)
                 layout.paint("metal1", cut.grow(0.03, 0.06))
             heads.append((low, high))
+        start = 1 if self.flip else 0
         for index in range(self.segments - 1):
-            side = 1 if index % 2 == 0 else 0
+            side = 1 - start if index % 2 == 0 else start
             left, right = heads[index][side], heads[index + 1][side]
             layout.paint("metal1", Rect(left.x1 - 0.035, left.cy - 0.3, right.x2 + 0.035, left.cy + 0.3))
-        first = heads[0][0]
-        last = heads[-1][1 if self.segments % 2 else 0]
+        first = heads[0][start]
+        last = heads[-1][1 - start if self.segments % 2 else start]
         terms.add("start", "m1", first.grow(0.03, 0))
         terms.add("end", "m1", last.grow(0.03, 0))
         terms.add("extent", None, Rect(x, y, x + self.size()[0], y + self.size()[1]))
@@ -331,8 +333,11 @@ class DoubleGuardRing:
         tap_ring(layout, p_outer, "mvpsubdiff", "mvpsubdiffcont", tap)
         ring(layout, "nwell", n_outer, self.well_width)
         offset = (self.well_width - tap) / 2
-        tap_ring(layout, n_outer.grow(-offset), "mvnsubdiff", "mvnsubdiffcont", tap)
-        terms.add("vss", "m1", p_outer.grow(-(tap - r.LICON) / 2 + r.M1_ENCLOSE_MCON))
-        terms.add("vdd", "m1", n_outer.grow(-offset - (tap - r.LICON) / 2 + r.M1_ENCLOSE_MCON))
+        # The n+ ring is strapped in li only, so that vss met1 can pass under signal wires that cross it.
+        tap_ring(layout, n_outer.grow(-offset), "mvnsubdiff", "mvnsubdiffcont", tap, metal=False)
+        vss = p_outer.grow(-(tap - r.LICON) / 2 + r.M1_ENCLOSE_MCON)
+        terms.add("vss", "m1", vss)
+        terms.add("vdd", "li", n_outer.grow(-offset - (tap - r.LICON) / 2))
         terms.add("outline", None, n_outer)
+        terms.add("band", None, (vss, n_outer))
         return terms
