@@ -163,6 +163,26 @@ The cascodes, the bias replica, the capacitors and the damping resistor stand in
 
 The area is 2.5 times the 5,000 um² stretch row. The loop with its guard ring takes 56 by 69 um, and the deep n-well spacings (6.3 um between tubs, 4.5 um to the guard ring's n-well) take about a third of it. The three periphery columns each pay about 6.6 um of width for their rings.
 
+### Supply rejection after extraction
+
+The first extracted layout missed the ripple row by a wide margin, while the schematic met it (`signoff sim signoff/divider.toml psr --corner tt`, 0.37 % on the schematic and 3.41 % extracted). The guard rings' n+ rings were strapped in met1 on vdd, and every met2 or met3 signal that left a ring crossed or ran beside that strap. We took the tt psr deck that signoff ran, deleted one extracted coupling capacitor to vdd at a time and ran it again in ngspice:
+
+| Capacitor to vdd removed | Value fF | ripple_pct at tt |
+|---|---|---|
+| none | | 3.42 |
+| d4 (source of the output cascode) | 0.43 | 2.10 |
+| out | 0.18 | 2.69 |
+| in1 (node b) | 1.75 | 2.69 |
+| bd, ibias, d2, d3, r1 | 1.3 to 2.3 each | 3.36 to 3.52 |
+
+Charge injected at d4 or at out reaches the output directly, so 0.1 fF there is worth about 0.4 % of ripple. Node b sets every loop voltage, while the nodes behind the decoupled bias barely matter. We made three changes:
+
+- The n+ ring of every double guard ring is strapped in li only, and vdd reaches it through single contacts at the pins and bridges.
+- Where a signal in met2 or met3 crosses an n-well ring, a vss met1 patch from the p+ ring lies between them (`CellRecipe.shield_rings`).
+- MC4 is placed at the top of its column beside the out pin, and d3 climbs on the loop's p+ ring instead of beside its n-well ring. RD is turned so that in1 enters at its top.
+
+The coupling to vdd then fell to 0.20 fF on d4, 0.02 fF on out and 0.64 fF on in1. The tt ripple fell to 1.35 %, and the whole run gives 1.16 to 1.65 % over the five corners, worst at ss_cold (`signoff run signoff/divider.toml`).
+
 ## Sign-off in CI
 
 `bash .ci/run` on a clean clone of main, with an empty HOME, took 37 s in all on this 8-core machine (venv 21 s, make 1 s, make test 1 s, signoff run 13 s), and its last signoff line was SIGNOFF OPEN. Every open item is listed in `signoff/pending`.
