@@ -1,5 +1,7 @@
 import itertools
 import re
+import tomllib
+from pathlib import Path
 
 import jinja2
 import pytest
@@ -13,7 +15,7 @@ def decks(tmp_path):
 
 
 def test_one_deck_per_template(decks):
-    assert sorted(decks) == ["bias.sp", "dc.sp"]
+    assert sorted(decks) == ["bias.sp", "dc.sp", "mc.sp", "psr.sp", "step.sp", "supply.sp"]
 
 
 def test_every_point_once(decks):
@@ -53,3 +55,54 @@ def test_blank_title_fails(tmp_path):
 def test_no_templates_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         benches.build(tmp_path / "out", folder=tmp_path)
+
+
+def test_mc_points_once(decks):
+    text = decks["mc.sp"]
+    for name, i1, i2 in benches.MC_POINTS:
+        assert text.count(f'echo "{name} = ') == 1
+        block = text.split(f"* POINT {i1} {i2}\n")[1].split("destroy all")[0]
+        assert f"alterparam i1={i1}n\nalterparam i2={i2}n\nreset\nop\n" in block
+        assert f"({i1}e-9*{i2}e-9/30e-9)" in block
+
+
+def pwl_points(text, source):
+    line = re.search(rf"^{source} .* pwl\((.*)\)$", text, re.M).group(1).split()
+    return [(float(time.removesuffix("u")), float(level.removesuffix("n"))) for time, level in zip(line[::2], line[1::2])]
+
+
+def test_step_edges(decks):
+    text = decks["step.sp"]
+    stop = float(re.search(r"^tran \S+ (\S+)u ", text, re.M).group(1))
+    edges = {"Iin1": [], "Iin2": []}
+    for source in edges:
+        points = pwl_points(text, source)
+        assert points[0] == (0, 30)
+        for (start, before), (end, after) in zip(points[1::2], points[2::2]):
+            assert end - start == pytest.approx(0.01)
+            edges[source].append((start, before, after))
+    assert edges["Iin1"] == [(20, 30, 60), (70, 60, 30)]
+    assert edges["Iin2"] == [(120, 30, 60), (170, 60, 30)]
+    times = [20, 70, 120, 170, stop]
+    assert min(later - earlier for earlier, later in zip(times, times[1:])) >= 40
+
+
+def test_psr_resolves_the_sine(decks):
+    text = decks["psr.sp"]
+    assert re.search(r"^Vdd vdd 0 sin\(\{vdd\} 0\.1 1meg\)$", text, re.M)
+    step, stop, maximum = re.search(r"^tran (\S+)n (\S+)u 0 (\S+)n$", text, re.M).groups()
+    assert float(stop) == 40
+    assert float(step) <= 50 and float(maximum) <= 50
+
+
+def test_supply_sweep(decks):
+    assert re.search(r"^dc Vdd 3\.0 3\.6 0\.05$", decks["supply.sp"], re.M)
+
+
+def test_posts_read_what_the_decks_write(decks):
+    config = tomllib.loads((Path(__file__).parents[1] / "signoff" / "divider.toml").read_text())
+    posts = {bench["name"]: bench["post"] for bench in config["bench"] if "post" in bench}
+    assert sorted(posts) == ["psr", "step", "supply"]
+    for name, post in posts.items():
+        assert post.endswith(f"zamtranslinear.measure {name} $SIGNOFF_DIR/{name}.txt")
+        assert f"wrdata {name}.txt iout" in decks[f"{name}.sp"]

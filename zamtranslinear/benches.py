@@ -5,13 +5,88 @@ import jinja2
 
 TEMPLATES = Path(__file__).parent / "templates"
 LEVELS_NA = (5, 10, 30, 60, 100)
+I3_NA = 30
+IBIAS_NA = 30
+
+# MONTE CARLO POINTS
+MC_POINTS = (("ratio", 30, 30), ("ratio_low", 5, 5), ("ratio_high", 100, 100))
+
+# SUPPLY RIPPLE
+PSR_AMPLITUDE_V = 0.1
+PSR_FREQUENCY_MHZ = 1
+PSR_STOP_US = 40
+PSR_WINDOW_US = 5
+PSR_STEP_NS = 5
+
+# SUPPLY SWEEP
+SUPPLY_START_V = 3.0
+SUPPLY_STOP_V = 3.6
+SUPPLY_STEP_V = 0.05
+SUPPLY_NOMINAL_V = 3.3
+
+# INPUT STEPS
+STEP_LOW_NA = 30
+STEP_HIGH_NA = 60
+STEP_LEAD_US = 20
+STEP_SEGMENT_US = 50
+STEP_EDGE_NS = 10
+STEP_WINDOW_US = 5
+STEP_MAX_STEP_NS = 20
+STEP_ORDER = (("i1", STEP_HIGH_NA), ("i1", STEP_LOW_NA), ("i2", STEP_HIGH_NA), ("i2", STEP_LOW_NA))
+
+
+def step_edges():
+    levels = {"i1": STEP_LOW_NA, "i2": STEP_LOW_NA}
+    edges = []
+    for index, (source, level) in enumerate(STEP_ORDER):
+        before = dict(levels)
+        levels[source] = level
+        edges.append({
+            "source": source,
+            "time_us": STEP_LEAD_US + index * STEP_SEGMENT_US,
+            "before": before,
+            "after": dict(levels),
+        })
+    return edges
+
+
+def step_stop_us():
+    return STEP_LEAD_US + len(STEP_ORDER) * STEP_SEGMENT_US
+
+
+def ideal_out_na(levels):
+    return levels["i1"] * levels["i2"] / I3_NA
+
+
+def pwl(source, edges, start_na):
+    points = [(0, start_na)]
+    for edge in edges:
+        if edge["source"] != source:
+            continue
+        points.append((edge["time_us"], edge["before"][source]))
+        points.append((edge["time_us"] + STEP_EDGE_NS / 1000, edge["after"][source]))
+    return " ".join(f"{time:g}u {level}n" for time, level in points)
 
 
 def values():
+    edges = step_edges()
     return {
         "points": [(i1, i2) for i1 in LEVELS_NA for i2 in LEVELS_NA],
-        "i3_na": 30,
-        "ibias_na": 30,
+        "i3_na": I3_NA,
+        "ibias_na": IBIAS_NA,
+        "mc_points": MC_POINTS,
+        "psr_amplitude_v": PSR_AMPLITUDE_V,
+        "psr_frequency_mhz": PSR_FREQUENCY_MHZ,
+        "psr_stop_us": PSR_STOP_US,
+        "psr_step_ns": PSR_STEP_NS,
+        "supply_start_v": SUPPLY_START_V,
+        "supply_stop_v": SUPPLY_STOP_V,
+        "supply_step_v": SUPPLY_STEP_V,
+        "step_low_na": STEP_LOW_NA,
+        "step_i1_pwl": pwl("i1", edges, STEP_LOW_NA),
+        "step_i2_pwl": pwl("i2", edges, STEP_LOW_NA),
+        "step_stop_us": step_stop_us(),
+        "step_max_step_ns": STEP_MAX_STEP_NS,
     }
 
 

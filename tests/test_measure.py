@@ -1,0 +1,276 @@
+import math
+import subprocess
+import sys
+
+import numpy
+import pytest
+
+from zamtranslinear import benches, measure
+from zamtranslinear.measure import MeasureError
+
+NA = 1e-9
+US = 1e-6
+
+
+def write_table(path, header, columns):
+    rows = "\n".join(" ".join(f"{value:.12e}" for value in row) for row in zip(*columns))
+    path.write_text(f" {header}\n{rows}\n")
+    return path
+
+
+# STEP WAVEFORMS
+def step_schedule():
+    return [(edge["time_us"] * US,
+             (edge["before"]["i1"] * NA, edge["before"]["i2"] * NA),
+             (edge["after"]["i1"] * NA, edge["after"]["i2"] * NA))
+            for edge in benches.step_edges()]
+
+
+def single_pole(time, tau, levels=None):
+    """Output of a single pole driven by the ideal output of each edge, from 30 nA."""
+    schedule = step_schedule()
+    levels = levels or [after[0] * after[1] / (benches.I3_NA * NA) for _, _, after in schedule]
+    value = numpy.full_like(time, benches.I3_NA * NA)
+    for (edge, _, _), level in zip(schedule, levels):
+        after = time >= edge
+        start = numpy.interp(edge, time, value)
+        value[after] = level + (start - level) * numpy.exp(-(time[after] - edge) / tau)
+    return value
+
+
+def step_time():
+    stop = benches.step_stop_us() * US
+    return numpy.linspace(0, stop, round(stop / (10 * NA)) + 1)
+
+
+def settle(time, value):
+    return measure.step_settling(time, value, step_schedule(), benches.STEP_SEGMENT_US * US,
+                                 benches.STEP_WINDOW_US * US, 40 * NA, benches.I3_NA * NA)
+
+
+def test_single_pole_against_time_constants():
+    time = step_time()
+    tau = 1 * US
+    rise, fall, rise_again, fall_again = settle(time, single_pole(time, tau))
+
+    # band is 1 % of the final value: ln(50) on the way up, ln(100) on the way down
+    assert rise / tau == pytest.approx(math.log(50), abs=0.01)
+    assert fall / tau == pytest.approx(math.log(100), abs=0.01)
+    assert rise_again == pytest.approx(rise, abs=2 * NA)
+    assert fall_again == pytest.approx(fall, abs=2 * NA)
+
+
+def test_cli_reads_the_bench_schedule(tmp_path):
+    time = step_time()
+    path = write_table(tmp_path / "step.txt", "time iout", [time, single_pole(time, 2 * US)])
+    figures = measure.step_figures(path)
+    assert [name for name, _ in figures] == ["settle_us"] * 4
+    assert figures[1][1] == pytest.approx(2 * math.log(100), abs=0.02)
+
+
+def test_half_step_rule_either_side():
+    time = step_time()
+    ideal = [60 * NA, 30 * NA, 60 * NA, 30 * NA]
+    just_over = [30 * NA + 0.5001 * 30 * NA] + ideal[1:]
+    just_under = [30 * NA + 0.4999 * 30 * NA] + ideal[1:]
+
+    assert len(settle(time, single_pole(time, 1 * US, just_over))) == 4
+    with pytest.raises(MeasureError, match="moved"):
+        settle(time, single_pole(time, 1 * US, just_under))
+
+
+def test_step_the_wrong_way_fails():
+    time = step_time()
+    with pytest.raises(MeasureError, match="moved"):
+        settle(time, single_pole(time, 1 * US, [20 * NA, 30 * NA, 60 * NA, 30 * NA]))
+
+
+def test_unsettled_edge_fails():
+    time = step_time()
+    value = single_pole(time, 1 * US)
+    late = (time > 67 * US) & (time < 68 * US)
+    value[late] *= 1.05
+    with pytest.raises(MeasureError, match="not settled"):
+        settle(time, value)
+
+
+def test_short_waveform_fails():
+    time = step_time()
+    keep = time < 200 * US
+    with pytest.raises(MeasureError, match="span"):
+        settle(time[keep], single_pole(time, 1 * US)[keep])
+
+
+def test_sparse_waveform_fails():
+    time = step_time()[::10]
+    with pytest.raises(MeasureError, match="gap"):
+        settle(time, single_pole(time, 1 * US))
+
+
+# BAND EDGE
+def flat_after(settled_at, final=60 * NA):
+    time = numpy.linspace(0, 40 * US, 4001)
+    value = numpy.where(time < settled_at, final * 0.5, final)
+    return time, value
+
+
+@pytest.mark.parametrize("side", [1, -1])
+def test_hair_outside_the_band_counts(side):
+    time, value = flat_after(2.005 * US)
+    blip = 799
+    value[blip] = 60 * NA * (1 + side * 0.01 * 1.0001)
+    settled = measure.settle_time(time, value, 0.0, 40 * US, 60 * NA)
+    assert time[blip] < settled < time[blip + 1]
+
+
+@pytest.mark.parametrize("side", [1, -1])
+def test_hair_inside_the_band_does_not(side):
+    time, value = flat_after(2.005 * US)
+    blip = 799
+    value[blip] = 60 * NA * (1 + side * 0.01 * 0.9999)
+    settled = measure.settle_time(time, value, 0.0, 40 * US, 60 * NA)
+    assert time[200] < settled < time[201]
+
+
+@pytest.mark.parametrize("early, late", [(0.05, 0.015), (0.015, 0.05)])
+def test_last_excursion_wins_in_either_order(early, late):
+    time, value = flat_after(1.005 * US)
+    value[300:350] = 60 * NA * (1 + early)
+    value[600:650] = 60 * NA * (1 - late)
+    settled = measure.settle_time(time, value, 0.0, 40 * US, 60 * NA)
+    assert time[649] < settled < time[650]
+
+
+def test_never_outside_fails():
+    time = numpy.linspace(0, 40 * US, 4001)
+    value = numpy.full_like(time, 60 * NA)
+    with pytest.raises(MeasureError, match="never leaves"):
+        measure.settle_time(time, value, 0.0, 40 * US, 60 * NA)
+
+
+def test_outside_at_the_end_fails():
+    time, value = flat_after(2.005 * US)
+    value[-1] = 61 * NA
+    with pytest.raises(MeasureError, match="outside the band"):
+        measure.settle_time(time, value, 0.0, 40 * US, 60 * NA)
+
+
+# RIPPLE
+def sine(amplitude=0.3 * NA, stop=40 * US, step=5 * NA):
+    time = numpy.arange(0, stop + step / 2, step)
+    return time, 30 * NA + amplitude * numpy.sin(2 * math.pi * 1e6 * time)
+
+
+def test_known_sine():
+    time, value = sine()
+    assert measure.ripple_pct(time, value, 35 * US, 40 * US, 50 * NA) == pytest.approx(2.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("high, low", [(36 * US, 38 * US), (38 * US, 36 * US)])
+def test_ripple_extremes_in_either_order(high, low):
+    time, value = sine(amplitude=0.0)
+    value[numpy.argmin(abs(time - high))] = 31 * NA
+    value[numpy.argmin(abs(time - low))] = 29.5 * NA
+    assert measure.ripple_pct(time, value, 35 * US, 40 * US, 50 * NA) == pytest.approx(5.0, rel=1e-3)
+
+
+def test_ripple_ignores_what_precedes_the_window():
+    time, value = sine()
+    value[numpy.argmin(abs(time - 34.9 * US))] = 40 * NA
+    assert measure.ripple_pct(time, value, 35 * US, 40 * US, 50 * NA) == pytest.approx(2.0, rel=1e-3)
+
+
+def test_ripple_window_past_the_data_fails():
+    time, value = sine(stop=39 * US)
+    with pytest.raises(MeasureError, match="span"):
+        measure.ripple_pct(time, value, 35 * US, 40 * US, 50 * NA)
+
+
+def test_ripple_unresolved_sine_fails():
+    time, value = sine(step=100 * NA)
+    with pytest.raises(MeasureError, match="gap"):
+        measure.ripple_pct(time, value, 35 * US, 40 * US, 50 * NA)
+
+
+@pytest.mark.parametrize("offset", [30 * NA, 31 * NA])
+def test_ripple_without_output_fails(offset):
+    time, value = sine(amplitude=0.0)
+    with pytest.raises(MeasureError, match="mean"):
+        measure.ripple_pct(time, value - offset, 35 * US, 40 * US, 50 * NA)
+
+
+# SUPPLY SHIFT
+SWEEP = 3.0 + 0.05 * numpy.arange(13)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_shift_extremes_in_either_order(order):
+    value = numpy.full(13, 30 * NA)
+    value[1 if order > 0 else 11] = 30.3 * NA
+    value[11 if order > 0 else 1] = 29.85 * NA
+    assert measure.shift_pct(SWEEP, value, SWEEP, 3.3) == pytest.approx(1.5)
+
+
+def test_shift_normalised_at_nominal():
+    value = numpy.linspace(29 * NA, 31 * NA, 13)
+    value[6] = 25 * NA
+    assert measure.shift_pct(SWEEP, value, SWEEP, 3.3) == pytest.approx(100 * 6 / 25)
+
+
+def test_shift_short_sweep_fails():
+    with pytest.raises(MeasureError, match="sweep"):
+        measure.shift_pct(SWEEP[:12], numpy.full(12, 30 * NA), SWEEP, 3.3)
+
+
+def test_shift_missing_nominal_fails():
+    with pytest.raises(MeasureError, match="3.3"):
+        measure.shift_pct(SWEEP, numpy.full(13, 30 * NA), SWEEP, 3.33)
+
+
+def test_shift_without_output_fails():
+    with pytest.raises(MeasureError, match="output"):
+        measure.shift_pct(SWEEP, numpy.zeros(13), SWEEP, 3.3)
+
+
+# INPUT FILES
+@pytest.mark.parametrize("text, message", [
+    ("", "empty"),
+    (" time iout\n", "rows"),
+    (" time iout\n0 1e-8\n", "rows"),
+    (" time out\n0 1e-8\n1 1e-8\n", "header"),
+    (" time iout\n0 1e-8\n1 garbage\n", "not a number"),
+    (" time iout\n0 1e-8\n1 1e-8 7\n", "columns"),
+    (" time iout\n0 1e-8\n1 nan\n", "finite"),
+    (" time iout\n0 1e-8\n1 1e-8\n1 1e-8\n", "rise"),
+    (" time iout\n0 1e-8\n2 1e-8\n1 1e-8\n", "rise"),
+])
+def test_bad_table_fails(tmp_path, text, message):
+    path = tmp_path / "wave.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError, match=message):
+        measure.read_table(path, ("time", "iout"))
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no such file"):
+        measure.read_table(tmp_path / "absent.txt", ("time", "iout"))
+
+
+@pytest.mark.parametrize("command", sorted(measure.COMMANDS))
+def test_command_fails_without_data(tmp_path, command):
+    result = subprocess.run([sys.executable, "-m", "zamtranslinear.measure", command, str(tmp_path / "absent.txt")],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert " = " not in result.stdout
+
+
+@pytest.mark.parametrize("command", sorted(measure.COMMANDS))
+def test_command_fails_on_garbled_data(tmp_path, command):
+    path = tmp_path / "garbled.txt"
+    path.write_text("Error: no such vector iout\n")
+    assert measure.main([command, str(path)]) == 1
+
+
+def test_command_needs_a_known_name():
+    assert measure.main(["ripple"]) == 2
+    assert measure.main(["nosuch", "file"]) == 2

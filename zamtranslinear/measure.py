@@ -1,0 +1,179 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy
+
+from zamtranslinear import benches
+
+BAND = 0.01
+HALF = 0.5
+
+
+class MeasureError(Exception):
+    pass
+
+
+# WAVEFORM FILES
+def read_table(path, names):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if not lines:
+        raise MeasureError(f"{path}: empty")
+    header = lines[0].split()
+    if header != list(names):
+        raise MeasureError(f"{path}: header {header}, expected {list(names)}")
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(fields)} columns, expected {len(names)}")
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number: {line.strip()}") from None
+        if not all(math.isfinite(value) for value in row):
+            raise MeasureError(f"{path}:{number}: not finite: {line.strip()}")
+        rows.append(row)
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: {len(rows)} data rows")
+
+    columns = numpy.array(rows).T
+    if numpy.any(numpy.diff(columns[0]) <= 0):
+        raise MeasureError(f"{path}: {names[0]} does not rise on every row")
+    return columns
+
+
+def covered(time, start, stop, max_gap):
+    # Tolerate the rounding of the printed time column.
+    slack = 1e-6 * (stop - start)
+    if time[0] > start + slack or time[-1] < stop - slack:
+        raise MeasureError(f"data span {time[0]:.6g} to {time[-1]:.6g} s, needed {start:.6g} to {stop:.6g} s")
+    inside = (time >= start) & (time <= stop)
+    gaps = numpy.diff(numpy.concatenate(([start], time[inside], [stop])))
+    if gaps.max() > max_gap:
+        raise MeasureError(f"a {gaps.max():.3g} s gap between samples in {start:.6g} to {stop:.6g} s")
+
+
+def clipped(time, value, start, stop):
+    inside = (time > start) & (time < stop)
+    grid = numpy.concatenate(([start], time[inside], [stop]))
+    return grid, numpy.interp(grid, time, value)
+
+
+def mean(time, value, start, stop):
+    grid, level = clipped(time, value, start, stop)
+    return float(numpy.sum((level[1:] + level[:-1]) / 2 * numpy.diff(grid)) / (stop - start))
+
+
+# RIPPLE
+def ripple_pct(time, value, start, stop, max_gap):
+    covered(time, start, stop, max_gap)
+    _, level = clipped(time, value, start, stop)
+    average = mean(time, value, start, stop)
+    if average <= 0:
+        raise MeasureError(f"mean output {average:.4g} A in the window")
+    return 100 * (level.max() - level.min()) / average
+
+
+# SUPPLY SHIFT
+def shift_pct(sweep, value, expected, nominal):
+    if len(sweep) != len(expected) or numpy.any(numpy.abs(sweep - expected) > 1e-6):
+        raise MeasureError(f"sweep {list(sweep)} is not {list(expected)}")
+    at_nominal = value[numpy.abs(sweep - nominal) < 1e-6]
+    if len(at_nominal) != 1:
+        raise MeasureError(f"no single sweep point at {nominal} V")
+    if at_nominal[0] <= 0:
+        raise MeasureError(f"output {at_nominal[0]:.4g} A at {nominal} V")
+    return 100 * (value.max() - value.min()) / at_nominal[0]
+
+
+# SETTLING
+def settle_time(time, value, edge, stop, final):
+    band = BAND * abs(final)
+    grid, level = clipped(time, value, edge, stop)
+    deviation = level - final
+    outside = numpy.flatnonzero(numpy.abs(deviation) > band)
+    if len(outside) == 0:
+        raise MeasureError(f"output never leaves the band after the edge at {edge:.6g} s")
+    last = outside[-1]
+    if last == len(grid) - 1:
+        raise MeasureError(f"output outside the band at {stop:.6g} s")
+
+    # Crossing of the band edge on the side where the output last was.
+    limit = math.copysign(band, deviation[last])
+    fraction = (deviation[last] - limit) / (deviation[last] - deviation[last + 1])
+    return grid[last] + fraction * (grid[last + 1] - grid[last]) - edge
+
+
+def step_settling(time, value, edges, segment, window, max_gap, i3):
+    """Settling time of each edge in seconds. edges holds (time, before, after) with the inputs in A."""
+    if edges[0][0] < window:
+        raise MeasureError("no final-value window before the first edge")
+    covered(time, edges[0][0] - window, edges[-1][0] + segment, max_gap)
+    previous = mean(time, value, edges[0][0] - window, edges[0][0])
+
+    times = []
+    for edge, before, after in edges:
+        end = edge + segment
+        final = mean(time, value, end - window, end)
+        expected = after[0] * after[1] / i3 - before[0] * before[1] / i3
+        moved = final - previous
+        if expected == 0 or moved / expected < HALF:
+            raise MeasureError(f"edge at {edge:.6g} s: output moved {moved:.4g} A, expected {expected:.4g} A")
+        settled = settle_time(time, value, edge, end, final)
+        if settled > segment - window:
+            raise MeasureError(f"edge at {edge:.6g} s: not settled before the final-value window")
+        times.append(settled)
+        previous = final
+    return times
+
+
+# COMMANDS
+def step_figures(path):
+    time, value = read_table(path, ("time", "iout"))
+    edges = [(edge["time_us"] * 1e-6,
+              (edge["before"]["i1"] * 1e-9, edge["before"]["i2"] * 1e-9),
+              (edge["after"]["i1"] * 1e-9, edge["after"]["i2"] * 1e-9))
+             for edge in benches.step_edges()]
+    times = step_settling(time, value, edges, benches.STEP_SEGMENT_US * 1e-6, benches.STEP_WINDOW_US * 1e-6,
+                          2 * benches.STEP_MAX_STEP_NS * 1e-9, benches.I3_NA * 1e-9)
+    return [("settle_us", settled * 1e6) for settled in times]
+
+
+def psr_figures(path):
+    time, value = read_table(path, ("time", "iout"))
+    stop = benches.PSR_STOP_US * 1e-6
+    period = 1e-6 / benches.PSR_FREQUENCY_MHZ
+    return [("ripple_pct", ripple_pct(time, value, stop - benches.PSR_WINDOW_US * 1e-6, stop, period / 20))]
+
+
+def supply_figures(path):
+    sweep, value = read_table(path, ("v-sweep", "iout"))
+    count = round((benches.SUPPLY_STOP_V - benches.SUPPLY_START_V) / benches.SUPPLY_STEP_V) + 1
+    expected = benches.SUPPLY_START_V + benches.SUPPLY_STEP_V * numpy.arange(count)
+    return [("shift_pct", shift_pct(sweep, value, expected, benches.SUPPLY_NOMINAL_V))]
+
+
+COMMANDS = {"step": step_figures, "psr": psr_figures, "supply": supply_figures}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[0] not in COMMANDS:
+        print(f"usage: python -m zamtranslinear.measure {'|'.join(COMMANDS)} FILE", file=sys.stderr)
+        return 2
+    try:
+        figures = COMMANDS[argv[0]](argv[1])
+    except MeasureError as error:
+        print(f"measure {argv[0]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
