@@ -1,7 +1,7 @@
 PYTHON = .venv/bin/python
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS = translinear_divider
-SOURCES = $(wildcard zamtranslinear/*.py)
+SOURCES = $(addprefix zamtranslinear/,magic.py rules.py primitives.py cell.py patterns.py devices.py netlist.py)
 export PYTHONPATH := $(CURDIR)
 
 .PHONY: all layouts benches test signoff clean

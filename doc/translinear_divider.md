@@ -183,6 +183,26 @@ Charge injected at d4 or at out reaches the output directly, so 0.1 fF there is 
 
 The coupling to vdd then fell to 0.20 fF on d4, 0.02 fF on out and 0.64 fF on in1. The tt ripple fell to 1.35 %, and the whole run gives 1.16 to 1.65 % over the five corners, worst at ss_cold (`signoff run signoff/divider.toml`).
 
+## Results after extraction
+
+Every figure below is from one `signoff run signoff/divider.toml` on the layout of this note (12,523 um², vss shields in place), on the netlist that Magic extracts from the GDS. Settling lists the worst of the four edges, and mismatch is sigma/mean over 30 samples at tt.
+
+| Corner | error_pct | ripple_pct | settle_us | shift_pct | idd_ua | vin2_min_v | vin3_min_v |
+|---|---|---|---|---|---|---|---|
+| tt | -0.62 to +1.42 | 1.35 | 7.84 | 4e-5 | 0.0900 | 0.389 | 0.287 |
+| ss_cold | -0.74 to +1.54 | 1.65 | 7.46 | 6e-5 | 0.0900 | 0.593 | 0.513 |
+| ss_hot | -1.28 to +0.78 | 1.28 | 8.95 | 4e-5 | 0.0900 | 0.262 | 0.140 |
+| ff_cold | -0.69 to +1.57 | 1.45 | 6.46 | 2e-5 | 0.0900 | 0.540 | 0.461 |
+| ff_hot | -0.62 to +1.06 | 1.16 | 8.83 | 5e-5 | 0.0901 | 0.208 | 0.087 |
+
+| Mismatch figure | sigma/mean |
+|---|---|
+| ratio (30/30 nA) | 0.0208 |
+| ratio_low (5/5 nA) | 0.0206 |
+| ratio_high (100/100 nA) | 0.0213 |
+
+The loop sigma of 2.1 % is below the 2.5 % hand estimate for 140 um² of gate per device. The worst settling edge is the I2 rise at ss_hot, 8.95 us against 10 us, so the extracted tub capacitance left about 10 % of the margin that the schematic study had. The supply shift sits at the solver's numerical floor, which shows only that it is far below 1 %. The two headroom rows are the second review's case and stay open.
+
 ## Sign-off in CI
 
 `bash .ci/run` on a clean clone of main, with an empty HOME, took 37 s in all on this 8-core machine (venv 21 s, make 1 s, make test 1 s, signoff run 13 s), and its last signoff line was SIGNOFF OPEN. Every open item is listed in `signoff/pending`.
