@@ -16,7 +16,7 @@ Before any layout was drawn, we gave the first-release plan and the requirements
      - The divider loop rings and fails the settling row. With 70/2 loop devices at tt and I1 stepping from 60 to 30 nA, Iout falls to about 20 nA, rings with a period near 5 us and needs 13.4 us to stay within 1 % (13.9 us on the I2 edge, 17 to 18 us once 70 to 100 fF of tub capacitance is placed on nodes a and c). The earlier figures timed the first entry into the band and so missed this. No loop of equal devices met settling and mismatch together (40/2 gives 8.3 us and 3.25 %, 70/2 gives 13.9 us and 2.46 %).
      - high
      - Node b is damped to vss by a series resistor and capacitor made of kit devices. An ideal 1 MOhm with 1 pF brings 70/2 to 7.8 us. The probe and the step bench both time the output until it stays inside 1 %, and the sizing study includes the tub capacitance.
-     - Partly. The damping network (RD, 12 segments of res_xhigh_po_0p35, and CD, a 20/6 MOS capacitor) is in the schematic and the layout. The step bench is not written yet, so the row stays in signoff/pending.
+     - The step bench through signoff run at all five corners on the extracted netlist: worst edge 8.95 us (I2 rising, ss_hot) against 10 us.
    * - R2
      - In the filter, the 3:1 PMOS summing diode sees about 0.9 V source-drain while its output sees about 2.7 V. The pfet_g5v0d10v5 output then carries 12 to 23 % extra current, and lengths from 2 to 20 um do not remove it. H reads 10 to 19 % low at tt with 30 nA inputs, and the supply shift is 2.9 to 6.4 % against a 1 % limit.
      - high
