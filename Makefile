@@ -1,36 +1,42 @@
 PYTHON = .venv/bin/python
+VENV = .venv/.installed
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS = translinear_divider
 SOURCES = $(addprefix zamtranslinear/,magic.py rules.py primitives.py cell.py patterns.py devices.py netlist.py)
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all layouts benches test signoff clean
+.PHONY: all layouts benches test signoff datasheet clean
 
 all: layouts benches
 
-$(PYTHON): pyproject.toml
-	python3.11 -m venv .venv
+$(VENV): pyproject.toml
+	test -x $(PYTHON) || python3.11 -m venv .venv
 	$(PYTHON) -m pip install --quiet --no-cache-dir -e .
 	touch $@
 
 layouts: $(CELLS:%=build/gds/%.gds)
 
 # Magic loads an existing .mag before painting, so every build starts from an empty cell.
-build/gds/%.gds: cells/%.py cells/%.spice $(SOURCES) | $(PYTHON)
+build/gds/%.gds: cells/%.py cells/%.spice $(SOURCES) | $(VENV)
 	rm -f build/mag/$*.mag $@
 	$(PYTHON) cells/$*.py build
 	cd build/mag && magic -dnull -noconsole -rcfile $(MAGICRC) ../tcl/$*.tcl > ../$*.magic.log 2>&1 </dev/null
 	@if grep -qi "^error" build/$*.magic.log; then grep -i "^error" build/$*.magic.log; exit 1; fi
 	test -s $@
 
-benches: | $(PYTHON)
+benches: $(VENV)
 	$(PYTHON) -m zamtranslinear.benches build/benches
 
-test: | $(PYTHON)
+test: $(VENV)
 	$(PYTHON) -m pytest -q
 
 signoff: all
 	signoff run signoff/divider.toml
+
+# Reads the last whole signoff run of the same layout from build/signoff/divider.
+datasheet: all
+	signoff sim signoff/divider.toml transfer --corner tt
+	$(PYTHON) -m zamtranslinear.datasheet
 
 clean:
 	rm -rf build

@@ -1,0 +1,2 @@
+include = "tests/cases/datasheet_limits.toml"
+name = "divider"

@@ -42,4 +42,4 @@ Magic, Netgen, ngspice, `signoff` and the SKY130 PDK under `$PDK_ROOT` come with
 | `make` | builds every schematic check, layout (`build/mag`, `build/gds`) and testbench from source |
 | `make test` | runs pytest on the library, placement patterns, netlist reader, bench rendering and the ring check |
 | `make signoff` | runs `signoff run` on each block configuration |
-| `make datasheet` | later work, not available yet: will write the datasheet tables and plots in `doc/` from `spec/table.md` and `spec/values.csv` of the last whole signoff run |
+| `make datasheet` | after `make signoff`, writes `doc/translinear_divider_datasheet.md` and the transfer plot from that run and a transfer bench at tt |
