@@ -51,7 +51,7 @@ Before any layout was drawn, we gave the first-release plan and the requirements
      - Body effect in the native cascodes shifts cb and the output compliance. With the native body on vss, the cascode source is 0.07 V above cb at 27 C and up to 0.09 V below it at ss and -40 C. At cb = 0.9 V, ss, -40 C, 3.0 V and 100 nA inputs, M3 is left with 0.07 V and the error is -4.7 % (-91 % at 0.7 V). A cb made of two stacked diodes ranges from 0.70 V at ff_hot to 1.36 V at ss_cold. With cb at 1.1 V the output needs about 1.4 V, not the 1.0 V first assumed, while the benches held out at 1.2 V.
      - medium
      - The cb replica includes the body effect of the native device, and cb is set to about 1.1 V or more. The benches hold out at 1.5 V, and the datasheet gives the compliance from a sweep.
-     - The dc bench through signoff run on the extracted netlist at ss_cold with 100 nA inputs and out at 1.5 V (-1.28 to +1.57 % over all corners). The compliance sweep is not written yet.
+     - The dc bench through signoff run on the extracted netlist at ss_cold with 100 nA inputs and out at 1.5 V, and the compliance row (1.09 V at ss_cold, 5/5 nA, against 1.5 V), compared once with a hand calculation in the divider's design note.
    * - R9
      - Open items under plan: keys would keep CI failing. A configured block whose bench or layout is missing fails signoff run unless the row is listed under signoff's own key (NAME:spec:ROW), and a plan: row does not open it. Every landing would then fail CI until the whole design was built.
      - medium
@@ -61,7 +61,7 @@ Before any layout was drawn, we gave the first-release plan and the requirements
      - The hot, low-current corner has little margin. 70/2 loop devices at ss, 85 C and 5 nA on both inputs give -4.4 % against the -5 % limit (-3.85 % with 24 um² drain junctions). Scaling S3·S4 by 2 moves that point to +0.9 % but raises the loop sigma from 2.46 % to 2.61 %.
      - medium
      - The divider sizing study chooses between the S3·S4 lever, channel length and current density with every row in view.
-     - The dc bench at ss_hot and ff_hot on the extracted netlist in signoff run (5/5 nA point inside the row). The crossing run is not done yet.
+     - The dc bench at ss_hot and ff_hot on the extracted netlist in signoff run (-1.28 % worst at ss_hot), and the crossing run outside CI (python -m zamtranslinear.crossings).
 
 Second review
 -------------

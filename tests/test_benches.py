@@ -15,7 +15,7 @@ def decks(tmp_path):
 
 
 def test_one_deck_per_template(decks):
-    assert sorted(decks) == ["bias.sp", "dc.sp", "mc.sp", "psr.sp", "step.sp", "supply.sp", "transfer.sp"]
+    assert sorted(decks) == ["bias.sp", "compliance.sp", "dc.sp", "mc.sp", "psr.sp", "step.sp", "supply.sp", "transfer.sp"]
 
 
 def test_every_point_once(decks):

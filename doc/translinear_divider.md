@@ -205,6 +205,37 @@ Every figure below is from one `signoff run signoff/divider.toml` on the layout 
 
 The loop sigma of 2.1 % is below the 2.5 % hand estimate for 140 um² of gate per device. The worst settling edge is the I2 rise at ss_hot, 8.95 us against 10 us, so the extracted tub capacitance left about 10 % of the margin that the schematic study had. The supply shift sits at the solver's numerical floor, which shows only that it is far below 1 %. The two headroom rows are the second review's case and stay open.
 
+## Output compliance
+
+The compliance bench sweeps the out voltage from 0.5 V to vdd in 10 mV steps with the inputs at 30/30, 100/100 and 5/5 nA, and prints the lowest out voltage from which Iout stays within 1 % of its value at vdd - 0.3 V. The project row compliance holds it to 1.5 V, the voltage at which the other benches hold the output (extracted, `signoff run signoff/divider.toml`):
+
+| Corner | 30/30 nA V | 100/100 nA V | 5/5 nA V | vout_min_v |
+|---|---|---|---|---|
+| tt | 0.61 | 0.56 | 0.82 | 0.82 |
+| ss_cold | 0.88 | 0.81 | 1.09 | 1.09 |
+| ss_hot | 0.5 or less | 0.5 or less | 0.67 | 0.67 |
+| ff_cold | 0.83 | 0.77 | 1.05 | 1.05 |
+| ff_hot | 0.5 or less | 0.5 or less | 0.68 | 0.68 |
+
+The 5/5 nA point sets the figure, because its 0.83 nA output leaves d4 highest. By hand, with the probe's VGS tables, the kit's ss threshold shifts and the native's body effect from its model, cb is 0.99 V at tt and 1.46 V at ss_cold (1.007 and 1.499 V simulated) and d4 is 1.07 and 1.36 V (1.08 and 1.40 V simulated). MC4 then leaves saturation at d4 + 4.6 UT, 1.19 V at tt and 1.46 V at ss_cold, where the sweep shows the knee at about 1.1 and 1.4 V. The figure sits about 0.3 V below the knee, because M4 sets the current and Iout falls only with M4's drain conductance once MC4 is in triode. The output therefore works to 1.1 V at every corner, and MC4 keeps the output resistance of a cascode down to about 1.5 V at ss_cold.
+
+## Crossings outside CI
+
+The dc bench at 30/30 nA was run once at the crossings that the five corners leave out, on the extracted netlist (`python -m zamtranslinear.crossings`, which takes signoff's own run decks of the four outer corners and changes their vdd and passive lines):
+
+| Crossing | Process | vdd V | Temp C | Res, cap | error_pct | in2 V | in3 V |
+|---|---|---|---|---|---|---|---|
+| ss_cold_3v6 | ss | 3.6 | -40 | high | -0.112 | 0.673 | 0.673 |
+| ss_hot_3v6 | ss | 3.6 | 85 | high | +0.054 | 0.384 | 0.384 |
+| ff_cold_3v0 | ff | 3.0 | -40 | low | -0.069 | 0.620 | 0.620 |
+| ff_hot_3v0 | ff | 3.0 | 85 | low | +0.262 | 0.331 | 0.331 |
+| ss_cold_rc_low | ss | 3.0 | -40 | low | -0.112 | 0.673 | 0.673 |
+| ss_hot_rc_low | ss | 3.0 | 85 | low | +0.054 | 0.384 | 0.384 |
+| ff_cold_rc_high | ff | 3.6 | -40 | high | -0.069 | 0.620 | 0.620 |
+| ff_hot_rc_high | ff | 3.6 | 85 | high | +0.262 | 0.331 | 0.331 |
+
+The block works at every crossing and meets the error row. The dc point is nearly blind to vdd and to the passives, since RD carries no current and CD is open at dc. The passives set the damping instead, and the step bench was not run at the crossings, so the step row at ss with low resistance and at ff with high resistance is not covered by this table.
+
 ## Sign-off in CI
 
 `bash .ci/run` on a clean clone of main, with an empty HOME, took 37 s in all on this 8-core machine (venv 21 s, make 1 s, make test 1 s, signoff run 13 s), and its last signoff line was SIGNOFF OPEN. Every open item is listed in `signoff/pending`.

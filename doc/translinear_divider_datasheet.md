@@ -21,6 +21,7 @@ The run that made these tables was `signoff run signoff/divider.toml`, and its v
 | area | at most 5000 | 12523 | um2 | the bounding box of translinear_divider | missed (stretch) |
 | lowest in2 pin voltage over the dc points | at least 0.3 | 0.20844 | V | ff_hot | missed |
 | lowest in3 pin voltage over the dc points | at least 0.3 | 0.086655 | V | ff_hot | missed |
+| lowest output voltage within 1 % of the output current, must be at most the 1.5 V at which the dc and mc benches hold out | at most 1.5 | 1.09 | V | ss_cold | met |
 
 ## Figures by corner
 
@@ -40,6 +41,7 @@ Each line is a row of the specification by its name. Where a bench prints a figu
 | bias (uA) | 0.09001 | 0.09001 | 0.09001 | 0.09002 | 0.09005 |
 | in2_headroom (V) | 0.3892 | 0.5931 | 0.262 | 0.5403 | 0.2084 |
 | in3_headroom (V) | 0.2865 | 0.5133 | 0.1401 | 0.4605 | 0.08666 |
+| compliance (V) | 0.82 | 1.09 | 0.67 | 1.05 | 0.68 |
 
 ## Area
 
