@@ -203,7 +203,7 @@ Every figure below is from one `signoff run signoff/divider.toml` on the layout 
 | ratio_low (5/5 nA) | 0.0206 |
 | ratio_high (100/100 nA) | 0.0213 |
 
-The loop sigma of 2.1 % is below the 2.5 % hand estimate for 140 um² of gate per device. The worst settling edge is the I2 rise at ss_hot, 8.95 us against 10 us, so the extracted tub capacitance left about 10 % of the margin that the schematic study had. The supply shift sits at the solver's numerical floor, which shows only that it is far below 1 %. The two headroom rows are the second review's case and stay open.
+The loop sigma of 2.1 % is below the 2.5 % hand estimate for 140 um² of gate per device. The worst settling edge is the I2 rise at ss_hot, 8.95 us against 10 us, so the extracted tub capacitance left about 10 % of the margin that the schematic study had. The supply shift sits at the solver's numerical floor, which shows only that it is far below 1 %. At tt, ngspice's own vecmax and vecmin on signoff's supply deck give 3.98e-5 %, the figure that `zamtranslinear.measure` prints, and the same sweep at reltol = 1e-7 gives 2.8e-5 %. The two headroom rows are the second review's case and stay open.
 
 ## Output compliance
 
