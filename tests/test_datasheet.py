@@ -11,7 +11,7 @@ CONFIG = CASES / "datasheet_config.toml"
 
 
 def lay_out(tmp_path, table="datasheet_table.md", values="datasheet_values.csv", report="datasheet_report.json",
-            log="datasheet_transfer.log", cells="datasheet_cells.spice"):
+            log="datasheet_transfer_run.txt", cells="datasheet_cells.spice"):
     run = tmp_path / "run"
     transfer = tmp_path / "transfer"
     places = [
@@ -118,7 +118,7 @@ def test_partial_run_refused(tmp_path):
 
 
 def test_transfer_cut_short(tmp_path):
-    assert "3 output values, the deck prints 4" in fails(tmp_path, log="datasheet_transfer_cut.log")
+    assert "3 output values, the deck prints 4" in fails(tmp_path, log="datasheet_transfer_cut_run.txt")
 
 
 def test_transfer_on_schematic_refused(tmp_path):

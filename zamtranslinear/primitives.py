@@ -242,9 +242,16 @@ class IsolatedNfet:
 
         # SOURCE TO BOTH RINGS
         source = terms.get("source", "m1")
-        span = Rect(source.x1, ring_outer.y1 + tap_offset, source.x2, source.y2) if not flip else \
-            Rect(source.x1, source.y1, source.x2, ring_outer.y2 - tap_offset)
-        layout.paint("metal1", span)
+        tap_metal = self.tap_width
+        if not flip:
+            well_tie = Rect(source.x1, ring_outer.y1 + tap_offset, source.x2, tap_outer.y1)
+            tie = Rect(source.x1, tap_outer.y1 + tap_metal, source.x2, source.y1)
+        else:
+            well_tie = Rect(source.x1, tap_outer.y2, source.x2, ring_outer.y2 - tap_offset)
+            tie = Rect(source.x1, source.y2, source.x2, tap_outer.y2 - tap_metal)
+        layout.paint("metal1", well_tie)
+        layout.paint("metal1", tie)
+        terms.add("tie", "m1", tie)
         terms.add("ring", "m1", tap_outer)
         terms.add("outline", None, ring_outer)
         return terms
