@@ -5,7 +5,7 @@ CELLS = translinear_divider
 SOURCES = $(addprefix zamtranslinear/,magic.py rules.py primitives.py cell.py patterns.py devices.py netlist.py)
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all layouts benches test signoff datasheet clean
+.PHONY: all layouts benches test ringcheck signoff datasheet clean
 
 all: layouts benches
 
@@ -27,8 +27,11 @@ build/gds/%.gds: cells/%.py cells/%.spice $(SOURCES) | $(VENV)
 benches: $(VENV)
 	$(PYTHON) -m zamtranslinear.benches build/benches
 
-test: $(VENV)
+test: $(VENV) ringcheck
 	$(PYTHON) -m pytest -q
+
+ringcheck: layouts
+	$(PYTHON) checks/ring_check.py build/gds/translinear_divider.gds
 
 signoff: all
 	signoff run signoff/divider.toml

@@ -46,7 +46,7 @@ Before any layout was drawn, we gave the first-release plan and the requirements
      - The ring check could pass with the loop's guard ring removed. Each IsolatedNfet tub already has a closed p+ tap ring inside a closed deep n-well ring, which look like a guard ring. A check that only counts two closed rings around each transistor would still pass without the DoubleGuardRing of the loop.
      - medium
      - The check follows nets and requires a p+ ring on vss inside an n-well ring on vdd. The rings of a tub itself are not counted, and the ring_removed fault removes the loop's own guard ring.
-     - not covered yet
+     - The ring check's tests (tubs only on a source net and on vss, a one-grid-step gap in either ring, a ring on the wrong net, rings nested in the wrong order, a missing or unreadable GDS) and the divider's ring_removed fault in signoff run. A group hidden inside a good outer ring pair is a known miss.
    * - R8
      - Body effect in the native cascodes shifts cb and the output compliance. With the native body on vss, the cascode source is 0.07 V above cb at 27 C and up to 0.09 V below it at ss and -40 C. At cb = 0.9 V, ss, -40 C, 3.0 V and 100 nA inputs, M3 is left with 0.07 V and the error is -4.7 % (-91 % at 0.7 V). A cb made of two stacked diodes ranges from 0.70 V at ff_hot to 1.36 V at ss_cold. With cb at 1.1 V the output needs about 1.4 V, not the 1.0 V first assumed, while the benches held out at 1.2 V.
      - medium

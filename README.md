@@ -40,6 +40,7 @@ Magic, Netgen, ngspice, `signoff` and the SKY130 PDK under `$PDK_ROOT` come with
 | Target | Does |
 |---|---|
 | `make` | builds every schematic check, layout (`build/mag`, `build/gds`) and testbench from source |
-| `make test` | runs pytest on the library, placement patterns, netlist reader, bench rendering and the ring check |
+| `make test` | builds the layout, runs the ring check on it, then pytest on the library, placement patterns, netlist reader, benches, measurements and the ring check |
+| `make ringcheck` | the guard-ring check on the built divider |
 | `make signoff` | runs `signoff run` on each block configuration |
 | `make datasheet` | after `make signoff`, writes `doc/translinear_divider_datasheet.md` and the transfer plot from that run and a transfer bench at tt |

@@ -163,6 +163,14 @@ The cascodes, the bias replica, the capacitors and the damping resistor stand in
 
 The area is 2.5 times the 5,000 um² stretch row. The loop with its guard ring takes 56 by 69 um, and the deep n-well spacings (6.3 um between tubs, 4.5 um to the guard ring's n-well) take about a third of it. The three periphery columns each pay about 6.6 um of width for their rings.
 
+| Attempt | Arrangement | Area um² |
+|---|---|---|
+| 1 | all periphery devices in one column | 20,463 |
+| 2 | three columns: natives and CB, MR1 and MR2, RD and CD (kept) | 12,523 |
+| 3 | natives alone, then MR1, MR2 and CD turned to 6/20, then RD and CB | 12,063, not kept |
+
+The third arrangement gained under 4 %, because the two right-hand columns then grew below the loop, and it left a met1 spacing fault at a ring bridge. The loop with its guard ring alone takes 3,860 um², so the 5,000 um² row would leave about 1,100 um² for the bias replica, two capacitors of 520 um² of gate and the damping resistor with their rings. We see no arrangement of the present circuit that reaches it, and the row stays open.
+
 ### Supply rejection after extraction
 
 The first extracted layout missed the ripple row by a wide margin, while the schematic met it (`signoff sim signoff/divider.toml psr --corner tt`, 0.37 % on the schematic and 3.41 % extracted). The guard rings' n+ rings were strapped in met1 on vdd, and every met2 or met3 signal that left a ring crossed or ran beside that strap. We took the tt psr deck that signoff ran, deleted one extracted coupling capacitor to vdd at a time and ran it again in ngspice:
@@ -235,6 +243,22 @@ The dc bench at 30/30 nA was run once at the crossings that the five corners lea
 | ff_hot_rc_high | ff | 3.6 | 85 | high | +0.262 | 0.331 | 0.331 |
 
 The block works at every crossing and meets the error row. The dc point is nearly blind to vdd and to the passives, since RD carries no current and CD is open at dc. The passives set the damping instead, and the step bench was not run at the crossings, so the step row at ss with low resistance and at ff with high resistance is not covered by this table.
+
+## Planted faults
+
+Each fault is a patch in `tests/faults/` that signoff applies to a copy of the project before it rebuilds with `make`. The same three are planned for the filter.
+
+| Fault | Patch changes | Must fail | Caught by (`signoff run signoff/divider.toml`) |
+|---|---|---|---|
+| double_width | W of every M1 unit doubled in the schematic, the layout follows | spec:error | -52.0 to -48.2 % over 125 points |
+| body_to_ground | M2's p-well tap ring cut from node a and strapped to the loop's vss ring, in the layout recipe only | lvs | in2 lacks one nfet body, vss has one more |
+| ring_removed | the loop's double guard ring drawn into a discarded layout | the project's ring check (`make ringcheck`) | missing p+ ring on vss, for the loop group first |
+
+## Ring check
+
+`checks/ring_check.py` reads the GDS with KLayout, extracts the nets through tap, licon, li, the metals and the n-well, and names them from the met3 pin labels. Every transistor must sit inside a closed, contacted p+ ring on vss, which must sit inside a closed n-well ring on vdd. A ring is closed when the merged layer keeps a hole after necks below the minimum width are cut, so a gap of one 5 nm grid step opens it. A p+ ring that touches deep n-well and an n-well ring over a deep n-well edge belong to a tub and never count. `make test` runs it on the built divider, which gives 4 transistor groups (the loop and the three periphery columns), and its own tests draw small layouts in a temporary folder.
+
+With the ring_removed fault planted, the check names the loop group, and also the three periphery groups, because the vdd and vss pins and the ties between the rings sit on the loop's guard ring. The check has one known miss, kept as an expected failure in its tests: a good outer ring pair hides a group inside it that lacks its own rings, since the check cannot tell which rings a group was meant to have. A filter that wraps its dividers in one outer double ring would need the fault planted on that outer ring.
 
 ## Sign-off in CI
 
