@@ -45,7 +45,7 @@ Sizes are in um (W/L). Each loop device is 78/1.8, with 140 um² of gate like th
 | CD | 0.25 to 0.34 pF | 120 um² of gate, node bd at 0.42 to 1.45 V |
 | CB | about 1.1 pF | 400 um² of gate, cb at 0.67 to 1.50 V |
 
-The MOS capacitors were measured with a 100 kHz .ac of a 20/20 nfet_g5v0d10v5 with its gate swept and drain, source and body on vss. The model gives 2.77 fF/um² at 0.9 V, 2.85 fF/um² at 1.5 V and 2.87 fF/um² at 1.8 V (tt), against 2.98 fF/um² by hand from toxe = 11.6 nm. It falls to 2.1 fF/um² at 0.45 V and 1.3 fF/um² at 0 V (depletion), and ss_cold and ff_hot agree within 0.1 fF/um² above 0.9 V. Both capacitors stay above 0.4 V at every corner, so the gate sits in or near inversion.
+The MOS capacitors were measured with a 100 kHz .ac of a 20/20 nfet_g5v0d10v5 with its gate swept and drain, source and body on vss. The model gives 2.77 fF/um² at 0.9 V, 2.85 fF/um² at 1.5 V and 2.87 fF/um² at 1.8 V (tt), against 2.98 fF/um² from εox/toxe with toxe = 11.6 nm. It falls to 2.1 fF/um² at 0.45 V and 1.3 fF/um² at 0 V (depletion), and ss_cold and ff_hot agree within 0.1 fF/um² above 0.9 V. Both capacitors stay above 0.4 V at every corner, so the gate sits in or near inversion.
 
 ### Loop length
 
@@ -104,7 +104,7 @@ The dc and bias figures come from `signoff sim signoff/divider.toml dc --schemat
 | ff_cold | -0.69 | +1.57 | 0.540 | 0.461 | 0.0900 |
 | ff_hot | -0.93 | +1.06 | 0.208 | 0.087 | 0.0901 |
 
-The bias current is I2 + I3 through MC2 and MC3 plus the 30 nA into ibias, 90 nA by hand. The lowest in2 voltage is at I1 = 5 nA and the lowest in3 voltage at I1 = I2 = 5 nA, where node c is VGS4 at 0.83 nA.
+The bias current is I2 + I3 through MC2 and MC3 plus the 30 nA into ibias, which adds up to 90 nA. The lowest in2 voltage is at I1 = 5 nA and the lowest in3 voltage at I1 = I2 = 5 nA, where node c is VGS4 at 0.83 nA.
 
 Drain-source voltages over the 25 dc points, from the same circuit in a throwaway deck with the signoff corner headers, which gives the same error extremes as signoff. The point named is the one with the lowest value (I1/I2 in nA). M1's drain-source voltage is node b, lowest at 5/5 nA: 0.42 V at ff_hot and 0.53 V at ss_hot.
 
@@ -225,7 +225,7 @@ The compliance bench sweeps the out voltage from 0.5 V to vdd in 10 mV steps wit
 | ff_cold | 0.83 | 0.77 | 1.05 | 1.05 |
 | ff_hot | 0.5 or less | 0.5 or less | 0.68 | 0.68 |
 
-The 5/5 nA point sets the figure, because its 0.83 nA output leaves d4 highest. By hand, with the probe's VGS tables, the kit's ss threshold shifts and the native's body effect from its model, cb is 0.99 V at tt and 1.46 V at ss_cold (1.007 and 1.499 V simulated) and d4 is 1.07 and 1.36 V (1.08 and 1.40 V simulated). MC4 then leaves saturation at d4 + 4.6 UT, 1.19 V at tt and 1.46 V at ss_cold, where the sweep shows the knee at about 1.1 and 1.4 V. The figure sits about 0.3 V below the knee, because M4 sets the current and Iout falls only with M4's drain conductance once MC4 is in triode. The output therefore works to 1.1 V at every corner, and MC4 keeps the output resistance of a cascode down to about 1.5 V at ss_cold.
+The 5/5 nA point sets the figure, because its 0.83 nA output leaves d4 highest. A hand calculation with the probe's VGS tables, the kit's ss threshold shifts and the native's body effect from its model gives cb = 0.99 V at tt and 1.46 V at ss_cold (1.007 and 1.499 V simulated) and d4 = 1.07 and 1.36 V (1.08 and 1.40 V simulated). MC4 then leaves saturation at d4 + 4.6 UT, 1.19 V at tt and 1.46 V at ss_cold, where the sweep shows the knee at about 1.1 and 1.4 V. The figure sits about 0.3 V below the knee, because M4 sets the current and Iout falls only with M4's drain conductance once MC4 is in triode. The output therefore works to 1.1 V at every corner, and MC4 keeps the output resistance of a cascode down to about 1.5 V at ss_cold.
 
 ## Crossings outside CI
 
@@ -262,4 +262,4 @@ With the ring_removed fault planted, the check names the loop group, and also th
 
 ## Sign-off in CI
 
-`bash .ci/run` on a clean clone of main, with an empty HOME, took 37 s in all on this 8-core machine (venv 21 s, make 1 s, make test 1 s, signoff run 13 s), and its last signoff line was SIGNOFF OPEN. Every open item is listed in `signoff/pending`.
+`bash .ci/run` on a clean clone of main, with an empty HOME, took 84 s in all on this 8-core machine: venv 24 s, make 1 s, make test 9 s (the ring check on the built layout and 360 tests) and signoff run 50 s (DRC, LVS, extraction, the 12 rows at five corners and the three faults). Its last signoff line was SIGNOFF OPEN, and every open item is listed in `signoff/pending`.
