@@ -91,6 +91,7 @@ def build(build_dir):
     # PERIPHERY COLUMNS, EACH WITH ITS CHANNEL ON THE LEFT AND ITS OWN GUARD RING
     left = outline
     rings = [ring_terms]
+    column_of = {}                              # device -> (channel tracks, its ring's terminals)
     strips = {}
     resistor_terms = None
     for devices, nets in COLUMNS:
@@ -124,17 +125,14 @@ def build(build_dir):
             y = box.y1 - 2.0
         guard = DoubleGuardRing(extent, gap=1.0, spacing=0.6)
         found = guard.draw(layout)
-        found.add("tracks", None, channel)
         rings.append(found)
         for name in devices:
-            found.add("member", None, name)
+            column_of[name] = (channel, found)
         left = guard.outline
 
     def channel_of(name):
-        for found in rings[1:]:
-            if name in [rect for _, rect in found.shapes["member"]]:
-                return found.get("tracks"), found.get("vss", "m1"), found.get("vdd", "li")
-        raise KeyError(name)
+        channel, found = column_of[name]
+        return channel, found.get("vss", "m1"), found.get("vdd", "li")
 
     cell.stub_m2("d2", drain("M2"), "right", channel_of("MC2")[0]["d2"])
     cell.stub_m2("d4", drain("M4"), "right", channel_of("MC4")[0]["d4"])
@@ -187,7 +185,7 @@ def build(build_dir):
     cell.stub_m1("bd", resistor_terms.get("end", "m1"), "left", tracks_rd["bd"], at="low")
 
     # RINGS TOGETHER
-    for index, (inner, outer) in enumerate(zip(rings, rings[1:])):
+    for inner, outer in zip(rings, rings[1:]):
         inner_vdd, outer_vdd = inner.get("vdd", "li"), outer.get("vdd", "li")
         inner_vss, outer_vss = inner.get("vss", "m1"), outer.get("vss", "m1")
         low = max(inner_vdd.y1, outer_vdd.y1) + 1.0
