@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import math
 import sys
 import traceback
 from dataclasses import dataclass, field
@@ -177,12 +178,13 @@ def inner_point(polygon, dbu):
 
 def closed_rings(shapes, width, dbu):
     """Polygons of shapes that still have a hole once every neck narrower than width is cut."""
-    trim = max(int(round(width / 2 / dbu)) - 1, 0)
-    opened = shapes.sized(-trim).sized(trim)
+    # Trim in half units: a whole-unit trim cannot cut a neck one unit under an even width and keep one at it.
+    least = math.ceil(round(width / dbu, 6))       # narrowest neck kept, in units
+    opened = shapes.transformed(db.ICplxTrans(2.0)).sized(1 - least).sized(least - 1)
     # Touching corners must not close a ring, so merge with minimum coherence.
     opened.min_coherence = True
     opened.merge()
-    return [polygon for polygon in opened.each() if polygon.holes()]
+    return [polygon.transformed(db.ICplxTrans(0.5)) for polygon in opened.each() if polygon.holes()]
 
 
 def filled_holes(polygon):

@@ -1,6 +1,7 @@
 import math
 import subprocess
 import sys
+from pathlib import Path
 
 import numpy
 import pytest
@@ -8,7 +9,9 @@ import pytest
 from zamtranslinear import benches, measure
 from zamtranslinear.measure import MeasureError
 
+CASES = Path(__file__).parent / "cases"
 NA = 1e-9
+NS = 1e-9
 US = 1e-6
 
 
@@ -48,6 +51,17 @@ def settle(time, value):
                                  benches.STEP_WINDOW_US * US, 40 * NA, benches.I3_NA * NA)
 
 
+def two_slope(time, schedule, knee, flat):
+    """Straight to 4 % of each step at knee after the edge, then straight to the level at flat."""
+    value = numpy.full_like(time, schedule[0][1][0] * schedule[0][1][1] / (benches.I3_NA * NA))
+    for edge, _, after in schedule:
+        level = after[0] * after[1] / (benches.I3_NA * NA)
+        start = numpy.interp(edge, time, value)
+        share = numpy.interp(time - edge, [0, knee, flat], [1, 0.04, 0])
+        value[time >= edge] = (level + (start - level) * share)[time >= edge]
+    return value
+
+
 def test_single_pole_against_time_constants():
     time = step_time()
     tau = 1 * US
@@ -66,6 +80,29 @@ def test_cli_reads_the_bench_schedule(tmp_path):
     figures = measure.step_figures(path)
     assert [name for name, _ in figures] == ["settle_us"] * 4
     assert figures[1][1] == pytest.approx(2 * math.log(100), abs=0.02)
+
+
+# The band is 2 % of a 30 nA rise and 1 % of a 30 nA fall, so the output crosses it halfway and three
+# quarters along the slow slope, 7 ns past a sample. The trace is written at run time because the bench's
+# 205 us at 40 ns spacing needs over 5000 rows.
+def test_step_figures_between_samples(tmp_path):
+    time = step_time()
+    value = two_slope(time, step_schedule(), 1.007 * US, 2.007 * US)
+    path = write_table(tmp_path / "step.txt", "time iout", [time, value])
+    expected = [1.507, 1.757, 1.507, 1.757]
+    assert measure.step_figures(path) == [("settle_us", pytest.approx(settled, abs=1e-4)) for settled in expected]
+
+
+@pytest.mark.parametrize("share, fails", [(0.5001, False), (0.4999, True)])
+def test_step_figures_half_step_rule(tmp_path, share, fails):
+    time = step_time()
+    levels = [30 * NA + share * 30 * NA, 30 * NA, 60 * NA, 30 * NA]
+    path = write_table(tmp_path / "step.txt", "time iout", [time, single_pole(time, 1 * US, levels)])
+    if fails:
+        with pytest.raises(MeasureError, match="edge at 2e-05 s: output moved"):
+            measure.step_figures(path)
+    else:
+        assert len(measure.step_figures(path)) == 4
 
 
 def test_half_step_rule_either_side():
@@ -105,6 +142,46 @@ def test_sparse_waveform_fails():
     time = step_time()[::10]
     with pytest.raises(MeasureError, match="gap"):
         settle(time, single_pole(time, 1 * US))
+
+
+# SHORT SCHEDULE
+SHORT_EDGES = [(2 * US, (30 * NA, 30 * NA), (60 * NA, 30 * NA)),
+               (6 * US, (60 * NA, 30 * NA), (30 * NA, 30 * NA))]
+
+
+def settle_case():
+    time = numpy.linspace(0, 10 * US, 41)
+    return time, two_slope(time, SHORT_EDGES, 0.55 * US, 1.55 * US)
+
+
+def settle_short(time, value, window=1 * US):
+    return measure.step_settling(time, value, SHORT_EDGES, 4 * US, window, 0.3 * US, 30 * NA)
+
+
+def short_case():
+    return measure.read_table(CASES / "measure_settle.txt", ("time", "iout"))
+
+
+def test_settling_between_samples():
+    rise, fall = settle_short(*short_case())
+    assert rise == pytest.approx(1.05 * US, abs=0.1 * NS)
+    assert fall == pytest.approx(1.30 * US, abs=0.1 * NS)
+
+
+@pytest.mark.parametrize("window, fails", [(2 * US, False), (2.01 * US, True)])
+def test_final_value_window_before_the_first_edge(window, fails):
+    if fails:
+        with pytest.raises(MeasureError, match="no final-value window"):
+            settle_short(*short_case(), window)
+    else:
+        assert len(settle_short(*short_case(), window)) == 2
+
+
+def test_data_must_reach_back_a_window_before_the_first_edge():
+    time, value = short_case()
+    keep = time >= 1.25 * US
+    with pytest.raises(MeasureError, match="span"):
+        settle_short(time[keep], value[keep])
 
 
 # BAND EDGE
@@ -159,6 +236,28 @@ def test_outside_at_the_end_fails():
 def sine(amplitude=0.3 * NA, stop=40 * US, step=5 * NA):
     time = numpy.arange(0, stop + step / 2, step)
     return time, 30 * NA + amplitude * numpy.sin(2 * math.pi * 1e6 * time)
+
+
+def psr_case():
+    """The bench's ripple window with 0.3 nA at 1 MHz on 30 nA, every 25 ns."""
+    index = numpy.arange(201)
+    time = (benches.PSR_STOP_US - benches.PSR_WINDOW_US) * US + index * 25 * NS
+    return time, 30 * NA + 0.3 * NA * numpy.sin(2 * math.pi * index / 40)
+
+
+def test_psr_figures_known_ripple():
+    assert measure.psr_figures(CASES / "measure_psr.txt") == [("ripple_pct", pytest.approx(2.0, rel=1e-6))]
+
+
+@pytest.mark.parametrize("dropped", [(2, 3), (3, 2)])
+def test_psr_reports_the_widest_gap(tmp_path, dropped):
+    time, value = psr_case()
+    keep = numpy.ones(len(time), dtype=bool)
+    keep[40:40 + dropped[0]] = False
+    keep[120:120 + dropped[1]] = False
+    path = write_table(tmp_path / "psr.txt", "time iout", [time[keep], value[keep]])
+    with pytest.raises(MeasureError, match="a 1e-07 s gap"):
+        measure.psr_figures(path)
 
 
 def test_known_sine():
@@ -217,6 +316,28 @@ def test_shift_normalised_at_nominal():
     assert measure.shift_pct(SWEEP, value, SWEEP, 3.3) == pytest.approx(100 * 6 / 25)
 
 
+def test_supply_figures_known_shift():
+    assert measure.supply_figures(CASES / "measure_supply.txt") == [("shift_pct", pytest.approx(0.6))]
+
+
+@pytest.mark.parametrize("name", ["measure_supply_extra_point.txt", "measure_supply_missing_point.txt"])
+def test_supply_sweep_of_wrong_length_fails(name):
+    with pytest.raises(MeasureError, match="is not"):
+        measure.supply_figures(CASES / name)
+
+
+# print rounding of the sweep column
+@pytest.mark.parametrize("error, fails", [(0.9e-6, False), (-0.9e-6, False), (1.1e-6, True), (-1.1e-6, True)])
+def test_sweep_point_tolerance(error, fails):
+    sweep = SWEEP.copy()
+    sweep[3] += error
+    if fails:
+        with pytest.raises(MeasureError, match="sweep"):
+            measure.shift_pct(sweep, numpy.full(13, 30 * NA), SWEEP, 3.3)
+    else:
+        assert measure.shift_pct(sweep, numpy.full(13, 30 * NA), SWEEP, 3.3) == 0
+
+
 def test_shift_short_sweep_fails():
     with pytest.raises(MeasureError, match="sweep"):
         measure.shift_pct(SWEEP[:12], numpy.full(12, 30 * NA), SWEEP, 3.3)
@@ -251,6 +372,19 @@ def test_bad_table_fails(tmp_path, text, message):
         measure.read_table(path, ("time", "iout"))
 
 
+def test_first_data_row_is_line_two(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text(" time iout\n0 garbage\n1 1e-8\n2 1e-8\n")
+    with pytest.raises(MeasureError, match="wave.txt:2: not a number"):
+        measure.read_table(path, ("time", "iout"))
+
+
+# measure_psr.txt and measure_settle.txt were written once by write_table from these generators.
+@pytest.mark.parametrize("name, generator", [("measure_psr.txt", psr_case), ("measure_settle.txt", settle_case)])
+def test_cases_match_their_generators(name, generator):
+    numpy.testing.assert_allclose(measure.read_table(CASES / name, ("time", "iout")), generator(), rtol=1e-10)
+
+
 def test_missing_table_fails(tmp_path):
     with pytest.raises(MeasureError, match="no such file"):
         measure.read_table(tmp_path / "absent.txt", ("time", "iout"))
@@ -269,6 +403,11 @@ def test_command_fails_on_garbled_data(tmp_path, command):
     path = tmp_path / "garbled.txt"
     path.write_text("Error: no such vector iout\n")
     assert measure.main([command, str(path)]) == 1
+
+
+def test_command_error_names_the_bench(capsys):
+    assert measure.main(["supply", str(CASES / "measure_supply_missing_point.txt")]) == 1
+    assert capsys.readouterr().err.startswith("measure supply: sweep")
 
 
 def test_command_needs_a_known_name():

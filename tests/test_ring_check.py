@@ -1,4 +1,5 @@
 import importlib.util
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -8,6 +9,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "checks" / "ring_check.py"
+CASES = Path(__file__).parent / "cases"
 DIVIDER = ROOT / "build" / "gds" / "translinear_divider.gds"
 
 spec = importlib.util.spec_from_file_location("ring_check", SCRIPT)
@@ -21,6 +23,9 @@ LAYER = {"dnwell": (64, 18), "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44
 TAP = 0.29
 WELL = 1.43
 GRID = 0.005
+VSS_CONTACT = (-3.0 + TAP / 2, 0.0)                            # of guarded()
+VDD_CONTACT = (6.0 - (WELL - TAP) / 2 - TAP / 2, 0.0)
+PINS = [(67, 5), (67, 16), (68, 5), (68, 16), (69, 5), (69, 16), (70, 5), (70, 16)]
 OK = "each inside a p+ ring on vss inside an n-well ring on vdd"
 
 
@@ -28,9 +33,9 @@ OK = "each inside a p+ ring on vss inside an n-well ring on vdd"
 class Sketch:
     """Rings, tubs and transistors drawn flat; pads of one net are joined by a met2 bus above."""
 
-    def __init__(self):
+    def __init__(self, dbu=0.001):
         self.layout = db.Layout()
-        self.layout.dbu = 0.001
+        self.layout.dbu = dbu
         self.top = self.layout.create_cell("top")
         self.nodes = {}
 
@@ -93,6 +98,12 @@ class Sketch:
         self.n_ring(4.4, well or source, x, y)
         self.p_ring(2.5, source, x, y)
 
+    def relabel(self, *labels):
+        """Pad texts replaced by (text, layer, point) labels."""
+        self.top.clear(self.layout.layer(*LAYER["label"]))
+        for text, layer, (x, y) in labels:
+            self.top.shapes(self.layout.layer(*layer)).insert(db.DText(text, db.DTrans(x, y)))
+
     def supplies(self, x=30.0, y=0.0):
         self.pad("vdd", x, y)
         self.pad("vss", x + 2.0, y)
@@ -109,6 +120,19 @@ class Sketch:
         path = Path(folder) / name
         self.layout.write(str(path))
         return path
+
+
+def necked(folder, dbu, kind, neck):
+    """A guarded transistor whose p+ or n-well ring is cut at the bottom and bridged by a neck that high."""
+    sketch = Sketch(dbu)
+    sketch.transistor()
+    sketch.p_ring(3.0, "vss", gap=0.2 if kind == "p" else 0.0)
+    sketch.n_ring(6.0, "vdd", gap=0.2 if kind == "n" else 0.0)
+    if kind == "p":
+        sketch.box("tap", -0.2, -3.0, 0.2, -3.0 + neck)
+    else:
+        sketch.box("nwell", -0.2, -6.0, 0.2, -6.0 + neck)
+    return sketch.write(folder)
 
 
 def problems(path):
@@ -198,6 +222,20 @@ def test_p_ring_closed_by_a_sliver_fails(tmp_path):
     sketch.box("tap", -0.06, -3.0, 0.06, -3.0 + GRID)
     sketch.n_ring(6.0, "vdd")
     assert problems(sketch.write(tmp_path)) == [(1, ring_check.MISSING_P)]
+
+
+@pytest.mark.parametrize("dbu, kind, neck", [(0.001, "p", 0.145), (0.001, "p", 0.149), (0.005, "p", 0.145),
+                                             (0.1, "p", 0.1), (0.001, "n", 0.835), (0.001, "n", 0.839),
+                                             (0.005, "n", 0.835), (0.1, "n", 0.8)])
+def test_neck_under_minimum_width_opens_ring(tmp_path, dbu, kind, neck):
+    expected = ring_check.MISSING_P if kind == "p" else ring_check.MISSING_N
+    assert problems(necked(tmp_path, dbu, kind, neck)) == [(1, expected)]
+
+
+@pytest.mark.parametrize("dbu, kind, neck", [(0.001, "p", 0.15), (0.005, "p", 0.15), (0.1, "p", 0.2),
+                                             (0.001, "n", 0.84), (0.005, "n", 0.84), (0.1, "n", 0.9)])
+def test_neck_at_minimum_width_keeps_ring_closed(tmp_path, dbu, kind, neck):
+    assert problems(necked(tmp_path, dbu, kind, neck)) == []
 
 
 # NETS AND CONTACTS
@@ -339,8 +377,17 @@ def test_unreadable_file_exits_2(tmp_path, garble):
     path.write_bytes(content[garble])
     done = run(path)
     assert done.returncode == 2
-    assert "cannot read" in done.stderr
+    assert done.stderr.startswith(f"ring check: cannot read {path}: ")
     assert done.stdout == ""
+
+
+def test_one_line_read_error_names_the_file():
+    path = CASES / "ring_garbled.txt"
+    with pytest.raises(RuntimeError) as raw:
+        db.Layout().read(str(path))
+    assert len(str(raw.value).splitlines()) == 1
+    with pytest.raises(ring_check.RingCheckError, match=f"^cannot read {re.escape(str(path))}: "):
+        ring_check.check(path)
 
 
 def test_layout_without_transistor_exits_2(tmp_path):
@@ -363,6 +410,28 @@ def test_missing_supply_label_exits_2(tmp_path, missing):
     with pytest.raises(ring_check.RingCheckError, match=f"no {missing} label"):
         ring_check.check(path)
     assert run(path).returncode == 2
+
+
+@pytest.mark.parametrize("layer", PINS, ids=str)
+def test_supply_labels_on_every_pin_layer_are_taken(tmp_path, layer):
+    sketch = Sketch()
+    sketch.guarded()
+    sketch.relabel(("vss", layer, VSS_CONTACT), ("vdd", layer, VDD_CONTACT))
+    assert problems(sketch.write(tmp_path)) == []
+
+
+@pytest.mark.parametrize("layer", PINS + [(68, 20)], ids=str)
+def test_vdd_label_over_met1_only_is_taken_from_met1_layers(tmp_path, layer):
+    sketch = Sketch()
+    sketch.guarded()
+    sketch.box("met1", VDD_CONTACT[0], -0.15, 9.0, 0.15)
+    sketch.relabel(("vss", (70, 5), VSS_CONTACT), ("vdd", layer, (8.5, 0.0)))
+    path = sketch.write(tmp_path)
+    if layer in [(68, 5), (68, 16)]:
+        assert problems(path) == []
+    else:
+        with pytest.raises(ring_check.RingCheckError, match="no vdd label"):
+            ring_check.check(path)
 
 
 def test_label_off_metal_names_nothing(tmp_path):

@@ -256,7 +256,7 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 
 ## Ring check
 
-`checks/ring_check.py` reads the GDS with KLayout, extracts the nets through tap, licon, li, the metals and the n-well, and names them from the met3 pin labels. Every transistor must sit inside a closed, contacted p+ ring on vss, which must sit inside a closed n-well ring on vdd. A ring is closed when the merged layer keeps a hole after necks below the minimum width are cut, so a gap of one 5 nm grid step opens it. A p+ ring that touches deep n-well and an n-well ring over a deep n-well edge belong to a tub and never count. `make test` runs it on the built divider, which gives 4 transistor groups (the loop and the three periphery columns), and its own tests draw small layouts in a temporary folder.
+`checks/ring_check.py` reads the GDS with KLayout, extracts the nets through tap, licon, li, the metals and the n-well, and names them from the supply labels on li, met1, met2 or met3. Every transistor must sit inside a closed, contacted p+ ring on vss, which must sit inside a closed n-well ring on vdd. A ring is closed when the merged layer keeps a hole after necks below the minimum width are cut, so a gap of one 5 nm grid step opens it. The shapes are trimmed on a grid of half a database unit, so that a neck one unit under the minimum width opens the ring and a neck at the minimum keeps it closed, whatever the unit of the GDS. A p+ ring that touches deep n-well and an n-well ring over a deep n-well edge belong to a tub and never count. `make test` runs it on the built divider, which gives 4 transistor groups (the loop and the three periphery columns), and its own tests draw small layouts in a temporary folder.
 
 With the ring_removed fault planted, the check names the loop group, and also the three periphery groups, because the vdd and vss pins and the ties between the rings sit on the loop's guard ring. The check has one known miss, kept as an expected failure in its tests: a good outer ring pair hides a group inside it that lacks its own rings, since the check cannot tell which rings a group was meant to have. A filter that wraps its dividers in one outer double ring would need the fault planted on that outer ring.
 
