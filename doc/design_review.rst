@@ -85,10 +85,50 @@ A second review of the plan read the plan and the specification without simulati
    * - S2
      - Pin in3 of the divider falls to 0.087 V at ff_hot and 0.140 V at ss_hot with I1 = I2 = 5 nA, because node c is the gate of M4 at 0.83 nA. A real sink needs more, while the bench's ideal sink works at any voltage. Pin in2 falls to 0.208 V at ff_hot.
      - medium
-     - Still open. The dc bench prints the lowest in2 and in3 voltages and the project rows in2_headroom and in3_headroom hold them to 0.3 V. Both miss at the hot corners and are listed in signoff/pending. Lifting the sources of M1 and M4 would raise the loop and the cascode bias at ss_cold, where the output at 1.5 V has about 0.13 V to spare.
-     - signoff run, rows in2_headroom and in3_headroom (open)
+     - The sources and tubs of M1 and M4 sit on a lift node vl, held by a flipped voltage follower whose level is the difference of two gate-source voltages at a fixed current-density ratio, so it grows with temperature. The replica carries the same lift through MR2, and the output cascode takes its gate from the lifted replica node vr. The dc bench prints the lowest in2 and in3 voltages and the project rows in2_headroom and in3_headroom hold them to 0.3 V.
+     - signoff run, rows in2_headroom and in3_headroom on the extracted netlist with tub leakage (figures in the divider's design note)
    * - S3
      - In the filter, node c of the fourth divider is lowest when the S mirror carries its largest current, so the mirror may leave saturation at ff_hot with all inputs at 5 nA. With the standalone divider's sizes node c sits at 0.36 V there.
      - medium
      - Not built yet. The rule (lift the joined sources of M1 and M4 of the fourth divider when the mirror needs it) is in the filter's note, and the case is a plan: row in signoff/pending.
      - not covered yet
+
+Review of the filter plan
+-------------------------
+
+A fresh reviewer read the requirements and the plan with the built divider's figures, and searched the changed parts (the source lift, junction leakage and the whole filter) at schematic level. The findings are recorded in *Review of the filter plan after the first landing*. T5 bears on the divider and is closed with the lifted divider. The others concern the harmonic-mean filter, which is not built yet, and stay open until its schematic and layout land.
+
+.. list-table:: Findings of the review of the filter plan
+   :header-rows: 1
+   :widths: 6 40 8 34 12
+
+   * - Label
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - A mirror in the sum path cannot meet the sigma aim and settling together. At the binding mismatch point (all x = 100 nA) the mirrors carry 27 nA, and at ss_cold with x = 5 nA they must fit under 2.6 V, which rules out strong inversion. At a 2.5 % total the two mirrors need 1,430 and 495 um² and settle in 18.7 and 22.3 us.
+     - high
+     - No mirror in the sum path. The reciprocal outputs sink directly into node c of the fourth divider, with output cascodes biased low enough to comply down to node c, and the fourth divider is lifted so that node c clears that compliance.
+     - not covered yet (filter)
+   * - T2
+     - One cb capacitor for four cores quadruples the cascode-bias ripple. With one 1.1 pF CB for four cores, a core's output ripple at 1 MHz goes from 0.37 % to 0.89 % at tt and from 0.50 % to 1.10 % at ss_cold before extraction.
+     - high
+     - Each core carries its own CB on the shared cb net, and only the replicas are shared. The divider's core cell now holds CB, so every core placed in the filter brings its own.
+     - the divider's core cell (CB inside translinear_core); the filter's psr bench is not built yet
+   * - T3
+     - Node c of the fourth divider sits at 0.158 to 0.210 V at ff_hot with 540 nA into in3, not 0.36 V, and its lift cannot share the replica of the reciprocal dividers.
+     - medium
+     - The fourth divider gets a bias cell of its own carrying its lift. The divider's bias cell is a separate Magic cell, so the filter can place a second one.
+     - not covered yet (filter)
+   * - T4
+     - The native follower of the quiet rail puts 5 to 9 mV of a 200 mV peak-to-peak supply ripple on vq, and vq cannot reach 2.6 V at ss_cold.
+     - medium
+     - The vq target keeps the feed saturated at ss_cold under full load, each PMOS copy is cascoded and gated from a reference on vq, and the vq ripple is budgeted from the output ripple it causes.
+     - not covered yet (filter)
+   * - T5
+     - One tub for M1 and M4 breaks the loop's centroid rule, because M2 and M3 then sit in tubs of their own at least a tub pitch apart.
+     - medium
+     - The loop keeps four tubs in the 2 x 2 pattern. The tubs of M1 and M4 sit on the lift node vl, and their n+ rings are joined in metal over the loop's central channel.
+     - the placement pattern tests (centroid difference zero for every loop pattern), and LVS of the rebuilt divider in signoff run

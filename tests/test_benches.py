@@ -1,5 +1,9 @@
 import itertools
+import math
+import os
 import re
+import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
@@ -7,11 +11,20 @@ import jinja2
 import pytest
 
 from zamtranslinear import benches
+from zamtranslinear.netlist import read_subckt
+
+CASES = Path(__file__).parent / "cases"
+GOOD_NODES = ["xdut.xcore.vl", "xdut.xcore.vl", "in2", "in3", "xdut.vr"]
 
 
 @pytest.fixture
-def decks(tmp_path):
-    return {path.name: path.read_text() for path in benches.build(tmp_path)}
+def tubs():
+    return benches.read_tubs(CASES / "tubs_good.txt")
+
+
+@pytest.fixture
+def decks(tmp_path, tubs):
+    return {path.name: path.read_text() for path in benches.build(tmp_path, tubs)}
 
 
 def test_one_deck_per_template(decks):
@@ -40,21 +53,21 @@ def test_inputs_not_on_vdd(decks):
         assert not any("vdd" in line.split()[1:3] for line in sources)
 
 
-def test_undefined_variable_fails(tmp_path):
+def test_undefined_variable_fails(tmp_path, tubs):
     (tmp_path / "broken.sp.j2").write_text("broken bench\nV1 a 0 {{ no_such_value }}\n.end\n")
     with pytest.raises(jinja2.UndefinedError):
-        benches.build(tmp_path / "out", folder=tmp_path)
+        benches.build(tmp_path / "out", tubs, folder=tmp_path)
 
 
-def test_blank_title_fails(tmp_path):
+def test_blank_title_fails(tmp_path, tubs):
     (tmp_path / "untitled.sp.j2").write_text("\nV1 a 0 1\n.end\n")
     with pytest.raises(ValueError):
-        benches.build(tmp_path / "out", folder=tmp_path)
+        benches.build(tmp_path / "out", tubs, folder=tmp_path)
 
 
-def test_no_templates_fails(tmp_path):
+def test_no_templates_fails(tmp_path, tubs):
     with pytest.raises(FileNotFoundError):
-        benches.build(tmp_path / "out", folder=tmp_path)
+        benches.build(tmp_path / "out", tubs, folder=tmp_path)
 
 
 def test_mc_points_once(decks):
@@ -106,3 +119,214 @@ def test_posts_read_what_the_decks_write(decks):
     for name, post in posts.items():
         assert post.endswith(f"zamtranslinear.measure {name} $SIGNOFF_DIR/{name}.txt")
         assert f"wrdata {name}.txt iout" in decks[f"{name}.sp"]
+
+
+# TUB FILE
+
+def test_good_file_reads_every_line(tubs):
+    assert [(tub.net, tub.node, tub.area_um2, tub.perimeter_um) for tub in tubs] == [
+        ("xcore.vl", "xdut.xcore.vl", 441.8, 85.6),
+        ("xcore.vl", "xdut.xcore.vl", 441.8, 85.6),
+        ("in2", "in2", 441.8, 85.6),
+        ("in3", "in3", 441.8, 85.6),
+        ("vr", "xdut.vr", 300.2, 70.4),
+    ]
+
+
+def test_port_map_follows_the_schematic(decks):
+    ports = read_subckt(benches.SCHEMATIC, benches.DUT).ports
+    assert ports == ["in1", "in2", "in3", "ibias", "out", "vdd", "vss"]
+    assert [benches.bench_node(port) for port in ports[:-1]] == list(benches.DUT_NODES[:-1])
+    assert benches.DUT_NODES[-1] == "0"
+    for text in decks.values():
+        assert re.findall(r"^Xdut (.*) translinear_divider$", text, re.M) == [" ".join(benches.DUT_NODES)]
+
+
+@pytest.mark.parametrize("net, node", [
+    ("in2", "in2"), ("IN3", "in3"), ("ibias", "ibias"), ("out", "out"), ("vdd", "vdd"),
+    ("vr", "xdut.vr"), ("ib", "xdut.ib"), ("xcore.vl", "xdut.xcore.vl"), ("Xcore.d4", "xdut.xcore.d4"),
+    ("xbias.r1", "xdut.xbias.r1"), ("xcore.in2", "in2"), ("xcore.vr", "xdut.vr"), ("xbias.ib", "xdut.ib"),
+])
+def test_net_maps_to_its_bench_node(net, node):
+    assert benches.bench_node(net) == node
+
+
+@pytest.mark.parametrize("net, node", [
+    ("xouter.xinner.out", "xdut.xouter.xinner.out"),
+    ("xouter.xinner.q", "xdut.xouter.m"),
+    ("xouter.xinner.p", "in2"),
+    ("xouter.b", "xdut.mid"),
+    ("mid", "xdut.mid"),
+])
+def test_nested_net_maps_through_ports(net, node):
+    assert benches.bench_node(net, CASES / "tubs_nested.spice") == node
+
+
+def test_inner_port_names_read_from_a_file():
+    nodes = [tub.node for tub in benches.read_tubs(CASES / "tubs_inner_ports.txt")]
+    assert nodes == ["in2", "xdut.vr", "xdut.ib"]
+
+
+@pytest.mark.parametrize("case, message", [
+    ("tubs_missing.txt", "cannot read"),
+    ("tubs_empty.txt", "lists no tubs"),
+    ("tubs_comments_only.txt", "lists no tubs"),
+    ("tubs_garbled.txt", ":2: expected"),
+    ("tubs_extra_field.txt", ":2: expected"),
+    ("tubs_zero_area.txt", "area 0 is not a positive"),
+    ("tubs_negative_area.txt", "area -441.8 is not a positive"),
+    ("tubs_text_perimeter.txt", "perimeter '8S.6' is not a number"),
+    ("tubs_nan_perimeter.txt", "perimeter 'nan' is not a number"),
+    ("tubs_unknown_net.txt", "vl is not a net of translinear_divider"),
+    ("tubs_unknown_inner_net.txt", "xcore.vlx is not a net"),
+    ("tubs_unknown_instance.txt", "holds no instance 'xnone'"),
+    ("tubs_kit_device.txt", "no subckt named 'sky130_fd_pr__nfet_g5v0d10v5'"),
+    ("tubs_vss.txt", "tub on vss"),
+])
+def test_bad_file_fails(case, message):
+    with pytest.raises(benches.TubError, match=re.escape(message)):
+        benches.read_tubs(CASES / case)
+
+
+def test_divider_with_other_ports_fails():
+    with pytest.raises(benches.TubError, match="6 ports"):
+        benches.read_tubs(CASES / "tubs_good.txt", CASES / "tubs_six_ports.spice")
+
+
+@pytest.mark.parametrize("case", ["tubs_good.txt", "tubs_missing.txt", "tubs_zero_area.txt", "tubs_unknown_net.txt"])
+def test_command_line(tmp_path, case):
+    result = subprocess.run([sys.executable, "-m", "zamtranslinear.benches", str(tmp_path), str(CASES / case)],
+                            capture_output=True, text=True)
+    if case == "tubs_good.txt":
+        assert result.returncode == 0, result.stderr
+        assert (tmp_path / "dc.sp").is_file()
+    else:
+        assert result.returncode != 0
+        assert result.stderr.startswith(f"benches: {CASES / case}")
+        assert not (tmp_path / "dc.sp").exists()
+
+
+def test_command_line_needs_the_tubs(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "zamtranslinear.benches", str(tmp_path)],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "usage" in result.stderr
+
+
+# TUB DIODES
+
+def test_transient_decks_leave_the_diodes_out(decks):
+    for name in ("psr.sp", "step.sp"):
+        assert "Xdut in1 in2 in3 ibias out vdd 0 translinear_divider" in decks[name]
+        assert not re.findall(r"^Xtub", decks[name], re.M), name
+
+
+def test_transient_deck_with_diodes_fails(tmp_path, tubs):
+    (tmp_path / "step.sp.j2").write_text("step bench\nXdut in1 in2 in3 ibias out vdd 0 translinear_divider\n"
+                                         "{{ tub_diodes }}\n.end\n")
+    with pytest.raises(benches.TubError, match="5 tub diodes for 0 tubs"):
+        benches.build(tmp_path / "out", tubs, folder=tmp_path)
+
+
+def test_one_diode_per_tub_in_every_static_deck(decks):
+    for name, text in decks.items():
+        if name in ("psr.sp", "step.sp"):
+            continue
+        diodes = re.findall(r"^Xtub(\d+) (\S+) (\S+) (\S+) area=(\S+) perim=(\S+)$", text, re.M)
+        assert len(re.findall(r"^Xtub", text, re.M)) == 5, name
+        assert [index for index, *_ in diodes] == ["1", "2", "3", "4", "5"]
+        assert [(anode, model) for _, anode, _, model, _, _ in diodes] == [
+            ("0", "sky130_fd_pr__model__parasitic__diode_ps2dn")] * 5
+        assert [cathode for _, _, cathode, _, _, _ in diodes] == GOOD_NODES
+        assert [(float(area), float(perimeter)) for *_, area, perimeter in diodes] == [
+            (441.8, 85.6)] * 4 + [(300.2, 70.4)]
+        assert " pj=" not in text
+
+
+def test_dc_guards_every_tub_node(decks):
+    text = decks["dc.sp"]
+    for node in dict.fromkeys(GOOD_NODES):
+        assert text.count(f"if v({node}) < const.lowest_tub\n  let const.lowest_tub = v({node})\nend\n") == 25
+    assert text.count('echo "tub_min_v = $&lowest_tub"') == 1
+
+
+def test_deck_without_diodes_fails(tmp_path, tubs):
+    (tmp_path / "bare.sp.j2").write_text("bare bench\nXdut in1 in2 in3 ibias out vdd 0 translinear_divider\n.end\n")
+    with pytest.raises(benches.TubError, match="0 tub diodes for 5 tubs"):
+        benches.build(tmp_path / "out", tubs, folder=tmp_path)
+
+
+def test_deck_wired_otherwise_fails(tmp_path, tubs):
+    (tmp_path / "swapped.sp.j2").write_text(
+        "swapped bench\nXdut in1 in3 in2 ibias out vdd 0 translinear_divider\n{{ tub_diodes }}\n.end\n")
+    with pytest.raises(benches.TubError, match="must be wired"):
+        benches.build(tmp_path / "out", tubs, folder=tmp_path)
+
+
+def test_diodes_without_divider_fail(tmp_path, tubs):
+    (tmp_path / "loose.sp.j2").write_text("loose bench\n{{ tub_diodes }}\n.end\n")
+    with pytest.raises(benches.TubError, match="without the divider"):
+        benches.build(tmp_path / "out", tubs, folder=tmp_path)
+
+
+# TUB LEAKAGE
+
+# ps2dn card of the kit: saturation currents per um2 and per um, emission, gap, XTI, nominal temperature
+JS = 6.1049e-17
+JSW = 8.1115e-16
+EMISSION = 1.0791
+GAP_EV = 1.17
+XTI = 1.0
+TNOM_C = 30
+BOLTZMANN_V_PER_K = 8.617333e-5
+GMIN_S = 1e-12
+
+
+def hand_leakage(area_um2, perimeter_um, temp_c, reverse_v):
+    """Reverse current of one tub as ngspice's diode computes it with tlev = 0.
+
+    The sidewall term uses the sidewall emission coefficient ns, which the card leaves at 1, and ngspice puts gmin
+    across every diode.
+    """
+    temp_k = temp_c + 273.15
+    ratio = temp_k / (TNOM_C + 273.15)
+    thermal_v = BOLTZMANN_V_PER_K * temp_k
+    total = 0
+    for saturation, emission in ((JS * area_um2, EMISSION), (JSW * perimeter_um, 1.0)):
+        saturation *= math.exp((ratio - 1) * GAP_EV / (emission * thermal_v) + XTI / emission * math.log(ratio))
+        total += saturation * (1 - math.exp(-reverse_v / (emission * thermal_v)))
+    return total + GMIN_S * reverse_v
+
+
+def card(pdk_root):
+    text = (Path(pdk_root) / "sky130A/libs.tech/combined/continuous/models_diodes.spice").read_text()
+    block = re.search(r"^\.subckt\s+sky130_fd_pr__model__parasitic__diode_ps2dn\s.*?^\.ends", text, re.M | re.S)
+    assert block, "no ps2dn subcircuit in the kit"
+    return dict(re.findall(r"^\+\s*(\w+)\s*=\s*(\S+)", block.group(0), re.M))
+
+
+def test_card_holds_the_hand_values():
+    parameters = card(os.environ["PDK_ROOT"])
+    assert {key: float(parameters[key]) for key in ("js", "jsw", "n", "eg", "xti", "tref", "level")} == {
+        "js": JS, "jsw": JSW, "n": EMISSION, "eg": GAP_EV, "xti": XTI, "tref": TNOM_C, "level": 3}
+    assert not {"tlev", "ns", "isw", "is"} & set(parameters)
+
+
+def test_deck_carries_the_bench_diode():
+    text = (CASES / "tub_leakage.sp").read_text()
+    assert benches.tub_diodes([benches.Tub("in2", "tub", 441.8, 85.6)]) + "\n" in text
+
+
+def test_leakage_matches_hand_calculation(tmp_path):
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+    result = subprocess.run(["ngspice", "-b", str(CASES / "tub_leakage.sp")], cwd=tmp_path,
+                            capture_output=True, text=True, timeout=120)
+    log = result.stdout + result.stderr
+    assert result.returncode == 0, log
+    assert not re.search(r"^\s*error", log, re.M | re.I), log
+    found = re.findall(r"^leakage_a = (\S+)$", log, re.M)
+    assert len(found) == 1, log
+    measured = float(found[0])
+    expected = hand_leakage(441.8, 85.6, 85, 0.3)
+    assert expected == pytest.approx(98.4e-12, rel=0.01)
+    assert measured == pytest.approx(expected, rel=0.1)

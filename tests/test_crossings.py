@@ -1,8 +1,12 @@
+from pathlib import Path
+
 import pytest
 
 from zamtranslinear import benches
 from zamtranslinear.crossings import (CrossingError, agree, body, conditions, header, parse_figures,
                                       signoff_point_error, simulate, table)
+
+CASES = Path(__file__).parent / "cases"
 
 LOG = """Circuit: * crossing ss_cold_3v6
 Doing analysis at TEMP = -40.000000 and TNOM = 27.000000
@@ -149,7 +153,7 @@ def test_doubled_temperature_fails():
 # BODY
 
 def test_body_runs_one_point():
-    text = body()
+    text = body(CASES / "tubs_good.txt")
     assert text.count("alterparam i1=") == 1
     assert "alterparam i1=30n\nalterparam i2=30n" in text
     assert text.count('echo "error_pct = ') == 1

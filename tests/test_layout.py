@@ -9,7 +9,8 @@ from zamtranslinear.cell import CellRecipe, RoutingError
 from zamtranslinear.devices import DeviceRangeError
 from zamtranslinear.magic import GRID, Layout, Rect, bounding, snap
 from zamtranslinear.netlist import NetlistError
-from zamtranslinear.primitives import DoubleGuardRing, FingerStrip, IsolatedNfet, SeriesResistor, native_nfet
+from zamtranslinear.primitives import (DoubleGuardRing, FingerStrip, IsolatedNfet, SeriesResistor, WellPfet,
+                                       native_nfet)
 
 ROOT = Path(__file__).resolve().parent.parent
 RECIPE = ROOT / "cells" / "translinear_divider.py"
@@ -357,29 +358,79 @@ def recipe():
     return module
 
 
+CELL_PORTS = {"translinear_core": ["in1", "in2", "in3", "out", "cb", "vr", "ib", "vdd", "vss"],
+              "translinear_bias": ["cb", "vr", "ib", "vdd", "vss"],
+              "translinear_divider": PORTS}
+
+
 @pytest.fixture
 def script(recipe, tmp_path):
     recipe.build(tmp_path)
     return (tmp_path / "tcl" / "translinear_divider.tcl").read_text().splitlines()
 
 
-def test_recipe_script_ends_with_gds_write(script):
-    assert script[0] == "load translinear_divider"
+def sections(script):
+    """Lines of each cell the script draws, by cell name."""
+    found = {}
+    for line in script:
+        if line.startswith("load "):
+            current = found.setdefault(line.split()[1], [])
+        current.append(line)
+    return found
+
+
+def test_recipe_script_draws_subcells_first(script):
+    assert [line.split()[1] for line in script if line.startswith("load ")] == list(CELL_PORTS)
     assert script[-2].startswith("gds write ")
     assert script[-1].startswith("quit")
+    for cell in ("translinear_core", "translinear_bias"):
+        assert script.index(f"save {cell}") < script.index("load translinear_divider")
 
 
-def test_recipe_labels_each_port_once(script):
-    labels = [line.split()[1] for line in script if line.startswith("label ")]
-    assert sorted(labels) == sorted(PORTS)
+def test_recipe_places_each_subcell_once(script):
+    top = sections(script)["translinear_divider"]
+    placed = [line.split()[1] for line in top if line.startswith("getcell ")]
+    named = [line.split()[1] for line in top if line.startswith("identify ")]
+    assert placed == ["translinear_core", "translinear_bias"]
+    assert named == ["xcore", "xbias"]
 
 
-def test_recipe_port_numbers_follow_schematic(script):
+@pytest.mark.parametrize("cell", list(CELL_PORTS))
+def test_recipe_labels_each_port_once(script, cell):
+    labels = [line.split()[1] for line in sections(script)[cell] if line.startswith("label ")]
+    assert sorted(labels) == sorted(CELL_PORTS[cell])
+
+
+@pytest.mark.parametrize("cell", list(CELL_PORTS))
+def test_recipe_port_numbers_follow_schematic(script, cell):
+    lines = sections(script)[cell]
     numbers = {}
-    for line, following in zip(script, script[1:]):
+    for line, following in zip(lines, lines[1:]):
         if line.startswith("label ") and following.startswith("port make "):
             numbers[line.split()[1]] = int(following.split()[2])
-    assert numbers == {net: index for index, net in enumerate(PORTS, start=1)}
+    assert numbers == {net: index for index, net in enumerate(CELL_PORTS[cell], start=1)}
+
+
+def test_recipe_tub_table(recipe, tmp_path):
+    recipe.build(tmp_path)
+    lines = [line.split() for line in (tmp_path / "tubs" / "translinear_divider.txt").read_text().splitlines()
+             if not line.startswith("#")]
+    assert sorted(line[0] for line in lines) == ["in2", "in3", "vr", "xcore.vl", "xcore.vl"]
+    # By hand: six 2.09 um finger pitches plus 0.29 by 19.5 + 2 x 0.63 um of strip, 0.67 um of tap and
+    # 2.03 um of n-well ring round it, less 0.4 um of ring outside the deep n-well: 17.43 by 25.36 um.
+    for _, area, perimeter in lines:
+        assert float(area) == pytest.approx(17.43 * 25.36, abs=0.01)
+        assert float(perimeter) == pytest.approx(2 * (17.43 + 25.36), abs=0.01)
+
+
+def test_recipe_unknown_instance_fails(recipe, tmp_path, monkeypatch):
+    text = recipe.SCHEMATIC.read_text().replace("Xbias ibias", "Xreplica ibias")
+    schematic = tmp_path / "translinear_divider.spice"
+    schematic.write_text(text)
+    monkeypatch.setattr(recipe, "SCHEMATIC", schematic)
+    with pytest.raises(ValueError, match="unexpected instance Xreplica"):
+        recipe.build(tmp_path / "build")
+    assert not (tmp_path / "build" / "tubs").exists()
 
 
 def test_recipe_paints_deep_nwell(script):
@@ -469,3 +520,110 @@ def test_flipped_resistor_starts_on_top(segments):
     middle = found.get("extent").cy
     assert start.cy > middle
     assert (end.cy > middle) == (segments % 2 == 0)
+
+
+# WELL PFET
+
+PFET_SIZES = [(2, 4, 1, 0), (10, 8, 1, 0), (2, 4, 2, 0), (2, 4, 2, 1)]
+
+
+def enclosure(rect, outer):
+    return [rect.x1 - outer.x1, rect.y1 - outer.y1, outer.x2 - rect.x2, outer.y2 - rect.y2]
+
+
+def separation(first, second):
+    """Edge distance on the larger axis, never more than the true distance."""
+    dx = max(first.x1 - second.x2, second.x1 - first.x2, 0)
+    dy = max(first.y1 - second.y2, second.y1 - first.y2, 0)
+    return max(dx, dy)
+
+
+def drawn_pfet(w, l, units, dummies, flip):
+    layout = Layout("pfet")
+    terms = WellPfet(w, l, units, dummies).draw(layout, 3.0, -1.5, flip=flip)
+    return layout, terms
+
+
+@pytest.mark.parametrize("flip", [False, True])
+@pytest.mark.parametrize("w, l, units, dummies", PFET_SIZES)
+def test_pfet_well_encloses_diffusion_and_tap(w, l, units, dummies, flip):
+    layout, _ = drawn_pfet(w, l, units, dummies, flip)
+    [well] = layout.rects("nwell")
+    device = bounding(layout.rects("mvpdiff") + layout.rects("mvpfet"))
+    tap = bounding(layout.rects("mvnsubdiff"))
+    assert min(enclosure(device, well)) >= r.MV_NWELL_ENCLOSE_PDIFF - 1e-9
+    assert min(enclosure(tap, well)) >= r.MV_NWELL_ENCLOSE_NTAP - 1e-9
+
+
+@pytest.mark.parametrize("flip", [False, True])
+@pytest.mark.parametrize("w, l, units, dummies", PFET_SIZES)
+def test_pfet_tap_ring_clear_of_diffusion_and_poly_contacts(w, l, units, dummies, flip):
+    layout, _ = drawn_pfet(w, l, units, dummies, flip)
+    taps = layout.rects("mvnsubdiff")
+    hole = bounding(taps).grow(-min(min(rect.width, rect.height) for rect in taps))
+    [diffusion] = layout.rects("mvpdiff")
+    assert min(enclosure(diffusion, hole)) >= r.MV_DIFF_TO_TAP - 1e-9
+    poly_contacts = layout.rects("polycont")
+    assert len(poly_contacts) == 1 + 2 * dummies
+    for cut in poly_contacts:
+        assert separation(cut, diffusion) >= r.POLYCONT_TO_PDIFF - 1e-9
+        assert min(enclosure(cut, hole)) >= r.POLYCONT_TO_DIFF - 1e-9
+
+
+@pytest.mark.parametrize("w, l, units, dummies", PFET_SIZES)
+def test_pfet_tap_ring_closed(w, l, units, dummies):
+    layout, _ = drawn_pfet(w, l, units, dummies, False)
+    taps = layout.rects("mvnsubdiff")
+    assert len(taps) == 4
+    assert closed_ring(taps)
+
+
+@pytest.mark.parametrize("flip", [False, True])
+@pytest.mark.parametrize("w, l, units, dummies", PFET_SIZES)
+def test_pfet_outline_holds_every_shape(w, l, units, dummies, flip):
+    layout, terms = drawn_pfet(w, l, units, dummies, flip)
+    outline = terms.get("outline")
+    assert (outline.x1, outline.y1) == pytest.approx((3.0, -1.5))
+    assert (outline.width, outline.height) == pytest.approx(WellPfet(w, l, units, dummies).size())
+    assert [op for op in layout.operations if not inside(op[2], outline)] == []
+    assert edges(layout.extent()) == edges(outline)
+
+
+@pytest.mark.parametrize("w, l, units, dummies", PFET_SIZES)
+def test_pfet_gate_count(w, l, units, dummies):
+    layout, terms = drawn_pfet(w, l, units, dummies, False)
+    assert len(layout.rects("mvpfet")) == units + 2 * dummies
+    assert layout.rects("mvnfet") == [] and layout.rects("mvndiff") == []
+    for name, level in (("gate", "m1"), ("source", "m1"), ("drain", "m2"), ("tie", "m1"), ("ring", "m1")):
+        terms.get(name, level)
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_pfet_tie_joins_source_bar_to_ring(flip):
+    layout, terms = drawn_pfet(2, 4, 2, 0, flip)
+    source, tie, ring = terms.get("source", "m1"), terms.get("tie", "m1"), terms.get("ring", "m1")
+    tap_width = min(rect.height for rect in layout.rects("mvnsubdiff"))
+    assert (tie.x1, tie.x2) == pytest.approx((source.x1, source.x2))
+    if flip:
+        assert (tie.y1, tie.y2) == pytest.approx((source.y2, ring.y2 - tap_width))
+    else:
+        assert (tie.y1, tie.y2) == pytest.approx((ring.y1 + tap_width, source.y1))
+
+
+@pytest.mark.parametrize("w, l, units", [
+    (2, 0.495, 1), (2, 20.005, 1), (0.415, 4, 1), (1000.005, 4, 1), (2, 4, 0), (2, 4, -1), (2, 4, 1.0), (2, 4, True)])
+def test_pfet_past_a_limit_raises(w, l, units):
+    with pytest.raises(ValueError):
+        WellPfet(w, l, units)
+
+
+@pytest.mark.parametrize("w, l, units", [(2, 0.5, 1), (2, 20, 1), (0.42, 4, 1), (2, 4, 1)])
+def test_pfet_at_a_limit_draws(w, l, units):
+    layout = Layout("pfet")
+    WellPfet(w, l, units).draw(layout, 0, 0)
+    assert len(layout.rects("mvpfet")) == units
+
+
+def test_pfet_odd_units_with_dummies_raise():
+    with pytest.raises(ValueError, match="even"):
+        WellPfet(2, 4, 3, dummies=1)

@@ -499,4 +499,4 @@ def test_divider_passes():
         subprocess.run(["make", "layouts"], cwd=ROOT, check=True, capture_output=True, timeout=600)
     done = run(DIVIDER)
     assert done.returncode == 0, done.stdout + done.stderr
-    assert done.stdout == f"ring check: 4 transistor groups, {OK}\n"
+    assert done.stdout == f"ring check: 6 transistor groups, {OK}\n"

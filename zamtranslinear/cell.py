@@ -22,6 +22,7 @@ class CellRecipe:
         self.wires = []                       # (net, met2 rect)
         self.points = defaultdict(list)       # (net, x) -> y of every via2 on the track
         self.pins = []
+        self.pin_places = {}                  # net -> (x, y) of its met3 pin square
         self.tracks = []                      # (net, met3 rect)
         self.supply_m1 = []                   # vdd met1 that a vss shield must not touch
 
@@ -93,6 +94,7 @@ class CellRecipe:
             raise RoutingError(f"pin {net} is not a port of {self.name}")
         self.layout.label(net, "metal3", pad, port=self.ports.index(net) + 1)
         self.pins.append(net)
+        self.pin_places[net] = (x, y)
 
     def pin_on_ring(self, net, ring, x, y, bottom="m1"):
         """A via stack on the top side of a ring line and a met3 riser to a pin."""

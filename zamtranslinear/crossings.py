@@ -9,6 +9,7 @@ from zamtranslinear import benches
 
 CONFIG = "signoff/divider.toml"
 RUNS = Path("build/crossings")
+TUBS = Path("build/tubs/translinear_divider.txt")
 POINT = (30, 30)
 FIGURES = ("error_pct", "vin2_min_v", "vin3_min_v")
 AGREEMENT_PCT = 0.01  # signoff's own runs land up to 0.001 away from ours
@@ -124,8 +125,8 @@ def conditions(deck):
     return stated
 
 
-def body():
-    context = dict(benches.values(), points=[POINT])
+def body(tubs=TUBS):
+    context = dict(benches.values(), **benches.tub_context(benches.read_tubs(tubs)), points=[POINT])
     text = benches.render(benches.environment(), "dc.sp.j2", context)
     return text.partition("\n")[2]
 

@@ -79,15 +79,28 @@ class Layout:
         self.operations.append(("label", layer, rect, text, port))
         return rect
 
+    def place(self, cell, instance, x, y):
+        """A subcell whose own origin lands on (x, y)."""
+        self.operations.append(("use", cell, instance, x, y))
+
     def rects(self, layer):
         return [op[2] for op in self.operations if op[0] == "paint" and op[1] == layer]
 
     def extent(self):
         return bounding(op[2] for op in self.operations if op[0] == "paint")
 
+    def uses(self):
+        return [op[1:] for op in self.operations if op[0] == "use"]
+
     def tcl(self):
         lines = [f"load {self.name}", "drc off", "snap internal", "tech unlock *"]
         for op in self.operations:
+            if op[0] == "use":
+                _, cell, instance, x, y = op
+                lines.append("box values 0 0 0 0")
+                lines.append(f"getcell {cell} child 0 0 parent {snap(x):.3f}um {snap(y):.3f}um")
+                lines.append(f"identify {instance}")
+                continue
             rect = op[2]
             coords = " ".join(f"{snap(v):.3f}um" for v in (rect.x1, rect.y1, rect.x2, rect.y2))
             lines.append(f"box values {coords}")

@@ -2,6 +2,7 @@
 from dataclasses import dataclass, field
 
 from zamtranslinear import rules as r
+from zamtranslinear.devices import check_device
 from zamtranslinear.magic import Rect
 from zamtranslinear.patterns import finger_row
 
@@ -347,4 +348,55 @@ class DoubleGuardRing:
         terms.add("vdd", "li", n_outer.grow(-offset - (tap - r.LICON) / 2))
         terms.add("outline", None, n_outer)
         terms.add("band", None, (vss, n_outer))
+        return terms
+
+
+# THICK-OXIDE PFET IN ITS OWN N-WELL
+@dataclass
+class WellPfet:
+    """A fingered pfet_g5v0d10v5 in its own n-well, with an n+ tap ring on the source."""
+    w: float
+    l: float
+    units: int
+    dummies: int = 0
+
+    def __post_init__(self):
+        check_device("sky130", "pfet_g5v0d10v5", self.w, self.l)
+        if isinstance(self.units, bool) or not isinstance(self.units, int) or self.units < 1:
+            raise ValueError(f"units = {self.units!r}; a WellPfet needs at least one finger")
+        self.strip = FingerStrip(self.w, self.l, self.units, self.dummies,
+                                 gate_type="mvpfet", diff_type="mvpdiff", contact_type="mvpdiffc")
+        self.tap_width = r.LICON + 2 * r.DIFF_ENCLOSE_LICON
+        self.tap_outer = self.strip.extent().grow(r.MV_DIFF_TO_TAP + self.tap_width)
+        self.well = self.tap_outer.grow(r.MV_NWELL_ENCLOSE_NTAP)
+
+    @property
+    def outline(self):
+        """Outer edge of the n-well, relative to the strip origin."""
+        return self.well
+
+    def size(self):
+        return self.outline.width, self.outline.height
+
+    def draw(self, layout, x, y, flip=False):
+        """Draw with the lower-left corner of the outline at (x, y)."""
+        ox, oy = x - self.outline.x1, y - self.outline.y1
+        terms = self.strip.draw(layout, ox, oy, flip=flip)
+        tap_outer = self.tap_outer.moved(ox, oy)
+        well = self.well.moved(ox, oy)
+
+        # N-WELL AND N+ TAP RING
+        layout.paint("nwell", well)
+        tap_ring(layout, tap_outer, "mvnsubdiff", "mvnsubdiffcont", self.tap_width)
+
+        # SOURCE TO THE RING
+        source = terms.get("source", "m1")
+        if not flip:
+            tie = Rect(source.x1, tap_outer.y1 + self.tap_width, source.x2, source.y1)
+        else:
+            tie = Rect(source.x1, source.y2, source.x2, tap_outer.y2 - self.tap_width)
+        layout.paint("metal1", tie)
+        terms.add("tie", "m1", tie)
+        terms.add("ring", "m1", tap_outer)
+        terms.add("outline", None, well)
         return terms

@@ -54,3 +54,8 @@ DNW_RING_WIDTH = DNW_RING_OUTSIDE + DNW_RING_INSIDE
 # DRAWING CHOICES
 STRAP_WIDTH = 0.5               # met1 and met2 straps of the signal path
 PIN_SIZE = 1.0                  # met3 pin squares in the top cell
+
+# THICK-OXIDE PFET IN ITS OWN N-WELL
+MV_NWELL_ENCLOSE_PDIFF = 0.33   # difftap.17
+POLYCONT_TO_PDIFF = 0.235       # licon.9 plus psdm.5a, as Magic checks it
+MV_NWELL_SPACE = 2.0            # nwell.8, n-well with thick-oxide diffusion to an n-well on another net

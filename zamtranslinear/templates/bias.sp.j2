@@ -7,6 +7,7 @@ Ibias 0 nbias {{ ibias_na }}n
 Vbias nbias ibias 0
 Vout out 0 1.5
 Xdut in1 in2 in3 ibias out vdd 0 translinear_divider
+{{ tub_diodes }}
 
 .control
 op

@@ -12,6 +12,7 @@ Iin3 in3 0 {{ i3_na }}n
 Ibias 0 ibias {{ ibias_na }}n
 Vout out 0 {vdd}
 Xdut in1 in2 in3 ibias out vdd 0 translinear_divider
+{{ tub_diodes }}
 
 .control
 let worst = 0

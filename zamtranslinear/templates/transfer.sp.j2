@@ -8,6 +8,7 @@ Iin3 in3 0 {{ i3_na }}n
 Ibias 0 ibias {{ ibias_na }}n
 Vout out 0 {{ vout_v }}
 Xdut in1 in2 in3 ibias out vdd 0 translinear_divider
+{{ tub_diodes }}
 
 .control
 {% set levels = points | map(attribute=1) | unique | sort | list %}

@@ -1,0 +1,112 @@
+"""Layout recipe of translinear_core: writes the Magic Tcl that draws it.
+
+Usage: python3 cells/translinear_core.py BUILD_DIR
+"""
+import sys
+from pathlib import Path
+
+from zamtranslinear import rules as r
+from zamtranslinear.cell import CellRecipe
+from zamtranslinear.magic import Rect
+from zamtranslinear.patterns import loop_2x2
+from zamtranslinear.periphery import TRACK_PITCH, CellDevices, Columns
+from zamtranslinear.primitives import DoubleGuardRing, IsolatedNfet
+
+NAME = "translinear_core"
+SCHEMATIC = Path(__file__).with_name("translinear_divider.spice")
+LOOP_TRACKS = ["in3", "in1", "in2", "vl"]      # central channel, left to right
+COLUMNS = [["MC4", "MC3", "MC2", "MLS", "CG"],
+           ["MLF", "CB", "CR"],
+           ["RD", "CD"]]
+PINS = ["in1", "in2", "in3", "out", "cb", "vr", "ib"]
+TAP = r.LICON + 2 * r.DIFF_ENCLOSE_LICON
+
+
+def make():
+    devices = CellDevices(SCHEMATIC, NAME)
+    cell = CellRecipe(NAME, devices.subckt.ports)
+    layout = cell.layout
+
+    # LOOP TUBS
+    pattern = loop_2x2()
+    tubs = {name: devices[name].primitive for name in pattern}
+    for name, tub in tubs.items():
+        if not isinstance(tub, IsolatedNfet):
+            raise ValueError(f"loop device {name} is not drawn in a tub")
+    tub_w = max(t.size()[0] for t in tubs.values())
+    tub_h = max(t.size()[1] for t in tubs.values())
+    channel = r.DNW_SPACE - 2 * r.DNW_RING_OUTSIDE
+    terms = {}
+    for name, (column, row) in pattern.items():
+        x = column * (tub_w + channel) + (tub_w - tubs[name].size()[0]) * (1 - column)
+        terms[name] = tubs[name].draw(layout, x, row * (tub_h + channel), flip=column == 1)
+    core = Rect(0, 0, 2 * tub_w + channel, 2 * tub_h + channel)
+    loop_ring = DoubleGuardRing(core, gap=1.5, spacing=2.4)
+    ring_terms = loop_ring.draw(layout)
+
+    columns = Columns(cell, devices, core.y2)
+    columns.rings.append(ring_terms)
+    for name in pattern:
+        placed = terms[name].get("outline")
+        dnw = tubs[name].dnw.moved(placed.x1 - tubs[name].outline.x1, placed.y1 - tubs[name].outline.y1)
+        columns.tubs.append((devices[name].body, dnw))
+
+    centre = tub_w + channel / 2
+    tracks = {net: centre + (index - (len(LOOP_TRACKS) - 1) / 2) * TRACK_PITCH
+              for index, net in enumerate(LOOP_TRACKS)}
+    for net, x in tracks.items():
+        columns.add_spot(net, x)
+
+    # D3 ROUND THE LEFT
+    # d3 climbs over the loop's p+ ring, the vss line farthest from the n-well ring
+    d3_x = ring_terms.get("vss", "m1").x1 + (r.LICON + 2 * r.M1_ENCLOSE_MCON) / 2
+    columns.add_spot("d3", d3_x)
+
+    # PERIPHERY
+    left = loop_ring.outline.x2
+    for names in COLUMNS:
+        left = columns.column(names, left).x2
+    periphery = {net: xs[-1] for net, xs in columns.spots.items()}
+
+    # LOOP WIRING
+    def gate(name):
+        return terms[name].get("gate", "m1")
+
+    def source(name):
+        return terms[name].get("source", "m1")
+
+    def drain(name):
+        return terms[name].get("drain", "m2")
+
+    def well_top(name):
+        """Top side of a tub's n+ ring, which is strapped in met1 and tied to the source."""
+        ring = terms[name].get("outline").grow(-(r.DNW_RING_WIDTH - TAP) / 2)
+        return Rect(ring.x1, ring.y2 - TAP, ring.x2, ring.y2)
+
+    cell.stub_m1("in2", gate("M1"), "right", tracks["in2"])
+    cell.stub_m2("in1", drain("M1"), "right", tracks["in1"])
+    cell.stub_m1("vl", well_top("M1"), "right", tracks["vl"])
+    cell.stub_m1("in3", gate("M4"), "left", tracks["in3"])
+    cell.stub_m1("vl", well_top("M4"), "left", tracks["vl"])
+    cell.stub_m1("in1", gate("M3"), "right", tracks["in1"])
+    cell.stub_m1("in3", source("M3"), "right", tracks["in3"])
+    cell.stub_m1("in1", gate("M2"), "left", tracks["in1"])
+    cell.stub_m1("in2", source("M2"), "left", tracks["in2"])
+    cell.stub_m2("d3", drain("M3"), "left", d3_x)
+    cell.stub_m2("d2", drain("M2"), "right", periphery["d2"])
+    cell.stub_m2("d4", drain("M4"), "right", periphery["d4"])
+
+    columns.join_rings()
+    columns.pin_y = columns.finish(PINS, core.x1 + 4.0)
+    return cell, columns
+
+
+def build(build_dir):
+    cell, _ = make()
+    cell.write(build_dir)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2:
+        sys.exit(__doc__)
+    build(Path(sys.argv[1]))

@@ -1,0 +1,242 @@
+"""Device columns of a cell: each stacks devices beside a channel of met3 tracks, inside its own guard ring."""
+from zamtranslinear import rules as r
+from zamtranslinear.cell import CellRecipe, RoutingError
+from zamtranslinear.devices import check_device
+from zamtranslinear.magic import Rect
+from zamtranslinear.netlist import group_units, read_subckt
+from zamtranslinear.primitives import (DoubleGuardRing, FingerStrip, IsolatedNfet, SeriesResistor, mos_capacitor,
+                                       native_nfet, point_via)
+
+SUPPLIES = ("vdd", "vss")
+TRACK_PITCH = 1.3
+DEVICE_GAP = 2.0
+TUB_KEEPOUT = 2.7                  # with the ring gap, 4.5 um from deep n-well to the ring's n-well
+WELL_KEEPOUT = 0.2                 # pmos n-wells 2.4 um apart and 2.09 um from the ring (nwell.8)
+
+
+def free_y(wires, x1, x2, start, stop, clear=1.5):
+    """The lowest y from start at which a supply link from x1 to x2 keeps clear of every signal wire."""
+    for step in range(int((stop - start) / 0.5) + 1):
+        y = start + 0.5 * step
+        span = Rect(x1, y - clear, x2, y + clear)
+        if not any(net not in SUPPLIES and rect.overlaps(span) for net, rect in wires):
+            return y
+    raise RoutingError(f"no room for a supply link between x = {x1:.2f} and {x2:.2f} um")
+
+
+class Device:
+    """One schematic device of repeated units, with the primitive that draws it."""
+
+    def __init__(self, name, units):
+        self.name = name
+        self.units = units
+        first = units[0]
+        self.model = first.model.removeprefix("sky130_fd_pr__")
+        self.params = first.params
+        if self.model.startswith("res_"):
+            self.nets = {"start": units[0].nets[0].lower(), "end": units[-1].nets[1].lower()}
+            self.body = units[0].nets[2].lower()
+            self.primitive = SeriesResistor(first.params["l"], len(units), flip=True)
+            self.keepout = 0.0
+            return
+        drain, gate, source, body = (net.lower() for net in first.nets)
+        check_device("sky130", first.model, first.params["w"], first.params["l"])
+        w, l, count = first.params["w"], first.params["l"], len(units)
+        self.nets = {"drain": drain, "gate": gate, "source": source}
+        self.body = body
+        self.keepout = 0.0
+        if self.model == "nfet_03v3_nvt":
+            self.primitive = native_nfet(w, l, count)
+        elif self.model == "pfet_g5v0d10v5":
+            from zamtranslinear.primitives import WellPfet
+            if body != source:
+                raise ValueError(f"{name}: a pmos body must sit on its source, found {body} and {source}")
+            self.primitive = WellPfet(w, l, count)
+            self.keepout = WELL_KEEPOUT
+        elif body != "vss":
+            if body != source:
+                raise ValueError(f"{name}: a tub must sit on its source, found {body} and {source}")
+            self.primitive = IsolatedNfet(w, l, count, dummies=1 if count % 2 == 0 else 0)
+            self.keepout = TUB_KEEPOUT
+        elif drain == source == "vss":
+            self.primitive = mos_capacitor(w, l, count)
+        else:
+            self.primitive = FingerStrip(w, l, count, dummies=1 if count % 2 == 0 else 0)
+
+    @property
+    def tub(self):
+        return isinstance(self.primitive, IsolatedNfet)
+
+    def size(self):
+        """Width and height of the device's own box, keepout included."""
+        if hasattr(self.primitive, "outline"):
+            box = self.primitive.outline
+        elif isinstance(self.primitive, SeriesResistor):
+            width, height = self.primitive.size()
+            box = Rect(0, 0, width, height)
+        else:
+            box = self.primitive.extent()
+        return box.width + 2 * self.keepout, box.height + 2 * self.keepout
+
+    def draw(self, layout, x, y):
+        """Draw with the lower-left of the device's box at (x, y)."""
+        k = self.keepout
+        if isinstance(self.primitive, SeriesResistor):
+            return self.primitive.draw(layout, x, y)
+        if hasattr(self.primitive, "outline"):
+            return self.primitive.draw(layout, x + k, y + k)
+        bounds = self.primitive.extent()
+        return self.primitive.draw(layout, x - bounds.x1, y - bounds.y1)
+
+    def terminals(self):
+        """(terminal, level, net) in the order the column wires them."""
+        if isinstance(self.primitive, SeriesResistor):
+            return [("start", "m1", self.nets["start"]), ("end", "m1", self.nets["end"])]
+        found = [("gate", "m1", self.nets["gate"]), ("source", "m1", self.nets["source"])]
+        if "d" in self.primitive_columns():
+            found.insert(1, ("drain", "m2", self.nets["drain"]))
+        return found
+
+    def primitive_columns(self):
+        strip = getattr(self.primitive, "strip", self.primitive)
+        return strip.columns()
+
+
+class CellDevices:
+    """The devices of one subcircuit of a schematic, by name."""
+
+    def __init__(self, schematic, name):
+        self.subckt = read_subckt(schematic, name)
+        units = group_units(self.subckt, chains=("RD",))
+        self.devices = {device: Device(device, found) for device, found in units.items()}
+
+    def __getitem__(self, name):
+        return self.devices[name]
+
+
+class Columns:
+    """Columns placed left to right from a starting outline, top-aligned at top."""
+
+    def __init__(self, cell: CellRecipe, devices: CellDevices, top):
+        self.cell = cell
+        self.devices = devices
+        self.top = top
+        self.spots = {}                       # net -> x of every track of it
+        self.rings = []                       # terminals of every guard ring, loop first
+        self.tubs = []                        # (net, dnwell rect) of every tub off vss
+        self.drawn = {}
+
+    def add_spot(self, net, x):
+        self.spots.setdefault(net, []).append(x)
+
+    def column(self, names, left, gap=1.0):
+        """Stack the named devices below top, right of left, with their channel between."""
+        nets = []
+        for name in names:
+            for _, _, net in self.devices[name].terminals():
+                if net not in SUPPLIES and net not in nets:
+                    nets.append(net)
+        channel = {net: left + 1.5 + index * TRACK_PITCH for index, net in enumerate(nets)}
+        for net, x in channel.items():
+            self.add_spot(net, x)
+        column_x = (max(channel.values()) if channel else left) + 1.5 + 3.4
+        layout = self.cell.layout
+        y = self.top
+        extent = None
+        placed = []
+        for name in names:
+            device = self.devices[name]
+            width, height = device.size()
+            terms = device.draw(layout, column_x, y - height)
+            box = Rect(column_x, y - height, column_x + width, y)
+            placed.append((device, terms))
+            if device.tub and device.body != "vss":
+                self.tubs.append((device.body, device.primitive.dnw.moved(
+                    terms.get("outline").x1 - device.primitive.outline.x1,
+                    terms.get("outline").y1 - device.primitive.outline.y1)))
+            extent = box if extent is None else extent.union(box)
+            y = box.y1 - DEVICE_GAP
+        guard = DoubleGuardRing(extent, gap=gap, spacing=0.6)
+        found = guard.draw(layout)
+        self.rings.append(found)
+        for device, terms in placed:
+            self.drawn[device.name] = terms
+            for terminal, level, net in device.terminals():
+                rect = terms.get(terminal, level)
+                if net == "vss":
+                    self.to_vss(rect, level, found)
+                elif net == "vdd":
+                    self.to_vdd(rect, level, found)
+                elif terminal == "start":
+                    self.cell.stub_m1(net, rect, "left", channel[net], at="high")
+                elif terminal == "end":
+                    self.cell.stub_m1(net, rect, "left", channel[net], at="low")
+                elif level == "m1":
+                    self.cell.stub_m1(net, rect, "left", channel[net])
+                else:
+                    self.cell.stub_m2(net, rect, "left", channel[net])
+        return guard.outline
+
+    def to_vss(self, rect, level, found):
+        """Bridge a terminal rightwards onto the column's p+ ring."""
+        ring_vss = found.get("vss", "m1")
+        if level == "m1":
+            self.cell.layout.paint("metal1", Rect(rect.x2 - 0.3, rect.y1, ring_vss.x2, rect.y2))
+        else:
+            self.cell.m2("vss", Rect(rect.x1, rect.y1, ring_vss.x2 - 0.1, rect.y2))
+            point_via(self.cell.layout, ring_vss.x2 - 0.2, rect.cy, "m1", "m2")
+
+    def to_vdd(self, rect, level, found):
+        """Carry a terminal rightwards in met2 over the p+ ring onto the n+ ring."""
+        ring_vdd = found.get("vdd", "li")
+        if level == "m1":
+            x = rect.x2 - 0.3
+            point_via(self.cell.layout, x, rect.cy, "m1", "m2")
+            width = r.VIA1 + 2 * r.M2_ENCLOSE_VIA1
+            rect = Rect(x - width / 2, rect.cy - width / 2, x + width / 2, rect.cy + width / 2)
+        self.cell.m2("vdd", Rect(rect.x1, rect.y1, ring_vdd.x2, rect.y2))
+        self.cell.tie_vdd(ring_vdd, ring_vdd.x2 - r.LICON / 2, rect.cy, top="m2")
+
+    def free_y(self, x1, x2, start, stop, clear=1.5):
+        return free_y(self.cell.wires, x1, x2, start, stop, clear)
+
+    def join_rings(self):
+        """Each ring to the next: vdd in met1 over the gap, vss in met2."""
+        for inner, outer in zip(self.rings, self.rings[1:]):
+            inner_vdd, outer_vdd = inner.get("vdd", "li"), outer.get("vdd", "li")
+            inner_vss, outer_vss = inner.get("vss", "m1"), outer.get("vss", "m1")
+            low = self.free_y(inner_vdd.x1, outer_vdd.x2, max(inner_vdd.y1, outer_vdd.y1) + 1.0,
+                              min(inner_vdd.y2, outer_vdd.y2) - 1.0)
+            self.cell.tie_vdd(inner_vdd, inner_vdd.x2 - r.LICON / 2, low)
+            self.cell.tie_vdd(outer_vdd, outer_vdd.x1 + r.LICON / 2, low)
+            self.cell.supply_m1_rect(Rect(inner_vdd.x2 - r.LICON / 2, low - 0.25,
+                                          outer_vdd.x1 + r.LICON / 2, low + 0.25))
+            self.cell.jog_m2("vss", inner_vss.x2 - 0.2, outer_vss.x1 + 0.2, max(inner_vss.y1, outer_vss.y1) + 2.2,
+                             vias=("m1", "m1"))
+
+    def finish(self, pins, supply_x):
+        """Join each net's tracks over the top, raise pins, shield the ring crossings and check."""
+        cell = self.cell
+        top = max(found.get("outline").y2 for found in self.rings) + 1.0
+        joined = [net for net, xs in self.spots.items() if len(xs) > 1]
+        for index, net in enumerate(joined):
+            xs = sorted(self.spots[net])
+            for x_from, x_to in zip(xs, xs[1:]):
+                cell.jog_m2(net, x_from, x_to, top + 0.8 + 1.2 * index)
+        pin_y = top + 0.8 + 1.2 * len(joined) + 1.5
+        for net, xs in self.spots.items():
+            for x in xs:
+                cell.track(net, x, None, pin_y if net in pins and x == xs[0] else
+                           (top + 0.8 + 1.2 * joined.index(net) if net in joined else None))
+        for net in pins:
+            cell.pin(net, self.spots[net][0], pin_y)
+        first = self.rings[0]
+        cell.pin_on_ring("vdd", first.get("vdd", "li"), supply_x, pin_y, bottom="li")
+        cell.pin_on_ring("vss", first.get("vss", "m1"), supply_x + 3.0, pin_y)
+        cell.shield_rings(self.rings)
+        cell.check_stubs()
+        return pin_y
+
+    def tub_table(self):
+        """(net, area um2, perimeter um) of each deep n-well off vss."""
+        return [(net, rect.width * rect.height, 2 * (rect.width + rect.height)) for net, rect in self.tubs]
