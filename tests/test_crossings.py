@@ -1,10 +1,15 @@
+import math
+import os
 from pathlib import Path
 
+import numpy
 import pytest
 
 from zamtranslinear import benches
-from zamtranslinear.crossings import (CrossingError, agree, body, conditions, header, parse_figures,
-                                      signoff_point_error, simulate, table)
+from zamtranslinear.crossings import (CrossingError, agree, agree_settles, body, coefficients, conditions,
+                                      header, main, parse_figures, printed, rd_factor, scale_rd, settle_limit,
+                                      settles, sheet_resistance, signoff_point_error, signoff_settles, simulate,
+                                      startup, step_body, step_table, table, temperature_factor, worst)
 
 CASES = Path(__file__).parent / "cases"
 
@@ -19,9 +24,12 @@ Note: Simulation executed from .control section
 
 HEADER = """* run at ss, 3 V, -40 C, res high, cap high
 .param MC_MM_SWITCH=0
+.param MC_PR_SWITCH=0
+.param corner_factor=1
 .include $PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_fet_ss.spice
 .include $PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_res_high.spice
 .include $PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_cap_high.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_resistors.spice
 .include $PDK_ROOT/sky130A/libs.tech/combined/corners/ss.spice
 .include $PDK_ROOT/sky130A/libs.tech/combined/rescap/res_high__cap_high.spice
 .include $PDK_ROOT/sky130A/libs.tech/combined/rescap/res_high__cap_high__lin.spice
@@ -178,17 +186,325 @@ echo "vin3_min_v = 0.4"
 """
 
 
+INIT = "set ngbehavior=hsa\nset num_threads=1\n"
+
+
 def test_simulate_reads_a_clean_run(tmp_path):
-    cells = tmp_path / "cells.spice"
-    cells.write_text(".subckt load a\nR1 a 0 1k\n.ends load\n")
+    cells = ".subckt load a\nR1 a 0 1k\n.ends load\n"
     deck = "* crossing clean\n.include cells.spice\nV1 a 0 1\nX1 a load\n" + ECHOES
-    assert simulate(tmp_path / "run", deck, cells) == {"error_pct": 0.25, "vin2_min_v": 0.5, "vin3_min_v": 0.4}
-    assert (tmp_path / "run" / ".spiceinit").read_text() == "set num_threads=1\n"
+    log = simulate(tmp_path / "run", deck, cells, INIT)
+    assert parse_figures(log) == {"error_pct": 0.25, "vin2_min_v": 0.5, "vin3_min_v": 0.4}
+    assert (tmp_path / "run" / ".spiceinit").read_text() == INIT
+    assert "Compatibility modes selected: hs a" in log
 
 
 def test_simulate_fails_on_an_unknown_cell(tmp_path):
-    cells = tmp_path / "cells.spice"
-    cells.write_text("* no cells\n")
     deck = "* crossing broken\n.include cells.spice\nV1 a 0 1\nX1 a nokit_load\n" + ECHOES
     with pytest.raises(CrossingError):
-        simulate(tmp_path / "run", deck, cells)
+        simulate(tmp_path / "run", deck, "* no cells\n", INIT)
+
+
+def test_startup_takes_signoffs_settings_on_one_thread(tmp_path):
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "spice" / ".spiceinit").write_text("set num_threads=4\nset ngbehavior=hsa\n")
+    init = startup(tmp_path)
+    assert init.startswith("set num_threads=4\nset ngbehavior=hsa\n")
+    assert init.splitlines()[-1] == "set num_threads=1"
+
+
+def test_startup_without_signoffs_settings_fails(tmp_path):
+    with pytest.raises(CrossingError, match="start-up"):
+        startup(tmp_path)
+
+
+# STEP DECKS
+
+def test_corner_header_keeps_its_passives():
+    deck = header(HEADER, "ss_cold", 3.0)
+    assert conditions(deck) == {"process": "ss", "vdd": "3.0", "temp": "-40", "res": "high", "cap": "high"}
+    assert "/rescap/res_high__cap_high__lin.spice" in deck
+
+
+def test_step_body_is_the_bench():
+    text = step_body()
+    assert "Xdut in1 in2 in3 ibias out vdd 0 translinear_divider" in text
+    assert "wrdata step.txt iout" in text
+    assert "step bench of translinear_divider" not in text
+
+
+# SETTLING
+
+US = 1e-6
+NA = 1e-9
+
+
+def single_pole(path, tau):
+    """A waveform that follows each edge's ideal output with one pole, written as ngspice's wrdata does."""
+    time = numpy.linspace(0, benches.step_stop_us() * US, benches.step_stop_us() * 100 + 1)
+    value = numpy.full_like(time, benches.I3_NA * NA)
+    for edge in benches.step_edges():
+        level = benches.ideal_out_na(edge["after"]) * NA
+        after = time >= edge["time_us"] * US
+        start = numpy.interp(edge["time_us"] * US, time, value)
+        value[after] = level + (start - level) * numpy.exp(-(time[after] - edge["time_us"] * US) / tau)
+    path.write_text(" time iout\n" + "".join(f"{moment:.12e} {level:.12e}\n" for moment, level in zip(time, value)))
+    return path
+
+
+def test_settles_by_hand(tmp_path):
+    # A rise of 30 nA into a band of 0.6 nA takes ln 50 time constants, a fall of 30 nA into 0.3 nA ln 100.
+    settled = settles(single_pole(tmp_path / "step.txt", 1 * US))
+    expected = [math.log(50), math.log(100), math.log(50), math.log(100)]
+    assert settled == pytest.approx(expected, abs=0.02)
+
+
+def test_settles_without_a_waveform_fails(tmp_path):
+    with pytest.raises(CrossingError, match="no such file"):
+        settles(tmp_path / "step.txt")
+
+
+def test_settles_of_a_cut_waveform_fails():
+    with pytest.raises(CrossingError, match="measure step: .*data span"):
+        settles(CASES / "crossings_step_cut.txt")
+
+
+POST = "settle_us = 4.93914\nsettle_us = 7.55582\nsettle_us = 6.886\nsettle_us = 9.06825\n"
+
+
+def test_reads_signoffs_settles():
+    assert signoff_settles(POST) == [4.93914, 7.55582, 6.886, 9.06825]
+
+
+def test_missing_settle_in_signoffs_log_fails():
+    with pytest.raises(CrossingError, match="3 times, expected 4"):
+        signoff_settles((CASES / "crossings_post_missing.txt").read_text())
+
+
+@pytest.mark.parametrize("text", [POST + "settle_us = 5.1\n", POST.replace("6.886", "6.8.86"),
+                                  POST.replace("6.886", "nan"), POST + "Error: measure step failed\n", ""])
+def test_garbled_signoff_settles_fail(text):
+    with pytest.raises(CrossingError):
+        signoff_settles(text)
+
+
+def test_printed_counts():
+    assert printed("ohm = 12\n", "ohm", 1) == [12.0]
+    with pytest.raises(CrossingError):
+        printed("ohm = 12\nohm = 13\n", "ohm", 1)
+
+
+def test_settle_agreement_limit():
+    agree_settles([5.0, 6.0, 7.0, 8.00009], [5.0, 6.0, 7.0, 8.0])
+    agree_settles([5.0, 6.0, 7.0, 8.0], [5.0, 6.0, 7.0, 8.00009])
+    with pytest.raises(CrossingError, match="edge 4"):
+        agree_settles([5.0, 6.0, 7.0, 8.00011], [5.0, 6.0, 7.0, 8.0])
+    with pytest.raises(CrossingError, match="edge 1"):
+        agree_settles([5.0, 6.0, 7.0, 8.0], [5.00011, 6.0, 7.0, 8.0])
+    with pytest.raises(CrossingError):
+        agree_settles([5.0, 6.0, 7.0], [5.0, 6.0, 7.0, 8.0])
+
+
+def test_worst_in_both_orders():
+    assert worst([4.9, 9.1, 6.9, 7.6]) == 9.1
+    assert worst([9.1, 4.9, 7.6, 6.9]) == 9.1
+    assert worst([4.9, 6.9, 7.6, 9.1]) == 9.1
+
+
+def test_limit_is_the_projects_row():
+    assert settle_limit() == 10
+
+
+def test_limit_without_its_row_fails(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[spec]]\nname = "bias"\nfigure = "bias.idd_ua"\nmax = 1\n')
+    with pytest.raises(CrossingError, match="0 rows"):
+        settle_limit(limits)
+
+
+def test_garbled_limits_fail(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[spec]]\nname = "settling"\nfigure = "step.settle_us"\nmax = 10 us\n')
+    with pytest.raises(CrossingError):
+        settle_limit(limits)
+
+
+def test_step_table_rows_at_and_past_the_limit():
+    stated = conditions(header(HEADER, "ss_cold", 3.0))
+    text = step_table([("ss_cold", stated, 1.0, [4.9, 10.0, 6.9, 7.6]),
+                       ("ss_cold_rd_tc", stated, 1.1817075, [4.9, 6.9, 10.001, 7.6])], 10)
+    lines = text.splitlines()
+    assert lines[0] == ("| Crossing | Process | vdd V | Temp C | Res, cap | RD factor | I1 rise us | I1 fall us | "
+                        "I2 rise us | I2 fall us | Worst us | At most 10 us |")
+    assert lines[2] == "| ss_cold | ss | 3.0 | -40 | high, high | 1.0000 | 4.90 | 10.00 | 6.90 | 7.60 | 10.00 | yes |"
+    assert lines[3] == "| ss_cold_rd_tc | ss | 3.0 | -40 | high, high | 1.1817 | 4.90 | 6.90 | 10.00 | 7.60 | 10.00 | no |"
+
+
+def test_unknown_bench_is_refused():
+    assert main(["mc"]) == 2
+
+
+# RD TEMPERATURE FACTOR
+
+def pdk():
+    root = os.environ.get("PDK_ROOT")
+    if not root or not Path(root, "sky130A").is_dir():
+        pytest.fail("PDK_ROOT does not name a folder with sky130A")
+    return Path(root) / "sky130A" / "libs.tech"
+
+
+def continuous(name):
+    return (pdk() / "combined" / "continuous" / name).read_text()
+
+
+def test_factor_at_and_past_known_temperatures():
+    # By hand with tc1 = -2.47e-3 (rs = 2000) and tc2 = 2.7e-6 about 25 C
+    assert temperature_factor(-2.47e-3, 2.7e-6, 25, 25) == 1
+    assert temperature_factor(-2.47e-3, 2.7e-6, 25, 27) == pytest.approx(1 - 4.94e-3 + 1.08e-5, abs=1e-9)
+    assert temperature_factor(-2.47e-3, 2.7e-6, 25, 85) == pytest.approx(1 - 0.1482 + 0.00972, abs=1e-9)
+    assert temperature_factor(-2.47e-3, 2.7e-6, 25, -40) == pytest.approx(1 + 0.16055 + 0.0114075, abs=1e-9)
+    assert temperature_factor(-2.47e-3, 2.7e-6, 25, 86) < temperature_factor(-2.47e-3, 2.7e-6, 25, 85)
+    assert temperature_factor(-2.47e-3, 2.7e-6, 25, -41) > temperature_factor(-2.47e-3, 2.7e-6, 25, -40)
+    assert 0.99 < temperature_factor(-2.47e-3, 2.7e-6, 25, 27) < 1
+
+
+def test_kit_coefficients():
+    assert coefficients(continuous("models_resistors.spice")) == {
+        "body": {"tc1": -1.47e-3, "tc1_per_rs": -5e-7, "tc2": 2.7e-6, "tnom": 25},
+        "head": {"tc1": -4.3e-4, "tc2": -1.3e-5, "tnom": 25},
+    }
+
+
+@pytest.mark.parametrize("corner, sheet", [("nom", 2000), ("high", 2300), ("low", 1700)])
+def test_kit_sheet_resistance(corner, sheet):
+    assert sheet_resistance(continuous(f"parameters_res_{corner}.spice"), 1) == sheet
+
+
+@pytest.mark.parametrize("old, new", [("tc1 = {-1.47e-3-5e-7*", "tc1 = {-1.47e-35e-7*"),
+                                      ("tc2 = 2.7e-6 tnom = 25", "tc2 = 2.7e-6"),
+                                      (".model resbody r", ".model resbody2 r"),
+                                      ("tc1 = -4.3e-4", "tc1 = -4.3e-4x")])
+def test_garbled_coefficients_fail(old, new):
+    text = continuous("models_resistors.spice")
+    assert text.count(old) == 1
+    with pytest.raises(CrossingError):
+        coefficients(text.replace(old, new))
+
+
+def test_doubled_body_model_fails():
+    text = continuous("models_resistors.spice")
+    line = next(line for line in text.splitlines() if line.startswith(".model resbody r"))
+    with pytest.raises(CrossingError, match="2 body models"):
+        coefficients(text.replace(line, f"{line}\n{line}"))
+
+
+@pytest.mark.parametrize("old, new", [("{2000.0+corner_factor*300.0}", "{2000.0+300.0}"),
+                                      ("{2000.0+corner_factor*300.0}", "{2000.0+corner_factor*3O0.0}"),
+                                      ("sw_sky130_fd_pr__res_xhigh_po_rs =", "sw_sky130_fd_pr__res_xhigh_po_r =")])
+def test_garbled_sheet_resistance_fails(old, new):
+    text = continuous("parameters_res_high.spice")
+    with pytest.raises(CrossingError):
+        sheet_resistance(text.replace(old, new), 1)
+
+
+@pytest.mark.parametrize("temp, passives, factor", [(-40, "high", 1.1817075), (-40, "low", 1.1622075),
+                                                    (85, "high", 0.85252), (85, "low", 0.87052)])
+def test_deck_factor_follows_temperature_and_res_corner(temp, passives, factor):
+    pdk()
+    deck = header(HEADER.replace(".temp -40", f".temp {temp}"), "x", 3.0, passives)
+    assert rd_factor(deck) == (pytest.approx(factor, abs=1e-9), 2000 + (300 if passives == "high" else -300))
+
+
+@pytest.mark.parametrize("old, new", [(".param MC_PR_SWITCH=0", ".param MC_PR_SWITCH=1"),
+                                      (".param corner_factor=1\n", ""),
+                                      ("continuous/models_resistors.spice", "continuous/models_nokit.spice"),
+                                      ("$PDK_ROOT", "$NOKIT_ROOT")])
+def test_deck_factor_without_its_inputs_fails(old, new, monkeypatch):
+    pdk()
+    monkeypatch.delenv("NOKIT_ROOT", raising=False)
+    with pytest.raises(CrossingError):
+        rd_factor(header(HEADER, "ss_cold", 3.0).replace(old, new))
+
+
+# RD SCALING
+
+def lengths(text):
+    return [line.split()[-1] for line in text.splitlines() if line.startswith("X") and "xhigh_po" in line]
+
+
+def test_scales_every_segment_by_its_own_length():
+    text = (CASES / "crossings_cells.spice").read_text()
+    scaled = scale_rd(text, 0.85)
+    assert lengths(scaled) == ["l=34.136", "l=17"]
+    assert [line for line in scaled.splitlines() if "xhigh_po" not in line or line.startswith("*")] == \
+           [line for line in text.splitlines() if "xhigh_po" not in line or line.startswith("*")]
+
+
+def test_scaling_in_both_orders():
+    text = (CASES / "crossings_cells.spice").read_text()
+    lines = text.splitlines(keepends=True)
+    swapped = "".join(lines[:3] + [lines[5], lines[4], lines[3]] + lines[6:])
+    assert lengths(scale_rd(swapped, 1.18)) == ["l=23.6", "l=47.3888"]
+    assert lengths(scale_rd(scale_rd(text, 0.85), 1.18)) == lengths(scale_rd(scale_rd(text, 1.18), 0.85))
+
+
+def test_netlist_without_rd_fails():
+    with pytest.raises(CrossingError, match="holds no sky130_fd_pr__res_xhigh_po_0p35"):
+        scale_rd((CASES / "crossings_cells_no_rd.spice").read_text(), 0.85)
+
+
+def test_garbled_length_fails():
+    with pytest.raises(CrossingError, match="l=2.0.0"):
+        scale_rd((CASES / "crossings_cells_garbled_l.spice").read_text(), 0.85)
+
+
+@pytest.mark.parametrize("new", ["l=", "l=20u", "l=-20", "l=20 l=21", "w=0.35", "l=20\n+ w=0.35",
+                                 "l=20 sky130_fd_pr__res_xhigh_po_0p69"])
+def test_unusual_segment_fails(new):
+    text = (CASES / "crossings_cells.spice").read_text().replace("l=20\n", new + "\n")
+    with pytest.raises(CrossingError):
+        scale_rd(text, 0.85)
+
+
+def test_other_xhigh_po_width_fails():
+    text = (CASES / "crossings_cells.spice").read_text().replace("xhigh_po_0p35 l=20", "xhigh_po_0p69 l=20")
+    with pytest.raises(CrossingError, match="0p69"):
+        scale_rd(text, 0.85)
+
+
+# RD SCALING IN NGSPICE
+
+SEGMENT = """* one 40 um xhigh_po segment
+.lib {library} tt
+.temp {temp}
+.include cells.spice
+V1 r0 0 0.1
+X1 r0 0 segment
+.control
+op
+let ohm = 0.1/(-i(V1))
+echo "ohm = $&ohm"
+.endc
+.end
+"""
+
+
+def segment_ohm(folder, temp, factor):
+    libs = pdk()
+    cells = ".subckt segment r0 r1\nX1 r0 r1 0 sky130_fd_pr__res_xhigh_po_0p35 l=40\n.ends segment\n"
+    if factor != 1:
+        cells = scale_rd(cells, factor)
+    deck = SEGMENT.format(library=libs / "combined" / "sky130.lib.spice", temp=temp)
+    init = (libs / "ngspice" / "spinit").read_text() + "set num_threads=1\n"
+    return printed(simulate(folder, deck, cells, init), "ohm", 1)[0]
+
+
+def test_scaled_segment_in_ngspice(tmp_path):
+    body = coefficients(continuous("models_resistors.spice"))["body"]
+    sheet = sheet_resistance(continuous("parameters_res_nom.spice"), 1)
+    factor = temperature_factor(body["tc1"] + body["tc1_per_rs"] * sheet, body["tc2"], body["tnom"], 85)
+    assert factor == pytest.approx(0.86152, abs=1e-9)
+
+    # ngspice leaves the body at its 25 C value at either end of the range, so the scaling does not count twice
+    assert segment_ohm(tmp_path / "cold", -40, 1) == pytest.approx(294.8e3, rel=1e-3)
+    assert segment_ohm(tmp_path / "hot", 85, 1) == pytest.approx(294.8e3, rel=1e-3)
+    assert segment_ohm(tmp_path / "scaled", 85, factor) == pytest.approx(294.8e3 * factor, rel=0.01)

@@ -26,9 +26,9 @@ Magic, Netgen, ngspice, `signoff` and the SKY130 PDK under `$PDK_ROOT` come with
 
 | Path | Holds |
 |---|---|
-| `zamtranslinear/` | the library: design rules, Tcl writer, primitives, placement patterns, netlist reader, bench rendering |
+| `zamtranslinear/` | the library: design rules, Tcl writer, primitives, placement patterns, device columns, netlist reader, bench rendering, crossing runs |
 | `zamtranslinear/templates/` | Jinja2 testbench templates |
-| `cells/` | schematics (`.spice`) and layout recipes (`.py`) |
+| `cells/` | schematics (`.spice`) and layout recipes (`.py`), one recipe for each Magic cell |
 | `checks/` | the guard ring check |
 | `signoff/` | block configurations, copies of the locked limits, `pending` |
 | `tests/` | pytest, with `cases/` for inputs we write, `fixtures/` for files from elsewhere and `faults/` for fault patches |

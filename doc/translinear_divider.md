@@ -16,26 +16,42 @@ I1 is pushed into node b (pin in1), the drain of M1 and the gate of the two foll
 | vdd | | 3.0 to 3.6 V | |
 | vss | | 0 V | substrate |
 
-The cascode gate is the ibias pin itself. The bias current runs down a native diode MB and two thick-oxide diodes MR1 and MR2 to vss. MR1 sits in its own tub with its body on its source and MR2 in the substrate, so neither has body effect, and the pair tracks the level of node b over process, supply and temperature. MB has its body on vss, as the cascodes have, so its body effect cancels against theirs. The cascode sources d2, d3 and d4 then sit near the level of node b. CB decouples the cascode gate to vss.
+The sources and tubs of M1 and M4 sit on a lift node vl instead of vss. VGS1 and VGS4 are both taken from vl, so the lift cancels around the loop and only raises nodes a, b and c. A flipped voltage follower holds vl: MLF carries a fixed feed current from vr to vl, and MLS, gated from MLF's drain ib, sinks I1 + Iout (5.8 to 433 nA) into vss. CG, a native capacitor from ib to vl, is the follower's Miller compensation. The level of vl is VGS(MR2) - VGS(MLF) at the same 30 nA, with MR2 a 1.2/10 diode and MLF four 19.5/1.8 units, so it is n·UT times the log of a 361:1 current-density ratio. It grows with temperature, which gives most lift at the hot corners where node c is lowest, and least at ss_cold where the output compliance is tightest.
 
-The loop from b to a has two poles and rings when undamped. Node b carries a series RC to vss (RD from b to bd, CD from bd to vss), which adds a zero near the loop's crossover.
+The divider is drawn as two cells. translinear_core holds the loop, the lift, the cascodes, CB, CR and the damping network. translinear_bias holds the replica and the feed:
+
+- The bias current runs down a native diode MB and MR1 (four loop units in their own tub) into MR2. The cascode gate cb is then VGS(MB) + VGS(MR1) above vr, and vr is VGS(MLF) above vl, so the replica carries the lift and the cascode sources d2 and d3 follow node b over process, supply and temperature. MB has its body on vss, as the cascodes have, so its body effect cancels against theirs.
+- The output cascode MC4 takes its gate from vr rather than cb. That lowers d4 by the two diode drops, so MC4 keeps its saturation at 1.5 V at ss_cold with the lift in place.
+- MN copies the MR2 current, and a cascoded PMOS mirror (MPD, MPE, MPO, MPC) returns it to ib as the feed of MLF. CP and CPC tie the PMOS gates pd and pc to vdd, so that supply ripple leaves the feed current alone.
+
+CB decouples cb and CR decouples vr, both inside the core, so that every core placed in the filter brings its own capacitors. The loop from b to a has two poles and rings when undamped. Node b carries a series RC to vss (RD from b to bd, CD from bd to vss), which adds a zero near the loop's crossover.
 
 ## Devices and sizes
 
-| Device | Kit device | Size | Units | Terminals D G S B |
-|---|---|---|---|---|
-| M1 | nfet_g5v0d10v5 | 19.5/1.8 | 4 | b a vss vss |
-| M2 | nfet_g5v0d10v5 | 19.5/1.8 | 4 | d2 b a a |
-| M3 | nfet_g5v0d10v5 | 19.5/1.8 | 4 | d3 b c c |
-| M4 | nfet_g5v0d10v5 | 19.5/1.8 | 4 | d4 c vss vss |
-| MC2, MC3 | nfet_03v3_nvt | 10/0.9 | 1 each | vdd cb d2/d3 vss |
-| MC4 | nfet_03v3_nvt | 1/0.9 | 1 | out cb d4 vss |
-| MB | nfet_03v3_nvt | 10/0.9 | 1 | cb cb r1 vss |
-| MR1 | nfet_g5v0d10v5 | 19.5/1.8 | 4 | r1 r1 r2 r2 (own tub) |
-| MR2 | nfet_g5v0d10v5 | 19.5/1.8 | 4 | r2 r2 vss vss (substrate) |
-| CB | nfet_g5v0d10v5 | 20/20 | 1 | vss cb vss vss |
-| RD | res_xhigh_po_0p35 | l = 40 um | 12 in series | b to bd, body on vss |
-| CD | nfet_g5v0d10v5 | 20/6 | 1 | vss bd vss vss |
+| Device | Cell | Kit device | Size | Units | Terminals D G S B |
+|---|---|---|---|---|---|
+| M1 | core | nfet_g5v0d10v5 | 19.5/1.8 | 4 | b a vl vl (own tub) |
+| M2 | core | nfet_g5v0d10v5 | 19.5/1.8 | 4 | d2 b a a (own tub) |
+| M3 | core | nfet_g5v0d10v5 | 19.5/1.8 | 4 | d3 b c c (own tub) |
+| M4 | core | nfet_g5v0d10v5 | 19.5/1.8 | 4 | d4 c vl vl (own tub) |
+| MC2, MC3 | core | nfet_03v3_nvt | 10/0.9 | 1 each | vdd cb d2/d3 vss |
+| MC4 | core | nfet_03v3_nvt | 1/0.9 | 1 | out vr d4 vss |
+| MLF | core | nfet_g5v0d10v5 | 19.5/1.8 | 4 | ib vr vl vss |
+| MLS | core | nfet_g5v0d10v5 | 10/2 | 1 | vl ib vss vss |
+| CG | core | nfet_03v3_nvt | 10/0.9 | 4 | vl ib vl vss |
+| CB | core | nfet_g5v0d10v5 | 20/20 | 1 | vss cb vss vss |
+| CR | core | nfet_g5v0d10v5 | 10/10 | 2 | vss vr vss vss |
+| RD | core | res_xhigh_po_0p35 | l = 40 um | 12 in series | b to bd, body on vss |
+| CD | core | nfet_g5v0d10v5 | 10/6 | 2 | vss bd vss vss |
+| MB | bias | nfet_03v3_nvt | 10/0.9 | 1 | cb cb r1 vss |
+| MR1 | bias | nfet_g5v0d10v5 | 19.5/1.8 | 4 | r1 r1 vr vr (own tub) |
+| MR2 | bias | nfet_g5v0d10v5 | 1.2/10 | 1 | vr vr vss vss |
+| MN | bias | nfet_g5v0d10v5 | 1.2/10 | 1 | pc vr vss vss |
+| MPD, MPO | bias | pfet_g5v0d10v5 | 2/4 | 1 each | pd/px pd vdd vdd |
+| MPE | bias | pfet_g5v0d10v5 | 2/4 | 1 | pc pc pd pd |
+| MPC | bias | pfet_g5v0d10v5 | 2/4 | 1 | ib pc px px |
+| CP | bias | pfet_g5v0d10v5 | 10/8 | 2 | vdd pd vdd vdd |
+| CPC | bias | pfet_g5v0d10v5 | 10/8 | 1 | vdd pc vdd vdd |
 
 Sizes are in um (W/L). Each loop device is 78/1.8, with 140 um² of gate like the 70/2 starting point, so the mismatch estimate of about 2.5 % for the loop ratio is unchanged.
 
@@ -43,9 +59,10 @@ Sizes are in um (W/L). Each loop device is 78/1.8, with 140 um² of gate like th
 |---|---|---|
 | RD | 3.54 MΩ (tt), 4.07 MΩ (res high), 3.01 MΩ (res low) | 295, 339 and 251 kΩ for each 40 um segment, from an op of one segment with the signoff corner headers |
 | CD | 0.25 to 0.34 pF | 120 um² of gate, node bd at 0.42 to 1.45 V |
-| CB | about 1.1 pF | 400 um² of gate, cb at 0.67 to 1.50 V |
+| CB | about 1.1 pF | 400 um² of gate, cb at 1.06 to 1.80 V |
+| CR | about 0.55 pF | 200 um² of gate, vr at 0.73 to 0.94 V |
 
-The MOS capacitors were measured with a 100 kHz .ac of a 20/20 nfet_g5v0d10v5 with its gate swept and drain, source and body on vss. The model gives 2.77 fF/um² at 0.9 V, 2.85 fF/um² at 1.5 V and 2.87 fF/um² at 1.8 V (tt), against 2.98 fF/um² from εox/toxe with toxe = 11.6 nm. It falls to 2.1 fF/um² at 0.45 V and 1.3 fF/um² at 0 V (depletion), and ss_cold and ff_hot agree within 0.1 fF/um² above 0.9 V. Both capacitors stay above 0.4 V at every corner, so the gate sits in or near inversion.
+The MOS capacitors were measured with a 100 kHz .ac of a 20/20 nfet_g5v0d10v5 with its gate swept and drain, source and body on vss. The model gives 2.77 fF/um² at 0.9 V, 2.85 fF/um² at 1.5 V and 2.87 fF/um² at 1.8 V (tt), against 2.98 fF/um² from εox/toxe with toxe = 11.6 nm. It falls to 2.1 fF/um² at 0.45 V and 1.3 fF/um² at 0 V (depletion), and ss_cold and ff_hot agree within 0.1 fF/um² above 0.9 V. CD and CB stay above 0.4 V at every corner, so their gates sit in or near inversion. CR sits at 0.73 V or more, where the model still gives about 2.5 fF/um². CD and CR are each drawn as two parallel units of half the width, which LVS merges into the single device of the same gate area.
 
 ### Loop length
 
@@ -76,6 +93,8 @@ The replica sets cb = VGS(MB) + VGS(MR1) + VGS(MR2) at 30 nA, so cb moves by abo
 
 We chose four units per diode, which makes each replica diode a copy of a loop device, and MC4 at 1/0.9. Every device is then in saturation at every corner and point with the output at 1.5 V. With one unit the error row is still met, because M4 keeps over 1.2 V, but MC4 runs in triode at the cold corners and adds no output resistance there. The replica costs a second tub of four units for MR1 and four more units in the substrate for MR2, which the area row has to absorb.
 
+This study was made before the lift. The lifted replica keeps MR1 as four loop units and replaces the substrate diode MR2 by a 1.2/10 device, whose gate-source voltage sets the lift (see Source lift).
+
 ### Damping
 
 We sized RD and CD with a throwaway transient of the schematic at the signoff corner headers: I1 (and separately I2) steps 30 to 60 nA at 20 us and back at 60 us with 10 ns edges, out at 1.5 V, 80 fF from in2 and in3 to vss for the tub capacitance, tran 5n 100u. The figure is the time from the edge until Iout stays within 1 % of its final value (the mean of the last 5 us before the next edge). Undamped, the I1 step back to 30 nA takes 15.5 us at tt with the 19.5/1.8 loop.
@@ -92,84 +111,111 @@ The I2 edges set the size. After an I2 step, node b must move by n·UT·ln 2 whi
 
 We chose 12 segments and 20/6. With 100 fF of tub the worst edge is 8.43 us, and with 150 fF it is 10.37 us, so the step row depends on the extracted tub capacitance staying near 120 fF or below.
 
+With the lift in place we checked RD and CD again on the extracted netlist of the rebuilt layout. We took signoff's step decks and netlists at the five corners, scaled the l of every RD segment and the W of CD in the netlist, and reran ngspice (throwaway script, no tub diodes, as in the step bench). The worst edge in us:
+
+| RD, CD | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| 0.9, 1.0 | 7.83 | 7.61 | 8.48 | 7.00 | 9.34 |
+| 1.0, 0.85 | 8.57 | 7.70 | 9.30 | 7.93 | 10.56 |
+| 1.0, 1.0 (drawn) | 7.87 | 7.65 | 8.94 | 7.40 | 9.07 |
+| 1.0, 1.15 | 8.45 | 7.72 | 9.80 | 7.34 | 8.72 |
+| 1.1, 1.0 | 8.08 | 7.68 | 9.27 | 7.56 | 8.74 |
+| 1.2, 1.0 | 8.85 | 7.97 | 9.58 | 7.63 | 8.38 |
+| 1.3, 1.0 | 9.04 | 8.21 | 10.05 | 7.67 | 8.78 |
+
+No scaling in the grid beats the drawn values by more than 0.2 us at its worst corner, so RD and CD stay as they are. Node a is the sensitive node. In a first extracted run, which still had the tub diodes in the step deck and so counted the tubs' capacitance twice, the ff_hot worst edge was 11.39 us, and deleting the extracted 58 fF from in2 to vss (the deep n-well of M2's tub) brought it to 7.90 us. The step and psr benches have no tub diodes since then.
+
+### Source lift
+
+Without a lift, in3 fell to 0.087 V and in2 to 0.208 V at ff_hot with I1 = I2 = 5 nA (the second review, case 2), while the rows in2_headroom and in3_headroom ask for 0.3 V. A fixed lift large enough for ff_hot would have cost the output cascode its saturation at ss_cold, where a 0.143 V lift left MC4 only 14 mV at 1.5 V. The lift is therefore a difference of two gate-source voltages at a 361:1 current-density ratio, which rises from 0.187 V at -40 C to 0.271 V at 85 C, and MC4 takes its gate from vr, two diode drops below cb.
+
+The follower must hold vl while its load steps by the step bench's currents, and it must not add a slow pole to the loop. MLS is sized for the 433 nA load at ss_cold within the headroom between vl and vss, and CG (about 0.1 pF from ib to vl) splits the follower's two poles. Without CG the follower oscillated in the step bench. The PMOS feed started as a simple mirror, which gave up to 1.09 % of ripple at schematic level, and the cascode MPC with the gate capacitor CP brought it back to the level of the unlifted divider.
+
+Operating points over the 25 dc points at schematic level, from a probe deck with the dc bench's points and tub diodes (`signoff sim` with `--schematic` at each corner, deck written from build/benches/dc.sp). Drain-source voltages are the lowest over the points:
+
+| Corner | vl V | vr V | cb V | M1 | M2 | M3 | M4 | MC4 at 1.5 V |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.232 | 0.829 | 1.369 | 0.779 | 0.554 | 0.517 | 0.497 | 0.594 |
+| ss_cold | 0.187 | 0.942 | 1.796 | 1.187 | 0.708 | 0.681 | 0.553 | 0.610 |
+| ss_hot | 0.271 | 0.780 | 1.181 | 0.526 | 0.477 | 0.432 | 0.429 | 0.596 |
+| ff_cold | 0.187 | 0.890 | 1.627 | 1.081 | 0.670 | 0.641 | 0.572 | 0.594 |
+| ff_hot | 0.269 | 0.726 | 1.061 | 0.419 | 0.487 | 0.441 | 0.449 | 0.580 |
+
+vl moves by less than 1 mV between the lightest and the heaviest load. Every loop device and MC4 keeps at least 0.42 V, so all of them stay saturated. M4's drain-source voltage fell by about 0.3 V against the unlifted divider, and its drain-induced barrier lowering moves every dc point by about -1.3 %, which the error row absorbs.
+
+### Junction leakage
+
+The deep n-well of every tub off vss forms a junction to the substrate that Magic's extraction leaves out. The layout recipe writes the area and perimeter of each such tub to build/tubs/translinear_divider.txt (five tubs of 442.0 um² and 85.6 um: two on vl, one each on in2, in3 and vr), and the dc, mc, supply, bias, compliance and transfer benches add the kit's diode sky130_fd_pr__model__parasitic__diode_ps2dn on each tub node. The kit's subcircuit takes area and perim, and ignores pj without a warning. The psr and step benches leave the diodes out, because the extraction already holds each tub's capacitance to the substrate (Magic's dnwell area capacitance, 53 fF for one tub) and the diode would count it twice. The dc bench prints the lowest tub-node voltage, and the project row tub_bias holds it above 0.1 V, because a diode on a misspelt inner node would sit at 0 V on a node of its own.
+
+By hand from the model card (Js = 6.1049e-17 A/um², Jsw = 8.1115e-16 A/um, N = 1.0791, EG = 1.17 eV, XTI = 1, reference 30 C), one tub leaks 18.45 pA through its area and 79.62 pA through its edge at 85 C and 0.3 V, plus 0.30 pA through ngspice's minimum conductance, 98.36 pA in all. A one-diode ngspice run gives 98.19 pA (`tests/test_benches.py`, which runs that comparison). At 27 C the leakage is 0.36 pA. The leakage adds to I2 and I3 alike, and moves the 100/5 nA point by +1.62 % at ss_hot and ff_hot and by +0.015 % at the other corners (dc bench at schematic level, with and without the diodes).
+
 ## Schematic results
 
-The dc and bias figures come from `signoff sim signoff/divider.toml dc --schematic --corner CORNER` and `signoff sim signoff/divider.toml bias --schematic --corner CORNER`, with the benches rendered by `python -m zamtranslinear.benches build/benches`.
+The figures come from `signoff sim signoff/divider.toml BENCH --schematic --corner CORNER` for each bench, with the benches rendered by `make benches` (which reads the tub table written by the layout recipe, so the dc-type benches carry the tub diodes at schematic level too). Settling is the worst of the four edges.
 
-| Corner | error_pct min | error_pct max | vin2_min_v | vin3_min_v | idd_ua |
-|---|---|---|---|---|---|
-| tt | -0.62 | +1.42 | 0.389 | 0.287 | 0.0900 |
-| ss_cold | -0.74 | +1.54 | 0.593 | 0.513 | 0.0900 |
-| ss_hot | -1.59 | +0.78 | 0.262 | 0.140 | 0.0900 |
-| ff_cold | -0.69 | +1.57 | 0.540 | 0.461 | 0.0900 |
-| ff_hot | -0.93 | +1.06 | 0.208 | 0.087 | 0.0901 |
+| Corner | error_pct | vin2_min_v | vin3_min_v | tub_min_v | idd_ua | ripple_pct | settle_us | vout_min_v |
+|---|---|---|---|---|---|---|---|---|
+| tt | -1.60 to +0.31 | 0.621 | 0.518 | 0.232 | 0.150 | 0.68 | 6.96 | 0.744 |
+| ss_cold | -2.36 to -0.39 | 0.780 | 0.700 | 0.187 | 0.150 | 0.85 | 6.41 | 0.721 |
+| ss_hot | -1.47 to +1.65 | 0.533 | 0.412 | 0.271 | 0.150 | 0.72 | 8.07 | 0.741 |
+| ff_cold | -2.10 to -0.10 | 0.727 | 0.647 | 0.187 | 0.150 | 0.67 | 6.08 | 0.758 |
+| ff_hot | -1.15 to +2.06 | 0.478 | 0.357 | 0.269 | 0.151 | 0.59 | 7.02 | 0.774 |
 
-The bias current is I2 + I3 through MC2 and MC3 plus the 30 nA into ibias, which adds up to 90 nA. The lowest in2 voltage is at I1 = 5 nA and the lowest in3 voltage at I1 = I2 = 5 nA, where node c is VGS4 at 0.83 nA.
-
-Drain-source voltages over the 25 dc points, from the same circuit in a throwaway deck with the signoff corner headers, which gives the same error extremes as signoff. The point named is the one with the lowest value (I1/I2 in nA). M1's drain-source voltage is node b, lowest at 5/5 nA: 0.42 V at ff_hot and 0.53 V at ss_hot.
-
-| Corner | cb V | M2 | M3 | M4 | MC2 | MC3 | MC4 |
-|---|---|---|---|---|---|---|---|
-| tt | 1.007 | 0.468 (100/100) | 0.431 (100/100) | 0.879 (100/100) | 2.19 (5/5) | 2.24 (5/5) | 0.443 (5/5) |
-| ss_cold | 1.499 | 0.633 (100/100) | 0.605 (100/100) | 1.211 (100/100) | 1.58 (5/5) | 1.62 (100/100) | 0.133 (5/5) |
-| ss_hot | 0.775 | 0.397 (100/100) | 0.351 (100/100) | 0.696 (100/100) | 2.05 (5/5) | 2.10 (5/5) | 0.600 (5/5) |
-| ff_cold | 1.330 | 0.593 (100/100) | 0.564 (100/100) | 1.131 (100/100) | 2.27 (5/5) | 2.31 (5/5) | 0.217 (5/5) |
-| ff_hot | 0.665 | 0.413 (100/100) | 0.368 (100/100) | 0.668 (100/100) | 2.68 (5/5) | 2.74 (5/5) | 0.631 (5/5) |
-
-Settling at schematic level, from the throwaway transient above with 80 fF of tub capacitance, as rise/fall in us:
-
-| Corner | I1 edges | I2 edges |
-|---|---|---|
-| tt | 5.0 / 5.2 | 7.3 / 5.9 |
-| ss_cold | 4.3 / 6.0 | 6.2 / 6.9 |
-| ss_hot | 5.4 / 5.9 | 8.3 / 6.4 |
-| ff_cold | 4.3 / 6.1 | 6.0 / 5.0 |
-| ff_hot | 4.4 / 6.9 | 7.0 / 8.2 |
-
-A second simulation at tt with tran 2n and the band crossings found by ngspice's own `meas ... cross=last` gives 4.98 us and 5.23 us for the I1 edges.
+The bias current is I2 + I3 through MC2 and MC3, the 30 nA into ibias and the two 30 nA branches of the feed mirror (MPD with MN, MPO with MPC), 150 nA in all. The lowest in2 voltage is at I1 = 5 nA and the lowest in3 voltage at I1 = I2 = 5 nA, where node c is VGS4 at 0.83 nA above the lift. The supply shift is 0.0008 to 0.0010 %.
 
 ## Open points
 
-- The in3 pin falls to 0.087 V at ff_hot and 0.140 V at ss_hot with I1 = I2 = 5 nA. This follows from the topology, since node c is the gate of M4 at 0.83 nA. The dc bench sinks I3 with an ideal source, and a real weak-inversion sink at 85 C needs about 4·UT (0.12 V) to stay within a few percent.
-- The schematic carries no junction areas. Extraction adds drain junctions and their leakage at 85 C and the DNW capacitance of the M2 and M3 tubs on nodes a and c.
-- The step row is met at schematic level with about 15 % margin for tub capacitance up to 120 fF.
-- The xhigh_po segment simulates at 294.8 kΩ at -40, 27 and 85 C (tt), although its model carries a temperature coefficient of about -1.5e-3 /K. Real silicon may then hold about 10 % less RD at 85 C than we simulated, with less damping at the hot corners.
+- The lift's feed node ib sits at a very high impedance, and ngspice's Newton steps often fail between the points of a dc sweep. Its gmin fallback can then land on a solution with in1 at kilovolts, which the ideal input source allows. The compliance bench therefore ramps the output in a transient, and the configuration allows 1,000 Newton steps for an operating point. The supply bench still sweeps vdd in 13 dc points and has met its row at every corner, but it is open to the same fault.
+- The loop sigma reads 2.5 % over 30 samples against the 3 % row. A fresh draw of 30 samples may land near the limit.
+- The settling row holds with 9 % margin at ff_hot after extraction (9.07 us), and with 6 % (9.41 us) once RD is scaled by its temperature coefficients (see Crossings outside CI).
 
 ## Layout
 
-The layout is built from source by `cells/translinear_divider.py`, which reads every size from the schematic, checks each W and L against the kit's model bins and writes the Magic script that paints the cell flat. `make` runs it in Magic in batch and writes `build/mag` and `build/gds`.
+The layout is built from source by three recipes. `cells/translinear_core.py` and `cells/translinear_bias.py` each draw one cell, reading every size from the schematic and checking each W and L against the kit's model bins. `cells/translinear_divider.py` places both as subcells (instances xcore and xbias), routes the nets between them and writes one Magic script for all three cells, together with the tub table build/tubs/translinear_divider.txt. `make` runs the script in Magic in batch and writes `build/mag` and `build/gds`. LVS flattens the hierarchy, and the schematic holds the same three subcircuits.
 
 Each loop device is an `IsolatedNfet`: one diffusion strip with four fingers and a dummy finger at each end, the dummies' gates and outer diffusion on the source. The strip sits in a p-well tub inside its own deep n-well. The tub's p+ tap ring and the deep n-well's n-well ring are both strapped in met1 to the device source, so the body is tied to the source and the n-well to p-well junction is shorted. The n-well ring carries a thick-oxide n+ tap, which makes Magic treat the whole ring as a thick-oxide well and avoids the hvi.5 spacing fault that its own deep n-well helper draws.
 
 | Place | Device | Drawn | Connections leave towards |
 |---|---|---|---|
-| top left | M1 | as drawn | centre channel (gate a, drain b), guard ring (source vss) |
-| top right | M4 | flipped top to bottom | centre channel (gate c), side channel (drain d4), guard ring (source vss) |
+| top left | M1 | as drawn | centre channel (gate a, drain b, n+ ring vl) |
+| top right | M4 | flipped top to bottom | centre channel (gate c, n+ ring vl), side channel (drain d4) |
 | bottom left | M3 | as drawn | centre channel (gate b, source c), left side (drain d3) |
 | bottom right | M2 | flipped top to bottom | centre channel (gate b, source a), side channel (drain d2) |
 
-The placement comes from `patterns.loop_2x2`, with the clockwise devices M1 and M2 on one diagonal, so a linear threshold gradient cancels in the loop. The right-hand tubs are flipped so that, in each row, every met2 connection reaches its met3 track in the 5.5 um channel between the tubs without crossing another net's connection. The tracks run c, b, a from left to right and rise to the pins in3, in1 and in2. The tubs are 6.3 um apart in deep n-well (dnwell.3), and the loop's double guard ring (p+ on vss inside an n-well ring on vdd) keeps its n-well 4.5 um from every deep n-well (dnwell.5).
+The placement comes from `patterns.loop_2x2`, with the clockwise devices M1 and M2 on one diagonal, so a linear threshold gradient cancels in the loop. The tracks in the 5.5 um channel between the tubs run c, b, a and vl from left to right. M1 and M4 reach vl from the top side of their tubs' n+ rings, which are strapped in met1 and tied to their sources, so their met2 runs clear every gate and source connection of the row. The tubs are 6.3 um apart in deep n-well (dnwell.3), and the loop's double guard ring (p+ on vss inside an n-well ring on vdd) keeps its n-well 4.5 um from every deep n-well (dnwell.5).
 
-The cascodes, the bias replica, the capacitors and the damping resistor stand in three columns to the right of the loop, each inside its own double guard ring: the natives and CB, then MR1 and MR2, then CD and RD. Each column's connections run left in met2 to a channel of met3 tracks between its ring and the ring before it, and nets that reach more than one channel (in1, d3 and r1) are joined by met2 runs above the rings. MR1 sits in its own tub with a 2.7 um keep-out, so that its column's guard ring clears its deep n-well by 4.5 um. RD is twelve straight res_xhigh_po_0p35 bars of 40 um joined end to end in met1. Pins are met3 squares at the top edge, and vdd and vss are taken from the loop's guard rings. The rings of neighbouring columns are joined in met1 (vdd) and met2 (vss) near their bottom edges.
+Every other device stands in a column beside the loop, inside the column's own double guard ring, drawn by `zamtranslinear.periphery`. A column stacks its devices top to bottom, and every gate, drain and source leaves to the left in met2, to a channel of met3 tracks between the column's ring and the ring before it. Terminals on vss bridge right onto the column's p+ ring, and terminals on vdd cross it in met2 onto the n+ ring. Nets that reach more than one channel are joined by met2 runs above the rings, and the rings of neighbouring columns are joined in met1 (vdd) and met2 (vss) at a height where no signal crosses.
+
+| Cell | Column | Devices |
+|---|---|---|
+| translinear_core | loop | M1 to M4 in four tubs |
+| translinear_core | 1 | MC4, MC3, MC2, MLS, CG |
+| translinear_core | 2 | MLF, CB, CR |
+| translinear_core | 3 | RD (twelve 40 um bars joined in met1), CD |
+| translinear_bias | 1 | MR1 in its own tub, MB, MR2, MN |
+| translinear_bias | 2 | MPD, MPE, MPO, MPC, CP, CPC |
+
+Each PMOS is a `WellPfet`, a strip of thick-oxide p diffusion in an n-well of its own with an n+ tap ring tied to its source, because every PMOS here has its body on its source. Magic applies nwell.8 (2.0 um) between any two thick-oxide n-wells, whatever their nets, so the PMOS wells stand 2.4 um apart and 2.09 um from the column's n-well ring. MR1's tub keeps 2.7 um of keep-out, so that the column's ring clears its deep n-well by 4.5 um. The core's pins are met3 squares at its top edge, and vdd and vss are taken from the loop's guard ring. In the top cell every subcell pin rises in met3, the nets cb (the ibias pin), vr and ib meet in met2 runs above both cells, and the top pins sit above those runs. vdd and vss pass from the core's last ring to the bias cell's first ring directly. An earlier draft joined them in long met2 runs beside cb, vr and ib, which gave 5.1 fF from vdd to ib and 4.72 % of ripple at ss_cold.
 
 | Figure | Value | Run |
 |---|---|---|
 | Magic full rules and the kit's KLayout deck | no error | `signoff run signoff/divider.toml` |
 | LVS (Magic extraction, netgen) | match | same run |
-| error_pct, 25 points at five corners, extracted | -1.28 to +1.57 % | same run |
-| idd_ua, extracted | 0.0900 to 0.0901 uA | same run |
-| vin2_min_v, vin3_min_v at ff_hot, extracted | 0.208 V, 0.087 V | same run |
-| bounding box | 12,523 um² | same run |
+| ring check | 6 transistor groups, every one inside its rings | `make ringcheck` |
+| translinear_core | 136.1 by 80.1 um | layout recipe |
+| translinear_bias | 68.9 by 71.6 um | layout recipe |
+| bounding box of translinear_divider | 18,031 um² | `signoff run signoff/divider.toml` |
 
-The area is 2.5 times the 5,000 um² stretch row. The loop with its guard ring takes 56 by 69 um, and the deep n-well spacings (6.3 um between tubs, 4.5 um to the guard ring's n-well) take about a third of it. The three periphery columns each pay about 6.6 um of width for their rings.
+The area is 3.6 times the 5,000 um² stretch row. The loop with its guard ring takes 53 by 69 um, the deep n-well spacings take about a third of it, and each of the five periphery columns pays about 13 um of width for its channel and ring. Against the unlifted divider (12,523 um²) the layout gained the follower, its Miller capacitor, CR and a bias cell of its own with six PMOS devices in separate wells. The columns were packed so that none reaches below the loop:
 
 | Attempt | Arrangement | Area um² |
 |---|---|---|
-| 1 | all periphery devices in one column | 20,463 |
-| 2 | three columns: natives and CB, MR1 and MR2, RD and CD (kept) | 12,523 |
-| 3 | natives alone, then MR1, MR2 and CD turned to 6/20, then RD and CB | 12,063, not kept |
+| 1 | core columns MC4 to CG, then MLF, CB and CR as 20/10, then RD and CD as 20/6, reaching 7.5 um below the loop | 19,506 |
+| 2 | CD and CR each split into two parallel units of half the width, so that every core column fits beside the loop | 18,024 |
+| 3 | vdd and vss joined ring to ring between the cells instead of in runs above them | 17,538 |
+| 4 | CP doubled and CPC added for supply rejection, PMOS wells 2.4 um apart (kept) | 18,031 |
 
-The third arrangement gained under 4 %, because the two right-hand columns then grew below the loop, and it left a met1 spacing fault at a ring bridge. The loop with its guard ring alone takes 3,860 um², so the 5,000 um² row would leave about 1,100 um² for the bias replica, two capacitors of 520 um² of gate and the damping resistor with their rings. We see no arrangement of the present circuit that reaches it, and the row stays open.
+We see no arrangement of this circuit near 5,000 um², and the row stays open in signoff/pending.
 
 ### Supply rejection after extraction
 
@@ -191,58 +237,99 @@ Charge injected at d4 or at out reaches the output directly, so 0.1 fF there is 
 
 The coupling to vdd then fell to 0.20 fF on d4, 0.02 fF on out and 0.64 fF on in1. The tt ripple fell to 1.35 %, and the whole run gives 1.16 to 1.65 % over the five corners, worst at ss_cold (`signoff run signoff/divider.toml`).
 
+The lifted divider met the row on the schematic again but read 2.80 to 4.72 % after extraction. With vdd and vss joined ring to ring instead of in runs beside the bias nets it still read 3.39 % at ss_cold. We repeated the deletion study on the ss_cold psr deck, this time deleting every extracted capacitor of one net:
+
+| Capacitors of one net removed | ripple_pct at ss_cold |
+|---|---|
+| none | 3.39 |
+| pc (cascode gate of the feed) | 1.52 |
+| pd (gate of the feed mirror) | 2.11 |
+| px, vl, ib, vr, in1 | 3.34 to 5.15 |
+| with 250 fF added from pc to vdd and 250 fF from pd to vdd | 0.99 |
+
+The feed's gates pc and pd must follow vdd, and 10 to 13 fF of wiring and well to vss on each held them back against the one CP of about 0.24 pF. CP was doubled and CPC (10/8 from pc to vdd) added. The whole run then gives 0.88 to 1.25 % over the five corners, worst at ss_hot.
+
 ## Results after extraction
 
 The datasheet, with the specification table, the figures by corner and the transfer plot, is generated by `make datasheet` into a page of its own beside this note.
 
-Every figure below is from one `signoff run signoff/divider.toml` on the layout of this note (12,523 um², vss shields in place), on the netlist that Magic extracts from the GDS. Settling lists the worst of the four edges, and mismatch is sigma/mean over 30 samples at tt.
+Every figure below is from one `signoff run signoff/divider.toml` (SIGNOFF PASS) on the layout of this note (18,031 um²), on the netlist that Magic extracts from the GDS, with the tub diodes in the dc-type benches. Settling lists the worst of the four edges, and mismatch is sigma/mean over 30 samples at tt.
 
-| Corner | error_pct | ripple_pct | settle_us | shift_pct | idd_ua | vin2_min_v | vin3_min_v |
-|---|---|---|---|---|---|---|---|
-| tt | -0.62 to +1.42 | 1.35 | 7.84 | 4e-5 | 0.0900 | 0.389 | 0.287 |
-| ss_cold | -0.74 to +1.54 | 1.65 | 7.46 | 6e-5 | 0.0900 | 0.593 | 0.513 |
-| ss_hot | -1.28 to +0.78 | 1.28 | 8.95 | 4e-5 | 0.0900 | 0.262 | 0.140 |
-| ff_cold | -0.69 to +1.57 | 1.45 | 6.46 | 2e-5 | 0.0900 | 0.540 | 0.461 |
-| ff_hot | -0.62 to +1.06 | 1.16 | 8.83 | 5e-5 | 0.0901 | 0.208 | 0.087 |
+| Corner | error_pct | ripple_pct | settle_us | shift_pct | idd_ua | vin2_min_v | vin3_min_v | tub_min_v |
+|---|---|---|---|---|---|---|---|---|
+| tt | -1.61 to +0.30 | 1.11 | 7.87 | 0.0009 | 0.150 | 0.621 | 0.518 | 0.232 |
+| ss_cold | -2.36 to -0.39 | 1.10 | 7.65 | 0.0010 | 0.150 | 0.780 | 0.700 | 0.187 |
+| ss_hot | -1.47 to +1.66 | 1.25 | 8.94 | 0.0010 | 0.150 | 0.533 | 0.412 | 0.271 |
+| ff_cold | -2.10 to -0.11 | 0.88 | 7.40 | 0.0008 | 0.150 | 0.727 | 0.647 | 0.187 |
+| ff_hot | -1.15 to +2.07 | 1.10 | 9.07 | 0.0010 | 0.151 | 0.478 | 0.357 | 0.269 |
 
 | Mismatch figure | sigma/mean |
 |---|---|
-| ratio (30/30 nA) | 0.0208 |
-| ratio_low (5/5 nA) | 0.0206 |
-| ratio_high (100/100 nA) | 0.0213 |
+| ratio (30/30 nA) | 0.0250 |
+| ratio_low (5/5 nA) | 0.0249 |
+| ratio_high (100/100 nA) | 0.0256 |
 
-The loop sigma of 2.1 % is below the 2.5 % hand estimate for 140 um² of gate per device. The worst settling edge is the I2 rise at ss_hot, 8.95 us against 10 us, so the extracted tub capacitance left about 10 % of the margin that the schematic study had. The supply shift sits at the solver's numerical floor, which shows only that it is far below 1 %. At tt, ngspice's own vecmax and vecmin on signoff's supply deck give 3.98e-5 %, the figure that `zamtranslinear.measure` prints, and the same sweep at reltol = 1e-7 gives 2.8e-5 %. The two headroom rows are the second review's case and stay open.
+Both pin rows are met with margin: in3 keeps 0.357 V and in2 0.478 V at ff_hot against 0.3 V. The error range moved negative by about 1.3 % against the unlifted divider, from M4's lower drain-source voltage, and the tub leakage moves the hot 100/5 nA point up by 1.6 %. The loop sigma reads 2.5 %, against 2.1 % before. The loop devices are unchanged and the hand estimate for 140 um² of gate is 2.5 %, so we read the difference as the spread of a 30-sample estimate, whose standard error is about 13 %, now that more devices draw from the same random sequence.
 
 ## Output compliance
 
-The compliance bench sweeps the out voltage from 0.5 V to vdd in 10 mV steps with the inputs at 30/30, 100/100 and 5/5 nA, and prints the lowest out voltage from which Iout stays within 1 % of its value at vdd - 0.3 V. The project row compliance holds it to 1.5 V, the voltage at which the other benches hold the output (extracted, `signoff run signoff/divider.toml`):
+The compliance bench ramps the out voltage from 0.5 V to vdd in 1 s with the inputs at 30/30, 100/100 and 5/5 nA, and prints the lowest out voltage from which Iout stays within 1 % of its value at vdd - 0.3 V. The project row compliance holds it to 1.5 V, the voltage at which the other benches hold the output. The ramp replaced a dc sweep in 10 mV steps, which at tt jumped to a non-physical solution at the 30/30 nA point (see Open points). Where the dc sweep converges the two agree: 0.744 V from the ramp and 0.75 V from the sweep at tt, 5/5 nA. Extracted, `signoff run signoff/divider.toml`:
 
 | Corner | 30/30 nA V | 100/100 nA V | 5/5 nA V | vout_min_v |
 |---|---|---|---|---|
-| tt | 0.61 | 0.56 | 0.82 | 0.82 |
-| ss_cold | 0.88 | 0.81 | 1.09 | 1.09 |
-| ss_hot | 0.5 or less | 0.5 or less | 0.67 | 0.67 |
-| ff_cold | 0.83 | 0.77 | 1.05 | 1.05 |
-| ff_hot | 0.5 or less | 0.5 or less | 0.68 | 0.68 |
+| tt | 0.616 | 0.585 | 0.744 | 0.744 |
+| ss_cold | 0.603 | 0.568 | 0.718 | 0.718 |
+| ss_hot | 0.621 | 0.593 | 0.738 | 0.738 |
+| ff_cold | 0.625 | 0.588 | 0.755 | 0.755 |
+| ff_hot | 0.637 | 0.609 | 0.774 | 0.774 |
 
-The 5/5 nA point sets the figure, because its 0.83 nA output leaves d4 highest. A hand calculation with the probe's VGS tables, the kit's ss threshold shifts and the native's body effect from its model gives cb = 0.99 V at tt and 1.46 V at ss_cold (1.007 and 1.499 V simulated) and d4 = 1.07 and 1.36 V (1.08 and 1.40 V simulated). MC4 then leaves saturation at d4 + 4.6 UT, 1.19 V at tt and 1.46 V at ss_cold, where the sweep shows the knee at about 1.1 and 1.4 V. The figure sits about 0.3 V below the knee, because M4 sets the current and Iout falls only with M4's drain conductance once MC4 is in triode. The output therefore works to 1.1 V at every corner, and MC4 keeps the output resistance of a cascode down to about 1.5 V at ss_cold.
+The 5/5 nA point sets the figure, because its 0.83 nA output needs the least gate drive on MC4. With its gate on vr, MC4 holds d4 near vr minus its own small gate-source voltage, so the knee follows vr (0.73 to 0.94 V) instead of cb (1.06 to 1.80 V). The output now works down to 0.78 V at every corner, against 1.09 V at ss_cold before the lift, and keeps 0.58 V across MC4 at the benches' 1.5 V.
 
 ## Crossings outside CI
 
-The dc bench at 30/30 nA was run once at the crossings that the five corners leave out, on the extracted netlist (`python -m zamtranslinear.crossings`, which takes signoff's own run decks of the four outer corners and changes their vdd and passive lines):
+The benches were run once at the crossings that the five corners leave out, on the extracted netlist, with `python -m zamtranslinear.crossings dc` and `python -m zamtranslinear.crossings step`. The script takes signoff's own decks and netlists of the corners, changes their vdd and passive lines and reruns ngspice with signoff's start-up settings, so that its figures at the corners themselves agree with signoff's (within 2e-5 for the dc error and 1e-4 us for settling).
 
-| Crossing | Process | vdd V | Temp C | Res, cap | error_pct | in2 V | in3 V |
+The dc bench at 30/30 nA:
+
+| Crossing | Process | vdd V | Temp C | Res, cap | error_pct at 30/30 nA | in2 V | in3 V |
 |---|---|---|---|---|---|---|---|
-| ss_cold_3v6 | ss | 3.6 | -40 | high | -0.112 | 0.673 | 0.673 |
-| ss_hot_3v6 | ss | 3.6 | 85 | high | +0.054 | 0.384 | 0.384 |
-| ff_cold_3v0 | ff | 3.0 | -40 | low | -0.069 | 0.620 | 0.620 |
-| ff_hot_3v0 | ff | 3.0 | 85 | low | +0.262 | 0.331 | 0.331 |
-| ss_cold_rc_low | ss | 3.0 | -40 | low | -0.112 | 0.673 | 0.673 |
-| ss_hot_rc_low | ss | 3.0 | 85 | low | +0.054 | 0.384 | 0.384 |
-| ff_cold_rc_high | ff | 3.6 | -40 | high | -0.069 | 0.620 | 0.620 |
-| ff_hot_rc_high | ff | 3.6 | 85 | high | +0.262 | 0.331 | 0.331 |
+| ss_cold | ss | 3.0 | -40 | high, high | -1.758 | 0.860 | 0.860 |
+| ss_hot | ss | 3.0 | 85 | high, high | -0.716 | 0.655 | 0.655 |
+| ff_cold | ff | 3.6 | -40 | low, low | -1.508 | 0.807 | 0.807 |
+| ff_hot | ff | 3.6 | 85 | low, low | -0.379 | 0.601 | 0.601 |
+| ss_cold_3v6 | ss | 3.6 | -40 | high, high | -1.757 | 0.860 | 0.860 |
+| ss_hot_3v6 | ss | 3.6 | 85 | high, high | -0.715 | 0.655 | 0.655 |
+| ff_cold_3v0 | ff | 3.0 | -40 | low, low | -1.509 | 0.808 | 0.808 |
+| ff_hot_3v0 | ff | 3.0 | 85 | low, low | -0.380 | 0.601 | 0.601 |
+| ss_cold_rc_low | ss | 3.0 | -40 | low, low | -1.758 | 0.860 | 0.860 |
+| ss_hot_rc_low | ss | 3.0 | 85 | low, low | -0.716 | 0.655 | 0.655 |
+| ff_cold_rc_high | ff | 3.6 | -40 | high, high | -1.508 | 0.807 | 0.807 |
+| ff_hot_rc_high | ff | 3.6 | 85 | high, high | -0.379 | 0.601 | 0.601 |
 
-The block works at every crossing and meets the error row. The dc point is nearly blind to vdd and to the passives, since RD carries no current and CD is open at dc. The passives set the damping instead, and the step bench was not run at the crossings, so the step row at ss with low resistance and at ff with high resistance is not covered by this table.
+The dc point is nearly blind to vdd and to the passives, since RD carries no current and CD is open at dc. The passives set the damping instead. The kit's xhigh_po body is an expression resistor, for which ngspice ignores the model's tc1 and tc2, so a 40 um segment simulates at 294.8 kOhm at -40, 27 and 85 C. The step run therefore repeats each case with the l of every RD segment scaled by 1 + tc1·dT + tc2·dT², with tc1 = -1.47e-3 - 5e-7·rs and tc2 = 2.7e-6 from the model and rs the corner's sheet resistance. The factor is 0.853 (high passives) to 0.871 (low) at 85 C and 1.162 to 1.182 at -40 C, so RD is about 14 % lower at 85 C than the corners simulate. A one-segment ngspice run with l scaled by the 85 C factor gives 253,952 Ohm against 253,976 Ohm from 294.8 kOhm times the factor (`tests/test_crossings.py`).
+
+| Crossing | Process | vdd V | Temp C | Passives | RD factor | Worst edge us |
+|---|---|---|---|---|---|---|
+| tt | tt | 3.3 | 27 | nominal | 1 | 7.87 |
+| tt, RD scaled | tt | 3.3 | 27 | nominal | 0.995 | 7.87 |
+| ss_cold | ss | 3.0 | -40 | high | 1 | 7.65 |
+| ss_cold, RD scaled | ss | 3.0 | -40 | high | 1.182 | 7.70 |
+| ss_hot | ss | 3.0 | 85 | high | 1 | 8.94 |
+| ss_hot, RD scaled | ss | 3.0 | 85 | high | 0.853 | 8.45 |
+| ff_cold | ff | 3.6 | -40 | low | 1 | 7.40 |
+| ff_cold, RD scaled | ff | 3.6 | -40 | low | 1.162 | 7.61 |
+| ff_hot | ff | 3.6 | 85 | low | 1 | 9.07 |
+| ff_hot, RD scaled | ff | 3.6 | 85 | low | 0.871 | 9.41 |
+| ss_cold_rc_low | ss | 3.0 | -40 | low | 1 | 7.44 |
+| ss_cold_rc_low, RD scaled | ss | 3.0 | -40 | low | 1.162 | 7.58 |
+| ss_hot_rc_low | ss | 3.0 | 85 | low | 1 | 8.98 |
+| ss_hot_rc_low, RD scaled | ss | 3.0 | 85 | low | 0.871 | 9.33 |
+| ff_cold_rc_high | ff | 3.6 | -40 | high | 1 | 7.69 |
+| ff_cold_rc_high, RD scaled | ff | 3.6 | -40 | high | 1.182 | 7.76 |
+| ff_hot_rc_high | ff | 3.6 | 85 | high | 1 | 8.97 |
+| ff_hot_rc_high, RD scaled | ff | 3.6 | 85 | high | 0.853 | 8.54 |
+
+Every case meets the settling row. The worst is ff_hot with low passives and RD scaled, 9.41 us against 10 us. At the hot corners a lower RD slows the low-passive cases and speeds the high-passive ones, in line with the grid in Damping.
 
 ## Planted faults
 
@@ -250,15 +337,15 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 
 | Fault | Patch changes | Must fail | Caught by (`signoff run signoff/divider.toml`) |
 |---|---|---|---|
-| double_width | W of every M1 unit doubled in the schematic, the layout follows | spec:error | -52.0 to -48.2 % over 125 points |
-| body_to_ground | M2's p-well tap ring cut from node a and strapped to the loop's vss ring, in the layout recipe only | lvs | in2 lacks one nfet body, vss has one more |
-| ring_removed | the loop's double guard ring drawn into a discarded layout | the project's ring check (`make ringcheck`) | missing p+ ring on vss, for the loop group first |
+| double_width | W of every M1 unit doubled in the schematic, the layout follows | spec:error | -51.6 to -48.7 % over 125 points |
+| body_to_ground | M2's p-well tap ring cut from its source (node a) and strapped in met2 to the loop's vss ring, in the core's layout recipe only | lvs | in2 lacks one nfet body, vss has one more |
+| ring_removed | the loop's double guard ring drawn into a discarded layout in the core's recipe | the project's ring check (`make ringcheck`) | missing p+ ring on vss, for the loop group first |
 
 ## Ring check
 
-`checks/ring_check.py` reads the GDS with KLayout, extracts the nets through tap, licon, li, the metals and the n-well, and names them from the supply labels on li, met1, met2 or met3. Every transistor must sit inside a closed, contacted p+ ring on vss, which must sit inside a closed n-well ring on vdd. A ring is closed when the merged layer keeps a hole after necks below the minimum width are cut, so a gap of one 5 nm grid step opens it. The shapes are trimmed on a grid of half a database unit, so that a neck one unit under the minimum width opens the ring and a neck at the minimum keeps it closed, whatever the unit of the GDS. A p+ ring that touches deep n-well and an n-well ring over a deep n-well edge belong to a tub and never count. `make test` runs it on the built divider, which gives 4 transistor groups (the loop and the three periphery columns), and its own tests draw small layouts in a temporary folder.
+`checks/ring_check.py` reads the GDS with KLayout, extracts the nets through tap, licon, li, the metals and the n-well, and names them from the supply labels on li, met1, met2 or met3. Every transistor must sit inside a closed, contacted p+ ring on vss, which must sit inside a closed n-well ring on vdd. A ring is closed when the merged layer keeps a hole after necks below the minimum width are cut, so a gap of one 5 nm grid step opens it. The shapes are trimmed on a grid of half a database unit, so that a neck one unit under the minimum width opens the ring and a neck at the minimum keeps it closed, whatever the unit of the GDS. A p+ ring that touches deep n-well and an n-well ring over a deep n-well edge belong to a tub and never count. The check flattens the hierarchy first. `make test` runs it on the built divider, which gives 6 transistor groups (the loop, the three core columns and the two bias columns), and its own tests draw small layouts in a temporary folder.
 
-With the ring_removed fault planted, the check names the loop group, and also the three periphery groups, because the vdd and vss pins and the ties between the rings sit on the loop's guard ring. The check has one known miss, kept as an expected failure in its tests: a good outer ring pair hides a group inside it that lacks its own rings, since the check cannot tell which rings a group was meant to have. A filter that wraps its dividers in one outer double ring would need the fault planted on that outer ring.
+With the ring_removed fault planted, the check names the loop group, and also the three core columns, because the core's vdd and vss pins and the ties between its rings sit on the loop's guard ring. The bias cell's rings stay good, because the top cell joins them to the core's last ring and to the top pins. The check has one known miss, kept as an expected failure in its tests: a good outer ring pair hides a group inside it that lacks its own rings, since the check cannot tell which rings a group was meant to have. A filter that wraps its dividers in one outer double ring would need the fault planted on that outer ring.
 
 ## Sign-off in CI
 
