@@ -166,7 +166,7 @@ The bias current is I2 + I3 through MC2 and MC3, the 30 nA into ibias and the tw
 ## Open points
 
 - The lift's feed node ib sits at a very high impedance, and ngspice's Newton steps often fail between the points of a dc sweep. Its gmin fallback can then land on a solution with in1 at kilovolts, which the ideal input source allows. The compliance bench therefore ramps the output in a transient, and the configuration allows 1,000 Newton steps for an operating point. The supply bench still sweeps vdd in 13 dc points and has met its row at every corner, but it is open to the same fault.
-- The loop sigma reads 2.5 % over 30 samples against the 3 % row. A fresh draw of 30 samples may land near the limit.
+- The loop sigma is 2.45 % over 300 samples against the 3 % row, so a fresh draw of 30 samples may land near the limit.
 - The settling row holds with 9 % margin at ff_hot after extraction (9.07 us), and with 6 % (9.41 us) once RD is scaled by its temperature coefficients (see Crossings outside CI).
 
 ## Layout
@@ -269,7 +269,7 @@ Every figure below is from one `signoff run signoff/divider.toml` (SIGNOFF PASS)
 | ratio_low (5/5 nA) | 0.0249 |
 | ratio_high (100/100 nA) | 0.0256 |
 
-Both pin rows are met with margin: in3 keeps 0.357 V and in2 0.478 V at ff_hot against 0.3 V. The error range moved negative by about 1.3 % against the unlifted divider, from M4's lower drain-source voltage, and the tub leakage moves the hot 100/5 nA point up by 1.6 %. The loop sigma reads 2.5 %, against 2.1 % before. The loop devices are unchanged and the hand estimate for 140 um² of gate is 2.5 %, so we read the difference as the spread of a 30-sample estimate, whose standard error is about 13 %, now that more devices draw from the same random sequence.
+Both pin rows are met with margin: in3 keeps 0.357 V and in2 0.478 V at ff_hot against 0.3 V. The error range moved negative by about 1.3 % against the unlifted divider, from M4's lower drain-source voltage, and the tub leakage moves the hot 100/5 nA point up by 1.6 %. The loop sigma reads 2.5 %, against 2.1 % before. The loop devices are unchanged and the hand estimate for 140 um² of gate is 2.5 %, so we read the difference as the spread of a 30-sample estimate, whose standard error is about 13 %, now that more devices draw from the same random sequence. A run of 300 samples on the same extracted netlist (`signoff sim signoff/divider.toml mc --corner tt --samples 300`) gives 2.44, 2.43 and 2.49 %. Against that, a fresh 30-sample draw reads above 3 % about once in twenty for each row, so the rows hold with little margin. More margin needs larger loop devices, at the cost of area and settling.
 
 ## Output compliance
 
