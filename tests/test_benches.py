@@ -330,3 +330,42 @@ def test_leakage_matches_hand_calculation(tmp_path):
     expected = hand_leakage(441.8, 85.6, 85, 0.3)
     assert expected == pytest.approx(98.4e-12, rel=0.01)
     assert measured == pytest.approx(expected, rel=0.1)
+
+
+# TUB GUARD IN NGSPICE
+
+GUARD_DUT = """
+.subckt translinear_divider in1 in2 in3 ibias out vdd vss
+Rtop vdd p 2.9meg
+Rmid p q 200k
+Rlow q vss 200k
+Rout out vss 1meg
+.ends translinear_divider
+"""
+
+
+def guard_figure(tmp_path, order, low_node="xdut.q"):
+    tubs = [benches.Tub("high", "xdut.p", 441.8, 85.6), benches.Tub("low", low_node, 441.8, 85.6)][::order]
+    context = dict(benches.values(), **benches.tub_context(tubs), points=[(30, 30), (5, 100)])
+    title, _, body = benches.render(benches.environment(), "dc.sp.j2", context).partition("\n")
+    deck = (f"{title}\n.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt\n.param vdd=3.3\n"
+            f"{GUARD_DUT}{body}")
+    (tmp_path / "guard.sp").write_text(deck)
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+    result = subprocess.run(["ngspice", "-b", "guard.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    log = result.stdout + result.stderr
+    assert result.returncode == 0, log
+    found = re.findall(r"^tub_min_v = (\S+)$", log, re.M)
+    assert len(found) == 1, log
+    return float(found[0])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_guard_takes_the_lowest_tub_node(tmp_path, order):
+    # By hand: 3.3 V over 2.9, 0.2 and 0.2 MOhm puts p at 0.4 V and q at 0.2 V.
+    assert guard_figure(tmp_path, order) == pytest.approx(0.2, abs=1e-3)
+
+
+def test_guard_shows_a_misspelt_node(tmp_path):
+    # ngspice makes a node of its own for the misspelt name, and the diode alone holds it near 0 V.
+    assert abs(guard_figure(tmp_path, 1, "xdut.qq")) < 1e-3
