@@ -1,8 +1,4 @@
-"""Layout recipe of translinear_bias: writes the Magic Tcl that draws it.
-
-Usage: python3 cells/translinear_bias.py BUILD_DIR
-"""
-import sys
+"""Layout of translinear_bias, placed as a subcell by the recipe of translinear_divider."""
 from pathlib import Path
 
 from zamtranslinear.cell import CellRecipe
@@ -28,13 +24,3 @@ def make():
     columns.pin_y = columns.finish(PINS, first.x1 + 4.0)
     return cell, columns
 
-
-def build(build_dir):
-    cell, _ = make()
-    cell.write(build_dir)
-
-
-if __name__ == "__main__":
-    if len(sys.argv) != 2:
-        sys.exit(__doc__)
-    build(Path(sys.argv[1]))

@@ -1,8 +1,4 @@
-"""Layout recipe of translinear_core: writes the Magic Tcl that draws it.
-
-Usage: python3 cells/translinear_core.py BUILD_DIR
-"""
-import sys
+"""Layout of translinear_core, placed as a subcell by the recipe of translinear_divider."""
 from pathlib import Path
 
 from zamtranslinear import rules as r
@@ -100,13 +96,3 @@ def make():
     columns.pin_y = columns.finish(PINS, core.x1 + 4.0)
     return cell, columns
 
-
-def build(build_dir):
-    cell, _ = make()
-    cell.write(build_dir)
-
-
-if __name__ == "__main__":
-    if len(sys.argv) != 2:
-        sys.exit(__doc__)
-    build(Path(sys.argv[1]))
