@@ -28,6 +28,7 @@ build/gds/%.gds: cells/%.py cells/%.spice $(SUBCELLS:%=cells/%.py) $(SOURCES) | 
 # The layout recipe writes the deep n-well tubs that the benches add as junction diodes.
 benches: layouts $(VENV)
 	$(PYTHON) -m zamtranslinear.benches build/benches build/tubs/translinear_divider.txt
+	$(PYTHON) -m zamtranslinear.benches --block hmean build/benches/hmean cells/harmonic_mean3.tubs
 
 test: $(VENV) ringcheck
 	$(PYTHON) -m pytest -q
@@ -37,6 +38,7 @@ ringcheck: layouts
 
 signoff: all
 	signoff run signoff/divider.toml
+	signoff run signoff/hmean.toml
 
 # Reads the last whole signoff run of the same layout from build/signoff/divider.
 datasheet: all

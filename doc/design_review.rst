@@ -20,28 +20,28 @@ Before any layout was drawn, we gave the first-release plan and the requirements
    * - R2
      - In the filter, the 3:1 PMOS summing diode sees about 0.9 V source-drain while its output sees about 2.7 V. The pfet_g5v0d10v5 output then carries 12 to 23 % extra current, and lengths from 2 to 20 um do not remove it. H reads 10 to 19 % low at tt with 30 nA inputs, and the supply shift is 2.9 to 6.4 % against a 1 % limit.
      - high
-     - Every PMOS output (the Ir copies and the summing output) is cascoded, so that its source-drain voltage is within 50 mV of its diode's. The NMOS mirror output drain is matched to its diode in the same way. All PMOS devices are placed on the quiet rail.
-     - not covered yet
+     - The PMOS copies are series stacks in strong inversion (three units of 1.5/20 on vq), where a difference in source-drain voltage moves the current little. A cascode did not fit: the stack needs 0.4 V and vq leaves the copy into the fourth divider 0.32 V at the hot corners. The NMOS copies are four units of 0.5/20 in series.
+     - The filter's dc bench at schematic level (error -2.05 to +1.82 % over 27 points and five corners). The 50 mV match is not met (copy 0.32 to 0.97 V against the diode's 1.14 to 1.37 V), open
    * - R3
      - PMOS devices on vdd couple supply ripple into signal nodes. A 100 mV, 1 MHz sine on vdd gives 4.5 to 10 % peak-to-peak at the filter output over the five corners. One PMOS copy feeding in1 takes the divider ripple from 0.4 % to 4 to 8 %. A coupling of 1.4 fF on the summing node already uses the whole 2 % row, so the earlier 5 fF allowance was 3.5 times too large.
      - high
      - Every PMOS device sits on a local rail vq, the source of a native follower whose gate is referenced to vss and decoupled. The ibias pin feeds the cascode-bias replica directly, so cb needs no PMOS. The ripple on vq is budgeted at 1 mV peak-to-peak.
-     - not covered yet
+     - The filter's psr bench at schematic level: 2.00 to 3.55 % with 3.3 to 7.3 mV on vq, open in signoff/pending
    * - R4
      - The filter mismatch budget does not close. With every loop and mirror device at 140 um² in weak inversion, sigma of H is 4.7 to 4.9 % against the 3 % limit, and the four loops alone contribute 2.6 to 3.0 %. Meeting the limit by area alone would take about 42,000 um², above the 25,000 um² stretch row.
      - high
-     - The budget is written term by term before sizing. The loop devices of the fourth divider get 300 um² or more each, which the filter allows because its smallest output is 5 nA. Mirror devices run in moderate or strong inversion, where a given threshold sigma gives a smaller current sigma.
-     - not covered yet
+     - The budget is written term by term in the filter's note. The fourth divider's loop devices have 421 um² each and the copies run in strong inversion, so the copies take about 1.1 % and the loops 1.95 %.
+     - The filter's mc rows at schematic level, 1.91 % over signoff's 30 samples (2.44 % in an earlier draw)
    * - R5
      - The filter is too slow. With 70/2 loops, a step of all inputs from 30 to 60 nA and back settles in 11.3 to 15.0 us. A 1:1 NMOS mirror stepping from 30 to 15 nA needs 25 us at 480 um² and 70 us at 1,400 um².
      - high
      - Node b of every divider in the filter is damped. The summing mirror is 1:1 and the factor of 3 is applied at in2 of the fourth divider, so the mirrors carry S (27 to 540 nA) and not S/3. The mirrors are sized for sigma and settling together.
-     - not covered yet
+     - The filter's step bench at schematic level: 11.5 to 13.7 us against 10 us, open in signoff/pending. The paper's mirror form was slower again (24.2 us at tt, 76.8 us at ss_hot)
    * - R6
      - The double_width fault cancels in the filter. When all four dividers share one cell, doubling M1 there scales every divider alike and the ratio in H is unchanged. At tt, H went from 26.97 nA to 26.62 nA, so spec:error would still pass with the fault planted.
      - high
-     - The fourth divider is a separate cell, translinear_divider_final, and the filter's double_width fault is planted only in that cell, where it halves H.
-     - not covered yet
+     - The fourth divider is a cell of its own, translinear_core_final with twelve units in each loop device, and the filter's double_width fault is to be planted only there.
+     - not covered yet: the filter's faults come with its layout (plan:hmean-faults)
    * - R7
      - The ring check could pass with the loop's guard ring removed. Each IsolatedNfet tub already has a closed p+ tap ring inside a closed deep n-well ring, which look like a guard ring. A check that only counts two closed rings around each transistor would still pass without the DoubleGuardRing of the loop.
      - medium
@@ -80,8 +80,8 @@ A second review of the plan read the plan and the specification without simulati
    * - S1
      - The quiet rail of the filter has no start-up path. Its follower's gate must sit near or above vq, which no device on vq can lift, and a reference fed from vq can stay at 0 V after power-up while every bench starts from a solved operating point.
      - high
-     - Not built yet. The rule (a current for the gate reference that does not come from vq, and a vdd ramp bench) is in the filter's note, and the case is a plan: row in signoff/pending.
-     - not covered yet
+     - The gate reference gq of the quiet rail is fed from vdd by its own PMOS mirror, driven from the NMOS reference, and never from vq. The startup bench ramps vdd from 0 V in 10 us with ibias and the inputs present.
+     - The filter's startup row at schematic level: 119 to 162 us against 300 us
    * - S2
      - Pin in3 of the divider falls to 0.087 V at ff_hot and 0.140 V at ss_hot with I1 = I2 = 5 nA, because node c is the gate of M4 at 0.83 nA. A real sink needs more, while the bench's ideal sink works at any voltage. Pin in2 falls to 0.208 V at ff_hot.
      - medium
@@ -90,13 +90,13 @@ A second review of the plan read the plan and the specification without simulati
    * - S3
      - In the filter, node c of the fourth divider is lowest when the S mirror carries its largest current, so the mirror may leave saturation at ff_hot with all inputs at 5 nA. With the standalone divider's sizes node c sits at 0.36 V there.
      - medium
-     - Not built yet. The rule (lift the joined sources of M1 and M4 of the fourth divider when the mirror needs it) is in the filter's note, and the case is a plan: row in signoff/pending.
-     - not covered yet
+     - With no S mirror, node c4 must keep the reciprocal output cascodes saturated. The fourth divider is lifted by vl4 (0.43 to 0.65 V) from a replica of its own.
+     - The operating-point table of the filter's note: node c4 keeps 0.76 V, but the reciprocal output cascodes keep only 0.06 V at ff_hot with x = 5 nA, open in signoff/pending
 
 Review of the filter plan
 -------------------------
 
-A fresh reviewer read the requirements and the plan with the built divider's figures, and searched the changed parts (the source lift, junction leakage and the whole filter) at schematic level. The findings are recorded in *Review of the filter plan after the first landing*. T5 bears on the divider and is closed with the lifted divider. The others concern the harmonic-mean filter, which is not built yet, and stay open until its schematic and layout land.
+A fresh reviewer read the requirements and the plan with the built divider's figures, and searched the changed parts (the source lift, junction leakage and the whole filter) at schematic level. The findings are recorded in *Review of the filter plan after the first landing*. T5 bears on the divider and is closed with the lifted divider. The others concern the harmonic-mean filter, whose schematic is now held to its rows by signoff at schematic level, and whose layout follows.
 
 .. list-table:: Findings of the review of the filter plan
    :header-rows: 1
@@ -111,22 +111,22 @@ A fresh reviewer read the requirements and the plan with the built divider's fig
      - A mirror in the sum path cannot meet the sigma aim and settling together. At the binding mismatch point (all x = 100 nA) the mirrors carry 27 nA, and at ss_cold with x = 5 nA they must fit under 2.6 V, which rules out strong inversion. At a 2.5 % total the two mirrors need 1,430 and 495 um² and settle in 18.7 and 22.3 us.
      - high
      - No mirror in the sum path. The reciprocal outputs sink directly into node c of the fourth divider, with output cascodes biased low enough to comply down to node c, and the fourth divider is lifted so that node c clears that compliance.
-     - not covered yet (filter)
+     - The filter's step and mc benches at schematic level, and the recorded run of the paper's form in the filter's note
    * - T2
      - One cb capacitor for four cores quadruples the cascode-bias ripple. With one 1.1 pF CB for four cores, a core's output ripple at 1 MHz goes from 0.37 % to 0.89 % at tt and from 0.50 % to 1.10 % at ss_cold before extraction.
      - high
      - Each core carries its own CB on the shared cb net, and only the replicas are shared. The divider's core cell now holds CB, so every core placed in the filter brings its own.
-     - the divider's core cell (CB inside translinear_core); the filter's psr bench is not built yet
+     - The filter's psr bench prints the cb ripple: 0.90 to 0.96 mV at schematic level
    * - T3
      - Node c of the fourth divider sits at 0.158 to 0.210 V at ff_hot with 540 nA into in3, not 0.36 V, and its lift cannot share the replica of the reciprocal dividers.
      - medium
      - The fourth divider gets a bias cell of its own carrying its lift. The divider's bias cell is a separate Magic cell, so the filter can place a second one.
-     - not covered yet (filter)
+     - The filter's dc bench at every corner (x = 5 nA at ff_hot and 100 nA at ss_cold among the 27 points) and the operating-point table of the filter's note
    * - T4
      - The native follower of the quiet rail puts 5 to 9 mV of a 200 mV peak-to-peak supply ripple on vq, and vq cannot reach 2.6 V at ss_cold.
      - medium
      - The vq target keeps the feed saturated at ss_cold under full load, each PMOS copy is cascoded and gated from a reference on vq, and the vq ripple is budgeted from the output ripple it causes.
-     - not covered yet (filter)
+     - The filter's psr bench with the vq ripple printed (3.3 to 7.3 mV), and the operating-point table at ss_cold (gq 0.225 V under vdd). The ripple row is missed, open
    * - T5
      - One tub for M1 and M4 breaks the loop's centroid rule, because M2 and M3 then sit in tubs of their own at least a tub pitch apart.
      - medium

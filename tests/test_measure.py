@@ -23,16 +23,14 @@ def write_table(path, header, columns):
 
 # STEP WAVEFORMS
 def step_schedule():
-    return [(edge["time_us"] * US,
-             (edge["before"]["i1"] * NA, edge["before"]["i2"] * NA),
-             (edge["after"]["i1"] * NA, edge["after"]["i2"] * NA))
+    return [(edge["time_us"] * US, benches.ideal_out_na(edge["before"]) * NA, benches.ideal_out_na(edge["after"]) * NA)
             for edge in benches.step_edges()]
 
 
 def single_pole(time, tau, levels=None):
     """Output of a single pole driven by the ideal output of each edge, from 30 nA."""
     schedule = step_schedule()
-    levels = levels or [after[0] * after[1] / (benches.I3_NA * NA) for _, _, after in schedule]
+    levels = levels or [after for _, _, after in schedule]
     value = numpy.full_like(time, benches.I3_NA * NA)
     for (edge, _, _), level in zip(schedule, levels):
         after = time >= edge
@@ -48,14 +46,13 @@ def step_time():
 
 def settle(time, value):
     return measure.step_settling(time, value, step_schedule(), benches.STEP_SEGMENT_US * US,
-                                 benches.STEP_WINDOW_US * US, 40 * NA, benches.I3_NA * NA)
+                                 benches.STEP_WINDOW_US * US, 40 * NA)
 
 
 def two_slope(time, schedule, knee, flat):
     """Straight to 4 % of each step at knee after the edge, then straight to the level at flat."""
-    value = numpy.full_like(time, schedule[0][1][0] * schedule[0][1][1] / (benches.I3_NA * NA))
-    for edge, _, after in schedule:
-        level = after[0] * after[1] / (benches.I3_NA * NA)
+    value = numpy.full_like(time, schedule[0][1])
+    for edge, _, level in schedule:
         start = numpy.interp(edge, time, value)
         share = numpy.interp(time - edge, [0, knee, flat], [1, 0.04, 0])
         value[time >= edge] = (level + (start - level) * share)[time >= edge]
@@ -145,8 +142,7 @@ def test_sparse_waveform_fails():
 
 
 # SHORT SCHEDULE
-SHORT_EDGES = [(2 * US, (30 * NA, 30 * NA), (60 * NA, 30 * NA)),
-               (6 * US, (60 * NA, 30 * NA), (30 * NA, 30 * NA))]
+SHORT_EDGES = [(2 * US, 30 * NA, 60 * NA), (6 * US, 60 * NA, 30 * NA)]
 
 
 def settle_case():
@@ -155,7 +151,7 @@ def settle_case():
 
 
 def settle_short(time, value, window=1 * US):
-    return measure.step_settling(time, value, SHORT_EDGES, 4 * US, window, 0.3 * US, 30 * NA)
+    return measure.step_settling(time, value, SHORT_EDGES, 4 * US, window, 0.3 * US)
 
 
 def short_case():
@@ -413,3 +409,267 @@ def test_command_error_names_the_bench(capsys):
 def test_command_needs_a_known_name():
     assert measure.main(["ripple"]) == 2
     assert measure.main(["nosuch", "file"]) == 2
+
+
+# FILTER STEPS
+def hmean_schedule():
+    ideal = benches.HMEAN.ideal
+    return [(edge["time_us"] * US, ideal(edge["before"]) * NA, ideal(edge["after"]) * NA)
+            for edge in benches.step_edges(benches.HMEAN)]
+
+
+def test_hmean_schedule_by_hand():
+    # all three inputs to 60 nA and back, then x1 alone: 3/(1/60 + 2/30) = 36 nA
+    assert hmean_schedule() == [(20 * US, pytest.approx(30 * NA), pytest.approx(60 * NA)),
+                                (70 * US, pytest.approx(60 * NA), pytest.approx(30 * NA)),
+                                (120 * US, pytest.approx(30 * NA), pytest.approx(36 * NA)),
+                                (170 * US, pytest.approx(36 * NA), pytest.approx(30 * NA))]
+
+
+def hmean_single_pole(time, tau):
+    value = numpy.full_like(time, 30 * NA)
+    for edge, _, level in hmean_schedule():
+        after = time >= edge
+        start = numpy.interp(edge, time, value)
+        value[after] = level + (start - level) * numpy.exp(-(time[after] - edge) / tau)
+    return value
+
+
+def test_hmean_step_figures_against_time_constants(tmp_path):
+    time = step_time()
+    path = write_table(tmp_path / "step.txt", "time iout", [time, hmean_single_pole(time, 1 * US)])
+
+    # 30 nA into 0.6 nA, 30 nA into 0.3 nA, 6 nA into 0.36 nA and 6 nA into 0.3 nA
+    expected = [math.log(50), math.log(100), math.log(6 / 0.36), math.log(20)]
+    figures = measure.step_figures(path, benches.HMEAN)
+    assert [name for name, _ in figures] == ["settle_us"] * 4
+    assert [settled for _, settled in figures] == pytest.approx(expected, abs=0.01)
+
+
+def test_divider_schedule_fails_on_a_filter_trace(tmp_path):
+    # Under the divider's edges the third edge is i2 to 60 nA, which the filter's x1 step moves by 6 nA only.
+    time = step_time()
+    path = write_table(tmp_path / "step.txt", "time iout", [time, hmean_single_pole(time, 1 * US)])
+    with pytest.raises(MeasureError, match="edge at 0.00012 s: output moved"):
+        measure.step_figures(path)
+
+
+# FILTER RIPPLE
+def hmean_psr_case(vq_mv=2.0, cb_mv=0.5):
+    time, value = psr_case()
+    phase = 2 * math.pi * numpy.arange(len(time)) / 40
+    return time, value, 2.0 + vq_mv / 1000 * numpy.sin(phase), 1.3 + cb_mv / 1000 * numpy.cos(phase)
+
+
+def test_hmean_psr_figures(tmp_path):
+    path = write_table(tmp_path / "psr.txt", "time iout vq cb", hmean_psr_case())
+    assert measure.psr_figures(path, benches.HMEAN) == [
+        ("ripple_pct", pytest.approx(2.0, rel=1e-6)),
+        ("vq_ripple_mv", pytest.approx(4.0, rel=1e-6)),
+        ("cb_ripple_mv", pytest.approx(1.0, rel=1e-6)),
+    ]
+
+
+def test_hmean_psr_reads_the_columns_by_name(tmp_path):
+    time, value, vq, cb = hmean_psr_case()
+    path = write_table(tmp_path / "psr.txt", "time iout cb vq", [time, value, cb, vq])
+    with pytest.raises(MeasureError, match="header"):
+        measure.psr_figures(path, benches.HMEAN)
+
+
+def test_hmean_psr_on_a_divider_file_fails():
+    with pytest.raises(MeasureError, match="header"):
+        measure.psr_figures(CASES / "measure_psr.txt", benches.HMEAN)
+
+
+@pytest.mark.parametrize("high, low", [(36 * US, 38 * US), (38 * US, 36 * US)])
+def test_swing_extremes_in_either_order(high, low):
+    time, _ = sine(amplitude=0.0)
+    value = numpy.full_like(time, 2.0)
+    value[numpy.argmin(abs(time - high))] = 2.003
+    value[numpy.argmin(abs(time - low))] = 1.998
+    assert measure.swing_mv(time, value, 35 * US, 40 * US, 50 * NA) == pytest.approx(5.0, rel=1e-6)
+
+
+def test_swing_ignores_what_precedes_the_window():
+    time, _ = sine(amplitude=0.0)
+    value = numpy.full_like(time, 2.0)
+    value[numpy.argmin(abs(time - 34.9 * US))] = 2.5
+    assert measure.swing_mv(time, value, 35 * US, 40 * US, 50 * NA) == 0
+
+
+@pytest.mark.parametrize("stop, step, message", [(39 * US, 5 * NA, "span"), (40 * US, 100 * NA, "gap")])
+def test_swing_needs_the_whole_window(stop, step, message):
+    time, _ = sine(stop=stop, step=step)
+    with pytest.raises(MeasureError, match=message):
+        measure.swing_mv(time, numpy.full_like(time, 2.0), 35 * US, 40 * US, 50 * NA)
+
+
+# START-UP
+STARTUP_STOP = 40 * US
+STARTUP_WINDOW = 4 * US
+STARTUP_GAP = 1.0001 * US
+
+
+def startup_case(name):
+    time, value, _ = measure.read_table(CASES / name, ("time", "iout", "vq"))
+    return time, value
+
+
+def start_up(time, value, window=STARTUP_WINDOW, max_gap=STARTUP_GAP, ideal=30 * NA):
+    return measure.startup_time(time, value, STARTUP_STOP, window, max_gap, ideal)
+
+
+def test_startup_between_samples():
+    # The last sample out of the band is 30.75 nA at 13 us, the next 30 nA at 14 us: 30.3 nA is crossed at 13.6 us.
+    assert start_up(*startup_case("startup_known.txt")) == pytest.approx(13.6 * US, abs=1e-4 * NS)
+
+
+def test_startup_ringing_to_the_end_fails():
+    with pytest.raises(MeasureError, match="outside the band at 4e-05 s"):
+        start_up(*startup_case("startup_ringing.txt"))
+
+
+def test_startup_cut_trace_fails():
+    with pytest.raises(MeasureError, match="data span 0 to 3e-05 s, needed 0 to 4e-05 s"):
+        start_up(*startup_case("startup_cut.txt"))
+
+
+def test_startup_garbled_trace_fails():
+    with pytest.raises(MeasureError, match="startup_garbled.txt:5: 2 columns, expected 3"):
+        startup_case("startup_garbled.txt")
+
+
+@pytest.mark.parametrize("scale, fails", [(0.5001, False), (0.4999, True)])
+def test_startup_half_the_ideal(scale, fails):
+    time, value = startup_case("startup_known.txt")
+    if fails:
+        with pytest.raises(MeasureError, match="under half the ideal"):
+            start_up(time, value * scale)
+    else:
+        assert start_up(time, value * scale) == pytest.approx(13.6 * US, abs=1e-4 * NS)
+
+
+@pytest.mark.parametrize("max_gap, fails", [(1.0001 * US, False), (0.9999 * US, True)])
+def test_startup_sample_gap(max_gap, fails):
+    time, value = startup_case("startup_known.txt")
+    if fails:
+        with pytest.raises(MeasureError, match="gap"):
+            start_up(time, value, max_gap=max_gap)
+    else:
+        assert start_up(time, value, max_gap=max_gap) == pytest.approx(13.6 * US, abs=1e-4 * NS)
+
+
+# print rounding of the time column
+@pytest.mark.parametrize("short, fails", [(0.5e-6, False), (2e-6, True)])
+def test_startup_trace_length(short, fails):
+    time, value = startup_case("startup_known.txt")
+    time[-1] = STARTUP_STOP * (1 - short)
+    if fails:
+        with pytest.raises(MeasureError, match="span"):
+            start_up(time, value)
+    else:
+        assert start_up(time, value) == pytest.approx(13.6 * US, abs=1e-4 * NS)
+
+
+def late_excursion(crossing):
+    """The known trace with a 31 nA pulse whose falling edge crosses 30.3 nA at the given time."""
+    time, value = startup_case("startup_known.txt")
+    edges = numpy.array([35.5 * US, crossing - 0.7 * NS, crossing + 0.3 * NS])
+    keep = (time < edges[0]) | (time > edges[-1])
+    time = numpy.concatenate((time[keep], edges))
+    value = numpy.concatenate((value[keep], [30 * NA, 31 * NA, 30 * NA]))
+    order = numpy.argsort(time)
+    return time[order], value[order]
+
+
+@pytest.mark.parametrize("crossing, fails", [(35.995 * US, False), (36.005 * US, True)])
+def test_startup_before_the_final_value_window(crossing, fails):
+    time, value = late_excursion(crossing)
+    if fails:
+        with pytest.raises(MeasureError, match="not settled before the final-value window at 3.6e-05 s"):
+            start_up(time, value)
+    else:
+        assert start_up(time, value) == pytest.approx(crossing, abs=1e-3 * NS)
+
+
+@pytest.mark.parametrize("side", [1, -1])
+def test_startup_hair_outside_the_band_counts(side):
+    time, value = startup_case("startup_known.txt")
+    value[25] = 30 * NA * (1 + side * 0.01 * 1.0001)
+    assert time[25] < start_up(time, value) < time[26]
+
+
+@pytest.mark.parametrize("side", [1, -1])
+def test_startup_hair_inside_the_band_does_not(side):
+    time, value = startup_case("startup_known.txt")
+    value[25] = 30 * NA * (1 + side * 0.01 * 0.9999)
+    assert start_up(time, value) == pytest.approx(13.6 * US, abs=1e-4 * NS)
+
+
+@pytest.mark.parametrize("early, late", [(1.05, 0.95), (0.95, 1.05)])
+def test_startup_last_excursion_wins_in_either_order(early, late):
+    time, value = startup_case("startup_known.txt")
+    value[20] = 30 * NA * early
+    value[27] = 30 * NA * late
+    # 1.5 nA out at 27 us and back at 28 us, so the 0.3 nA band edge is crossed four fifths of the way
+    assert start_up(time, value) == pytest.approx(27.8 * US, abs=1e-4 * NS)
+
+
+def test_startup_already_settled_fails():
+    time, value = startup_case("startup_known.txt")
+    with pytest.raises(MeasureError, match="never leaves the band"):
+        start_up(time, numpy.full_like(value, 30 * NA))
+
+
+def bench_startup(settled_at):
+    """A start-up on the bench's grid that rises straight to 30 nA and reaches the band at settled_at."""
+    stop = benches.STARTUP_STOP_US * US
+    time = numpy.linspace(0, stop, round(stop / (100 * NS)) + 1)
+    value = numpy.interp(time, [0, settled_at / 0.99, stop], [0, 30 * NA, 30 * NA])
+    return time, value, numpy.minimum(time / (100 * US), 1) * 2.0
+
+
+def test_startup_figures_on_the_bench_grid(tmp_path):
+    # The bench's 400 us at 100 ns spacing needs over 4000 rows, so the trace is written at run time.
+    path = write_table(tmp_path / "startup.txt", "time iout vq", bench_startup(123.456 * US))
+    assert measure.startup_figures(path) == [("startup_us", pytest.approx(123.456, abs=1e-6))]
+
+
+def test_startup_figures_need_the_vq_column(tmp_path):
+    time, value, _ = bench_startup(123.456 * US)
+    path = write_table(tmp_path / "startup.txt", "time iout", [time, value])
+    with pytest.raises(MeasureError, match="header"):
+        measure.startup_figures(path)
+
+
+def test_startup_command(tmp_path, capsys):
+    path = write_table(tmp_path / "startup.txt", "time iout vq", bench_startup(200 * US))
+    assert measure.main(["startup", str(path)]) == 0
+    assert capsys.readouterr().out == "startup_us = 200\n"
+
+
+@pytest.mark.parametrize("case, message", [
+    ("startup_garbled.txt", "measure startup: "),
+    ("startup_absent.txt", "measure startup: "),
+    ("startup_known.txt", "measure startup: data span 0 to 4e-05 s, needed 0 to 0.0004 s"),
+])
+def test_startup_command_fails(capsys, case, message):
+    assert measure.main(["startup", str(CASES / case)]) == 1
+    captured = capsys.readouterr()
+    assert captured.err.startswith(message)
+    assert captured.out == ""
+
+
+# BLOCK OPTION
+def test_block_option(tmp_path, capsys):
+    path = write_table(tmp_path / "psr.txt", "time iout vq cb", hmean_psr_case())
+    assert measure.main(["--block", "hmean", "psr", str(path)]) == 0
+    assert capsys.readouterr().out == "ripple_pct = 2\nvq_ripple_mv = 4\ncb_ripple_mv = 1\n"
+    assert measure.main(["psr", str(path)]) == 1
+
+
+@pytest.mark.parametrize("argv", [["--block"], ["--block", "nosuch", "psr", "file"], ["--block", "hmean"],
+                                  ["--block", "hmean", "psr"], ["psr", "--block", "hmean", "file"]])
+def test_block_option_misused(argv):
+    assert measure.main(argv) == 2

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from zamtranslinear.netlist import NetlistError, group_units, parse_number, read_subckt
+from zamtranslinear.netlist import NetlistError, group_units, parse_number, read_subckt, read_subckts
 
 CASES = Path(__file__).parent / "cases"
 
@@ -84,6 +84,29 @@ def test_suffixes_in_a_file():
 def test_read_errors(case, name, message):
     with pytest.raises(NetlistError) as error:
         read_subckt(CASES / case, name)
+    assert message in str(error.value)
+
+
+# SEVERAL FILES
+
+def test_reads_every_file():
+    found = read_subckts([CASES / "netlist_good.spice", CASES / "tubs_nested.spice"])
+    assert {"pair", "suffixes", "tubs_inner", "tubs_outer", "translinear_divider"} <= set(found)
+    assert found["pair"].ports == ["in", "out", "vss"]
+
+
+def test_name_in_two_files_fails():
+    with pytest.raises(NetlistError, match="subckt pair is also defined in .*netlist_good.spice"):
+        read_subckts([CASES / "netlist_good.spice", CASES / "netlist_good.spice"])
+
+
+@pytest.mark.parametrize("second, message", [
+    ("netlist_missing.spice", "netlist_missing.spice: cannot read"),
+    ("netlist_ideal.spice", ":5: R1 is not a subcircuit instance"),
+])
+def test_bad_second_file_fails(second, message):
+    with pytest.raises(NetlistError) as error:
+        read_subckts([CASES / "netlist_good.spice", CASES / second])
     assert message in str(error.value)
 
 

@@ -1,14 +1,18 @@
+import argparse
+import itertools
 import math
 import re
 import sys
+from collections.abc import Callable
 from dataclasses import dataclass
 from pathlib import Path
 
 import jinja2
 
-from zamtranslinear.netlist import NetlistError, read_subckt
+from zamtranslinear.netlist import NetlistError, read_subckts
 
 TEMPLATES = Path(__file__).parent / "templates"
+CELLS = Path(__file__).parents[1] / "cells"
 LEVELS_NA = (5, 10, 30, 60, 100)
 I3_NA = 30
 IBIAS_NA = 30
@@ -38,18 +42,78 @@ STEP_EDGE_NS = 10
 STEP_WINDOW_US = 5
 STEP_MAX_STEP_NS = 20
 STEP_ORDER = (("i1", STEP_HIGH_NA), ("i1", STEP_LOW_NA), ("i2", STEP_HIGH_NA), ("i2", STEP_LOW_NA))
+HMEAN_STEP_ORDER = (("x1 x2 x3", STEP_HIGH_NA), ("x1 x2 x3", STEP_LOW_NA), ("x1", STEP_HIGH_NA), ("x1", STEP_LOW_NA))
 
-# DEVICE UNDER TEST
-SCHEMATIC = Path(__file__).parents[1] / "cells" / "translinear_divider.spice"
-DUT = "translinear_divider"
-DUT_NODES = ("in1", "in2", "in3", "ibias", "out", "vdd", "0")  # bench nets on the divider's ports, in port order
-DUT_LINE = re.compile(r"^Xdut (.*) translinear_divider$", re.M | re.I)
+# HARMONIC MEAN POINTS
+HMEAN_LEVELS_NA = (5, 30, 100)
+HMEAN_MC_POINTS = (("ratio", 30), ("ratio_low", 5), ("ratio_high", 100))
+HMEAN_COMPLIANCE_NA = (30, 100, 5)
+HMEAN_INPUT_NA = 30  # each input in the bias, psr, supply and start-up benches
+
+# START-UP
+STARTUP_RAMP_US = 10
+STARTUP_STOP_US = 400
+STARTUP_WINDOW_US = 20
+STARTUP_MAX_STEP_NS = 100
+
 TUB_LINE = re.compile(r"^Xtub\d+ ", re.M | re.I)
-# The transient benches leave the tub diodes out. Magic's extraction already holds each tub's capacitance to
-# the substrate (dnwell area cap), which the diode would count twice, and the leakage only moves the dc level.
-WITHOUT_TUBS = ("psr.sp.j2", "step.sp.j2")
 TUB_DIODE = "sky130_fd_pr__model__parasitic__diode_ps2dn"
 NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
+
+
+def ideal_out_na(levels):
+    return levels["i1"] * levels["i2"] / I3_NA
+
+
+def harmonic_mean_na(levels):
+    return len(levels) / sum(1 / level for level in levels.values())
+
+
+# DEVICES UNDER TEST
+@dataclass(frozen=True)
+class Block:
+    name: str
+    templates: Path
+    schematics: tuple  # files that together hold the top subckt and every subckt below it
+    top: str
+    nodes: tuple  # bench nets on the top subckt's ports, in port order
+    inputs: tuple  # input currents that the step bench moves
+    steps: tuple  # (space-separated sources, level in nA) for each edge
+    ideal: Callable  # output in nA from the input levels in nA
+    without_tubs: tuple  # templates that leave the tub diodes out
+    rails: tuple = ()  # (column, figure) of each inner voltage whose supply ripple the psr bench writes
+
+    @property
+    def source(self):
+        return self.templates.relative_to(TEMPLATES.parent).as_posix()
+
+
+# The transient benches leave the tub diodes out. Magic's extraction already holds each tub's capacitance to
+# the substrate (dnwell area cap), which the diode would count twice, and the leakage only moves the dc level.
+DIVIDER = Block(
+    name="divider",
+    templates=TEMPLATES,
+    schematics=(CELLS / "translinear_divider.spice",),
+    top="translinear_divider",
+    nodes=("in1", "in2", "in3", "ibias", "out", "vdd", "0"),
+    inputs=("i1", "i2"),
+    steps=STEP_ORDER,
+    ideal=ideal_out_na,
+    without_tubs=("psr.sp.j2", "step.sp.j2"),
+)
+HMEAN = Block(
+    name="hmean",
+    templates=TEMPLATES / "hmean",
+    schematics=(CELLS / "harmonic_mean3.spice", CELLS / "translinear_divider.spice"),
+    top="harmonic_mean3",
+    nodes=("x1", "x2", "x3", "ibias", "out", "vdd", "0"),
+    inputs=("x1", "x2", "x3"),
+    steps=HMEAN_STEP_ORDER,
+    ideal=harmonic_mean_na,
+    without_tubs=("psr.sp.j2", "step.sp.j2", "startup.sp.j2"),
+    rails=(("vq", "vq_ripple_mv"), ("cb", "cb_ripple_mv")),
+)
+BLOCKS = {block.name: block for block in (DIVIDER, HMEAN)}
 
 
 class TubError(ValueError):
@@ -64,12 +128,16 @@ class Tub:
     perimeter_um: float
 
 
-def step_edges():
-    levels = {"i1": STEP_LOW_NA, "i2": STEP_LOW_NA}
+def step_edges(block=DIVIDER):
+    """Edges of the step bench. source names the inputs that step, and before and after hold every input's level."""
+    levels = dict.fromkeys(block.inputs, STEP_LOW_NA)
     edges = []
-    for index, (source, level) in enumerate(STEP_ORDER):
+    for index, (source, level) in enumerate(block.steps):
         before = dict(levels)
-        levels[source] = level
+        unknown = set(source.split()) - set(levels)
+        if unknown:
+            raise ValueError(f"{block.name}: step of {', '.join(sorted(unknown))}, which is no input of the block")
+        levels.update(dict.fromkeys(source.split(), level))
         edges.append({
             "source": source,
             "time_us": STEP_LEAD_US + index * STEP_SEGMENT_US,
@@ -79,31 +147,24 @@ def step_edges():
     return edges
 
 
-def step_stop_us():
-    return STEP_LEAD_US + len(STEP_ORDER) * STEP_SEGMENT_US
-
-
-def ideal_out_na(levels):
-    return levels["i1"] * levels["i2"] / I3_NA
+def step_stop_us(block=DIVIDER):
+    return STEP_LEAD_US + len(block.steps) * STEP_SEGMENT_US
 
 
 def pwl(source, edges, start_na):
     points = [(0, start_na)]
     for edge in edges:
-        if edge["source"] != source:
+        if source not in edge["source"].split():
             continue
         points.append((edge["time_us"], edge["before"][source]))
         points.append((edge["time_us"] + STEP_EDGE_NS / 1000, edge["after"][source]))
     return " ".join(f"{time:g}u {level}n" for time, level in points)
 
 
-def values():
-    edges = step_edges()
+def common_values(block):
+    edges = step_edges(block)
     return {
-        "points": [(i1, i2) for i1 in LEVELS_NA for i2 in LEVELS_NA],
-        "i3_na": I3_NA,
         "ibias_na": IBIAS_NA,
-        "mc_points": MC_POINTS,
         "psr_amplitude_v": PSR_AMPLITUDE_V,
         "psr_frequency_mhz": PSR_FREQUENCY_MHZ,
         "psr_stop_us": PSR_STOP_US,
@@ -112,27 +173,65 @@ def values():
         "supply_stop_v": SUPPLY_STOP_V,
         "supply_step_v": SUPPLY_STEP_V,
         "step_low_na": STEP_LOW_NA,
-        "step_i1_pwl": pwl("i1", edges, STEP_LOW_NA),
-        "step_i2_pwl": pwl("i2", edges, STEP_LOW_NA),
-        "step_stop_us": step_stop_us(),
+        "step_stop_us": step_stop_us(block),
         "step_max_step_ns": STEP_MAX_STEP_NS,
+        **{f"step_{source}_pwl": pwl(source, edges, STEP_LOW_NA) for source in block.inputs},
     }
+
+
+BLOCK_VALUES = {
+    "divider": {
+        "points": [(i1, i2) for i1 in LEVELS_NA for i2 in LEVELS_NA],
+        "i3_na": I3_NA,
+        "mc_points": MC_POINTS,
+    },
+    "hmean": {
+        "points": list(itertools.product(HMEAN_LEVELS_NA, repeat=3)),
+        "mc_points": HMEAN_MC_POINTS,
+        "compliance_points": HMEAN_COMPLIANCE_NA,
+        "input_na": HMEAN_INPUT_NA,
+        "startup_ramp_us": STARTUP_RAMP_US,
+        "startup_stop_us": STARTUP_STOP_US,
+        "startup_max_step_ns": STARTUP_MAX_STEP_NS,
+    },
+}
+
+
+def values(block=DIVIDER):
+    return dict(common_values(block), **BLOCK_VALUES[block.name])
 
 
 # TUBS
 
-def _subckt(schematic, name, where):
+def _library(schematics, where):
     try:
-        return read_subckt(schematic, name)
+        return read_subckts(schematics)
     except NetlistError as error:
         raise TubError(f"{where}: {error}") from None
 
 
-def bench_node(net, schematic=SCHEMATIC, where="tubs"):
-    """Bench node of a net named inside the divider (a port, a net of the top subckt or an instance path)."""
-    top = _subckt(schematic, DUT, where)
-    if len(top.ports) != len(DUT_NODES):
-        raise TubError(f"{schematic}: {DUT} has {len(top.ports)} ports, the benches wire {len(DUT_NODES)}")
+def _subckt(library, name, schematics, where):
+    if name.lower() not in library:
+        raise TubError(f"{where}: no subckt named {name!r} in {', '.join(map(str, schematics))}")
+    return library[name.lower()]
+
+
+def bench_node(net, schematic=None, where="tubs", block=DIVIDER):
+    """Bench node of a net named inside the block (a port, a net of the top subckt or an instance path).
+
+    schematic, one file or a list of files, stands in for the block's own.
+    """
+    if schematic is None:
+        schematics = list(block.schematics)
+    elif isinstance(schematic, (str, Path)):
+        schematics = [schematic]
+    else:
+        schematics = list(schematic)
+    library = _library(schematics, where)
+    top = _subckt(library, block.top, schematics, where)
+    if len(top.ports) != len(block.nodes):
+        raise TubError(f"{schematics[0]}: {block.top} has {len(top.ports)} ports, "
+                       f"the benches wire {len(block.nodes)}")
     *path, name = net.lower().split(".")
 
     # Instance path
@@ -141,7 +240,7 @@ def bench_node(net, schematic=SCHEMATIC, where="tubs"):
         instance = next((unit for unit in chain[-1].instances if unit.name.lower() == step), None)
         if instance is None:
             raise TubError(f"{where}: {net}: {chain[-1].name} holds no instance {step!r}")
-        inner = _subckt(schematic, instance.model, where)
+        inner = _subckt(library, instance.model, schematics, where)
         if len(instance.nets) != len(inner.ports):
             raise TubError(f"{where}: {net}: {instance.name} wires {len(instance.nets)} nets to "
                            f"{len(inner.ports)} ports of {inner.name}")
@@ -158,11 +257,11 @@ def bench_node(net, schematic=SCHEMATIC, where="tubs"):
 
     ports = [port.lower() for port in top.ports]
     if not instances and name in ports:
-        node = DUT_NODES[ports.index(name)]
+        node = block.nodes[ports.index(name)]
     elif any(name == wired.lower() for unit in chain[-1].instances for wired in unit.nets):
         node = ".".join(["xdut", *(unit.name.lower() for unit in instances), name])
     else:
-        raise TubError(f"{where}: {net} is not a net of {DUT} ({schematic})")
+        raise TubError(f"{where}: {net} is not a net of {block.top} ({', '.join(map(str, schematics))})")
     if node == "0":
         raise TubError(f"{where}: {net} is the ground of the benches, and a tub on vss has no junction to add")
     return node
@@ -177,7 +276,7 @@ def _positive(text, what, where):
     return value
 
 
-def read_tubs(path, schematic=SCHEMATIC):
+def read_tubs(path, schematic=None, block=DIVIDER):
     """Deep n-well tubs off vss, one 'net area_um2 perimeter_um' line each."""
     path = Path(path)
     try:
@@ -196,7 +295,7 @@ def read_tubs(path, schematic=SCHEMATIC):
         if len(fields) != 3:
             raise TubError(f"{where}: expected 'net area_um2 perimeter_um', found {line.strip()!r}")
         net, area, perimeter = fields
-        tubs.append(Tub(net, bench_node(net, schematic, where),
+        tubs.append(Tub(net, bench_node(net, schematic, where, block),
                         _positive(area, "area", where), _positive(perimeter, "perimeter", where)))
     if not tubs:
         raise TubError(f"{path}: lists no tubs")
@@ -224,51 +323,60 @@ def environment(folder=TEMPLATES):
                               trim_blocks=True, lstrip_blocks=True)
 
 
-def render(env, name, context):
+def render(env, name, context, source="templates"):
     title, _, rest = env.get_template(name).render(context).partition("\n")
     if not title.strip():
         raise ValueError(f"{name}: the first line must be the deck's title")
-    return f"{title}\n* generated by zamtranslinear.benches from templates/{name}, do not edit\n{rest}"
+    return f"{title}\n* generated by zamtranslinear.benches from {source}/{name}, do not edit\n{rest}"
 
 
-def check_tubs(name, text, tubs):
-    """A deck that holds the divider wires it as the tub nodes assume and carries every tub diode."""
-    wired = DUT_LINE.findall(text)
+def check_tubs(name, text, tubs, block=DIVIDER):
+    """A deck that holds the block wires it as the tub nodes assume and carries every tub diode."""
+    wired = re.findall(rf"^Xdut (.*) {re.escape(block.top)}$", text, re.M | re.I)
     placed = len(TUB_LINE.findall(text))
     if not wired:
         if placed:
-            raise TubError(f"{name}: tub diodes without the divider")
+            raise TubError(f"{name}: tub diodes without the {block.name}")
         return
-    if len(wired) != 1 or tuple(wired[0].split()) != DUT_NODES:
-        raise TubError(f"{name}: Xdut must be wired to {' '.join(DUT_NODES)}, as the tub nodes assume")
+    if len(wired) != 1 or tuple(wired[0].split()) != block.nodes:
+        raise TubError(f"{name}: Xdut must be wired to {' '.join(block.nodes)}, as the tub nodes assume")
     if placed != len(tubs):
         raise TubError(f"{name}: {placed} tub diodes for {len(tubs)} tubs")
 
 
-def build(target, tubs, folder=TEMPLATES):
+def build(target, tubs, folder=None, block=DIVIDER):
+    folder = block.templates if folder is None else folder
     names = sorted(path.name for path in Path(folder).glob("*.sp.j2"))
     if not names:
         raise FileNotFoundError(f"no bench templates in {folder}")
     env = environment(folder)
-    context = dict(values(), **tub_context(tubs))
+    context = dict(values(block), **tub_context(tubs))
     target = Path(target)
     target.mkdir(parents=True, exist_ok=True)
     written = []
     for name in names:
-        text = render(env, name, context)
-        check_tubs(name, text, [] if name in WITHOUT_TUBS else tubs)
+        text = render(env, name, context, block.source)
+        check_tubs(name, text, [] if name in block.without_tubs else tubs, block)
         deck = target / name.removesuffix(".j2")
         deck.write_text(text)
         written.append(deck)
     return written
 
 
-if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: python -m zamtranslinear.benches FOLDER TUBS")
+def main(argv):
+    parser = argparse.ArgumentParser(prog="python -m zamtranslinear.benches")
+    parser.add_argument("--block", choices=sorted(BLOCKS), default=DIVIDER.name)
+    parser.add_argument("folder")
+    parser.add_argument("tubs")
+    arguments = parser.parse_args(argv)
+    block = BLOCKS[arguments.block]
     try:
-        decks = build(sys.argv[1], read_tubs(sys.argv[2]))
+        decks = build(arguments.folder, read_tubs(arguments.tubs, block=block), block=block)
     except TubError as error:
         sys.exit(f"benches: {error}")
     for deck in decks:
         print(deck)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

@@ -109,8 +109,8 @@ def settle_time(time, value, edge, stop, final):
     return grid[last] + fraction * (grid[last + 1] - grid[last]) - edge
 
 
-def step_settling(time, value, edges, segment, window, max_gap, i3):
-    """Settling time of each edge in seconds. edges holds (time, before, after) with the inputs in A."""
+def step_settling(time, value, edges, segment, window, max_gap):
+    """Settling time of each edge in seconds. edges holds (time, ideal output before and after) in s and A."""
     if edges[0][0] < window:
         raise MeasureError("no final-value window before the first edge")
     covered(time, edges[0][0] - window, edges[-1][0] + segment, max_gap)
@@ -120,7 +120,7 @@ def step_settling(time, value, edges, segment, window, max_gap, i3):
     for edge, before, after in edges:
         end = edge + segment
         final = mean(time, value, end - window, end)
-        expected = after[0] * after[1] / i3 - before[0] * before[1] / i3
+        expected = after - before
         moved = final - previous
         if expected == 0 or moved / expected < HALF:
             raise MeasureError(f"edge at {edge:.6g} s: output moved {moved:.4g} A, expected {expected:.4g} A")
@@ -132,41 +132,79 @@ def step_settling(time, value, edges, segment, window, max_gap, i3):
     return times
 
 
+# START-UP
+def startup_time(time, value, stop, window, max_gap, ideal):
+    """Time in seconds from the start of the supply ramp after which the output stays in the band."""
+    covered(time, 0.0, stop, max_gap)
+    final = mean(time, value, stop - window, stop)
+    if final < HALF * ideal:
+        raise MeasureError(f"final output {final:.4g} A, under half the ideal {ideal:.4g} A")
+    settled = settle_time(time, value, 0.0, stop, final)
+    if settled > stop - window:
+        raise MeasureError(f"output not settled before the final-value window at {stop - window:.6g} s")
+    return settled
+
+
+# RAIL RIPPLE
+def swing_mv(time, value, start, stop, max_gap):
+    covered(time, start, stop, max_gap)
+    _, level = clipped(time, value, start, stop)
+    return 1000 * (level.max() - level.min())
+
+
 # COMMANDS
-def step_figures(path):
+def step_figures(path, block=benches.DIVIDER):
     time, value = read_table(path, ("time", "iout"))
-    edges = [(edge["time_us"] * 1e-6,
-              (edge["before"]["i1"] * 1e-9, edge["before"]["i2"] * 1e-9),
-              (edge["after"]["i1"] * 1e-9, edge["after"]["i2"] * 1e-9))
-             for edge in benches.step_edges()]
+    edges = [(edge["time_us"] * 1e-6, block.ideal(edge["before"]) * 1e-9, block.ideal(edge["after"]) * 1e-9)
+             for edge in benches.step_edges(block)]
     times = step_settling(time, value, edges, benches.STEP_SEGMENT_US * 1e-6, benches.STEP_WINDOW_US * 1e-6,
-                          2 * benches.STEP_MAX_STEP_NS * 1e-9, benches.I3_NA * 1e-9)
+                          2 * benches.STEP_MAX_STEP_NS * 1e-9)
     return [("settle_us", settled * 1e6) for settled in times]
 
 
-def psr_figures(path):
-    time, value = read_table(path, ("time", "iout"))
+def psr_figures(path, block=benches.DIVIDER):
+    time, value, *rails = read_table(path, ("time", "iout", *(column for column, _ in block.rails)))
     stop = benches.PSR_STOP_US * 1e-6
-    period = 1e-6 / benches.PSR_FREQUENCY_MHZ
-    return [("ripple_pct", ripple_pct(time, value, stop - benches.PSR_WINDOW_US * 1e-6, stop, period / 20))]
+    start = stop - benches.PSR_WINDOW_US * 1e-6
+    max_gap = 1e-6 / benches.PSR_FREQUENCY_MHZ / 20
+    figures = [("ripple_pct", ripple_pct(time, value, start, stop, max_gap))]
+    for (_, name), rail in zip(block.rails, rails):
+        figures.append((name, swing_mv(time, rail, start, stop, max_gap)))
+    return figures
 
 
-def supply_figures(path):
+def supply_figures(path, block=benches.DIVIDER):
     sweep, value = read_table(path, ("v-sweep", "iout"))
     count = round((benches.SUPPLY_STOP_V - benches.SUPPLY_START_V) / benches.SUPPLY_STEP_V) + 1
     expected = benches.SUPPLY_START_V + benches.SUPPLY_STEP_V * numpy.arange(count)
     return [("shift_pct", shift_pct(sweep, value, expected, benches.SUPPLY_NOMINAL_V))]
 
 
-COMMANDS = {"step": step_figures, "psr": psr_figures, "supply": supply_figures}
+def startup_figures(path, block=benches.HMEAN):
+    time, value, _ = read_table(path, ("time", "iout", "vq"))
+    ideal = block.ideal(dict.fromkeys(block.inputs, benches.HMEAN_INPUT_NA)) * 1e-9
+    settled = startup_time(time, value, benches.STARTUP_STOP_US * 1e-6, benches.STARTUP_WINDOW_US * 1e-6,
+                           2 * benches.STARTUP_MAX_STEP_NS * 1e-9, ideal)
+    return [("startup_us", settled * 1e6)]
+
+
+COMMANDS = {"step": step_figures, "psr": psr_figures, "supply": supply_figures, "startup": startup_figures}
+USAGE = f"usage: python -m zamtranslinear.measure [--block {'|'.join(benches.BLOCKS)}] {'|'.join(COMMANDS)} FILE"
 
 
 def main(argv):
+    options = {}
+    if argv[:1] == ["--block"]:
+        if len(argv) < 2 or argv[1] not in benches.BLOCKS:
+            print(USAGE, file=sys.stderr)
+            return 2
+        options["block"] = benches.BLOCKS[argv[1]]
+        argv = argv[2:]
     if len(argv) != 2 or argv[0] not in COMMANDS:
-        print(f"usage: python -m zamtranslinear.measure {'|'.join(COMMANDS)} FILE", file=sys.stderr)
+        print(USAGE, file=sys.stderr)
         return 2
     try:
-        figures = COMMANDS[argv[0]](argv[1])
+        figures = COMMANDS[argv[0]](argv[1], **options)
     except MeasureError as error:
         print(f"measure {argv[0]}: {error}", file=sys.stderr)
         return 1

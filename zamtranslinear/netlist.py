@@ -100,7 +100,7 @@ def _instance(path, number, card):
 
 # READER
 
-def read_subckt(path, name):
+def _read_file(path):
     path = Path(path)
     try:
         text = path.read_text(encoding="utf-8")
@@ -149,10 +149,27 @@ def read_subckt(path, name):
 
     if current is not None:
         raise NetlistError(f"{path}:{opened}: subckt {current.name} is not closed by .ends")
+    return found
+
+
+def read_subckt(path, name):
+    found = _read_file(path)
     if name.lower() not in found:
         known = ", ".join(subckt.name for subckt in found.values()) or "none"
         raise NetlistError(f"{path}: no subckt named {name!r}; found: {known}")
     return found[name.lower()]
+
+
+def read_subckts(paths):
+    """Every subckt of several files by lower-case name. A name may be defined in one file only."""
+    found, origin = {}, {}
+    for path in paths:
+        for key, subckt in _read_file(path).items():
+            if key in found:
+                raise NetlistError(f"{path}: subckt {subckt.name} is also defined in {origin[key]}")
+            found[key] = subckt
+            origin[key] = path
+    return found
 
 
 # UNITS

@@ -10,7 +10,7 @@ The main job installs everything, builds every layout, netlist and testbench fro
 bash .ci/run
 ```
 
-It installs the Debian packages it needs, creates `.venv` from `pyproject.toml` and checks that the EDA tools are present. It then runs `make`, `make test` and `signoff run` on every block configuration in `signoff/` (the divider for now), and prints `signoff/pending` and the wall time of each step. The signoff output is kept in `build/signoff-<block>.out`. This is also what CI runs.
+It installs the Debian packages it needs, creates `.venv` from `pyproject.toml` and checks that the EDA tools are present. It then runs `make`, `make test` and `signoff run` on every block configuration in `signoff/` (the divider, and the harmonic-mean filter, held on its schematic until its layout exists), and prints `signoff/pending` and the wall time of each step. The signoff output is kept in `build/signoff-<block>.out`. This is also what CI runs.
 
 To run the tests alone (the first call creates `.venv` from `pyproject.toml`):
 

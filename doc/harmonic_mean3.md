@@ -1,10 +1,220 @@
-# harmonic_mean3 (not built yet)
+# harmonic_mean3
 
-The filter computes H = 3/(1/x1 + 1/x2 + 1/x3) from three reciprocal dividers, a 1:1 summing mirror and a fourth divider, as in Nonlinear Mean Analog Filters (Section 2, Table 1 and Fig. 2a). Nothing of it is drawn or simulated yet. This note keeps the rules that a second review of the plan added, so that they are in place when the work starts.
+The filter computes H = 3/(1/x1 + 1/x2 + 1/x3) from four translinear dividers, after Nonlinear Mean Analog Filters (Section 2, Table 1 and Fig. 2a). Three reciprocal dividers take in1 = in2 = Ir = 30 nA and in3 = xk, so each gives rk = Ir²/xk. Their outputs sink current and are wired straight to node c4 of a fourth divider, so S = r1 + r2 + r3 is summed there and no mirror sits in the S path. The fourth divider takes in1 = Ir and in2 = 3·Ir, and its output is H = 3·Ir²/S. Ir cancels out of H, and so does any error common to all its copies.
+
+The schematic is `cells/harmonic_mean3.spice`, which uses the divider's core and bias cells from `cells/translinear_divider.spice`. The layout is not drawn yet, so `signoff run signoff/hmean.toml` holds every row on the schematic.
+
+## Circuit
+
+| Instance | Cell | Role |
+|---|---|---|
+| Xr1, Xr2, Xr3 | translinear_core | reciprocal dividers, out on node c4 |
+| Xrb | translinear_bias3 | their shared replica (cb on the ibias pin, vr = vn), one lift feed each, and the feed vf of the NMOS reference |
+| Xf | translinear_core_final | the fourth divider, the divider's core with twelve units in each loop device |
+| Xfb | translinear_bias_final | its replica cb4 and lift reference vr4 |
+| Xa | bias_array | the Ir copies and the quiet rail vq |
+
+| Pin | Sense | Range | Node |
+|---|---|---|---|
+| x1, x2, x3 | current out of the pin | 5 to 100 nA | in3 of a reciprocal divider |
+| ibias | current into the pin | 30 nA | cb of the reciprocal cores |
+| out | current into the pin | 5 to 100 nA | out of the fourth divider |
+| vdd | | 3.0 to 3.6 V | |
+| vss | | 0 V | |
+
+Each reciprocal core keeps its own CB and CR on the shared cb and vn nets (T2), and its own lift, fed from Xrb. The reciprocal outputs take their cascode gate from vn, which sits one MLF gate-source voltage above their lift. Node c4 is their output, so it must stay high enough for their cascodes to saturate.
+
+The fourth divider has a lift vl4 of its own, because node c4 must clear the reciprocal outputs. Its MLF gate vr4 is VGS(MA) + VGS(MBD) - VGS(MF), a long-device gate-source voltage plus a difference at a fixed density ratio, which stays at 1.22 to 1.31 V over the corners. vl4 = vr4 - VGS(MLF), so it rises from 0.43 V at -40 C to 0.65 V at 85 C, and node c4 keeps 0.76 V or more. The output cascode MC4 of the fourth divider sits on vr4 too, and the filter's output complies down to 1.08 V at worst. MLS of the fourth divider is a 0.5/20 device, so that its gate stays above vl4 by enough to keep MLF saturated at the hot corners.
+
+The bias array makes the Ir copies in strong inversion, as the budget below asks. A four-unit NMOS stack fed from vdd through Xrb is the reference for six NMOS copies out of the in2 nodes (one for each reciprocal divider and three for the fourth). A PMOS stack on vq, fed by an NMOS sink on vn, is the reference for four PMOS copies into the in1 nodes. The reference errors are common to every copy of a kind and cancel in H.
+
+The quiet rail vq is the source of a native follower MQ, whose gate gq sits on a stack of three diodes decoupled by 800 um² of MOS capacitance. gq is fed from vdd by its own PMOS mirror, driven from vn, so vq does not depend on itself to start (S1).
+
+## Sigma budget
+
+The mismatch rows hold sigma/mean of H to 3 % over 30 Monte Carlo samples at tt, with all three inputs at 30, 5 or 100 nA. We aim at 2.5 % or less. A 30-sample estimate of sigma has a relative standard error of 1/sqrt(2·29), about 13 %, so at a true 2.5 % one draw in 17 reads above 3 % (chi-square with 29 degrees of freedom), and at the 2.43 % of the budget below one draw in 28.
+
+### How each term enters H
+
+We write ε4 for the ratio error of the fourth loop, εk for that of reciprocal loop k, δp for the relative error of a PMOS copy into in1 and δn for that of an NMOS copy out of in2. To first order
+
+δH/H = ε4 + δp4 + (δn4,1 + δn4,2 + δn4,3)/3 − Σk (rk/S)·(εk + δpk + δnk)
+
+and with equal inputs every rk/S is one third, so
+
+σH² = σ4² + σp4² + σn4²/3 + (σr² + σp² + σn²)/3
+
+- The fourth loop and the PMOS copy into in1 of the fourth divider enter fully.
+- The three NMOS units into in2 of the fourth divider enter as their mean, σn4/√3.
+- Each reciprocal loop enters with weight one third, so the three together give σr/√3.
+- rk carries Ir twice, once through the PMOS copy into in1 and once through the NMOS copy out of in2. These are separate devices, so each enters once with weight one third, and the three of each kind together give σp/√3 and σn/√3. Only a copy that fed both pins would count twice.
+- An error shared by every copy of one kind cancels, because the weights rk/S add up to one, just as Ir itself cancels. This covers ibias, the NMOS reference diode, the NMOS copy that feeds the PMOS diode and the PMOS diode itself. A copy's term is therefore the deviation of its own output device, which is its pair sigma over √2.
+
+Cascodes, lifts and cascode-bias replicas move drain voltages only, and the lifts cancel around each loop, so they are not budgeted. The copies carry 30 nA at every input and the loop devices stay in weak inversion up to S = 540 nA, so to first order the budget is the same for the three rows.
+
+The rows use equal inputs only. With one small input, the reciprocal divider of that input carries most of S. At x = (5, 100, 100) nA its weight is 0.91 and the budget below gives about 3.1 %, which no row checks.
+
+### Copy mismatch
+
+The kit models mismatch as a threshold shift of each device, σVT = A/sqrt(W·L), which its device subcircuits add to delvto when MC_MM_SWITCH is set (the tt_mm library, and the header of signoff's mc bench). The matching constants in the kit's continuous models are:
+
+| Device | Kit parameter | A per device mV·um | A_VT of a pair mV·um | Kit's note |
+|---|---|---|---|---|
+| nfet_g5v0d10v5 | sw_mm_vth0_sky130_fd_pr__nfet_g5v0d10v5 | 8.2 | 11.6 | from data |
+| pfet_g5v0d10v5 | sw_mm_vth0_sky130_fd_pr__pfet_g5v0d10v5 | 12.0 | 17.0 | estimated |
+
+The oxide-thickness mismatch line is commented out of both subcircuits and there is no mobility term, so the kit carries no current-factor term and neither this budget nor the mc rows see one. The current of a copy varies as
+
+σI/I = sqrt((gm/I)²·σVT² + σβ²)
+
+with σβ = 0 in the kit. On silicon a current-factor term adds in quadrature, and even 2 %·um would raise the total below only from 2.43 to 2.46 %.
+
+In weak inversion gm/I = 1/(n·UT) does not depend on size. At 30 nA and tt we read 17.8 /V for an nfet 10/2 and 20.8 /V for a pfet 10/2, so a copy costs 14.6 %·um (nfet) or 24.9 %·um (pfet) over the square root of its gate area, and only area helps. The same reading gives the loop by hand: 2 × 8.2 mV·um × 17.8 /V = 29 %·um, against the divider's measured 28 %/sqrt(W·L in um²) (2.34 % over 200 fresh-seed samples at 140 um², zamtranslinear architecture, Budgets). In moderate inversion gm/I falls as W/L falls at a given current, so a long, narrow copy gives less current sigma for the same gate area. The models stop at L = 20 um, so such a copy is a series stack of 1/20 units with one gate and one body (vss for the NMOS units, vq for the PMOS units).
+
+We checked this with scratch decks under signoff's tt header with the kit's mismatch on: a diode-connected reference fed 30 nA and one copy with its drain held at the diode's voltage. The 1,000-sample column calls setseed 1001 to 2000 before each reset; the 30-sample column runs seeds 1 to 30 with `.option seed`, as signoff's mc bench does. Hand is sqrt(2)·(gm/I)·A/sqrt(W·L), with gm/I from a 1 % current step at tt.
+
+| Pair at 30 nA | Gate area um² | gm/I 1/V | Hand % | 1,000 samples % | 30 samples % |
+|---|---|---|---|---|---|
+| nfet 10/2 | 20 | 17.8 | 4.61 | 4.60 | |
+| pfet 10/2 | 20 | 20.8 | 7.88 | 7.78 | 10.28 |
+| nfet 1/20, 3 in series | 60 | 8.38 | 1.25 | 1.31 | 1.26 |
+| nfet 1/20, 4 in series | 80 | 7.39 | 0.96 | 1.00 | 1.01 |
+| pfet 1/20, 4 in series | 80 | 4.75 | 0.90 | 1.02 | 1.17 |
+| pfet 1/20, 8 in series | 160 | 3.30 | 0.44 | 0.56 | 0.57 |
+
+The single devices agree with the hand figure within 1.3 %, which confirms the constants and the gm/I reading. The stacks read 4 to 27 % above it, because the units of a stack do not weigh equally in its current, so the budget takes the 1,000-sample figures for stacks. The 30-sample column scatters as expected (the pfet 10/2 reads 32 % high).
+
+### Budget
+
+The table is for tt, equal inputs and the sizes proposed below. A loop's sigma is 28 % over the square root of one loop device's gate area in um², and a copy's sigma is its 1,000-sample pair figure over √2.
+
+| Term | Enters H | Device assumed | Gate area um² | Sigma of one % | Contribution % |
+|---|---|---|---|---|---|
+| fourth loop (M1 to M4 of translinear_divider_final) | fully | 8 fingers of 19.5/1.8 per loop device | 281 per device | 1.67 | 1.67 |
+| reciprocal loops, three | one third each | 4 fingers of 19.5/1.8, the core as built | 140 per device | 2.36 | 1.36 |
+| PMOS copy into in1 of the fourth divider | fully | pfet 1/20, 4 in series | 80 | 0.72 | 0.72 |
+| NMOS units into in2 of the fourth divider, three | as their mean | nfet 1/20, 3 in series | 60 each | 0.93 | 0.53 |
+| PMOS copies into in1 of the reciprocal dividers, three | one third each | pfet 1/20, 4 in series | 80 each | 0.72 | 0.42 |
+| NMOS copies out of in2 of the reciprocal dividers, three | one third each | nfet 1/20, 3 in series | 60 each | 0.93 | 0.53 |
+| references and the feed of the PMOS diode | cancel | the same stacks | 80 or 60 | | 0 |
+| current factor | not in the kit | | | 0 | 0 |
+| loops together | | | | | 2.16 |
+| copies together | | | | | 1.13 |
+| total (root-sum-square) | | | | | 2.43 |
+
+The total meets the aim with the loop constant of 28 %·um. With 29.6 %·um, which the 2.50 % of signoff's last 30 samples at 140 um² would imply (translinear_divider, Results after extraction), it is 2.54 %. With 300 um² loop devices in the fourth divider it is 2.40 %. The loops take 4.65 of the 5.92 %², so the copies are no longer the large term.
+
+Weak-inversion copies reach the same 1.13 % only with about 4,800 um² of gate. Filling the whole 1.60 %² that the loops leave under 2.5 % would still take about 3,800 um² (1,210 um² for the PMOS copy into in1 of the fourth divider, 400 um² for each other PMOS copy and 240 um² for each NMOS unit). The copies carry a fixed 30 nA, so their gate area costs no settling, only capacitance on bias nodes that are decoupled anyway.
+
+### Sizes proposed in the budget
+
+| Part | Kit device | Size | Count | Gate area um² |
+|---|---|---|---|---|
+| loop devices of the fourth divider | nfet_g5v0d10v5 | 8 fingers of 19.5/1.8 each | 4 | 1,123 |
+| PMOS copies into in1 | pfet_g5v0d10v5 | 4 units of 1/20 in series | 4 | 320 |
+| NMOS units out of in2 | nfet_g5v0d10v5 | 3 units of 1/20 in series | 6 | 360 |
+| PMOS diode | pfet_g5v0d10v5 | 4 units of 1/20 in series | 1 | 80 |
+| NMOS diode, NMOS feed of the PMOS diode | nfet_g5v0d10v5 | 3 units of 1/20 in series | 2 | 120 |
+
+The reciprocal cores keep the divider's 140 um² loop devices (1,685 um² of gate for the three). The fourth divider uses the core's 19.5/1.8 finger, eight per device instead of four, and its tubs grow with them. The budget adds 1,123 um² of gate for the fourth loop and 880 um² for the copies and their references. Their drawn area, with tubs, wells and cascodes, comes with the layout. Among the stacks we ran, this is the least gate area that meets the aim. PMOS stacks of three units would give 2.55 %, so the PMOS copies keep four units.
+
+Points for the sizing:
+
+- Every copy repeats its reference's arrangement exactly. A larger copy made of the same units in another arrangement is not 1:1: two parallel stacks of eight against a diode stack of four read 2.5 % low at tt (nominal scratch run), and an error in the PMOS copy into in1 of the fourth divider enters H fully. The stack is therefore chosen once for each kind.
+- The stacks cost headroom. At 30 nA the PMOS stack needs VSG = 1.35 V at tt, 1.45 V at ss_cold and 1.25 V at ff_hot (against 0.89, 1.07 and 0.73 V for a pfet 10/2), and keeps its current within 1 % of the matched value down to 0.40 to 0.42 V of source-drain voltage. The NMOS stack needs VGS = 1.01, 1.09 and 0.93 V, and 0.28 to 0.32 V of drain-source voltage. The PMOS copy into in1 of the fourth divider feeds node b of the lifted divider, the highest of the in1 nodes, and must keep that 0.4 V plus its cascode under vq at ss_cold. The NMOS copies and their cascodes must fit under the in2 nodes at ff_hot. Both go into the operating-point table.
+- If the filter's first mc reads above 2.5 %, the cheapest steps are to lengthen the stacks of one kind together, not to enlarge the fourth loop. NMOS stacks of four units give 2.38 % (2.50 % at 29.6 %·um) for 160 um² more gate. Eight PMOS units in series then bring each PMOS copy to 0.40 % and the total to 2.28 % for 400 um² more, at 1.53 V of VSG (tt) and up to 0.52 V of source-drain voltage.
+
+### Sizes built and the mc check
+
+The schematic departs from the proposal in three places, each for a reason found in the operating points:
+
+- The fourth divider's loop devices have twelve fingers of 19.5/1.8 (421 um² each, 1.36 % by the loop constant) instead of eight, which takes the loops from 2.16 to 1.95 % and leaves the copies more room.
+- The PMOS copies and their diode are three units of 1.5/20 in series (90 um²) instead of four units of 1/20. The wider unit needs less source-drain voltage, and at the hot corners vq leaves the copy into in1 of the fourth divider only 0.32 V.
+- The NMOS copies, their reference and the three units into the fourth divider are four units of 0.5/20 in series (40 um²), which sit deeper in strong inversion than 1/20 units for less area.
+
+signoff's mc rows at tt over 30 samples read 1.91 % for 30, 5 and 100 nA (`signoff run signoff/hmean.toml`, schematic), and 2.44 % in an earlier run with three more RD segments, which drew other samples. An earlier draft with weak-inversion copies (PMOS 2/4, NMOS 1.2/10) read 9.8 %, which is what the copy terms above predict for 8 and 12 um² devices.
+
+## Operating points
+
+Schematic operating points at every corner, with x1 = x2 = x3 = 5 nA (S = 540 nA, H = 5 nA) and 100 nA, out at 1.5 V (throwaway decks with signoff's corner headers, `op` of the filter with the bench's sources). Voltages in V. The drain-source columns give the lower of the two points.
+
+| Corner | vq | vdd - gq | vn | vl (recip.) | vr4 | vl4 | c4 at 5 nA | b4 | x pins |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 2.003 | 1.197 | 0.829 | 0.232 | 1.268 | 0.551 | 0.878 | 1.472 | 0.655 to 0.827 |
+| ss_cold | 2.498 | 0.225 | 0.942 | 0.187 | 1.308 | 0.453 | 0.998 | 1.750 | 0.806 to 0.940 |
+| ss_hot | 1.668 | 1.311 | 0.780 | 0.271 | 1.307 | 0.654 | 0.841 | 1.347 | 0.573 to 0.777 |
+| ff_cold | 2.389 | 1.020 | 0.890 | 0.187 | 1.229 | 0.433 | 0.925 | 1.625 | 0.754 to 0.888 |
+| ff_hot | 1.544 | 2.123 | 0.726 | 0.270 | 1.221 | 0.629 | 0.763 | 1.215 | 0.518 to 0.723 |
+
+| Corner | M2, M3, M4 (fourth) | MC4 (fourth) | MLF (fourth) | M2, M3, M4 (recip.) | MC4 (recip.) | vq - b1 | vq - b4 |
+|---|---|---|---|---|---|---|---|
+| tt | 0.758, 0.721, 0.593 | 0.267 | 0.475 | 0.654, 0.597, 0.490 | 0.155 | 0.787 | 0.531 |
+| ss_cold | 0.874, 0.846, 0.637 | 0.334 | 0.664 | 0.788, 0.744, 0.551 | 0.259 | 0.965 | 0.748 |
+| ss_hot | 0.702, 0.656, 0.539 | 0.205 | 0.370 | 0.597, 0.528, 0.424 | 0.146 | 0.628 | 0.321 |
+| ff_cold | 0.832, 0.803, 0.652 | 0.340 | 0.604 | 0.748, 0.704, 0.564 | 0.174 | 0.960 | 0.764 |
+| ff_hot | 0.689, 0.643, 0.554 | 0.216 | 0.310 | 0.606, 0.537, 0.431 | 0.062 | 0.612 | 0.328 |
+
+The headroom at ss_cold and 3.0 V is set by the quiet rail. gq sits 0.225 V under vdd, which leaves its PMOS feed just in saturation, and vq = 2.50 V leaves the PMOS copy into b4 0.75 V. At the hot corners the same stack puts vq at 1.54 to 1.67 V, and the copy into b4 keeps only 0.32 V, under the 0.40 V at which the budget's PMOS stack stays within 1 % of its matched current. The reciprocal output cascodes keep 0.06 V at ff_hot with x = 5 nA and leave saturation there, while their M4 keeps 0.43 V. The error rows still hold at both points.
+
+The bias current at 30 nA inputs is 0.89 to 0.90 uA: 0.27 uA through the reciprocal cores (I2, I3 and the lift feed of each), 0.21 uA through the fourth divider, 0.15 uA in Xrb's feeds and the NMOS reference, 0.12 uA in Xfb, 0.15 uA on vq for the PMOS reference and copies, 0.06 uA for the gq feed and its reference, and 0.03 uA into ibias (estimated branch by branch from the design currents; the bias bench gives the total).
+
+## Results at schematic level
+
+From `signoff run signoff/hmean.toml`, which holds each row on the schematic while the layout is missing. Settling is the worst of the four edges (all three inputs 30 to 60 nA and back, then x1 alone).
+
+| Corner | error_pct | ripple_pct | vq ripple mV | settle_us | shift_pct | idd_ua | vx_min_v | vout_min_v | startup_us |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | -0.75 to +1.08 | 2.15 | 4.20 | 11.54 | 0.003 | 0.902 | 0.655 | 1.013 | 125.7 |
+| ss_cold | -0.80 to +0.92 | 3.55 | 7.32 | 12.88 | 0.001 | 0.894 | 0.806 | 0.943 | 161.5 |
+| ss_hot | -2.05 to +1.50 | 2.20 | 4.48 | 12.53 | 0.158 | 0.898 | 0.572 | 1.081 | 149.2 |
+| ff_cold | -0.77 to +0.97 | 2.39 | 3.92 | 13.17 | 0.0005 | 0.903 | 0.754 | 0.941 | 139.6 |
+| ff_hot | -1.79 to +1.82 | 2.00 | 3.32 | 13.73 | 0.147 | 0.903 | 0.518 | 1.071 | 119.3 |
+
+The mismatch rows read 1.91 % at all three levels over signoff's 30 samples at tt. The same schematic with nine RD segments instead of six read 2.44 % (an earlier run), because the random draws follow the device count, which shows the scatter of a 30-sample estimate. The ibias pin sits at 1.06 to 1.80 V, against the 2.6 V that a cascoded PMOS source on vdd at 3.0 V can reach. The cb ripple is 0.90 to 0.96 mV at every corner. Start-up is the time from the start of a 10 us vdd ramp until the output stays within 1 % of its final value. It is set by the gq feed charging the 800 um² of gate on gq with 30 nA, and the startup row holds it to 300 us.
+
+Two rows miss and are listed in signoff/pending:
+
+- Ripple misses at every corner (2.00 to 3.55 %). It follows the vq ripple, which is largest at ss_cold, where the follower has 0.5 V across it and its gate feed 0.225 V. With nine RD segments it read 1.89 to 3.18 %, so the fourth divider's damping moves it too.
+- Settling misses at every corner (11.5 to 13.7 us). The reciprocal dividers alone settle an in3 step in 4 to 7 us (a standalone divider deck with in3 stepping 30 to 60 nA, tt and ss_hot). The fourth divider is the slow part: its twelve-unit loop devices carry three times the reciprocal gate capacitance at the same currents, and node b4 rings after each S step.
+
+## Damping of the fourth divider
+
+We scaled the fourth divider's RD (length of each segment) and CD (width) in throwaway decks with signoff's tt header and ran the filter's step sequence. Worst edge of four in us, twelve-unit loop:
+
+| RD, CD | tt |
+|---|---|
+| 0.25, 1 / 2 / 4 | 21.7 / 14.8 / 13.3 |
+| 0.5, 1 / 2 / 4 | 20.7 / 11.5 / 14.7 |
+| 0.75, 1 / 2 / 4 | 19.9 / 14.5 / 15.4 |
+| 1, 1 / 2 / 4 | 19.4 / 17.3 / 20.5 |
+| 2, 1 / 2 / 4 | 22.6 / 22.2 / 22.2 |
+
+We kept RD at 0.5 (six segments) and CD at twice the divider's (four units of 10/6), which gives 11.5 to 13.7 us over the corners in signoff's step bench. A larger CD (six units) gained at ff_hot and lost at tt. With eight units per loop device, RD at 0.5 and CD at 2 gave 9.7 us at tt and 10.6 us at ss_hot, against a loop sigma of 1.67 % instead of 1.36 %, which the budget would then take back from the copies. A faster MLS (2/10 or 10/2) gained up to 7 us on one edge at ss_hot but left MLF with 0.09 V at ff_hot.
+
+## The paper's form
+
+The paper sums the reciprocal outputs with a 1:1 PMOS mirror on vq and draws S from node c4 with an NMOS mirror. We built it once at schematic level on an earlier draft of this schematic (weak-inversion copies, cascoded PMOS copies), with both mirrors sized for a 2.5 % total as the review estimated (18 units of 4/20 per PMOS device and 6 of 20/4 per NMOS device, 3,929 um² of gate with cascodes), and ran it against the direct sum of the same draft (throwaway decks through `signoff sim`, tt and ss_hot).
+
+| Figure | Direct, tt | Mirrors, tt | Direct, ss_hot | Mirrors, ss_hot |
+|---|---|---|---|---|
+| worst settling edge us | 12.2 | 24.2 | 29.2 | 76.8 |
+| error at x = 30 nA % | -0.81 | -1.36 | -0.29 | -0.98 |
+| error at x = 100 nA % | -1.67 | -3.25 | -0.92 | -3.37 |
+| mirror gain sigma over 30 samples % | | 1.23 | | |
+
+The mirrors double the settling time, add 1.2 % of mismatch and a gain error of +1.6 to +2.6 %, so the filter keeps the direct sum (T1).
+
+## Open points
+
+- Settling (11.5 to 13.7 us) and ripple (2.00 to 3.55 %) miss their rows at schematic level.
+- The PMOS copy into b4 keeps 0.32 V at the hot corners, under the 0.40 V its stack wants, and the reciprocal output cascodes leave saturation at ff_hot with x = 5 nA.
+- The bias current is 0.90 uA against 1 uA, so a faster fourth loop cannot simply take more current.
+- Series stacks of units and the repeated cores are not yet handled by the layout recipes.
+- The benches add each tub's junction on the nets of `cells/harmonic_mean3.tubs`, with the fourth divider's tubs taken in proportion to gate area until the layout gives their sizes.
 
 ## Rules from the second review
 
 - The quiet rail's gate reference must be fed by a current that does not come from vq. Every PMOS device sits on vq and ibias goes straight into the cascode-bias replica, so nothing else can lift the follower's gate above vq, and a reference fed from vq itself can stay at 0 V after power-up. One small PMOS mirror on vdd, driven from the ibias NMOS reference, may feed the decoupled gate reference alone. The filter gets a bench that ramps vdd from 0 V with ibias present and checks that vq and the output come up. The pin voltage of ibias is checked too, because an ideal bench source hides a pin that needs 2.8 V.
-- Node c of the fourth divider is the drain of the NMOS mirror that draws S, and it is lowest when S is largest (x1 = x2 = x3 = 5 nA, S = 540 nA, H = 5 nA). The mirror needs its output in saturation there at ff_hot. If the drain-voltage match or the cascode that the plan asks for leaves less than about 8·UT plus the mirror's overdrive, the joined sources and tubs of M1 and M4 of the fourth divider are lifted by about 0.3 V, which cancels in the loop, and its cascode bias follows. With the standalone divider's sizes, node c sits at 0.36 V at ff, 85 C and 3.6 V with in1 = 30 nA, in2 = 90 nA and in3 = 540 nA (a single ngspice operating point of the schematic with the kit's ff models, out at 1.5 V).
+- Node c of the fourth divider carries S, and it is lowest when S is largest (x1 = x2 = x3 = 5 nA, S = 540 nA, H = 5 nA). The reciprocal outputs sink S straight into it, so their output cascodes must stay in saturation down to node c at ff_hot. Before any lift, node c sits at 0.210 V with the standalone divider's loop devices and at 0.158 V with 300 um² loop devices, at ff, 85 C and 3.6 V with in1 = 30 nA, in2 = 90 nA and in3 = 540 nA (schematic operating points, Review of the filter plan after the first landing, T3), not at the 0.36 V first estimated. The joined sources and tubs of M1 and M4 of the fourth divider are therefore lifted by vl4, which cancels in the loop, and its cascode bias comes from a replica of its own that carries vl4.
 
-Both items are listed in `signoff/pending` until the filter is built.
+The first rule is met by the gq feed and checked by the startup bench. The second is met for the fourth divider's own devices and not yet for the reciprocal output cascodes at ff_hot, which stays a row in signoff/pending.
