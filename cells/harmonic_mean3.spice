@@ -158,6 +158,13 @@ XMR1_7 r1 r1 vr vr sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1.8 nf=1
 XMR1_8 r1 r1 vr vr sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1.8 nf=1
 .ends translinear_bias_final
 
+* fourth divider, H = Ir·3Ir/S, with its own lift and replica
+
+.subckt translinear_divider_final in1 in2 in3 vn out vdd vss
+Xcore in1 in2 in3 out cb vr ib vdd vss translinear_core_final
+Xbias cb vr ib vn vdd vss translinear_bias_final
+.ends translinear_divider_final
+
 * Ir copies and the quiet rail
 
 .subckt bias_array vn vf p1 p2 p3 p4 n1 n2 n3 n4 vq vdd vss
@@ -248,7 +255,6 @@ Xr1 b1 a1 x1 c4 ibias vn ib1 vdd vss translinear_core
 Xr2 b2 a2 x2 c4 ibias vn ib2 vdd vss translinear_core
 Xr3 b3 a3 x3 c4 ibias vn ib3 vdd vss translinear_core
 Xrb ibias vn ib1 ib2 ib3 vf vdd vss translinear_bias3
-Xf b4 a4 c4 out cb4 vr4 ib4 vdd vss translinear_core_final
-Xfb cb4 vr4 ib4 vn vdd vss translinear_bias_final
+Xf b4 a4 c4 vn out vdd vss translinear_divider_final
 Xa vn vf b1 b2 b3 b4 a1 a2 a3 a4 vq vdd vss bias_array
 .ends harmonic_mean3

@@ -375,7 +375,7 @@ def test_guard_shows_a_misspelt_node(tmp_path):
 
 # HARMONIC MEAN FILTER
 
-HMEAN_NODES = ["xdut.xr1.vl", "xdut.a1", "x2", "xdut.vn", "xdut.xf.vl", "xdut.c4"]
+HMEAN_NODES = ["xdut.xr1.vl", "xdut.a1", "x2", "xdut.vn", "xdut.xf.xcore.vl", "xdut.c4"]
 HMEAN_DECKS = ["bias.sp", "compliance.sp", "dc.sp", "mc.sp", "psr.sp", "startup.sp", "step.sp", "supply.sp"]
 HMEAN_TRANSIENTS = ("psr.sp", "startup.sp", "step.sp")
 
@@ -459,14 +459,14 @@ def test_hmean_cell_tubs_read():
     assert len(tubs) == 18
     assert {tub.node for tub in tubs} == {
         "xdut.xr1.vl", "xdut.xr2.vl", "xdut.xr3.vl", "xdut.a1", "xdut.a2", "xdut.a3", "x1", "x2", "x3",
-        "xdut.vn", "xdut.xf.vl", "xdut.a4", "xdut.c4", "xdut.vr4"}
+        "xdut.vn", "xdut.xf.xcore.vl", "xdut.a4", "xdut.c4", "xdut.xf.vr"}
 
 
 @pytest.mark.parametrize("net, node", [
     ("x1", "x1"), ("X3", "x3"), ("ibias", "ibias"), ("out", "out"), ("vdd", "vdd"),
-    ("a1", "xdut.a1"), ("c4", "xdut.c4"), ("vn", "xdut.vn"), ("vr4", "xdut.vr4"), ("vq", "xdut.vq"),
-    ("xr1.vl", "xdut.xr1.vl"), ("xr3.d4", "xdut.xr3.d4"), ("xf.vl", "xdut.xf.vl"), ("xa.gq", "xdut.xa.gq"),
-    ("xr2.in3", "x2"), ("xf.in3", "xdut.c4"), ("xr1.cb", "ibias"), ("xa.vq", "xdut.vq"), ("xfb.vr", "xdut.vr4"),
+    ("a1", "xdut.a1"), ("c4", "xdut.c4"), ("vn", "xdut.vn"), ("xf.vr", "xdut.xf.vr"), ("vq", "xdut.vq"),
+    ("xr1.vl", "xdut.xr1.vl"), ("xr3.d4", "xdut.xr3.d4"), ("xf.xcore.vl", "xdut.xf.xcore.vl"), ("xa.gq", "xdut.xa.gq"),
+    ("xr2.in3", "x2"), ("xf.in3", "xdut.c4"), ("xr1.cb", "ibias"), ("xa.vq", "xdut.vq"), ("xf.xbias.vr", "xdut.xf.vr"),
 ])
 def test_hmean_net_maps_across_both_files(net, node):
     assert benches.bench_node(net, block=benches.HMEAN) == node

@@ -10,8 +10,7 @@ The schematic is `cells/harmonic_mean3.spice`, which uses the divider's core and
 |---|---|---|
 | Xr1, Xr2, Xr3 | translinear_core | reciprocal dividers, out on node c4 |
 | Xrb | translinear_bias3 | their shared replica (cb on the ibias pin, vr = vn), one lift feed each, and the feed vf of the NMOS reference |
-| Xf | translinear_core_final | the fourth divider, the divider's core with twelve units in each loop device |
-| Xfb | translinear_bias_final | its replica cb4 and lift reference vr4 |
+| Xf | translinear_divider_final | the fourth divider: translinear_core_final (the divider's core with twelve units in each loop device) and translinear_bias_final (its replica and lift reference) |
 | Xa | bias_array | the Ir copies and the quiet rail vq |
 
 | Pin | Sense | Range | Node |
@@ -24,7 +23,7 @@ The schematic is `cells/harmonic_mean3.spice`, which uses the divider's core and
 
 Each reciprocal core keeps its own CB and CR on the shared cb and vn nets (T2), and its own lift, fed from Xrb. The reciprocal outputs take their cascode gate from vn, which sits one MLF gate-source voltage above their lift. Node c4 is their output, so it must stay high enough for their cascodes to saturate.
 
-The fourth divider has a lift vl4 of its own, because node c4 must clear the reciprocal outputs. Its MLF gate vr4 is VGS(MA) + VGS(MBD) - VGS(MF), a long-device gate-source voltage plus a difference at a fixed density ratio, which stays at 1.22 to 1.31 V over the corners. vl4 = vr4 - VGS(MLF), so it rises from 0.43 V at -40 C to 0.65 V at 85 C, and node c4 keeps 0.76 V or more. The output cascode MC4 of the fourth divider sits on vr4 too, and the filter's output complies down to 1.08 V at worst. MLS of the fourth divider is a 0.5/20 device, so that its gate stays above vl4 by enough to keep MLF saturated at the hot corners.
+The fourth divider has a lift vl4 of its own, because node c4 must clear the reciprocal outputs. Its MLF gate vr4 (net vr inside Xf) is VGS(MA) + VGS(MBD) - VGS(MF), a long-device gate-source voltage plus a difference at a fixed density ratio, which stays at 1.22 to 1.31 V over the corners. vl4 = vr4 - VGS(MLF), so it rises from 0.43 V at -40 C to 0.65 V at 85 C, and node c4 keeps 0.76 V or more. The output cascode MC4 of the fourth divider sits on vr4 too, and the filter's output complies down to 1.08 V at worst. MLS of the fourth divider is a 0.5/20 device, so that its gate stays above vl4 by enough to keep MLF saturated at the hot corners.
 
 The bias array makes the Ir copies in strong inversion, as the budget below asks. A four-unit NMOS stack fed from vdd through Xrb is the reference for six NMOS copies out of the in2 nodes (one for each reciprocal divider and three for the fourth). A PMOS stack on vq, fed by an NMOS sink on vn, is the reference for four PMOS copies into the in1 nodes. The reference errors are common to every copy of a kind and cancel in H.
 
