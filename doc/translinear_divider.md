@@ -349,4 +349,4 @@ With the ring_removed fault planted, the check names the loop group, and also th
 
 ## Sign-off in CI
 
-`bash .ci/run` on a clean clone of main, with an empty HOME, took 84 s in all on this 8-core machine: venv 24 s, make 1 s, make test 9 s (the ring check on the built layout and 360 tests) and signoff run 50 s (DRC, LVS, extraction, the 12 rows at five corners and the three faults). Its last signoff line was SIGNOFF OPEN, and every open item is listed in `signoff/pending`.
+`bash .ci/run` on a clean clone of main, with an empty HOME, took 197 s in all on this 8-core machine: venv 16 s, make under 1 s, make test 47 s (the ring check on the built layout and 697 tests), signoff run of the divider 32 s (DRC, LVS, extraction, its 13 rows at five corners and the three faults) and of the filter 102 s (its rows on the schematic). The divider's last signoff line was SIGNOFF PASS, and the filter's SIGNOFF OPEN, with every open item listed in `signoff/pending`.
