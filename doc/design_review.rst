@@ -81,7 +81,7 @@ A second review of the plan read the plan and the specification without simulati
      - The quiet rail of the filter has no start-up path. Its follower's gate must sit near or above vq, which no device on vq can lift, and a reference fed from vq can stay at 0 V after power-up while every bench starts from a solved operating point.
      - high
      - The gate reference gq of the quiet rail is fed from vdd by its own PMOS mirror, driven from the NMOS reference, and never from vq. The startup bench ramps vdd from 0 V in 10 us with ibias and the inputs present.
-     - The filter's startup row at schematic level: 119 to 162 us against 300 us
+     - The filter's startup bench, with ibias ramping with vdd: vq and the output come up at every corner, in 285 to 412 us against the 300 us row (open, U3)
    * - S2
      - Pin in3 of the divider falls to 0.087 V at ff_hot and 0.140 V at ss_hot with I1 = I2 = 5 nA, because node c is the gate of M4 at 0.83 nA. A real sink needs more, while the bench's ideal sink works at any voltage. Pin in2 falls to 0.208 V at ff_hot.
      - medium
@@ -132,3 +132,63 @@ A fresh reviewer read the requirements and the plan with the built divider's fig
      - medium
      - The loop keeps four tubs in the 2 x 2 pattern. The tubs of M1 and M4 sit on the lift node vl, and their n+ rings are joined in metal over the loop's central channel.
      - the placement pattern tests (centroid difference zero for every loop pattern), and LVS of the rebuilt divider in signoff run
+
+Review of the filter's schematic
+--------------------------------
+
+A fresh reviewer was given the filter's locked specification, its configuration, the plan and the filter's design note, and searched the schematic for failures at the five corners, with short ngspice runs through signoff in a scratch copy. The findings stand as found. U2, U3 and U1 are open rows in signoff/pending.
+
+.. list-table:: Findings of the review of the filter's schematic
+   :header-rows: 1
+   :widths: 6 40 8 34 12
+
+   * - Label
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - The ripple row fails at every corner (2.00 to 3.55 %), and the quiet rail is not the cause: with vq held by an ideal capacitor ss_cold still reads 3.53 %. Holding the sources of the native cascodes MC2 and MC3 (drains on vdd) and the fourth divider's reference y2 (28 mV of ripple) removes it.
+     - high
+     - Not done yet. Feed the fourth divider's reference and replica from a quiet rail and decouple y2, vr4 and cb4 together, and give the cascode drains a quiet rail or a second cascode.
+     - the filter's psr bench at schematic level (open)
+   * - U2
+     - The settling row fails at every corner (11.5 to 13.7 us), and by more (14.9 to 17.6 us) once the tub junctions, which the schematic lacks, are added to the step deck.
+     - high
+     - Not done yet. Re-damp the fourth divider with the tubs present, or return to eight units per loop device and take the sigma back from the copies.
+     - the filter's step bench at schematic level (open)
+   * - U3
+     - Start-up took 119 to 162 us only because the bench's fixed ibias source charged the pin in the operating point at t = 0. With ibias ramping with vdd it takes 285 to 412 us against 300 us.
+     - high
+     - The startup bench now ramps ibias with vdd, and the row is open. A start-up pull-up on cb that lets go once vn is up, or a faster first charge of gq, is still to be built.
+     - the filter's startup bench at schematic level (open)
+   * - U4
+     - The Ir copies are not cascoded, against rule R2: the PMOS copies see 0.32 to 0.96 V against a diode VSG of 1.14 to 1.37 V, and the copy into b4 reads -1.44 % against its diode at ss_hot with 0.32 V across it.
+     - medium
+     - Not done yet. A cascode needs vq headroom that the hot corners lack.
+     - the filter's dc bench (error within -2.05 to +1.82 %); R2 stays open
+   * - U5
+     - The reciprocal output cascodes keep 0.062 V at ff_hot with x = 5 nA and leave saturation.
+     - medium
+     - Not done yet. Raise vl4 at the hot corners or give the reciprocal cascodes a gate below vn.
+     - plan:hmean-sum-headroom in signoff/pending
+   * - U6
+     - With the tub junctions added, the startup deck stops with a time step too small, because the ideal x sinks pull the x pins to -0.49 V at t = 0 and forward-bias the tubs.
+     - low
+     - The startup bench carries no tub junctions. A deck that adds them needs x sinks that stop at 0 V.
+     - not covered yet
+   * - U7
+     - With unequal inputs the mismatch is 2.94 % over 200 samples at x = (5, 100, 100) nA, against 2.23 % at 30 nA, and no row checks it.
+     - low
+     - Stated in the filter's note. A row at unequal inputs or larger reciprocal loops would cover it.
+     - not covered yet
+   * - U8
+     - A step of all inputs from 5 to 100 nA takes the output near zero for 1.5 us and then to 202 nA, settling in 15.4 us (31.8 us down).
+     - low
+     - Stated in the filter's note, for the datasheet.
+     - not covered yet
+   * - U9
+     - The supply current rises with S to 1.23 to 1.25 uA at x = 5 nA, against 0.90 uA at the bias row's 30 nA point.
+     - low
+     - Stated in the filter's note, for the datasheet.
+     - not covered yet

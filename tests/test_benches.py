@@ -427,7 +427,7 @@ def test_hmean_wiring(hmean_decks):
         assert re.findall(r"^Xdut .*$", text, re.M) == ["Xdut x1 x2 x3 ibias out vdd 0 harmonic_mean3"], name
         for pin in ("x1", "x2", "x3"):
             assert len(re.findall(rf"^I{pin} {pin} 0 (?:\S+|pwl\(.*\))$", text, re.M)) == 1, (name, pin)
-        assert re.search(r"^Ibias 0 (ibias|nbias) 30n$", text, re.M), name
+        assert re.search(r"^Ibias 0 (ibias|nbias) (30n|pwl\(0 0 10u 30n\))$", text, re.M), name
         assert re.search(r"^Vout out 0 (1\.5|pwl\(0 0\.5 1000m \{vdd\}\))$", text, re.M), name
         assert re.search(r"^Vdd vdd 0 ", text, re.M), name
 
@@ -600,7 +600,8 @@ def test_divider_edge_list_unchanged():
 def test_hmean_startup(hmean_decks):
     text = hmean_decks["startup.sp"]
     assert re.search(r"^Vdd vdd 0 pwl\(0 0 10u \{vdd\}\)$", text, re.M)
-    assert re.search(r"^tran 100n 400u 0 100n$", text, re.M)
+    assert re.search(r"^tran 100n 800u 0 100n$", text, re.M)
+    assert re.search(r"^Ibias 0 ibias pwl\(0 0 10u 30n\)$", text, re.M)
     assert re.findall(r"^I(x\d) \1 0 30n$", text, re.M) == ["x1", "x2", "x3"]
     assert "let vq = v(xdut.vq)\n" in text
     assert "wrdata startup.txt iout vq\n" in text

@@ -631,7 +631,7 @@ def bench_startup(settled_at):
 
 
 def test_startup_figures_on_the_bench_grid(tmp_path):
-    # The bench's 400 us at 100 ns spacing needs over 4000 rows, so the trace is written at run time.
+    # The bench's 800 us at 100 ns spacing needs over 8000 rows, so the trace is written at run time.
     path = write_table(tmp_path / "startup.txt", "time iout vq", bench_startup(123.456 * US))
     assert measure.startup_figures(path) == [("startup_us", pytest.approx(123.456, abs=1e-6))]
 
@@ -652,7 +652,7 @@ def test_startup_command(tmp_path, capsys):
 @pytest.mark.parametrize("case, message", [
     ("startup_garbled.txt", "measure startup: "),
     ("startup_absent.txt", "measure startup: "),
-    ("startup_known.txt", "measure startup: data span 0 to 4e-05 s, needed 0 to 0.0004 s"),
+    ("startup_known.txt", "measure startup: data span 0 to 4e-05 s, needed 0 to 0.0008 s"),
 ])
 def test_startup_command_fails(capsys, case, message):
     assert measure.main(["startup", str(CASES / case)]) == 1

@@ -52,7 +52,7 @@ HMEAN_INPUT_NA = 30  # each input in the bias, psr, supply and start-up benches
 
 # START-UP
 STARTUP_RAMP_US = 10
-STARTUP_STOP_US = 400
+STARTUP_STOP_US = 800
 STARTUP_WINDOW_US = 20
 STARTUP_MAX_STEP_NS = 100
 

@@ -163,18 +163,18 @@ From `signoff run signoff/hmean.toml`, which holds each row on the schematic whi
 
 | Corner | error_pct | ripple_pct | vq ripple mV | settle_us | shift_pct | idd_ua | vx_min_v | vout_min_v | startup_us |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | -0.75 to +1.08 | 2.15 | 4.20 | 11.54 | 0.003 | 0.902 | 0.655 | 1.013 | 125.7 |
-| ss_cold | -0.80 to +0.92 | 3.55 | 7.32 | 12.88 | 0.001 | 0.894 | 0.806 | 0.943 | 161.5 |
-| ss_hot | -2.05 to +1.50 | 2.20 | 4.48 | 12.53 | 0.158 | 0.898 | 0.572 | 1.081 | 149.2 |
-| ff_cold | -0.77 to +0.97 | 2.39 | 3.92 | 13.17 | 0.0005 | 0.903 | 0.754 | 0.941 | 139.6 |
-| ff_hot | -1.79 to +1.82 | 2.00 | 3.32 | 13.73 | 0.147 | 0.903 | 0.518 | 1.071 | 119.3 |
+| tt | -0.75 to +1.08 | 2.15 | 4.20 | 11.54 | 0.003 | 0.902 | 0.655 | 1.013 | 325.4 |
+| ss_cold | -0.80 to +0.92 | 3.55 | 7.32 | 12.88 | 0.001 | 0.894 | 0.806 | 0.943 | 412.2 |
+| ss_hot | -2.05 to +1.50 | 2.20 | 4.48 | 12.53 | 0.158 | 0.898 | 0.572 | 1.081 | 326.3 |
+| ff_cold | -0.77 to +0.97 | 2.39 | 3.92 | 13.17 | 0.0005 | 0.903 | 0.754 | 0.941 | 370.6 |
+| ff_hot | -1.79 to +1.82 | 2.00 | 3.32 | 13.73 | 0.147 | 0.903 | 0.518 | 1.071 | 284.5 |
 
-The mismatch rows read 1.91 % at all three levels over signoff's 30 samples at tt. The same schematic with nine RD segments instead of six read 2.44 % (an earlier run), because the random draws follow the device count, which shows the scatter of a 30-sample estimate. The ibias pin sits at 1.06 to 1.80 V, against the 2.6 V that a cascoded PMOS source on vdd at 3.0 V can reach. The cb ripple is 0.90 to 0.96 mV at every corner. Start-up is the time from the start of a 10 us vdd ramp until the output stays within 1 % of its final value. It is set by the gq feed charging the 800 um² of gate on gq with 30 nA, and the startup row holds it to 300 us.
+The mismatch rows read 1.91 % at all three levels over signoff's 30 samples at tt. The same schematic with nine RD segments instead of six read 2.44 % (an earlier run), because the random draws follow the device count, which shows the scatter of a 30-sample estimate. The ibias pin sits at 1.06 to 1.80 V, against the 2.6 V that a cascoded PMOS source on vdd at 3.0 V can reach. The cb ripple is 0.90 to 0.96 mV at every corner. Start-up is the time from the start of a 10 us ramp of vdd and ibias together until the output stays within 1 % of its final value, and the startup row holds it to 300 us. The 30 nA into ibias first charges the cb capacitors of the three cores to 1.1 to 1.8 V, and the gq feed then charges the 800 um² of gate on gq. A first version of the bench held ibias at 30 nA from t = 0, which charged the pin in the operating point and gave 119 to 162 us (review U3).
 
-Two rows miss and are listed in signoff/pending:
+Three rows miss and are listed in signoff/pending:
 
-- Ripple misses at every corner (2.00 to 3.55 %). It follows the vq ripple, which is largest at ss_cold, where the follower has 0.5 V across it and its gate feed 0.225 V. With nine RD segments it read 1.89 to 3.18 %, so the fourth divider's damping moves it too.
-- Settling misses at every corner (11.5 to 13.7 us). The reciprocal dividers alone settle an in3 step in 4 to 7 us (a standalone divider deck with in3 stepping 30 to 60 nA, tt and ss_hot). The fourth divider is the slow part: its twelve-unit loop devices carry three times the reciprocal gate capacitance at the same currents, and node b4 rings after each S step.
+- Ripple misses at every corner (2.00 to 3.55 %). It is not the quiet rail: 2 pF more on vq cut its ripple from 7.3 to 3.0 mV at ss_cold and left the output at 3.53 %. The review of the filter (U1) held nodes ideal one group at a time and found the sources of the native cascodes MC2 and MC3, whose drains sit on vdd, and the undecoupled reference y2 of the fourth divider, which moves 28 mV and carries vr4, vl4 and cb4 with it. With nine RD segments the ripple read 1.89 to 3.18 %, so the fourth divider's damping moves it too.
+- Settling misses at every corner (11.5 to 13.7 us), and by more (14.9 to 17.6 us) with the tub junctions added to the step deck, which the schematic lacks until extraction (review U2). The reciprocal dividers alone settle an in3 step in 4 to 7 us (a standalone divider deck with in3 stepping 30 to 60 nA, tt and ss_hot). The fourth divider is the slow part: its twelve-unit loop devices carry three times the reciprocal gate capacitance at the same currents, and node b4 rings after each S step.
 
 ## Damping of the fourth divider
 
@@ -205,7 +205,9 @@ The mirrors double the settling time, add 1.2 % of mismatch and a gain error of 
 
 ## Open points
 
-- Settling (11.5 to 13.7 us) and ripple (2.00 to 3.55 %) miss their rows at schematic level.
+- Settling (11.5 to 13.7 us), ripple (2.00 to 3.55 %) and start-up (285 to 412 us) miss their rows at schematic level.
+- With unequal inputs the mismatch is higher: 2.94 % over 200 samples at x = (5, 100, 100) nA, against 2.23 % at 30 nA (review U7). No row checks it.
+- A full-range step of all inputs from 5 to 100 nA takes the output first to near zero and then to about twice its final value, settling in 15.4 us up and 31.8 us down (review U8). The supply current rises with S to 1.23 to 1.25 uA at x = 5 nA (U9). Both go to the datasheet.
 - The PMOS copy into b4 keeps 0.32 V at the hot corners, under the 0.40 V its stack wants, and the reciprocal output cascodes leave saturation at ff_hot with x = 5 nA.
 - The bias current is 0.90 uA against 1 uA, so a faster fourth loop cannot simply take more current.
 - Series stacks of units and the repeated cores are not yet handled by the layout recipes.
