@@ -89,8 +89,6 @@ class Layout:
     def extent(self):
         return bounding(op[2] for op in self.operations if op[0] == "paint")
 
-    def uses(self):
-        return [op[1:] for op in self.operations if op[0] == "use"]
 
     def tcl(self):
         lines = [f"load {self.name}", "drc off", "snap internal", "tech unlock *"]

@@ -4,8 +4,8 @@ from zamtranslinear.cell import CellRecipe, RoutingError
 from zamtranslinear.devices import check_device
 from zamtranslinear.magic import Rect
 from zamtranslinear.netlist import group_units, read_subckt
-from zamtranslinear.primitives import (DoubleGuardRing, FingerStrip, IsolatedNfet, SeriesResistor, mos_capacitor,
-                                       native_nfet, point_via)
+from zamtranslinear.primitives import (DoubleGuardRing, FingerStrip, IsolatedNfet, SeriesResistor, WellPfet,
+                                       mos_capacitor, native_nfet, point_via)
 
 SUPPLIES = ("vdd", "vss")
 TRACK_PITCH = 1.3
@@ -48,7 +48,6 @@ class Device:
         if self.model == "nfet_03v3_nvt":
             self.primitive = native_nfet(w, l, count)
         elif self.model == "pfet_g5v0d10v5":
-            from zamtranslinear.primitives import WellPfet
             if body != source:
                 raise ValueError(f"{name}: a pmos body must sit on its source, found {body} and {source}")
             self.primitive = WellPfet(w, l, count)

@@ -195,6 +195,18 @@ class FingerStrip:
         return terms
 
 
+def tie_source(layout, terms, tap_outer, tap_width, flip):
+    """Met1 from a strip's source bar to the inner edge of the tap ring round it."""
+    source = terms.get("source", "m1")
+    if not flip:
+        tie = Rect(source.x1, tap_outer.y1 + tap_width, source.x2, source.y1)
+    else:
+        tie = Rect(source.x1, source.y2, source.x2, tap_outer.y2 - tap_width)
+    layout.paint("metal1", tie)
+    terms.add("tie", "m1", tie)
+    terms.add("ring", "m1", tap_outer)
+
+
 # ISOLATED NFET IN ITS OWN DEEP N-WELL TUB
 @dataclass
 class IsolatedNfet:
@@ -243,17 +255,12 @@ class IsolatedNfet:
 
         # SOURCE TO BOTH RINGS
         source = terms.get("source", "m1")
-        tap_metal = self.tap_width
         if not flip:
             well_tie = Rect(source.x1, ring_outer.y1 + tap_offset, source.x2, tap_outer.y1)
-            tie = Rect(source.x1, tap_outer.y1 + tap_metal, source.x2, source.y1)
         else:
             well_tie = Rect(source.x1, tap_outer.y2, source.x2, ring_outer.y2 - tap_offset)
-            tie = Rect(source.x1, source.y2, source.x2, tap_outer.y2 - tap_metal)
         layout.paint("metal1", well_tie)
-        layout.paint("metal1", tie)
-        terms.add("tie", "m1", tie)
-        terms.add("ring", "m1", tap_outer)
+        tie_source(layout, terms, tap_outer, self.tap_width, flip)
         terms.add("outline", None, ring_outer)
         return terms
 
@@ -390,13 +397,6 @@ class WellPfet:
         tap_ring(layout, tap_outer, "mvnsubdiff", "mvnsubdiffcont", self.tap_width)
 
         # SOURCE TO THE RING
-        source = terms.get("source", "m1")
-        if not flip:
-            tie = Rect(source.x1, tap_outer.y1 + self.tap_width, source.x2, source.y1)
-        else:
-            tie = Rect(source.x1, source.y2, source.x2, tap_outer.y2 - self.tap_width)
-        layout.paint("metal1", tie)
-        terms.add("tie", "m1", tie)
-        terms.add("ring", "m1", tap_outer)
+        tie_source(layout, terms, tap_outer, self.tap_width, flip)
         terms.add("outline", None, well)
         return terms
