@@ -2,6 +2,7 @@
 from pathlib import Path
 
 from zamtranslinear import rules as r
+from zamtranslinear.assembly import from_columns
 from zamtranslinear.cell import CellRecipe
 from zamtranslinear.magic import Rect
 from zamtranslinear.patterns import loop_2x2
@@ -18,9 +19,11 @@ PINS = ["in1", "in2", "in3", "out", "cb", "vr", "ib"]
 TAP = r.LICON + 2 * r.DIFF_ENCLOSE_LICON
 
 
-def make():
-    devices = CellDevices(SCHEMATIC, NAME)
-    cell = CellRecipe(NAME, devices.subckt.ports)
+def make(name=None, schematic=None, columns_of=None):
+    """The core cell; the fourth divider's core is drawn from its own schematic by the same recipe."""
+    name = name or NAME
+    devices = CellDevices(schematic or SCHEMATIC, name)
+    cell = CellRecipe(name, devices.subckt.ports)
     layout = cell.layout
 
     # LOOP TUBS
@@ -60,7 +63,7 @@ def make():
 
     # PERIPHERY
     left = loop_ring.outline.x2
-    for names in COLUMNS:
+    for names in columns_of or COLUMNS:
         left = columns.column(names, left).x2
     periphery = {net: xs[-1] for net, xs in columns.spots.items()}
 
@@ -94,5 +97,5 @@ def make():
 
     columns.join_rings()
     columns.pin_y = columns.finish(PINS, core.x1 + 4.0)
-    return cell, columns
+    return from_columns(cell, columns)
 

@@ -11,6 +11,8 @@ from pathlib import Path
 import jinja2
 import pytest
 
+from zamtranslinear.assembly import load_recipe, write_tubs
+
 from zamtranslinear import benches
 from zamtranslinear.netlist import read_subckt, read_subckts
 
@@ -376,7 +378,8 @@ def test_guard_shows_a_misspelt_node(tmp_path):
 # HARMONIC MEAN FILTER
 
 HMEAN_NODES = ["xdut.xr1.vl", "xdut.a1", "x2", "xdut.vn", "xdut.xf.xcore.vl", "xdut.c4"]
-HMEAN_DECKS = ["bias.sp", "compliance.sp", "dc.sp", "mc.sp", "psr.sp", "startup.sp", "step.sp", "supply.sp"]
+HMEAN_DECKS = ["bias.sp", "compliance.sp", "dc.sp", "mc.sp", "psr.sp", "startup.sp", "step.sp", "supply.sp",
+               "transfer.sp"]
 HMEAN_TRANSIENTS = ("psr.sp", "startup.sp", "step.sp")
 
 
@@ -454,8 +457,10 @@ def test_hmean_diodes_in_static_decks(hmean_decks):
             (442.02, 85.58)] * 4 + [(884.04, 171.16)] * 2
 
 
-def test_hmean_cell_tubs_read():
-    tubs = benches.read_tubs(benches.CELLS / "harmonic_mean3.tubs", block=benches.HMEAN)
+def test_hmean_recipe_tubs_read(tmp_path):
+    recipe = load_recipe(benches.CELLS, "harmonic_mean3")
+    write_tubs(tmp_path / "tubs.txt", recipe.make().tubs)
+    tubs = benches.read_tubs(tmp_path / "tubs.txt", block=benches.HMEAN)
     assert len(tubs) == 18
     assert {tub.node for tub in tubs} == {
         "xdut.xr1.vl", "xdut.xr2.vl", "xdut.xr3.vl", "xdut.a1", "xdut.a2", "xdut.a3", "x1", "x2", "x3",
@@ -532,6 +537,65 @@ def test_hmean_compliance_points(hmean_decks):
         assert f"if iref < 0.5*{level}e-9\n" in text
     assert re.findall(r"^tran (\S+) (\S+) 0 (\S+)$", text, re.M) == [("1000.0u", "1000m", "1000.0u")] * 3
     assert text.count('echo "vout_min_v = $&worst"') == 1
+
+
+def transfer_points(text):
+    found = re.findall(r"^\* POINT (\S+) (\S+) (\S+)\nalterparam x1=\1n\nalterparam x23=\2n\nreset\nop\n"
+                       r"let h_na = -1e9\*i\(Vout\)\n"
+                       r'echo "x1_na = \1"\necho "x23_na = \2"\necho "h_na = \$&h_na"\ndestroy all$', text, re.M)
+    return [(float(x1), float(x2), float(x3)) for x1, x2, x3 in found]
+
+
+def test_hmean_transfer_points(hmean_decks):
+    text = hmean_decks["transfer.sp"]
+    assert re.findall(r"^I(x\d) \1 0 (\S+)$", text, re.M) == [("x1", "{x1}"), ("x2", "{x23}"), ("x3", "{x23}")]
+    assert text.count('echo "ibias_na = 30"') == text.count('echo "vout_v = 1.5"') == 1
+    points = transfer_points(text)
+    assert len(points) == text.count("\nop\n") == text.count('echo "h_na = ') == 78
+    curves = {}
+    for x1, x2, x3 in points:
+        assert x2 == x3
+        curves.setdefault(x2, []).append(x1)
+    assert list(curves) == [5, 30, 100]
+    for sweep in curves.values():
+        assert len(sweep) == 26
+        assert sweep[0] == 5 and sweep[-1] == 100 and 30 in sweep
+        assert all(later > earlier for earlier, later in zip(sweep, sweep[1:]))
+        # 24 equal steps over a factor 20, and 30 nA put in between two of them
+        ratios = [later / earlier for earlier, later in zip(sweep, sweep[1:])]
+        assert max(ratios) == pytest.approx(20 ** (1 / 24), rel=1e-5)
+
+
+# Current-controlled sources stand in for the filter, so that H = (x1 + x2 + x3)/3 with the bench's signs.
+HMEAN_TRANSFER_STAND_IN = """
+.subckt harmonic_mean3 x1 x2 x3 ibias out vdd vss
+Vs1 vdd x1 0
+Vs2 vdd x2 0
+Vs3 vdd x3 0
+Rbias ibias vss 10meg
+F1 out vss Vs1 {1/3}
+F2 out vss Vs2 {1/3}
+F3 out vss Vs3 {1/3}
+.ends harmonic_mean3
+"""
+
+
+def test_hmean_transfer_by_hand(tmp_path):
+    context = dict(benches.values(benches.HMEAN), **benches.tub_context([]))
+    title, _, body = benches.render(benches.environment(benches.HMEAN.templates), "transfer.sp.j2",
+                                    context).partition("\n")
+    (tmp_path / "stand_in.sp").write_text(f"{title}\n.param vdd=3.3\n{HMEAN_TRANSFER_STAND_IN}{body}")
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+    result = subprocess.run(["ngspice", "-b", "stand_in.sp"], cwd=tmp_path, capture_output=True, text=True,
+                            timeout=120)
+    log = result.stdout + result.stderr
+    assert result.returncode == 0, log
+    lines = re.findall(r"^(x1_na|x23_na|h_na) = (\S+)$", log, re.M)
+    assert [name for name, _ in lines] == ["x1_na", "x23_na", "h_na"] * 78
+    values = [float(value) for _, value in lines]
+    for x1, x23, h in zip(values[::3], values[1::3], values[2::3]):
+        assert h == pytest.approx((x1 + 2 * x23) / 3, rel=1e-4)
+    assert re.findall(r"^(ibias_na|vout_v) = (\S+)$", log, re.M) == [("ibias_na", "30"), ("vout_v", "1.5")]
 
 
 def test_hmean_psr_writes_what_measure_reads(hmean_decks):

@@ -441,7 +441,7 @@ def test_recipe_checks_stubs_before_writing(recipe, tmp_path, monkeypatch):
     def refuse(cell):
         raise RoutingError("planted")
 
-    monkeypatch.setattr(recipe.CellRecipe, "check_stubs", refuse)
+    monkeypatch.setattr(CellRecipe, "check_stubs", refuse)
     with pytest.raises(RoutingError, match="planted"):
         recipe.build(tmp_path)
     assert not (tmp_path / "tcl" / "translinear_divider.tcl").exists()

@@ -3,7 +3,7 @@ from fractions import Fraction
 import pytest
 
 from zamtranslinear.patterns import (
-    PatternError, centroid_imbalance, check_loop, finger_row, interdigitate, loop_2x2)
+    PatternError, centroid_imbalance, check_loop, finger_row, interdigitate, loop_2x2, stack_grid)
 
 CLOCKWISE = ("M1", "M2")
 COUNTER = ("M3", "M4")
@@ -168,3 +168,63 @@ def test_interdigitate_centres_every_device(counts):
 def test_interdigitate_refuses(counts, dummies):
     with pytest.raises(PatternError):
         interdigitate(counts, dummies)
+
+
+# STACK GRIDS
+
+NCOPY = ["MNR", "MN1", "MN2", "MN3", "MN4A", "MN4B", "MN4C"]
+PCOPY = ["MQD", "MQO1", "MQO2", "MQO3", "MQO4"]
+
+
+def stack_centroids(grid):
+    places = {}
+    for row in grid:
+        for index, label in enumerate(row):
+            if label != "D":
+                places.setdefault(label, []).append(index)
+    return {label: Fraction(sum(indices), len(indices)) for label, indices in places.items()}
+
+
+@pytest.mark.parametrize("names, depth", [
+    (NCOPY, 4), (PCOPY, 3), (NCOPY, 3), (PCOPY, 4), (PCOPY, 5), (["A", "B"], 2), (["A", "B", "C"], 7),
+    (["A"], 1), (["A"], 4), ([f"S{i}" for i in range(9)], 3), ([f"S{i}" for i in range(6)], 6),
+])
+def test_stack_grid_centres_every_stack(names, depth):
+    grid = stack_grid(names, depth)
+    assert len(grid) == depth
+    centre = Fraction(len(grid[0]) - 1, 2)
+    assert stack_centroids(grid) == {name: centre for name in names}
+    for row in grid:
+        assert row[0] == row[-1] == "D"
+        assert sorted(row[1:-1]) == sorted(names)
+
+
+def test_stack_grid_bias_array_rows():
+    assert stack_grid(PCOPY, 3) == [["D", "MQO3", "MQO1", "MQD", "MQO2", "MQO4", "D"],
+                                    ["D", "MQO2", "MQO4", "MQO3", "MQO1", "MQD", "D"],
+                                    ["D", "MQD", "MQO4", "MQO1", "MQO2", "MQO3", "D"]]
+    assert [row[4] for row in stack_grid(NCOPY, 4)] == ["MNR"] * 4
+
+
+def test_stack_grid_dummies():
+    grid = stack_grid(["A", "B"], 2, dummies=2)
+    assert all(row[:2] == row[-2:] == ["D", "D"] for row in grid)
+    assert stack_grid(["A", "B"], 2, dummies=0) == [["A", "B"], ["B", "A"]]
+
+
+@pytest.mark.parametrize("names, depth", [
+    (["A", "B"], 3), (["A", "B", "C", "E"], 5), (["A", "B", "C"], 1), (["A", "B"], 1),
+])
+def test_stack_grid_without_solution_is_refused(names, depth):
+    with pytest.raises(PatternError, match="no common-centroid grid"):
+        stack_grid(names, depth)
+
+
+@pytest.mark.parametrize("names, depth, dummies", [
+    (["A", "B"], 0, 1), (["A", "B"], -2, 1), (["A", "B"], True, 1), (["A", "B"], 2.0, 1),
+    ([], 2, 1), (["A", "A"], 2, 1), (["A", "D"], 2, 1), (["A", ""], 2, 1), (["A", 3], 2, 1),
+    (["A", "B"], 2, -1),
+])
+def test_stack_grid_refuses(names, depth, dummies):
+    with pytest.raises(PatternError):
+        stack_grid(names, depth, dummies)

@@ -3,8 +3,9 @@ from pathlib import Path
 import pytest
 
 from zamtranslinear.cell import CellRecipe, RoutingError
-from zamtranslinear.magic import Rect
-from zamtranslinear.periphery import CellDevices, Columns
+from zamtranslinear.magic import Layout, Rect
+from zamtranslinear.mirror import MirrorArray
+from zamtranslinear.periphery import WELL_KEEPOUT, CellDevices, Columns
 from zamtranslinear.primitives import FingerStrip, IsolatedNfet, SeriesResistor, WellPfet
 
 CASES = Path(__file__).parent / "cases"
@@ -109,3 +110,124 @@ def test_vdd_link_just_past_the_top_fails():
 
 def test_vdd_link_at_the_top_passes():
     assert free([("a", Rect(2, 0.9, 8, 1.4))], stop=3.0) == pytest.approx(3.0)
+
+
+# MIRROR ARRAYS
+
+STACKS = CASES / "periphery_stacks.spice"
+ARRAYS = {"NCOPY": ["MR", "MA"], "PCOPY": ["QD", "QA", "QB"]}
+HMEAN = Path(__file__).parent.parent / "cells" / "harmonic_mean3.spice"
+HMEAN_ARRAYS = {"NCOPY": ["MNR", "MN1", "MN2", "MN3", "MN4A", "MN4B", "MN4C"],
+                "PCOPY": ["MQD", "MQO1", "MQO2", "MQO3", "MQO4"]}
+
+
+@pytest.fixture
+def stacks():
+    return CellDevices(STACKS, "stacks", arrays=ARRAYS)
+
+
+def test_stacks_become_one_array_each(stacks):
+    assert sorted(stacks.devices) == ["CQ", "NCOPY", "PCOPY"]
+    nmos, pmos = stacks["NCOPY"], stacks["PCOPY"]
+    assert isinstance(nmos.primitive, MirrorArray) and nmos.primitive.kind == "n"
+    assert (nmos.primitive.depth, pmos.primitive.depth) == (2, 3)
+    assert (nmos.body, pmos.body) == ("vss", "vq")
+    assert not nmos.tub and not pmos.tub
+    assert (nmos.keepout, pmos.keepout) == (0.0, WELL_KEEPOUT)
+
+
+def test_array_terminals_name_each_drain(stacks):
+    assert stacks["NCOPY"].terminals() == [("gate", "m1", "vf"), ("drain_MR", "m1", "vf"),
+                                           ("drain_MA", "m1", "n1"), ("source", "m1", "vss")]
+    assert stacks["PCOPY"].terminals() == [("gate", "m1", "pd"), ("drain_QD", "m1", "pd"),
+                                           ("drain_QA", "m1", "p1"), ("drain_QB", "m1", "vq"),
+                                           ("source", "m1", "vq")]
+
+
+def test_units_are_read_in_series_order(stacks):
+    assert [unit.name for unit in stacks["NCOPY"].units["MA"]] == ["XMA_1", "XMA_2"]
+
+
+@pytest.mark.parametrize("kind", ["NCOPY", "PCOPY"])
+def test_array_pads_sit_on_the_left_edge(stacks, kind):
+    device = stacks[kind]
+    layout = Layout("pads")
+    terms = device.draw(layout, 10.0, 20.0)
+    box = Rect(10.0, 20.0, 10.0 + device.size()[0], 20.0 + device.size()[1])
+    signals = [terms.get(name, level) for name, level, net in device.terminals() if net != "vss"]
+    for pad in signals:
+        assert box.x1 <= pad.x1 < box.x1 + 2.0 and pad.width < 1.0
+    ys = sorted(pad.cy for pad in signals)
+    assert min(high - low for low, high in zip(ys, ys[1:])) >= 1.3 - 1e-9
+    assert all(box.x1 <= rect.x1 and rect.x2 <= box.x2 and box.y1 <= rect.y1 and rect.y2 <= box.y2
+               for _, _, rect in layout.operations)
+
+
+def test_nmos_array_source_reaches_the_right_edge(stacks):
+    device = stacks["NCOPY"]
+    layout = Layout("source")
+    source = device.draw(layout, 0.0, 0.0).get("source", "m1")
+    assert source.x2 == pytest.approx(device.size()[0])
+    assert source.x1 > max(pad.x2 for pad in layout.rects("metal1") if pad.x1 == 0.0)
+
+
+def test_pmos_array_sits_in_one_well(stacks):
+    layout = Layout("well")
+    stacks["PCOPY"].draw(layout, 0.0, 0.0)
+    (well,) = layout.rects("nwell")
+    assert (well.width, well.height) == pytest.approx(stacks["PCOPY"].primitive.size())
+
+
+def test_array_in_a_column(stacks):
+    cell = CellRecipe("stacks", ["vf", "n1", "pd", "p1", "vq", "vdd", "vss"])
+    columns = Columns(cell, stacks, 100.0)
+    left = columns.column(["NCOPY"], 0.0).x2
+    columns.column(["PCOPY"], left)
+    assert sorted(columns.spots) == ["n1", "p1", "pd", "vf", "vq"]
+    cell.check_stubs()
+
+
+def test_bias_array_groups():
+    devices = CellDevices(HMEAN, "bias_array", arrays=HMEAN_ARRAYS)
+    nmos, pmos = devices["NCOPY"], devices["PCOPY"]
+    assert [net for _, _, net in nmos.terminals()] == ["vf", "vf", "n1", "n2", "n3", "n4", "n4", "n4", "vss"]
+    assert [net for _, _, net in pmos.terminals()] == ["pdq", "pdq", "p1", "p2", "p3", "p4", "vq"]
+    assert nmos.primitive.size() == pytest.approx((18.67, 106.2))
+    assert pmos.primitive.size() == pytest.approx((23.71, 77.9))
+    assert "MNR" not in devices.devices and "MNQ" in devices.devices
+
+
+@pytest.mark.parametrize("name, arrays, message", [
+    ("broken_chain", {"NCOPY": ["MR", "MA"]}, "chain of MA is broken"),
+    ("other_gate", {"NCOPY": ["MR", "MA"]}, "XMA_2 differs in gate"),
+    ("other_width", {"NCOPY": ["MR", "MA"]}, "XMA_2 differs in parameters"),
+    ("mixed", {"NCOPY": ["MR", "MA"]}, "XMA_1 differs in model"),
+    ("stacks", {"NCOPY": ["MR", "MX"]}, "no stack named MX"),
+    ("stacks", {"NCOPY": []}, "no stacks listed"),
+    ("stacks", {"NCOPY": ["MR", "MA"], "PCOPY": ["QD", "MA"]}, "MA is listed in NCOPY and PCOPY"),
+    ("stacks", {"CQ": ["MR", "MA"], "PCOPY": ["QD", "QA", "QB"]}, "CQ is already a device"),
+    ("tapped_node", {"NCOPY": ["MR", "MA"]}, "inner node mas1 of MA connects more"),
+    ("short_stack", {"NCOPY": ["MR", "MA"]}, "MA has 1 units and MR has 2"),
+    ("gap_in_units", {"NCOPY": ["MR", "MA"]}, r"numbered \[1, 3\]"),
+    ("tub_stack", {"NCOPY": ["MR", "MA"]}, "body must be vss"),
+])
+def test_bad_stacks_fail(name, arrays, message):
+    with pytest.raises(ValueError, match=message):
+        CellDevices(STACKS, name, arrays=arrays)
+
+
+@pytest.mark.parametrize("arguments, message", [
+    ((0.5, 20, ["A"], 2, "x"), "kind"),
+    ((0.5, 20, ["A"], 2, "n", 0), "dummies"),
+    ((0.5, 20, ["A"], 2, "n", True), "dummies"),
+    ((0.5, 0.63, ["A"], 2, "n"), "gate strap"),
+    ((0.5, 21, ["A"], 2, "n"), "model range"),
+    ((0.5, 20, ["A", "B"], 3, "p"), "no common-centroid grid"),
+])
+def test_bad_mirror_array_fails(arguments, message):
+    with pytest.raises(ValueError, match=message):
+        MirrorArray(*arguments)
+
+
+def test_mirror_array_at_the_shortest_length():
+    assert MirrorArray(0.5, 0.64, ["A"], 2, "n").row_height == pytest.approx(0.64 + 2 * 0.29)

@@ -25,6 +25,8 @@ class CellRecipe:
         self.pin_places = {}                  # net -> (x, y) of its met3 pin square
         self.tracks = []                      # (net, met3 rect)
         self.supply_m1 = []                   # vdd met1 that a vss shield must not touch
+        self.shields = []                     # vss met1 under signal wires, which a vdd link must not touch
+        self.landings = []                    # met1 that lands on a p+ ring, which a ring link's via must clear
 
     # MET2 STUBS
     def _horizontal(self, net, x_from, x_to, y):
@@ -149,6 +151,7 @@ class CellRecipe:
                         if shield.grow(r.M1_SPACE + 0.01).overlaps(supply):
                             raise RoutingError(f"vss shield under {net} at {shield} runs into vdd met1 at {supply}")
                     self.layout.paint("metal1", shield)
+                    self.shields.append(shield)
 
     # CHECKS
     def check_stubs(self):

@@ -7,16 +7,10 @@ import re
 import sys
 import tempfile
 import tomllib
+from collections.abc import Callable
+from dataclasses import dataclass
 from pathlib import Path
 
-CELL = "translinear_divider"
-CONFIG = Path("signoff/divider.toml")
-RUN = Path("build/signoff/divider")
-TRANSFER = Path("build/signoff/divider.sim.transfer")
-DATASHEET = Path("doc/translinear_divider_datasheet.md")
-PLOT = Path("doc/translinear_divider_transfer.png")
-RUN_COMMAND = "signoff run signoff/divider.toml"
-TRANSFER_COMMAND = "signoff sim signoff/divider.toml transfer --corner tt"
 GENERATOR = "python -m zamtranslinear.datasheet"
 
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
@@ -25,14 +19,116 @@ NETLISTS = ("layout", "schematic")
 STATUS = re.compile(r"(?:not measured|(?:met|missed|measured)(?: on the schematic)?)(?: \(stretch\))?")
 WHOLE_VERDICTS = ("PASS", "OPEN", "FAIL")
 BOUNDING_BOX = "the bounding box of "
-TRANSFER_LINE = re.compile(r"^(i1_na|i2_na|iout_na|i3_na|vout_v) = (\S+)\s*$")
-EXTRACTED = f"* {CELL}, extracted by Magic"
 PLOT_LIMIT_BYTES = 150_000
 VERDICT_WORDS = {"fail": "failed", "error": "could not run", "open": "open"}
 
 
 class DatasheetError(Exception):
     pass
+
+
+# BLOCKS
+@dataclass(frozen=True)
+class Sheet:
+    name: str  # name of the signoff configuration and the --block choice
+    cell: str
+    generator: str
+    about: str  # the paragraph under the title
+    sweep: str  # transfer line of the input along the x axis
+    level: str  # transfer line of the input held for each curve
+    output: str
+    constants: tuple  # transfer lines printed once
+    ideal: Callable  # ideal output in nA from the swept input, the level and the constants
+    sweep_symbol: str
+    level_symbol: str
+    output_symbol: str
+    ideal_symbol: str
+    title: str  # plot title, formatted with the constants
+    transfer_text: str  # formatted with the constants and the figures of the transfer run
+    straight_ideal: bool  # the ideal is proportional to the swept input, so two points draw it
+    deviation_panel: bool  # a lower panel shows the deviation from the ideal in percent
+
+    @property
+    def config(self):
+        return Path(f"signoff/{self.name}.toml")
+
+    @property
+    def run(self):
+        return Path(f"build/signoff/{self.name}")
+
+    @property
+    def transfer(self):
+        return Path(f"build/signoff/{self.name}.sim.transfer")
+
+    @property
+    def datasheet(self):
+        return Path(f"doc/{self.cell}_datasheet.md")
+
+    @property
+    def plot(self):
+        return Path(f"doc/{self.cell}_transfer.png")
+
+    @property
+    def run_command(self):
+        return f"signoff run {self.config}"
+
+    @property
+    def transfer_command(self):
+        return f"signoff sim {self.config} transfer --corner tt"
+
+    @property
+    def extracted(self):
+        return f"* {self.cell}, extracted by Magic"
+
+
+DIVIDER = Sheet(
+    name="divider",
+    cell="translinear_divider",
+    generator=GENERATOR,
+    about="The divider computes Iout = I1·I2/I3 with a stacked NMOS translinear loop (Nonlinear Mean Analog Filters, "
+          "Section 3, Fig. 3 and Eq. 3).",
+    sweep="i1_na",
+    level="i2_na",
+    output="iout_na",
+    constants=("i3_na", "vout_v"),
+    ideal=lambda i1, i2, constants: i1 * i2 / constants["i3_na"],
+    sweep_symbol="I1",
+    level_symbol="I2",
+    output_symbol="Iout",
+    ideal_symbol="I1·I2/I3",
+    title="{cell}, extracted, tt, I3 = {i3_na:g} nA, out at {vout_v:g} V",
+    transfer_text="The plot shows Iout against I1 from {first:g} to {last:g} nA for I2 of {levels} nA, with "
+                  "I3 = {i3_na:g} nA and the output held at {vout_v:g} V, on the extracted netlist at tt "
+                  "(`{command}`). The dashed lines are the ideal I1·I2/I3. "
+                  "Over its {points} points the simulated output is {low:+.2f} % to {high:+.2f} % from the ideal.",
+    straight_ideal=True,
+    deviation_panel=False,
+)
+HMEAN = Sheet(
+    name="hmean",
+    cell="harmonic_mean3",
+    generator=f"{GENERATOR} --block hmean",
+    about="The filter computes H = 3/(1/x1 + 1/x2 + 1/x3) from four translinear dividers (Nonlinear Mean Analog "
+          "Filters, Section 2, Table 1 and Fig. 2a).",
+    sweep="x1_na",
+    level="x23_na",
+    output="h_na",
+    constants=("ibias_na", "vout_v"),
+    ideal=lambda x1, x23, constants: 3 / (1 / x1 + 2 / x23),
+    sweep_symbol="x1",
+    level_symbol="x2 = x3",
+    output_symbol="H",
+    ideal_symbol="3/(1/x1 + 1/x2 + 1/x3)",
+    title="{cell}, extracted, tt, ibias = {ibias_na:g} nA, out at {vout_v:g} V",
+    transfer_text="The plot shows H against x1 from {first:g} to {last:g} nA for x2 = x3 of {levels} nA, with "
+                  "{ibias_na:g} nA into the ibias pin and the output held at {vout_v:g} V, on the extracted netlist "
+                  "at tt (`{command}`). The dashed lines are the ideal harmonic mean 3/(1/x1 + 1/x2 + 1/x3), and "
+                  "the lower panel gives the deviation from it. "
+                  "Over its {points} points the simulated output is {low:+.2f} % to {high:+.2f} % from the ideal.",
+    straight_ideal=False,
+    deviation_panel=True,
+)
+BLOCKS = {sheet.name: sheet for sheet in (DIVIDER, HMEAN)}
 
 
 def number(text, where):
@@ -53,7 +149,7 @@ def existing(path):
 
 
 # WHOLE RUN
-def read_report(run):
+def read_report(run, sheet=DIVIDER):
     path = existing(Path(run) / "report.json")
     try:
         report = json.loads(path.read_text())
@@ -63,7 +159,7 @@ def read_report(run):
         raise DatasheetError(f"{path}: no verdict or checks, so not a report of signoff run")
     if report.get("early") or report["verdict"] == "PARTIAL" or report.get("not_run"):
         left_out = ", ".join(report.get("not_run") or []) or "checks"
-        raise DatasheetError(f"{path}: a partial run ({left_out} not run); run `{RUN_COMMAND}` in whole")
+        raise DatasheetError(f"{path}: a partial run ({left_out} not run); run `{sheet.run_command}` in whole")
     if report["verdict"] not in WHOLE_VERDICTS:
         raise DatasheetError(f"{path}: verdict {report['verdict']!r} is not one of a whole run")
     if "spec" not in report["checks"]:
@@ -163,82 +259,103 @@ def corner_of(where, corners):
 
 
 # TRANSFER RUN
-def read_transfer(folder, typical):
+def read_transfer(folder, typical, sheet=DIVIDER):
     folder = Path(folder) / "spec" / "transfer" / "tt"
     deck = existing(folder / "run.sp").read_text()
     log = existing(folder / "run.log")
     cells = existing(folder / "cells.spice").read_text()
-    if EXTRACTED not in cells.splitlines()[:5]:
-        raise DatasheetError(f"{folder / 'cells.spice'}: not the extracted netlist of {CELL}; run `{TRANSFER_COMMAND}` without --schematic")
+    if sheet.extracted not in cells.splitlines()[:5]:
+        raise DatasheetError(f"{folder / 'cells.spice'}: not the extracted netlist of {sheet.cell}; "
+                             f"run `{sheet.transfer_command}` without --schematic")
     header = f"* run at tt, {typical.get('vdd', 0):g} V, {typical.get('temp', 0):g} C"
     if deck.splitlines()[:1] != [header]:
         raise DatasheetError(f"{folder / 'run.sp'}: the deck does not begin {header!r}, so it is not a run at the typical corner")
 
-    found = {"i1_na": [], "i2_na": [], "iout_na": [], "i3_na": [], "vout_v": []}
+    triple = (sheet.sweep, sheet.level, sheet.output)
+    line_pattern = re.compile(rf"^({'|'.join(triple + sheet.constants)}) = (\S+)\s*$")
+    found = {name: [] for name in triple + sheet.constants}
     order = []
     for index, line in enumerate(log.read_text().splitlines(), start=1):
-        match = TRANSFER_LINE.match(line)
+        match = line_pattern.match(line)
         if match:
             name = match.group(1)
             found[name].append(number(match.group(2), f"{log}:{index}"))
             order.append(name)
 
-    expected = deck.count('echo "iout_na = ')
-    points = order.count("iout_na")
+    expected = deck.count(f'echo "{sheet.output} = ')
+    points = order.count(sheet.output)
     if expected == 0 or points != expected:
         raise DatasheetError(f"{log}: {points} output values, the deck prints {expected}")
-    if len(found["i3_na"]) != 1 or len(found["vout_v"]) != 1:
-        raise DatasheetError(f"{log}: i3_na and vout_v must each be printed once")
-    triples = [name for name in order if name in ("i1_na", "i2_na", "iout_na")]
-    if triples != ["i1_na", "i2_na", "iout_na"] * points:
-        raise DatasheetError(f"{log}: the i1_na, i2_na, iout_na lines are out of order")
-    if min(found["iout_na"]) <= 0:
+    if any(len(found[name]) != 1 for name in sheet.constants):
+        raise DatasheetError(f"{log}: {' and '.join(sheet.constants)} must each be printed once")
+    if [name for name in order if name in triple] != list(triple) * points:
+        raise DatasheetError(f"{log}: the {', '.join(triple)} lines are out of order")
+    if min(found[sheet.output]) <= 0:
         raise DatasheetError(f"{log}: an output current that is not positive")
 
     curves = {}
-    for i1, i2, iout in zip(found["i1_na"], found["i2_na"], found["iout_na"]):
-        curves.setdefault(i2, []).append((i1, iout))
-    for i2, curve in curves.items():
+    for sweep, level, output in zip(*(found[name] for name in triple)):
+        curves.setdefault(level, []).append((sweep, output))
+    for level, curve in curves.items():
         if len(curve) < 2 or any(later[0] <= earlier[0] for earlier, later in zip(curve, curve[1:])):
-            raise DatasheetError(f"{log}: the curve at I2 = {i2:g} nA has under two points or an I1 that does not rise")
-    return {"i3_na": found["i3_na"][0], "vout_v": found["vout_v"][0], "curves": curves}
+            raise DatasheetError(f"{log}: the curve at {sheet.level_symbol} = {level:g} nA has under two points "
+                                 f"or an {sheet.sweep_symbol} that does not rise")
+    return {"constants": {name: found[name][0] for name in sheet.constants}, "curves": curves}
 
 
-def same_extraction(run, transfer):
-    whole = existing(Path(run) / "netlists" / f"{CELL}.spice").read_text()
-    sim = existing(Path(transfer) / "netlists" / f"{CELL}.spice").read_text()
+def same_extraction(run, transfer, sheet=DIVIDER):
+    whole = existing(Path(run) / "netlists" / f"{sheet.cell}.spice").read_text()
+    sim = existing(Path(transfer) / "netlists" / f"{sheet.cell}.spice").read_text()
     if whole != sim:
         raise DatasheetError(f"the transfer run and the last whole run extracted different netlists; "
-                             f"run `{RUN_COMMAND}` and `{TRANSFER_COMMAND}` on the same layout")
+                             f"run `{sheet.run_command}` and `{sheet.transfer_command}` on the same layout")
 
 
-def deviation_pct(transfer):
-    ideal = [(100 * (iout / (i1 * i2 / transfer["i3_na"]) - 1))
-             for i2, curve in transfer["curves"].items() for i1, iout in curve]
-    return min(ideal), max(ideal)
+def deviation(output, sweep, level, constants, sheet):
+    return 100 * (output / sheet.ideal(sweep, level, constants) - 1)
+
+
+def deviation_pct(transfer, sheet=DIVIDER):
+    found = [deviation(output, sweep, level, transfer["constants"], sheet)
+             for level, curve in transfer["curves"].items() for sweep, output in curve]
+    return min(found), max(found)
 
 
 # PLOT
-def draw(transfer, path):
+def draw(transfer, path, sheet=DIVIDER):
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
-    figure, axes = pyplot.subplots(figsize=(6.4, 4.6), dpi=100)
-    for index, (i2, curve) in enumerate(sorted(transfer["curves"].items())):
+    constants = transfer["constants"]
+    if sheet.deviation_panel:
+        figure, (axes, lower) = pyplot.subplots(2, 1, sharex=True, figsize=(6.4, 6.4), dpi=100,
+                                                gridspec_kw={"height_ratios": (3, 1.4)})
+    else:
+        figure, axes = pyplot.subplots(figsize=(6.4, 4.6), dpi=100)
+    for index, (level, curve) in enumerate(sorted(transfer["curves"].items())):
         colour = f"C{index}"
-        i1 = [point[0] for point in curve]
-        axes.plot(i1, [point[1] for point in curve], "o", color=colour, markersize=3.5, label=f"I2 = {i2:g} nA")
-        ends = [i1[0], i1[-1]]
-        axes.plot(ends, [current * i2 / transfer["i3_na"] for current in ends], "--", color=colour, linewidth=0.9)
-    axes.plot([], [], "k--", linewidth=0.9, label="I1·I2/I3")
+        sweep = [point[0] for point in curve]
+        axes.plot(sweep, [point[1] for point in curve], "o", color=colour, markersize=3.5,
+                  label=f"{sheet.level_symbol} = {level:g} nA")
+        reference = [sweep[0], sweep[-1]] if sheet.straight_ideal else sweep
+        axes.plot(reference, [sheet.ideal(value, level, constants) for value in reference], "--", color=colour,
+                  linewidth=0.9)
+        if sheet.deviation_panel:
+            lower.plot(sweep, [deviation(output, value, level, constants, sheet) for value, output in curve], "o-",
+                       color=colour, markersize=3, linewidth=0.8)
+    axes.plot([], [], "k--", linewidth=0.9, label=sheet.ideal_symbol)
     axes.set_xscale("log")
     axes.set_yscale("log")
-    axes.set_xlabel("I1 (nA)")
-    axes.set_ylabel("Iout (nA)")
-    axes.set_title(f"{CELL}, extracted, tt, I3 = {transfer['i3_na']:g} nA, out at {transfer['vout_v']:g} V", fontsize=10)
+    (lower if sheet.deviation_panel else axes).set_xlabel(f"{sheet.sweep_symbol} (nA)")
+    axes.set_ylabel(f"{sheet.output_symbol} (nA)")
+    axes.set_title(sheet.title.format(cell=sheet.cell, **constants), fontsize=10)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=8, loc="upper left")
+    if sheet.deviation_panel:
+        lower.axhline(0, color="k", linewidth=0.6)
+        lower.set_ylabel("deviation (%)")
+        lower.grid(True, which="both", linewidth=0.3)
     figure.tight_layout()
     figure.savefig(path, format="png", metadata={"Software": None})
     pyplot.close(figure)
@@ -301,22 +418,22 @@ def verdict_causes(report):
     return f" ({', '.join(causes)})" if causes else ""
 
 
-def compose(report, table, values, corners, transfer, plot_name):
-    low, high = deviation_pct(transfer)
+def compose(report, table, values, corners, transfer, plot_name, sheet=DIVIDER):
+    low, high = deviation_pct(transfer, sheet)
     points = sum(len(curve) for curve in transfer["curves"].values())
-    levels = ", ".join(f"{i2:g}" for i2 in sorted(transfer["curves"]))
+    levels = ", ".join(f"{level:g}" for level in sorted(transfer["curves"]))
     first = min(point[0] for curve in transfer["curves"].values() for point in curve)
     last = max(point[0] for curve in transfer["curves"].values() for point in curve)
     lines = [
-        f"Generated by `{GENERATOR}` from the tables of the last whole `{RUN_COMMAND}` and from `{TRANSFER_COMMAND}`, do not edit.",
+        f"Generated by `{sheet.generator}` from the tables of the last whole `{sheet.run_command}` and from "
+        f"`{sheet.transfer_command}`, do not edit.",
         "",
-        f"# {CELL} datasheet",
+        f"# {sheet.cell} datasheet",
         "",
-        "The divider computes Iout = I1·I2/I3 with a stacked NMOS translinear loop (Nonlinear Mean Analog Filters, "
-        "Section 3, Fig. 3 and Eq. 3). Every simulated figure below comes from the netlist extracted from the layout, "
+        f"{sheet.about} Every simulated figure below comes from the netlist extracted from the layout, "
         "unless its line says schematic.",
         "",
-        f"The run that made these tables was `{RUN_COMMAND}`, and its verdict was SIGNOFF {report['verdict']}"
+        f"The run that made these tables was `{sheet.run_command}`, and its verdict was SIGNOFF {report['verdict']}"
         f"{verdict_causes(report)}. "
         "Rows that are missed or not measured have their reasons in the project's pending list.",
         "",
@@ -339,11 +456,9 @@ def compose(report, table, values, corners, transfer, plot_name):
     lines += ["", "## Area", ""] + area_text(table, values)
 
     lines += ["", "## Transfer", "",
-              f"The plot shows Iout against I1 from {first:g} to {last:g} nA for I2 of {levels} nA, with "
-              f"I3 = {transfer['i3_na']:g} nA and the output held at {transfer['vout_v']:g} V, on the extracted netlist at tt "
-              f"(`{TRANSFER_COMMAND}`). The dashed lines are the ideal I1·I2/I3. "
-              f"Over its {points} points the simulated output is {low:+.2f} % to {high:+.2f} % from the ideal.",
-              "", f"![Iout against I1 at tt]({plot_name})", ""]
+              sheet.transfer_text.format(first=first, last=last, levels=levels, command=sheet.transfer_command,
+                                         points=points, low=low, high=high, **transfer["constants"]),
+              "", f"![{sheet.output_symbol} against {sheet.sweep_symbol} at tt]({plot_name})", ""]
     return "\n".join(lines)
 
 
@@ -362,9 +477,13 @@ def write_atomic(path, data):
     os.replace(temporary, path)
 
 
-def build(run=RUN, transfer_run=TRANSFER, config=CONFIG, datasheet=DATASHEET, plot=PLOT, root="."):
-    run, datasheet, plot = Path(run), Path(datasheet), Path(plot)
-    report = read_report(run)
+def build(run=None, transfer_run=None, config=None, datasheet=None, plot=None, root=".", sheet=DIVIDER):
+    run = Path(sheet.run if run is None else run)
+    transfer_run = sheet.transfer if transfer_run is None else transfer_run
+    config = sheet.config if config is None else config
+    datasheet = Path(sheet.datasheet if datasheet is None else datasheet)
+    plot = Path(sheet.plot if plot is None else plot)
+    report = read_report(run, sheet)
     table = read_table(run / "spec" / "table.md")
     values = read_values(run / "spec" / "values.csv")
     check_agree(table, values, run / "spec" / "values.csv")
@@ -373,14 +492,14 @@ def build(run=RUN, transfer_run=TRANSFER, config=CONFIG, datasheet=DATASHEET, pl
     typical = next((corner for corner in settings if corner["name"] == "tt"), None)
     if typical is None:
         raise DatasheetError(f"{config}: no corner named tt")
-    transfer = read_transfer(transfer_run, typical)
-    same_extraction(run, transfer_run)
+    transfer = read_transfer(transfer_run, typical, sheet)
+    same_extraction(run, transfer_run, sheet)
 
-    text = compose(report, table, values, corners, transfer, os.path.relpath(plot, datasheet.parent))
+    text = compose(report, table, values, corners, transfer, os.path.relpath(plot, datasheet.parent), sheet)
     plot.parent.mkdir(parents=True, exist_ok=True)
     temporary = temporary_beside(plot)
     try:
-        draw(transfer, temporary)
+        draw(transfer, temporary, sheet)
         os.replace(temporary, plot)
     finally:
         temporary.unlink(missing_ok=True)
@@ -390,14 +509,16 @@ def build(run=RUN, transfer_run=TRANSFER, config=CONFIG, datasheet=DATASHEET, pl
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=GENERATOR)
-    parser.add_argument("--run", default=RUN, help="folder of the last whole signoff run")
-    parser.add_argument("--transfer", default=TRANSFER, help="folder of the transfer bench's signoff sim")
-    parser.add_argument("--config", default=CONFIG)
-    parser.add_argument("--datasheet", default=DATASHEET)
-    parser.add_argument("--plot", default=PLOT)
+    parser.add_argument("--block", choices=sorted(BLOCKS), default=DIVIDER.name)
+    parser.add_argument("--run", help="folder of the last whole signoff run (build/signoff/BLOCK)")
+    parser.add_argument("--transfer",
+                        help="folder of the transfer bench's signoff sim (build/signoff/BLOCK.sim.transfer)")
+    parser.add_argument("--config", help="signoff configuration (signoff/BLOCK.toml)")
+    parser.add_argument("--datasheet", help="datasheet to write (doc/CELL_datasheet.md)")
+    parser.add_argument("--plot", help="transfer plot to write (doc/CELL_transfer.png)")
     args = parser.parse_args(argv)
     try:
-        written = build(args.run, args.transfer, args.config, args.datasheet, args.plot)
+        written = build(args.run, args.transfer, args.config, args.datasheet, args.plot, sheet=BLOCKS[args.block])
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

@@ -167,3 +167,57 @@ def interdigitate(counts, dummies=1):
 
     middle = odd[:1]
     return [DUMMY] * dummies + half + middle + half[::-1] + [DUMMY] * dummies
+
+
+# STACK GRIDS
+
+def _row_columns(count, depth):
+    """Column of base place i in every row, each row a permutation with a constant sum over the rows."""
+    identity = list(range(count))
+    mirror = [count - 1 - i for i in identity]
+    if depth == 1:
+        return [identity]
+    rows = []
+    if depth % 2:
+        # For an odd count, i, i + (count - 1) / 2 modulo count and the rest of 3 (count - 1) / 2 are
+        # three permutations: the rest runs through the even columns, then through the odd ones.
+        middle = (count - 1) // 2
+        shifted = [(i + middle) % count for i in identity]
+        rows = [identity, shifted, [3 * middle - i - shifted[i] for i in identity]]
+    pairs = (depth - len(rows)) // 2
+    return [identity] * pairs + rows + [mirror] * pairs
+
+
+def stack_grid(names, depth, dummies=1):
+    """Rows of labels for series stacks: unit k of every stack in row k, every stack centred in x."""
+    names = list(names)
+    _count(depth, "depth", 1)
+    _count(dummies, "dummies", 0)
+    if not names:
+        raise PatternError("no stacks to place")
+    for name in names:
+        if not isinstance(name, str) or not name:
+            raise PatternError(f"stack name {name!r} is not a non-empty string")
+        if name == DUMMY:
+            raise PatternError(f"stack name {DUMMY!r} is kept for dummies")
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise PatternError(f"{', '.join(repeated)} listed twice")
+
+    # Every stack's columns must sum to depth (count - 1) / 2; an odd depth needs an odd count, and a
+    # single row puts every stack on the middle column.
+    count = len(names)
+    if depth % 2 and (count % 2 == 0 or (depth == 1 and count > 1)):
+        raise PatternError(
+            f"no common-centroid grid for {count} stacks of depth {depth}: "
+            f"an odd depth needs an odd number of stacks, and depth 1 a single stack")
+
+    # The first stacks take the middle places, so a reference listed first sits in the centre.
+    places = sorted(range(count), key=lambda i: (abs(2 * i - (count - 1)), i))
+    grid = []
+    for columns in _row_columns(count, depth):
+        row = [None] * count
+        for name, place in zip(names, places):
+            row[columns[place]] = name
+        grid.append([DUMMY] * dummies + row + [DUMMY] * dummies)
+    return grid

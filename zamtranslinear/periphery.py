@@ -3,7 +3,8 @@ from zamtranslinear import rules as r
 from zamtranslinear.cell import CellRecipe, RoutingError
 from zamtranslinear.devices import check_device
 from zamtranslinear.magic import Rect
-from zamtranslinear.netlist import group_units, read_subckt
+from zamtranslinear.mirror import MirrorArray, drain_terminal
+from zamtranslinear.netlist import UNIT_NAME, NetlistError, Subckt, group_units, read_subckt
 from zamtranslinear.primitives import (DoubleGuardRing, FingerStrip, IsolatedNfet, SeriesResistor, WellPfet,
                                        mos_capacitor, native_nfet, point_via)
 
@@ -14,12 +15,18 @@ TUB_KEEPOUT = 2.7                  # with the ring gap, 4.5 um from deep n-well 
 WELL_KEEPOUT = 0.2                 # pmos n-wells 2.4 um apart and 2.09 um from the ring (nwell.8)
 
 
-def free_y(wires, x1, x2, start, stop, clear=1.5):
-    """The lowest y from start at which a supply link from x1 to x2 keeps clear of every signal wire."""
+def free_y(wires, x1, x2, start, stop, clear=1.5, net=None):
+    """The lowest y from start at which a supply link from x1 to x2 keeps clear of every signal wire.
+
+    Given its net, the link keeps clear of the other supply's wires too.
+    """
+    def blocks(other):
+        return other != net if net is not None else other not in SUPPLIES
+
     for step in range(int((stop - start) / 0.5) + 1):
         y = start + 0.5 * step
         span = Rect(x1, y - clear, x2, y + clear)
-        if not any(net not in SUPPLIES and rect.overlaps(span) for net, rect in wires):
+        if not any(blocks(other) and rect.overlaps(span) for other, rect in wires):
             return y
     raise RoutingError(f"no room for a supply link between x = {x1:.2f} and {x2:.2f} um")
 
@@ -101,13 +108,131 @@ class Device:
         return strip.columns()
 
 
-class CellDevices:
-    """The devices of one subcircuit of a schematic, by name."""
+class StackArray(Device):
+    """Series stacks of one mirror group, drawn together in a MirrorArray."""
 
-    def __init__(self, schematic, name):
+    KINDS = {"nfet_g5v0d10v5": "n", "pfet_g5v0d10v5": "p"}
+
+    def __init__(self, name, subckt, stacks):
+        self.name = name
+        self.units = read_stacks(subckt, name, stacks)
+        first = self.units[stacks[0]][0]
+        self.model = first.model.removeprefix("sky130_fd_pr__")
+        self.params = first.params
+        _, gate, _, body = (net.lower() for net in first.nets)
+        kind = self.KINDS[self.model]
+        if kind == "n" and body != "vss":
+            raise NetlistError(f"{name}: an nmos array sits in the p-substrate, so its body must be vss, found {body}")
+        self.primitive = MirrorArray(first.params["w"], first.params["l"], list(stacks), len(self.units[stacks[0]]),
+                                     kind)
+        self.keepout = WELL_KEEPOUT if kind == "p" else 0.0
+        self.body = body
+        self.drains = {stack: units[0].nets[0].lower() for stack, units in self.units.items()}
+        self.nets = {"gate": gate, "source": body}
+
+    def terminals(self):
+        return ([("gate", "m1", self.nets["gate"])]
+                + [(drain_terminal(stack), "m1", net) for stack, net in self.drains.items()]
+                + [("source", "m1", self.nets["source"])])
+
+
+def _device_name(instance):
+    match = UNIT_NAME.fullmatch(instance.name)
+    return match.group(1) if match else None
+
+
+def read_stacks(subckt, group, stacks):
+    """Units of each named stack in series order, checked to form one group of equal chains.
+
+    Unit k's source is unit k+1's drain, the last source is the body, and every unit of every stack
+    has the same model, parameters, gate and body. An inner node must connect nothing else.
+    """
+    where = f"subckt {subckt.name}: {group}"
+    if not stacks:
+        raise NetlistError(f"{where}: no stacks listed")
+    found = {}
+    for instance in subckt.instances:
+        match = UNIT_NAME.fullmatch(instance.name)
+        if match and match.group(1) in stacks:
+            found.setdefault(match.group(1), []).append((int(match.group(2)), instance))
+    missing = [stack for stack in stacks if stack not in found]
+    if missing:
+        raise NetlistError(f"{where}: no stack named {', '.join(missing)}")
+
+    chains = {}
+    for stack in stacks:
+        numbered = sorted(found[stack], key=lambda pair: pair[0])
+        numbers = [number for number, _ in numbered]
+        if numbers != list(range(1, len(numbers) + 1)):
+            raise NetlistError(f"{where}: units of {stack} are numbered {numbers}, not 1 to {len(numbers)}")
+        chains[stack] = [instance for _, instance in numbered]
+
+    first = chains[stacks[0]][0]
+    depth = len(chains[stacks[0]])
+    bottom = chains[stacks[0]][-1].nets[2].lower()
+    usage = {}
+    for instance in subckt.instances:
+        for net in instance.nets:
+            usage[net.lower()] = usage.get(net.lower(), 0) + 1
+    ports = {port.lower() for port in subckt.ports}
+    for stack, units in chains.items():
+        if len(units) != depth:
+            raise NetlistError(f"{where}: {stack} has {len(units)} units and {stacks[0]} has {depth}")
+        for unit in units:
+            if len(unit.nets) != 4:
+                raise NetlistError(f"{where}: {unit.name} has {len(unit.nets)} nets, not drain, gate, source, body")
+            for what, left, right in (("model", first.model.lower(), unit.model.lower()),
+                                      ("parameters", first.params, unit.params),
+                                      ("gate", first.nets[1].lower(), unit.nets[1].lower()),
+                                      ("body", first.nets[3].lower(), unit.nets[3].lower())):
+                if left != right:
+                    raise NetlistError(f"{where}: {unit.name} differs in {what} from {first.name}: "
+                                       f"{right} against {left}")
+        for upper, lower in zip(units, units[1:]):
+            node = upper.nets[2].lower()
+            if node != lower.nets[0].lower():
+                raise NetlistError(f"{where}: chain of {stack} is broken: {upper.name} has source {node}, "
+                                   f"{lower.name} has drain {lower.nets[0].lower()}")
+            if usage[node] != 2 or node in ports:
+                raise NetlistError(f"{where}: inner node {node} of {stack} connects more than its two units")
+        if units[-1].nets[2].lower() != bottom:
+            raise NetlistError(f"{where}: {stack} ends on {units[-1].nets[2].lower()} and {stacks[0]} on {bottom}")
+
+    body = first.nets[3].lower()
+    if bottom != body:
+        raise NetlistError(f"{where}: the stacks end on {bottom}, but their body is {body}")
+    model = first.model.lower().removeprefix("sky130_fd_pr__")
+    if model not in StackArray.KINDS:
+        raise NetlistError(f"{where}: {first.name} is a {model}; an array takes "
+                           f"{' or '.join(StackArray.KINDS)}")
+    return chains
+
+
+class CellDevices:
+    """The devices of one subcircuit of a schematic, by name.
+
+    arrays maps a new device name to the stacks it draws as one MirrorArray.
+    """
+
+    def __init__(self, schematic, name, arrays=None):
         self.subckt = read_subckt(schematic, name)
-        units = group_units(self.subckt, chains=("RD",))
+        arrays = {group: list(stacks) for group, stacks in (arrays or {}).items()}
+        grouped = {}
+        for group, stacks in arrays.items():
+            for stack in stacks:
+                if stack in grouped:
+                    raise NetlistError(f"subckt {self.subckt.name}: stack {stack} is listed in {grouped[stack]} "
+                                       f"and {group}")
+                grouped[stack] = group
+        stacked = {group: StackArray(group, self.subckt, stacks) for group, stacks in arrays.items()}
+        rest = Subckt(self.subckt.name, self.subckt.ports,
+                      [instance for instance in self.subckt.instances if _device_name(instance) not in grouped])
+        units = group_units(rest, chains=("RD",))
         self.devices = {device: Device(device, found) for device, found in units.items()}
+        for group, device in stacked.items():
+            if group in self.devices:
+                raise NetlistError(f"subckt {self.subckt.name}: array name {group} is already a device")
+            self.devices[group] = device
 
     def __getitem__(self, name):
         return self.devices[name]
@@ -180,10 +305,13 @@ class Columns:
         """Bridge a terminal rightwards onto the column's p+ ring."""
         ring_vss = found.get("vss", "m1")
         if level == "m1":
-            self.cell.layout.paint("metal1", Rect(rect.x2 - 0.3, rect.y1, ring_vss.x2, rect.y2))
+            bridge = Rect(rect.x2 - 0.3, rect.y1, ring_vss.x2, rect.y2)
+            self.cell.layout.paint("metal1", bridge)
+            self.cell.landings.append(bridge)
         else:
             self.cell.m2("vss", Rect(rect.x1, rect.y1, ring_vss.x2 - 0.1, rect.y2))
             point_via(self.cell.layout, ring_vss.x2 - 0.2, rect.cy, "m1", "m2")
+            self.cell.landings.append(Rect(ring_vss.x2 - 0.4, rect.cy - 0.2, ring_vss.x2, rect.cy + 0.2))
 
     def to_vdd(self, rect, level, found):
         """Carry a terminal rightwards in met2 over the p+ ring onto the n+ ring."""
@@ -196,22 +324,25 @@ class Columns:
         self.cell.m2("vdd", Rect(rect.x1, rect.y1, ring_vdd.x2, rect.y2))
         self.cell.tie_vdd(ring_vdd, ring_vdd.x2 - r.LICON / 2, rect.cy, top="m2")
 
-    def free_y(self, x1, x2, start, stop, clear=1.5):
-        return free_y(self.cell.wires, x1, x2, start, stop, clear)
+    def free_y(self, x1, x2, start, stop, clear=1.5, net=None):
+        return free_y(self.cell.wires, x1, x2, start, stop, clear, net)
 
     def join_rings(self):
         """Each ring to the next: vdd in met1 over the gap, vss in met2."""
         for inner, outer in zip(self.rings, self.rings[1:]):
             inner_vdd, outer_vdd = inner.get("vdd", "li"), outer.get("vdd", "li")
             inner_vss, outer_vss = inner.get("vss", "m1"), outer.get("vss", "m1")
-            low = self.free_y(inner_vdd.x1, outer_vdd.x2, max(inner_vdd.y1, outer_vdd.y1) + 1.0,
+            low = self.free_y(inner_vdd.x2 - r.LICON, outer_vdd.x1 + r.LICON, max(inner_vdd.y1, outer_vdd.y1) + 1.0,
                               min(inner_vdd.y2, outer_vdd.y2) - 1.0)
             self.cell.tie_vdd(inner_vdd, inner_vdd.x2 - r.LICON / 2, low)
             self.cell.tie_vdd(outer_vdd, outer_vdd.x1 + r.LICON / 2, low)
             self.cell.supply_m1_rect(Rect(inner_vdd.x2 - r.LICON / 2, low - 0.25,
                                           outer_vdd.x1 + r.LICON / 2, low + 0.25))
-            self.cell.jog_m2("vss", inner_vss.x2 - 0.2, outer_vss.x1 + 0.2, max(inner_vss.y1, outer_vss.y1) + 2.2,
-                             vias=("m1", "m1"))
+            # the vss jog keeps met2 spacing from every stub that crosses the gap
+            clear = r.STRAP_WIDTH / 2 + r.M2_SPACE + 0.01
+            y = self.free_y(inner_vss.x2 - 0.2, outer_vss.x1 + 0.2, max(inner_vss.y1, outer_vss.y1) + 2.2,
+                            min(inner_vss.y2, outer_vss.y2) - 2.2, clear, net="vss")
+            self.cell.jog_m2("vss", inner_vss.x2 - 0.2, outer_vss.x1 + 0.2, y, vias=("m1", "m1"))
 
     def finish(self, pins, supply_x):
         """Join each net's tracks over the top, raise pins, shield the ring crossings and check."""

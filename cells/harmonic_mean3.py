@@ -1,0 +1,34 @@
+"""Layout recipe of harmonic_mean3: three reciprocal cores, their shared replica, the fourth divider and the bias
+array, placed in one row.
+
+Writes one Magic Tcl script for every cell and the table of deep n-well tubs off vss.
+
+Usage: python3 cells/harmonic_mean3.py BUILD_DIR
+"""
+import sys
+from pathlib import Path
+
+from zamtranslinear.assembly import assemble, build as write, load_recipe
+
+NAME = "harmonic_mean3"
+HERE = Path(__file__).parent
+SCHEMATIC = HERE / "harmonic_mean3.spice"
+# Node c4 joins the reciprocal outputs to in3 of the fourth divider, so those cores stand beside it.
+SUBCELLS = {"xa": "bias_array", "xrb": "translinear_bias3", "xr1": "translinear_core",
+            "xr2": "translinear_core", "xr3": "translinear_core", "xf": "translinear_divider_final"}
+
+
+def make():
+    drawn = {}
+    built = {}
+    for instance, name in SUBCELLS.items():
+        if name not in drawn:
+            drawn[name] = load_recipe(HERE, name).make()
+        built[instance] = drawn[name]
+    return assemble(SCHEMATIC, NAME, built, list(SUBCELLS))
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2:
+        sys.exit(__doc__)
+    write(make(), Path(sys.argv[1]), NAME)

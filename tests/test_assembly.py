@@ -1,0 +1,156 @@
+from pathlib import Path
+
+import pytest
+
+from zamtranslinear.assembly import assemble, load_recipe
+from zamtranslinear.cell import RoutingError
+
+CELLS = Path(__file__).resolve().parent.parent / "cells"
+DIVIDER = CELLS / "translinear_divider.spice"
+FILTER = CELLS / "harmonic_mean3.spice"
+
+
+@pytest.fixture(scope="module")
+def divider_parts():
+    return {"xcore": load_recipe(CELLS, "translinear_core").make(),
+            "xbias": load_recipe(CELLS, "translinear_bias").make()}
+
+
+@pytest.fixture(scope="module")
+def final():
+    return load_recipe(CELLS, "translinear_divider_final").make()
+
+
+# PLACEMENT
+
+def test_cells_sit_left_to_right_with_a_gap(divider_parts):
+    built = assemble(DIVIDER, "translinear_divider", divider_parts, ["xcore", "xbias"])
+    places = [op for op in built.cell.layout.operations if op[0] == "use"]
+    assert [op[2] for op in places] == ["xcore", "xbias"]
+    core_x2 = divider_parts["xcore"].box.x2
+    bias_x1 = divider_parts["xbias"].box.x1 + places[1][3]
+    assert bias_x1 - core_x2 == pytest.approx(3.0)
+
+
+def test_either_order_places_the_first_at_the_origin(divider_parts):
+    built = assemble(DIVIDER, "translinear_divider", divider_parts, ["xbias", "xcore"])
+    places = {op[2]: (op[3], op[4]) for op in built.cell.layout.operations if op[0] == "use"}
+    assert places["xbias"] == (0.0, 0.0)
+    assert places["xcore"][0] > divider_parts["xbias"].box.x2
+
+
+# PINS
+
+def test_supply_pins_stay_on_the_pin_line(divider_parts):
+    built = assemble(DIVIDER, "translinear_divider", divider_parts, ["xcore", "xbias"])
+    places = built.cell.pin_places
+    pin_y = divider_parts["xcore"].pin_y
+    assert places["vdd"][1] == pytest.approx(pin_y) and places["vss"][1] == pytest.approx(pin_y)
+    assert places["in1"][1] == pytest.approx(built.pin_y) and built.pin_y > pin_y
+
+
+def test_nested_cell_pins_are_signal_pins_only(final):
+    assert final.cell.pin_places["vdd"][1] < final.pin_y
+    assert all(y == pytest.approx(final.pin_y) for net, (_, y) in final.cell.pin_places.items()
+               if net not in ("vdd", "vss"))
+
+
+def test_port_without_subcell_pin_fails(divider_parts, tmp_path):
+    text = DIVIDER.read_text().replace(".subckt translinear_divider in1 in2 in3 ibias out vdd vss",
+                                       ".subckt translinear_divider in1 in2 in3 ibias out spare vdd vss")
+    schematic = tmp_path / "divider.spice"
+    schematic.write_text(text)
+    with pytest.raises(RoutingError, match="port spare reaches no subcell pin"):
+        assemble(schematic, "translinear_divider", divider_parts, ["xcore", "xbias"])
+
+
+def test_unexpected_instance_fails(divider_parts):
+    parts = dict(divider_parts)
+    parts["xspare"] = parts["xbias"]
+    with pytest.raises(ValueError, match=r"expected instances \['xbias', 'xcore', 'xspare'\]"):
+        assemble(DIVIDER, "translinear_divider", parts, ["xcore", "xbias", "xspare"])
+
+
+def test_wrong_cell_for_an_instance_fails(divider_parts):
+    parts = {"xcore": divider_parts["xbias"], "xbias": divider_parts["xcore"]}
+    with pytest.raises(ValueError, match="unexpected instance Xcore of translinear_core"):
+        assemble(DIVIDER, "translinear_divider", parts, ["xcore", "xbias"])
+
+
+# TUBS
+
+def test_nested_tubs_take_the_instance_path(final):
+    nets = sorted(net for net, _, _ in final.tubs)
+    assert nets == ["in2", "in3", "vr", "xcore.vl", "xcore.vl"]
+
+
+def test_tub_sizes_follow_the_unit_count(final):
+    # By hand: fourteen 2.09 um finger pitches (twelve units, two dummies) and 4.89 um of strip end, tap and ring,
+    # by the divider's 25.36 um tub height: 34.15 by 25.36 um.
+    areas = {net: (area, perimeter) for net, area, perimeter in final.tubs}
+    assert areas["in2"][0] == pytest.approx(34.15 * 25.36, abs=0.01)
+    assert areas["in2"][1] == pytest.approx(2 * (34.15 + 25.36), abs=0.01)
+
+
+# FILTER RECIPE
+
+@pytest.fixture(scope="module")
+def filter_built():
+    return load_recipe(CELLS, "harmonic_mean3").make()
+
+
+def loads(script):
+    return [line.split()[1] for line in script.splitlines() if line.startswith("load ")]
+
+
+def test_filter_draws_each_cell_once_before_its_parent(filter_built):
+    order = loads(filter_built.script())
+    assert order == ["bias_array", "translinear_bias3", "translinear_core", "translinear_core_final",
+                     "translinear_bias_final", "translinear_divider_final", "harmonic_mean3"]
+
+
+def test_filter_places_every_instance_of_the_schematic(filter_built):
+    places = [(op[1], op[2]) for op in filter_built.cell.layout.operations if op[0] == "use"]
+    assert places == [("bias_array", "xa"), ("translinear_bias3", "xrb"), ("translinear_core", "xr1"),
+                      ("translinear_core", "xr2"), ("translinear_core", "xr3"),
+                      ("translinear_divider_final", "xf")]
+
+
+def test_filter_labels_its_ports_only(filter_built):
+    labels = [op[3] for op in filter_built.cell.layout.operations if op[0] == "label"]
+    assert sorted(labels) == sorted(["x1", "x2", "x3", "ibias", "out", "vdd", "vss"])
+
+
+def test_filter_sum_node_joins_three_outputs_and_in3(filter_built):
+    jogs = [rect for net, rect in filter_built.cell.wires if net == "c4" and rect.width > 1.0]
+    assert len(jogs) == 3
+    assert len({round(rect.cy, 6) for rect in jogs}) == 1
+
+
+def test_filter_quiet_rail_stays_inside_the_bias_array(filter_built):
+    assert not [rect for net, rect in filter_built.cell.wires if net == "vq"]
+
+
+# SUPPLY LINKS
+
+def link_vias(built):
+    return [op[2] for op in built.cell.layout.operations if op[0] == "paint" and op[1] == "via1"]
+
+
+def within(rect, outer):
+    return outer.x1 <= rect.x1 and rect.x2 <= outer.x2 and outer.y1 <= rect.y1 and rect.y2 <= outer.y2
+
+
+@pytest.mark.parametrize("order", [["xcore", "xbias"], ["xbias", "xcore"]])
+def test_vss_link_lands_on_both_p_rings(divider_parts, order):
+    built = assemble(DIVIDER, "translinear_divider", divider_parts, order)
+    places = {op[2]: (op[3], op[4]) for op in built.cell.layout.operations if op[0] == "use"}
+    left = divider_parts[order[0]].right_ring[1].moved(*places[order[0]])
+    right = divider_parts[order[1]].left_ring[1].moved(*places[order[1]])
+    vias = sorted(link_vias(built), key=lambda rect: rect.x1)
+    assert len(vias) == 2
+    assert within(vias[0], left) and within(vias[1], right)
+
+
+def test_filter_links_land_on_every_p_ring(filter_built):
+    assert len(link_vias(filter_built)) == 2 * 5

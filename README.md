@@ -10,7 +10,7 @@ The main job installs everything, builds every layout, netlist and testbench fro
 bash .ci/run
 ```
 
-It installs the Debian packages it needs, creates `.venv` from `pyproject.toml` and checks that the EDA tools are present. It then runs `make`, `make test` and `signoff run` on every block configuration in `signoff/` (the divider, and the harmonic-mean filter, held on its schematic until its layout exists), and prints `signoff/pending` and the wall time of each step. The signoff output is kept in `build/signoff-<block>.out`. This is also what CI runs.
+It installs the Debian packages it needs, creates `.venv` from `pyproject.toml` and checks that the EDA tools are present. It then runs `make`, `make test` and `signoff run` on every block configuration in `signoff/` (the divider and the harmonic-mean filter), and prints `signoff/pending` and the wall time of each step. The signoff output is kept in `build/signoff-<block>.out`. This is also what CI runs.
 
 To run the tests alone (the first call creates `.venv` from `pyproject.toml`):
 
@@ -40,7 +40,8 @@ Magic, Netgen, ngspice, `signoff` and the SKY130 PDK under `$PDK_ROOT` come with
 | Target | Does |
 |---|---|
 | `make` | builds every schematic check, layout (`build/mag`, `build/gds`) and testbench from source |
-| `make test` | builds the layout, runs the ring check on it, then pytest on the library, placement patterns, netlist reader, benches, measurements and the ring check |
-| `make ringcheck` | the guard-ring check on the built divider |
+| `make test` | builds the layouts, runs the ring check on them, then pytest on the library, placement patterns, netlist reader, benches, measurements and the ring check |
+| `make ringcheck` | the guard-ring check on both built layouts (`ringcheck-divider`, `ringcheck-hmean` for one) |
 | `make signoff` | runs `signoff run` on each block configuration |
 | `make datasheet` | after `make signoff`, writes `doc/translinear_divider_datasheet.md` and the transfer plot from that run and a transfer bench at tt |
+| `make datasheet-hmean` | the same for the filter, `doc/harmonic_mean3_datasheet.md` |
