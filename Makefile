@@ -8,7 +8,7 @@ SUBCELLS = translinear_core translinear_bias translinear_core_final translinear_
 	translinear_divider_final bias_array
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all layouts benches test ringcheck ringcheck-divider ringcheck-hmean signoff datasheet clean
+.PHONY: all layouts benches benches-divider benches-hmean test ringcheck ringcheck-divider ringcheck-hmean signoff datasheet clean
 
 all: layouts benches
 
@@ -28,8 +28,13 @@ build/gds/%.gds: cells/%.py cells/%.spice cells/translinear_divider.spice $(SUBC
 	test -s $@
 
 # The layout recipe writes the deep n-well tubs that the benches add as junction diodes.
-benches: layouts $(VENV)
+# Each block's faults rebuild that block alone.
+benches: benches-divider benches-hmean
+
+benches-divider: build/gds/translinear_divider.gds $(VENV)
 	$(PYTHON) -m zamtranslinear.benches build/benches build/tubs/translinear_divider.txt
+
+benches-hmean: build/gds/harmonic_mean3.gds $(VENV)
 	$(PYTHON) -m zamtranslinear.benches --block hmean build/benches/hmean build/tubs/harmonic_mean3.txt
 
 test: $(VENV) ringcheck

@@ -3,7 +3,7 @@ from pathlib import Path
 
 from zamtranslinear import rules as r
 from zamtranslinear.assembly import from_columns
-from zamtranslinear.cell import CellRecipe
+from zamtranslinear.cell import TRACK_WIDTH, CellRecipe
 from zamtranslinear.magic import Rect
 from zamtranslinear.patterns import loop_2x2
 from zamtranslinear.periphery import TRACK_PITCH, CellDevices, Columns
@@ -57,8 +57,8 @@ def make(name=None, schematic=None, columns_of=None):
         columns.add_spot(net, x)
 
     # D3 ROUND THE LEFT
-    # d3 climbs over the loop's p+ ring, the vss line farthest from the n-well ring
-    d3_x = ring_terms.get("vss", "m1").x1 + (r.LICON + 2 * r.M1_ENCLOSE_MCON) / 2
+    # d3 climbs over the loop's p+ ring beside the n-well ring, so it needs no vss shield there
+    d3_x = ring_terms.get("vss", "m1").x1 + TRACK_WIDTH / 2
     columns.add_spot("d3", d3_x)
 
     # PERIPHERY

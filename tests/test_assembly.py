@@ -154,3 +154,9 @@ def test_vss_link_lands_on_both_p_rings(divider_parts, order):
 
 def test_filter_links_land_on_every_p_ring(filter_built):
     assert len(link_vias(filter_built)) == 2 * 5
+
+
+def test_core_has_no_long_shield(divider_parts):
+    # d3 rides the loop's p+ ring beside the n-well band; a shield along the band would leave a neighbour's vdd
+    # link no room on that side
+    assert max(rect.height for rect in divider_parts["xcore"].shields) < 5.0

@@ -2,7 +2,7 @@
 
 The filter computes H = 3/(1/x1 + 1/x2 + 1/x3) from four translinear dividers, after Nonlinear Mean Analog Filters (Section 2, Table 1 and Fig. 2a). Three reciprocal dividers take in1 = in2 = Ir = 30 nA and in3 = xk, so each gives rk = Ir²/xk. Their outputs sink current and are wired straight to node c4 of a fourth divider, so S = r1 + r2 + r3 is summed there and no mirror sits in the S path. The fourth divider takes in1 = Ir and in2 = 3·Ir, and its output is H = 3·Ir²/S. Ir cancels out of H, and so does any error common to all its copies.
 
-The schematic is `cells/harmonic_mean3.spice`, which uses the divider's core and bias cells from `cells/translinear_divider.spice`. The layout is not drawn yet, so `signoff run signoff/hmean.toml` holds every row on the schematic.
+The schematic is `cells/harmonic_mean3.spice`, which uses the divider's core and bias cells from `cells/translinear_divider.spice`. The layout is built from it by `cells/harmonic_mean3.py` (Layout, below), and `signoff run signoff/hmean.toml` judges every row on the extracted layout.
 
 ## Circuit
 
@@ -157,6 +157,103 @@ The headroom at ss_cold and 3.0 V is set by the quiet rail. gq sits 0.225 V unde
 
 The bias current at 30 nA inputs is 0.89 to 0.90 uA: 0.27 uA through the reciprocal cores (I2, I3 and the lift feed of each), 0.21 uA through the fourth divider, 0.15 uA in Xrb's feeds and the NMOS reference, 0.12 uA in Xfb, 0.15 uA on vq for the PMOS reference and copies, 0.06 uA for the gq feed and its reference, and 0.03 uA into ibias (estimated branch by branch from the design currents; the bias bench gives the total).
 
+## Layout
+
+The layout is built from source by one recipe for each Magic cell, and every size is read from the schematic. `zamtranslinear.assembly` places the subcells of a cell in one row, left to right, with their pins on one line at the top. Every pin rises in met3, nets on two or more pins meet in met2 runs above all the cells, and the ports of the cell sit above those runs. vdd and vss never run in those jogs. They pass from each cell's last guard ring to the next cell's first ring in met1 (vdd) and met2 (vss), across the gap only, at a height where no signal wire, vss shield or ring landing lies within reach, and the vdd and vss pins stay on the pin line. The divider is built by the same routine.
+
+| Instance | Cell | Recipe | Size um |
+|---|---|---|---|
+| xa | bias_array | `cells/bias_array.py` | 177.2 by 130.4 |
+| xrb | translinear_bias3 | `cells/translinear_bias3.py` | 94.7 by 72.8 |
+| xr1, xr2, xr3 | translinear_core | `cells/translinear_core.py`, the divider's | 136.1 by 80.1 |
+| xf | translinear_divider_final | `cells/translinear_divider_final.py`, which places the next two | 356.9 by 90.6 |
+| xf.xcore | translinear_core_final | `cells/translinear_core_final.py`, the core's recipe on the fourth divider's schematic | 197.0 by 80.1 |
+| xf.xbias | translinear_bias_final | `cells/translinear_bias_final.py` | 156.9 by 84.0 |
+
+The three reciprocal dividers are three instances of one cell. The fourth divider's core is the same recipe with twelve fingers in each loop tub, so a change to the core's drawing reaches all four cores at once, while a change to the fourth divider's schematic reaches that cell alone. Node c4 joins the outputs of xr1 to xr3 and in3 of xf, so those four cells stand side by side and c4 runs in one met2 jog above them, away from every vdd and vq wire. vq never leaves the bias array.
+
+### Bias array
+
+The Ir copies are series stacks of identical units (four 0.5/20 NMOS units, three 1.5/20 PMOS units), and each group of stacks is one `MirrorArray` (`zamtranslinear/mirror.py`). Unit k of every stack sits in row k of a grid with one column for each stack and a dummy at both ends of every row. The columns of each row are a permutation chosen by `patterns.stack_grid`, so that the centroid of every stack, reference and copies alike, lies at the centre of the array. For the four-unit NMOS stacks rows 0 and 1 take column i and rows 2 and 3 take column N-1-i. For the three-unit PMOS stacks the rows take column i, i shifted by (N-1)/2, and 3(N-1)/2 minus both, which is a permutation for an odd count. The series nodes are wired between the rows in met1 and met2, every gate of a row is one poly sheet, and the dummies have gate, drain and source on the body net.
+
+| Array | Stacks | Rows by columns, dummies included | Box um |
+|---|---|---|---|
+| NCOPY | MNR (reference, centre column), MN1, MN2, MN3, MN4A, MN4B, MN4C | 4 by 9 | 18.7 by 106.2 |
+| PCOPY | MQD (reference, centre column), MQO1 to MQO4, in one n-well on vq | 3 by 7 | 23.7 by 77.9 |
+
+The rest of the array is drawn in columns as in the divider: the gq feed mirror on vdd, the diode stack MG1 to MG3, the followers MQ, CQ in a column of its own, and CQD on vq beside PCOPY. CQ stands alone because its two 20 um units side by side leave their middle over 15 um from the nearest p+ tap (LU.2) once another device sits between them and the ring.
+
+### Supply rejection in the layout
+
+- No signal node runs beside a vdd strap. vdd reaches the cells only along their guard rings and across the gaps between them, and the supply pins stay below the signal jogs.
+- Every signal wire that crosses an n-well ring has a vss met1 shield under it. The track of d3, which climbs over the loop's p+ ring, is drawn beside the n-well band and not over it, so it needs no shield.
+- Only PCOPY and CQD sit on vq. The gq reference and each core's cb capacitor are decoupled on their own nets (CQ, and CB in every core).
+- Node c4 is one met2 jog above the cores, between other signal jogs.
+
+### Tubs
+
+The recipe writes each tub's deep n-well area and perimeter to build/tubs/harmonic_mean3.txt, which the dc-type benches read for the junction diodes. It replaces the estimates of the schematic stage. The reciprocal tubs are the divider's (442.02 um², 85.58 um). The fourth divider's loop tubs are 34.15 by 25.36 um (866.04 um², 119.02 um), 35 % smaller than the estimate from gate area, because the ring and the strip ends do not grow with the finger count. Its replica tub on vr is 654.03 um².
+
+### Checks
+
+| Figure | Value | Run |
+|---|---|---|
+| Magic full rules and the kit's KLayout deck | no error | `signoff run signoff/hmean.toml` |
+| LVS (Magic extraction, netgen) | match | same run |
+| ring check | 28 transistor groups, every one inside its rings | `make ringcheck-hmean` |
+| bounding box of harmonic_mean3 | 1,052.2 by 151.4 um, 159,255 um² | `signoff run signoff/hmean.toml` |
+
+### Area
+
+The area is 6.4 times the 25,000 um² stretch row, and the row stays open in signoff/pending. The cells themselves take 95,029 um². The rest is the row's uneven height (the NCOPY column is 130 um tall, the cores 80 um) and the gaps between cells. Each periphery column pays about 13 um of width for its met3 channel and its own double guard ring, and every loop pays the deep n-well spacings.
+
+| Attempt | Arrangement | Area um² |
+|---|---|---|
+| 1 | six cells in one row, each periphery column in its own double guard ring, CQ in a column with MQ | DRC fails (LU.2 in CQ) |
+| 2 | as 1, with CQ in a column of its own | 159,255 |
+
+Stacking the cells in two rows (xa, xrb, xr1, xr2 over xr3, xf) would bring the box to about 135,000 um² by our estimate from the cell sizes (553 um wide, 245 um tall with the jogs), and packing all cores inside one double guard ring, as the plan suggests, would save the per-column rings and channels. Neither is built, and neither comes near 25,000 um².
+
+## Results after extraction
+
+From `signoff run signoff/hmean.toml` on the layout of the commit that adds this section. Settling is the worst of the four edges.
+
+| Corner | error_pct | ripple_pct | vq ripple mV | cb ripple mV | settle_us | shift_pct | idd_ua | vx_min_v | vout_min_v | ibias_v_max | startup_us |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | -0.75 to +1.08 | 1.41 | 5.45 | 1.38 | 19.27 | 0.003 | 0.902 | 0.655 | 1.013 | 1.37 | 346.9 |
+| ss_cold | -0.80 to +0.92 | 2.55 | 8.01 | 1.36 | 16.45 | 0.002 | 0.894 | 0.806 | 0.941 | 1.80 | 441.5 |
+| ss_hot | -1.69 to +1.43 | 2.29 | 5.85 | 1.37 | 18.62 | 0.159 | 0.897 | 0.572 | 1.081 | 1.18 | 344.0 |
+| ff_cold | -0.77 to +0.97 | 1.32 | 5.01 | 1.41 | 16.81 | 0.0005 | 0.903 | 0.754 | 0.941 | 1.63 | 393.1 |
+| ff_hot | -1.44 to +1.74 | 1.00 | 5.04 | 1.44 | 19.59 | 0.148 | 0.903 | 0.518 | 1.071 | 1.06 | 296.9 |
+
+The mismatch rows read 2.38, 2.38 and 2.39 % at 30, 5 and 100 nA over signoff's 30 samples at tt, against 1.91 % on the schematic, and the lowest tub node sits at 0.187 V (ss_cold). Every row is met but three, which stay in signoff/pending:
+
+- Ripple misses at ss_cold (2.55 %) and ss_hot (2.29 %). It is lower than on the schematic at every corner but ss_cold, and the cb ripple rose from 0.9 to 1.4 mV. We have not traced the extracted couplings yet. The schematic study below removes the causes that review U1 found.
+- Settling misses at every corner and edge, 11.0 to 19.6 us, against 11.5 to 13.7 us on the schematic. The extracted netlist carries the tub and wiring capacitance that the schematic lacks, as U2 foresaw.
+- Start-up misses at four corners, 297 to 442 us.
+
+## Schematic study of the three misses
+
+A study at schematic level after the layout landed (whole `signoff run signoff/hmean.toml` runs in a scratch copy, schematic rows) found fixes for ripple and start-up. None is in the schematic yet, because the first needs a layout change and both need the review that an architecture change gets.
+
+| Row | Before | After | Change |
+|---|---|---|---|
+| ripple % | 2.00 to 3.55 | 0.38 to 0.47 | drains of MC2 and MC3 of every core on a rail of their own (a native follower from gq for the reciprocal cores, one from a decoupled y2 for the fourth); MPCA and MPCB removed, because at ss_cold they sat in triode and coupled pc into y2 and cb4 |
+| start-up us | 285 to 412 | 128 to 152 | a kick on cb, lifted by a PMOS capacitor from vdd during the ramp, released by an NMOS gated from vn; one unit of the gq capacitor removed |
+| settling us | 11.5 to 13.7 | 11.5 to 13.6 | none found: RD from 3 to 15 segments and CD from 2 to 8 units gave nothing better, and a lift feed three times as large gave 10.2 to 10.6 us at two corners for about 60 nA more bias |
+
+Moving the cascode drains alone took ss_cold from 3.55 to 1.86 %, and without the capacitor on y2 the figure was 1.04 %. The core's vdd port is also its guard rings' n-well, so the rail needs a port of its own on translinear_core before it can be drawn, which changes the divider's schematic and layout too. In the same study the mc bench stopped on an ngspice error in one sample (an out-of-range power during gmin stepping in an RD segment), so the mismatch rows read "not measured" there, and 2.14 % over the 30 samples by our own count. The slow mode of the settling is an underdamped ring after the downward S step with a period of 12 to 16 us, which we take to be the fourth divider's lift loop (MLS with the CG capacitors) rather than node b4.
+
+## Planted faults
+
+| Fault | Patch | Must fail | Result |
+|---|---|---|---|
+| double_width | W of M1 doubled in translinear_core_final only | spec:error | caught |
+| body_to_ground | M2's tap ring strapped to vss in the core's recipe, which draws all four cores | lvs | caught |
+| ring_removed | the loop's double guard ring left out of the core's recipe, the only ring round each loop | the ring check (`make ringcheck-hmean`), with its own message | caught |
+
+Each fault rebuilds the filter alone (`make benches-hmean` or its GDS), and the divider's faults rebuild the divider alone. With M1 doubled in the divider's core, the filter's recipe first found no room for a vdd link beside the loop ring of the next core, because the track of d3 had a vss shield along the whole n-well band. The track now runs beside the band, and the filter builds with either core.
+
 ## Results at schematic level
 
 From `signoff run signoff/hmean.toml`, which holds each row on the schematic while the layout is missing. Settling is the worst of the four edges (all three inputs 30 to 60 nA and back, then x1 alone).
@@ -205,13 +302,14 @@ The mirrors double the settling time, add 1.2 % of mismatch and a gain error of 
 
 ## Open points
 
-- Settling (11.5 to 13.7 us), ripple (2.00 to 3.55 %) and start-up (285 to 412 us) miss their rows at schematic level.
-- With unequal inputs the mismatch is higher: 2.94 % over 200 samples at x = (5, 100, 100) nA, against 2.23 % at 30 nA (review U7). No row checks it.
-- A full-range step of all inputs from 5 to 100 nA takes the output first to near zero and then to about twice its final value, settling in 15.4 us up and 31.8 us down (review U8). The supply current rises with S to 1.23 to 1.25 uA at x = 5 nA (U9). Both go to the datasheet.
+- After extraction, settling (11.0 to 19.6 us), ripple (2.55 % at ss_cold, 2.29 % at ss_hot) and start-up (297 to 442 us) miss their rows. The schematic study above has fixes for ripple and start-up that wait for a port of their own on the core and a fresh review. Settling has no fix yet.
+- The extracted ripple has not been traced to its couplings, as was done for the divider.
+- With unequal inputs the mismatch is higher: 2.94 % over 200 samples at x = (5, 100, 100) nA on the schematic, against 2.23 % at 30 nA (review U7). No row checks it.
+- A full-range step of all inputs from 5 to 100 nA takes the output first to near zero and then to about twice its final value, settling in 15.4 us up and 31.8 us down on the schematic (review U8). The supply current rises with S to 1.23 to 1.25 uA at x = 5 nA (U9). The datasheet generator does not print either yet.
 - The PMOS copy into b4 keeps 0.32 V at the hot corners, under the 0.40 V its stack wants, and the reciprocal output cascodes leave saturation at ff_hot with x = 5 nA.
 - The bias current is 0.90 uA against 1 uA, so a faster fourth loop cannot simply take more current.
-- Series stacks of units and the repeated cores are not yet handled by the layout recipes.
-- The benches add each tub's junction on the nets of `cells/harmonic_mean3.tubs`, with the fourth divider's tubs taken in proportion to gate area until the layout gives their sizes.
+- The NMOS stack array relies on the column's guard ring for its substrate taps. Magic's LU.2 check passes at its 18.7 um width and would fail beyond about 27 um (13 stacks of 0.5 um), which the primitive does not check.
+- The area is 6.4 times the stretch row.
 
 ## Rules from the second review
 
