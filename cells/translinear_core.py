@@ -28,6 +28,7 @@ def make(name=None, schematic=None, columns_of=None):
 
     # LOOP TUBS
     pattern = loop_2x2()
+    devices.check_placement([list(pattern)] + list(columns_of or COLUMNS))
     tubs = {name: devices[name].primitive for name in pattern}
     for name, tub in tubs.items():
         if not isinstance(tub, IsolatedNfet):

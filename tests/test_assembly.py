@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from zamtranslinear.assembly import assemble, load_recipe
+from zamtranslinear.assembly import assemble, column_cell, load_recipe
 from zamtranslinear.cell import RoutingError
 
 CELLS = Path(__file__).resolve().parent.parent / "cells"
@@ -160,3 +160,21 @@ def test_core_has_no_long_shield(divider_parts):
     # d3 rides the loop's p+ ring beside the n-well band; a shield along the band would leave a neighbour's vdd
     # link no room on that side
     assert max(rect.height for rect in divider_parts["xcore"].shields) < 5.0
+
+
+# PLACEMENT CHECK
+
+@pytest.mark.parametrize("columns, message", [
+    ([["MR1", "MB", "MR2"], ["MPD", "MPE", "MPO", "MPC", "CP", "CPC"]], "MN not placed"),
+    ([["MR1", "MB", "MR2", "MN", "MB"], ["MPD", "MPE", "MPO", "MPC", "CP", "CPC"]], "MB placed twice"),
+    ([["MR1", "MB", "MR2", "MN", "MX"], ["MPD", "MPE", "MPO", "MPC", "CP", "CPC"]], "MX not in the schematic"),
+])
+def test_column_cell_draws_every_device_once(columns, message):
+    with pytest.raises(ValueError, match=message):
+        column_cell(DIVIDER, "translinear_bias", columns, ["cb", "vr", "ib"])
+
+
+def test_core_recipe_draws_every_device_once():
+    recipe = load_recipe(CELLS, "translinear_core")
+    with pytest.raises(ValueError, match="translinear_core: CD not placed"):
+        recipe.make(columns_of=[["MC4", "MC3", "MC2", "MLS", "CG"], ["MLF", "CB", "CR"], ["RD"]])

@@ -189,6 +189,7 @@ def build(built, build_dir, name):
 def column_cell(schematic, name, columns_of, pins, **options):
     """A cell of device columns in one row, each inside its own double guard ring."""
     devices = CellDevices(schematic, name, **options)
+    devices.check_placement(columns_of)
     cell = CellRecipe(name, devices.subckt.ports)
     height = max(sum(devices[device].size()[1] for device in names) + DEVICE_GAP * (len(names) - 1)
                  for names in columns_of)

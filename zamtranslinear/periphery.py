@@ -237,6 +237,16 @@ class CellDevices:
     def __getitem__(self, name):
         return self.devices[name]
 
+    def check_placement(self, names):
+        """Every device of the schematic is drawn exactly once."""
+        names = [name for group in names for name in group]
+        twice = sorted({name for name in names if names.count(name) > 1})
+        missing = sorted(set(self.devices) - set(names))
+        unknown = sorted(set(names) - set(self.devices))
+        for what, found in (("placed twice", twice), ("not placed", missing), ("not in the schematic", unknown)):
+            if found:
+                raise ValueError(f"{self.subckt.name}: {', '.join(found)} {what}")
+
 
 class Columns:
     """Columns placed left to right from a starting outline, top-aligned at top."""

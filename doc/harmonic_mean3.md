@@ -242,7 +242,9 @@ A study at schematic level after the layout landed (whole `signoff run signoff/h
 | start-up us | 285 to 412 | 128 to 152 | a kick on cb, lifted by a PMOS capacitor from vdd during the ramp, released by an NMOS gated from vn; one unit of the gq capacitor removed |
 | settling us | 11.5 to 13.7 | 11.5 to 13.6 | none found: RD from 3 to 15 segments and CD from 2 to 8 units gave nothing better, and a lift feed three times as large gave 10.2 to 10.6 us at two corners for about 60 nA more bias |
 
-Moving the cascode drains alone took ss_cold from 3.55 to 1.86 %, and without the capacitor on y2 the figure was 1.04 %. The core's vdd port is also its guard rings' n-well, so the rail needs a port of its own on translinear_core before it can be drawn, which changes the divider's schematic and layout too. In the same study the mc bench stopped on an ngspice error in one sample (an out-of-range power during gmin stepping in an RD segment), so the mismatch rows read "not measured" there, and 2.14 % over the 30 samples by our own count. The slow mode of the settling is an underdamped ring after the downward S step with a period of 12 to 16 us, which we take to be the fourth divider's lift loop (MLS with the CG capacitors) rather than node b4.
+Moving the cascode drains alone took ss_cold from 3.55 to 1.86 %, and without the capacitor on y2 the figure was 1.04 %. The core's vdd port is also its guard rings' n-well, so the rail needs a port of its own on translinear_core before it can be drawn, which changes the divider's schematic and layout too. In the same study the mc bench stopped on an ngspice error in one sample (an out-of-range power during gmin stepping in an RD segment), so the mismatch rows read "not measured" there, and 2.14 % over the 30 samples by our own count. The start-up part alone was then built into the layout in a scratch copy (the kick devices in translinear_bias3, one CQ unit) and run whole after extraction. Start-up met its row at every corner, 108.7 to 175.9 us, but the ripple rose to 3.15 % at ss_cold and 2.79 % at ss_hot. With the second CQ unit put back and the kick kept, the psr bench read 2.50 % and 2.27 %, the same as without the kick, so halving the gq capacitor is what costs the ripple. The kick with both CQ units has not been run for start-up after extraction, and it waits for the review that a start-up circuit needs.
+
+The slow mode of the settling is an underdamped ring after the downward S step with a period of 12 to 16 us, which we take to be the fourth divider's lift loop (MLS with the CG capacitors) rather than node b4.
 
 ## Planted faults
 
