@@ -7,14 +7,14 @@ NAME = "bias_array"
 SCHEMATIC = Path(__file__).with_name("harmonic_mean3.spice")
 ARRAYS = {"NCOPY": ["MNR", "MN1", "MN2", "MN3", "MN4A", "MN4B", "MN4C"],
           "PCOPY": ["MQD", "MQO1", "MQO2", "MQO3", "MQO4"]}
-# CQ stands alone, because its two 20 um units side by side leave their middle over 15 um from the guard ring's
-# p+ tap (LU.2) once another device sits between them and the ring.
+# CQ stands alone, because a 20 um unit leaves its middle over 15 um from the guard ring's p+ tap (LU.2) once
+# another device sits between it and the ring.
 COLUMNS = [["NCOPY", "MNG", "MNQ"],
-           ["MG1", "MG2", "MG3", "MQ"],
+           ["MG1", "MG2", "MG3", "MQ", "MQC"],
            ["CQ"],
            ["MGD", "MGE", "MGO", "CG", "CGC"],
            ["PCOPY", "CQD"]]
-PINS = ["vn", "vf", "p1", "p2", "p3", "p4", "n1", "n2", "n3", "n4", "vq"]
+PINS = ["vn", "vf", "p1", "p2", "p3", "p4", "n1", "n2", "n3", "n4", "vq", "vc"]
 
 
 def make():

@@ -14,8 +14,8 @@ NAME = "harmonic_mean3"
 HERE = Path(__file__).parent
 SCHEMATIC = HERE / "harmonic_mean3.spice"
 # Node c4 joins the reciprocal outputs to in3 of the fourth divider, so those cores stand beside it.
-SUBCELLS = {"xa": "bias_array", "xrb": "translinear_bias3", "xr1": "translinear_core",
-            "xr2": "translinear_core", "xr3": "translinear_core", "xf": "translinear_divider_final"}
+SUBCELLS = {"xa": "bias_array", "xrb": "translinear_bias3", "xr1": "translinear_core_rail",
+            "xr2": "translinear_core_rail", "xr3": "translinear_core_rail", "xf": "translinear_divider_final"}
 
 
 def make():

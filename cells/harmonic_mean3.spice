@@ -1,6 +1,67 @@
+* reciprocal core: the divider's core with the drains of MC2 and MC3 on a rail of their own
+
+.subckt translinear_core_rail in1 in2 in3 out cb vr ib vc vdd vss
+
+* LOOP
+XM1_1 in1 in2 vl vl sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1.8 nf=1
+XM1_2 in1 in2 vl vl sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1.8 nf=1
+XM1_3 in1 in2 vl vl sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1.8 nf=1
+XM1_4 in1 in2 vl vl sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1.8 nf=1
+XM2_1 d2 in1 in2 in2 sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1.8 nf=1
+XM2_2 d2 in1 in2 in2 sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1.8 nf=1
+XM2_3 d2 in1 in2 in2 sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1.8 nf=1
+XM2_4 d2 in1 in2 in2 sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1.8 nf=1
+XM3_1 d3 in1 in3 in3 sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1.8 nf=1
+XM3_2 d3 in1 in3 in3 sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1.8 nf=1
+XM3_3 d3 in1 in3 in3 sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1.8 nf=1
+XM3_4 d3 in1 in3 in3 sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1.8 nf=1
+XM4_1 d4 in3 vl vl sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1.8 nf=1
+XM4_2 d4 in3 vl vl sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1.8 nf=1
+XM4_3 d4 in3 vl vl sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1.8 nf=1
+XM4_4 d4 in3 vl vl sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1.8 nf=1
+
+* CASCODES
+XMC2_1 vc cb d2 vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 nf=1
+XMC3_1 vc cb d3 vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 nf=1
+XMC4_1 out vr d4 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.9 nf=1
+
+* LIFT
+XMLF_1 ib vr vl vss sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1.8 nf=1
+XMLF_2 ib vr vl vss sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1.8 nf=1
+XMLF_3 ib vr vl vss sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1.8 nf=1
+XMLF_4 ib vr vl vss sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1.8 nf=1
+XMLS_1 vl ib vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 nf=1
+XCG_1 vl ib vl vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 nf=1
+XCG_2 vl ib vl vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 nf=1
+XCG_3 vl ib vl vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 nf=1
+XCG_4 vl ib vl vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 nf=1
+
+* DECOUPLING
+XCB_1 vss cb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=20 nf=1
+XCR_1 vss vr vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10 nf=1
+XCR_2 vss vr vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10 nf=1
+
+* DAMPING
+XRD_1 in1 rd1 vss sky130_fd_pr__res_xhigh_po_0p35 l=40
+XRD_2 rd1 rd2 vss sky130_fd_pr__res_xhigh_po_0p35 l=40
+XRD_3 rd2 rd3 vss sky130_fd_pr__res_xhigh_po_0p35 l=40
+XRD_4 rd3 rd4 vss sky130_fd_pr__res_xhigh_po_0p35 l=40
+XRD_5 rd4 rd5 vss sky130_fd_pr__res_xhigh_po_0p35 l=40
+XRD_6 rd5 rd6 vss sky130_fd_pr__res_xhigh_po_0p35 l=40
+XRD_7 rd6 rd7 vss sky130_fd_pr__res_xhigh_po_0p35 l=40
+XRD_8 rd7 rd8 vss sky130_fd_pr__res_xhigh_po_0p35 l=40
+XRD_9 rd8 rd9 vss sky130_fd_pr__res_xhigh_po_0p35 l=40
+XRD_10 rd9 rd10 vss sky130_fd_pr__res_xhigh_po_0p35 l=40
+XRD_11 rd10 rd11 vss sky130_fd_pr__res_xhigh_po_0p35 l=40
+XRD_12 rd11 bd vss sky130_fd_pr__res_xhigh_po_0p35 l=40
+XCD_1 vss bd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=6 nf=1
+XCD_2 vss bd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=6 nf=1
+
+.ends translinear_core_rail
+
 * fourth divider core: the divider's core with twelve units in each loop device
 
-.subckt translinear_core_final in1 in2 in3 out cb vr ib vdd vss
+.subckt translinear_core_final in1 in2 in3 out cb vr ib vc vdd vss
 
 * LOOP
 XM1_1 in1 in2 vl vl sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1.8 nf=1
@@ -53,8 +114,8 @@ XM4_11 d4 in3 vl vl sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1.8 nf=1
 XM4_12 d4 in3 vl vl sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1.8 nf=1
 
 * CASCODES
-XMC2_1 vdd cb d2 vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 nf=1
-XMC3_1 vdd cb d3 vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 nf=1
+XMC2_1 vc cb d2 vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 nf=1
+XMC3_1 vc cb d3 vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 nf=1
 XMC4_1 out vr d4 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.9 nf=1
 
 * LIFT
@@ -116,20 +177,25 @@ XCP_1 vdd pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 nf=1
 XCP_2 vdd pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 nf=1
 XCPC_1 vdd pc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 nf=1
 
+* START-UP
+* The kick node follows vdd up through XCK and pulls cb up until vn is up, then XMKR holds it at vss.
+XCK_1 vdd kick vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 nf=1
+XMKR_1 kick vr vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 nf=1
+XMKU_1 vdd kick cb vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 nf=1
+
 .ends translinear_bias3
 
 * replica and lift reference of the fourth divider
 
-.subckt translinear_bias_final cb vr ib vn vdd vss
+.subckt translinear_bias_final cb vr ib vn vc vdd vss
 
 * CURRENTS
 XMN_1 pc vn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=10 nf=1
 XMPD_1 pd pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1
 XMPE_1 pc pc pd pd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1
-XMPOA_1 pxa pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1
-XMPCA_1 y2 pc pxa pxa sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1
-XMPOB_1 pxb pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1
-XMPCB_1 cb pc pxb pxb sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1
+* y2 and cb sit only 0.6 V under vdd at ss_cold, where a cascode falls into triode and couples pc into them.
+XMPOA_1 y2 pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1
+XMPOB_1 cb pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1
 XMPOC_1 pxc pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1
 XMPCC_1 ib pc pxc pxc sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1
 XCP_1 vdd pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 nf=1
@@ -140,12 +206,21 @@ XCPC_1 vdd pc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 nf=1
 * vr sits at VGS(MA) + VGS(MBD) - VGS(MF), a gate-source voltage plus a PTAT difference.
 XMA_1 y1 y1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 nf=1
 XMBD_1 y2 y2 y1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 nf=1
-XMF_1 vdd y2 vr vss sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1.8 nf=1
-XMF_2 vdd y2 vr vss sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1.8 nf=1
-XMF_3 vdd y2 vr vss sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1.8 nf=1
-XMF_4 vdd y2 vr vss sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1.8 nf=1
+XMF_1 vc y2 vr vss sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1.8 nf=1
+XMF_2 vc y2 vr vss sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1.8 nf=1
+XMF_3 vc y2 vr vss sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1.8 nf=1
+XMF_4 vc y2 vr vss sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1.8 nf=1
 XMK_1 vr vn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=10 nf=1
 XMK_2 vr vn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=10 nf=1
+XCY_1 vss y2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=20 nf=1
+
+* CASCODE RAIL
+* MF and the core's MC2 and MC3 draw from vc, a follower of the decoupled y2, so that no drain of theirs is on vdd.
+XMH_1 vdd y2 vc vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 nf=1
+XMH_2 vdd y2 vc vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 nf=1
+XMH_3 vdd y2 vc vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 nf=1
+XMH_4 vdd y2 vc vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 nf=1
+
 * REPLICA
 XMB_1 cb cb r1 vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 nf=1
 XMR1_1 r1 r1 vr vr sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1.8 nf=1
@@ -161,13 +236,13 @@ XMR1_8 r1 r1 vr vr sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1.8 nf=1
 * fourth divider, H = Ir·3Ir/S, with its own lift and replica
 
 .subckt translinear_divider_final in1 in2 in3 vn out vdd vss
-Xcore in1 in2 in3 out cb vr ib vdd vss translinear_core_final
-Xbias cb vr ib vn vdd vss translinear_bias_final
+Xcore in1 in2 in3 out cb vr ib vc vdd vss translinear_core_final
+Xbias cb vr ib vn vc vdd vss translinear_bias_final
 .ends translinear_divider_final
 
 * Ir copies and the quiet rail
 
-.subckt bias_array vn vf p1 p2 p3 p4 n1 n2 n3 n4 vq vdd vss
+.subckt bias_array vn vf p1 p2 p3 p4 n1 n2 n3 n4 vq vc vdd vss
 
 * NMOS REFERENCE
 * Copies run in strong inversion, where a given threshold mismatch moves the current least. The
@@ -224,9 +299,10 @@ XMG3_2 gq gq g2 vss sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1.8 nf=1
 XMG3_3 gq gq g2 vss sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1.8 nf=1
 XMG3_4 gq gq g2 vss sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1.8 nf=1
 XCQ_1 vss gq vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=20 nf=1
-XCQ_2 vss gq vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=20 nf=1
 XMQ_1 vdd gq vq vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 nf=1
 XMQ_2 vdd gq vq vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 nf=1
+XMQC_1 vdd gq vc vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 nf=1
+XMQC_2 vdd gq vc vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 nf=1
 
 * PMOS COPIES ON VQ
 XMNQ_1 pdq vn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=10 nf=1
@@ -251,10 +327,10 @@ XCQD_1 vq pdq vq vq sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 nf=1
 * harmonic-mean filter, H = 3/(1/x1 + 1/x2 + 1/x3)
 
 .subckt harmonic_mean3 x1 x2 x3 ibias out vdd vss
-Xr1 b1 a1 x1 c4 ibias vn ib1 vdd vss translinear_core
-Xr2 b2 a2 x2 c4 ibias vn ib2 vdd vss translinear_core
-Xr3 b3 a3 x3 c4 ibias vn ib3 vdd vss translinear_core
+Xr1 b1 a1 x1 c4 ibias vn ib1 vc vdd vss translinear_core_rail
+Xr2 b2 a2 x2 c4 ibias vn ib2 vc vdd vss translinear_core_rail
+Xr3 b3 a3 x3 c4 ibias vn ib3 vc vdd vss translinear_core_rail
 Xrb ibias vn ib1 ib2 ib3 vf vdd vss translinear_bias3
 Xf b4 a4 c4 vn out vdd vss translinear_divider_final
-Xa vn vf b1 b2 b3 b4 a1 a2 a3 a4 vq vdd vss bias_array
+Xa vn vf b1 b2 b3 b4 a1 a2 a3 a4 vq vc vdd vss bias_array
 .ends harmonic_mean3

@@ -5,9 +5,9 @@ from zamtranslinear.assembly import column_cell
 
 NAME = "translinear_bias3"
 SCHEMATIC = Path(__file__).with_name("harmonic_mean3.spice")
-COLUMNS = [["MR1", "MB", "MR2", "MN"],
+COLUMNS = [["MR1", "MB", "MR2", "MN", "MKR", "MKU"],
            ["MPD", "MPE", "MPO1", "MPC1", "MPO2", "MPC2"],
-           ["MPO3", "MPC3", "MPOF", "MPCF", "CP", "CPC"]]
+           ["MPO3", "MPC3", "MPOF", "MPCF", "CP", "CPC", "CK"]]
 PINS = ["cb", "vr", "ib1", "ib2", "ib3", "vf"]
 
 

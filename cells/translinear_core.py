@@ -15,7 +15,6 @@ LOOP_TRACKS = ["in3", "in1", "in2", "vl"]      # central channel, left to right
 COLUMNS = [["MC4", "MC3", "MC2", "MLS", "CG"],
            ["MLF", "CB", "CR"],
            ["RD", "CD"]]
-PINS = ["in1", "in2", "in3", "out", "cb", "vr", "ib"]
 TAP = r.LICON + 2 * r.DIFF_ENCLOSE_LICON
 
 
@@ -97,6 +96,7 @@ def make(name=None, schematic=None, columns_of=None):
     cell.stub_m2("d4", drain("M4"), "right", periphery["d4"])
 
     columns.join_rings()
-    columns.pin_y = columns.finish(PINS, core.x1 + 4.0)
+    pins = [port.lower() for port in devices.subckt.ports if port.lower() not in ("vdd", "vss")]
+    columns.pin_y = columns.finish(pins, core.x1 + 4.0)
     return from_columns(cell, columns)
 

@@ -105,14 +105,14 @@ def loads(script):
 
 def test_filter_draws_each_cell_once_before_its_parent(filter_built):
     order = loads(filter_built.script())
-    assert order == ["bias_array", "translinear_bias3", "translinear_core", "translinear_core_final",
+    assert order == ["bias_array", "translinear_bias3", "translinear_core_rail", "translinear_core_final",
                      "translinear_bias_final", "translinear_divider_final", "harmonic_mean3"]
 
 
 def test_filter_places_every_instance_of_the_schematic(filter_built):
     places = [(op[1], op[2]) for op in filter_built.cell.layout.operations if op[0] == "use"]
-    assert places == [("bias_array", "xa"), ("translinear_bias3", "xrb"), ("translinear_core", "xr1"),
-                      ("translinear_core", "xr2"), ("translinear_core", "xr3"),
+    assert places == [("bias_array", "xa"), ("translinear_bias3", "xrb"), ("translinear_core_rail", "xr1"),
+                      ("translinear_core_rail", "xr2"), ("translinear_core_rail", "xr3"),
                       ("translinear_divider_final", "xf")]
 
 

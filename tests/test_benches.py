@@ -401,7 +401,7 @@ def test_block_table():
     assert divider.top == "translinear_divider"
     assert divider.nodes == ("in1", "in2", "in3", "ibias", "out", "vdd", "0")
     assert hmean.templates == benches.TEMPLATES / "hmean"
-    assert [path.name for path in hmean.schematics] == ["harmonic_mean3.spice", "translinear_divider.spice"]
+    assert [path.name for path in hmean.schematics] == ["harmonic_mean3.spice"]
     assert hmean.top == "harmonic_mean3"
     assert hmean.nodes == ("x1", "x2", "x3", "ibias", "out", "vdd", "0")
 
@@ -478,11 +478,10 @@ def test_hmean_net_maps_across_both_files(net, node):
 
 
 @pytest.mark.parametrize("schematic, message", [
-    ([benches.CELLS / "harmonic_mean3.spice"], "no subckt named 'translinear_core'"),
     ([benches.CELLS / "translinear_divider.spice"], "no subckt named 'harmonic_mean3'"),
     ([benches.CELLS / "harmonic_mean3.spice", benches.CELLS / "harmonic_mean3.spice"], "is also defined in"),
 ])
-def test_hmean_needs_both_files(schematic, message):
+def test_hmean_needs_its_own_file_once(schematic, message):
     with pytest.raises(benches.TubError, match=re.escape(message)):
         benches.bench_node("xr1.vl", schematic, block=benches.HMEAN)
 

@@ -1,15 +1,18 @@
+import dataclasses
 import math
 import os
+import re
 from pathlib import Path
 
 import numpy
 import pytest
 
 from zamtranslinear import benches
-from zamtranslinear.crossings import (CrossingError, agree, agree_settles, body, coefficients, conditions,
-                                      header, main, parse_figures, printed, rd_factor, scale_rd, settle_limit,
-                                      settles, sheet_resistance, signoff_point_error, signoff_settles, simulate,
-                                      startup, step_body, step_table, table, temperature_factor, worst)
+from zamtranslinear.crossings import (HMEAN, CrossingError, agree, agree_settles, body, coefficients, conditions,
+                                      edge_names, flat_names, header, main, parse_figures, printed, rd_factor,
+                                      rd_segments, same_tubs, scale_rd, settle_limit, settles, sheet_resistance,
+                                      signoff_point_error, signoff_settles, simulate, startup, step_body, step_table,
+                                      table, temperature_factor, worst)
 
 CASES = Path(__file__).parent / "cases"
 
@@ -238,12 +241,12 @@ US = 1e-6
 NA = 1e-9
 
 
-def single_pole(path, tau):
+def single_pole(path, tau, block=benches.DIVIDER):
     """A waveform that follows each edge's ideal output with one pole, written as ngspice's wrdata does."""
-    time = numpy.linspace(0, benches.step_stop_us() * US, benches.step_stop_us() * 100 + 1)
+    time = numpy.linspace(0, benches.step_stop_us(block) * US, benches.step_stop_us(block) * 100 + 1)
     value = numpy.full_like(time, benches.I3_NA * NA)
-    for edge in benches.step_edges():
-        level = benches.ideal_out_na(edge["after"]) * NA
+    for edge in benches.step_edges(block):
+        level = block.ideal(edge["after"]) * NA
         after = time >= edge["time_us"] * US
         start = numpy.interp(edge["time_us"] * US, time, value)
         value[after] = level + (start - level) * numpy.exp(-(time[after] - edge["time_us"] * US) / tau)
@@ -508,3 +511,212 @@ def test_scaled_segment_in_ngspice(tmp_path):
     assert segment_ohm(tmp_path / "cold", -40, 1) == pytest.approx(294.8e3, rel=1e-3)
     assert segment_ohm(tmp_path / "hot", 85, 1) == pytest.approx(294.8e3, rel=1e-3)
     assert segment_ohm(tmp_path / "scaled", 85, factor) == pytest.approx(294.8e3 * factor, rel=0.01)
+
+
+# FILTER
+
+HMEAN_LOG = """Circuit: * crossing ff_cold_3v0
+Doing analysis at TEMP = -40.000000 and TNOM = 27.000000
+error_pct = -0.843127
+vx_min_v = 0.79418
+ibias_v_max = 1.62744
+tub_min_v = 0.31266
+Note: Simulation executed from .control section
+"""
+
+
+def test_filter_reads_its_figures():
+    assert parse_figures(HMEAN_LOG, HMEAN.figures) == {"error_pct": -0.843127, "vx_min_v": 0.79418}
+
+
+@pytest.mark.parametrize("old, new", [("vx_min_v = 0.79418\n", ""), ("vx_min_v = 0.79418", "vx_min_v = 0.79.418"),
+                                      ("error_pct = -0.843127", "error_pct = nan"),
+                                      ("error_pct = -0.843127", "error_pct = -0.84\nerror_pct = -0.85")])
+def test_filter_without_a_clean_figure_fails(old, new):
+    with pytest.raises(CrossingError):
+        parse_figures(HMEAN_LOG.replace(old, new), HMEAN.figures)
+
+
+def test_filter_point_by_position():
+    points = benches.values(benches.HMEAN)["points"]
+    assert len(points) == 27
+    values = [index / 100 for index in range(len(points))]
+    text = "".join(f"error_pct = {value}\n" for value in values)
+    assert signoff_point_error(text, points, HMEAN.point) == values[points.index((30, 30, 30))] == 0.13
+    assert signoff_point_error("".join(f"error_pct = {value}\n" for value in reversed(values)), points,
+                               HMEAN.point) == 0.13
+    with pytest.raises(CrossingError, match="expected 27"):
+        signoff_point_error(text + "error_pct = 1.0\n", points, HMEAN.point)
+
+
+def test_filter_body_runs_one_point():
+    text = body(CASES / "tubs_hmean.txt", HMEAN)
+    assert text.count("alterparam x1=") == 1
+    assert "alterparam x1=30n\nalterparam x2=30n\nalterparam x3=30n" in text
+    assert text.count('echo "error_pct = ') == 1
+    assert 'echo "vx_min_v = $&lowest_x"' in text
+    assert "Xdut x1 x2 x3 ibias out vdd 0 harmonic_mean3" in text
+    assert len(re.findall(r"^Xtub\d+ 0 ", text, re.M)) == 6
+    assert "bench of harmonic_mean3" not in text
+
+
+def test_filter_body_names_inner_nets_as_the_flat_netlist():
+    text = body(CASES / "tubs_hmean.txt", HMEAN)
+    assert "Xtub1 0 xdut.xr1_vl " in text
+    assert "Xtub5 0 xdut.xf_xcore_vl " in text
+    assert "if v(xdut.xf_xcore_vl) < const.lowest_tub" in text
+    assert "Xtub3 0 x2 " in text and "Xtub4 0 xdut.vn " in text
+    assert not re.search(r"xdut\.\w+\.", text)
+
+
+@pytest.mark.parametrize("net, flat", [("v(xdut.xr1.vl)", "v(xdut.xr1_vl)"),
+                                       ("xdut.xf.xcore.vl ", "xdut.xf_xcore_vl "), ("xdut.vn", "xdut.vn"),
+                                       ("x1", "x1"), ("let const.lowest_x", "let const.lowest_x")])
+def test_flat_names(net, flat):
+    assert flat_names(net) == flat
+
+
+RUN_TUBS = """.include cells.spice
+Xtub1 0 xdut.vn sky130_fd_pr__model__parasitic__diode_ps2dn area=442.02 perim=85.58
+Xtub2 0 xdut.xr1_vl sky130_fd_pr__model__parasitic__diode_ps2dn area=442.02 perim=85.58
+.control
+"""
+
+
+def test_same_tubs_as_signoffs_deck():
+    same_tubs(RUN_TUBS.replace("\n", "  \n"), RUN_TUBS)
+
+
+@pytest.mark.parametrize("old, new", [("xdut.xr1_vl", "xdut.xr1.vl"),
+                                      ("area=442.02 perim=85.58\n.control", "area=442.03 perim=85.58\n.control"),
+                                      (RUN_TUBS.splitlines(keepends=True)[2], "")])
+def test_tubs_apart_from_signoffs_fail(old, new):
+    with pytest.raises(CrossingError, match="first apart"):
+        same_tubs(RUN_TUBS.replace(old, new), RUN_TUBS)
+    with pytest.raises(CrossingError, match="first apart"):
+        same_tubs(RUN_TUBS, RUN_TUBS.replace(old, new))
+
+
+@pytest.mark.parametrize("tubs", ["tubs_good.txt", "tubs_nokit.txt"])
+def test_filter_body_with_wrong_tubs_fails(tubs):
+    # the divider's table names xcore, which the filter does not hold, and the other is missing
+    with pytest.raises(CrossingError):
+        body(CASES / tubs, HMEAN)
+
+
+def test_filter_table_rows():
+    deck = header(HEADER, "ff_cold_3v0", 3.0, "low").replace("parameters_fet_ss", "parameters_fet_ff")
+    lines = table([("ff_cold_3v0", conditions(deck), {"error_pct": -0.843127, "vx_min_v": 0.29951})], HMEAN)
+    assert lines.splitlines() == [
+        "| Crossing | Process | vdd V | Temp C | Res, cap | error_pct at 30/30/30 nA | vx_min V |",
+        "|---|---|---|---|---|---|---|",
+        "| ff_cold_3v0 | ff | 3.0 | -40 | low, low | -0.843 | 0.300 |"]
+
+
+def test_filter_step_body_is_its_bench():
+    text = step_body(HMEAN)
+    assert "Xdut x1 x2 x3 ibias out vdd 0 harmonic_mean3" in text
+    assert "wrdata step.txt iout" in text
+    assert text.count("pwl(0u 30n 20u 30n 20.01u 60n 70u 60n 70.01u 30n") == 3
+    assert "Xtub" not in text
+    assert "step bench of harmonic_mean3" not in text
+
+
+def test_filter_settles_by_hand(tmp_path):
+    # All three inputs step 30 to 60 nA and back, so H moves 30 nA; then x1 alone takes H from 30 to 36 nA
+    # (a 6 nA move into a 0.36 nA band) and back (into 0.3 nA).
+    settled = settles(single_pole(tmp_path / "step.txt", 1 * US, benches.HMEAN), benches.HMEAN)
+    expected = [math.log(50), math.log(100), math.log(6 / 0.36), math.log(20)]
+    assert settled == pytest.approx(expected, abs=0.02)
+
+
+def test_filter_settles_against_the_dividers_edges_fails(tmp_path):
+    with pytest.raises(CrossingError, match="measure step"):
+        settles(single_pole(tmp_path / "step.txt", 1 * US, benches.HMEAN))
+
+
+def test_filter_signoff_settles():
+    assert signoff_settles(POST, benches.HMEAN) == [4.93914, 7.55582, 6.886, 9.06825]
+    with pytest.raises(CrossingError, match="3 times, expected 4"):
+        signoff_settles((CASES / "crossings_post_missing.txt").read_text(), benches.HMEAN)
+
+
+def test_filter_limit_is_its_row():
+    assert settle_limit(HMEAN.limits) == 10
+
+
+def test_filter_step_table_at_and_past_the_limit():
+    stated = conditions(header(HEADER, "ss_cold", 3.0))
+    text = step_table([("ss_cold", stated, 1.0, [9.2, 10.0, 7.1, 8.3]),
+                       ("ss_cold_rd_tc", stated, 1.1817075, [9.2, 8.3, 7.1, 10.001])], 10, benches.HMEAN)
+    lines = text.splitlines()
+    assert lines[0] == ("| Crossing | Process | vdd V | Temp C | Res, cap | RD factor | X1 X2 X3 rise us | "
+                        "X1 X2 X3 fall us | X1 rise us | X1 fall us | Worst us | At most 10 us |")
+    assert lines[2].endswith("| 9.20 | 10.00 | 7.10 | 8.30 | 10.00 | yes |")
+    assert lines[3].endswith("| 9.20 | 8.30 | 7.10 | 10.00 | 10.00 | no |")
+
+
+def test_edges_of_mixed_sense_fail():
+    block = dataclasses.replace(benches.HMEAN, steps=(("x1 x2", 60), ("x1", 30)))
+    assert edge_names(block) == ["X1 X2 rise us", "X1 fall us"]
+    with pytest.raises(CrossingError, match="both senses"):
+        edge_names(dataclasses.replace(block, steps=block.steps + (("x1 x2", 45),)))
+
+
+@pytest.mark.parametrize("argv", [["--block"], ["--block", "nokit", "dc"], ["--block", "hmean", "mc"],
+                                  ["dc", "--block", "hmean"]])
+def test_filter_usage_is_refused(argv):
+    assert main(argv) == 2
+
+
+# RD OF THE FILTER
+
+def flat_filter(final=6):
+    """The filter's RD segments as Magic's flat extraction writes them: twelve in each reciprocal core, then final."""
+    lines = ["* harmonic_mean3, extracted by Magic", ".subckt harmonic_mean3 x1 x2 x3 ibias out vdd vss",
+             "X0 vss x1 xr1_d4 vss sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1.8"]
+    number = 1
+    for core, prefix, count in ((1, "xr1", 12), (2, "xr2", 12), (3, "xr3", 12), (4, "xf_xcore", final)):
+        if not count:
+            continue
+        nets = [f"b{core}"] + [f"net_{core}_{segment}" for segment in range(1, count)] + [f"{prefix}_bd"]
+        for start, end in zip(nets, nets[1:]):
+            lines.append(f"X{number} {start} {end} vss sky130_fd_pr__res_xhigh_po_0p35 l=40.16")
+            number += 1
+    lines += ["Cw0 ib1 ibias 2.28828e-15", ".ends harmonic_mean3"]
+    return "\n".join(lines) + "\n"
+
+
+def test_rd_segments_of_both_schematics():
+    assert rd_segments(benches.DIVIDER) == 12
+    assert rd_segments(benches.HMEAN) == 3 * 12 + 6
+
+
+def test_scaling_reaches_every_filter_segment():
+    scaled = scale_rd(flat_filter(), 0.85252, rd_segments(benches.HMEAN))
+    assert lengths(scaled) == ["l=34.2372"] * 42
+    assert [line.split()[-1] for line in scaled.splitlines() if "xf_xcore" in line] == ["l=34.2372"]
+    assert len(re.findall(r"^X\d+ (?:b4|net_4_\d+) .* l=34\.2372$", scaled, re.M)) == 6
+
+
+@pytest.mark.parametrize("final", [0, 5, 7])
+def test_filter_segment_count_off_by_any_fails(final):
+    with pytest.raises(CrossingError, match=f"holds {36 + final} RD segments, the schematic 42"):
+        scale_rd(flat_filter(final), 0.85252, rd_segments(benches.HMEAN))
+
+
+def test_hierarchical_filter_netlist_fails():
+    # each subckt of the schematic holds its segments once, so the count falls short of the flat 42
+    text = "".join(path.read_text() for path in benches.HMEAN.schematics)
+    with pytest.raises(CrossingError, match="holds 18 RD segments"):
+        scale_rd(text, 0.85252, rd_segments(benches.HMEAN))
+
+
+def test_segments_of_an_unreadable_schematic_fail(tmp_path):
+    broken = tmp_path / "harmonic_mean3.spice"
+    broken.write_text(".subckt harmonic_mean3 x1 x2 x3 ibias out vdd vss\nXr1 b1 nokit_core\n")
+    block = dataclasses.replace(benches.HMEAN, schematics=(broken,))
+    with pytest.raises(CrossingError):
+        rd_segments(block)
+    with pytest.raises(CrossingError, match="no subckt harmonic_mean3"):
+        rd_segments(dataclasses.replace(block, schematics=(CASES / "netlist_good.spice",)))

@@ -5,9 +5,12 @@ import shutil
 import subprocess
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 from zamtranslinear import benches, measure
+from zamtranslinear.netlist import NetlistError, read_subckts
 
 CONFIG = "signoff/divider.toml"
 LIMITS = Path("signoff/divider.limits.toml")
@@ -48,6 +51,49 @@ STEP_CROSSINGS = (
     ("ff_hot_rc_high", "ff_hot", 3.6, "high"),
 )
 SCALED = "_rd_tc"
+WORKERS = 2  # ngspice runs at a time, as signoff sim's -j 2
+
+
+@dataclass(frozen=True)
+class Setup:
+    bench: benches.Block
+    config: str
+    limits: Path
+    tubs: Path
+    runs: Path
+    point: tuple
+    figures: tuple  # error_pct first, then the headroom figures that the dc table shows
+    headings: tuple  # dc table heading of each figure after error_pct
+    crossings: tuple
+    step_crossings: tuple
+
+
+DIVIDER = Setup(
+    bench=benches.DIVIDER,
+    config=CONFIG,
+    limits=LIMITS,
+    tubs=TUBS,
+    runs=RUNS,
+    point=POINT,
+    figures=FIGURES,
+    headings=("in2 V", "in3 V"),
+    crossings=CROSSINGS,
+    step_crossings=STEP_CROSSINGS,
+)
+# The filter's dc table also takes tt, so that all five corners are held against signoff's own figures
+HMEAN = Setup(
+    bench=benches.HMEAN,
+    config="signoff/hmean.toml",
+    limits=Path("signoff/hmean.limits.toml"),
+    tubs=Path("build/tubs/harmonic_mean3.txt"),
+    runs=RUNS / "hmean",
+    point=(30, 30, 30),
+    figures=("error_pct", "vx_min_v"),
+    headings=("vx_min V",),
+    crossings=(("tt", "tt", 3.3, None),) + CROSSINGS,
+    step_crossings=STEP_CROSSINGS,
+)
+SETUPS = {"divider": DIVIDER, "hmean": HMEAN}
 
 # RD
 RD_DEVICE = "sky130_fd_pr__res_xhigh_po_0p35"
@@ -56,6 +102,7 @@ SHEET = "sw_sky130_fd_pr__res_xhigh_po_rs"
 UNSIGNED = r"(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?"
 VALUE = rf"[+-]?{UNSIGNED}"
 
+INNER_NODE = re.compile(r"\bxdut\.(\w+(?:\.\w+)+)", re.I)
 FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 FAILURE_LINE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted", re.I)
 
@@ -132,22 +179,22 @@ def agree(measured, expected):
 
 # SETTLING
 
-def settles(path):
+def settles(path, block=benches.DIVIDER):
     """Settling time of each step edge in us, from the waveform by the measure command's own code."""
     try:
-        figures = measure.step_figures(path)
+        figures = measure.step_figures(path, block)
     except measure.MeasureError as problem:
         raise CrossingError(f"measure step: {problem}") from None
-    edges = len(benches.step_edges())
+    edges = len(benches.step_edges(block))
     if len(figures) != edges or any(name != "settle_us" for name, _ in figures):
         raise CrossingError(f"measure step gave {[name for name, _ in figures]}, expected settle_us {edges} times")
     return [value for _, value in figures]
 
 
-def signoff_settles(text):
+def signoff_settles(text, block=benches.DIVIDER):
     """The settle_us values that signoff's own post step printed, one for each edge."""
     check_log(text, "signoff's post step")
-    return printed(text, "settle_us", len(benches.step_edges()))
+    return printed(text, "settle_us", len(benches.step_edges(block)))
 
 
 def agree_settles(measured, expected):
@@ -244,8 +291,28 @@ def rd_factor(deck):
     return temperature_factor(tc1, body["tc2"], body["tnom"], float(stated["temp"])), sheet
 
 
-def scale_rd(text, factor):
-    """The netlist with the l of every RD segment scaled by factor."""
+def rd_segments(block):
+    """RD segments of the block's schematic, counted through every instance, as a flat netlist holds them."""
+    try:
+        library = read_subckts(block.schematics)
+    except NetlistError as problem:
+        raise CrossingError(str(problem)) from None
+    counted = {}
+
+    def count(name):
+        if name not in counted:
+            counted[name] = 0  # a subckt that holds itself counts nothing the second time
+            counted[name] = sum(count(unit.model) if unit.model in library else unit.model == RD_DEVICE
+                                for unit in library[name].instances)
+        return counted[name]
+
+    if block.top.lower() not in library:
+        raise CrossingError(f"no subckt {block.top} in {', '.join(map(str, block.schematics))}")
+    return count(block.top.lower())
+
+
+def scale_rd(text, factor, segments=None):
+    """The netlist with the l of every RD segment scaled by factor, and exactly segments of them if given."""
     # The kit's body is a voltage-dependent expression resistor, for which ngspice drops the model's tc1 and
     # tc2, so every segment simulates at its 25 C value. Scaling l puts the body's temperature coefficient back.
     # The two heads (224 ohm of 294.8 kohm) do not depend on l and keep the coefficients that ngspice does apply
@@ -275,6 +342,8 @@ def scale_rd(text, factor):
         scaled += 1
     if not scaled:
         raise CrossingError(f"the netlist holds no {RD_DEVICE}")
+    if segments is not None and scaled != segments:
+        raise CrossingError(f"the netlist holds {scaled} RD segments, the schematic {segments}")
     return "".join(lines)
 
 
@@ -319,20 +388,46 @@ def conditions(deck):
     return stated
 
 
-def body(tubs=TUBS):
-    context = dict(benches.values(), **benches.tub_context(benches.read_tubs(tubs)), points=[POINT])
-    text = benches.render(benches.environment(), "dc.sp.j2", context)
+def flat_names(text):
+    """Inner nets as signoff names them in a deck on an extracted netlist, which is flat (xdut.xr1_vl)."""
+    return INNER_NODE.sub(lambda match: "xdut." + match.group(1).replace(".", "_"), text)
+
+
+def same_tubs(deck, run_deck):
+    """Our deck carries exactly the tub diodes of signoff's, on the same nodes."""
+    def diodes(text):
+        return [line.split() for line in text.splitlines() if benches.TUB_LINE.match(line)]
+
+    ours, theirs = diodes(deck), diodes(run_deck)
+    if ours != theirs:
+        different = next((" ".join(left), " ".join(right)) for left, right in zip(ours + [[]], theirs + [[]])
+                         if left != right)
+        raise CrossingError(f"{len(ours)} tub diodes against signoff's {len(theirs)}, first apart: "
+                            f"{different[0] or 'none'} against {different[1] or 'none'}")
+
+
+def body(tubs=None, setup=DIVIDER):
+    """The dc bench at the setup's point alone, with inner nets named as in the extracted netlist."""
+    block = setup.bench
+    try:
+        found = benches.read_tubs(setup.tubs if tubs is None else tubs, block=block)
+    except benches.TubError as problem:
+        raise CrossingError(str(problem)) from None
+    context = dict(benches.values(block), **benches.tub_context(found), points=[setup.point])
+    text = benches.render(benches.environment(block.templates), "dc.sp.j2", context, block.source)
+    return flat_names(text.partition("\n")[2])
+
+
+def step_body(setup=DIVIDER):
+    block = setup.bench
+    text = benches.render(benches.environment(block.templates), "step.sp.j2", benches.values(block), block.source)
     return text.partition("\n")[2]
-
-
-def step_body():
-    return benches.render(benches.environment(), "step.sp.j2", benches.values()).partition("\n")[2]
 
 
 # RUNS
 
-def signoff_decks(folder, bench, corners, parts=("run.sp", "cells.spice", "run.log")):
-    command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(corners), "-j", "2", "--out", str(folder)]
+def signoff_decks(folder, bench, corners, parts=("run.sp", "cells.spice", "run.log"), config=CONFIG):
+    command = ["signoff", "sim", config, bench, "--corner", ",".join(corners), "-j", "2", "--out", str(folder)]
     # signoff exits 1 when a row is missed at these corners, so its decks and logs are checked instead
     result = subprocess.run(command, capture_output=True, text=True)
     decks = {}
@@ -374,82 +469,119 @@ def simulate(folder, deck, cells, init):
     return log
 
 
-def run(folder=RUNS / "dc"):
+def in_turn(work, items):
+    """work(item) for each item, WORKERS at a time, as (result, None) or (None, failure) in the items' order."""
+    def guarded(item):
+        try:
+            return work(item), None
+        except (CrossingError, OSError) as problem:
+            return None, str(problem)
+
+    with ThreadPoolExecutor(WORKERS) as pool:
+        return list(pool.map(guarded, items))
+
+
+def run(folder=None, setup=DIVIDER):
+    folder = setup.runs / "dc" if folder is None else folder
     if folder.exists():
         shutil.rmtree(folder)
-    corners = sorted({corner for _, corner, _, _ in CROSSINGS})
-    decks = signoff_decks(folder / "signoff", "dc", corners)
+    corners = sorted({corner for _, corner, _, _ in setup.crossings})
+    decks = signoff_decks(folder / "signoff", "dc", corners, config=setup.config)
     init = startup(folder / "signoff")
-    points = benches.values()["points"]
+    points = benches.values(setup.bench)["points"]
+    text = body(setup=setup)
+
+    def crossing(item):
+        name, corner, vdd, passives = item
+        source = decks[corner]
+        run_deck = (source / "run.sp").read_text()
+        deck = header(run_deck, name, vdd, passives) + text
+        same_tubs(deck, run_deck)
+        stated = conditions(deck)
+        log = simulate(folder / name, deck, (source / "cells.spice").read_text(), init)
+        figures = parse_figures(log, setup.figures)
+        if name == corner:
+            agree(figures["error_pct"], signoff_point_error((source / "run.log").read_text(), points, setup.point))
+        return name, stated, figures
+
     rows, failures = [], []
-    for name, corner, vdd, passives in CROSSINGS:
-        try:
-            source = decks[corner]
-            deck = header((source / "run.sp").read_text(), name, vdd, passives) + body()
-            stated = conditions(deck)
-            figures = parse_figures(simulate(folder / name, deck, (source / "cells.spice").read_text(), init))
-            if name == corner:
-                agree(figures["error_pct"], signoff_point_error((source / "run.log").read_text(), points))
-            rows.append((name, stated, figures))
-        except (CrossingError, OSError) as problem:
-            failures.append(f"{name}: {problem}")
+    for item, (row, failure) in zip(setup.crossings, in_turn(crossing, setup.crossings)):
+        if failure:
+            failures.append(f"{item[0]}: {failure}")
+        else:
+            rows.append(row)
     return rows, failures
 
 
-def run_step(folder=RUNS / "step"):
+def run_step(folder=None, setup=DIVIDER):
+    folder = setup.runs / "step" if folder is None else folder
     if folder.exists():
         shutil.rmtree(folder)
-    corners = sorted({corner for _, corner, _, _ in STEP_CROSSINGS})
-    decks = signoff_decks(folder / "signoff", "step", corners, ("run.sp", "cells.spice", "run.log", "post.log"))
+    corners = sorted({corner for _, corner, _, _ in setup.step_crossings})
+    decks = signoff_decks(folder / "signoff", "step", corners, ("run.sp", "cells.spice", "run.log", "post.log"),
+                          setup.config)
     init = startup(folder / "signoff")
+    segments = rd_segments(setup.bench)
+    text = step_body(setup)
+    block = setup.bench
+
+    def crossing(item):
+        name, corner, vdd, passives, scaled = item
+        label = name + SCALED if scaled else name
+        source = decks[corner]
+        deck = header((source / "run.sp").read_text(), label, vdd, passives) + text
+        stated = conditions(deck)
+        factor = rd_factor(deck)[0] if scaled else 1.0
+        cells = (source / "cells.spice").read_text()
+        if scaled:
+            cells = scale_rd(cells, factor, segments)
+        simulate(folder / label, deck, cells, init)
+        settled = settles(folder / label / "step.txt", block)
+        if label == corner:
+            check_log((source / "run.log").read_text(), "signoff's run")
+            agree_settles(settled, signoff_settles((source / "post.log").read_text(), block))
+        return label, stated, factor, settled
+
+    items = [(*crossing_row, scaled) for crossing_row in setup.step_crossings for scaled in (False, True)]
     rows, failures = [], []
-    for name, corner, vdd, passives in STEP_CROSSINGS:
-        for scaled in (False, True):
-            label = name + SCALED if scaled else name
-            try:
-                source = decks[corner]
-                deck = header((source / "run.sp").read_text(), label, vdd, passives) + step_body()
-                stated = conditions(deck)
-                factor = rd_factor(deck)[0] if scaled else 1.0
-                cells = (source / "cells.spice").read_text()
-                if scaled:
-                    cells = scale_rd(cells, factor)
-                simulate(folder / label, deck, cells, init)
-                settled = settles(folder / label / "step.txt")
-                if label == corner:
-                    check_log((source / "run.log").read_text(), "signoff's run")
-                    agree_settles(settled, signoff_settles((source / "post.log").read_text()))
-                rows.append((label, stated, factor, settled))
-            except (CrossingError, OSError) as problem:
-                failures.append(f"{label}: {problem}")
+    for item, (row, failure) in zip(items, in_turn(crossing, items)):
+        if failure:
+            failures.append(f"{item[0] + SCALED if item[-1] else item[0]}: {failure}")
+        else:
+            rows.append(row)
     return rows, failures
 
 
 # TABLES
 
-def table(rows):
-    lines = ["| Crossing | Process | vdd V | Temp C | Res, cap | error_pct at 30/30 nA | in2 V | in3 V |",
-             "|---|---|---|---|---|---|---|---|"]
+def table(rows, setup=DIVIDER):
+    point = "/".join(map(str, setup.point))
+    lines = [f"| Crossing | Process | vdd V | Temp C | Res, cap | error_pct at {point} nA | "
+             + " | ".join(setup.headings) + " |",
+             "|---|---|---|---|---|---|" + "---|" * len(setup.headings)]
     for name, stated, figures in rows:
         lines.append(f"| {name} | {stated['process']} | {stated['vdd']} | {stated['temp']} | "
                      f"{stated['res']}, {stated['cap']} | {figures['error_pct']:+.3f} | "
-                     f"{figures['vin2_min_v']:.3f} | {figures['vin3_min_v']:.3f} |")
+                     + " | ".join(f"{figures[figure]:.3f}" for figure in setup.figures[1:]) + " |")
     return "\n".join(lines)
 
 
-def edge_names():
+def edge_names(block=benches.DIVIDER):
     names = []
-    for edge in benches.step_edges():
-        source = edge["source"]
-        sense = "rise" if edge["after"][source] > edge["before"][source] else "fall"
-        names.append(f"{source.upper()} {sense} us")
+    for edge in benches.step_edges(block):
+        sources = edge["source"].split()
+        if len({edge["after"][source] > edge["before"][source] for source in sources}) != 1:
+            raise CrossingError(f"the inputs {edge['source']} step in both senses on one edge")
+        sense = "rise" if edge["after"][sources[0]] > edge["before"][sources[0]] else "fall"
+        names.append(f"{edge['source'].upper()} {sense} us")
     return names
 
 
-def step_table(rows, limit):
-    lines = ["| Crossing | Process | vdd V | Temp C | Res, cap | RD factor | " + " | ".join(edge_names())
+def step_table(rows, limit, block=benches.DIVIDER):
+    names = edge_names(block)
+    lines = ["| Crossing | Process | vdd V | Temp C | Res, cap | RD factor | " + " | ".join(names)
              + f" | Worst us | At most {limit:g} us |",
-             "|---|---|---|---|---|---|" + "---|" * len(edge_names()) + "---|---|"]
+             "|---|---|---|---|---|---|" + "---|" * len(names) + "---|---|"]
     for name, stated, factor, settled in rows:
         highest = worst(settled)
         lines.append(f"| {name} | {stated['process']} | {stated['vdd']} | {stated['temp']} | "
@@ -459,18 +591,28 @@ def step_table(rows, limit):
     return "\n".join(lines)
 
 
+USAGE = f"usage: python -m zamtranslinear.crossings [--block {'|'.join(SETUPS)}] [dc|step]"
+
+
 def main(argv):
+    setup = DIVIDER
+    if argv[:1] == ["--block"]:
+        if len(argv) < 2 or argv[1] not in SETUPS:
+            print(USAGE, file=sys.stderr)
+            return 2
+        setup = SETUPS[argv[1]]
+        argv = argv[2:]
     if argv not in ([], ["dc"], ["step"]):
-        print("usage: python -m zamtranslinear.crossings [dc|step]", file=sys.stderr)
+        print(USAGE, file=sys.stderr)
         return 2
     try:
         if argv == ["step"]:
-            limit = settle_limit()
-            rows, failures = run_step()
-            text = step_table(rows, limit)
+            limit = settle_limit(setup.limits)
+            rows, failures = run_step(setup=setup)
+            text = step_table(rows, limit, setup.bench)
         else:
-            rows, failures = run()
-            text = table(rows)
+            rows, failures = run(setup=setup)
+            text = table(rows, setup)
     except (CrossingError, OSError) as problem:
         print(f"CROSSINGS FAILED\n{problem}", file=sys.stderr)
         return 1

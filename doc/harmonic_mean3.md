@@ -2,16 +2,16 @@
 
 The filter computes H = 3/(1/x1 + 1/x2 + 1/x3) from four translinear dividers, after Nonlinear Mean Analog Filters (Section 2, Table 1 and Fig. 2a). Three reciprocal dividers take in1 = in2 = Ir = 30 nA and in3 = xk, so each gives rk = Ir²/xk. Their outputs sink current and are wired straight to node c4 of a fourth divider, so S = r1 + r2 + r3 is summed there and no mirror sits in the S path. The fourth divider takes in1 = Ir and in2 = 3·Ir, and its output is H = 3·Ir²/S. Ir cancels out of H, and so does any error common to all its copies.
 
-The schematic is `cells/harmonic_mean3.spice`, which uses the divider's core and bias cells from `cells/translinear_divider.spice`. The layout is built from it by `cells/harmonic_mean3.py` (Layout, below), and `signoff run signoff/hmean.toml` judges every row on the extracted layout.
+The schematic is `cells/harmonic_mean3.spice`. Its reciprocal core translinear_core_rail is the divider's core from `cells/translinear_divider.spice` with the drains of MC2 and MC3 on a port of their own, so a change to the divider's core must be copied there by hand. The layout is built from it by `cells/harmonic_mean3.py` (Layout, below), and `signoff run signoff/hmean.toml` judges every row on the extracted layout.
 
 ## Circuit
 
 | Instance | Cell | Role |
 |---|---|---|
-| Xr1, Xr2, Xr3 | translinear_core | reciprocal dividers, out on node c4 |
-| Xrb | translinear_bias3 | their shared replica (cb on the ibias pin, vr = vn), one lift feed each, and the feed vf of the NMOS reference |
+| Xr1, Xr2, Xr3 | translinear_core_rail | reciprocal dividers, out on node c4, cascode drains on the rail vc |
+| Xrb | translinear_bias3 | their shared replica (cb on the ibias pin, vr = vn), one lift feed each, the feed vf of the NMOS reference, and the start-up kick on cb |
 | Xf | translinear_divider_final | the fourth divider: translinear_core_final (the divider's core with twelve units in each loop device) and translinear_bias_final (its replica and lift reference) |
-| Xa | bias_array | the Ir copies and the quiet rail vq |
+| Xa | bias_array | the Ir copies, the quiet rail vq and the cascode rail vc |
 
 | Pin | Sense | Range | Node |
 |---|---|---|---|
@@ -27,7 +27,11 @@ The fourth divider has a lift vl4 of its own, because node c4 must clear the rec
 
 The bias array makes the Ir copies in strong inversion, as the budget below asks. A four-unit NMOS stack fed from vdd through Xrb is the reference for six NMOS copies out of the in2 nodes (one for each reciprocal divider and three for the fourth). A PMOS stack on vq, fed by an NMOS sink on vn, is the reference for four PMOS copies into the in1 nodes. The reference errors are common to every copy of a kind and cancel in H.
 
-The quiet rail vq is the source of a native follower MQ, whose gate gq sits on a stack of three diodes decoupled by 800 um² of MOS capacitance. gq is fed from vdd by its own PMOS mirror, driven from vn, so vq does not depend on itself to start (S1).
+The quiet rail vq is the source of a native follower MQ, whose gate gq sits on a stack of three diodes decoupled by 400 um² of MOS capacitance (CQ). gq is fed from vdd by its own PMOS mirror, driven from vn, so vq does not depend on itself to start (S1).
+
+No drain of a core's cascode sits on vdd. MC2 and MC3 of the three reciprocal cores draw from the rail vc, the source of a second native follower MQC on gq. In the fourth divider MC2, MC3 and the reference follower MF draw from a rail of its own (vc inside Xf), the source of the native follower MH, whose gate is the reference y2, decoupled by CY. The PMOS feeds of y2 and cb4 (MPOA, MPOB) have no cascode, because at ss_cold y2 and cb4 sit only 0.6 V under vdd, where a cascode falls into triode and couples pc into them.
+
+The start-up kick in Xrb lifts node kick through the PMOS capacitor CK while vdd ramps, and the native MKU then pulls cb (the ibias pin) up from vdd. MKR, gated from vn, holds kick at vss once the replica is up, so the kick draws no current in operation.
 
 ## Sigma budget
 
@@ -163,14 +167,14 @@ The layout is built from source by one recipe for each Magic cell, and every siz
 
 | Instance | Cell | Recipe | Size um |
 |---|---|---|---|
-| xa | bias_array | `cells/bias_array.py` | 177.2 by 130.4 |
-| xrb | translinear_bias3 | `cells/translinear_bias3.py` | 94.7 by 72.8 |
-| xr1, xr2, xr3 | translinear_core | `cells/translinear_core.py`, the divider's | 136.1 by 80.1 |
-| xf | translinear_divider_final | `cells/translinear_divider_final.py`, which places the next two | 356.9 by 90.6 |
-| xf.xcore | translinear_core_final | `cells/translinear_core_final.py`, the core's recipe on the fourth divider's schematic | 197.0 by 80.1 |
-| xf.xbias | translinear_bias_final | `cells/translinear_bias_final.py` | 156.9 by 84.0 |
+| xa | bias_array | `cells/bias_array.py` | 158.2 by 130.4 |
+| xrb | translinear_bias3 | `cells/translinear_bias3.py` | 97.3 by 94.3 |
+| xr1, xr2, xr3 | translinear_core_rail | `cells/translinear_core_rail.py`, the divider's core recipe on the reciprocal core's schematic | 137.4 by 80.1 |
+| xf | translinear_divider_final | `cells/translinear_divider_final.py`, which places the next two | 360.8 by 93.3 |
+| xf.xcore | translinear_core_final | `cells/translinear_core_final.py`, the core's recipe on the fourth divider's schematic | 198.3 by 80.1 |
+| xf.xbias | translinear_bias_final | `cells/translinear_bias_final.py` | 159.5 by 85.5 |
 
-The three reciprocal dividers are three instances of one cell. The fourth divider's core is the same recipe with twelve fingers in each loop tub, so a change to the core's drawing reaches all four cores at once, while a change to the fourth divider's schematic reaches that cell alone. Node c4 joins the outputs of xr1 to xr3 and in3 of xf, so those four cells stand side by side and c4 runs in one met2 jog above them, away from every vdd and vq wire. vq never leaves the bias array.
+The three reciprocal dividers are three instances of one cell. All four cores are drawn by the divider's core recipe (the fourth with twelve fingers in each loop tub), so a change to the core's drawing reaches all four cores and the divider at once, while a change to the fourth divider's schematic reaches that cell alone. Node c4 joins the outputs of xr1 to xr3 and in3 of xf, so those four cells stand side by side and c4 runs in one met2 jog above them, away from every vdd and vq wire. vq never leaves the bias array.
 
 ### Bias array
 
@@ -181,13 +185,14 @@ The Ir copies are series stacks of identical units (four 0.5/20 NMOS units, thre
 | NCOPY | MNR (reference, centre column), MN1, MN2, MN3, MN4A, MN4B, MN4C | 4 by 9 | 18.7 by 106.2 |
 | PCOPY | MQD (reference, centre column), MQO1 to MQO4, in one n-well on vq | 3 by 7 | 23.7 by 77.9 |
 
-The rest of the array is drawn in columns as in the divider: the gq feed mirror on vdd, the diode stack MG1 to MG3, the followers MQ, CQ in a column of its own, and CQD on vq beside PCOPY. CQ stands alone because its two 20 um units side by side leave their middle over 15 um from the nearest p+ tap (LU.2) once another device sits between them and the ring.
+The rest of the array is drawn in columns as in the divider: the gq feed mirror on vdd, the diode stack MG1 to MG3 with the followers MQ and MQC, CQ in a column of its own, and CQD on vq beside PCOPY. A 20 um MOS capacitor unit keeps its far edge within 15 um of a p+ tap (LU.2) only with no other device between it and the ring, so CQ stands alone and CY of the fourth divider sits in its narrowest column.
 
 ### Supply rejection in the layout
 
 - No signal node runs beside a vdd strap. vdd reaches the cells only along their guard rings and across the gaps between them, and the supply pins stay below the signal jogs.
 - Every signal wire that crosses an n-well ring has a vss met1 shield under it. The track of d3, which climbs over the loop's p+ ring, is drawn beside the n-well band and not over it, so it needs no shield.
-- Only PCOPY and CQD sit on vq. The gq reference and each core's cb capacitor are decoupled on their own nets (CQ, and CB in every core).
+- Only PCOPY and CQD sit on vq. The gq reference and each core's cb capacitor are decoupled on their own nets (CQ, and CB in every core), and so is y2 (CY).
+- vc runs from the bias array to the three reciprocal cores in one met2 jog above the cells, like every other net between cells.
 - Node c4 is one met2 jog above the cores, between other signal jogs.
 
 ### Tubs
@@ -201,50 +206,51 @@ The recipe writes each tub's deep n-well area and perimeter to build/tubs/harmon
 | Magic full rules and the kit's KLayout deck | no error | `signoff run signoff/hmean.toml` |
 | LVS (Magic extraction, netgen) | match | same run |
 | ring check | 28 transistor groups, every one inside its rings | `make ringcheck-hmean` |
-| bounding box of harmonic_mean3 | 1,052.2 by 151.4 um, 159,255 um² | `signoff run signoff/hmean.toml` |
+| bounding box of harmonic_mean3 | 1,043.6 by 152.6 um, 159,209 um² | `signoff run signoff/hmean.toml` |
 
 ### Area
 
-The area is 6.4 times the 25,000 um² stretch row, and the row stays open in signoff/pending. The cells themselves take 95,029 um². The rest is the row's uneven height (the NCOPY column is 130 um tall, the cores 80 um) and the gaps between cells. Each periphery column pays about 13 um of width for its met3 channel and its own double guard ring, and every loop pays the deep n-well spacings.
+The area is 6.4 times the 25,000 um² stretch row, and the row stays open in signoff/pending. The cells themselves take 96,482 um². The rest is the row's uneven height (the NCOPY column is 130 um tall, the cores 80 um) and the gaps between cells. Each periphery column pays about 13 um of width for its met3 channel and its own double guard ring, and every loop pays the deep n-well spacings.
 
 | Attempt | Arrangement | Area um² |
 |---|---|---|
 | 1 | six cells in one row, each periphery column in its own double guard ring, CQ in a column with MQ | DRC fails (LU.2 in CQ) |
 | 2 | as 1, with CQ in a column of its own | 159,255 |
+| 3 | the cascode rails, the kick and CY added, one CQ unit, CY in the narrowest column of translinear_bias_final (in a 41 um wide column it failed LU.2) | 159,209 |
 
 Stacking the cells in two rows (xa, xrb, xr1, xr2 over xr3, xf) would bring the box to about 135,000 um² by our estimate from the cell sizes (553 um wide, 245 um tall with the jogs), and packing all cores inside one double guard ring, as the plan suggests, would save the per-column rings and channels. Neither is built, and neither comes near 25,000 um².
 
 ## Results after extraction
 
-From `signoff run signoff/hmean.toml` on the layout of the commit that adds this section. Settling is the worst of the four edges.
+From `signoff run signoff/hmean.toml` on the layout of the commit that adds the cascode rails and the start-up kick (the run of this landing). Settling is the worst of the four edges.
 
 | Corner | error_pct | ripple_pct | vq ripple mV | cb ripple mV | settle_us | shift_pct | idd_ua | vx_min_v | vout_min_v | ibias_v_max | startup_us |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | -0.75 to +1.08 | 1.41 | 5.45 | 1.38 | 19.27 | 0.003 | 0.902 | 0.655 | 1.013 | 1.37 | 346.9 |
-| ss_cold | -0.80 to +0.92 | 2.55 | 8.01 | 1.36 | 16.45 | 0.002 | 0.894 | 0.806 | 0.941 | 1.80 | 441.5 |
-| ss_hot | -1.69 to +1.43 | 2.29 | 5.85 | 1.37 | 18.62 | 0.159 | 0.897 | 0.572 | 1.081 | 1.18 | 344.0 |
-| ff_cold | -0.77 to +0.97 | 1.32 | 5.01 | 1.41 | 16.81 | 0.0005 | 0.903 | 0.754 | 0.941 | 1.63 | 393.1 |
-| ff_hot | -1.44 to +1.74 | 1.00 | 5.04 | 1.44 | 19.59 | 0.148 | 0.903 | 0.518 | 1.071 | 1.06 | 296.9 |
+| tt | -0.76 to +1.09 | 1.19 | 6.64 | 0.48 | 19.01 | 0.001 | 0.902 | 0.655 | 1.013 | 1.37 | 137.7 |
+| ss_cold | -0.80 to +0.92 | 1.79 | 9.55 | 0.53 | 16.45 | 0.001 | 0.894 | 0.806 | 0.941 | 1.80 | 159.1 |
+| ss_hot | -1.71 to +1.45 | 1.07 | 6.86 | 0.50 | 18.33 | 0.129 | 0.897 | 0.572 | 1.081 | 1.18 | 151.7 |
+| ff_cold | -0.77 to +0.97 | 1.67 | 6.42 | 0.48 | 16.80 | 0.001 | 0.903 | 0.754 | 0.941 | 1.63 | 135.1 |
+| ff_hot | -1.50 to +1.74 | 0.97 | 5.98 | 0.51 | 19.52 | 0.120 | 0.904 | 0.518 | 1.078 | 1.06 | 134.2 |
 
-The mismatch rows read 2.38, 2.38 and 2.39 % at 30, 5 and 100 nA over signoff's 30 samples at tt, against 1.91 % on the schematic, and the lowest tub node sits at 0.187 V (ss_cold). Every row is met but three, which stay in signoff/pending:
+The mismatch rows read 2.41, 2.40 and 2.41 % at 30, 5 and 100 nA over signoff's 30 samples at tt, against 1.91 % on the schematic, and the lowest tub node sits at 0.187 V (ss_cold). Every row is met but settling, which misses at every corner and every edge but two (9.81 and 10.01 us, x1 alone at ss_hot and ff_hot), 9.8 to 19.5 us against 10 us, and stays in signoff/pending. The extracted netlist carries the tub and wiring capacitance that the schematic lacks, as review U2 foresaw, and the slow edge is the downward step of all three inputs.
 
-- Ripple misses at ss_cold (2.55 %) and ss_hot (2.29 %). It is lower than on the schematic at every corner but ss_cold, and the cb ripple rose from 0.9 to 1.4 mV. We have not traced the extracted couplings yet. The schematic study below removes the causes that review U1 found.
-- Settling misses at every corner and edge, 11.0 to 19.6 us, against 11.5 to 13.7 us on the schematic. The extracted netlist carries the tub and wiring capacitance that the schematic lacks, as U2 foresaw.
-- Start-up misses at four corners, 297 to 442 us.
+Ripple is met with a margin of 0.21 % at ss_cold. The same schematic reads 0.38 to 0.47 %, so about 1.3 % at ss_cold comes from the layout, and vq moves by 9.6 mV there.
 
-## Schematic study of the three misses
+The first layout, before the cascode rails and the kick, read 1.00 to 2.55 % of ripple (2.55 % at ss_cold, 2.29 % at ss_hot), 297 to 442 us of start-up and 11.0 to 19.6 us of settling on the same benches, with the mismatch rows at 2.38 %.
 
-A study at schematic level after the layout landed (whole `signoff run signoff/hmean.toml` runs in a scratch copy, schematic rows) found fixes for ripple and start-up. None is in the schematic yet, because the first needs a layout change and both need the review that an architecture change gets.
+## Cascode rails and start-up kick
 
-| Row | Before | After | Change |
-|---|---|---|---|
-| ripple % | 2.00 to 3.55 | 0.38 to 0.47 | drains of MC2 and MC3 of every core on a rail of their own (a native follower from gq for the reciprocal cores, one from a decoupled y2 for the fourth); MPCA and MPCB removed, because at ss_cold they sat in triode and coupled pc into y2 and cb4 |
-| start-up us | 285 to 412 | 128 to 152 | a kick on cb, lifted by a PMOS capacitor from vdd during the ramp, released by an NMOS gated from vn; one unit of the gq capacitor removed |
-| settling us | 11.5 to 13.7 | 11.5 to 13.6 | none found: RD from 3 to 15 segments and CD from 2 to 8 units gave nothing better, and a lift feed three times as large gave 10.2 to 10.6 us at two corners for about 60 nA more bias |
+The first layout missed ripple and start-up. A study at schematic level (whole `signoff run signoff/hmean.toml` runs in a scratch copy, schematic rows) found the changes that the Circuit section now describes, and they were then built into the layout.
 
-Moving the cascode drains alone took ss_cold from 3.55 to 1.86 %, and without the capacitor on y2 the figure was 1.04 %. The core's vdd port is also its guard rings' n-well, so the rail needs a port of its own on translinear_core before it can be drawn, which changes the divider's schematic and layout too. In the same study the mc bench stopped on an ngspice error in one sample (an out-of-range power during gmin stepping in an RD segment), so the mismatch rows read "not measured" there, and 2.14 % over the 30 samples by our own count. The start-up part alone was then built into the layout in a scratch copy (the kick devices in translinear_bias3, one CQ unit) and run whole after extraction. Start-up met its row at every corner, 108.7 to 175.9 us, but the ripple rose to 3.15 % at ss_cold and 2.79 % at ss_hot. With the second CQ unit put back and the kick kept, the psr bench read 2.50 % and 2.27 %, the same as without the kick, so halving the gq capacitor is what costs the ripple. The kick with both CQ units has not been run for start-up after extraction, and it waits for the review that a start-up circuit needs.
+| Row | Schematic before | Schematic after | Extracted before | Extracted after |
+|---|---|---|---|---|
+| ripple % | 2.00 to 3.55 | 0.38 to 0.47 | 1.00 to 2.55 | 0.97 to 1.79 |
+| start-up us | 285 to 412 | 128 to 152 | 297 to 442 | 134 to 159 |
+| settling us | 11.5 to 13.7 | 11.5 to 13.6 | 11.0 to 19.6 | 9.8 to 19.5 |
 
-The slow mode of the settling is an underdamped ring after the downward S step with a period of 12 to 16 us, which we take to be the fourth divider's lift loop (MLS with the CG capacitors) rather than node b4.
+Moving the cascode drains off vdd alone took ss_cold from 3.55 to 1.86 % on the schematic, and the rest came from the fourth divider's PMOS feeds, whose cascodes sat in triode at ss_cold. Without CY the figure was 1.04 %. The cb kick alone gave 187 us of start-up at ss_cold on the schematic, and one CQ unit less took that to 128 to 152 us at all corners. In a trial after extraction without the cascode rails, the kick with one CQ unit gave 108.7 to 175.9 us, but the smaller CQ raised the ripple from 2.50 to 3.15 % at ss_cold (2.50 % with the second unit back), which the rails now absorb.
+
+The core's vdd port is also the n-well of its guard rings, so the rail needs a port of its own. The filter therefore has its own reciprocal core, translinear_core_rail, drawn by the divider's core recipe, and the divider is unchanged. Settling was not helped: RD from 3 to 15 segments and CD from 2 to 8 units gave nothing better, and a lift feed three times as large gave 10.2 to 10.6 us at two corners for about 60 nA more bias. The slow mode is an underdamped ring after the downward S step with a period of 12 to 16 us, which we take to be the fourth divider's lift loop (MLS with the CG capacitors) rather than node b4. In one version of the study the mc bench stopped on an ngspice error in one sample (an out-of-range power during gmin stepping in an RD segment); the extracted run of this landing has no such error.
 
 ## Planted faults
 
