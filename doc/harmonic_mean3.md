@@ -252,6 +252,57 @@ Moving the cascode drains off vdd alone took ss_cold from 3.55 to 1.86 % on the 
 
 The core's vdd port is also the n-well of its guard rings, so the rail needs a port of its own. The filter therefore has its own reciprocal core, translinear_core_rail, drawn by the divider's core recipe, and the divider is unchanged. Settling was not helped: RD from 3 to 15 segments and CD from 2 to 8 units gave nothing better, and a lift feed three times as large gave 10.2 to 10.6 us at two corners for about 60 nA more bias. The slow mode is an underdamped ring after the downward S step with a period of 12 to 16 us, which we take to be the fourth divider's lift loop (MLS with the CG capacitors) rather than node b4. In one version of the study the mc bench stopped on an ngspice error in one sample (an out-of-range power during gmin stepping in an RD segment); the extracted run of this landing has no such error.
 
+## Crossings outside CI
+
+The dc and step benches were run once on the extracted layout at the crossings that the five corners leave out, with `python -m zamtranslinear.crossings --block hmean dc` and `python -m zamtranslinear.crossings --block hmean step` after the whole run of this landing. As for the divider (translinear_divider, Crossings outside CI), the script takes signoff's own corner decks and extracted netlist, changes their vdd and passive lines and reruns ngspice with signoff's start-up settings. At the five corners its figures match signoff's to every printed digit. The extracted netlist is flat, so the script names the inner tub nodes as signoff's decks do (xr1_vl for xr1.vl), and it stops if its tub diodes differ from those of signoff's deck. An earlier version left the inner tub diodes on floating nodes, which moved the divider's figures by less than the printed precision and the filter's tub_min_v to 0 V.
+
+The dc bench at 30/30/30 nA:
+
+| Crossing | Process | vdd V | Temp C | Res, cap | error_pct at 30/30/30 nA | vx_min V |
+|---|---|---|---|---|---|---|
+| tt | tt | 3.3 | 27 | nom, nom | +0.153 | 0.724 |
+| ss_cold | ss | 3.0 | -40 | high, high | +0.055 | 0.860 |
+| ss_hot | ss | 3.0 | 85 | high, high | -0.282 | 0.654 |
+| ff_cold | ff | 3.6 | -40 | low, low | +0.086 | 0.808 |
+| ff_hot | ff | 3.6 | 85 | low, low | -0.062 | 0.600 |
+| ss_cold_3v6 | ss | 3.6 | -40 | high, high | +0.053 | 0.860 |
+| ss_hot_3v6 | ss | 3.6 | 85 | high, high | -0.153 | 0.654 |
+| ff_cold_3v0 | ff | 3.0 | -40 | low, low | +0.087 | 0.807 |
+| ff_hot_3v0 | ff | 3.0 | 85 | low, low | -0.182 | 0.600 |
+| ss_cold_rc_low | ss | 3.0 | -40 | low, low | +0.055 | 0.860 |
+| ss_hot_rc_low | ss | 3.0 | 85 | low, low | -0.282 | 0.654 |
+| ff_cold_rc_high | ff | 3.6 | -40 | high, high | +0.086 | 0.808 |
+| ff_hot_rc_high | ff | 3.6 | 85 | high, high | -0.062 | 0.600 |
+
+Every dc row holds at this point at every crossing. The passives do not move it, because RD carries no current and CD is open at dc, and vdd moves it only at 85 C (by up to 0.13 %).
+
+The step run repeats each case with the l of every RD segment scaled by its temperature coefficients, as in the divider's note. The scaling reaches all 42 RD segments of the extracted netlist (twelve in each reciprocal core, six in the fourth divider), and the script stops if the count differs from the schematic's.
+
+| Crossing | Process | vdd V | Temp C | Res, cap | RD factor | X1 X2 X3 rise us | X1 X2 X3 fall us | X1 rise us | X1 fall us | Worst us | At most 10 us |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | tt | 3.3 | 27 | nom, nom | 1.0000 | 16.74 | 19.01 | 13.13 | 13.11 | 19.01 | no |
+| tt_rd_tc | tt | 3.3 | 27 | nom, nom | 0.9951 | 16.76 | 19.02 | 13.14 | 13.13 | 19.02 | no |
+| ss_cold | ss | 3.0 | -40 | high, high | 1.0000 | 13.12 | 16.45 | 11.15 | 11.02 | 16.45 | no |
+| ss_cold_rd_tc | ss | 3.0 | -40 | high, high | 1.1817 | 12.40 | 19.42 | 10.91 | 13.91 | 19.42 | no |
+| ss_hot | ss | 3.0 | 85 | high, high | 1.0000 | 18.33 | 16.93 | 9.81 | 14.17 | 18.33 | no |
+| ss_hot_rd_tc | ss | 3.0 | 85 | high, high | 0.8525 | 19.36 | 17.45 | 9.98 | 14.70 | 19.36 | no |
+| ff_cold | ff | 3.6 | -40 | low, low | 1.0000 | 14.04 | 16.80 | 11.46 | 11.32 | 16.80 | no |
+| ff_cold_rd_tc | ff | 3.6 | -40 | low, low | 1.1622 | 13.50 | 16.45 | 11.18 | 11.05 | 16.45 | no |
+| ff_hot | ff | 3.6 | 85 | low, low | 1.0000 | 19.52 | 17.69 | 10.01 | 14.69 | 19.52 | no |
+| ff_hot_rd_tc | ff | 3.6 | 85 | low, low | 0.8705 | 19.98 | 18.00 | 14.57 | 15.09 | 19.98 | no |
+| ss_cold_rc_low | ss | 3.0 | -40 | low, low | 1.0000 | 14.30 | 17.14 | 11.70 | 11.55 | 17.14 | no |
+| ss_cold_rc_low_rd_tc | ss | 3.0 | -40 | low, low | 1.1622 | 13.78 | 16.77 | 11.41 | 11.28 | 16.77 | no |
+| ss_hot_rc_low | ss | 3.0 | 85 | low, low | 1.0000 | 19.94 | 17.83 | 14.80 | 15.12 | 19.94 | no |
+| ss_hot_rc_low_rd_tc | ss | 3.0 | 85 | low, low | 0.8705 | 20.35 | 18.12 | 15.32 | 15.47 | 20.35 | no |
+| ff_cold_rc_high | ff | 3.6 | -40 | high, high | 1.0000 | 12.83 | 16.16 | 10.93 | 10.80 | 16.16 | no |
+| ff_cold_rc_high_rd_tc | ff | 3.6 | -40 | high, high | 1.1817 | 12.15 | 18.72 | 10.71 | 10.57 | 18.72 | no |
+| ff_hot_rc_high | ff | 3.6 | 85 | high, high | 1.0000 | 17.45 | 16.73 | 9.73 | 13.59 | 17.45 | no |
+| ff_hot_rc_high_rd_tc | ff | 3.6 | 85 | high, high | 0.8525 | 18.85 | 17.29 | 9.90 | 14.21 | 18.85 | no |
+
+Settling misses at every crossing, with the worst edge from 16.16 to 20.35 us (ss_hot with low passives and RD scaled), and stays listed under the settling row. Scaling RD slows the hot cases by 0.4 to 1.0 us and, with high passives, the cold fall of all three inputs by about 3 us.
+
+The psr bench was also run at the supply crossings nearest its worst corners, from signoff's extracted decks with only the vdd parameter changed (ngspice in a scratch folder with signoff's start-up settings, measured by the psr post step). ss_cold reads 1.79 % at 3.0 V (signoff's figure, reproduced) and 1.69 % at 3.6 V, ff_cold reads 1.73 % at 3.0 V against 1.67 % at 3.6 V, and ss_hot reads 0.99 % at 3.6 V against 1.07 % at 3.0 V, all within the 2 % row.
+
 ## Planted faults
 
 | Fault | Patch | Must fail | Result |
