@@ -175,7 +175,9 @@ XMPOF_1 pxf pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1
 XMPCF_1 vf pc pxf pxf sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1
 XCP_1 vdd pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 nf=1
 XCP_2 vdd pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 nf=1
+XCP_3 vdd pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 nf=1
 XCPC_1 vdd pc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 nf=1
+XCPC_2 vdd pc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 nf=1
 
 * START-UP
 * The kick node follows vdd up through XCK and pulls cb up until vn is up, then XMKR holds it at vss.
@@ -200,7 +202,9 @@ XMPOC_1 pxc pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1
 XMPCC_1 ib pc pxc pxc sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1
 XCP_1 vdd pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 nf=1
 XCP_2 vdd pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 nf=1
+XCP_3 vdd pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 nf=1
 XCPC_1 vdd pc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 nf=1
+XCPC_2 vdd pc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 nf=1
 
 * REFERENCE
 * vr sits at VGS(MA) + VGS(MBD) - VGS(MF), a gate-source voltage plus a PTAT difference.

@@ -192,3 +192,53 @@ A fresh reviewer was given the filter's locked specification, its configuration,
      - low
      - Stated in the filter's note, for the datasheet.
      - not covered yet
+
+Review of the filter's cascode rails and start-up kick
+-------------------------------------------------------
+
+After the filter's first layout, its cascode drains were moved from vdd to rails of their own (vc of the reciprocal cores from a native follower on gq, vc of the fourth divider from a follower on the decoupled y2), the cascodes of the fourth divider's y2 and cb4 feeds were removed, a start-up kick was added on cb, and the gq capacitor lost a unit. A fresh reviewer was given the filter's locked specification, its configuration, the plan and the changed schematic, without the design notes, and searched it for failures at schematic level with short runs through signoff in a scratch copy. The findings stand as found. V1 is the open settling row in signoff/pending.
+
+.. list-table:: Findings of the review of the cascode rails and start-up kick
+   :header-rows: 1
+   :widths: 6 40 8 34 12
+
+   * - Label
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The settling row fails at every corner on the schematic (11.46 to 13.57 us, 8 of 20 edges over 10 us). At ff_hot the rising step of all inputs first dips to -56 % and overshoots to +20 %. The change neither caused nor fixed it (11.54 to 13.73 us before).
+     - high
+     - Not fixed. The slow mode was traced to node c4 of the fourth divider pulling b4 and the lift through M3 and M4, and a candidate with eight-unit loop devices, no CG and a larger lift feed reached 7.9 to 11.1 us after extraction, still over at ss_cold and ff_hot (filter note, Settling).
+     - hmean:spec:settling in signoff/pending
+   * - V2
+     - The gq feed MGO keeps 0.225 V of source-drain voltage at ss_cold and 3.0 V, about 0.125 V at the trough of the psr bench's sine, which is 45 mV above 4·UT. gq now sets both vq and vc.
+     - medium
+     - Not changed. The psr row holds at ss_cold with 1.04 % after extraction. Lowering gq at ss_cold (wider MG1 to MG3) would need R2 rechecked for the PMOS copies on vq.
+     - the filter's psr bench (met)
+   * - V3
+     - MPOA and MPOB have no cascode and keep 0.583 and 0.837 V against 1.144 V on their diode at ss_cold, so MPOA carries 29.09 nA against 29.87 nA in the cascoded lift feed (-2.6 %), against a literal reading of rule R2.
+     - low
+     - Kept. y2 and cb4 are decoupled bias nodes, not Ir copies, and y2 moves by about 1.5 mV, which the lift cancels. The filter's note says that R2 covers the Ir copies.
+     - the filter's dc bench (error within -1.71 to +1.73 %)
+   * - V4
+     - With ibias present and vdd at 0 V, MKU holds the ibias pin at 1 to 8 mV and the 30 nA flows into the vdd pin.
+     - low
+     - Written in the filter's ports table: ibias should not be driven while vdd is down. Start-up after such a case took 136 to 145 us.
+     - not covered by a bench
+   * - V5
+     - With vdd up and no ibias, the kick lifts cb to 1.26 V and vn to 0.79 V, and the output reads 0.9 nA at 290 us while the charge bleeds away. Once ibias arrives the output settles in 133 to 148 us.
+     - low
+     - Written in the filter's note, for the datasheet.
+     - not covered by a bench
+   * - V6
+     - The reciprocal output cascode MC4 keeps 0.013 V at ff_hot with x = (100, 5, 5) nA and leaves saturation, while M4 keeps 0.51 V and the error is -0.05 %.
+     - low
+     - The condition existed before the change (plan:hmean-sum-headroom). Not fixed.
+     - plan:hmean-sum-headroom in signoff/pending
+   * - V7
+     - With a fresh seed the mismatch reads 2.64 % (2.14 % with another), above the plan's 2.5 % aim and under the 3 % row.
+     - low
+     - None. The scatter of a 30-sample estimate is about 13 %.
+     - the filter's mc bench (2.51 % after extraction)

@@ -16,7 +16,7 @@ The schematic is `cells/harmonic_mean3.spice`. Its reciprocal core translinear_c
 | Pin | Sense | Range | Node |
 |---|---|---|---|
 | x1, x2, x3 | current out of the pin | 5 to 100 nA | in3 of a reciprocal divider |
-| ibias | current into the pin | 30 nA | cb of the reciprocal cores |
+| ibias | current into the pin | 30 nA | cb of the reciprocal cores; not to be driven while vdd is down, when the kick's native passes it into vdd (review V4) |
 | out | current into the pin | 5 to 100 nA | out of the fourth divider |
 | vdd | | 3.0 to 3.6 V | |
 | vss | | 0 V | |
@@ -29,9 +29,9 @@ The bias array makes the Ir copies in strong inversion, as the budget below asks
 
 The quiet rail vq is the source of a native follower MQ, whose gate gq sits on a stack of three diodes decoupled by 400 um² of MOS capacitance (CQ). gq is fed from vdd by its own PMOS mirror, driven from vn, so vq does not depend on itself to start (S1).
 
-No drain of a core's cascode sits on vdd. MC2 and MC3 of the three reciprocal cores draw from the rail vc, the source of a second native follower MQC on gq. In the fourth divider MC2, MC3 and the reference follower MF draw from a rail of its own (vc inside Xf), the source of the native follower MH, whose gate is the reference y2, decoupled by CY. The PMOS feeds of y2 and cb4 (MPOA, MPOB) have no cascode, because at ss_cold y2 and cb4 sit only 0.6 V under vdd, where a cascode falls into triode and couples pc into them.
+No drain of a core's cascode sits on vdd. MC2 and MC3 of the three reciprocal cores draw from the rail vc, the source of a second native follower MQC on gq. In the fourth divider MC2, MC3 and the reference follower MF draw from a rail of its own (vc inside Xf), the source of the native follower MH, whose gate is the reference y2, decoupled by CY. The PMOS feeds of y2 and cb4 (MPOA, MPOB) have no cascode, because at ss_cold y2 and cb4 sit only 0.6 V under vdd, where a cascode falls into triode and couples pc into them. Rule R2 (a copy matches its diode's voltage within 50 mV or is cascoded) covers the Ir copies. MPOA carries 2.6 % less than the cascoded lift feed at ss_cold, and y2 is a decoupled reference whose error the lift cancels (review V3).
 
-The start-up kick in Xrb lifts node kick through the PMOS capacitor CK while vdd ramps, and the native MKU then pulls cb (the ibias pin) up from vdd. MKR, gated from vn, holds kick at vss once the replica is up, so the kick draws no current in operation.
+The start-up kick in Xrb lifts node kick through the PMOS capacitor CK while vdd ramps, and the native MKU then pulls cb (the ibias pin) up from vdd. MKR, gated from vn, holds kick at vss once the replica is up, so the kick draws no current in operation. With vdd up and no ibias the kick lifts cb to 1.26 V, and the charge bleeds away over some hundreds of us, so the output reads about 0.9 nA at 290 us instead of zero. Once ibias arrives the output settles in 133 to 148 us (review V5).
 
 ## Sigma budget
 
@@ -206,43 +206,63 @@ The recipe writes each tub's deep n-well area and perimeter to build/tubs/harmon
 | Magic full rules and the kit's KLayout deck | no error | `signoff run signoff/hmean.toml` |
 | LVS (Magic extraction, netgen) | match | same run |
 | ring check | 28 transistor groups, every one inside its rings | `make ringcheck-hmean` |
-| bounding box of harmonic_mean3 | 1,043.6 by 152.6 um, 159,209 um² | `signoff run signoff/hmean.toml` |
+| bounding box of harmonic_mean3 | 161,538 um² | `signoff run signoff/hmean.toml` |
 
 ### Area
 
-The area is 6.4 times the 25,000 um² stretch row, and the row stays open in signoff/pending. The cells themselves take 96,482 um². The rest is the row's uneven height (the NCOPY column is 130 um tall, the cores 80 um) and the gaps between cells. Each periphery column pays about 13 um of width for its met3 channel and its own double guard ring, and every loop pays the deep n-well spacings.
+The area is 6.5 times the 25,000 um² stretch row, and the row stays open in signoff/pending. The cells themselves take 96,482 um². The rest is the row's uneven height (the NCOPY column is 130 um tall, the cores 80 um) and the gaps between cells. Each periphery column pays about 13 um of width for its met3 channel and its own double guard ring, and every loop pays the deep n-well spacings.
 
 | Attempt | Arrangement | Area um² |
 |---|---|---|
 | 1 | six cells in one row, each periphery column in its own double guard ring, CQ in a column with MQ | DRC fails (LU.2 in CQ) |
 | 2 | as 1, with CQ in a column of its own | 159,255 |
 | 3 | the cascode rails, the kick and CY added, one CQ unit, CY in the narrowest column of translinear_bias_final (in a 41 um wide column it failed LU.2) | 159,209 |
+| 4 | a third CP and a second CPC unit in both PMOS feeds | 161,538 |
 
 Stacking the cells in two rows (xa, xrb, xr1, xr2 over xr3, xf) would bring the box to about 135,000 um² by our estimate from the cell sizes (553 um wide, 245 um tall with the jogs), and packing all cores inside one double guard ring, as the plan suggests, would save the per-column rings and channels. Neither is built, and neither comes near 25,000 um².
 
 ## Results after extraction
 
-From `signoff run signoff/hmean.toml` on the layout of the commit that adds the cascode rails and the start-up kick (the run of this landing). Settling is the worst of the four edges.
+From `signoff run signoff/hmean.toml` on the layout of the commit that adds the third CP and second CPC units (the run of this landing). Settling is the worst of the four edges.
 
 | Corner | error_pct | ripple_pct | vq ripple mV | cb ripple mV | settle_us | shift_pct | idd_ua | vx_min_v | vout_min_v | ibias_v_max | startup_us |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | -0.76 to +1.09 | 1.19 | 6.64 | 0.48 | 19.01 | 0.001 | 0.902 | 0.655 | 1.013 | 1.37 | 137.7 |
-| ss_cold | -0.80 to +0.92 | 1.79 | 9.55 | 0.53 | 16.45 | 0.001 | 0.894 | 0.806 | 0.941 | 1.80 | 159.1 |
-| ss_hot | -1.71 to +1.45 | 1.07 | 6.86 | 0.50 | 18.33 | 0.129 | 0.897 | 0.572 | 1.081 | 1.18 | 151.7 |
-| ff_cold | -0.77 to +0.97 | 1.67 | 6.42 | 0.48 | 16.80 | 0.001 | 0.903 | 0.754 | 0.941 | 1.63 | 135.1 |
-| ff_hot | -1.50 to +1.74 | 0.97 | 5.98 | 0.51 | 19.52 | 0.120 | 0.904 | 0.518 | 1.078 | 1.06 | 134.2 |
+| tt | -0.76 to +1.09 | 0.72 | 6.64 | 0.48 | 19.36 | 0.001 | 0.902 | 0.655 | 1.013 | 1.37 | 149.6 |
+| ss_cold | -0.80 to +0.92 | 1.04 | 9.56 | 0.52 | 19.47 | 0.001 | 0.894 | 0.806 | 0.941 | 1.80 | 160.2 |
+| ss_hot | -1.71 to +1.45 | 0.69 | 6.85 | 0.51 | 18.47 | 0.129 | 0.897 | 0.572 | 1.081 | 1.18 | 162.8 |
+| ff_cold | -0.77 to +0.97 | 0.91 | 6.42 | 0.48 | 16.87 | 0.001 | 0.903 | 0.754 | 0.941 | 1.63 | 141.3 |
+| ff_hot | -1.50 to +1.73 | 0.68 | 5.97 | 0.51 | 19.56 | 0.121 | 0.904 | 0.518 | 1.078 | 1.06 | 144.3 |
 
-The mismatch rows read 2.41, 2.40 and 2.41 % at 30, 5 and 100 nA over signoff's 30 samples at tt, against 1.91 % on the schematic, and the lowest tub node sits at 0.187 V (ss_cold). Every row is met but settling, which misses at every corner and every edge but two (9.81 and 10.01 us, x1 alone at ss_hot and ff_hot), 9.8 to 19.5 us against 10 us, and stays in signoff/pending. The extracted netlist carries the tub and wiring capacitance that the schematic lacks, as review U2 foresaw, and the slow edge is the downward step of all three inputs.
+The mismatch rows read 2.51 % at 30, 5 and 100 nA over signoff's 30 samples at tt (2.41 % in the run before the CP units were added, which drew other samples, and 1.91 % on the schematic), and the lowest tub node sits at 0.187 V (ss_cold). Every row is met but settling, which misses at every corner and every edge but two (9.85 and 10.00 us, x1 alone at ss_hot and ff_hot), 9.8 to 19.6 us against 10 us, and stays in signoff/pending. The extracted netlist carries the tub and wiring capacitance that the schematic lacks, as review U2 foresaw, and the slow edge is a step of all three inputs.
 
-Ripple is met with a margin of 0.21 % at ss_cold. The same schematic reads 0.38 to 0.47 %, so about 1.3 % at ss_cold comes from the layout, and vq moves by 9.6 mV there.
+The first layout, before the cascode rails and the kick, read 1.00 to 2.55 % of ripple (2.55 % at ss_cold, 2.29 % at ss_hot), 297 to 442 us of start-up and 11.0 to 19.6 us of settling on the same benches, with the mismatch rows at 2.38 %. With the rails and the kick but two CP units, it read 0.97 to 1.79 % of ripple and 134 to 159 us of start-up (next section).
 
-The first layout, before the cascode rails and the kick, read 1.00 to 2.55 % of ripple (2.55 % at ss_cold, 2.29 % at ss_hot), 297 to 442 us of start-up and 11.0 to 19.6 us of settling on the same benches, with the mismatch rows at 2.38 %.
+## Supply rejection after extraction
+
+With the cascode rails in place the first extracted run read 0.97 to 1.79 % of ripple against 0.38 to 0.47 % on the schematic. We traced the difference at ss_cold and ff_cold as for the divider, deleting groups of extracted capacitors from copies of signoff's psr deck and rerunning it (ngspice with signoff's start-up settings, measured by the psr post step). The untouched copies reproduce signoff's 1.792 % and 1.665 %, and with every extracted capacitor deleted they read 0.487 % and 0.414 %, so the whole excess comes from the extracted capacitance.
+
+| Group deleted, ss_cold | Count, fF | ripple_pct |
+|---|---|---|
+| none | 800, 6,025 | 1.792 |
+| gate of the lift-feed mirror pd in translinear_bias3 to vss | 1, 18.4 | 1.027 |
+| pd and pc of the fourth divider's feed to vss | 2, 26.7 | 1.527 |
+| pc in translinear_bias3 to vss | 1, 15.8 | 1.720 |
+| every PMOS feed gate to vss (pd, pc, pdg, pcg, kick) | 7, 96.5 | 0.897 |
+| vdd to the fourth divider's d4 and out | 2, 0.196 | 1.396 |
+| vdd to the fourth divider's loop nodes | 9, 4.13 | 1.278 |
+| vdd to the reciprocal loop nodes | 28, 10.65 | 1.509 |
+| vdd to every net but vss | 69, 137.6 | 1.580 |
+| vc to a4 (neighbouring jogs above the cells) | 1, 28.4 | 1.583 |
+
+The shares do not add, because the vdd couplings and the feed gates' capacitance to vss reach the output at different phases (1.42 % at 167° and 1.38 % at 80° of the layout's 1.80 %), so deleting the vdd group alone gains only 0.21 %. The largest term is the mechanism the divider showed: the gate of a PMOS feed mirror on vdd must follow vdd, and wiring capacitance to vss holds it back. translinear_bias3 drives four feeds from one pd and pc, so its gate nets are long. We gave CP a third unit and CPC a second in translinear_bias3 and in translinear_bias_final, a sizing change. `signoff sim signoff/hmean.toml psr` on the extracted layout then read 0.72 (tt), 1.04 (ss_cold), 0.69 (ss_hot), 0.91 (ff_cold) and 0.68 % (ff_hot), and with the units added in translinear_bias3 alone 1.13 % at ss_cold.
+
+The remaining terms are vdd to d4 and out of the fourth divider, where they cross the ring of the cascode column (0.1 fF is worth about 0.4 %), and vc beside a4 in the jogs above the cells. Both are left as they are while the row holds with this margin.
 
 ## Cascode rails and start-up kick
 
 The first layout missed ripple and start-up. A study at schematic level (whole `signoff run signoff/hmean.toml` runs in a scratch copy, schematic rows) found the changes that the Circuit section now describes, and they were then built into the layout.
 
-| Row | Schematic before | Schematic after | Extracted before | Extracted after |
+| Row | Schematic before | Schematic after | Extracted before | Extracted after, two CP units |
 |---|---|---|---|---|
 | ripple % | 2.00 to 3.55 | 0.38 to 0.47 | 1.00 to 2.55 | 0.97 to 1.79 |
 | start-up us | 285 to 412 | 128 to 152 | 297 to 442 | 134 to 159 |
@@ -250,7 +270,28 @@ The first layout missed ripple and start-up. A study at schematic level (whole `
 
 Moving the cascode drains off vdd alone took ss_cold from 3.55 to 1.86 % on the schematic, and the rest came from the fourth divider's PMOS feeds, whose cascodes sat in triode at ss_cold. Without CY the figure was 1.04 %. The cb kick alone gave 187 us of start-up at ss_cold on the schematic, and one CQ unit less took that to 128 to 152 us at all corners. In a trial after extraction without the cascode rails, the kick with one CQ unit gave 108.7 to 175.9 us, but the smaller CQ raised the ripple from 2.50 to 3.15 % at ss_cold (2.50 % with the second unit back), which the rails now absorb.
 
-The core's vdd port is also the n-well of its guard rings, so the rail needs a port of its own. The filter therefore has its own reciprocal core, translinear_core_rail, drawn by the divider's core recipe, and the divider is unchanged. Settling was not helped: RD from 3 to 15 segments and CD from 2 to 8 units gave nothing better, and a lift feed three times as large gave 10.2 to 10.6 us at two corners for about 60 nA more bias. The slow mode is an underdamped ring after the downward S step with a period of 12 to 16 us, which we take to be the fourth divider's lift loop (MLS with the CG capacitors) rather than node b4. In one version of the study the mc bench stopped on an ngspice error in one sample (an out-of-range power during gmin stepping in an RD segment); the extracted run of this landing has no such error.
+The core's vdd port is also the n-well of its guard rings, so the rail needs a port of its own. The filter therefore has its own reciprocal core, translinear_core_rail, drawn by the divider's core recipe, and the divider is unchanged. The change leaves settling where it was (next section). In one version of the study the mc bench stopped on an ngspice error in one sample (an out-of-range power during gmin stepping in an RD segment); the extracted run of this landing has no such error.
+
+## Settling
+
+Settling is the one row still missed after extraction. The slow edge is a step of all three inputs, and at ff_hot the rising step first dips by more than half and then overshoots. We traced the mode in throwaway decks that hold nodes of the extracted netlist with ideal sources (ff_hot, worst edge of four, deck reproducing signoff's figures). On an S step node c4 of the fourth divider must move by about nUT·ln 2 (40 to 48 mV). It drags b4 by about 20 mV through M3's gate capacitance and the lift vl by 8 to 20 mV through M4's, so the output first moves by 20 to 25 % the wrong way and then waits for the b4 loop and the lift loop. c4's own pole is slowest at S = 45 nA, on the downward step. The reciprocal side is not the limit, since S itself settles within 1 % in 3.4 to 5.8 us.
+
+| Extracted, ff_hot | Four edges us |
+|---|---|
+| as built | 19.5, 17.7, 10.0, 14.7 |
+| vl held | 12.3, 15.6, 9.3, 9.4 |
+| b4 held | 12.3, 11.2, 4.7, 4.9 |
+| vl and b4 held | 10.8, 5.1, 4.0, 4.2 |
+
+Attempts so far, each recorded with its figures:
+
+| Attempt | Change | Result |
+|---|---|---|
+| 1 | RD from 3 to 15 segments and CD from 2 to 8 units at node b4 (schematic, tt and ff_hot) | nothing better than six segments and four units, apart from 12.0 us with nine segments at ff_hot |
+| 2 | lift feed of the fourth divider doubled or tripled (schematic, two corners) | 10.2 to 10.6 us when tripled, for about 60 nA more bias |
+| 3 | eight units per loop device in the fourth divider, CG removed, RD five segments, lift feed three units (built and extracted) | 9.0 (tt), 10.1 (ss_cold), 9.3 (ss_hot), 7.9 (ff_cold), 11.1 us (ff_hot), with bias 0.964 uA and error -1.46 to +2.69 % at the corners run, loop sigma up from about 1.36 to 1.67 % by the budget, and the lift loop left without compensation |
+
+Removing CG was the largest single gain (MLS as 0.5/10 or two parallel units did the same). Damping alone cannot close the gap, because the best RD and CD differ between the cold and the hot corners. Levers not tried yet are a small capacitance from each x pin to b4 (x moves opposite to c4 and would cancel the pull on b4) and a larger in1 current for the fourth divider, which the bias row limits.
 
 ## Crossings outside CI
 
@@ -262,17 +303,17 @@ The dc bench at 30/30/30 nA:
 |---|---|---|---|---|---|---|
 | tt | tt | 3.3 | 27 | nom, nom | +0.153 | 0.724 |
 | ss_cold | ss | 3.0 | -40 | high, high | +0.055 | 0.860 |
-| ss_hot | ss | 3.0 | 85 | high, high | -0.282 | 0.654 |
+| ss_hot | ss | 3.0 | 85 | high, high | -0.283 | 0.654 |
 | ff_cold | ff | 3.6 | -40 | low, low | +0.086 | 0.808 |
-| ff_hot | ff | 3.6 | 85 | low, low | -0.062 | 0.600 |
+| ff_hot | ff | 3.6 | 85 | low, low | -0.063 | 0.600 |
 | ss_cold_3v6 | ss | 3.6 | -40 | high, high | +0.053 | 0.860 |
-| ss_hot_3v6 | ss | 3.6 | 85 | high, high | -0.153 | 0.654 |
+| ss_hot_3v6 | ss | 3.6 | 85 | high, high | -0.154 | 0.654 |
 | ff_cold_3v0 | ff | 3.0 | -40 | low, low | +0.087 | 0.807 |
-| ff_hot_3v0 | ff | 3.0 | 85 | low, low | -0.182 | 0.600 |
+| ff_hot_3v0 | ff | 3.0 | 85 | low, low | -0.183 | 0.600 |
 | ss_cold_rc_low | ss | 3.0 | -40 | low, low | +0.055 | 0.860 |
-| ss_hot_rc_low | ss | 3.0 | 85 | low, low | -0.282 | 0.654 |
+| ss_hot_rc_low | ss | 3.0 | 85 | low, low | -0.283 | 0.654 |
 | ff_cold_rc_high | ff | 3.6 | -40 | high, high | +0.086 | 0.808 |
-| ff_hot_rc_high | ff | 3.6 | 85 | high, high | -0.062 | 0.600 |
+| ff_hot_rc_high | ff | 3.6 | 85 | high, high | -0.063 | 0.600 |
 
 Every dc row holds at this point at every crossing. The passives do not move it, because RD carries no current and CD is open at dc, and vdd moves it only at 85 C (by up to 0.13 %).
 
@@ -280,28 +321,28 @@ The step run repeats each case with the l of every RD segment scaled by its temp
 
 | Crossing | Process | vdd V | Temp C | Res, cap | RD factor | X1 X2 X3 rise us | X1 X2 X3 fall us | X1 rise us | X1 fall us | Worst us | At most 10 us |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | tt | 3.3 | 27 | nom, nom | 1.0000 | 16.74 | 19.01 | 13.13 | 13.11 | 19.01 | no |
-| tt_rd_tc | tt | 3.3 | 27 | nom, nom | 0.9951 | 16.76 | 19.02 | 13.14 | 13.13 | 19.02 | no |
-| ss_cold | ss | 3.0 | -40 | high, high | 1.0000 | 13.12 | 16.45 | 11.15 | 11.02 | 16.45 | no |
-| ss_cold_rd_tc | ss | 3.0 | -40 | high, high | 1.1817 | 12.40 | 19.42 | 10.91 | 13.91 | 19.42 | no |
-| ss_hot | ss | 3.0 | 85 | high, high | 1.0000 | 18.33 | 16.93 | 9.81 | 14.17 | 18.33 | no |
-| ss_hot_rd_tc | ss | 3.0 | 85 | high, high | 0.8525 | 19.36 | 17.45 | 9.98 | 14.70 | 19.36 | no |
-| ff_cold | ff | 3.6 | -40 | low, low | 1.0000 | 14.04 | 16.80 | 11.46 | 11.32 | 16.80 | no |
-| ff_cold_rd_tc | ff | 3.6 | -40 | low, low | 1.1622 | 13.50 | 16.45 | 11.18 | 11.05 | 16.45 | no |
-| ff_hot | ff | 3.6 | 85 | low, low | 1.0000 | 19.52 | 17.69 | 10.01 | 14.69 | 19.52 | no |
-| ff_hot_rd_tc | ff | 3.6 | 85 | low, low | 0.8705 | 19.98 | 18.00 | 14.57 | 15.09 | 19.98 | no |
-| ss_cold_rc_low | ss | 3.0 | -40 | low, low | 1.0000 | 14.30 | 17.14 | 11.70 | 11.55 | 17.14 | no |
-| ss_cold_rc_low_rd_tc | ss | 3.0 | -40 | low, low | 1.1622 | 13.78 | 16.77 | 11.41 | 11.28 | 16.77 | no |
-| ss_hot_rc_low | ss | 3.0 | 85 | low, low | 1.0000 | 19.94 | 17.83 | 14.80 | 15.12 | 19.94 | no |
-| ss_hot_rc_low_rd_tc | ss | 3.0 | 85 | low, low | 0.8705 | 20.35 | 18.12 | 15.32 | 15.47 | 20.35 | no |
-| ff_cold_rc_high | ff | 3.6 | -40 | high, high | 1.0000 | 12.83 | 16.16 | 10.93 | 10.80 | 16.16 | no |
-| ff_cold_rc_high_rd_tc | ff | 3.6 | -40 | high, high | 1.1817 | 12.15 | 18.72 | 10.71 | 10.57 | 18.72 | no |
-| ff_hot_rc_high | ff | 3.6 | 85 | high, high | 1.0000 | 17.45 | 16.73 | 9.73 | 13.59 | 17.45 | no |
-| ff_hot_rc_high_rd_tc | ff | 3.6 | 85 | high, high | 0.8525 | 18.85 | 17.29 | 9.90 | 14.21 | 18.85 | no |
+| tt | tt | 3.3 | 27 | nom, nom | 1.0000 | 16.78 | 19.36 | 13.16 | 13.19 | 19.36 | no |
+| tt_rd_tc | tt | 3.3 | 27 | nom, nom | 0.9951 | 16.80 | 19.37 | 13.18 | 13.20 | 19.37 | no |
+| ss_cold | ss | 3.0 | -40 | high, high | 1.0000 | 13.22 | 19.47 | 11.17 | 11.10 | 19.47 | no |
+| ss_cold_rd_tc | ss | 3.0 | -40 | high, high | 1.1817 | 12.55 | 19.83 | 10.91 | 14.31 | 19.83 | no |
+| ss_hot | ss | 3.0 | 85 | high, high | 1.0000 | 18.47 | 16.89 | 9.85 | 14.45 | 18.47 | no |
+| ss_hot_rd_tc | ss | 3.0 | 85 | high, high | 0.8525 | 19.44 | 17.39 | 14.28 | 14.90 | 19.44 | no |
+| ff_cold | ff | 3.6 | -40 | low, low | 1.0000 | 14.07 | 16.87 | 11.50 | 11.36 | 16.87 | no |
+| ff_cold_rd_tc | ff | 3.6 | -40 | low, low | 1.1622 | 13.52 | 16.53 | 11.22 | 11.09 | 16.53 | no |
+| ff_hot | ff | 3.6 | 85 | low, low | 1.0000 | 19.56 | 17.67 | 10.00 | 14.77 | 19.56 | no |
+| ff_hot_rd_tc | ff | 3.6 | 85 | low, low | 0.8705 | 20.02 | 17.98 | 14.65 | 15.14 | 20.02 | no |
+| ss_cold_rc_low | ss | 3.0 | -40 | low, low | 1.0000 | 14.34 | 17.27 | 11.75 | 11.61 | 17.27 | no |
+| ss_cold_rc_low_rd_tc | ss | 3.0 | -40 | low, low | 1.1622 | 13.83 | 16.91 | 11.46 | 11.35 | 16.91 | no |
+| ss_hot_rc_low | ss | 3.0 | 85 | low, low | 1.0000 | 20.01 | 17.76 | 14.95 | 15.27 | 20.01 | no |
+| ss_hot_rc_low_rd_tc | ss | 3.0 | 85 | low, low | 0.8705 | 20.41 | 18.06 | 15.43 | 15.59 | 20.41 | no |
+| ff_cold_rc_high | ff | 3.6 | -40 | high, high | 1.0000 | 12.87 | 16.24 | 10.95 | 10.84 | 16.24 | no |
+| ff_cold_rc_high_rd_tc | ff | 3.6 | -40 | high, high | 1.1817 | 12.23 | 19.11 | 10.72 | 10.60 | 19.11 | no |
+| ff_hot_rc_high | ff | 3.6 | 85 | high, high | 1.0000 | 17.53 | 16.73 | 9.71 | 13.77 | 17.53 | no |
+| ff_hot_rc_high_rd_tc | ff | 3.6 | 85 | high, high | 0.8525 | 18.89 | 17.27 | 9.88 | 14.32 | 18.89 | no |
 
-Settling misses at every crossing, with the worst edge from 16.16 to 20.35 us (ss_hot with low passives and RD scaled), and stays listed under the settling row. Scaling RD slows the hot cases by 0.4 to 1.0 us and, with high passives, the cold fall of all three inputs by about 3 us.
+Settling misses at every crossing, with the worst edge from 16.24 to 20.41 us (ss_hot with low passives and RD scaled), and stays listed under the settling row. Scaling RD slows the hot cases by 0.4 to 1.0 us and, with high passives, the cold fall of all three inputs by about 3 us.
 
-The psr bench was also run at the supply crossings nearest its worst corners, from signoff's extracted decks with only the vdd parameter changed (ngspice in a scratch folder with signoff's start-up settings, measured by the psr post step). ss_cold reads 1.79 % at 3.0 V (signoff's figure, reproduced) and 1.69 % at 3.6 V, ff_cold reads 1.73 % at 3.0 V against 1.67 % at 3.6 V, and ss_hot reads 0.99 % at 3.6 V against 1.07 % at 3.0 V, all within the 2 % row.
+The psr bench was also run at the supply crossings nearest its worst corners, from signoff's extracted decks with only the vdd parameter changed (ngspice in a scratch folder with signoff's start-up settings, measured by the psr post step). ss_cold reads 0.88 % at 3.6 V (1.04 % at 3.0 V), ff_cold 1.03 % at 3.0 V (0.91 % at 3.6 V), ss_hot 0.61 % at 3.6 V and ff_hot 0.75 % at 3.0 V, all within the 2 % row.
 
 ## Planted faults
 
@@ -361,14 +402,15 @@ The mirrors double the settling time, add 1.2 % of mismatch and a gain error of 
 
 ## Open points
 
-- After extraction, settling (11.0 to 19.6 us), ripple (2.55 % at ss_cold, 2.29 % at ss_hot) and start-up (297 to 442 us) miss their rows. The schematic study above has fixes for ripple and start-up that wait for a port of their own on the core and a fresh review. Settling has no fix yet.
-- The extracted ripple has not been traced to its couplings, as was done for the divider.
+- Settling misses after extraction at every corner (9.8 to 19.6 us) and at every crossing (16.2 to 20.4 us). The mode and three attempts are in Settling above.
+- Ripple holds with 1.04 % at ss_cold. The largest remaining couplings are vdd to d4 and out of the fourth divider and vc beside a4 above the cells.
+- The gq feed keeps about 0.125 V at the trough of the psr bench's sine at ss_cold (review V2), and the reciprocal output cascodes leave saturation at ff_hot (U5, V6).
 - With unequal inputs the mismatch is higher: 2.94 % over 200 samples at x = (5, 100, 100) nA on the schematic, against 2.23 % at 30 nA (review U7). No row checks it.
 - A full-range step of all inputs from 5 to 100 nA takes the output first to near zero and then to about twice its final value, settling in 15.4 us up and 31.8 us down on the schematic (review U8). The supply current rises with S to 1.23 to 1.25 uA at x = 5 nA (U9). The datasheet generator does not print either yet.
-- The PMOS copy into b4 keeps 0.32 V at the hot corners, under the 0.40 V its stack wants, and the reciprocal output cascodes leave saturation at ff_hot with x = 5 nA.
 - The bias current is 0.90 uA against 1 uA, so a faster fourth loop cannot simply take more current.
 - The NMOS stack array relies on the column's guard ring for its substrate taps. Magic's LU.2 check passes at its 18.7 um width and would fail beyond about 27 um (13 stacks of 0.5 um), which the primitive does not check.
-- The area is 6.4 times the stretch row.
+- The reciprocal core translinear_core_rail repeats the divider's core in the schematic, so a change to one must be copied to the other.
+- The area is 6.5 times the stretch row.
 
 ## Rules from the second review
 
