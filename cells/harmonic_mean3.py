@@ -8,7 +8,7 @@ Usage: python3 cells/harmonic_mean3.py BUILD_DIR
 import sys
 from pathlib import Path
 
-from zamtranslinear.assembly import assemble, build as write, load_recipe
+from zamtranslinear.assembly import assemble_recipes, build as write
 
 NAME = "harmonic_mean3"
 HERE = Path(__file__).parent
@@ -19,13 +19,7 @@ SUBCELLS = {"xa": "bias_array", "xrb": "translinear_bias3", "xr1": "translinear_
 
 
 def make():
-    drawn = {}
-    built = {}
-    for instance, name in SUBCELLS.items():
-        if name not in drawn:
-            drawn[name] = load_recipe(HERE, name).make()
-        built[instance] = drawn[name]
-    return assemble(SCHEMATIC, NAME, built, list(SUBCELLS))
+    return assemble_recipes(HERE, SCHEMATIC, NAME, SUBCELLS)
 
 
 if __name__ == "__main__":

@@ -7,7 +7,7 @@ Usage: python3 cells/translinear_divider.py BUILD_DIR
 import sys
 from pathlib import Path
 
-from zamtranslinear.assembly import assemble, build as write, load_recipe
+from zamtranslinear.assembly import assemble_recipes, build as write
 
 NAME = "translinear_divider"
 HERE = Path(__file__).parent
@@ -16,12 +16,7 @@ SUBCELLS = {"xcore": "translinear_core", "xbias": "translinear_bias"}
 
 
 def make():
-    built = {}
-    for instance, name in SUBCELLS.items():
-        module = load_recipe(HERE, name)
-        module.SCHEMATIC = SCHEMATIC
-        built[instance] = module.make()
-    return assemble(SCHEMATIC, NAME, built, list(SUBCELLS))
+    return assemble_recipes(HERE, SCHEMATIC, NAME, SUBCELLS, shared_schematic=True)
 
 
 def build(build_dir):

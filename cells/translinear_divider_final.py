@@ -5,7 +5,7 @@ Usage: python3 cells/translinear_divider_final.py BUILD_DIR
 import sys
 from pathlib import Path
 
-from zamtranslinear.assembly import assemble, build as write, load_recipe
+from zamtranslinear.assembly import assemble_recipes, build as write
 
 NAME = "translinear_divider_final"
 HERE = Path(__file__).parent
@@ -14,8 +14,7 @@ SUBCELLS = {"xcore": "translinear_core_final", "xbias": "translinear_bias_final"
 
 
 def make():
-    built = {instance: load_recipe(HERE, name).make() for instance, name in SUBCELLS.items()}
-    return assemble(SCHEMATIC, NAME, built, list(SUBCELLS))
+    return assemble_recipes(HERE, SCHEMATIC, NAME, SUBCELLS)
 
 
 if __name__ == "__main__":

@@ -203,6 +203,22 @@ def column_cell(schematic, name, columns_of, pins, **options):
     return from_columns(cell, columns)
 
 
+def assemble_recipes(folder, schematic, name, subcells, shared_schematic=False):
+    """Draw each subcell once by its recipe in folder and place the instances in the given order.
+
+    With shared_schematic, every subcell recipe reads the parent's schematic file.
+    """
+    drawn, built = {}, {}
+    for instance, cell in subcells.items():
+        if cell not in drawn:
+            module = load_recipe(folder, cell)
+            if shared_schematic:
+                module.SCHEMATIC = schematic
+            drawn[cell] = module.make()
+        built[instance] = drawn[cell]
+    return assemble(schematic, name, built, list(subcells))
+
+
 def load_recipe(folder, name):
     """The layout recipe cells/<name>.py as a module."""
     spec = importlib.util.spec_from_file_location(f"{name}_recipe", folder / f"{name}.py")
