@@ -354,6 +354,10 @@ The psr bench was also run at the supply crossings nearest its worst corners, fr
 
 Each fault rebuilds the filter alone (`make benches-hmean` or its GDS), and the divider's faults rebuild the divider alone. With M1 doubled in the divider's core, the filter's recipe first found no room for a vdd link beside the loop ring of the next core, because the track of d3 had a vss shield along the whole n-well band. The track now runs beside the band, and the filter builds with either core.
 
+## Sign-off in CI
+
+`bash .ci/run` on a clean clone of main (commit af5074c), with an empty HOME, took 624 s in all on this 8-core machine, against the 60-minute budget that the plan sets for a 2-core machine: venv 25 s, make 3 s, make test 77 s, the divider's signoff run 54 s, and the filter's 465 s (DRC and LVS of 14 cells in the hierarchy, extraction, nine benches at five corners with 30 mc samples, and the three faults, each of which rebuilds the filter alone). The filter's last signoff line was SIGNOFF OPEN with the settling row listed in `signoff/pending`, and the divider's SIGNOFF PASS. The subcells carry port labels, which hierarchical extraction and LVS need, and only the top cell's labels are the block's pins.
+
 ## Results at schematic level
 
 From `signoff run signoff/hmean.toml`, which holds each row on the schematic while the layout is missing. Settling is the worst of the four edges (all three inputs 30 to 60 nA and back, then x1 alone).

@@ -349,4 +349,4 @@ With the ring_removed fault planted, the check names the loop group, and also th
 
 ## Sign-off in CI
 
-`bash .ci/run` on a clean clone of main, with an empty HOME, took 197 s in all on this 8-core machine: venv 16 s, make under 1 s, make test 47 s (the ring check on the built layout and 697 tests), signoff run of the divider 32 s (DRC, LVS, extraction, its 13 rows at five corners and the three faults) and of the filter 102 s (its rows on the schematic). The divider's last signoff line was SIGNOFF PASS, and the filter's SIGNOFF OPEN, with every open item listed in `signoff/pending`.
+`bash .ci/run` on a clean clone of main, with an empty HOME, took 624 s in all on this 8-core machine once the filter was laid out: venv 25 s, make 3 s, make test 77 s (the ring check on both layouts and 830 tests), signoff run of the divider 54 s (DRC, LVS, extraction, its 13 rows at five corners and the three faults) and of the filter 465 s (the filter's note gives its share). Before the filter's layout it took 197 s. The divider's last signoff line was SIGNOFF PASS, and the filter's SIGNOFF OPEN, with every open item listed in `signoff/pending`.
