@@ -210,7 +210,7 @@ After the filter's first layout, its cascode drains were moved from vdd to rails
    * - V1
      - The settling row fails at every corner on the schematic (11.46 to 13.57 us, 8 of 20 edges over 10 us). At ff_hot the rising step of all inputs first dips to -56 % and overshoots to +20 %. The change neither caused nor fixed it (11.54 to 13.73 us before).
      - high
-     - Not fixed. The slow mode was traced to node c4 of the fourth divider pulling b4 and the lift through M3 and M4, and a candidate with eight-unit loop devices, no CG and a larger lift feed reached 7.9 to 11.1 us after extraction, still over at ss_cold and ff_hot (filter note, Settling).
+     - Not fixed. The slow mode was traced to node c4 of the fourth divider pulling b4 and the lift through M3 and M4. A candidate with eight-unit loop devices, no CG and a larger lift feed reached 7.9 to 11.1 us after extraction, and one with four-unit M1 and M4 met the row on the fixed seeds with the mismatch at 2.76 % and unequal loop tubs, so neither is built (filter note, Settling).
      - hmean:spec:settling in signoff/pending
    * - V2
      - The gq feed MGO keeps 0.225 V of source-drain voltage at ss_cold and 3.0 V, about 0.125 V at the trough of the psr bench's sine, which is 45 mV above 4·UT. gq now sets both vq and vc.

@@ -167,12 +167,12 @@ The layout is built from source by one recipe for each Magic cell, and every siz
 
 | Instance | Cell | Recipe | Size um |
 |---|---|---|---|
-| xa | bias_array | `cells/bias_array.py` | 158.2 by 130.4 |
-| xrb | translinear_bias3 | `cells/translinear_bias3.py` | 97.3 by 94.3 |
+| xa | bias_array | `cells/bias_array.py` | 158.2 by 121.4 |
+| xrb | translinear_bias3 | `cells/translinear_bias3.py` | 105.6 by 94.3 |
 | xr1, xr2, xr3 | translinear_core_rail | `cells/translinear_core_rail.py`, the divider's core recipe on the reciprocal core's schematic | 137.4 by 80.1 |
-| xf | translinear_divider_final | `cells/translinear_divider_final.py`, which places the next two | 360.8 by 93.3 |
+| xf | translinear_divider_final | `cells/translinear_divider_final.py`, which places the next two | 367.8 by 93.3 |
 | xf.xcore | translinear_core_final | `cells/translinear_core_final.py`, the core's recipe on the fourth divider's schematic | 198.3 by 80.1 |
-| xf.xbias | translinear_bias_final | `cells/translinear_bias_final.py` | 159.5 by 85.5 |
+| xf.xbias | translinear_bias_final | `cells/translinear_bias_final.py` | 166.5 by 85.5 |
 
 The three reciprocal dividers are three instances of one cell. All four cores are drawn by the divider's core recipe (the fourth with twelve fingers in each loop tub), so a change to the core's drawing reaches all four cores and the divider at once, while a change to the fourth divider's schematic reaches that cell alone. Node c4 joins the outputs of xr1 to xr3 and in3 of xf, so those four cells stand side by side and c4 runs in one met2 jog above them, away from every vdd and vq wire. vq never leaves the bias array.
 
@@ -185,7 +185,7 @@ The Ir copies are series stacks of identical units (four 0.5/20 NMOS units, thre
 | NCOPY | MNR (reference, centre column), MN1, MN2, MN3, MN4A, MN4B, MN4C | 4 by 9 | 18.7 by 106.2 |
 | PCOPY | MQD (reference, centre column), MQO1 to MQO4, in one n-well on vq | 3 by 7 | 23.7 by 77.9 |
 
-The rest of the array is drawn in columns as in the divider: the gq feed mirror on vdd, the diode stack MG1 to MG3 with the followers MQ and MQC, CQ in a column of its own, and CQD on vq beside PCOPY. A 20 um MOS capacitor unit keeps its far edge within 15 um of a p+ tap (LU.2) only with no other device between it and the ring, so CQ stands alone and CY of the fourth divider sits in its narrowest column.
+The rest of the array is drawn in columns as in the divider: NCOPY alone, the diode stack MG1 to MG3 with the followers MQ and MQC and the sinks MNG and MNQ, the gq feed mirror on vdd, CQ in a column of its own, and CQD on vq beside PCOPY. A 20 um MOS capacitor unit keeps its far edge within 15 um of a p+ tap (LU.2) only with no other device between it and the ring, so CQ stands alone and CY of the fourth divider sits in its narrowest column.
 
 ### Supply rejection in the layout
 
@@ -206,11 +206,11 @@ The recipe writes each tub's deep n-well area and perimeter to build/tubs/harmon
 | Magic full rules and the kit's KLayout deck | no error | `signoff run signoff/hmean.toml` |
 | LVS (Magic extraction, netgen) | match | same run |
 | ring check | 28 transistor groups, every one inside its rings | `make ringcheck-hmean` |
-| bounding box of harmonic_mean3 | 161,538 um² | `signoff run signoff/hmean.toml` |
+| bounding box of harmonic_mean3 | 1,058.8 by 143.6 um, 152,093 um² | `signoff run signoff/hmean.toml` |
 
 ### Area
 
-The area is 6.5 times the 25,000 um² stretch row, and the row stays open in signoff/pending. The cells themselves take 96,482 um². The rest is the row's uneven height (the NCOPY column is 130 um tall, the cores 80 um) and the gaps between cells. Each periphery column pays about 13 um of width for its met3 channel and its own double guard ring, and every loop pays the deep n-well spacings.
+The area is 6.1 times the 25,000 um² stretch row, and the row stays open in signoff/pending. The cells themselves take 96,504 um². The rest is the row's uneven height (the bias array is 121 um tall, the cores 80 um), the met2 jogs above the cells (about 23 um of height along the whole row) and the gaps between cells. Each periphery column pays about 13 um of width for its met3 channel and its own double guard ring, and every loop pays the deep n-well spacings.
 
 | Attempt | Arrangement | Area um² |
 |---|---|---|
@@ -218,24 +218,25 @@ The area is 6.5 times the 25,000 um² stretch row, and the row stays open in sig
 | 2 | as 1, with CQ in a column of its own | 159,255 |
 | 3 | the cascode rails, the kick and CY added, one CQ unit, CY in the narrowest column of translinear_bias_final (in a 41 um wide column it failed LU.2) | 159,209 |
 | 4 | a third CP and a second CPC unit in both PMOS feeds | 161,538 |
+| 5 | MNG and MNQ moved from under NCOPY to the diode-stack column, so that the bias array, the tallest cell, loses 9 um | 152,090 |
 
 Stacking the cells in two rows (xa, xrb, xr1, xr2 over xr3, xf) would bring the box to about 135,000 um² by our estimate from the cell sizes (553 um wide, 245 um tall with the jogs), and packing all cores inside one double guard ring, as the plan suggests, would save the per-column rings and channels. Neither is built, and neither comes near 25,000 um².
 
 ## Results after extraction
 
-From `signoff run signoff/hmean.toml` on the layout of the commit that adds the third CP and second CPC units (the run of this landing). Settling is the worst of the four edges.
+From `signoff run signoff/hmean.toml` on the layout of the commit that moves MNG and MNQ beside the diode stack (the run of this landing). Settling is the worst of the four edges.
 
 | Corner | error_pct | ripple_pct | vq ripple mV | cb ripple mV | settle_us | shift_pct | idd_ua | vx_min_v | vout_min_v | ibias_v_max | startup_us |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | -0.76 to +1.09 | 0.72 | 6.64 | 0.48 | 19.36 | 0.001 | 0.902 | 0.655 | 1.013 | 1.37 | 149.6 |
-| ss_cold | -0.80 to +0.92 | 1.04 | 9.56 | 0.52 | 19.47 | 0.001 | 0.894 | 0.806 | 0.941 | 1.80 | 160.2 |
-| ss_hot | -1.71 to +1.45 | 0.69 | 6.85 | 0.51 | 18.47 | 0.129 | 0.897 | 0.572 | 1.081 | 1.18 | 162.8 |
-| ff_cold | -0.77 to +0.97 | 0.91 | 6.42 | 0.48 | 16.87 | 0.001 | 0.903 | 0.754 | 0.941 | 1.63 | 141.3 |
-| ff_hot | -1.50 to +1.73 | 0.68 | 5.97 | 0.51 | 19.56 | 0.121 | 0.904 | 0.518 | 1.078 | 1.06 | 144.3 |
+| tt | -0.76 to +1.09 | 0.63 | 6.76 | 0.48 | 19.33 | 0.001 | 0.902 | 0.655 | 1.013 | 1.37 | 149.2 |
+| ss_cold | -0.80 to +0.92 | 0.96 | 9.65 | 0.53 | 19.47 | 0.001 | 0.894 | 0.806 | 0.941 | 1.80 | 159.9 |
+| ss_hot | -1.71 to +1.45 | 0.61 | 6.99 | 0.51 | 18.45 | 0.129 | 0.897 | 0.572 | 1.081 | 1.18 | 162.5 |
+| ff_cold | -0.77 to +0.97 | 0.85 | 6.53 | 0.48 | 16.86 | 0.001 | 0.903 | 0.754 | 0.941 | 1.63 | 141.0 |
+| ff_hot | -1.50 to +1.73 | 0.60 | 6.11 | 0.51 | 19.56 | 0.121 | 0.904 | 0.518 | 1.078 | 1.06 | 144.0 |
 
-The mismatch rows read 2.51 % at 30, 5 and 100 nA over signoff's 30 samples at tt (2.41 % in the run before the CP units were added, which drew other samples, and 1.91 % on the schematic), and the lowest tub node sits at 0.187 V (ss_cold). Every row is met but settling, which misses at every corner and every edge but two (9.85 and 10.00 us, x1 alone at ss_hot and ff_hot), 9.8 to 19.6 us against 10 us, and stays in signoff/pending. The extracted netlist carries the tub and wiring capacitance that the schematic lacks, as review U2 foresaw, and the slow edge is a step of all three inputs.
+The mismatch rows read 2.47, 2.47 and 2.48 % at 30, 5 and 100 nA over signoff's 30 samples at tt (2.51 % and 2.41 % in the two runs before, which drew other samples, and 1.91 % on the schematic), and the lowest tub node sits at 0.187 V (ss_cold). Every row is met but settling, which misses at every corner and every edge but two (9.86 and 10.01 us, x1 alone at ss_hot and ff_hot), 9.9 to 19.6 us against 10 us, and stays in signoff/pending. The extracted netlist carries the tub and wiring capacitance that the schematic lacks, as review U2 foresaw, and the slow edge is a step of all three inputs.
 
-The first layout, before the cascode rails and the kick, read 1.00 to 2.55 % of ripple (2.55 % at ss_cold, 2.29 % at ss_hot), 297 to 442 us of start-up and 11.0 to 19.6 us of settling on the same benches, with the mismatch rows at 2.38 %. With the rails and the kick but two CP units, it read 0.97 to 1.79 % of ripple and 134 to 159 us of start-up (next section).
+The first layout, before the cascode rails and the kick, read 1.00 to 2.55 % of ripple (2.55 % at ss_cold, 2.29 % at ss_hot), 297 to 442 us of start-up and 11.0 to 19.6 us of settling on the same benches, with the mismatch rows at 2.38 %. With the rails and the kick but two CP units, it read 0.97 to 1.79 % of ripple and 134 to 159 us of start-up (Cascode rails and start-up kick), and with the third CP unit 0.68 to 1.04 % (Supply rejection after extraction).
 
 ## Supply rejection after extraction
 
@@ -290,12 +291,13 @@ Attempts so far, each recorded with its figures:
 | 1 | RD from 3 to 15 segments and CD from 2 to 8 units at node b4 (schematic, tt and ff_hot) | nothing better than six segments and four units, apart from 12.0 us with nine segments at ff_hot |
 | 2 | lift feed of the fourth divider doubled or tripled (schematic, two corners) | 10.2 to 10.6 us when tripled, for about 60 nA more bias |
 | 3 | eight units per loop device in the fourth divider, CG removed, RD five segments, lift feed three units (built and extracted) | 9.0 (tt), 10.1 (ss_cold), 9.3 (ss_hot), 7.9 (ff_cold), 11.1 us (ff_hot), with bias 0.964 uA and error -1.46 to +2.69 % at the corners run, loop sigma up from about 1.36 to 1.67 % by the budget, and the lift loop left without compensation |
+| 4 | in the fourth divider M1 and M4 of four units (M4 19.6 um wide) and M2 and M3 of eight, RD five segments, lift feed three units, CG six units (built, extracted, whole run in a scratch copy) | settling met at every corner, worst 9.41 us at ss_cold, but mismatch 2.76 % against 3 %, ripple 1.69 % at ff_cold, error -2.49 % at ss_hot, bias 0.964 uA, and the loop tubs of unequal width break the centroid rule by the width difference (8.4 um); without CG it rang, and with four CG units the ripple missed |
 
-Removing CG was the largest single gain (MLS as 0.5/10 or two parallel units did the same). Damping alone cannot close the gap, because the best RD and CD differ between the cold and the hot corners. Levers not tried yet are a small capacitance from each x pin to b4 (x moves opposite to c4 and would cancel the pull on b4) and a larger in1 current for the fourth divider, which the bias row limits.
+Removing CG was the largest single gain for the loop (MLS as 0.5/10 or two parallel units did the same), but it leaves the lift loop ringing and the ripple missing. Damping alone cannot close the gap, because the best RD and CD differ between the cold and the hot corners. A capacitance from each x pin to b4 helped at ss_cold and hurt at ff_hot, because x moves within about 0.3 us while c4 lags. Attempt 4 meets the row on the fixed seeds, and we keep it out of the schematic, because a fresh 30-sample draw would read above 3 % about one time in four at its 2.76 % (chi-square with 29 degrees of freedom, 0.23), its settling margin of 0.59 us is smaller than the 3 us that RD's temperature coefficient added to the cold edges at the crossings, and the unequal loop tubs break the loop's centroid rule. The row stays open. A larger in1 current for the fourth divider, which the bias row limits, and loop tubs padded to equal width are the levers still to try.
 
 ## Crossings outside CI
 
-The dc and step benches were run once on the extracted layout at the crossings that the five corners leave out, with `python -m zamtranslinear.crossings --block hmean dc` and `python -m zamtranslinear.crossings --block hmean step` after the whole run of this landing. As for the divider (translinear_divider, Crossings outside CI), the script takes signoff's own corner decks and extracted netlist, changes their vdd and passive lines and reruns ngspice with signoff's start-up settings. At the five corners its figures match signoff's to every printed digit. The extracted netlist is flat, so the script names the inner tub nodes as signoff's decks do (xr1_vl for xr1.vl), and it stops if its tub diodes differ from those of signoff's deck. An earlier version left the inner tub diodes on floating nodes, which moved the divider's figures by less than the printed precision and the filter's tub_min_v to 0 V.
+The dc and step benches were run once on the extracted layout with the third CP unit (area attempt 4) at the crossings that the five corners leave out, with `python -m zamtranslinear.crossings --block hmean dc` and `python -m zamtranslinear.crossings --block hmean step` after the whole `signoff run signoff/hmean.toml` of commit af5074c. As for the divider (translinear_divider, Crossings outside CI), the script takes signoff's own corner decks and extracted netlist, changes their vdd and passive lines and reruns ngspice with signoff's start-up settings. At the five corners its figures match signoff's to every printed digit. The extracted netlist is flat, so the script names the inner tub nodes as signoff's decks do (xr1_vl for xr1.vl), and it stops if its tub diodes differ from those of signoff's deck. An earlier version left the inner tub diodes on floating nodes, which moved the divider's figures by less than the printed precision and the filter's tub_min_v to 0 V.
 
 The dc bench at 30/30/30 nA:
 
@@ -342,7 +344,7 @@ The step run repeats each case with the l of every RD segment scaled by its temp
 
 Settling misses at every crossing, with the worst edge from 16.24 to 20.41 us (ss_hot with low passives and RD scaled), and stays listed under the settling row. Scaling RD slows the hot cases by 0.4 to 1.0 us and, with high passives, the cold fall of all three inputs by about 3 us.
 
-The psr bench was also run at the supply crossings nearest its worst corners, from signoff's extracted decks with only the vdd parameter changed (ngspice in a scratch folder with signoff's start-up settings, measured by the psr post step). ss_cold reads 0.88 % at 3.6 V (1.04 % at 3.0 V), ff_cold 1.03 % at 3.0 V (0.91 % at 3.6 V), ss_hot 0.61 % at 3.6 V and ff_hot 0.75 % at 3.0 V, all within the 2 % row.
+The psr bench was also run at the supply crossings nearest its worst corners, on the layout before MNG and MNQ moved (area attempt 4), from signoff's extracted decks with only the vdd parameter changed (ngspice in a scratch folder with signoff's start-up settings, measured by the psr post step). ss_cold reads 0.88 % at 3.6 V (1.04 % at 3.0 V), ff_cold 1.03 % at 3.0 V (0.91 % at 3.6 V), ss_hot 0.61 % at 3.6 V and ff_hot 0.75 % at 3.0 V, all within the 2 % row.
 
 ## Planted faults
 
@@ -406,15 +408,15 @@ The mirrors double the settling time, add 1.2 % of mismatch and a gain error of 
 
 ## Open points
 
-- Settling misses after extraction at every corner (9.8 to 19.6 us) and at every crossing (16.2 to 20.4 us). The mode and three attempts are in Settling above.
-- Ripple holds with 1.04 % at ss_cold. The largest remaining couplings are vdd to d4 and out of the fourth divider and vc beside a4 above the cells.
+- Settling misses after extraction at every corner (9.9 to 19.6 us) and at every crossing (16.2 to 20.4 us). The mode and three attempts are in Settling above.
+- Ripple holds with 0.96 % at ss_cold. The largest remaining couplings are vdd to d4 and out of the fourth divider and vc beside a4 above the cells.
 - The gq feed keeps about 0.125 V at the trough of the psr bench's sine at ss_cold (review V2), and the reciprocal output cascodes leave saturation at ff_hot (U5, V6).
 - With unequal inputs the mismatch is higher: 2.94 % over 200 samples at x = (5, 100, 100) nA on the schematic, against 2.23 % at 30 nA (review U7). No row checks it.
 - A full-range step of all inputs from 5 to 100 nA takes the output first to near zero and then to about twice its final value, settling in 15.4 us up and 31.8 us down on the schematic (review U8). The supply current rises with S to 1.23 to 1.25 uA at x = 5 nA (U9). The datasheet generator does not print either yet.
 - The bias current is 0.90 uA against 1 uA, so a faster fourth loop cannot simply take more current.
 - The NMOS stack array relies on the column's guard ring for its substrate taps. Magic's LU.2 check passes at its 18.7 um width and would fail beyond about 27 um (13 stacks of 0.5 um), which the primitive does not check.
 - The reciprocal core translinear_core_rail repeats the divider's core in the schematic, so a change to one must be copied to the other.
-- The area is 6.5 times the stretch row.
+- The area is 6.1 times the stretch row.
 
 ## Rules from the second review
 

@@ -10,19 +10,19 @@ The run that made these tables was `signoff run signoff/hmean.toml`, and its ver
 
 | Row | Limit | Worst | Unit | Corner | Status |
 |---|---|---|---|---|---|
-| output against the harmonic mean of x1, x2, x3, inputs 5 to 100 nA | at least -5, at most 5 | 1.7348 | % | ff_hot | met |
-| Monte Carlo sigma of output over ideal, 30 nA inputs | at most 0.03 | 0.025091 |  | tt, sigma/mean of 30 samples | met |
-| Monte Carlo sigma of output over ideal, 5 nA inputs | at most 0.03 | 0.025081 |  | tt, sigma/mean of 30 samples | met |
-| Monte Carlo sigma of output over ideal, 100 nA inputs | at most 0.03 | 0.025132 |  | tt, sigma/mean of 30 samples | met |
-| output ripple peak-to-peak, 100 mV amplitude at 1 MHz on vdd | at most 2 | 1.0419 | % | ss_cold | met |
+| output against the harmonic mean of x1, x2, x3, inputs 5 to 100 nA | at least -5, at most 5 | 1.7347 | % | ff_hot | met |
+| Monte Carlo sigma of output over ideal, 30 nA inputs | at most 0.03 | 0.02472 |  | tt, sigma/mean of 30 samples | met |
+| Monte Carlo sigma of output over ideal, 5 nA inputs | at most 0.03 | 0.024687 |  | tt, sigma/mean of 30 samples | met |
+| Monte Carlo sigma of output over ideal, 100 nA inputs | at most 0.03 | 0.024772 |  | tt, sigma/mean of 30 samples | met |
+| output ripple peak-to-peak, 100 mV amplitude at 1 MHz on vdd | at most 2 | 0.96027 | % | ss_cold | met |
 | DC output shift over vdd from 3.0 to 3.6 V | at most 1 | 0.12888 | % | ss_hot | met |
 | 1 % settling for a 30 to 60 nA step and back | at most 10 | 19.562 | us | ff_hot | missed |
 | vdd current plus bias-pin current at 30 nA inputs | at most 1 | 0.9038 | uA | ff_hot | met |
-| area | at most 25000 | 1.6154e+05 | um2 | the bounding box of harmonic_mean3 | missed (stretch) |
+| area | at most 25000 | 1.5209e+05 | um2 | the bounding box of harmonic_mean3 | missed (stretch) |
 | lowest x pin voltage over the dc points, which a real current sink needs | at least 0.3 | 0.51792 | V | ff_hot | met |
 | lowest output voltage within 1 % of the output current, must be at most the 1.5 V at which the benches hold out | at most 1.5 | 1.0807 | V | ss_hot | met |
 | highest ibias pin voltage over the dc points, which a user's PMOS current source from vdd must reach | at most 2.6 | 1.7957 | V | ss_cold | met |
-| time from the start of a 10 us ramp of vdd and ibias until the output stays within 1 % of its final value | at most 300 | 162.75 | us | ss_hot | met |
+| time from the start of a 10 us ramp of vdd and ibias until the output stays within 1 % of its final value | at most 300 | 162.53 | us | ss_hot | met |
 | lowest voltage of a tub node that carries a junction diode, over the dc points | at least 0.1 | 0.18676 | V | ss_cold | met |
 
 ## Figures by corner
@@ -33,23 +33,23 @@ Each line is a row of the specification by its name. Where a bench prints a figu
 |---|---|---|---|---|---|
 | error least (%) | -0.7566 | -0.7968 | -1.708 | -0.7676 | -1.497 |
 | error greatest (%) | 1.09 | 0.9201 | 1.45 | 0.9689 | 1.735 |
-| mismatch | 0.02509 | n/a | n/a | n/a | n/a |
-| mismatch_low | 0.02508 | n/a | n/a | n/a | n/a |
-| mismatch_high | 0.02513 | n/a | n/a | n/a | n/a |
-| ripple (%) | 0.7174 | 1.042 | 0.6873 | 0.9134 | 0.6776 |
-| supply_shift (%) | 0.001216 | 0.001335 | 0.1289 | 0.001406 | 0.1205 |
-| settling least (us) | 13.16 | 11.1 | 9.848 | 11.36 | 9.996 |
-| settling greatest (us) | 19.36 | 19.47 | 18.47 | 16.87 | 19.56 |
+| mismatch | 0.02472 | n/a | n/a | n/a | n/a |
+| mismatch_low | 0.02469 | n/a | n/a | n/a | n/a |
+| mismatch_high | 0.02477 | n/a | n/a | n/a | n/a |
+| ripple (%) | 0.6341 | 0.9603 | 0.6085 | 0.8503 | 0.5953 |
+| supply_shift (%) | 0.001222 | 0.001279 | 0.1289 | 0.001394 | 0.1205 |
+| settling least (us) | 13.14 | 11.1 | 9.857 | 11.35 | 10.01 |
+| settling greatest (us) | 19.33 | 19.47 | 18.45 | 16.86 | 19.56 |
 | bias (uA) | 0.9017 | 0.8935 | 0.8971 | 0.9032 | 0.9038 |
 | x_headroom (V) | 0.6552 | 0.8061 | 0.5722 | 0.754 | 0.5179 |
 | compliance (V) | 1.013 | 0.9407 | 1.081 | 0.9411 | 1.077 |
 | ibias_pin (V) | 1.369 | 1.796 | 1.181 | 1.627 | 1.061 |
-| startup (us) | 149.6 | 160.2 | 162.8 | 141.3 | 144.3 |
+| startup (us) | 149.2 | 159.9 | 162.5 | 141 | 144 |
 | tub_bias (V) | 0.2321 | 0.1868 | 0.271 | 0.1869 | 0.2697 |
 
 ## Area
 
-The bounding box of harmonic_mean3 is 161,538 um2. Its row asks for at most 25000 um2 and is missed (stretch).
+The bounding box of harmonic_mean3 is 152,093 um2. Its row asks for at most 25000 um2 and is missed (stretch).
 
 ## Transfer
 
