@@ -231,3 +231,31 @@ def test_bad_mirror_array_fails(arguments, message):
 
 def test_mirror_array_at_the_shortest_length():
     assert MirrorArray(0.5, 0.64, ["A"], 2, "n").row_height == pytest.approx(0.64 + 2 * 0.29)
+
+
+# LATCH-UP REACH OF AN NMOS ARRAY
+
+def wide_array(tmp_path, count):
+    lines = [f".subckt wide vf {' '.join(f'n{k}' for k in range(count))} vss"]
+    for k in range(count):
+        lines.append(f"XM{k}_1 n{k} vf m{k}s1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 nf=1")
+        lines.append(f"XM{k}_2 m{k}s1 vf vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 nf=1")
+    lines.append(".ends wide")
+    path = tmp_path / "wide.spice"
+    path.write_text("\n".join(lines) + "\n")
+    devices = CellDevices(path, "wide", arrays={"COPY": [f"M{k}" for k in range(count)]})
+    cell = CellRecipe("wide", devices.subckt.ports)
+    return devices, Columns(cell, devices, devices["COPY"].size()[1])
+
+
+def test_narrow_nmos_array_reaches_the_ring(tmp_path):
+    devices, columns = wide_array(tmp_path, 11)
+    assert devices["COPY"].size()[0] / 2 + 1.0 < 15.0
+    columns.column(["COPY"], 0.0)
+
+
+def test_wide_nmos_array_fails_lu2(tmp_path):
+    devices, columns = wide_array(tmp_path, 13)
+    assert devices["COPY"].size()[0] / 2 + 1.0 >= 15.0
+    with pytest.raises(RoutingError, match=r"COPY: the middle of the array is .* um from the column's p\+ ring"):
+        columns.column(["COPY"], 0.0)

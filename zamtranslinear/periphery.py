@@ -274,6 +274,14 @@ class Columns:
         for net, x in channel.items():
             self.add_spot(net, x)
         column_x = (max(channel.values()) if channel else left) + 1.5 + 3.4
+        for name in names:
+            device = self.devices[name]
+            # An nmos array has no taps of its own, so the middle of its width must reach the column's p+ ring.
+            if isinstance(device, StackArray) and device.body == "vss":
+                reach = device.size()[0] / 2 + gap
+                if reach >= r.LU_TAP_DISTANCE:
+                    raise RoutingError(f"{name}: the middle of the array is {reach:.2f} um from the column's p+ ring, "
+                                       f"at least {r.LU_TAP_DISTANCE:g} um (LU.2)")
         layout = self.cell.layout
         y = self.top
         extent = None

@@ -51,6 +51,9 @@ DNW_RING_OUTSIDE = 0.4          # nwell.5a, n-well ring beyond the deep n-well e
 DNW_RING_INSIDE = 1.03          # nwell.7, n-well ring inside the deep n-well edge
 DNW_RING_WIDTH = DNW_RING_OUTSIDE + DNW_RING_INSIDE
 
+# LATCH-UP
+LU_TAP_DISTANCE = 15.0          # LU.2, n diffusion to the nearest p+ tap
+
 # DRAWING CHOICES
 STRAP_WIDTH = 0.5               # met1 and met2 straps of the signal path
 PIN_SIZE = 1.0                  # met3 pin squares in the top cell

@@ -185,7 +185,7 @@ The Ir copies are series stacks of identical units (four 0.5/20 NMOS units, thre
 | NCOPY | MNR (reference, centre column), MN1, MN2, MN3, MN4A, MN4B, MN4C | 4 by 9 | 18.7 by 106.2 |
 | PCOPY | MQD (reference, centre column), MQO1 to MQO4, in one n-well on vq | 3 by 7 | 23.7 by 77.9 |
 
-The rest of the array is drawn in columns as in the divider: NCOPY alone, the diode stack MG1 to MG3 with the followers MQ and MQC and the sinks MNG and MNQ, the gq feed mirror on vdd, CQ in a column of its own, and CQD on vq beside PCOPY. A 20 um MOS capacitor unit keeps its far edge within 15 um of a p+ tap (LU.2) only with no other device between it and the ring, so CQ stands alone and CY of the fourth divider sits in its narrowest column.
+The rest of the array is drawn in columns as in the divider: NCOPY alone, the diode stack MG1 to MG3 with the followers MQ and MQC and the sinks MNG and MNQ, the gq feed mirror on vdd, CQ in a column of its own, and CQD on vq beside PCOPY. A 20 um MOS capacitor unit keeps its far edge within 15 um of a p+ tap (LU.2) only with no other device between it and the ring, so CQ stands alone and CY of the fourth divider sits in its narrowest column. The NMOS stack array has no taps of its own either, so the column refuses one whose middle lies 15 um or more from its p+ ring (LU.2): Magic's check passes at 26.7 um of array width (11 stacks of 0.5 um) and fails at 30.7 um (13 stacks), and NCOPY is 18.7 um wide.
 
 ### Supply rejection in the layout
 
@@ -414,7 +414,6 @@ The mirrors double the settling time, add 1.2 % of mismatch and a gain error of 
 - With unequal inputs the mismatch is higher: 2.94 % over 200 samples at x = (5, 100, 100) nA on the schematic, against 2.23 % at 30 nA (review U7). No row checks it.
 - A full-range step of all inputs from 5 to 100 nA takes the output first to near zero and then to about twice its final value, settling in 15.4 us up and 31.8 us down on the schematic (review U8). The supply current rises with S to 1.23 to 1.25 uA at x = 5 nA (U9). The datasheet generator does not print either yet.
 - The bias current is 0.90 uA against 1 uA, so a faster fourth loop cannot simply take more current.
-- The NMOS stack array relies on the column's guard ring for its substrate taps. Magic's LU.2 check passes at its 18.7 um width and would fail beyond about 27 um (13 stacks of 0.5 um), which the primitive does not check.
 - The reciprocal core translinear_core_rail repeats the divider's core in the schematic, so a change to one must be copied to the other.
 - The area is 6.1 times the stretch row.
 
