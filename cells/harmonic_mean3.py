@@ -5,10 +5,9 @@ Writes one Magic Tcl script for every cell and the table of deep n-well tubs off
 
 Usage: python3 cells/harmonic_mean3.py BUILD_DIR
 """
-import sys
 from pathlib import Path
 
-from zamtranslinear.assembly import assemble_recipes, build as write
+from zamtranslinear.assembly import assemble_recipes, main
 
 NAME = "harmonic_mean3"
 HERE = Path(__file__).parent
@@ -23,6 +22,4 @@ def make():
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
-        sys.exit(__doc__)
-    write(make(), Path(sys.argv[1]), NAME)
+    main(make, NAME, __doc__)

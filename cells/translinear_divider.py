@@ -4,10 +4,9 @@ Writes one Magic Tcl script for all three cells and the table of deep n-well tub
 
 Usage: python3 cells/translinear_divider.py BUILD_DIR
 """
-import sys
 from pathlib import Path
 
-from zamtranslinear.assembly import assemble_recipes, build as write
+from zamtranslinear.assembly import assemble_recipes, build as write, main
 
 NAME = "translinear_divider"
 HERE = Path(__file__).parent
@@ -24,6 +23,4 @@ def build(build_dir):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
-        sys.exit(__doc__)
-    build(Path(sys.argv[1]))
+    main(make, NAME, __doc__)

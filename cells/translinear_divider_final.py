@@ -2,10 +2,9 @@
 
 Usage: python3 cells/translinear_divider_final.py BUILD_DIR
 """
-import sys
 from pathlib import Path
 
-from zamtranslinear.assembly import assemble_recipes, build as write
+from zamtranslinear.assembly import assemble_recipes, main
 
 NAME = "translinear_divider_final"
 HERE = Path(__file__).parent
@@ -18,6 +17,4 @@ def make():
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
-        sys.exit(__doc__)
-    write(make(), Path(sys.argv[1]), NAME)
+    main(make, NAME, __doc__)

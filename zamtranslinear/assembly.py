@@ -1,6 +1,8 @@
 """Cells built from subcells placed in a row, their pins on one line and joined by met2 jogs above them."""
 import importlib.util
+import sys
 from dataclasses import dataclass, field
+from pathlib import Path
 
 from zamtranslinear import rules as r
 from zamtranslinear.cell import TRACK_WIDTH, CellRecipe, RoutingError
@@ -225,3 +227,11 @@ def load_recipe(folder, name):
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
+
+
+def main(make, name, usage, argv=None):
+    """Command line of a recipe that places subcells: write its script and tub table into BUILD_DIR."""
+    argv = sys.argv if argv is None else argv
+    if len(argv) != 2:
+        sys.exit(usage)
+    build(make(), Path(argv[1]), name)
