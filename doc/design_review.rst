@@ -16,52 +16,52 @@ Before any layout was drawn, we gave the first-release plan and the requirements
      - The divider loop rings and fails the settling row. With 70/2 loop devices at tt and I1 stepping from 60 to 30 nA, Iout falls to about 20 nA, rings with a period near 5 us and needs 13.4 us to stay within 1 % (13.9 us on the I2 edge, 17 to 18 us once 70 to 100 fF of tub capacitance is placed on nodes a and c). The earlier figures timed the first entry into the band and so missed this. No loop of equal devices met settling and mismatch together (40/2 gives 8.3 us and 3.25 %, 70/2 gives 13.9 us and 2.46 %).
      - high
      - Node b is damped to vss by a series resistor and capacitor made of kit devices. An ideal 1 MOhm with 1 pF brings 70/2 to 7.8 us. The probe and the step bench both time the output until it stays inside 1 %, and the sizing study includes the tub capacitance.
-     - The step bench through signoff run at all five corners on the extracted netlist: worst edge 8.95 us (I2 rising, ss_hot) against 10 us.
+     - ``signoff run signoff/divider.toml``, step bench (row settling) at the five corners on the extracted netlist: worst edge 9.07 us at ff_hot against 10 us, and 9.41 us at the crossings with RD scaled (``python -m zamtranslinear.crossings step``, outside CI). The rule that the output must stay inside 1 % is held by ``tests/test_measure.py::test_last_excursion_wins_in_either_order`` and ``tests/test_measure.py::test_hair_outside_the_band_counts``.
    * - R2
      - In the filter, the 3:1 PMOS summing diode sees about 0.9 V source-drain while its output sees about 2.7 V. The pfet_g5v0d10v5 output then carries 12 to 23 % extra current, and lengths from 2 to 20 um do not remove it. H reads 10 to 19 % low at tt with 30 nA inputs, and the supply shift is 2.9 to 6.4 % against a 1 % limit.
      - high
      - The PMOS copies are series stacks in strong inversion (three units of 1.5/20 on vq), where a difference in source-drain voltage moves the current little. A cascode did not fit: the stack needs 0.4 V and vq leaves the copy into the fourth divider 0.32 V at the hot corners. The NMOS copies are four units of 0.5/20 in series.
-     - The filter's dc bench at schematic level (error -2.05 to +1.82 % over 27 points and five corners). The 50 mV match is not met (copy 0.32 to 0.97 V against the diode's 1.14 to 1.37 V), open
+     - ``signoff run signoff/hmean.toml`` on the extracted netlist: dc bench (row error, -1.71 to +1.73 % over 27 points and five corners) and supply bench (row supply_shift, 0.129 % at worst, ss_hot). The 50 mV match is open with no pending row: the PMOS copies keep 0.32 to 0.97 V in the operating-point table of the filter's note and are not cascoded, because vq lacks the headroom at the hot corners (U4).
    * - R3
      - PMOS devices on vdd couple supply ripple into signal nodes. A 100 mV, 1 MHz sine on vdd gives 4.5 to 10 % peak-to-peak at the filter output over the five corners. One PMOS copy feeding in1 takes the divider ripple from 0.4 % to 4 to 8 %. A coupling of 1.4 fF on the summing node already uses the whole 2 % row, so the earlier 5 fF allowance was 3.5 times too large.
      - high
      - Every PMOS device sits on a local rail vq, the source of a native follower whose gate is referenced to vss and decoupled. The ibias pin feeds the cascode-bias replica directly, so cb needs no PMOS. The ripple on vq is budgeted at 1 mV peak-to-peak.
-     - The filter's psr bench at schematic level: 2.00 to 3.55 % with 3.3 to 7.3 mV on vq, open in signoff/pending
+     - ``signoff run signoff/hmean.toml``, psr bench (row ripple): 0.60 to 0.96 % after extraction, with 6.11 to 9.65 mV on vq printed. The 1 mV budget on vq was replaced by one set from the output ripple (T4).
    * - R4
      - The filter mismatch budget does not close. With every loop and mirror device at 140 um² in weak inversion, sigma of H is 4.7 to 4.9 % against the 3 % limit, and the four loops alone contribute 2.6 to 3.0 %. Meeting the limit by area alone would take about 42,000 um², above the 25,000 um² stretch row.
      - high
      - The budget is written term by term in the filter's note. The fourth divider's loop devices have 421 um² each and the copies run in strong inversion, so the copies take about 1.1 % and the loops 1.95 %.
-     - The filter's mc rows at schematic level, 1.91 % over signoff's 30 samples (2.44 % in an earlier draw)
+     - ``signoff run signoff/hmean.toml``, mc bench (rows mismatch, mismatch_low and mismatch_high): 2.47 to 2.48 % over 30 samples after extraction, against 2.43 % in the budget table of the filter's note (Sigma budget).
    * - R5
      - The filter is too slow. With 70/2 loops, a step of all inputs from 30 to 60 nA and back settles in 11.3 to 15.0 us. A 1:1 NMOS mirror stepping from 30 to 15 nA needs 25 us at 480 um² and 70 us at 1,400 um².
      - high
      - Node b of every divider in the filter is damped. The summing mirror is 1:1 and the factor of 3 is applied at in2 of the fourth divider, so the mirrors carry S (27 to 540 nA) and not S/3. The mirrors are sized for sigma and settling together.
-     - The filter's step bench at schematic level: 11.5 to 13.7 us against 10 us, open in signoff/pending. The paper's mirror form was slower again (24.2 us at tt, 76.8 us at ss_hot)
+     - ``hmean:spec:settling`` in signoff/pending, open: the step bench of ``signoff run signoff/hmean.toml`` reads 9.9 to 19.6 us after extraction against 10 us. The paper's mirror form was slower again (24.2 us at tt, 76.8 us at ss_hot, on the schematic).
    * - R6
      - The double_width fault cancels in the filter. When all four dividers share one cell, doubling M1 there scales every divider alike and the ratio in H is unchanged. At tt, H went from 26.97 nA to 26.62 nA, so spec:error would still pass with the fault planted.
      - high
-     - The fourth divider is a cell of its own, translinear_core_final with twelve units in each loop device, and the filter's double_width fault is to be planted only there.
-     - not covered yet: the filter's faults come with its layout (plan:hmean-faults)
+     - The fourth divider is a cell of its own, translinear_core_final with twelve units in each loop device, and the filter's double_width fault is planted only there.
+     - The double_width fault of signoff/hmean.toml (``tests/faults/hmean_double_width.patch``, must fail spec:error) in ``signoff run signoff/hmean.toml``: caught.
    * - R7
      - The ring check could pass with the loop's guard ring removed. Each IsolatedNfet tub already has a closed p+ tap ring inside a closed deep n-well ring, which look like a guard ring. A check that only counts two closed rings around each transistor would still pass without the DoubleGuardRing of the loop.
      - medium
      - The check follows nets and requires a p+ ring on vss inside an n-well ring on vdd. The rings of a tub itself are not counted, and the ring_removed fault removes the loop's own guard ring.
-     - The ring check's tests (tubs only on a source net and on vss, a one-grid-step gap in either ring, a ring on the wrong net, rings nested in the wrong order, a missing or unreadable GDS) and the divider's ring_removed fault in signoff run. A group hidden inside a good outer ring pair is a known miss.
+     - In ``tests/test_ring_check.py``: ``test_tub_rings_do_not_count`` (tubs on a source net and on vss), ``test_gap_of_one_grid_step_in_p_ring_fails``, ``test_gap_of_one_grid_step_in_n_well_ring_fails``, ``test_p_ring_on_a_signal_fails``, ``test_n_well_ring_on_vss_fails``, ``test_n_well_ring_inside_p_ring_fails``, ``test_missing_file_exits_2`` and ``test_unreadable_file_exits_2``. The ring_removed fault runs in ``signoff run signoff/divider.toml`` and in ``signoff run signoff/hmean.toml``. A group hidden inside a good outer ring pair is a known miss, kept as the strict expected failure ``test_missing_inner_ring_inside_outer_pair_is_named``.
    * - R8
      - Body effect in the native cascodes shifts cb and the output compliance. With the native body on vss, the cascode source is 0.07 V above cb at 27 C and up to 0.09 V below it at ss and -40 C. At cb = 0.9 V, ss, -40 C, 3.0 V and 100 nA inputs, M3 is left with 0.07 V and the error is -4.7 % (-91 % at 0.7 V). A cb made of two stacked diodes ranges from 0.70 V at ff_hot to 1.36 V at ss_cold. With cb at 1.1 V the output needs about 1.4 V, not the 1.0 V first assumed, while the benches held out at 1.2 V.
      - medium
      - The cb replica includes the body effect of the native device, and cb is set to about 1.1 V or more. The benches hold out at 1.5 V, and the datasheet gives the compliance from a sweep.
-     - The dc bench through signoff run on the extracted netlist at ss_cold with 100 nA inputs and out at 1.5 V, and the compliance row (1.09 V at ss_cold, 5/5 nA, against 1.5 V), compared once with a hand calculation in the divider's design note.
+     - ``signoff run signoff/divider.toml`` on the extracted netlist: dc bench (row error) with out at 1.5 V, -2.36 to -0.39 % at ss_cold over the 25 points, and compliance bench (row compliance), 0.718 V at ss_cold and 0.774 V at worst (ff_hot, 5/5 nA) against 1.5 V, printed in the datasheet. The filter's compliance row reads 1.081 V at worst (ss_hot). The divider's note compares the ramp with a dc sweep (0.744 V against 0.75 V at tt) but records no hand calculation, so that comparison is open.
    * - R9
      - Open items under plan: keys would keep CI failing. A configured block whose bench or layout is missing fails signoff run unless the row is listed under signoff's own key (NAME:spec:ROW), and a plan: row does not open it. Every landing would then fail CI until the whole design was built.
      - medium
      - Open items of a configured block are listed under signoff's keys, and each row is removed once nothing fails under it. plan: rows are kept for items that have no configuration yet.
-     - The first landing's CI: every open item of the configured divider is listed under signoff's own keys, plan: rows only for items without a configuration, and the run ends in SIGNOFF OPEN.
+     - CI (``bash .ci/run``, Sign-off in CI in both notes): ``signoff run signoff/divider.toml`` ends in SIGNOFF PASS and ``signoff run signoff/hmean.toml`` in SIGNOFF OPEN. The filter's open row is listed under signoff's key ``hmean:spec:settling``. plan: rows hold the stretch rows and items that no configured row gates (``plan:divider-area``, ``plan:hmean-area``, ``plan:hmean-sum-headroom``, ``plan:divider-transfer``) and the blocks of the second release, which have no configuration yet.
    * - R10
      - The hot, low-current corner has little margin. 70/2 loop devices at ss, 85 C and 5 nA on both inputs give -4.4 % against the -5 % limit (-3.85 % with 24 um² drain junctions). Scaling S3·S4 by 2 moves that point to +0.9 % but raises the loop sigma from 2.46 % to 2.61 %.
      - medium
      - The divider sizing study chooses between the S3·S4 lever, channel length and current density with every row in view.
-     - The dc bench at ss_hot and ff_hot on the extracted netlist in signoff run (-1.28 % worst at ss_hot), and the crossing run outside CI (python -m zamtranslinear.crossings).
+     - ``signoff run signoff/divider.toml``, dc bench on the extracted netlist over the 25 points, 5/5 nA among them: -1.47 to +1.66 % at ss_hot and -1.15 to +2.07 % at ff_hot. The crossing run outside CI (``python -m zamtranslinear.crossings dc``) holds the 30/30 nA point only, so the 5/5 nA point at the crossings is open.
 
 Second review
 -------------
@@ -81,22 +81,22 @@ A second review of the plan read the plan and the specification without simulati
      - The quiet rail of the filter has no start-up path. Its follower's gate must sit near or above vq, which no device on vq can lift, and a reference fed from vq can stay at 0 V after power-up while every bench starts from a solved operating point.
      - high
      - The gate reference gq of the quiet rail is fed from vdd by its own PMOS mirror, driven from the NMOS reference, and never from vq. The startup bench ramps vdd from 0 V in 10 us with ibias and the inputs present.
-     - The filter's startup bench, with ibias ramping with vdd: vq and the output come up at every corner, in 285 to 412 us against the 300 us row (open, U3)
+     - ``signoff run signoff/hmean.toml``, startup bench (row startup), which ramps vdd and ibias together from 0 V with the inputs present (``tests/test_benches.py::test_hmean_startup``): the output settles in 141.0 to 162.5 us after extraction against 300 us. The bench traces vq, but no row judges it. The ibias_pin row reads 1.06 to 1.80 V against 2.6 V.
    * - S2
      - Pin in3 of the divider falls to 0.087 V at ff_hot and 0.140 V at ss_hot with I1 = I2 = 5 nA, because node c is the gate of M4 at 0.83 nA. A real sink needs more, while the bench's ideal sink works at any voltage. Pin in2 falls to 0.208 V at ff_hot.
      - medium
      - The sources and tubs of M1 and M4 sit on a lift node vl, held by a flipped voltage follower whose level is the difference of two gate-source voltages at a fixed current-density ratio, so it grows with temperature. The replica carries the same lift through MR2, and the output cascode takes its gate from the lifted replica node vr. The dc bench prints the lowest in2 and in3 voltages and the project rows in2_headroom and in3_headroom hold them to 0.3 V.
-     - signoff run, rows in2_headroom and in3_headroom on the extracted netlist with tub leakage (figures in the divider's design note)
+     - ``signoff run signoff/divider.toml`` on the extracted netlist with tub leakage, rows in2_headroom and in3_headroom: in2 0.478 V and in3 0.357 V at ff_hot against 0.3 V. The filter's x_headroom row reads 0.518 V at ff_hot in ``signoff run signoff/hmean.toml``.
    * - S3
      - In the filter, node c of the fourth divider is lowest when the S mirror carries its largest current, so the mirror may leave saturation at ff_hot with all inputs at 5 nA. With the standalone divider's sizes node c sits at 0.36 V there.
      - medium
      - With no S mirror, node c4 must keep the reciprocal output cascodes saturated. The fourth divider is lifted by vl4 (0.43 to 0.65 V) from a replica of its own.
-     - The operating-point table of the filter's note: node c4 keeps 0.76 V, but the reciprocal output cascodes keep only 0.06 V at ff_hot with x = 5 nA, open in signoff/pending
+     - ``plan:hmean-sum-headroom`` in signoff/pending, open: node c4 keeps 0.76 V, but the reciprocal output cascodes keep only 0.06 V at ff_hot with x = 5 nA (operating-point table of the filter's note). The error row still holds in ``signoff run signoff/hmean.toml`` (-1.71 to +1.73 %).
 
 Review of the filter plan
 -------------------------
 
-A fresh reviewer read the requirements and the plan with the built divider's figures, and searched the changed parts (the source lift, junction leakage and the whole filter) at schematic level. The findings are recorded in *Review of the filter plan after the first landing*. T5 bears on the divider and is closed with the lifted divider. The others concern the harmonic-mean filter, whose schematic is now held to its rows by signoff at schematic level, and whose layout follows.
+A fresh reviewer read the requirements and the plan with the built divider's figures, and searched the changed parts (the source lift, junction leakage and the whole filter) at schematic level. The findings are recorded in *Review of the filter plan after the first landing*. T5 bears on the divider and is closed with the lifted divider. The others concern the harmonic-mean filter, which signoff now holds to its rows on the extracted layout.
 
 .. list-table:: Findings of the review of the filter plan
    :header-rows: 1
@@ -111,32 +111,32 @@ A fresh reviewer read the requirements and the plan with the built divider's fig
      - A mirror in the sum path cannot meet the sigma aim and settling together. At the binding mismatch point (all x = 100 nA) the mirrors carry 27 nA, and at ss_cold with x = 5 nA they must fit under 2.6 V, which rules out strong inversion. At a 2.5 % total the two mirrors need 1,430 and 495 um² and settle in 18.7 and 22.3 us.
      - high
      - No mirror in the sum path. The reciprocal outputs sink directly into node c of the fourth divider, with output cascodes biased low enough to comply down to node c, and the fourth divider is lifted so that node c clears that compliance.
-     - The filter's step and mc benches at schematic level, and the recorded run of the paper's form in the filter's note
+     - ``signoff run signoff/hmean.toml``: the mc bench reads 2.47 to 2.48 % and the x_headroom and compliance rows hold (0.518 V, 1.081 V), but the step bench reads 9.9 to 19.6 us, open under ``hmean:spec:settling``. The recorded run of the paper's form is in the filter's note (The paper's form).
    * - T2
      - One cb capacitor for four cores quadruples the cascode-bias ripple. With one 1.1 pF CB for four cores, a core's output ripple at 1 MHz goes from 0.37 % to 0.89 % at tt and from 0.50 % to 1.10 % at ss_cold before extraction.
      - high
      - Each core carries its own CB on the shared cb net, and only the replicas are shared. The divider's core cell now holds CB, so every core placed in the filter brings its own.
-     - The filter's psr bench prints the cb ripple: 0.90 to 0.96 mV at schematic level
+     - ``signoff run signoff/hmean.toml``, psr bench, which prints the cb ripple: 0.48 to 0.53 mV after extraction, with the ripple row at 0.60 to 0.96 %.
    * - T3
      - Node c of the fourth divider sits at 0.158 to 0.210 V at ff_hot with 540 nA into in3, not 0.36 V, and its lift cannot share the replica of the reciprocal dividers.
      - medium
      - The fourth divider gets a bias cell of its own carrying its lift. The divider's bias cell is a separate Magic cell, so the filter can place a second one.
-     - The filter's dc bench at every corner (x = 5 nA at ff_hot and 100 nA at ss_cold among the 27 points) and the operating-point table of the filter's note
+     - ``signoff run signoff/hmean.toml``, dc bench at every corner over the 27 points, which include x = 5 nA and 100 nA (``tests/test_benches.py::test_hmean_every_point_once``): error -1.71 to +1.73 % after extraction. The operating-point table of the filter's note gives vl4 of 0.43 to 0.65 V and c4 of 0.76 V or more.
    * - T4
      - The native follower of the quiet rail puts 5 to 9 mV of a 200 mV peak-to-peak supply ripple on vq, and vq cannot reach 2.6 V at ss_cold.
      - medium
      - The vq target keeps the feed saturated at ss_cold under full load, each PMOS copy is cascoded and gated from a reference on vq, and the vq ripple is budgeted from the output ripple it causes.
-     - The filter's psr bench with the vq ripple printed (3.3 to 7.3 mV), and the operating-point table at ss_cold (gq 0.225 V under vdd). The ripple row is missed, open
+     - ``signoff run signoff/hmean.toml``: psr bench with the vq ripple printed (6.11 to 9.65 mV after extraction) and the ripple row met (0.60 to 0.96 %), and the startup row met (141.0 to 162.5 us). The operating-point table of the filter's note gives gq 0.225 V under vdd at ss_cold (V2).
    * - T5
      - One tub for M1 and M4 breaks the loop's centroid rule, because M2 and M3 then sit in tubs of their own at least a tub pitch apart.
      - medium
      - The loop keeps four tubs in the 2 x 2 pattern. The tubs of M1 and M4 sit on the lift node vl, and their n+ rings are joined in metal over the loop's central channel.
-     - the placement pattern tests (centroid difference zero for every loop pattern), and LVS of the rebuilt divider in signoff run
+     - ``tests/test_patterns.py::test_loop_2x2_is_balanced`` (centroid difference zero in both senses for every loop pattern), and LVS in ``signoff run signoff/divider.toml`` and in ``signoff run signoff/hmean.toml``.
 
 Review of the filter's schematic
 --------------------------------
 
-A fresh reviewer was given the filter's locked specification, its configuration, the plan and the filter's design note, and searched the schematic for failures at the five corners, with short ngspice runs through signoff in a scratch copy. The findings stand as found. U2, U3 and U1 are open rows in signoff/pending.
+A fresh reviewer was given the filter's locked specification, its configuration, the plan and the filter's design note, and searched the schematic for failures at the five corners, with short ngspice runs through signoff in a scratch copy. The findings stand as found. U1 and U3 were met by the cascode rails and the start-up kick (next section), and U2 stays open under hmean:spec:settling in signoff/pending.
 
 .. list-table:: Findings of the review of the filter's schematic
    :header-rows: 1
@@ -150,48 +150,48 @@ A fresh reviewer was given the filter's locked specification, its configuration,
    * - U1
      - The ripple row fails at every corner (2.00 to 3.55 %), and the quiet rail is not the cause: with vq held by an ideal capacitor ss_cold still reads 3.53 %. Holding the sources of the native cascodes MC2 and MC3 (drains on vdd) and the fourth divider's reference y2 (28 mV of ripple) removes it.
      - high
-     - Not done yet. Feed the fourth divider's reference and replica from a quiet rail and decouple y2, vr4 and cb4 together, and give the cascode drains a quiet rail or a second cascode.
-     - the filter's psr bench at schematic level (open)
+     - Done with the cascode rails. MC2 and MC3 of the reciprocal cores draw from vc, the source of the native follower MQC on gq, and MC2, MC3 and MF of the fourth divider from a rail of their own, the source of the native follower MH on y2, which CY decouples. The cascodes of the y2 and cb4 feeds (MPOA, MPOB) were removed. After extraction CP got a third unit and CPC a second in both PMOS feeds.
+     - ``signoff run signoff/hmean.toml``, psr bench (row ripple): 0.60 to 0.96 % after extraction, and 0.38 to 0.47 % on the schematic against 2.00 to 3.55 % before the rails (filter's note, Cascode rails and start-up kick, Supply rejection after extraction).
    * - U2
      - The settling row fails at every corner (11.5 to 13.7 us), and by more (14.9 to 17.6 us) once the tub junctions, which the schematic lacks, are added to the step deck.
      - high
-     - Not done yet. Re-damp the fourth divider with the tubs present, or return to eight units per loop device and take the sigma back from the copies.
-     - the filter's step bench at schematic level (open)
+     - Not fixed. Re-damping node b4 (attempt 1) and eight units per loop device (attempt 3, extracted) are among the four attempts in the filter's note (Settling), and none is kept in the schematic.
+     - ``hmean:spec:settling`` in signoff/pending, open: the step bench of ``signoff run signoff/hmean.toml`` reads 9.9 to 19.6 us on the extracted netlist, which carries the tub capacitance.
    * - U3
      - Start-up took 119 to 162 us only because the bench's fixed ibias source charged the pin in the operating point at t = 0. With ibias ramping with vdd it takes 285 to 412 us against 300 us.
      - high
-     - The startup bench now ramps ibias with vdd, and the row is open. A start-up pull-up on cb that lets go once vn is up, or a faster first charge of gq, is still to be built.
-     - the filter's startup bench at schematic level (open)
+     - The startup bench ramps ibias with vdd. A start-up kick on cb was added (CK lifts node kick while vdd ramps, MKU pulls cb up from vdd, and MKR, gated from vn, holds kick at vss once the replica is up), and gq lost one CQ unit, which gave 128 to 152 us on the schematic.
+     - ``signoff run signoff/hmean.toml``, startup bench (row startup): 141.0 to 162.5 us after extraction against 300 us, met. The ramp of ibias is held by ``tests/test_benches.py::test_hmean_startup``.
    * - U4
      - The Ir copies are not cascoded, against rule R2: the PMOS copies see 0.32 to 0.96 V against a diode VSG of 1.14 to 1.37 V, and the copy into b4 reads -1.44 % against its diode at ss_hot with 0.32 V across it.
      - medium
      - Not done yet. A cascode needs vq headroom that the hot corners lack.
-     - the filter's dc bench (error within -2.05 to +1.82 %); R2 stays open
+     - ``signoff run signoff/hmean.toml``, dc bench (row error): -1.71 to +1.73 % after extraction. The 50 mV match of R2 stays open, with no pending row.
    * - U5
      - The reciprocal output cascodes keep 0.062 V at ff_hot with x = 5 nA and leave saturation.
      - medium
      - Not done yet. Raise vl4 at the hot corners or give the reciprocal cascodes a gate below vn.
-     - plan:hmean-sum-headroom in signoff/pending
+     - ``plan:hmean-sum-headroom`` in signoff/pending, open.
    * - U6
      - With the tub junctions added, the startup deck stops with a time step too small, because the ideal x sinks pull the x pins to -0.49 V at t = 0 and forward-bias the tubs.
      - low
      - The startup bench carries no tub junctions. A deck that adds them needs x sinks that stop at 0 V.
-     - not covered yet
+     - The startup bench in ``signoff run signoff/hmean.toml`` carries no tub diodes, held by ``tests/test_benches.py::test_hmean_diodes_in_static_decks``. A startup deck with tub junctions and x sinks that stop at 0 V is open, and no pending row holds it.
    * - U7
      - With unequal inputs the mismatch is 2.94 % over 200 samples at x = (5, 100, 100) nA, against 2.23 % at 30 nA, and no row checks it.
      - low
-     - Stated in the filter's note. A row at unequal inputs or larger reciprocal loops would cover it.
-     - not covered yet
+     - Stated in the filter's note. The locked limits now hold the row mismatch_skew (3 % over 30 samples at x = 5, 100 and 100 nA).
+     - ``signoff run signoff/hmean.toml``, mc bench (row mismatch_skew), whose point is checked by ``tests/test_benches.py::test_hmean_mc_points_once`` and ``tests/test_benches.py::test_hmean_mc_ratios_by_hand``. Open until a whole run records it. The note's figure is 2.94 % over 200 samples on the schematic.
    * - U8
      - A step of all inputs from 5 to 100 nA takes the output near zero for 1.5 us and then to 202 nA, settling in 15.4 us (31.8 us down).
      - low
      - Stated in the filter's note, for the datasheet.
-     - not covered yet
+     - Open: no bench steps the inputs over the full range, and the datasheet does not print the case yet (filter's note, Open points).
    * - U9
      - The supply current rises with S to 1.23 to 1.25 uA at x = 5 nA, against 0.90 uA at the bias row's 30 nA point.
      - low
      - Stated in the filter's note, for the datasheet.
-     - not covered yet
+     - Open: the bias bench reads the 30 nA point only (0.894 to 0.904 uA after extraction), and the datasheet does not print the 5 nA figure yet (filter's note, Open points).
 
 Review of the filter's cascode rails and start-up kick
 -------------------------------------------------------
@@ -211,34 +211,74 @@ After the filter's first layout, its cascode drains were moved from vdd to rails
      - The settling row fails at every corner on the schematic (11.46 to 13.57 us, 8 of 20 edges over 10 us). At ff_hot the rising step of all inputs first dips to -56 % and overshoots to +20 %. The change neither caused nor fixed it (11.54 to 13.73 us before).
      - high
      - Not fixed. The slow mode was traced to node c4 of the fourth divider pulling b4 and the lift through M3 and M4. A candidate with eight-unit loop devices, no CG and a larger lift feed reached 7.9 to 11.1 us after extraction, and one with four-unit M1 and M4 met the row on the fixed seeds with the mismatch at 2.76 % and unequal loop tubs, so neither is built (filter note, Settling).
-     - hmean:spec:settling in signoff/pending
+     - ``hmean:spec:settling`` in signoff/pending, open: 9.9 to 19.6 us after extraction in ``signoff run signoff/hmean.toml``.
    * - V2
      - The gq feed MGO keeps 0.225 V of source-drain voltage at ss_cold and 3.0 V, about 0.125 V at the trough of the psr bench's sine, which is 45 mV above 4·UT. gq now sets both vq and vc.
      - medium
      - Not changed. The psr row holds at ss_cold with 1.04 % after extraction. Lowering gq at ss_cold (wider MG1 to MG3) would need R2 rechecked for the PMOS copies on vq.
-     - the filter's psr bench (met)
+     - ``signoff run signoff/hmean.toml``: the ripple row holds (0.96 % at ss_cold after extraction), and so does the startup row. MGO's own headroom has no row and is open (gq 0.225 V under vdd at ss_cold in the note's operating-point table).
    * - V3
      - MPOA and MPOB have no cascode and keep 0.583 and 0.837 V against 1.144 V on their diode at ss_cold, so MPOA carries 29.09 nA against 29.87 nA in the cascoded lift feed (-2.6 %), against a literal reading of rule R2.
      - low
      - Kept. y2 and cb4 are decoupled bias nodes, not Ir copies, and y2 moves by about 1.5 mV, which the lift cancels. The filter's note says that R2 covers the Ir copies.
-     - the filter's dc bench (error within -1.71 to +1.73 %)
+     - ``signoff run signoff/hmean.toml``, dc bench (row error): -1.71 to +1.73 % after extraction.
    * - V4
      - With ibias present and vdd at 0 V, MKU holds the ibias pin at 1 to 8 mV and the 30 nA flows into the vdd pin.
      - low
      - Written in the filter's ports table: ibias should not be driven while vdd is down. Start-up after such a case took 136 to 145 us.
-     - not covered by a bench
+     - Open: no bench drives ibias while vdd is down. The ports table of the filter's note gives the rule.
    * - V5
      - With vdd up and no ibias, the kick lifts cb to 1.26 V and vn to 0.79 V, and the output reads 0.9 nA at 290 us while the charge bleeds away. Once ibias arrives the output settles in 133 to 148 us.
      - low
      - Written in the filter's note, for the datasheet.
-     - not covered by a bench
+     - Open: the startup bench always ramps ibias with vdd, so no bench runs without ibias. The filter's note records the case.
    * - V6
      - The reciprocal output cascode MC4 keeps 0.013 V at ff_hot with x = (100, 5, 5) nA and leaves saturation, while M4 keeps 0.51 V and the error is -0.05 %.
      - low
      - The condition existed before the change (plan:hmean-sum-headroom). Not fixed.
-     - plan:hmean-sum-headroom in signoff/pending
+     - ``plan:hmean-sum-headroom`` in signoff/pending, open.
    * - V7
      - With a fresh seed the mismatch reads 2.64 % (2.14 % with another), above the plan's 2.5 % aim and under the 3 % row.
      - low
      - None. The scatter of a 30-sample estimate is about 13 %.
-     - the filter's mc bench (2.51 % after extraction)
+     - ``signoff run signoff/hmean.toml``, mc bench (rows mismatch, mismatch_low and mismatch_high): 2.47 to 2.48 % over 30 samples after extraction (2.51 % and 2.41 % in the two runs before).
+
+Review of the plan for speed, floorplan and the second release
+--------------------------------------------------------------
+
+After the filter's first layout the plan gained its second part: the speed levers of the fourth divider, a floorplan in two dimensions, the release steps and the second release (log and antilog cells, geometric-mean filter, smoothing low-pass). A fresh reviewer read those sections with the requirements and searched them for failures in operation, at limits and against the budgets, with short schematic runs where a case was cheap to confirm. The findings are recorded in *Design review of the first-release plan*, section "Review of the plan for speed, floorplan and the second release", and the plan was corrected as each fix says. Nothing of the second release is built yet, so every row is open. W3 is held by the filter's settling row and the others by plan: rows in signoff/pending.
+
+.. list-table:: Findings of the review of the plan for speed, floorplan and the second release
+   :header-rows: 1
+   :widths: 6 40 8 34 12
+
+   * - Label
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - With an xhigh_po resistor the low-pass cannot hold cutoff and settling together, and ngspice hides it. The kit gives the xhigh_po body tc1 = -1.47e-3 - 5e-7·rs and tc2 = 2.7e-6, so R is about 1.18 times nominal at -40 C and 0.87 at 85 C, not the +12 % and -7 % first assumed. With the sheet corners R spreads 1.84:1 from ss_cold to ff_hot, while the cutoff and settling rows leave 78 to 150 kHz (1.92:1), and a low-pass centred at 100 kHz reads 73.6 kHz at ss_cold and settles in 9.95 us. ngspice applies neither coefficient to the kit's expression body (a 0.35/40 segment reads 294.8 kOhm at -40, 27 and 85 C), so signoff's benches would pass it. res_high_po follows its +0.05 %/K in ngspice.
+     - high
+     - I0 of the low-pass comes from res_high_po (+0.05 %/K, applied by ngspice), or from xhigh_po compensated in series by a resistor of opposite coefficient and checked at the crossings with every xhigh_po scaled. A figure that depends on the absolute value of an xhigh_po over temperature is run outside CI with R scaled by the kit's coefficients. The MOS capacitor's node stays above 0.9 V, where a 20/15 unit holds 0.86 pF within 1 % at every corner.
+     - Open, held by ``plan:gmc_lowpass`` in signoff/pending until signoff/lowpass.toml exists. Then the ac bench (row cutoff, 75 to 150 kHz) and the step bench (row settling, 10 us) of signoff/lowpass.limits.toml at the five corners in ``signoff run signoff/lowpass.toml``, and a crossing run outside CI with every xhigh_po scaled (``python -m zamtranslinear.crossings``).
+   * - W2
+     - The log cell as first planned takes its input as I1, a current into node b, while the x pins of the geometric-mean filter sink current. Each log cell would then need a PMOS copy of x on vq in the signal path, the mirror that T1 ruled out for sigma and settling and that R3 tied to ripple. Sized for its share of sigma it has a time constant near 1 us at 30 nA, about 4.6 us of the 10 us budget before the loop and the antilog (reasoned).
+     - high
+     - x enters the log cell at node c as I3 and is sunk there, as in3 of the reciprocal dividers is. Iz (about 150 to 300 nA) is made from the 30 nA bias at node b and a size ratio in the loop, and the replica is an NMOS sink at node a, so L = (nUT/R1)·ln(Iz/x) stays positive over 5 to 100 nA. The antilog takes R2 on the side of its loop that makes its output decay, and no signal path holds a PMOS device.
+     - Open, held by ``plan:log_cell`` and ``plan:geometric_mean3`` in signoff/pending until signoff/geomean.toml exists. Then the log bench (row log_conformity of signoff/geomean.limits.toml) at the five corners and the geometric-mean filter's dc and step benches (rows error and settling) in ``signoff run signoff/geomean.toml``.
+   * - W3
+     - The first speed lever starts from a loop that is already slower than the 9 us target. Attempt 4 of the filter's note settled in 9.41 us at ss_cold with RD flat in temperature, and RD's coefficient added up to 3 us to the cold edges at the crossings. Six-unit reciprocal loops would stretch S from 3.4 to 5.8 us to about 5 to 9 us. With four-unit reciprocal loops, attempt 4's fourth loop (2.05 %) and copies at 0.6 %, the budget is 2.53 % at 28 %·um and 2.67 % at 29.6 %·um, above the 2.5 % aim (reasoned). With 0.32 V across the copy into b4 at ss, 85 C, six 1.5/20 units in series read -4.6 %, six 3/20 units -0.9 % and the three 1.5/20 units as built -1.5 % (simulated).
+     - medium
+     - The plan keeps four-unit reciprocal loops and adds copy area as width. Every settling figure counts RD's temperature coefficient, through a resistor that ngspice models in temperature or a crossing run with RD scaled. The target is every edge within 9 us at the five corners and within 10 us at every crossing with RD scaled, with sigma near the 2.5 % aim over 200 fresh-seed samples. The feed-forward lever is tried before any out-of-reach claim, and the bound t·sigma²·I includes RD's coefficient.
+     - ``hmean:spec:settling`` in signoff/pending, open. The step bench of ``signoff run signoff/hmean.toml`` at the five corners, the crossing step run with RD scaled (``python -m zamtranslinear.crossings --block hmean step``, outside CI) and the mc rows over 200 fresh-seed samples at review.
+   * - W4
+     - Resistor mismatch nearly fills the geometric-mean sigma row. The kit gives xhigh_po 4.64 %·um/sqrt(W·L) for each instance, 1.24 % for a 0.35/40 segment. With R1 of 19 segments (5.6 MOhm) and R2 = R1/3 the ratio term is 0.52 % times ln(Iz/G), 1.7 % where that logarithm is about 3, and with a loop and copy budget like the harmonic-mean filter's 2.43 % the total is about 3.0 % (reasoned).
+     - medium
+     - The budget of G carries a resistor line with the chosen segment width and unit count. The segments are wider, so the resistor body is about 3,900 um² for a 0.8 % term, and it goes into the area table.
+     - Open, held by ``plan:geometric_mean3`` in signoff/pending until signoff/geomean.toml exists. Then the mc bench (rows mismatch, mismatch_low, mismatch_high and mismatch_skew of signoff/geomean.limits.toml) in ``signoff run signoff/geomean.toml``, with the budget table held against it.
+   * - W5
+     - The double_width fault cannot fail the log and antilog cells' own rows. A log-cell loop device at twice its W adds (nUT/R1)·ln 2 to L at every input, and one in the antilog scales its output by 2 or one half. The conformity rows fit an offset and a scale freely, so they absorb it (reasoned).
+     - medium
+     - The double_width fault is planted in one log cell inside geometric_mean3 and caught by the filter's error row in the shared configuration, where G moves by 2^(1/3) (26 %). The conformity rows stay as the cells' shape rows.
+     - Open, held by ``plan:geometric_mean3-fault-double_width`` in signoff/pending until signoff/geomean.toml exists. Then the double_width fault of that configuration, which must fail spec:error in ``signoff run signoff/geomean.toml``.

@@ -521,12 +521,14 @@ def test_hmean_dc_figures(hmean_decks):
 
 def test_hmean_mc_points_once(hmean_decks):
     text = hmean_decks["mc.sp"]
-    assert [name for name, _ in benches.HMEAN_MC_POINTS] == ["ratio", "ratio_low", "ratio_high"]
-    for name, level in benches.HMEAN_MC_POINTS:
+    assert [name for name, _ in benches.HMEAN_MC_POINTS] == ["ratio", "ratio_low", "ratio_high", "ratio_skew"]
+    for name, (x1, x2, x3) in benches.HMEAN_MC_POINTS:
         assert text.count(f'echo "{name} = ') == 1
-        block = text.split(f"* POINT {level}\n")[1].split("destroy all")[0]
-        assert f"alterparam x={level}n\nreset\nop\nlet point_ratio = -i(Vout)/{level}e-9\n" in block
-    assert re.findall(r"^I(x\d) \1 0 \{x\}$", text, re.M) == ["x1", "x2", "x3"]
+        block = text.split(f"* POINT {x1} {x2} {x3}\n")[1].split("destroy all")[0]
+        assert (f"alterparam x1={x1}n\nalterparam x2={x2}n\nalterparam x3={x3}n\nreset\nop\n"
+                f"let point_ratio = -i(Vout)/(3/(1/{x1}e-9+1/{x2}e-9+1/{x3}e-9))\n") in block
+    assert dict(benches.HMEAN_MC_POINTS)["ratio_skew"] == (5, 100, 100)
+    assert re.findall(r"^I(x\d) \1 0 \{(x\d)\}$", text, re.M) == [("x1", "x1"), ("x2", "x2"), ("x3", "x3")]
 
 
 def test_hmean_compliance_points(hmean_decks):
@@ -595,6 +597,46 @@ def test_hmean_transfer_by_hand(tmp_path):
     for x1, x23, h in zip(values[::3], values[1::3], values[2::3]):
         assert h == pytest.approx((x1 + 2 * x23) / 3, rel=1e-4)
     assert re.findall(r"^(ibias_na|vout_v) = (\S+)$", log, re.M) == [("ibias_na", "30"), ("vout_v", "1.5")]
+
+
+# Resistors stand in for the divider's pins: in1 takes its current into 5 MOhm to vss, in2 and in3 give theirs
+# through 5 MOhm from 1.5 V, which keeps them within the 0.36 to 1.5 V that the divider's pins span, and the
+# output copies the current into in1.
+DIVIDER_TRANSFER_STAND_IN = """
+.subckt translinear_divider in1 in2 in3 ibias out vdd vss
+R1 in1 sense 5meg
+Vsense sense vss 0
+Vup up vss 1.5
+R2 up in2 5meg
+R3 up in3 5meg
+Rbias ibias vss 10meg
+F1 out vss Vsense 1
+.ends translinear_divider
+"""
+
+
+def test_divider_transfer_feeds_by_hand(tmp_path):
+    context = dict(benches.values(), **benches.tub_context([]))
+    title, _, body = benches.render(benches.environment(benches.TEMPLATES), "transfer.sp.j2", context).partition("\n")
+    (tmp_path / "stand_in.sp").write_text(f"{title}\n.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
+                                          f".param vdd=3.3\n{DIVIDER_TRANSFER_STAND_IN}{body}")
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+    result = subprocess.run(["ngspice", "-b", "stand_in.sp"], cwd=tmp_path, capture_output=True, text=True,
+                            timeout=300)
+    log = result.stdout + result.stderr
+    assert result.returncode == 0, log
+    names = ["i1_na", "i2_na", "iout_na", "vpin_min_v", "feed_error_pct"]
+    lines = re.findall(rf"^({'|'.join(names)}) = (\S+)$", log, re.M)
+    assert [name for name, _ in lines] == names * 195
+    values = [float(value) for _, value in lines]
+    # one sweep of I1 from 5 to 100 nA in 2.5 nA steps for each I2
+    assert values[0::5] == [5 + 2.5 * k for k in range(39)] * 5
+    assert values[1::5] == [level for level in (5, 10, 30, 60, 100) for _ in range(39)]
+    for i1, i2, iout, pin, feed in zip(*(values[k::5] for k in range(5))):
+        assert iout == pytest.approx(i1, rel=2.5e-3)
+        # in1 sits at 5 MOhm times I1, in2 at 1.5 V less 5 MOhm times I2, in3 at 1.35 V
+        assert pin == pytest.approx(min(0.005 * i1, 1.5 - 0.005 * i2), rel=2.5e-3)
+        assert 0 <= feed < 0.25
 
 
 def test_hmean_psr_writes_what_measure_reads(hmean_decks):
@@ -789,3 +831,5 @@ def test_hmean_mc_ratios_by_hand(tmp_path):
     assert figures["ratio"] == [pytest.approx(1, abs=1e-5)]
     assert figures["ratio_low"] == [pytest.approx(6, abs=1e-4)]
     assert figures["ratio_high"] == [pytest.approx(0.3, abs=1e-5)]
+    # 30 nA over 3/(1/5 + 2/100) = 13.636 nA; an ideal of 5 nA would read 6, of 100 nA 0.3
+    assert figures["ratio_skew"] == [pytest.approx(2.2, abs=1e-4)]

@@ -2,19 +2,22 @@ import dataclasses
 import math
 import os
 import re
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy
 import pytest
 
-from zamtranslinear import benches
-from zamtranslinear.crossings import (HMEAN, CrossingError, agree, agree_settles, body, coefficients, conditions,
-                                      edge_names, flat_names, header, main, parse_figures, printed, rd_factor,
-                                      rd_segments, same_tubs, scale_rd, settle_limit, settles, sheet_resistance,
-                                      signoff_point_error, signoff_settles, simulate, startup, step_body, step_table,
-                                      table, temperature_factor, worst)
+from zamtranslinear import benches, crossings
+from zamtranslinear.crossings import (DIVIDER, HMEAN, CrossingError, agree, agree_settles, body, coefficients,
+                                      conditions, edge_names, flat_names, header, main, parse_figures, printed,
+                                      rd_factor, rd_segments, same_tubs, scale_rd, settle_limit, settles,
+                                      sheet_resistance, signoff_point_error, signoff_settles, simulate, startup,
+                                      step_body, step_table, table, temperature_factor, worst)
 
 CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).resolve().parent.parent
 
 LOG = """Circuit: * crossing ss_cold_3v6
 Doing analysis at TEMP = -40.000000 and TNOM = 27.000000
@@ -175,6 +178,48 @@ def test_table_row():
     deck = header(HEADER, "ss_cold_3v6", 3.6, "high")
     line = table([("ss_cold_3v6", conditions(deck), parse_figures(LOG))]).splitlines()[2]
     assert line == "| ss_cold_3v6 | ss | 3.6 | -40 | high, high | -0.112 | 0.673 | 0.673 |"
+
+
+def test_table_row_signs_a_positive_error():
+    deck = header(HEADER, "ss_cold", 3.0, "high")
+    line = table([("ss_cold", conditions(deck), dict(parse_figures(LOG), error_pct=0.25))]).splitlines()[2]
+    assert line == "| ss_cold | ss | 3.0 | -40 | high, high | +0.250 | 0.673 | 0.673 |"
+
+
+# CROSSING TABLES
+# A crossing keeps its corner's vdd and passives unless its name moves it to the other end of the supply range
+# (_3v6, _3v0) or to the other passives (_rc_low, _rc_high).
+@pytest.mark.parametrize("setup", [DIVIDER, HMEAN], ids=["divider", "hmean"])
+def test_crossings_take_their_corners_values(setup):
+    corners = {row["name"]: row for row in tomllib.loads((ROOT / setup.limits).read_text())["corner"]}
+    ends = {benches.SUPPLY_START_V, benches.SUPPLY_STOP_V}
+    assert ends == {3.0, 3.6}
+    for name, corner, vdd, passives in setup.crossings + setup.step_crossings:
+        stated = corners[corner]
+        supply = re.search(r"_(\d)v(\d)$", name)
+        if supply:
+            assert vdd == float(f"{supply[1]}.{supply[2]}") != stated["vdd"], name
+            assert vdd in ends, name
+        else:
+            assert vdd == stated["vdd"], name
+        moved = re.search(r"_rc_(low|high)$", name)
+        if moved:
+            assert passives == moved[1] != stated["res"], name
+        else:
+            assert passives in (None, stated.get("res")), name
+
+
+def test_runs_two_at_a_time(monkeypatch):
+    sizes = []
+
+    class Recording(ThreadPoolExecutor):
+        def __init__(self, max_workers=None, *args, **kwargs):
+            sizes.append(max_workers)
+            super().__init__(max_workers, *args, **kwargs)
+
+    monkeypatch.setattr(crossings, "ThreadPoolExecutor", Recording)
+    assert crossings.in_turn(lambda item: 2 * item, [1, 2, 3]) == [(2, None), (4, None), (6, None)]
+    assert sizes == [2]
 
 
 # NGSPICE

@@ -122,6 +122,49 @@ def test_transfer_cut_short(tmp_path):
     assert "3 output values, the deck prints 4" in fails(tmp_path, log="datasheet_transfer_cut_run.txt")
 
 
+def pin_and_feed_case(tmp_path, pin, feed):
+    log = (CASES / "datasheet_transfer_run.txt").read_text()
+    log = log.replace("vpin_min_v = 0.69\n", f"vpin_min_v = {pin}\n").replace("feed_error_pct = 0.033\n",
+                                                                             f"feed_error_pct = {feed}\n")
+    case = tmp_path / "case"
+    case.mkdir()
+    (case / "run.txt").write_text(log)
+    return case / "run.txt"
+
+
+# The second point (I1 = 100 nA, I2 = 5 nA) carries the pin and the feed under test.
+@pytest.mark.parametrize("pin, feed", [(-0.001, 0.033), (-1.38, 0.033)])
+def test_input_pin_below_vss_refused(tmp_path, pin, feed):
+    message = fails(tmp_path, log=pin_and_feed_case(tmp_path, pin, feed))
+    assert f"at I1 = 100 nA, I2 = 5 nA an input pin sits at {pin:.3g} V, below vss" in message
+    assert "not physical" in message
+
+
+@pytest.mark.parametrize("feed", [0.251, -0.001, 3.0])
+def test_feed_off_its_current_refused(tmp_path, feed):
+    message = fails(tmp_path, log=pin_and_feed_case(tmp_path, 0.69, feed))
+    assert f"an input feed is {feed:.3g} % off its set current, beyond the 0.25 %" in message
+
+
+def test_pin_at_vss_and_feed_at_its_limit_kept(tmp_path):
+    sheet, _ = build(tmp_path, log=pin_and_feed_case(tmp_path, 0.0, 0.25))
+    assert "-0.58 % to +1.40 % from the ideal" in sheet.read_text()
+
+
+def test_feed_limit_in_the_sheet_text():
+    assert f" {datasheet.FEED_LIMIT_PCT} % off its set current" in datasheet.DIVIDER.transfer_text
+
+
+def test_pin_line_missing_refused(tmp_path):
+    case = pin_and_feed_case(tmp_path, 0.69, 0.033)
+    case.write_text(case.read_text().replace("vpin_min_v = 0.69\n", ""))
+    assert "3 vpin_min_v values for 4 points" in fails(tmp_path, log=case)
+
+
+def test_feed_line_garbled_refused(tmp_path):
+    assert "not a number" in fails(tmp_path, log=pin_and_feed_case(tmp_path, 0.69, "0.0x3"))
+
+
 def test_transfer_on_schematic_refused(tmp_path):
     assert "not the extracted netlist" in fails(tmp_path, cells="datasheet_cells_schematic.spice")
 

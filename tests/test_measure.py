@@ -141,6 +141,22 @@ def test_sparse_waveform_fails():
         settle(time, single_pole(time, 1 * US))
 
 
+# The bench's 20 ns maximum step allows 40 ns between samples. Three samples go at 100 us, and the one before
+# the hole is moved by 0.1 ns either way.
+@pytest.mark.parametrize("gap, fails", [(39.9, False), (40.1, True)])
+def test_step_figures_sample_gap(tmp_path, gap, fails):
+    time = step_time()
+    index = numpy.searchsorted(time, 100 * US)
+    time = numpy.delete(time, [index + 1, index + 2, index + 3])
+    time[index] += (40 - gap) * NS
+    path = write_table(tmp_path / "step.txt", "time iout", [time, single_pole(time, 1 * US)])
+    if fails:
+        with pytest.raises(MeasureError, match=r"^a 4\.01e-08 s gap between samples in 1\.5e-05 to 0\.00022 s$"):
+            measure.step_figures(path)
+    else:
+        assert len(measure.step_figures(path)) == 4
+
+
 # SHORT SCHEDULE
 SHORT_EDGES = [(2 * US, 30 * NA, 60 * NA), (6 * US, 60 * NA, 30 * NA)]
 
@@ -275,6 +291,24 @@ def test_ripple_ignores_what_precedes_the_window():
     assert measure.ripple_pct(time, value, 35 * US, 40 * US, 50 * NA) == pytest.approx(2.0, rel=1e-3)
 
 
+# print rounding of the time column, in a window that does not start at 0
+@pytest.mark.parametrize("end", ["start", "stop"])
+@pytest.mark.parametrize("short, fails", [(0.5e-6, False), (2e-6, True)])
+def test_ripple_window_rounding(end, short, fails):
+    start, stop = 35 * US, 40 * US
+    time = numpy.linspace(start, stop, 1001)
+    if end == "start":
+        time[0] = start + short * (stop - start)
+    else:
+        time[-1] = stop - short * (stop - start)
+    value = numpy.full_like(time, 30 * NA)
+    if fails:
+        with pytest.raises(MeasureError, match="^data span .* s, needed 3.5e-05 to 4e-05 s$"):
+            measure.ripple_pct(time, value, start, stop, 50 * NA)
+    else:
+        assert measure.ripple_pct(time, value, start, stop, 50 * NA) == 0
+
+
 def test_ripple_window_past_the_data_fails():
     time, value = sine(stop=39 * US)
     with pytest.raises(MeasureError, match="span"):
@@ -332,6 +366,21 @@ def test_sweep_point_tolerance(error, fails):
             measure.shift_pct(sweep, numpy.full(13, 30 * NA), SWEEP, 3.3)
     else:
         assert measure.shift_pct(sweep, numpy.full(13, 30 * NA), SWEEP, 3.3) == 0
+
+
+@pytest.mark.parametrize("error", [0.5e-6, -0.5e-6, 0.9e-6, -0.9e-6])
+def test_nominal_point_off_by_print_rounding(error):
+    sweep = SWEEP.copy()
+    sweep[6] += error
+    value = numpy.linspace(29 * NA, 31 * NA, 13)
+    value[6] = 25 * NA
+    assert measure.shift_pct(sweep, value, SWEEP, 3.3) == pytest.approx(100 * 6 / 25)
+
+
+@pytest.mark.parametrize("nominal", [3.3 + 1.1e-6, 3.3 - 1.1e-6])
+def test_nominal_just_off_every_point_fails(nominal):
+    with pytest.raises(MeasureError, match=f"^no single sweep point at {nominal} V$"):
+        measure.shift_pct(SWEEP, numpy.full(13, 30 * NA), SWEEP, nominal)
 
 
 def test_shift_short_sweep_fails():
@@ -634,6 +683,20 @@ def test_startup_figures_on_the_bench_grid(tmp_path):
     # The bench's 800 us at 100 ns spacing needs over 8000 rows, so the trace is written at run time.
     path = write_table(tmp_path / "startup.txt", "time iout vq", bench_startup(123.456 * US))
     assert measure.startup_figures(path) == [("startup_us", pytest.approx(123.456, abs=1e-6))]
+
+
+# A 31 nA pulse of 0.5 us falls back through the band 0.57 us after it starts, just before or just inside the
+# bench's 20 us final-value window.
+@pytest.mark.parametrize("pulse, fails", [(779.0, False), (780.0, True)])
+def test_startup_figures_final_value_window(tmp_path, pulse, fails):
+    time, value, vq = bench_startup(123.456 * US)
+    value[(time > (pulse - 0.01) * US) & (time < (pulse + 0.51) * US)] = 31 * NA
+    path = write_table(tmp_path / "startup.txt", "time iout vq", [time, value, vq])
+    if fails:
+        with pytest.raises(MeasureError, match="^output not settled before the final-value window at 0.00078 s$"):
+            measure.startup_figures(path)
+    else:
+        assert measure.startup_figures(path) == [("startup_us", pytest.approx(779.57, abs=1e-6))]
 
 
 def test_startup_figures_need_the_vq_column(tmp_path):

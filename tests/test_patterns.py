@@ -1,3 +1,5 @@
+"""interdigitate() takes odd[:1] as the middle of the row, and odd[:2] would read the same: more than one
+odd count is refused before it, so odd never holds two names there."""
 from fractions import Fraction
 
 import pytest
@@ -37,7 +39,8 @@ def test_loop_2x2_is_balanced(clockwise, counter):
 
 
 def test_loop_2x2_needs_pairs():
-    with pytest.raises(PatternError):
+    with pytest.raises(PatternError, match=r"^loop_2x2 takes two clockwise and two counter-clockwise devices, "
+                                           r"got \['M1'\] and \['M3', 'M4'\]$"):
         loop_2x2(("M1",), COUNTER)
 
 
@@ -118,6 +121,18 @@ def test_shared_place_is_refused():
 def test_bad_place_is_refused(value):
     with pytest.raises(PatternError):
         check_loop(dict(loop_2x2(), M1=value), CLOCKWISE, COUNTER)
+
+
+@pytest.mark.parametrize("value", [5, None])
+def test_place_that_is_no_list_is_refused(value):
+    with pytest.raises(PatternError, match=rf"^M1: {value} is not a \(column, row\) place or a list of them$"):
+        check_loop(dict(loop_2x2(), M1=value), CLOCKWISE, COUNTER)
+
+
+@pytest.mark.parametrize("coordinate", [float("nan"), float("inf")])
+def test_coordinate_that_is_not_finite_is_refused(coordinate):
+    with pytest.raises(PatternError, match=f"^place coordinate {coordinate} is not a finite number$"):
+        check_loop(dict(loop_2x2(), M1=(0, coordinate)), CLOCKWISE, COUNTER)
 
 
 # ROWS
@@ -216,7 +231,8 @@ def test_stack_grid_dummies():
     (["A", "B"], 3), (["A", "B", "C", "E"], 5), (["A", "B", "C"], 1), (["A", "B"], 1),
 ])
 def test_stack_grid_without_solution_is_refused(names, depth):
-    with pytest.raises(PatternError, match="no common-centroid grid"):
+    with pytest.raises(PatternError, match=f"^no common-centroid grid for {len(names)} stacks of depth {depth}: "
+                                           "an odd depth needs an odd number of stacks, and depth 1 a single stack$"):
         stack_grid(names, depth)
 
 

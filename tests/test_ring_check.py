@@ -1,3 +1,7 @@
+"""The flatten of the top cell has two mutants that no input can tell apart. KLayout takes any negative level
+count as the whole hierarchy, so -2 flattens as -1 does. Without pruning, the flattened subcells stay in the
+layout as orphans, but the check reads only the top cell after the flatten, whose shapes are the same either
+way, and the layout is never written back or returned."""
 import importlib.util
 import re
 import subprocess
@@ -238,6 +242,18 @@ def test_neck_at_minimum_width_keeps_ring_closed(tmp_path, dbu, kind, neck):
     assert problems(necked(tmp_path, dbu, kind, neck)) == []
 
 
+# At 2.5e-8 um a unit, 7.105 um divides to 284200000.00000006 units. The noise must not lift the narrowest kept
+# width to the next unit, while a ring one unit narrower still opens. The sizes stay inside 32-bit coordinates.
+@pytest.mark.parametrize("side, rings", [(284200000, 1), (284199999, 0)])
+def test_width_off_a_whole_unit_by_float_noise(side, rings):
+    width, dbu, units = 7.105, 2.5e-8, 284200000
+    assert round(width / dbu, 6) == units < round(width / dbu, 7)
+    hole = units // 4
+    outer = hole + side
+    shapes = db.Region(db.Box(-outer, -outer, outer, outer)) - db.Region(db.Box(-hole, -hole, hole, hole))
+    assert len(ring_check.closed_rings(shapes, width, dbu)) == rings
+
+
 # NETS AND CONTACTS
 def test_p_ring_on_a_signal_fails(tmp_path):
     sketch = Sketch()
@@ -321,6 +337,19 @@ def test_only_the_bad_group_is_named(tmp_path, bad_first, bad_x):
     assert result.lines() == [f"ring check: group of 2 transistors at ({bad_x:.2f}, 1.00) um: {ring_check.MISSING_P}"]
 
 
+# The left group sits higher and the two on the right share x, so an order by y alone would differ.
+@pytest.mark.parametrize("reverse", [False, True])
+def test_report_runs_by_x_then_y(tmp_path, reverse):
+    places = [(-30.0, 20.0), (30.0, -20.0), (30.0, 40.0)]
+    sketch = Sketch()
+    for x, y in sorted(places, reverse=reverse):
+        sketch.transistor(x, y)
+    sketch.supplies(x=60.0)
+    result = ring_check.check(sketch.write(tmp_path))
+    assert result.lines() == [f"ring check: group of 1 transistors at ({x:.2f}, {y:.2f}) um: {ring_check.MISSING_P}"
+                              for x, y in places]
+
+
 @pytest.mark.parametrize("pitch, expected", [(12.0, [(2, (6.0, 0.0))]),
                                              (12.0 + GRID, [(1, (0.0, 0.0)), (1, (12.0 + GRID, 0.0))])])
 @pytest.mark.parametrize("reverse", [False, True])
@@ -357,6 +386,36 @@ def test_tubs_of_one_loop_are_one_group(tmp_path):
             sketch.tub("a", x=x, y=y)
     sketch.supplies(x=40.0)
     assert problems(sketch.write(tmp_path)) == [(4, ring_check.MISSING_P)]
+
+
+# HIERARCHY
+def nested(folder, offset=(10.0, 5.0)):
+    """The guarded transistor with its p+ ring three levels down, and the transistor and n-well ring above it."""
+    sketch = Sketch()
+    top, layout = sketch.top, sketch.layout
+    cells = [layout.create_cell(name) for name in ("p_guard", "device", "n_guard")]
+    sketch.top = cells[0]
+    sketch.p_ring(3.0, "vss")
+    sketch.top = cells[1]
+    sketch.transistor()
+    sketch.top = cells[2]
+    sketch.n_ring(6.0, "vdd")
+    for child, parent in zip(cells, cells[1:]):
+        parent.insert(db.DCellInstArray(child.cell_index(), db.DTrans()))
+    top.insert(db.DCellInstArray(cells[2].cell_index(), db.DTrans(*offset)))
+
+    # Subcell texts name no top-level net, so the supplies are labelled again in the top cell.
+    sketch.top = top
+    sketch.nodes = {}
+    x, y = offset
+    sketch.relabel(("vss", LAYER["label"], (VSS_CONTACT[0] + x, y)), ("vdd", LAYER["label"], (VDD_CONTACT[0] + x, y)))
+    return sketch.write(folder)
+
+
+def test_nested_rings_pass(tmp_path):
+    result = ring_check.check(nested(tmp_path))
+    assert result.lines() == [f"ring check: 1 transistor groups, {OK}"]
+    assert [group.centre for group in result.groups] == [(10.0, 5.0)]
 
 
 # BAD INPUT
@@ -448,7 +507,7 @@ def test_supplies_on_one_net_exit_2(tmp_path):
     sketch = Sketch()
     sketch.guarded()
     sketch.box("met3", -3.0, -0.2, 5.5, 0.2)                    # vss pad strapped to the vdd pad
-    with pytest.raises(ring_check.RingCheckError, match="same net"):
+    with pytest.raises(ring_check.RingCheckError, match="^vdd and vss labels name the same net$"):
         ring_check.check(sketch.write(tmp_path))
 
 

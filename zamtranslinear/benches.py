@@ -46,7 +46,10 @@ HMEAN_STEP_ORDER = (("x1 x2 x3", STEP_HIGH_NA), ("x1 x2 x3", STEP_LOW_NA), ("x1"
 
 # HARMONIC MEAN POINTS
 HMEAN_LEVELS_NA = (5, 30, 100)
-HMEAN_MC_POINTS = (("ratio", 30), ("ratio_low", 5), ("ratio_high", 100))
+# name and (x1, x2, x3) in nA; at the skewed point one reciprocal loop carries most of S, so its mismatch is
+# not averaged by three
+HMEAN_MC_POINTS = (("ratio", (30, 30, 30)), ("ratio_low", (5, 5, 5)), ("ratio_high", (100, 100, 100)),
+                   ("ratio_skew", (5, 100, 100)))
 HMEAN_COMPLIANCE_NA = (30, 100, 5)
 HMEAN_INPUT_NA = 30  # each input in the bias, psr, supply and start-up benches
 

@@ -20,6 +20,7 @@ STATUS = re.compile(r"(?:not measured|(?:met|missed|measured)(?: on the schemati
 WHOLE_VERDICTS = ("PASS", "OPEN", "FAIL")
 BOUNDING_BOX = "the bounding box of "
 PLOT_LIMIT_BYTES = 150_000
+FEED_LIMIT_PCT = 0.25  # the inputs reach their pins this close to the currents that the ideal law takes
 VERDICT_WORDS = {"fail": "failed", "error": "could not run", "open": "open"}
 
 
@@ -47,6 +48,8 @@ class Sheet:
     transfer_text: str  # formatted with the constants and the figures of the transfer run
     straight_ideal: bool  # the ideal is proportional to the swept input, so two points draw it
     deviation_panel: bool  # a lower panel shows the deviation from the ideal in percent
+    pin_line: str = None  # transfer line of the lowest input pin voltage at each point
+    feed_line: str = None  # transfer line of the worst input feed error at each point, in percent
 
     @property
     def config(self):
@@ -99,10 +102,14 @@ DIVIDER = Sheet(
     title="{cell}, extracted, tt, I3 = {i3_na:g} nA, out at {vout_v:g} V",
     transfer_text="The plot shows Iout against I1 from {first:g} to {last:g} nA for I2 of {levels} nA, with "
                   "I3 = {i3_na:g} nA and the output held at {vout_v:g} V, on the extracted netlist at tt "
-                  "(`{command}`). The dashed lines are the ideal I1·I2/I3. "
+                  "(`{command}`). The dashed lines are the ideal I1·I2/I3. Each input reaches its pin through a "
+                  "cascoded mirror, as a user's source would, and the generator refuses a point where a pin sits "
+                  "below vss or a mirror delivers more than 0.25 % off its set current. "
                   "Over its {points} points the simulated output is {low:+.2f} % to {high:+.2f} % from the ideal.",
     straight_ideal=True,
     deviation_panel=False,
+    pin_line="vpin_min_v",
+    feed_line="feed_error_pct",
 )
 HMEAN = Sheet(
     name="hmean",
@@ -272,8 +279,9 @@ def read_transfer(folder, typical, sheet=DIVIDER):
         raise DatasheetError(f"{folder / 'run.sp'}: the deck does not begin {header!r}, so it is not a run at the typical corner")
 
     triple = (sheet.sweep, sheet.level, sheet.output)
-    line_pattern = re.compile(rf"^({'|'.join(triple + sheet.constants)}) = (\S+)\s*$")
-    found = {name: [] for name in triple + sheet.constants}
+    guards = tuple(name for name in (sheet.pin_line, sheet.feed_line) if name)
+    line_pattern = re.compile(rf"^({'|'.join(triple + sheet.constants + guards)}) = (\S+)\s*$")
+    found = {name: [] for name in triple + sheet.constants + guards}
     order = []
     for index, line in enumerate(log.read_text().splitlines(), start=1):
         match = line_pattern.match(line)
@@ -290,6 +298,17 @@ def read_transfer(folder, typical, sheet=DIVIDER):
         raise DatasheetError(f"{log}: {' and '.join(sheet.constants)} must each be printed once")
     if [name for name in order if name in triple] != list(triple) * points:
         raise DatasheetError(f"{log}: the {', '.join(triple)} lines are out of order")
+    for name in guards:
+        if len(found[name]) != points:
+            raise DatasheetError(f"{log}: {len(found[name])} {name} values for {points} points")
+    for index, (sweep, level) in enumerate(zip(found[sheet.sweep], found[sheet.level])):
+        point = f"{sheet.sweep_symbol} = {sweep:g} nA, {sheet.level_symbol} = {level:g} nA"
+        if sheet.pin_line and found[sheet.pin_line][index] < 0:
+            raise DatasheetError(f"{log}: at {point} an input pin sits at {found[sheet.pin_line][index]:.3g} V, "
+                                 f"below vss, so the solution is not physical")
+        if sheet.feed_line and not 0 <= found[sheet.feed_line][index] <= FEED_LIMIT_PCT:
+            raise DatasheetError(f"{log}: at {point} an input feed is {found[sheet.feed_line][index]:.3g} % off "
+                                 f"its set current, beyond the {FEED_LIMIT_PCT} % that the ideal law allows")
     if min(found[sheet.output]) <= 0:
         raise DatasheetError(f"{log}: an output current that is not positive")
 

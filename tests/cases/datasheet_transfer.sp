@@ -7,20 +7,28 @@ let iout_na = -1e9*i(Vout)
 echo "i1_na = 5"
 echo "i2_na = 5"
 echo "iout_na = $&iout_na"
+echo "vpin_min_v = $&lowest_pin"
+echo "feed_error_pct = $&feed_worst"
 op
 let iout_na = -1e9*i(Vout)
 echo "i1_na = 100"
 echo "i2_na = 5"
 echo "iout_na = $&iout_na"
+echo "vpin_min_v = $&lowest_pin"
+echo "feed_error_pct = $&feed_worst"
 op
 let iout_na = -1e9*i(Vout)
 echo "i1_na = 5"
 echo "i2_na = 100"
 echo "iout_na = $&iout_na"
+echo "vpin_min_v = $&lowest_pin"
+echo "feed_error_pct = $&feed_worst"
 op
 let iout_na = -1e9*i(Vout)
 echo "i1_na = 100"
 echo "i2_na = 100"
 echo "iout_na = $&iout_na"
+echo "vpin_min_v = $&lowest_pin"
+echo "feed_error_pct = $&feed_worst"
 .endc
 .end

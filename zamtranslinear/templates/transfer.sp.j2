@@ -1,37 +1,82 @@
 transfer bench of translinear_divider
 {% set vout_v = 1.5 %}
-.param i1=30n i2=30n
+.param i2=30n
 Vdd vdd 0 {vdd}
-Iin1 0 in1 {i1}
-Iin2 in2 0 {i2}
-Iin3 in3 0 {{ i3_na }}n
 Ibias 0 ibias {{ ibias_na }}n
 Vout out 0 {{ vout_v }}
 Xdut in1 in2 in3 ibias out vdd 0 translinear_divider
 {{ tub_diodes }}
 
+* INPUT FEEDS
+* Each input comes through a cascoded mirror, as a user's source would, so a pin cannot be pulled past the rail
+* that feeds it. The pins sit as low as 0.5 V, so the cascode gates are held 0.2 V beyond the diode's gate, which
+* leaves the mirror devices about 0.15 V and gives each output device the drain voltage of its reference.
+* The ammeters Vf1 to Vf3 read the current that reaches the pin.
+Iref1 pa 0 30n
+Bcas1 pb 0 V=v(pa)-0.4
+XMP1R pr pa vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=10
+XMP1C pa pb pr vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=10
+XMP1O po pa vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=10
+XMP1K f1 pb po vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=10
+Vf1 f1 in1 0
+{% for pin, value in (("2", "{i2}"), ("3", i3_na ~ "n")) %}
+Iref{{ pin }} 0 na{{ pin }} {{ value }}
+Bcas{{ pin }} nb{{ pin }} 0 V=v(na{{ pin }})+0.25
+XMN{{ pin }}R nr{{ pin }} na{{ pin }} 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10
+XMN{{ pin }}C na{{ pin }} nb{{ pin }} nr{{ pin }} 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10
+XMN{{ pin }}O no{{ pin }} na{{ pin }} 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10
+XMN{{ pin }}K f{{ pin }} nb{{ pin }} no{{ pin }} 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10
+Vf{{ pin }} in{{ pin }} f{{ pin }} 0
+{% endfor %}
+
 .control
 {% set levels = points | map(attribute=1) | unique | sort | list %}
 {% set low = levels | first %}
 {% set high = levels | last %}
-{% set steps = 24 %}
+{% set step = 2.5 %}
+{% set count = ((high - low) / step) | round | int + 1 %}
 echo "i3_na = {{ i3_na }}"
 echo "vout_v = {{ vout_v }}"
+{# one sweep of I1 for each I2, so that each point starts from the solution of the point before #}
 {% for i2 in levels %}
-{% for k in range(steps + 1) %}
-{% set i1 = '%.6g' | format(low * (high / low) ** (k / steps)) %}
-* POINT {{ i1 }} {{ i2 }}
-alterparam i1={{ i1 }}n
+* CURVE {{ i2 }}
 alterparam i2={{ i2 }}n
 reset
-op
-let iout_na = -1e9*i(Vout)
+dc Iref1 {{ low }}n {{ high }}n {{ step }}n
+let out_na = -1e9*i(Vout)
+let fed1 = i(Vf1)
+let fed2 = i(Vf2)
+let fed3 = i(Vf3)
+let pin1 = v(in1)
+let pin2 = v(in2)
+let pin3 = v(in3)
+{% for k in range(count) %}
+{% set i1 = '%.6g' | format(low + step * k) %}
+* POINT {{ i1 }} {{ i2 }}
+let point_out = out_na[{{ k }}]
+let lowest_pin = pin1[{{ k }}]
+if pin2[{{ k }}] < lowest_pin
+  let lowest_pin = pin2[{{ k }}]
+end
+if pin3[{{ k }}] < lowest_pin
+  let lowest_pin = pin3[{{ k }}]
+end
+let feed_worst = abs(fed1[{{ k }}]/{{ i1 }}e-9 - 1)
+if abs(fed2[{{ k }}]/{{ i2 }}e-9 - 1) > feed_worst
+  let feed_worst = abs(fed2[{{ k }}]/{{ i2 }}e-9 - 1)
+end
+if abs(fed3[{{ k }}]/{{ i3_na }}e-9 - 1) > feed_worst
+  let feed_worst = abs(fed3[{{ k }}]/{{ i3_na }}e-9 - 1)
+end
+let feed_worst = 100*feed_worst
 echo "i1_na = {{ i1 }}"
 echo "i2_na = {{ i2 }}"
-echo "iout_na = $&iout_na"
-{# a failed op leaves no new plot, so the next read fails instead of reusing this one #}
-destroy all
+echo "iout_na = $&point_out"
+echo "vpin_min_v = $&lowest_pin"
+echo "feed_error_pct = $&feed_worst"
 {% endfor %}
+{# a failed sweep leaves no new plot, so the next read fails instead of reusing this one #}
+destroy all
 {% endfor %}
 .endc
 .end

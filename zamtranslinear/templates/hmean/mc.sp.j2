@@ -1,21 +1,23 @@
 mc bench of harmonic_mean3
-.param x=30n
+.param x1=30n x2=30n x3=30n
 Vdd vdd 0 {vdd}
-Ix1 x1 0 {x}
-Ix2 x2 0 {x}
-Ix3 x3 0 {x}
+Ix1 x1 0 {x1}
+Ix2 x2 0 {x2}
+Ix3 x3 0 {x3}
 Ibias 0 ibias {{ ibias_na }}n
 Vout out 0 1.5
 Xdut x1 x2 x3 ibias out vdd 0 harmonic_mean3
 {{ tub_diodes }}
 
 .control
-{% for name, x in mc_points %}
-* POINT {{ x }}
-alterparam x={{ x }}n
+{% for name, (x1, x2, x3) in mc_points %}
+* POINT {{ x1 }} {{ x2 }} {{ x3 }}
+alterparam x1={{ x1 }}n
+alterparam x2={{ x2 }}n
+alterparam x3={{ x3 }}n
 reset
 op
-let point_ratio = -i(Vout)/{{ x }}e-9
+let point_ratio = -i(Vout)/(3/(1/{{ x1 }}e-9+1/{{ x2 }}e-9+1/{{ x3 }}e-9))
 echo "{{ name }} = $&point_ratio"
 {# a failed op leaves no new plot, so the next read fails instead of reusing this one #}
 destroy all

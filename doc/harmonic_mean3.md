@@ -55,7 +55,7 @@ and with equal inputs every rk/S is one third, so
 
 Cascodes, lifts and cascode-bias replicas move drain voltages only, and the lifts cancel around each loop, so they are not budgeted. The copies carry 30 nA at every input and the loop devices stay in weak inversion up to S = 540 nA, so to first order the budget is the same for the three rows.
 
-The rows use equal inputs only. With one small input, the reciprocal divider of that input carries most of S. At x = (5, 100, 100) nA its weight is 0.91 and the budget below gives about 3.1 %, which no row checks.
+With one small input, the reciprocal divider of that input carries most of S. At x = (5, 100, 100) nA its weight is 0.91, the other two weigh 0.045 each, and the budget below gives 3.06 % (the fourth loop and its copies 1.83 %, the reciprocal terms 2.40 %). The mismatch_skew row checks this point. Signoff's 30 samples read 2.68 % on the extracted filter (`signoff run signoff/hmean.toml`), so the row is met and is not in signoff/pending. Our own run of 200 fresh seeds reads 3.06 %, against 2.23 % at the equal points of the same samples. It reruns signoff's tt mc deck of the extracted filter with seeds 1001 to 1200 (`python -m zamtranslinear.freshmc build/signoff/hmean/spec/mc/tt_sample_1 build/freshmc --first 1001 --count 200 --figure ratio_skew`). Seed 1176 stopped with an ngspice error in dynamic gmin stepping at the skewed point, which would void the sample in signoff, and the 3.06 % is over the other 199. The same sample with the option gminsteps=20 ran clean, and the 200 then read 3.057 %. The true sigma at this point therefore sits at the limit, and a fresh 30-sample draw reads above 3 % about half the time. Moving the budget belongs to the work on the fourth divider's speed, which frees sigma from the loops.
 
 ### Copy mismatch
 
@@ -411,7 +411,8 @@ The mirrors double the settling time, add 1.2 % of mismatch and a gain error of 
 - Settling misses after extraction at every corner (9.9 to 19.6 us) and at every crossing (16.2 to 20.4 us). The mode and three attempts are in Settling above.
 - Ripple holds with 0.96 % at ss_cold. The largest remaining couplings are vdd to d4 and out of the fourth divider and vc beside a4 above the cells.
 - The gq feed keeps about 0.125 V at the trough of the psr bench's sine at ss_cold (review V2), and the reciprocal output cascodes leave saturation at ff_hot (U5, V6).
-- With unequal inputs the mismatch is higher: 2.94 % over 200 samples at x = (5, 100, 100) nA on the schematic, against 2.23 % at 30 nA (review U7). No row checks it.
+- With unequal inputs the mismatch is higher: 3.06 % over 199 fresh-seed samples at x = (5, 100, 100) nA after extraction (2.94 % over 200 on the schematic), against 2.23 % at the equal points (review U7). The mismatch_skew row reads 2.68 % on signoff's 30 samples and is met with no margin in expectation.
+- The mc bench's op at the skewed point fails in ngspice's dynamic gmin stepping at seed 1176, which signoff would count as a failed sample. The option gminsteps=20 clears it on that seed, and is not yet in the configuration.
 - A full-range step of all inputs from 5 to 100 nA takes the output first to near zero and then to about twice its final value, settling in 15.4 us up and 31.8 us down on the schematic (review U8). The supply current rises with S to 1.23 to 1.25 uA at x = 5 nA (U9). The datasheet generator does not print either yet.
 - The bias current is 0.90 uA against 1 uA, so a faster fourth loop cannot simply take more current.
 - The reciprocal core translinear_core_rail repeats the divider's core in the schematic, so a change to one must be copied to the other.

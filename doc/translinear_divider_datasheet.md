@@ -14,9 +14,9 @@ The run that made these tables was `signoff run signoff/divider.toml`, and its v
 | Monte Carlo sigma of output over ideal, 30 nA inputs | at most 0.03 | 0.024991 |  | tt, sigma/mean of 30 samples | met |
 | Monte Carlo sigma of output over ideal, 5 nA inputs | at most 0.03 | 0.024861 |  | tt, sigma/mean of 30 samples | met |
 | Monte Carlo sigma of output over ideal, 100 nA inputs | at most 0.03 | 0.02556 |  | tt, sigma/mean of 30 samples | met |
-| output ripple peak-to-peak, 100 mV amplitude at 1 MHz on vdd | at most 2 | 1.2505 | % | ss_hot | met |
+| output ripple peak-to-peak, 100 mV amplitude at 1 MHz on vdd | at most 2 | 1.2651 | % | ss_hot | met |
 | DC output shift over vdd from 3.0 to 3.6 V | at most 1 | 0.0010177 | % | ss_hot | met |
-| 1 % settling for a 30 to 60 nA step and back | at most 10 | 9.0683 | us | ff_hot | met |
+| 1 % settling for a 30 to 60 nA step and back | at most 10 | 9.0684 | us | ff_hot | met |
 | vdd current plus bias-pin current at 30 nA inputs | at most 1 | 0.15079 | uA | ff_hot | met |
 | area | at most 5000 | 18031 | um2 | the bounding box of translinear_divider | missed (stretch) |
 | lowest in2 pin voltage over the dc points | at least 0.3 | 0.47805 | V | ff_hot | met |
@@ -35,9 +35,9 @@ Each line is a row of the specification by its name. Where a bench prints a figu
 | mismatch | 0.02499 | n/a | n/a | n/a | n/a |
 | mismatch_low | 0.02486 | n/a | n/a | n/a | n/a |
 | mismatch_high | 0.02556 | n/a | n/a | n/a | n/a |
-| ripple (%) | 1.109 | 1.099 | 1.251 | 0.8826 | 1.102 |
+| ripple (%) | 1.118 | 1.09 | 1.265 | 0.8701 | 1.114 |
 | supply_shift (%) | 0.0009004 | 0.0009581 | 0.001018 | 0.000846 | 0.0009993 |
-| settling least (us) | 5.745 | 4.766 | 6.396 | 4.803 | 4.939 |
+| settling least (us) | 5.745 | 4.766 | 6.397 | 4.803 | 4.939 |
 | settling greatest (us) | 7.874 | 7.651 | 8.944 | 7.396 | 9.068 |
 | bias (uA) | 0.1504 | 0.1498 | 0.1503 | 0.1505 | 0.1508 |
 | in2_headroom (V) | 0.6212 | 0.7799 | 0.5329 | 0.7272 | 0.4781 |
@@ -51,6 +51,6 @@ The bounding box of translinear_divider is 18,031 um2. Its row asks for at most 
 
 ## Transfer
 
-The plot shows Iout against I1 from 5 to 100 nA for I2 of 5, 10, 30, 60, 100 nA, with I3 = 30 nA and the output held at 1.5 V, on the extracted netlist at tt (`signoff sim signoff/divider.toml transfer --corner tt`). The dashed lines are the ideal I1·I2/I3. Over its 125 points the simulated output is -98.16 % to +0.30 % from the ideal.
+The plot shows Iout against I1 from 5 to 100 nA for I2 of 5, 10, 30, 60, 100 nA, with I3 = 30 nA and the output held at 1.5 V, on the extracted netlist at tt (`signoff sim signoff/divider.toml transfer --corner tt`). The dashed lines are the ideal I1·I2/I3. Each input reaches its pin through a cascoded mirror, as a user's source would, and the generator refuses a point where a pin sits below vss or a mirror delivers more than 0.25 % off its set current. Over its 195 points the simulated output is -1.58 % to +0.38 % from the ideal.
 
 ![Iout against I1 at tt](translinear_divider_transfer.png)
