@@ -9,8 +9,9 @@ Xdut in1 in2 in3 ibias out vdd 0 translinear_divider
 
 * INPUT FEEDS
 * Each input comes through a cascoded mirror, as a user's source would, so a pin cannot be pulled past the rail
-* that feeds it. The pins sit as low as 0.5 V, so the cascode gates are held 0.2 V beyond the diode's gate, which
-* leaves the mirror devices about 0.15 V and gives each output device the drain voltage of its reference.
+* that feeds it. in3 sits as low as 0.36 V, so the NMOS cascode gates are held only 0.25 V above the diode's gate,
+* which leaves the mirror devices about 0.17 V. in1 leaves the PMOS side more room, and its cascode gate sits 0.4 V
+* below. Each output device then has the drain voltage of its reference.
 * The ammeters Vf1 to Vf3 read the current that reaches the pin.
 Iref1 pa 0 30n
 Bcas1 pb 0 V=v(pa)-0.4
