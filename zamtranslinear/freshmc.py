@@ -10,6 +10,7 @@ from pathlib import Path
 
 SEED_LINE = re.compile(r"^\.option seed=\d+(?P<rest>.*)$", re.M)
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
+ERROR_LINE = re.compile(r"^\s*(error|fatal)\b.*", re.I | re.M)
 SPICE_INIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 TIMEOUT_S = 1800
 
@@ -61,10 +62,21 @@ def simulate(folder):
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
                             timeout=TIMEOUT_S, env={**os.environ, "SPICE_USERINIT_DIR": str(folder)})
     log = result.stdout + result.stderr
-    (Path(folder) / "run.log").write_text(log)
-    if result.returncode != 0 or re.search(r"^\s*(error|fatal)\b", log, re.I | re.M):
-        raise FreshError(f"{folder}: ngspice failed, see run.log")
+    where = Path(folder) / "run.log"
+    where.write_text(log)
+    error = ERROR_LINE.search(log)
+    if result.returncode != 0 or error:
+        said = f", {error[0].strip()!r}" if error else ""
+        raise FreshError(f"{where}: ngspice failed (exit {result.returncode}{said})")
     return log
+
+
+def sample_figures(log, names, where):
+    found = figures(log, where)
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise FreshError(f"{where}: no {', '.join(missing)}")
+    return {name: found[name] for name in names}
 
 
 def sigma_over_mean(values):
@@ -77,24 +89,26 @@ def sigma_over_mean(values):
     return math.sqrt(variance) / mean
 
 
-def collect(logs, names):
-    per_name = {name: [] for name in names}
-    for where, log in logs:
-        found = figures(log, where)
-        missing = [name for name in names if name not in found]
-        if missing:
-            raise FreshError(f"{where}: no {', '.join(missing)}")
-        for name in names:
-            per_name[name].append(found[name])
-    return {name: sigma_over_mean(values) for name, values in per_name.items()}
+def spread(samples, names):
+    return {name: sigma_over_mean([found[name] for found in samples.values()]) for name in names}
 
 
+# RUNS
 def run(sample, work, first, count, jobs, names):
     seeds = range(first, first + count)
     folders = [prepare(sample, work, seed) for seed in seeds]
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        logs = list(pool.map(simulate, folders))
-    return collect(list(zip(folders, logs)), names)
+        pending = [(seed, folder, pool.submit(simulate, folder)) for seed, folder in zip(seeds, folders)]
+
+    # A failed seed is voided and the rest still count. A missing ngspice or a time-out is
+    # no FreshError and stops the whole run.
+    samples, voided = {}, {}
+    for seed, folder, future in pending:
+        try:
+            samples[seed] = sample_figures(future.result(), names, folder / "run.log")
+        except FreshError as error:
+            voided[seed] = str(error)
+    return samples, voided
 
 
 def main(argv=None):
@@ -111,13 +125,23 @@ def main(argv=None):
     try:
         if args.count < 2 or args.jobs < 1:
             raise FreshError("--count must be at least 2 and --jobs at least 1")
-        result = run(args.sample, args.work, args.first, args.count, args.jobs, args.figure)
+        samples, voided = run(args.sample, args.work, args.first, args.count, args.jobs, args.figure)
+        for seed, reason in voided.items():
+            print(f"freshmc: seed {seed} voided, {reason}", file=sys.stderr)
+        result = spread(samples, args.figure)
     except (FreshError, OSError, subprocess.TimeoutExpired) as error:
         print(f"freshmc: {error}", file=sys.stderr)
         return 1
+
     last = args.first + args.count - 1
+    over = f"{len(samples)} of {args.count}" if voided else f"{args.count}"
+    less = f", voided seeds {', '.join(str(seed) for seed in voided)}" if voided else ""
     for name, value in result.items():
-        print(f"{name}: sigma/mean {100 * value:.3f} % over {args.count} samples, seeds {args.first} to {last}")
+        print(f"{name}: sigma/mean {100 * value:.3f} % over {over} samples, seeds {args.first} to {last}{less}")
+    if voided:
+        print(f"freshmc: {len(voided)} of {args.count} seeds voided, the figures are over the other {len(samples)}",
+              file=sys.stderr)
+        return 1
     return 0
 
 
