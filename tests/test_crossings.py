@@ -2,6 +2,9 @@ import dataclasses
 import math
 import os
 import re
+import shutil
+import subprocess
+import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -10,7 +13,7 @@ import numpy
 import pytest
 
 from zamtranslinear import benches, crossings
-from zamtranslinear.crossings import (DIVIDER, HMEAN, CrossingError, agree, agree_settles, body, coefficients,
+from zamtranslinear.crossings import (DIVIDER, HMEAN, USAGE, CrossingError, agree, agree_settles, body, coefficients,
                                       conditions, edge_names, flat_names, header, main, parse_figures, printed,
                                       rd_factor, rd_segments, same_tubs, scale_rd, settle_limit, settles,
                                       sheet_resistance, signoff_point_error, signoff_settles, simulate, startup,
@@ -265,6 +268,28 @@ def test_startup_without_signoffs_settings_fails(tmp_path):
         startup(tmp_path)
 
 
+def test_missing_signoff_decks_report_sims_own_output(tmp_path, monkeypatch, capfd):
+    # a child that leaves no decks stands in for signoff sim, so the output shown is what the run captured
+    launch = subprocess.run
+    commands = []
+
+    def child(command, **options):
+        commands.append(command)
+        script = "import sys; print('rows missed'); print('no decks written', file=sys.stderr)"
+        return launch([sys.executable, "-c", script], **options)
+
+    monkeypatch.setattr(crossings.subprocess, "run", child)
+    with pytest.raises(CrossingError) as failure:
+        crossings.signoff_decks(tmp_path, "dc", ["tt"])
+    assert str(failure.value) == ("signoff sim left no run.sp, cells.spice, run.log for tt:\n"
+                                  "rows missed\nno decks written\n")
+    assert commands == [["signoff", "sim", "signoff/divider.toml", "dc", "--corner", "tt", "-j", "2",
+                         "--out", str(tmp_path)]]
+    shown = capfd.readouterr()
+    assert "rows missed" not in shown.out + shown.err
+    assert "no decks written" not in shown.out + shown.err
+
+
 # STEP DECKS
 
 def test_corner_header_keeps_its_passives():
@@ -391,6 +416,27 @@ def test_unknown_bench_is_refused():
     assert main(["mc"]) == 2
 
 
+@pytest.mark.parametrize("argv, setup", [([], DIVIDER), (["--block", "hmean"], HMEAN),
+                                         (["--block", "divider"], DIVIDER)], ids=["none", "hmean", "divider"])
+def test_shortest_usage_runs_the_dc_crossings(argv, setup, monkeypatch, capsys):
+    chosen = []
+
+    def dc(setup):
+        chosen.append(setup)
+        return [], []
+
+    monkeypatch.setattr(crossings, "run", dc)
+    assert main(argv) == 0
+    assert chosen == [setup]
+    assert capsys.readouterr().out == table([], setup) + "\n"
+
+
+def test_block_without_its_name_runs_nothing(monkeypatch, capsys):
+    monkeypatch.setattr(crossings, "run", lambda setup: pytest.fail("ran without a block name"))
+    assert main(["--block"]) == 2
+    assert capsys.readouterr().err == USAGE + "\n"
+
+
 # RD TEMPERATURE FACTOR
 
 def pdk():
@@ -500,6 +546,15 @@ def test_netlist_without_rd_fails():
         scale_rd((CASES / "crossings_cells_no_rd.spice").read_text(), 0.85)
 
 
+@pytest.mark.parametrize("end", ["\n", ""], ids=["newline", "no_newline"])
+def test_segment_on_the_last_line(end):
+    text = (CASES / "crossings_cells.spice").read_text().partition("Cw0")[0].rstrip("\n") + end
+    assert text.splitlines()[-1].endswith("xhigh_po_0p35 l=20")
+    assert lengths(scale_rd(text, 0.85)) == ["l=34.136", "l=17"]
+    with pytest.raises(CrossingError, match="continues"):
+        scale_rd(text.rstrip("\n") + "\n+ w=0.35", 0.85)
+
+
 def test_garbled_length_fails():
     with pytest.raises(CrossingError, match="l=2.0.0"):
         scale_rd((CASES / "crossings_cells_garbled_l.spice").read_text(), 0.85)
@@ -556,6 +611,80 @@ def test_scaled_segment_in_ngspice(tmp_path):
     assert segment_ohm(tmp_path / "cold", -40, 1) == pytest.approx(294.8e3, rel=1e-3)
     assert segment_ohm(tmp_path / "hot", 85, 1) == pytest.approx(294.8e3, rel=1e-3)
     assert segment_ohm(tmp_path / "scaled", 85, factor) == pytest.approx(294.8e3 * factor, rel=0.01)
+
+
+# STEP RUNS
+
+def step_run(folder, monkeypatch, cells):
+    """run_step on two crossings of ss_cold, with signoff sim and ngspice stood in for.
+
+    The schematic holds the two RD segments of crossings_cells.spice, signoff's deck is HEADER, its cells are the
+    given file, and every run leaves the same single-pole waveform, which signoff's post step agrees with.
+    """
+    block = dataclasses.replace(benches.DIVIDER, schematics=(CASES / "crossings_schematic.spice",))
+    setup = dataclasses.replace(DIVIDER, bench=block, runs=folder / "runs",
+                                step_crossings=(("ss_cold", "ss_cold", 3.0, None),
+                                                ("ss_cold_rc_low", "ss_cold", 3.0, "low")))
+    source = folder / "ss_cold"
+    source.mkdir()
+    waveform = single_pole(folder / "step.txt", 1 * US)
+    (source / "run.sp").write_text(HEADER)
+    (source / "cells.spice").write_text((CASES / cells).read_text())
+    (source / "run.log").write_text("Note: Simulation executed from .control section\n")
+    (source / "post.log").write_text("".join(f"settle_us = {float(value)!r}\n" for value in settles(waveform)))
+
+    def decks(signoff, bench, corners, parts, config):
+        assert (bench, corners, parts, config) == ("step", ["ss_cold"], ("run.sp", "cells.spice", "run.log",
+                                                                          "post.log"), DIVIDER.config)
+        (signoff / "spice").mkdir(parents=True)
+        (signoff / "spice" / ".spiceinit").write_text("set ngbehavior=hsa\n")
+        return {"ss_cold": source}
+
+    runs = {}
+
+    def ngspice(run, deck, netlist, init):
+        assert init == "set ngbehavior=hsa\nset num_threads=1\n"
+        runs[run.name] = deck, netlist
+        run.mkdir(parents=True)
+        shutil.copy(waveform, run / "step.txt")
+        return ""
+
+    monkeypatch.setattr(crossings, "signoff_decks", decks)
+    monkeypatch.setattr(crossings, "simulate", ngspice)
+    rows, failures = crossings.run_step(setup=setup)
+    return rows, failures, runs, settles(waveform)
+
+
+def test_step_run_scales_rd_by_its_temperature_factor(tmp_path, monkeypatch):
+    pdk()
+    rows, failures, runs, settled = step_run(tmp_path, monkeypatch, "crossings_cells.spice")
+    assert failures == []
+
+    # By hand at -40 C against tnom = 25 C with tc2 = 2.7e-6, where tc1 = -1.47e-3 - 5e-7 * rs is -2.62e-3 at
+    # the high sheet resistance (2300) and -2.32e-3 at the low one (1700).
+    high = 1 + 2.62e-3 * 65 + 2.7e-6 * 65 ** 2
+    low = 1 + 2.32e-3 * 65 + 2.7e-6 * 65 ** 2
+    assert (high, low) == (pytest.approx(1.1817075, abs=1e-12), pytest.approx(1.1622075, abs=1e-12))
+    assert [row[0] for row in rows] == ["ss_cold", "ss_cold_rd_tc", "ss_cold_rc_low", "ss_cold_rc_low_rd_tc"]
+    assert [row[1]["res"] for row in rows] == ["high", "high", "low", "low"]
+    assert [row[2] for row in rows] == [1.0, pytest.approx(high, abs=1e-9), 1.0, pytest.approx(low, abs=1e-9)]
+    assert all(row[3] == settled for row in rows)
+
+    # each scaled run gets the cells with its own factor, each unscaled run signoff's cells as they are
+    cells = (CASES / "crossings_cells.spice").read_text()
+    assert runs["ss_cold"][1] == runs["ss_cold_rc_low"][1] == cells
+    assert lengths(runs["ss_cold_rd_tc"][1]) == [f"l={40.16 * high:.6g}", f"l={20 * high:.6g}"]
+    assert lengths(runs["ss_cold_rc_low_rd_tc"][1]) == [f"l={40.16 * low:.6g}", f"l={20 * low:.6g}"]
+    assert [runs[name][0].partition("\n")[0] for name in runs] == [f"* crossing {name}" for name in runs]
+
+
+def test_failing_scaled_step_run_names_its_crossing(tmp_path, monkeypatch):
+    pdk()
+    rows, failures, runs, _ = step_run(tmp_path, monkeypatch, "crossings_cells_no_rd.spice")
+    assert [row[0] for row in rows] == ["ss_cold", "ss_cold_rc_low"]
+    assert failures == ["ss_cold_rd_tc: the netlist holds no sky130_fd_pr__res_xhigh_po_0p35",
+                        "ss_cold_rc_low_rd_tc: the netlist holds no sky130_fd_pr__res_xhigh_po_0p35"]
+    assert sorted(runs) == ["ss_cold", "ss_cold_rc_low"]
 
 
 # FILTER
