@@ -1,3 +1,7 @@
+import ast
+import json
+import operator
+import re
 import shutil
 from pathlib import Path
 
@@ -83,6 +87,32 @@ def test_missed_shows_as_missed(tmp_path):
     assert row_of(text, "Iout against").endswith("| 6.2 | % | ss_hot | missed |")
 
 
+def entry(row, where, value, unit="", netlist="layout"):
+    return {"row": row, "where": where, "value": value, "unit": unit, "netlist": netlist}
+
+
+def test_corner_table_of_single_values():
+    values = [entry("bias", "tt", 0.09, "uA"), entry("offset", "ss_hot, 3.0 V", 1.5, netlist="schematic")]
+    assert datasheet.corner_table(values, ["tt", "ss_hot"]) == [
+        "| Figure | tt | ss_hot |", "|---|---|---|", "| bias (uA) | 0.09 | n/a |", "| offset, schematic | n/a | 1.5 |"]
+
+
+def test_figures_off_every_corner():
+    values = [entry("error", "tt", 1.2, "%"), entry("error", "mc of 200 runs", 2.1, "%"),
+              entry("area", "the bounding box of translinear_divider", 12523, "um2"),
+              entry("error", "ss_hot, 3.0 V", -1.2, "%"), entry("count", "ttx", 3)]
+    assert datasheet.other_lines(values, ["tt", "ss_hot"]) == ["- error at mc of 200 runs: 2.1 %", "- count at ttx: 3"]
+
+
+def test_figure_off_every_corner_in_the_sheet(tmp_path):
+    assert "no single corner" not in build(tmp_path / "good")[0].read_text()
+    run, transfer = lay_out(tmp_path)
+    values = run / "spec" / "values.csv"
+    values.write_text(values.read_text() + "error,mc of 200 runs,2.1,%,layout\n")
+    text = datasheet.build(run, transfer, CONFIG, tmp_path / "sheet.md", tmp_path / "transfer.png", ROOT)[0].read_text()
+    assert "\n\nFigures that belong to no single corner:\n\n- error at mc of 200 runs: 2.1 %\n\n## Area\n" in text
+
+
 # MISSING OR GARBLED
 @pytest.mark.parametrize("case", ["table", "values", "report"])
 def test_missing_file(tmp_path, case):
@@ -105,6 +135,23 @@ def test_table_without_rows(tmp_path):
         datasheet.build(run, transfer, CONFIG, tmp_path / "sheet.md", tmp_path / "transfer.png", ROOT)
 
 
+def test_table_of_one_row(tmp_path):
+    lines = (CASES / "datasheet_table.md").read_text().splitlines()[:3]
+    (tmp_path / "table.md").write_text("\n".join(lines) + "\n")
+    rows = datasheet.read_table(tmp_path / "table.md")
+    assert [(row["Row"], row["Worst"], row["Status"]) for row in rows] == [("Iout against I1*I2/I3", "1.5", "met")]
+
+
+def test_split_row_edges():
+    """Slicing line[2:-1] in place of line[1:-1] is an equivalent mutant. split_row takes only a line that
+    begins with "| ", so the character dropped is always a space, and the first cell is stripped anyway."""
+    assert datasheet.split_row(r"| \| a |  | b |", "here") == ["| a", "", "b"]
+    assert datasheet.split_row("| |", "here") == [""]
+    for line in ("|a | b |", "| a | b|", "| a | b"):
+        with pytest.raises(datasheet.DatasheetError, match="not a table row"):
+            datasheet.split_row(line, "here")
+
+
 def test_table_and_values_disagree(tmp_path):
     run, transfer = lay_out(tmp_path)
     values = run / "spec" / "values.csv"
@@ -116,6 +163,38 @@ def test_table_and_values_disagree(tmp_path):
 # PARTIAL OR MISMATCHED RUNS
 def test_partial_run_refused(tmp_path):
     assert "partial run" in fails(tmp_path, report="datasheet_report_partial.json")
+
+
+@pytest.mark.parametrize("report, left_out", [
+    ({"verdict": "PARTIAL", "not_run": []}, "checks"),
+    ({"verdict": "PARTIAL"}, "checks"),
+    ({"verdict": "PASS", "not_run": ["lvs"]}, "lvs"),
+    ({"verdict": "OPEN", "not_run": [], "early": True}, "checks"),
+])
+def test_partial_report_refused(tmp_path, report, left_out):
+    (tmp_path / "report.json").write_text(json.dumps(dict(report, checks={"spec": {"status": "open"}})))
+    with pytest.raises(datasheet.DatasheetError, match=rf"a partial run \({left_out} not run\)"):
+        datasheet.read_report(tmp_path)
+
+
+def edited_log(tmp_path, old, new):
+    log = (CASES / "datasheet_transfer_run.txt").read_text()
+    assert log.count(old) == 1
+    (tmp_path / "run.txt").write_text(log.replace(old, new))
+    return tmp_path / "run.txt"
+
+
+# 0.845 is the first output of the log and 335.3 the last.
+@pytest.mark.parametrize("old, new", [("0.845", "-0.845"), ("335.3", "-335.3"), ("0.845", "0"), ("335.3", "0.0")])
+def test_output_not_positive_refused(tmp_path, old, new):
+    log = edited_log(tmp_path, f"iout_na = {old}\n", f"iout_na = {new}\n")
+    assert "an output current that is not positive" in fails(tmp_path, log=log)
+
+
+def test_small_output_kept(tmp_path):
+    sheet, _ = build(tmp_path, log=edited_log(tmp_path, "iout_na = 0.845\n", "iout_na = 0.001\n"))
+    # 0.001 against 5*5/30 = 0.8333 is the least, 335.3 against 100*100/30 = 333.3 the greatest
+    assert "-99.88 % to +0.59 % from the ideal" in sheet.read_text()
 
 
 def test_transfer_cut_short(tmp_path):
@@ -332,3 +411,134 @@ def test_main_unknown_block_fails(tmp_path, capsys):
     assert stop.value.code == 2
     assert "invalid choice: 'nosuch'" in capsys.readouterr().err
     assert not (tmp_path / "sheet.md").exists()
+
+
+# PLOT AND PRINTED FORMULAS
+def drawn(tmp_path, monkeypatch, transfer, sheet):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    # draw closes its figure, so the close is caught to keep the figure for inspection
+    figures = []
+    close = pyplot.close
+    monkeypatch.setattr(pyplot, "close", figures.append)
+    datasheet.draw(transfer, tmp_path / "transfer.png", sheet)
+    monkeypatch.setattr(pyplot, "close", close)
+    close(figures[0])
+    return figures[0]
+
+
+def traces(axes):
+    return [(list(line.get_xdata()), pytest.approx(list(line.get_ydata())), line.get_linestyle()) for line in axes.lines]
+
+
+def test_divider_plot_holds_the_data(tmp_path, monkeypatch):
+    curves = {50: [(4, 10.5), (20, 49), (80, 201)], 10: [(4, 2.1), (80, 39)]}
+    figure = drawn(tmp_path, monkeypatch, {"constants": {"i3_na": 20, "vout_v": 1.5}, "curves": curves},
+                   datasheet.DIVIDER)
+    assert len(figure.axes) == 1
+    axes = figure.axes[0]
+    # the ideal I1*I2/20 is straight, so it is drawn from its two ends
+    assert traces(axes) == [
+        ([4, 80], [2.1, 39], "None"), ([4, 80], [2, 40], "--"),
+        ([4, 20, 80], [10.5, 49, 201], "None"), ([4, 80], [10, 200], "--"),
+        ([], [], "--")]
+    assert [text.get_text() for text in axes.get_legend().get_texts()] == ["I2 = 10 nA", "I2 = 50 nA", "I1·I2/I3"]
+    assert axes.get_xlabel() == "I1 (nA)"
+
+
+def test_hmean_plot_holds_the_data(tmp_path, monkeypatch):
+    curves = {30: [(5, 11.3), (30, 30.1), (100, 39.0)], 5: [(5, 5.05), (100, 7.4)]}
+    figure = drawn(tmp_path, monkeypatch, {"constants": {"ibias_na": 30, "vout_v": 1.5}, "curves": curves},
+                   datasheet.HMEAN)
+    assert len(figure.axes) == 2
+    axes, lower = figure.axes
+    ideal_5 = [5, 3 / (1 / 100 + 2 / 5)]
+    ideal_30 = [3 / (1 / 5 + 2 / 30), 30, 3 / (1 / 100 + 2 / 30)]
+    assert traces(axes) == [
+        ([5, 100], [5.05, 7.4], "None"), ([5, 100], ideal_5, "--"),
+        ([5, 30, 100], [11.3, 30.1, 39.0], "None"), ([5, 30, 100], ideal_30, "--"),
+        ([], [], "--")]
+    deviations_5 = [100 * (output / ideal - 1) for output, ideal in zip([5.05, 7.4], ideal_5)]
+    deviations_30 = [100 * (output / ideal - 1) for output, ideal in zip([11.3, 30.1, 39.0], ideal_30)]
+    assert traces(lower)[:2] == [([5, 100], deviations_5, "-"), ([5, 30, 100], deviations_30, "-")]
+    assert traces(lower)[2][1] == [0, 0]
+    assert len(lower.lines) == 3
+    assert (axes.get_xlabel(), lower.get_xlabel()) == ("", "x1 (nA)")
+
+
+@pytest.mark.parametrize("sheet", [datasheet.DIVIDER, datasheet.HMEAN], ids=lambda sheet: sheet.name)
+def test_lower_panel_named_only_where_drawn(sheet):
+    assert ("lower panel" in sheet.transfer_text) == sheet.deviation_panel
+
+
+def table_blocks(text):
+    blocks, current = [], []
+    for line in text.splitlines() + [""]:
+        if line.startswith("|"):
+            current.append(line)
+        elif current:
+            blocks.append(current)
+            current = []
+    return blocks
+
+
+@pytest.mark.parametrize("make", ["build", "build_hmean"])
+def test_sheet_tables_keep_their_columns(tmp_path, make):
+    text = globals()[make](tmp_path)[0].read_text()
+    blocks = table_blocks(text)
+    assert len(blocks) == 2
+    for block in blocks:
+        widths = [len(re.split(r"(?<!\\)\|", line[1:-1])) for line in block]
+        assert len(block) > 2 and widths == [widths[0]] * len(block), block
+        assert block[1] == "|---" * widths[0] + "|"
+
+
+TOKEN = r"(?:\d+|[A-Za-z]\d|[·/+*()-])"
+FORMULA = re.compile(rf"{TOKEN}(?:\s*{TOKEN})*")
+OPERATIONS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv}
+
+
+def formulas(text):
+    return [match.group() for match in FORMULA.finditer(text) if "/" in match.group()]
+
+
+def evaluate(formula, names):
+    def value(node):
+        if isinstance(node, ast.Constant):
+            return node.value
+        if isinstance(node, ast.Name):
+            return names[node.id]
+        if isinstance(node, ast.BinOp) and type(node.op) in OPERATIONS:
+            return OPERATIONS[type(node.op)](value(node.left), value(node.right))
+        raise ValueError(f"{formula!r}: {ast.dump(node)}")
+    return value(ast.parse(formula.replace("·", "*"), mode="eval").body)
+
+
+def printed(sheet):
+    return [sheet.ideal_symbol] + formulas(sheet.about) + formulas(sheet.transfer_text)
+
+
+def test_printed_formulas_found():
+    assert printed(datasheet.DIVIDER) == ["I1·I2/I3"] * 3
+    assert printed(datasheet.HMEAN) == ["3/(1/x1 + 1/x2 + 1/x3)"] * 3
+
+
+# I3 is the divider's input held through the whole transfer run.
+@pytest.mark.parametrize("sheet, held", [(datasheet.DIVIDER, {"I3": "i3_na"}), (datasheet.HMEAN, {})],
+                         ids=["divider", "hmean"])
+def test_printed_ideal_is_the_computed_one(sheet, held):
+    constants = {"i3_na": 20, "ibias_na": 30, "vout_v": 1.5}
+    for sweep, level in [(5, 30), (100, 5), (37, 100)]:
+        names = {sheet.sweep_symbol: sweep} | dict.fromkeys(sheet.level_symbol.split(" = "), level)
+        names |= {symbol: constants[name] for symbol, name in held.items()}
+        for formula in printed(sheet):
+            assert evaluate(formula, names) == pytest.approx(sheet.ideal(sweep, level, constants)), formula
+
+
+def test_printed_harmonic_mean_takes_its_inputs_in_any_order():
+    # 3/(1/5 + 1/30 + 1/100) = 12.329
+    for x1, x2, x3 in [(5, 30, 100), (30, 100, 5), (100, 5, 30), (5, 100, 30), (30, 5, 100), (100, 30, 5)]:
+        for formula in printed(datasheet.HMEAN):
+            assert evaluate(formula, {"x1": x1, "x2": x2, "x3": x3}) == pytest.approx(12.3288, abs=1e-4), formula
