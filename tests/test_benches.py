@@ -82,6 +82,13 @@ def test_mc_points_once(decks):
         assert f"({i1}e-9*{i2}e-9/30e-9)" in block
 
 
+def test_mc_points_pinned(decks):
+    found = re.findall(r"^\* POINT (\d+) (\d+)\nalterparam i1=\1n\nalterparam i2=\2n\nreset\nop\n"
+                       r"let point_ratio = -i\(Vout\)/\(\1e-9\*\2e-9/30e-9\)\n"
+                       r'echo "(\w+) = \$&point_ratio"\n', decks["mc.sp"], re.M)
+    assert found == [("30", "30", "ratio"), ("5", "5", "ratio_low"), ("100", "100", "ratio_high")]
+
+
 def pwl_points(text, source):
     line = re.search(rf"^{source} .* pwl\((.*)\)$", text, re.M).group(1).split()
     return [(float(time.removesuffix("u")), float(level.removesuffix("n"))) for time, level in zip(line[::2], line[1::2])]
@@ -429,7 +436,8 @@ def test_hmean_wiring(hmean_decks):
     for name, text in hmean_decks.items():
         assert re.findall(r"^Xdut .*$", text, re.M) == ["Xdut x1 x2 x3 ibias out vdd 0 harmonic_mean3"], name
         for pin in ("x1", "x2", "x3"):
-            assert len(re.findall(rf"^I{pin} {pin} 0 (?:\S+|pwl\(.*\))$", text, re.M)) == 1, (name, pin)
+            ideal = len(re.findall(rf"^I{pin} {pin} 0 (?:\S+|pwl\(.*\))$", text, re.M))
+            assert ideal == (0 if name == "transfer.sp" else 1), (name, pin)
         assert re.search(r"^Ibias 0 (ibias|nbias) (30n|pwl\(0 0 10u 30n\))$", text, re.M), name
         assert re.search(r"^Vout out 0 (1\.5|pwl\(0 0\.5 1000m \{vdd\}\))$", text, re.M), name
         assert re.search(r"^Vdd vdd 0 ", text, re.M), name
@@ -540,22 +548,42 @@ def test_hmean_compliance_points(hmean_decks):
     assert text.count('echo "vout_min_v = $&worst"') == 1
 
 
+def hmean_point_block(x1, x23):
+    """Control lines of one transfer point, as the template must write them."""
+    lines = [f"alterparam x1={x1}n", f"alterparam x23={x23}n", "reset", "op", "let h_na = -1e9*i(Vout)",
+             "let lowest_pin = v(x1)"]
+    for pin in ("x2", "x3"):
+        lines += [f"if v({pin}) < lowest_pin", f"  let lowest_pin = v({pin})", "end"]
+    lines.append(f"let feed_worst = abs(i(Vf1)/{x1}e-9 - 1)")
+    for ammeter in ("Vf2", "Vf3"):
+        error = f"abs(i({ammeter})/{x23}e-9 - 1)"
+        lines += [f"if {error} > feed_worst", f"  let feed_worst = {error}", "end"]
+    lines.append("let feed_worst = 100*feed_worst")
+    lines += [f'echo "x1_na = {x1}"', f'echo "x23_na = {x23}"', 'echo "h_na = $&h_na"',
+              'echo "vpin_min_v = $&lowest_pin"', 'echo "feed_error_pct = $&feed_worst"', "destroy all"]
+    return "\n".join(lines) + "\n"
+
+
 def transfer_points(text):
-    found = re.findall(r"^\* POINT (\S+) (\S+) (\S+)\nalterparam x1=\1n\nalterparam x23=\2n\nreset\nop\n"
-                       r"let h_na = -1e9\*i\(Vout\)\n"
-                       r'echo "x1_na = \1"\necho "x23_na = \2"\necho "h_na = \$&h_na"\ndestroy all$', text, re.M)
-    return [(float(x1), float(x2), float(x3)) for x1, x2, x3 in found]
+    points = []
+    for block in text.split("\n.control\n")[1].split("* POINT ")[1:]:
+        x1, x2, x3 = block.partition("\n")[0].split()
+        assert x2 == x3
+        assert block.partition("\n")[2].startswith(hmean_point_block(x1, x2)), block
+        points.append((float(x1), float(x2), float(x3)))
+    return points
 
 
 def test_hmean_transfer_points(hmean_decks):
     text = hmean_decks["transfer.sp"]
-    assert re.findall(r"^I(x\d) \1 0 (\S+)$", text, re.M) == [("x1", "{x1}"), ("x2", "{x23}"), ("x3", "{x23}")]
+    assert not re.findall(r"^I\w* (?:\S+ )?x\d\b", text, re.M)
     assert text.count('echo "ibias_na = 30"') == text.count('echo "vout_v = 1.5"') == 1
     points = transfer_points(text)
     assert len(points) == text.count("\nop\n") == text.count('echo "h_na = ') == 78
+    for line in ('echo "vpin_min_v = $&lowest_pin"', 'echo "feed_error_pct = $&feed_worst"'):
+        assert text.count(line) == 78
     curves = {}
     for x1, x2, x3 in points:
-        assert x2 == x3
         curves.setdefault(x2, []).append(x1)
     assert list(curves) == [5, 30, 100]
     for sweep in curves.values():
@@ -567,12 +595,124 @@ def test_hmean_transfer_points(hmean_decks):
         assert max(ratios) == pytest.approx(20 ** (1 / 24), rel=1e-5)
 
 
-# Current-controlled sources stand in for the filter, so that H = (x1 + x2 + x3)/3 with the bench's signs.
-HMEAN_TRANSFER_STAND_IN = """
+@pytest.mark.parametrize("old, new", [
+    ('echo "feed_error_pct = $&feed_worst"\n', ""),
+    ('if v(x3) < lowest_pin\n  let lowest_pin = v(x3)\nend\n', ""),
+    ("abs(i(Vf2)/30e-9 - 1)", "abs(i(Vf3)/30e-9 - 1)"),
+])
+def test_hmean_transfer_point_without_its_guard_fails(hmean_decks, old, new):
+    text = hmean_decks["transfer.sp"]
+    assert old in text
+    with pytest.raises(AssertionError):
+        transfer_points(text.replace(old, new, 1))
+
+
+# INPUT FEEDS OF THE FILTER'S TRANSFER BENCH
+
+NFET = "sky130_fd_pr__nfet_g5v0d10v5"
+
+
+def netlist_elements(text):
+    """Name and nodes of each element above the control block; a subcircuit call ends in its model."""
+    elements = {}
+    for line in text.split("\n.control\n")[0].splitlines()[1:]:
+        fields = line.split()
+        if not fields or fields[0][0] in "*.":
+            continue
+        if fields[0][0] in "Xx":
+            words = [field for field in fields if "=" not in field]
+            elements[fields[0]] = {"nodes": words[1:-1], "model": words[-1],
+                                   "size": [field for field in fields if "=" in field]}
+        else:
+            elements[fields[0]] = {"nodes": fields[1:3], "value": " ".join(fields[3:])}
+    return elements
+
+
+def hmean_feed(text, pin):
+    """Walk from an x pin back to the reference source of its mirror; fail on anything else on the way.
+
+    A tub diode may sit on the pin.
+    """
+    elements = netlist_elements(text)
+
+    def on(node):
+        return sorted(name for name, element in elements.items()
+                      if node in element["nodes"] and element.get("model") != benches.TUB_DIODE)
+
+    others = [name for name in on(pin) if name != "Xdut"]
+    assert len(others) == 1 and "Xdut" in on(pin), pin
+    ammeter = elements[others[0]]
+    assert others[0].startswith("V") and ammeter["value"] == "0" and ammeter["nodes"][0] == pin, pin
+    out = ammeter["nodes"][1]
+
+    def device(drain, role):
+        found = [name for name in on(drain) if elements[name].get("model") == NFET
+                 and elements[name]["nodes"][0] == drain]
+        assert len(found) == 1, (pin, role)
+        nodes = elements[found[0]]["nodes"]
+        assert len(nodes) == 4 and nodes[3] == "0", (pin, role)
+        return found[0], nodes
+
+    cascode, (_, bias, middle, _) = device(out, "output cascode")
+    assert on(out) == sorted([others[0], cascode]), pin
+    output, (_, gate, source, _) = device(middle, "output")
+    assert source == "0", pin
+    reference_cascode, (_, cascode_gate, lower, _) = device(gate, "reference cascode")
+    assert cascode_gate == bias, pin
+    reference, (_, reference_gate, source, _) = device(lower, "reference")
+    assert (reference_gate, source) == (gate, "0"), pin
+    sizes = {tuple(elements[name]["size"]) for name in (cascode, output, reference_cascode, reference)}
+    assert len(sizes) == 1, pin
+
+    sources = [element for element in elements.values() if element["nodes"] == ["0", gate]]
+    assert len(sources) == 1, pin
+    holds = [element for element in elements.values() if element["nodes"] == [bias, "0"]]
+    assert len(holds) == 1, pin
+    offset = re.fullmatch(rf"V=v\({gate}\)\+(\S+)", holds[0].get("value", ""))
+    assert offset and float(offset.group(1)) > 0, pin
+    return {"set": sources[0]["value"], "offset_v": float(offset.group(1)), "size": sizes.pop()}
+
+
+def test_hmean_transfer_feeds_through_kit_mirrors(hmean_decks):
+    text = hmean_decks["transfer.sp"]
+    feeds = {pin: hmean_feed(text, pin) for pin in ("x1", "x2", "x3")}
+    assert {pin: feed["set"] for pin, feed in feeds.items()} == {"x1": "{x1}", "x2": "{x23}", "x3": "{x23}"}
+    assert {feed["offset_v"] for feed in feeds.values()} == {0.35}
+    sources = [line.split() for line in re.findall(r"^I.*$", text, re.M)]
+    assert all(not {"x1", "x2", "x3"} & set(fields[1:3]) for fields in sources)
+    assert len(sources) == 4
+
+
+@pytest.mark.parametrize("old, new", [
+    ("Vf2 x2 f2 0\n", "Ix2 x2 0 {x23}\n"),
+    ("Vf3 x3 f3 0\n", "Vf3 x3 f3 0\nIx3 x3 0 {x23}\n"),
+    ("XMN1K f1 nb1 no1 0", "XMN1K f1 nb1 no1 vdd"),
+    ("Bcas2 nb2 0 V=v(na2)+0.35", "Bcas2 nb2 0 V=v(na2)+0"),
+    ("XMN3O no3 na3 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10", "XMN3O no3 na3 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=20"),
+])
+def test_hmean_feed_otherwise_fails(hmean_decks, old, new):
+    text = hmean_decks["transfer.sp"]
+    assert old in text
+    pin = "x" + re.search(r"\d", old).group(0)
+    with pytest.raises(AssertionError):
+        hmean_feed(text.replace(old, new, 1), pin)
+
+
+# The stand-in gives each x pin a voltage that follows its current by hand. x1 and x2 draw through 6.4 and 6.5 MOhm
+# from 0.9 V, and x3 sits at 0.2 V plus 8 MOhm times its current. x3 is the lowest pin on the 5 nA curve and x2 on
+# the 100 nA curve, low enough there that the mirror delivers more than 0.25 % short. x1 falls short at 100 nA on
+# every curve, but less than x3 and x2 do, so it is lowest and worst only on the 30 nA curve. H is the mean of the
+# three currents.
+HMEAN_FEED_STAND_IN = """
 .subckt harmonic_mean3 x1 x2 x3 ibias out vdd vss
-Vs1 vdd x1 0
-Vs2 vdd x2 0
-Vs3 vdd x3 0
+Vrail rail vss 0.9
+R1 rail s1 6.4meg
+Vs1 s1 x1 0
+R2 rail s2 6.5meg
+Vs2 s2 x2 0
+Vlow low vss 0.2
+H3 s3 low Vs3 8meg
+Vs3 s3 x3 0
 Rbias ibias vss 10meg
 F1 out vss Vs1 {1/3}
 F2 out vss Vs2 {1/3}
@@ -581,22 +721,54 @@ F3 out vss Vs3 {1/3}
 """
 
 
-def test_hmean_transfer_by_hand(tmp_path):
+def stand_in_pins(x1, x23):
+    """Pin voltages at the set currents, and the current each pin law gives for a pin voltage."""
+    return [
+        (0.9 - 6.4e6 * x1 * 1e-9, lambda pin: (0.9 - pin) / 6.4e6, x1),
+        (0.9 - 6.5e6 * x23 * 1e-9, lambda pin: (0.9 - pin) / 6.5e6, x23),
+        (0.2 + 8e6 * x23 * 1e-9, lambda pin: (pin - 0.2) / 8e6, x23),
+    ]
+
+
+def test_hmean_transfer_guards_by_hand(tmp_path):
     context = dict(benches.values(benches.HMEAN), **benches.tub_context([]))
     title, _, body = benches.render(benches.environment(benches.HMEAN.templates), "transfer.sp.j2",
                                     context).partition("\n")
-    (tmp_path / "stand_in.sp").write_text(f"{title}\n.param vdd=3.3\n{HMEAN_TRANSFER_STAND_IN}{body}")
+    (tmp_path / "stand_in.sp").write_text(f"{title}\n.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
+                                          f".param vdd=3.3\n{HMEAN_FEED_STAND_IN}{body}")
     (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
     result = subprocess.run(["ngspice", "-b", "stand_in.sp"], cwd=tmp_path, capture_output=True, text=True,
                             timeout=120)
     log = result.stdout + result.stderr
     assert result.returncode == 0, log
-    lines = re.findall(r"^(x1_na|x23_na|h_na) = (\S+)$", log, re.M)
-    assert [name for name, _ in lines] == ["x1_na", "x23_na", "h_na"] * 78
-    values = [float(value) for _, value in lines]
-    for x1, x23, h in zip(values[::3], values[1::3], values[2::3]):
-        assert h == pytest.approx((x1 + 2 * x23) / 3, rel=1e-4)
     assert re.findall(r"^(ibias_na|vout_v) = (\S+)$", log, re.M) == [("ibias_na", "30"), ("vout_v", "1.5")]
+    names = ["x1_na", "x23_na", "h_na", "vpin_min_v", "feed_error_pct"]
+    lines = re.findall(rf"^({'|'.join(names)}) = (\S+)$", log, re.M)
+    assert [name for name, _ in lines] == names * 78
+    values = [float(value) for _, value in lines]
+
+    lowest, worst = [], []
+    for x1, x23, h, pin, feed in zip(*(values[k::5] for k in range(5))):
+        pins = stand_in_pins(x1, x23)
+        index = min(range(3), key=lambda k: pins[k][0])
+        ideal, current, level = pins[index]
+        # the lowest pin is also the worst fed at every point, so its own law gives the error
+        error = 100 * abs(current(pin) / (level * 1e-9) - 1)
+        assert feed == pytest.approx(error, abs=0.03), (x1, x23)
+        if feed < 0.1:
+            assert pin == pytest.approx(ideal, abs=1e-3), (x1, x23)
+        if min(ideal for ideal, _, _ in pins) > 0.35:
+            assert h == pytest.approx((x1 + 2 * x23) / 3, rel=1e-3), (x1, x23)
+        lowest.append(index + 1)
+        if feed > 0.25:
+            worst.append((x1, x23, index + 1))
+
+    curves = [lowest[k:k + 26] for k in range(0, 78, 26)]
+    assert set(curves[0]) == {3} and set(curves[2]) == {2}
+    assert curves[1][0] == 3 and curves[1][-1] == 1
+    assert [point for point in worst if point[1] == 30] == [(100, 30, 1)]
+    assert [pin for _, x23, pin in worst if x23 != 30] == [3] * 26 + [2] * 26
+    assert 0.25 < values[5 * 51 + 4] < 0.5  # x1 = 100 nA on the 30 nA curve, just past the limit
 
 
 # Resistors stand in for the divider's pins: in1 takes its current into 5 MOhm to vss, in2 and in3 give theirs
