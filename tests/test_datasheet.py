@@ -542,3 +542,51 @@ def test_printed_harmonic_mean_takes_its_inputs_in_any_order():
     for x1, x2, x3 in [(5, 30, 100), (30, 100, 5), (100, 5, 30), (5, 100, 30), (30, 5, 100), (100, 30, 5)]:
         for formula in printed(datasheet.HMEAN):
             assert evaluate(formula, {"x1": x1, "x2": x2, "x3": x3}) == pytest.approx(12.3288, abs=1e-4), formula
+
+
+# HARMONIC-MEAN FILTER FEEDS
+def hmean_guard_case(tmp_path, pin, feed):
+    # the third point (x1 = 100 nA, x2 = x3 = 5 nA) carries the pin and the feed under test
+    log = (CASES / "datasheet_hmean_transfer_run.txt").read_text()
+    log = log.replace("vpin_min_v = 0.655\nfeed_error_pct = 0.0049\n",
+                      f"vpin_min_v = {pin}\nfeed_error_pct = {feed}\n")
+    case = tmp_path / "case"
+    case.mkdir()
+    (case / "run.txt").write_text(log)
+    return case / "run.txt"
+
+
+def test_hmean_guards_read():
+    assert (datasheet.HMEAN.pin_line, datasheet.HMEAN.feed_line) == ("vpin_min_v", "feed_error_pct")
+    assert f" {datasheet.FEED_LIMIT_PCT} % off its set current" in datasheet.HMEAN.transfer_text
+
+
+@pytest.mark.parametrize("pin, feed", [(0.0, 0.25), (0.655, 0.0)])
+def test_hmean_guards_at_their_limits_kept(tmp_path, pin, feed):
+    sheet, _ = build_hmean(tmp_path, log=hmean_guard_case(tmp_path, pin, feed))
+    text = sheet.read_text()
+    assert "Over its 6 points the simulated output is -0.21 % to +1.08 % from the ideal." in text
+    assert "a mirror's current lies more than 0.25 % off its set current" in text
+
+
+@pytest.mark.parametrize("pin", [-0.001, -1.2])
+def test_hmean_pin_below_vss_refused(tmp_path, pin):
+    message = fails_hmean(tmp_path, log=hmean_guard_case(tmp_path, pin, 0.0049))
+    assert f"at x1 = 100 nA, x2 = x3 = 5 nA an input pin sits at {pin:.3g} V, below vss" in message
+
+
+@pytest.mark.parametrize("feed", [0.251, -0.001, 4.0])
+def test_hmean_feed_off_its_current_refused(tmp_path, feed):
+    message = fails_hmean(tmp_path, log=hmean_guard_case(tmp_path, 0.655, feed))
+    assert f"at x1 = 100 nA, x2 = x3 = 5 nA an input feed is {feed:.3g} % off its set current" in message
+
+
+@pytest.mark.parametrize("line", ["vpin_min_v = 0.655\n", "feed_error_pct = 0.0049\n"])
+def test_hmean_guard_line_missing_refused(tmp_path, line):
+    case = hmean_guard_case(tmp_path, 0.655, 0.0049)
+    case.write_text(case.read_text().replace(line, "", 1))
+    assert f"5 {line.split()[0]} values for 6 points" in fails_hmean(tmp_path, log=case)
+
+
+def test_hmean_guard_garbled_refused(tmp_path):
+    assert "not a number" in fails_hmean(tmp_path, log=hmean_guard_case(tmp_path, "0.6.55", 0.0049))

@@ -130,10 +130,14 @@ HMEAN = Sheet(
     transfer_text="The plot shows H against x1 from {first:g} to {last:g} nA for x2 = x3 of {levels} nA, with "
                   "{ibias_na:g} nA into the ibias pin and the output held at {vout_v:g} V, on the extracted netlist "
                   "at tt (`{command}`). The dashed lines are the ideal harmonic mean 3/(1/x1 + 1/x2 + 1/x3), and "
-                  "the lower panel gives the deviation from it. "
+                  "the lower panel gives the deviation from it. Each input is drawn from its pin by a cascoded "
+                  "NMOS mirror, as a user's sink would be, and the generator refuses a point where a pin sits below "
+                  f"vss or a mirror's current lies more than {FEED_LIMIT_PCT} % off its set current. "
                   "Over its {points} points the simulated output is {low:+.2f} % to {high:+.2f} % from the ideal.",
     straight_ideal=False,
     deviation_panel=True,
+    pin_line="vpin_min_v",
+    feed_line="feed_error_pct",
 )
 BLOCKS = {sheet.name: sheet for sheet in (DIVIDER, HMEAN)}
 
