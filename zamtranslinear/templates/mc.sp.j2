@@ -1,4 +1,8 @@
 mc bench of translinear_divider
+* Gmin stepping can drive the trial voltage across an xhigh_po body until its voltage term overflows, and
+* ngspice logs an error that voids the sample. An op that Newton alone does not reach goes to source
+* stepping instead, which converged on every sample tried.
+.option gminsteps=0
 .param i1=30n i2=30n
 Vdd vdd 0 {vdd}
 Iin1 0 in1 {i1}

@@ -1,4 +1,8 @@
 mc bench of harmonic_mean3
+* Gmin stepping can drive the trial voltage across an xhigh_po body until its voltage term overflows, and
+* ngspice logs an error that voids the sample. An op that Newton alone does not reach goes to source
+* stepping instead, which converged on every sample tried.
+.option gminsteps=0
 .param x1=30n x2=30n x3=30n
 Vdd vdd 0 {vdd}
 Ix1 x1 0 {x1}
