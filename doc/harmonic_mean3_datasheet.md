@@ -11,9 +11,10 @@ The run that made these tables was `signoff run signoff/hmean.toml`, and its ver
 | Row | Limit | Worst | Unit | Corner | Status |
 |---|---|---|---|---|---|
 | output against the harmonic mean of x1, x2, x3, inputs 5 to 100 nA | at least -5, at most 5 | 1.7347 | % | ff_hot | met |
-| Monte Carlo sigma of output over ideal, 30 nA inputs | at most 0.03 | 0.02472 |  | tt, sigma/mean of 30 samples | met |
-| Monte Carlo sigma of output over ideal, 5 nA inputs | at most 0.03 | 0.024687 |  | tt, sigma/mean of 30 samples | met |
-| Monte Carlo sigma of output over ideal, 100 nA inputs | at most 0.03 | 0.024772 |  | tt, sigma/mean of 30 samples | met |
+| Monte Carlo sigma of output over ideal, 30 nA inputs | at most 0.03 | 0.024719 |  | tt, sigma/mean of 30 samples | met |
+| Monte Carlo sigma of output over ideal, 5 nA inputs | at most 0.03 | 0.02469 |  | tt, sigma/mean of 30 samples | met |
+| Monte Carlo sigma of output over ideal, 100 nA inputs | at most 0.03 | 0.024775 |  | tt, sigma/mean of 30 samples | met |
+| Monte Carlo sigma of output over ideal, inputs 5, 100 and 100 nA | at most 0.03 | 0.026772 |  | tt, sigma/mean of 30 samples | met |
 | output ripple peak-to-peak, 100 mV amplitude at 1 MHz on vdd | at most 2 | 0.96027 | % | ss_cold | met |
 | DC output shift over vdd from 3.0 to 3.6 V | at most 1 | 0.12888 | % | ss_hot | met |
 | 1 % settling for a 30 to 60 nA step and back | at most 10 | 19.562 | us | ff_hot | missed |
@@ -36,6 +37,7 @@ Each line is a row of the specification by its name. Where a bench prints a figu
 | mismatch | 0.02472 | n/a | n/a | n/a | n/a |
 | mismatch_low | 0.02469 | n/a | n/a | n/a | n/a |
 | mismatch_high | 0.02477 | n/a | n/a | n/a | n/a |
+| mismatch_skew | 0.02677 | n/a | n/a | n/a | n/a |
 | ripple (%) | 0.6341 | 0.9603 | 0.6085 | 0.8503 | 0.5953 |
 | supply_shift (%) | 0.001222 | 0.001279 | 0.1289 | 0.001394 | 0.1205 |
 | settling least (us) | 13.14 | 11.1 | 9.857 | 11.35 | 10.01 |
@@ -53,6 +55,6 @@ The bounding box of harmonic_mean3 is 152,093 um2. Its row asks for at most 2500
 
 ## Transfer
 
-The plot shows H against x1 from 5 to 100 nA for x2 = x3 of 5, 30, 100 nA, with 30 nA into the ibias pin and the output held at 1.5 V, on the extracted netlist at tt (`signoff sim signoff/hmean.toml transfer --corner tt`). The dashed lines are the ideal harmonic mean 3/(1/x1 + 1/x2 + 1/x3), and the lower panel gives the deviation from it. Over its 78 points the simulated output is -0.76 % to +1.09 % from the ideal.
+The plot shows H against x1 from 5 to 100 nA for x2 = x3 of 5, 30, 100 nA, with 30 nA into the ibias pin and the output held at 1.5 V, on the extracted netlist at tt (`signoff sim signoff/hmean.toml transfer --corner tt`). The dashed lines are the ideal harmonic mean 3/(1/x1 + 1/x2 + 1/x3), and the lower panel gives the deviation from it. Each input is drawn from its pin by a cascoded NMOS mirror, as a user's sink would be, and the generator refuses a point where a pin sits below vss or a mirror's current lies more than 0.25 % off its set current. Over its 78 points the simulated output is -0.76 % to +1.10 % from the ideal.
 
 ![H against x1 at tt](harmonic_mean3_transfer.png)

@@ -12,8 +12,8 @@ The run that made these tables was `signoff run signoff/divider.toml`, and its v
 |---|---|---|---|---|---|
 | Iout against I1*I2/I3 with I3 = 30 nA, inputs 5 to 100 nA | at least -5, at most 5 | -2.3638 | % | ss_cold | met |
 | Monte Carlo sigma of output over ideal, 30 nA inputs | at most 0.03 | 0.024991 |  | tt, sigma/mean of 30 samples | met |
-| Monte Carlo sigma of output over ideal, 5 nA inputs | at most 0.03 | 0.024861 |  | tt, sigma/mean of 30 samples | met |
-| Monte Carlo sigma of output over ideal, 100 nA inputs | at most 0.03 | 0.02556 |  | tt, sigma/mean of 30 samples | met |
+| Monte Carlo sigma of output over ideal, 5 nA inputs | at most 0.03 | 0.024863 |  | tt, sigma/mean of 30 samples | met |
+| Monte Carlo sigma of output over ideal, 100 nA inputs | at most 0.03 | 0.025562 |  | tt, sigma/mean of 30 samples | met |
 | output ripple peak-to-peak, 100 mV amplitude at 1 MHz on vdd | at most 2 | 1.2651 | % | ss_hot | met |
 | DC output shift over vdd from 3.0 to 3.6 V | at most 1 | 0.0010177 | % | ss_hot | met |
 | 1 % settling for a 30 to 60 nA step and back | at most 10 | 9.0684 | us | ff_hot | met |
