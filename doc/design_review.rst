@@ -181,7 +181,7 @@ A fresh reviewer was given the filter's locked specification, its configuration,
      - With unequal inputs the mismatch is 2.94 % over 200 samples at x = (5, 100, 100) nA, against 2.23 % at 30 nA, and no row checks it.
      - low
      - Stated in the filter's note. The locked limits now hold the row mismatch_skew (3 % over 30 samples at x = 5, 100 and 100 nA).
-     - ``signoff run signoff/hmean.toml``, mc bench (row mismatch_skew), whose point is checked by ``tests/test_benches.py::test_hmean_mc_points_once`` and ``tests/test_benches.py::test_hmean_mc_ratios_by_hand``. Open until a whole run records it. The note's figure is 2.94 % over 200 samples on the schematic.
+     - ``signoff run signoff/hmean.toml``, mc bench (row mismatch_skew), whose point is checked by ``tests/test_benches.py::test_hmean_mc_points_once`` and ``tests/test_benches.py::test_hmean_mc_ratios_by_hand``. The 30 fixed seeds read 2.68 % after extraction, but fresh draws of 200 seeds read 3.056 % (1001 to 1200) and 3.255 % (241201 to 241400) with ``python -m zamtranslinear.freshmc``, so the row is open as ``plan:hmean-mismatch-skew-fresh`` in signoff/pending. The note's schematic figure is 2.94 % over 200 samples.
    * - U8
      - A step of all inputs from 5 to 100 nA takes the output near zero for 1.5 us and then to 202 nA, settling in 15.4 us (31.8 us down).
      - low

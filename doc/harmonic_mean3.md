@@ -55,7 +55,9 @@ and with equal inputs every rk/S is one third, so
 
 Cascodes, lifts and cascode-bias replicas move drain voltages only, and the lifts cancel around each loop, so they are not budgeted. The copies carry 30 nA at every input and the loop devices stay in weak inversion up to S = 540 nA, so to first order the budget is the same for the three rows.
 
-With one small input, the reciprocal divider of that input carries most of S. At x = (5, 100, 100) nA its weight is 0.91, the other two weigh 0.045 each, and the budget below gives 3.06 % (the fourth loop and its copies 1.83 %, the reciprocal terms 2.40 %). The mismatch_skew row checks this point. Signoff's 30 samples read 2.68 % on the extracted filter (`signoff run signoff/hmean.toml`), so the row is met and is not in signoff/pending. Our own run of 200 fresh seeds reads 3.06 %, against 2.23 % at the equal points of the same samples. It reruns signoff's tt mc deck of the extracted filter with seeds 1001 to 1200 (`python -m zamtranslinear.freshmc build/signoff/hmean/spec/mc/tt_sample_1 build/freshmc --first 1001 --count 200 --figure ratio_skew`). Seed 1176 stopped with an ngspice error in dynamic gmin stepping at the skewed point, which would void the sample in signoff, and the 3.06 % is over the other 199. The same sample with the option gminsteps=20 ran clean, and the 200 then read 3.057 %. The true sigma at this point therefore sits at the limit, and a fresh 30-sample draw reads above 3 % about half the time. Moving the budget belongs to the work on the fourth divider's speed, which frees sigma from the loops.
+With one small input, the reciprocal divider of that input carries most of S. At x = (5, 100, 100) nA its weight is 0.91, the other two weigh 0.045 each, and the budget below gives 3.06 % (the fourth loop and its copies 1.83 %, the reciprocal terms 2.40 %). The mismatch_skew row checks this point. Signoff's 30 fixed seeds read 2.68 % on the extracted filter (`signoff run signoff/hmean.toml`), but the row is on the design's sigma, and fresh seeds put that above 3 %. Two draws of 200 fresh seeds each rerun signoff's tt mc deck of the extracted filter (`python -m zamtranslinear.freshmc build/signoff/hmean/spec/mc/tt_sample_1 WORK --first N --count 200 --figure ratio_skew` and the other three figures): seeds 1001 to 1200 read 3.056 % and seeds 241201 to 241400 read 3.255 %, against 2.22 % and 2.49 % at the equal points of the same samples. The budget's 3.06 % agrees with them. The row is therefore not met, and stands in signoff/pending as plan:hmean-mismatch-skew-fresh until a 200-seed fresh draw on the built filter reads 3 % or less. Moving the budget belongs to the work on the fourth divider's speed, which frees sigma from the loops.
+
+The mc deck's op under mismatch does not converge by Newton alone at most points of this filter, so ngspice falls back to a homotopy. Its default, dynamic gmin stepping, drove the trial voltage across an xhigh_po body until the body's voltage term overflowed (`Error: ... out of range for ^` in `b.xdut.x361.x0.brbody` and others) in about one sample of 200, which voids the sample in signoff. True gmin stepping (gminsteps=20) was worse: it failed on every op and overflowed on 13 of seeds 1001 to 1200. Both mc decks now set gminsteps=0, so ngspice goes from Newton straight to source stepping. With it, seeds 1001 to 1200 and 241201 to 241400 of the filter's deck and of the divider's deck ran with no ngspice error (800 samples, freshmc exit 0), every op of the filter on source stepping. The operating points are the same: over seeds 1001 to 1200 every figure moved by at most 4.3e-5 of itself against the dynamic gmin runs, and signoff's fixed-seed figures moved in the fifth digit (2.472, 2.469, 2.477 and 2.677 %).
 
 ### Copy mismatch
 
@@ -411,8 +413,7 @@ The mirrors double the settling time, add 1.2 % of mismatch and a gain error of 
 - Settling misses after extraction at every corner (9.9 to 19.6 us) and at every crossing (16.2 to 20.4 us). The mode and three attempts are in Settling above.
 - Ripple holds with 0.96 % at ss_cold. The largest remaining couplings are vdd to d4 and out of the fourth divider and vc beside a4 above the cells.
 - The gq feed keeps about 0.125 V at the trough of the psr bench's sine at ss_cold (review V2), and the reciprocal output cascodes leave saturation at ff_hot (U5, V6).
-- With unequal inputs the mismatch is higher: 3.06 % over 199 fresh-seed samples at x = (5, 100, 100) nA after extraction (2.94 % over 200 on the schematic), against 2.23 % at the equal points (review U7). The mismatch_skew row reads 2.68 % on signoff's 30 samples and is met with no margin in expectation.
-- The mc bench's op at the skewed point fails in ngspice's dynamic gmin stepping at seed 1176, which signoff would count as a failed sample. The option gminsteps=20 clears it on that seed, and is not yet in the configuration.
+- With unequal inputs the mismatch is higher and the row is not met: 3.056 % and 3.255 % over two fresh draws of 200 seeds at x = (5, 100, 100) nA after extraction (2.94 % over 200 on the schematic), against 2.22 to 2.49 % at the equal points (review U7). Signoff's 30 fixed seeds read 2.68 %. The row is plan:hmean-mismatch-skew-fresh in signoff/pending.
 - A full-range step of all inputs from 5 to 100 nA takes the output first to near zero and then to about twice its final value, settling in 15.4 us up and 31.8 us down on the schematic (review U8). The supply current rises with S to 1.23 to 1.25 uA at x = 5 nA (U9). The datasheet generator does not print either yet.
 - The bias current is 0.90 uA against 1 uA, so a faster fourth loop cannot simply take more current.
 - The reciprocal core translinear_core_rail repeats the divider's core in the schematic, so a change to one must be copied to the other.

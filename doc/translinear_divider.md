@@ -271,7 +271,7 @@ Every figure below is from one `signoff run signoff/divider.toml` (SIGNOFF PASS)
 | ratio_low (5/5 nA) | 0.0249 |
 | ratio_high (100/100 nA) | 0.0256 |
 
-Both pin rows are met with margin: in3 keeps 0.357 V and in2 0.478 V at ff_hot against 0.3 V. The error range moved negative by about 1.3 % against the unlifted divider, from M4's lower drain-source voltage, and the tub leakage moves the hot 100/5 nA point up by 1.6 %. The loop sigma reads 2.5 %, against 2.1 % before. The loop devices are unchanged and the hand estimate for 140 um² of gate is 2.5 %, so we read the difference as the spread of a 30-sample estimate, whose standard error is about 13 %, now that more devices draw from the same random sequence. A run of 300 samples on the same extracted netlist (`signoff sim signoff/divider.toml mc --corner tt --samples 300`) gives 2.44, 2.43 and 2.49 %. Against that, a fresh 30-sample draw reads above 3 % about once in twenty for each row, so the rows hold with little margin. More margin needs larger loop devices, at the cost of area and settling.
+Both pin rows are met with margin: in3 keeps 0.357 V and in2 0.478 V at ff_hot against 0.3 V. The error range moved negative by about 1.3 % against the unlifted divider, from M4's lower drain-source voltage, and the tub leakage moves the hot 100/5 nA point up by 1.6 %. The loop sigma reads 2.5 %, against 2.1 % before. The loop devices are unchanged and the hand estimate for 140 um² of gate is 2.5 %, so we read the difference as the spread of a 30-sample estimate, whose standard error is about 13 %, now that more devices draw from the same random sequence. A run of 300 samples on the same extracted netlist (`signoff sim signoff/divider.toml mc --corner tt --samples 300`) gives 2.44, 2.43 and 2.49 %. Against that, a fresh 30-sample draw reads above 3 % about once in twenty for each row, so the rows hold with little margin. More margin needs larger loop devices, at the cost of area and settling. Two fresh draws of 200 seeds on the extracted divider's tt mc deck (`python -m zamtranslinear.freshmc build/signoff/divider/spec/mc/tt_sample_1 WORK --first N --count 200` with the three figures) read 2.42, 2.41 and 2.47 % for seeds 1001 to 1200 and 2.52, 2.51 and 2.58 % for seeds 241201 to 241400, with no ngspice error. The mc deck sets gminsteps=0, as the filter's does, so that an op that Newton alone misses (about one sample in four here) goes to source stepping and not to the gmin stepping that voided samples of the filter (the filter's design note, Sigma budget).
 
 ## Output compliance
 
