@@ -360,7 +360,7 @@ Each fault rebuilds the filter alone (`make benches-hmean` or its GDS), and the 
 
 ## Sign-off in CI
 
-`bash .ci/run` on a clean clone of main (commit af5074c), with an empty HOME, took 624 s in all on this 8-core machine, against the 60-minute budget that the plan sets for a 2-core machine: venv 25 s, make 3 s, make test 77 s, the divider's signoff run 54 s, and the filter's 465 s (DRC and LVS of the seven cells of its hierarchy, extraction, nine benches at five corners with 30 mc samples, and the three faults, each of which rebuilds the filter alone). The filter's last signoff line was SIGNOFF OPEN with the settling row listed in `signoff/pending`, and the divider's SIGNOFF PASS. The subcells carry port labels, which hierarchical extraction and LVS need, and only the top cell's labels are the block's pins.
+`bash .ci/run` on a clean clone of main (commit b448d15), with an empty HOME and CI=true, took 386 s in all on this 8-core machine, against the 60-minute budget that the plan sets for a 2-core machine: venv 19 s, make 2 s, make test 63 s (954 passed and one listed miss), the divider's signoff run 30 s, and the filter's 272 s (DRC and LVS of the seven cells of its hierarchy, extraction, nine benches at five corners with 30 mc samples, and the three faults, each of which rebuilds the filter alone). An earlier run on af5074c took 624 s under the load of parallel runs. The filter's last signoff line was SIGNOFF OPEN with the settling row listed in `signoff/pending`, and the divider's SIGNOFF PASS. The subcells carry port labels, which hierarchical extraction and LVS need, and only the top cell's labels are the block's pins.
 
 ## Results at schematic level
 
