@@ -89,7 +89,6 @@ def test_mc_points_pinned(decks):
     assert found == [("30", "30", "ratio"), ("5", "5", "ratio_low"), ("100", "100", "ratio_high")]
 
 
-
 def test_mc_decks_skip_gmin_stepping(decks, hmean_decks):
     # the only decks that run under mismatch; the others keep ngspice's own fallbacks
     for name, deck in (("divider", decks), ("hmean", hmean_decks)):
@@ -98,6 +97,7 @@ def test_mc_decks_skip_gmin_stepping(decks, hmean_decks):
         for other, text in deck.items():
             if other != "mc.sp":
                 assert "gminsteps" not in text, (name, other)
+
 
 def pwl_points(text, source):
     line = re.search(rf"^{source} .* pwl\((.*)\)$", text, re.M).group(1).split()
