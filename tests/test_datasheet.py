@@ -548,8 +548,9 @@ def test_printed_harmonic_mean_takes_its_inputs_in_any_order():
 def hmean_guard_case(tmp_path, pin, feed):
     # the third point (x1 = 100 nA, x2 = x3 = 5 nA) carries the pin and the feed under test
     log = (CASES / "datasheet_hmean_transfer_run.txt").read_text()
-    log = log.replace("vpin_min_v = 0.655\nfeed_error_pct = 0.0049\n",
-                      f"vpin_min_v = {pin}\nfeed_error_pct = {feed}\n")
+    guarded = "vpin_min_v = 0.655\nfeed_error_pct = 0.0049\n"
+    assert log.count(guarded) == 1
+    log = log.replace(guarded, f"vpin_min_v = {pin}\nfeed_error_pct = {feed}\n")
     case = tmp_path / "case"
     case.mkdir()
     (case / "run.txt").write_text(log)
