@@ -32,6 +32,16 @@ def make(name=None, schematic=None, columns_of=None):
     for name, tub in tubs.items():
         if not isinstance(tub, IsolatedNfet):
             raise ValueError(f"loop device {name} is not drawn in a tub")
+    # EQUAL TUBS
+    # A device with fewer fingers fills its strip with dummies to the longest strip, so every tub of the loop has
+    # the same outline and the 2 x 2 centroid holds for unequal devices.
+    units = max(tub.units for tub in tubs.values())
+    for name, tub in tubs.items():
+        if (units - tub.units) % 2:
+            raise ValueError(f"loop device {name} has {tub.units} fingers against {units}: "
+                             f"the difference must be even to fill its strip symmetrically")
+        if tub.units < units:
+            tubs[name] = IsolatedNfet(tub.w, tub.l, tub.units, dummies=tub.dummies + (units - tub.units) // 2)
     tub_w = max(t.size()[0] for t in tubs.values())
     tub_h = max(t.size()[1] for t in tubs.values())
     channel = r.DNW_SPACE - 2 * r.DNW_RING_OUTSIDE

@@ -92,6 +92,36 @@ def test_tub_sizes_follow_the_unit_count(final):
     assert areas["in2"][1] == pytest.approx(2 * (34.15 + 25.36), abs=0.01)
 
 
+def unequal_loop(tmp_path, units):
+    """The fourth divider's schematic with M1 of the given number of units."""
+    text = FILTER.read_text()
+    lines = [line for line in text.splitlines() if line.startswith("XM1_1 in1 in2 vl vl")]
+    assert len(lines) == 2  # the reciprocal core's and the fourth divider's
+    body = text.split(".subckt translinear_core_final ")[1].split(".ends translinear_core_final")[0]
+    header, rest = body.split("\n", 1)
+    kept = [header] + [line for line in rest.splitlines() if not line.startswith("XM1_")]
+    added = [f"XM1_{k} in1 in2 vl vl sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1.8 nf=1" for k in range(1, units + 1)]
+    schematic = tmp_path / "harmonic_mean3.spice"
+    schematic.write_text(text.replace(body, "\n".join(kept[:1] + added + kept[1:]) + "\n"))
+    return schematic
+
+
+@pytest.mark.parametrize("units", [2, 6])
+def test_smaller_loop_device_fills_its_tub(tmp_path, units):
+    # M1 of two or six units against twelve in the others: every tub keeps the outline of twelve units, 34.15 by
+    # 25.36 um, the smaller strip filled with dummies
+    built = load_recipe(CELLS, "translinear_core").make("translinear_core_final", unequal_loop(tmp_path, units))
+    areas = {round(area, 2) for net, area, _ in built.tubs}
+    assert areas == {round(34.15 * 25.36, 2)}
+
+
+@pytest.mark.parametrize("units", [3, 5])
+def test_odd_unit_difference_fails(tmp_path, units):
+    core = load_recipe(CELLS, "translinear_core")
+    with pytest.raises(ValueError, match=f"loop device M1 has {units} fingers against 12"):
+        core.make("translinear_core_final", unequal_loop(tmp_path, units))
+
+
 # FILTER RECIPE
 
 @pytest.fixture(scope="module")
