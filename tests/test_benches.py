@@ -395,8 +395,8 @@ def test_guard_shows_a_misspelt_node(tmp_path):
 # HARMONIC MEAN FILTER
 
 HMEAN_NODES = ["xdut.xr1.vl", "xdut.a1", "x2", "xdut.vn", "xdut.xf.xcore.vl", "xdut.c4"]
-HMEAN_DECKS = ["bias.sp", "compliance.sp", "dc.sp", "mc.sp", "psr.sp", "startup.sp", "step.sp", "supply.sp",
-               "transfer.sp"]
+HMEAN_DECKS = ["bias.sp", "compliance.sp", "dc.sp", "headroom.sp", "mc.sp", "psr.sp", "startup.sp", "step.sp",
+               "supply.sp", "transfer.sp"]
 HMEAN_TRANSIENTS = ("psr.sp", "startup.sp", "step.sp")
 
 
@@ -535,6 +535,78 @@ def test_hmean_dc_figures(hmean_decks):
     assert text.count("if v(ibias) > const.highest_ibias\n  let const.highest_ibias = v(ibias)\nend\n") == 27
     for node in dict.fromkeys(HMEAN_NODES):
         assert text.count(f"if v({node}) < const.lowest_tub\n  let const.lowest_tub = v({node})\nend\n") == 27
+
+
+def test_hmean_headroom_reads_every_core_at_every_point(hmean_decks):
+    text = hmean_decks["headroom.sp"]
+    points = re.findall(r"^\* POINT (\d+) (\d+) (\d+)$", text, re.M)
+    assert {tuple(map(int, point)) for point in points} == set(itertools.product((5, 30, 100), repeat=3))
+    assert len(points) == 27
+    for core in ("xr1", "xr2", "xr3"):
+        assert text.count(f"let mc4_now = v(xdut.c4) - v(xdut.{core}.d4)\n") == 27
+        assert text.count(f"let m4_now = v(xdut.{core}.d4) - v(xdut.{core}.vl)\n") == 27
+    assert "if reads < 81\n" in text
+    for figure in ("headroom_reads", "mc4_vds_min_v", "m4_vds_min_v"):
+        assert len(re.findall(rf'^echo "{figure} = \$&\w+"$', text, re.M)) == 1
+
+
+# Resistor dividers stand in for the filter: c4 at 1.0 V, and each core's d4 and lift vl at the voltages given.
+def headroom_stand_in(cores):
+    lines = [".subckt harmonic_mean3 x1 x2 x3 ibias out vdd vss",
+             "Rc1 vdd c4 2.3meg", "Rc2 c4 vss 1meg", "Rx1 x1 vss 1meg", "Rx2 x2 vss 1meg", "Rx3 x3 vss 1meg",
+             "Rib ibias vss 1meg", "Rout out vss 1meg"]
+    subckts = []
+    for index, (d4, vl) in enumerate(cores, start=1):
+        lines.append(f"Xr{index} vdd vss stand_in_core{index}")
+        # 3.3 V over 1 MOhm in all: each resistor takes its share of the drop
+        subckts += [f".subckt stand_in_core{index} top bottom",
+                    f"Ra top d4 {3.3 - d4:.3f}meg", f"Rb d4 vl {d4 - vl:.3f}meg", f"Rc vl bottom {vl:.3f}meg",
+                    f".ends stand_in_core{index}"]
+    return "\n".join(subckts + lines + [".ends harmonic_mean3", ""])
+
+
+def headroom_figures(tmp_path, cores, rename=None):
+    context = dict(benches.values(benches.HMEAN), **benches.tub_context([]))
+    title, _, body = benches.render(benches.environment(benches.HMEAN.templates), "headroom.sp.j2",
+                                    context).partition("\n")
+    if rename:
+        body = body.replace(*rename)
+    (tmp_path / "headroom.sp").write_text(f"{title}\n.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
+                                          f".param vdd=3.3\n{headroom_stand_in(cores)}{body}")
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+    result = subprocess.run(["ngspice", "-b", "headroom.sp"], cwd=tmp_path, capture_output=True, text=True,
+                            timeout=120)
+    log = result.stdout + result.stderr
+    figures = dict(re.findall(r"^(headroom_reads|mc4_vds_min_v|m4_vds_min_v) = (\S+)$", log, re.M))
+    assert sorted(figures) == ["headroom_reads", "m4_vds_min_v", "mc4_vds_min_v"], log
+    return {name: float(value) for name, value in figures.items()}
+
+
+HEADROOM_CORES = [(0.8, 0.3), (0.6, 0.45), (0.7, 0.2)]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_headroom_takes_the_least_of_every_core(tmp_path, order):
+    # By hand: c4 = 1.0 V; the highest d4 (0.8 V) leaves MC4 0.2 V, the closest d4 and vl (0.6, 0.45 V) leave M4 0.15 V.
+    figures = headroom_figures(tmp_path, HEADROOM_CORES[::order])
+    assert figures["headroom_reads"] == 81
+    assert figures["mc4_vds_min_v"] == pytest.approx(0.2, abs=1e-3)
+    assert figures["m4_vds_min_v"] == pytest.approx(0.15, abs=1e-3)
+
+
+def test_headroom_just_past_the_row(tmp_path):
+    # d4 at 0.801 V leaves MC4 0.199 V, just under the project's 0.2 V row
+    figures = headroom_figures(tmp_path, [(0.801, 0.3), (0.6, 0.3), (0.6, 0.3)])
+    assert figures["mc4_vds_min_v"] == pytest.approx(0.199, abs=1e-4)
+    assert figures["mc4_vds_min_v"] < 0.2
+
+
+def test_headroom_missing_node_fails(tmp_path):
+    # a core whose d4 is not in the netlist must not leave the figures at their starting 100 V
+    figures = headroom_figures(tmp_path, HEADROOM_CORES, rename=("v(xdut.xr2.d4)", "v(xdut.xr2.d9)"))
+    assert figures["headroom_reads"] == 54
+    assert figures["mc4_vds_min_v"] == -1
+    assert figures["m4_vds_min_v"] == -1
 
 
 def test_hmean_mc_points_once(hmean_decks):

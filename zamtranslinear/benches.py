@@ -46,6 +46,7 @@ HMEAN_STEP_ORDER = (("x1 x2 x3", STEP_HIGH_NA), ("x1 x2 x3", STEP_LOW_NA), ("x1"
 
 # HARMONIC MEAN POINTS
 HMEAN_LEVELS_NA = (5, 30, 100)
+HMEAN_RECIPROCAL_CORES = ("xr1", "xr2", "xr3")
 # name and (x1, x2, x3) in nA; at the skewed point one reciprocal loop carries most of S, so its mismatch is
 # not averaged by three
 HMEAN_MC_POINTS = (("ratio", (30, 30, 30)), ("ratio_low", (5, 5, 5)), ("ratio_high", (100, 100, 100)),
@@ -192,6 +193,7 @@ BLOCK_VALUES = {
         "points": list(itertools.product(HMEAN_LEVELS_NA, repeat=3)),
         "mc_points": HMEAN_MC_POINTS,
         "compliance_points": HMEAN_COMPLIANCE_NA,
+        "cores": HMEAN_RECIPROCAL_CORES,
         "input_na": HMEAN_INPUT_NA,
         "startup_ramp_us": STARTUP_RAMP_US,
         "startup_stop_us": STARTUP_STOP_US,
