@@ -1,4 +1,5 @@
-* reciprocal core: the divider's core with the drains of MC2 and MC3 on a rail of their own
+* reciprocal core: the divider's core with six units in each loop device, the drains of MC2 and MC3 on a rail of
+* their own, and MC4 as a stack of natives
 
 .subckt translinear_core_rail in1 in2 in3 out cb vr ib vc vdd vss
 
@@ -7,23 +8,36 @@ XM1_1 in1 in2 vl vl sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1.8 nf=1
 XM1_2 in1 in2 vl vl sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1.8 nf=1
 XM1_3 in1 in2 vl vl sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1.8 nf=1
 XM1_4 in1 in2 vl vl sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1.8 nf=1
+XM1_5 in1 in2 vl vl sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1.8 nf=1
+XM1_6 in1 in2 vl vl sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1.8 nf=1
 XM2_1 d2 in1 in2 in2 sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1.8 nf=1
 XM2_2 d2 in1 in2 in2 sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1.8 nf=1
 XM2_3 d2 in1 in2 in2 sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1.8 nf=1
 XM2_4 d2 in1 in2 in2 sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1.8 nf=1
+XM2_5 d2 in1 in2 in2 sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1.8 nf=1
+XM2_6 d2 in1 in2 in2 sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1.8 nf=1
 XM3_1 d3 in1 in3 in3 sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1.8 nf=1
 XM3_2 d3 in1 in3 in3 sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1.8 nf=1
 XM3_3 d3 in1 in3 in3 sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1.8 nf=1
 XM3_4 d3 in1 in3 in3 sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1.8 nf=1
+XM3_5 d3 in1 in3 in3 sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1.8 nf=1
+XM3_6 d3 in1 in3 in3 sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1.8 nf=1
 XM4_1 d4 in3 vl vl sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1.8 nf=1
 XM4_2 d4 in3 vl vl sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1.8 nf=1
 XM4_3 d4 in3 vl vl sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1.8 nf=1
 XM4_4 d4 in3 vl vl sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1.8 nf=1
+XM4_5 d4 in3 vl vl sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1.8 nf=1
+XM4_6 d4 in3 vl vl sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1.8 nf=1
 
 * CASCODES
 XMC2_1 vc cb d2 vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 nf=1
 XMC3_1 vc cb d3 vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 nf=1
-XMC4_1 out vr d4 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.9 nf=1
+* MC4 is five narrow natives in series, so that its source d4 sits low enough for it to saturate under c4
+XMC4A_1 out vr m4a vss sky130_fd_pr__nfet_03v3_nvt w=0.7 l=0.9 nf=1
+XMC4B_1 m4a vr m4b vss sky130_fd_pr__nfet_03v3_nvt w=0.7 l=0.9 nf=1
+XMC4C_1 m4b vr m4c vss sky130_fd_pr__nfet_03v3_nvt w=0.7 l=0.9 nf=1
+XMC4D_1 m4c vr m4d vss sky130_fd_pr__nfet_03v3_nvt w=0.7 l=0.9 nf=1
+XMC4E_1 m4d vr d4 vss sky130_fd_pr__nfet_03v3_nvt w=0.7 l=0.9 nf=1
 
 * LIFT
 XMLF_1 ib vr vl vss sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1.8 nf=1
@@ -123,11 +137,17 @@ XMLF_1 ib vr vl vss sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1.8 nf=1
 XMLF_2 ib vr vl vss sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1.8 nf=1
 XMLF_3 ib vr vl vss sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1.8 nf=1
 XMLF_4 ib vr vl vss sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1.8 nf=1
+XMLF_5 ib vr vl vss sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1.8 nf=1
+XMLF_6 ib vr vl vss sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1.8 nf=1
+XMLF_7 ib vr vl vss sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1.8 nf=1
+XMLF_8 ib vr vl vss sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1.8 nf=1
 XMLS_1 vl ib vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 nf=1
 XCG_1 vl ib vl vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 nf=1
 XCG_2 vl ib vl vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 nf=1
 XCG_3 vl ib vl vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 nf=1
 XCG_4 vl ib vl vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 nf=1
+XCG_5 vl ib vl vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 nf=1
+XCG_6 vl ib vl vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 nf=1
 
 * DECOUPLING
 XCB_1 vss cb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=20 nf=1
@@ -139,8 +159,7 @@ XRD_1 in1 rd1 vss sky130_fd_pr__res_xhigh_po_0p35 l=40
 XRD_2 rd1 rd2 vss sky130_fd_pr__res_xhigh_po_0p35 l=40
 XRD_3 rd2 rd3 vss sky130_fd_pr__res_xhigh_po_0p35 l=40
 XRD_4 rd3 rd4 vss sky130_fd_pr__res_xhigh_po_0p35 l=40
-XRD_5 rd4 rd5 vss sky130_fd_pr__res_xhigh_po_0p35 l=40
-XRD_6 rd5 bd vss sky130_fd_pr__res_xhigh_po_0p35 l=40
+XRD_5 rd4 bd vss sky130_fd_pr__res_xhigh_po_0p35 l=40
 XCD_1 vss bd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=6 nf=1
 XCD_2 vss bd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=6 nf=1
 XCD_3 vss bd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=6 nf=1
@@ -159,6 +178,8 @@ XMR1_1 r1 r1 vr vr sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1.8 nf=1
 XMR1_2 r1 r1 vr vr sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1.8 nf=1
 XMR1_3 r1 r1 vr vr sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1.8 nf=1
 XMR1_4 r1 r1 vr vr sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1.8 nf=1
+XMR1_5 r1 r1 vr vr sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1.8 nf=1
+XMR1_6 r1 r1 vr vr sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1.8 nf=1
 XMR2_1 vr vr vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=10.0 nf=1
 
 * LIFT FEED
@@ -199,7 +220,11 @@ XMPE_1 pc pc pd pd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1
 XMPOA_1 y2 pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1
 XMPOB_1 cb pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1
 XMPOC_1 pxc pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1
+XMPOC_2 pxc pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1
+XMPOC_3 pxc pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1
 XMPCC_1 ib pc pxc pxc sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1
+XMPCC_2 ib pc pxc pxc sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1
+XMPCC_3 ib pc pxc pxc sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1
 XCP_1 vdd pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 nf=1
 XCP_2 vdd pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 nf=1
 XCP_3 vdd pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 nf=1
@@ -207,13 +232,22 @@ XCPC_1 vdd pc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 nf=1
 XCPC_2 vdd pc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 nf=1
 
 * REFERENCE
-* vr sits at VGS(MA) + VGS(MBD) - VGS(MF), a gate-source voltage plus a PTAT difference.
-XMA_1 y1 y1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 nf=1
-XMBD_1 y2 y2 y1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 nf=1
+* vr sits at VGS(MA) + VGS(MBD) - VGS(MF), where MA is three 0.5/20 units in series, MBD two, and MF with MF2
+* eight units of 19.5/1.8 in two columns; the long
+* units lift vr, and with it the lift and node c4, so that the reciprocal outputs keep their headroom
+XMA_1 y1 y1 ya vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 nf=1
+XMA2_1 ya y1 yc vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 nf=1
+XMA3_1 yc y1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 nf=1
+XMBD_1 y2 y2 yb vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 nf=1
+XMBD2_1 yb y2 y1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 nf=1
 XMF_1 vc y2 vr vss sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1.8 nf=1
 XMF_2 vc y2 vr vss sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1.8 nf=1
 XMF_3 vc y2 vr vss sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1.8 nf=1
 XMF_4 vc y2 vr vss sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1.8 nf=1
+XMF2_1 vc y2 vr vss sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1.8 nf=1
+XMF2_2 vc y2 vr vss sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1.8 nf=1
+XMF2_3 vc y2 vr vss sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1.8 nf=1
+XMF2_4 vc y2 vr vss sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1.8 nf=1
 XMK_1 vr vn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=10 nf=1
 XMK_2 vr vn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=10 nf=1
 XCY_1 vss y2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=20 nf=1
@@ -251,36 +285,64 @@ Xbias cb vr ib vn vc vdd vss translinear_bias_final
 * NMOS REFERENCE
 * Copies run in strong inversion, where a given threshold mismatch moves the current least. The
 * reference's own error is common to every copy and cancels in H.
-XMNR_1 vf vf mnrs1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 nf=1
-XMNR_2 mnrs1 vf mnrs2 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 nf=1
-XMNR_3 mnrs2 vf mnrs3 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 nf=1
-XMNR_4 mnrs3 vf vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 nf=1
+XMNR_1 vf vf mnrs1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 nf=1
+XMNR_2 mnrs1 vf mnrs2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 nf=1
+XMNR_3 mnrs2 vf mnrs3 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 nf=1
+XMNR_4 mnrs3 vf mnrs4 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 nf=1
+XMNR_5 mnrs4 vf mnrs5 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 nf=1
+XMNR_6 mnrs5 vf mnrs6 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 nf=1
+XMNR_7 mnrs6 vf mnrs7 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 nf=1
+XMNR_8 mnrs7 vf vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 nf=1
 
 * NMOS COPIES
-XMN1_1 n1 vf mn1s1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 nf=1
-XMN1_2 mn1s1 vf mn1s2 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 nf=1
-XMN1_3 mn1s2 vf mn1s3 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 nf=1
-XMN1_4 mn1s3 vf vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 nf=1
-XMN2_1 n2 vf mn2s1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 nf=1
-XMN2_2 mn2s1 vf mn2s2 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 nf=1
-XMN2_3 mn2s2 vf mn2s3 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 nf=1
-XMN2_4 mn2s3 vf vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 nf=1
-XMN3_1 n3 vf mn3s1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 nf=1
-XMN3_2 mn3s1 vf mn3s2 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 nf=1
-XMN3_3 mn3s2 vf mn3s3 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 nf=1
-XMN3_4 mn3s3 vf vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 nf=1
-XMN4A_1 n4 vf mn4as1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 nf=1
-XMN4A_2 mn4as1 vf mn4as2 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 nf=1
-XMN4A_3 mn4as2 vf mn4as3 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 nf=1
-XMN4A_4 mn4as3 vf vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 nf=1
-XMN4B_1 n4 vf mn4bs1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 nf=1
-XMN4B_2 mn4bs1 vf mn4bs2 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 nf=1
-XMN4B_3 mn4bs2 vf mn4bs3 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 nf=1
-XMN4B_4 mn4bs3 vf vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 nf=1
-XMN4C_1 n4 vf mn4cs1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 nf=1
-XMN4C_2 mn4cs1 vf mn4cs2 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 nf=1
-XMN4C_3 mn4cs2 vf mn4cs3 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 nf=1
-XMN4C_4 mn4cs3 vf vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 nf=1
+XMN1_1 n1 vf mn1s1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 nf=1
+XMN1_2 mn1s1 vf mn1s2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 nf=1
+XMN1_3 mn1s2 vf mn1s3 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 nf=1
+XMN1_4 mn1s3 vf mn1s4 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 nf=1
+XMN1_5 mn1s4 vf mn1s5 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 nf=1
+XMN1_6 mn1s5 vf mn1s6 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 nf=1
+XMN1_7 mn1s6 vf mn1s7 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 nf=1
+XMN1_8 mn1s7 vf vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 nf=1
+XMN2_1 n2 vf mn2s1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 nf=1
+XMN2_2 mn2s1 vf mn2s2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 nf=1
+XMN2_3 mn2s2 vf mn2s3 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 nf=1
+XMN2_4 mn2s3 vf mn2s4 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 nf=1
+XMN2_5 mn2s4 vf mn2s5 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 nf=1
+XMN2_6 mn2s5 vf mn2s6 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 nf=1
+XMN2_7 mn2s6 vf mn2s7 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 nf=1
+XMN2_8 mn2s7 vf vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 nf=1
+XMN3_1 n3 vf mn3s1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 nf=1
+XMN3_2 mn3s1 vf mn3s2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 nf=1
+XMN3_3 mn3s2 vf mn3s3 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 nf=1
+XMN3_4 mn3s3 vf mn3s4 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 nf=1
+XMN3_5 mn3s4 vf mn3s5 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 nf=1
+XMN3_6 mn3s5 vf mn3s6 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 nf=1
+XMN3_7 mn3s6 vf mn3s7 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 nf=1
+XMN3_8 mn3s7 vf vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 nf=1
+XMN4A_1 n4 vf mn4as1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 nf=1
+XMN4A_2 mn4as1 vf mn4as2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 nf=1
+XMN4A_3 mn4as2 vf mn4as3 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 nf=1
+XMN4A_4 mn4as3 vf mn4as4 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 nf=1
+XMN4A_5 mn4as4 vf mn4as5 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 nf=1
+XMN4A_6 mn4as5 vf mn4as6 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 nf=1
+XMN4A_7 mn4as6 vf mn4as7 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 nf=1
+XMN4A_8 mn4as7 vf vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 nf=1
+XMN4B_1 n4 vf mn4bs1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 nf=1
+XMN4B_2 mn4bs1 vf mn4bs2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 nf=1
+XMN4B_3 mn4bs2 vf mn4bs3 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 nf=1
+XMN4B_4 mn4bs3 vf mn4bs4 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 nf=1
+XMN4B_5 mn4bs4 vf mn4bs5 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 nf=1
+XMN4B_6 mn4bs5 vf mn4bs6 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 nf=1
+XMN4B_7 mn4bs6 vf mn4bs7 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 nf=1
+XMN4B_8 mn4bs7 vf vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 nf=1
+XMN4C_1 n4 vf mn4cs1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 nf=1
+XMN4C_2 mn4cs1 vf mn4cs2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 nf=1
+XMN4C_3 mn4cs2 vf mn4cs3 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 nf=1
+XMN4C_4 mn4cs3 vf mn4cs4 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 nf=1
+XMN4C_5 mn4cs4 vf mn4cs5 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 nf=1
+XMN4C_6 mn4cs5 vf mn4cs6 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 nf=1
+XMN4C_7 mn4cs6 vf mn4cs7 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 nf=1
+XMN4C_8 mn4cs7 vf vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 nf=1
 
 * QUIET RAIL
 * The gate reference gq is fed from vdd through its own mirror, never from vq, so vq comes up with vdd.
@@ -290,18 +352,12 @@ XMGE_1 pcg pcg pdg pdg sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1
 XMGO_1 gq pdg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1
 XCG_1 vdd pdg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 nf=1
 XCGC_1 vdd pcg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 nf=1
-XMG1_1 g1 g1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1.8 nf=1
-XMG1_2 g1 g1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1.8 nf=1
-XMG1_3 g1 g1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1.8 nf=1
-XMG1_4 g1 g1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1.8 nf=1
-XMG2_1 g2 g2 g1 vss sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1.8 nf=1
-XMG2_2 g2 g2 g1 vss sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1.8 nf=1
-XMG2_3 g2 g2 g1 vss sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1.8 nf=1
-XMG2_4 g2 g2 g1 vss sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1.8 nf=1
-XMG3_1 gq gq g2 vss sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1.8 nf=1
-XMG3_2 gq gq g2 vss sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1.8 nf=1
-XMG3_3 gq gq g2 vss sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1.8 nf=1
-XMG3_4 gq gq g2 vss sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1.8 nf=1
+* Two diodes of two long 0.5/20 units each, deep in strong inversion, where VGS moves little with
+* temperature, so that vq stays high at the hot corners and gq leaves the feed MGO its headroom at ss_cold
+XMG1_1 g1 g1 g1m vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 nf=1
+XMG1B_1 g1m g1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 nf=1
+XMG2_1 gq gq g2m vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 nf=1
+XMG2B_1 g2m gq g1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 nf=1
 XCQ_1 vss gq vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=20 nf=1
 XMQ_1 vdd gq vq vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 nf=1
 XMQ_2 vdd gq vq vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 nf=1
@@ -310,21 +366,36 @@ XMQC_2 vdd gq vc vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 nf=1
 
 * PMOS COPIES ON VQ
 XMNQ_1 pdq vn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=10 nf=1
-XMQD_1 pdq pdq mqds1 vq sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 nf=1
-XMQD_2 mqds1 pdq mqds2 vq sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 nf=1
-XMQD_3 mqds2 pdq vq vq sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 nf=1
-XMQO1_1 p1 pdq mqo1s1 vq sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 nf=1
-XMQO1_2 mqo1s1 pdq mqo1s2 vq sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 nf=1
-XMQO1_3 mqo1s2 pdq vq vq sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 nf=1
-XMQO2_1 p2 pdq mqo2s1 vq sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 nf=1
-XMQO2_2 mqo2s1 pdq mqo2s2 vq sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 nf=1
-XMQO2_3 mqo2s2 pdq vq vq sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 nf=1
-XMQO3_1 p3 pdq mqo3s1 vq sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 nf=1
-XMQO3_2 mqo3s1 pdq mqo3s2 vq sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 nf=1
-XMQO3_3 mqo3s2 pdq vq vq sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 nf=1
-XMQO4_1 p4 pdq mqo4s1 vq sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 nf=1
-XMQO4_2 mqo4s1 pdq mqo4s2 vq sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 nf=1
-XMQO4_3 mqo4s2 pdq vq vq sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 nf=1
+XMQD_1 pdq pdq mqds1 vq sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 nf=1
+XMQD_2 mqds1 pdq mqds2 vq sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 nf=1
+XMQD_3 mqds2 pdq mqds3 vq sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 nf=1
+XMQD_4 mqds3 pdq mqds4 vq sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 nf=1
+XMQD_5 mqds4 pdq mqds5 vq sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 nf=1
+XMQD_6 mqds5 pdq vq vq sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 nf=1
+XMQO1_1 p1 pdq mqo1s1 vq sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 nf=1
+XMQO1_2 mqo1s1 pdq mqo1s2 vq sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 nf=1
+XMQO1_3 mqo1s2 pdq mqo1s3 vq sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 nf=1
+XMQO1_4 mqo1s3 pdq mqo1s4 vq sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 nf=1
+XMQO1_5 mqo1s4 pdq mqo1s5 vq sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 nf=1
+XMQO1_6 mqo1s5 pdq vq vq sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 nf=1
+XMQO2_1 p2 pdq mqo2s1 vq sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 nf=1
+XMQO2_2 mqo2s1 pdq mqo2s2 vq sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 nf=1
+XMQO2_3 mqo2s2 pdq mqo2s3 vq sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 nf=1
+XMQO2_4 mqo2s3 pdq mqo2s4 vq sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 nf=1
+XMQO2_5 mqo2s4 pdq mqo2s5 vq sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 nf=1
+XMQO2_6 mqo2s5 pdq vq vq sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 nf=1
+XMQO3_1 p3 pdq mqo3s1 vq sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 nf=1
+XMQO3_2 mqo3s1 pdq mqo3s2 vq sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 nf=1
+XMQO3_3 mqo3s2 pdq mqo3s3 vq sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 nf=1
+XMQO3_4 mqo3s3 pdq mqo3s4 vq sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 nf=1
+XMQO3_5 mqo3s4 pdq mqo3s5 vq sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 nf=1
+XMQO3_6 mqo3s5 pdq vq vq sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 nf=1
+XMQO4_1 p4 pdq mqo4s1 vq sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 nf=1
+XMQO4_2 mqo4s1 pdq mqo4s2 vq sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 nf=1
+XMQO4_3 mqo4s2 pdq mqo4s3 vq sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 nf=1
+XMQO4_4 mqo4s3 pdq mqo4s4 vq sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 nf=1
+XMQO4_5 mqo4s4 pdq mqo4s5 vq sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 nf=1
+XMQO4_6 mqo4s5 pdq vq vq sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 nf=1
 XCQD_1 vq pdq vq vq sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 nf=1
 .ends bias_array
 

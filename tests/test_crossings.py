@@ -845,7 +845,7 @@ def test_filter_usage_is_refused(argv):
 
 # RD OF THE FILTER
 
-def flat_filter(final=6):
+def flat_filter(final=5):
     """The filter's RD segments as Magic's flat extraction writes them: twelve in each reciprocal core, then final."""
     lines = ["* harmonic_mean3, extracted by Magic", ".subckt harmonic_mean3 x1 x2 x3 ibias out vdd vss",
              "X0 vss x1 xr1_d4 vss sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1.8"]
@@ -863,26 +863,26 @@ def flat_filter(final=6):
 
 def test_rd_segments_of_both_schematics():
     assert rd_segments(benches.DIVIDER) == 12
-    assert rd_segments(benches.HMEAN) == 3 * 12 + 6
+    assert rd_segments(benches.HMEAN) == 3 * 12 + 5
 
 
 def test_scaling_reaches_every_filter_segment():
     scaled = scale_rd(flat_filter(), 0.85252, rd_segments(benches.HMEAN))
-    assert lengths(scaled) == ["l=34.2372"] * 42
+    assert lengths(scaled) == ["l=34.2372"] * 41
     assert [line.split()[-1] for line in scaled.splitlines() if "xf_xcore" in line] == ["l=34.2372"]
-    assert len(re.findall(r"^X\d+ (?:b4|net_4_\d+) .* l=34\.2372$", scaled, re.M)) == 6
+    assert len(re.findall(r"^X\d+ (?:b4|net_4_\d+) .* l=34\.2372$", scaled, re.M)) == 5
 
 
-@pytest.mark.parametrize("final", [0, 5, 7])
+@pytest.mark.parametrize("final", [0, 4, 6])
 def test_filter_segment_count_off_by_any_fails(final):
-    with pytest.raises(CrossingError, match=f"holds {36 + final} RD segments, the schematic 42"):
+    with pytest.raises(CrossingError, match=f"holds {36 + final} RD segments, the schematic 41"):
         scale_rd(flat_filter(final), 0.85252, rd_segments(benches.HMEAN))
 
 
 def test_hierarchical_filter_netlist_fails():
-    # each subckt of the schematic holds its segments once, so the count falls short of the flat 42
+    # each subckt of the schematic holds its segments once, so the count falls short of the flat 41
     text = "".join(path.read_text() for path in benches.HMEAN.schematics)
-    with pytest.raises(CrossingError, match="holds 18 RD segments"):
+    with pytest.raises(CrossingError, match="holds 17 RD segments"):
         scale_rd(text, 0.85252, rd_segments(benches.HMEAN))
 
 

@@ -192,8 +192,8 @@ def test_bias_array_groups():
     nmos, pmos = devices["NCOPY"], devices["PCOPY"]
     assert [net for _, _, net in nmos.terminals()] == ["vf", "vf", "n1", "n2", "n3", "n4", "n4", "n4", "vss"]
     assert [net for _, _, net in pmos.terminals()] == ["pdq", "pdq", "p1", "p2", "p3", "p4", "vq"]
-    assert nmos.primitive.size() == pytest.approx((18.67, 106.2))
-    assert pmos.primitive.size() == pytest.approx((23.71, 77.9))
+    assert nmos.primitive.size() == pytest.approx((23.17, 207.56))
+    assert pmos.primitive.size() == pytest.approx((27.21, 150.32))
     assert "MNR" not in devices.devices and "MNQ" in devices.devices
 
 

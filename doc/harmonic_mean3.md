@@ -21,21 +21,21 @@ The schematic is `cells/harmonic_mean3.spice`. Its reciprocal core translinear_c
 | vdd | | 3.0 to 3.6 V | |
 | vss | | 0 V | |
 
-Each reciprocal core keeps its own CB and CR on the shared cb and vn nets (T2), and its own lift, fed from Xrb. The reciprocal outputs take their cascode gate from vn, which sits one MLF gate-source voltage above their lift. Node c4 is their output, so it must stay high enough for their cascodes to saturate.
+Each reciprocal core keeps its own CB and CR on the shared cb and vn nets (T2), and its own lift, fed from Xrb. The reciprocal outputs take their cascode gate from vn, which sits one MLF gate-source voltage above their lift. Node c4 is their output, so it must stay high enough for their cascodes to saturate. Each output cascode MC4 is five 0.7/0.9 natives in series (MC4A to MC4E), which puts its source d4 lower under vn than one native would: at 180 nA by 0.13 V at ff_hot and 0.19 V at ss_cold (Sum headroom, below).
 
-The fourth divider has a lift vl4 of its own, because node c4 must clear the reciprocal outputs. Its MLF gate vr4 (net vr inside Xf) is VGS(MA) + VGS(MBD) - VGS(MF), a long-device gate-source voltage plus a difference at a fixed density ratio, which stays at 1.22 to 1.31 V over the corners. vl4 = vr4 - VGS(MLF), so it rises from 0.43 V at -40 C to 0.65 V at 85 C, and node c4 keeps 0.76 V or more. The output cascode MC4 of the fourth divider sits on vr4 too, and the filter's output complies down to 1.08 V at worst. MLS of the fourth divider is a 0.5/20 device, so that its gate stays above vl4 by enough to keep MLF saturated at the hot corners.
+The fourth divider has a lift vl4 of its own, because node c4 must clear the reciprocal outputs. Its MLF gate vr4 (net vr inside Xf) is VGS(MA) + VGS(MBD) - VGS(MF). MA is three 0.5/20 units in series and MBD two, both deep in strong inversion, and MF has eight units of 19.5/1.8 (MF and MF2, in two columns), so vr4 stays at 1.43 to 1.60 V over the corners. vl4 = vr4 - VGS(MLF), so it rises from 0.57 V at -40 C to 0.85 V at 85 C, and node c4 keeps 0.96 V or more at x = 5 nA. The output cascode MC4 of the fourth divider sits on vr4 too, and the filter's output complies down to 1.08 V at worst. MLS of the fourth divider is a 0.5/20 device, so that its gate stays above vl4 by enough to keep MLF saturated at the hot corners.
 
-The bias array makes the Ir copies in strong inversion, as the budget below asks. A four-unit NMOS stack fed from vdd through Xrb is the reference for six NMOS copies out of the in2 nodes (one for each reciprocal divider and three for the fourth). A PMOS stack on vq, fed by an NMOS sink on vn, is the reference for four PMOS copies into the in1 nodes. The reference errors are common to every copy of a kind and cancel in H.
+The bias array makes the Ir copies in strong inversion, as the budget below asks. An NMOS stack of eight 1/20 units fed from vdd through Xrb is the reference for six NMOS copies out of the in2 nodes (one for each reciprocal divider and three for the fourth). A PMOS stack of six 2/20 units on vq, fed by an NMOS sink on vn, is the reference for four PMOS copies into the in1 nodes. The reference errors are common to every copy of a kind and cancel in H.
 
-The quiet rail vq is the source of a native follower MQ, whose gate gq sits on a stack of three diodes decoupled by 400 um² of MOS capacitance (CQ). gq is fed from vdd by its own PMOS mirror, driven from vn, so vq does not depend on itself to start (S1).
+The quiet rail vq is the source of a native follower MQ, whose gate gq sits on a stack of two diodes decoupled by 400 um² of MOS capacitance (CQ). Each diode is two 0.5/20 units in series (MG1 and MG1B, MG2 and MG2B), deep in strong inversion, where the gate-source voltage moves little with temperature: vq is 2.20 to 2.33 V at every corner, against 1.54 V at ff_hot with the three weak-inversion diodes before, and gq leaves its feed MGO 0.415 V at ss_cold. gq is fed from vdd by its own PMOS mirror, driven from vn, so vq does not depend on itself to start (S1).
 
-No drain of a core's cascode sits on vdd. MC2 and MC3 of the three reciprocal cores draw from the rail vc, the source of a second native follower MQC on gq. In the fourth divider MC2, MC3 and the reference follower MF draw from a rail of its own (vc inside Xf), the source of the native follower MH, whose gate is the reference y2, decoupled by CY. The PMOS feeds of y2 and cb4 (MPOA, MPOB) have no cascode, because at ss_cold y2 and cb4 sit only 0.6 V under vdd, where a cascode falls into triode and couples pc into them. Rule R2 (a copy matches its diode's voltage within 50 mV or is cascoded) covers the Ir copies. MPOA carries 2.6 % less than the cascoded lift feed at ss_cold, and y2 is a decoupled reference whose error the lift cancels (review V3).
+No drain of a core's cascode sits on vdd. MC2 and MC3 of the three reciprocal cores draw from the rail vc, the source of a second native follower MQC on gq. In the fourth divider MC2, MC3 and the reference follower MF draw from a rail of its own (vc inside Xf), the source of the native follower MH, whose gate is the reference y2, decoupled by CY. The PMOS feeds of y2 and cb4 (MPOA, MPOB) have no cascode, because at ss_cold y2 and cb4 sit close under vdd (y2 by 0.35 V since MA and MBD grew), where a cascode falls into triode and couples pc into them. Rule R2 (a copy matches its diode's voltage within 50 mV or is cascoded) covers the Ir copies. MPOA carries 2.6 % less than the cascoded lift feed at ss_cold, and y2 is a decoupled reference whose error the lift cancels (review V3).
 
 The start-up kick in Xrb lifts node kick through the PMOS capacitor CK while vdd ramps, and the native MKU then pulls cb (the ibias pin) up from vdd. MKR, gated from vn, holds kick at vss once the replica is up, so the kick draws no current in operation. With vdd up and no ibias the kick lifts cb to 1.26 V, and the charge bleeds away over some hundreds of us, so the output reads about 0.9 nA at 290 us instead of zero. Once ibias arrives the output settles in 133 to 148 us (review V5).
 
 ## Sigma budget
 
-The mismatch rows hold sigma/mean of H to 3 % over 30 Monte Carlo samples at tt, with all three inputs at 30, 5 or 100 nA. We aim at 2.5 % or less. A 30-sample estimate of sigma has a relative standard error of 1/sqrt(2·29), about 13 %, so at a true 2.5 % one draw in 17 reads above 3 % (chi-square with 29 degrees of freedom), and at the 2.43 % of the budget below one draw in 28.
+The mismatch rows hold sigma/mean of H to 3 % over 30 Monte Carlo samples at tt, with all three inputs at 30, 5 or 100 nA. We aim at 2.5 % or less. A 30-sample estimate of sigma has a relative standard error of 1/sqrt(2·29), about 13 %, so at a true 2.5 % one draw in 17 reads above 3 % (chi-square with 29 degrees of freedom), at the 2.37 % that the budget below gives at the skewed point one draw in 47, and at its 1.88 % at equal inputs about one in 140,000.
 
 ### How each term enters H
 
@@ -55,7 +55,7 @@ and with equal inputs every rk/S is one third, so
 
 Cascodes, lifts and cascode-bias replicas move drain voltages only, and the lifts cancel around each loop, so they are not budgeted. The copies carry 30 nA at every input and the loop devices stay in weak inversion up to S = 540 nA, so to first order the budget is the same for the three rows.
 
-With one small input, the reciprocal divider of that input carries most of S. At x = (5, 100, 100) nA its weight is 0.91, the other two weigh 0.045 each, and the budget below gives 3.06 % (the fourth loop and its copies 1.83 %, the reciprocal terms 2.40 %). The mismatch_skew row checks this point. Signoff's 30 fixed seeds read 2.68 % on the extracted filter (`signoff run signoff/hmean.toml`), but the row is on the design's sigma, and fresh seeds put that above 3 %. Two draws of 200 fresh seeds each rerun signoff's tt mc deck of the extracted filter (`python -m zamtranslinear.freshmc build/signoff/hmean/spec/mc/tt_sample_1 WORK --first N --count 200 --figure ratio_skew` and the other three figures): seeds 1001 to 1200 read 3.056 % and seeds 241201 to 241400 read 3.255 %, against 2.22 % and 2.49 % at the equal points of the same samples. The budget's 3.06 % agrees with them. The row is therefore not met, and stands in signoff/pending as plan:hmean-mismatch-skew-fresh until a 200-seed fresh draw on the built filter reads 3 % or less. Moving the budget belongs to the work on the fourth divider's speed, which frees sigma from the loops.
+With one small input, the reciprocal divider of that input carries most of S. At x = (5, 100, 100) nA its weight is 0.91 and the other two weigh 0.045 each, so its loop and its two copies enter almost fully and the reciprocal terms are no longer divided by three. The mismatch_skew row checks this point. With the sizes of the first landing (four-unit reciprocal loops, three 1.5/20 PMOS units, four 0.5/20 NMOS units) the terms below give 2.99 % there (the fourth loop and its copies 1.73 %, the reciprocal terms 2.43 %), and two draws of 200 fresh seeds of the extracted filter read 3.056 % (seeds 1001 to 1200) and 3.255 % (241201 to 241400), against 2.68 % on signoff's 30 fixed seeds. The sizes built now take the copies to a third of their former share and the reciprocal loops to six units (Budget, below), and a draw of 200 fresh seeds of the extracted filter as built (seeds 1001 to 1200, `python -m zamtranslinear.freshmc build/signoff/hmean/spec/mc/tt_sample_1 WORK --first 1001 --count 200 --figure ratio_skew` and the other three figures, on the sample deck of the run of this landing) reads 2.58 % at the skewed point and 2.06 % at the equal points FRESH_SECOND. The row is met on the design's sigma as well as on signoff's 30 fixed seeds (2.53 %), and plan:hmean-mismatch-skew-fresh is gone from signoff/pending.
 
 The mc deck's op under mismatch does not converge by Newton alone at most points of this filter, so ngspice falls back to a homotopy. Its default, dynamic gmin stepping, drove the trial voltage across an xhigh_po body until the body's voltage term overflowed (`Error: ... out of range for ^` in `b.xdut.x361.x0.brbody` and others) in about one sample of 200, which voids the sample in signoff. True gmin stepping (gminsteps=20) was worse: it failed on every op and overflowed on 13 of seeds 1001 to 1200. Both mc decks now set gminsteps=0, so ngspice goes from Newton straight to source stepping. With it, seeds 1001 to 1200 and 241201 to 241400 of the filter's deck and of the divider's deck ran with no ngspice error (800 samples, freshmc exit 0), every op of the filter on source stepping. The operating points are the same: over seeds 1001 to 1200 every figure moved by at most 4.3e-5 of itself against the dynamic gmin runs, and signoff's fixed-seed figures moved in the fifth digit (2.472, 2.469, 2.477 and 2.677 %).
 
@@ -86,82 +86,71 @@ We checked this with scratch decks under signoff's tt header with the kit's mism
 | nfet 1/20, 4 in series | 80 | 7.39 | 0.96 | 1.00 | 1.01 |
 | pfet 1/20, 4 in series | 80 | 4.75 | 0.90 | 1.02 | 1.17 |
 | pfet 1/20, 8 in series | 160 | 3.30 | 0.44 | 0.56 | 0.57 |
+| nfet 0.5/20, 4 in series (first landing) | 40 | | | 1.10 | |
+| nfet 1/20, 8 in series (built) | 160 | | | 0.57 | |
+| pfet 1.5/20, 3 in series (first landing) | 90 | | | 1.39 | |
+| pfet 2/20, 6 in series (built) | 240 | | | 0.73 | |
 
-The single devices agree with the hand figure within 1.3 %, which confirms the constants and the gm/I reading. The stacks read 4 to 27 % above it, because the units of a stack do not weigh equally in its current, so the budget takes the 1,000-sample figures for stacks. The 30-sample column scatters as expected (the pfet 10/2 reads 32 % high).
+The last four rows come from a second set of scratch decks with the same header and method (a diode fed 30 nA and one copy with its drain at the diode's voltage, setseed 1001 to 2000 before each reset, 1,000 samples each); the PMOS pair sits on a 2.5 V rail. The single devices agree with the hand figure within 1.3 %, which confirms the constants and the gm/I reading. The stacks read 4 to 27 % above it, because the units of a stack do not weigh equally in its current, so the budget takes the 1,000-sample figures for stacks. The 30-sample column scatters as expected (the pfet 10/2 reads 32 % high).
 
 ### Budget
 
-The table is for tt, equal inputs and the sizes proposed below. A loop's sigma is 28 % over the square root of one loop device's gate area in um², and a copy's sigma is its 1,000-sample pair figure over √2.
+The table is for tt and the sizes built. A loop's sigma is 28 %·um over the square root of its device's gate area, summed over the four devices as 14 %·um each in quadrature (equal devices give 28 % over the square root of one device's area), and a copy's sigma is its 1,000-sample pair figure over √2. The skewed column is x = (5, 100, 100) nA, with the reciprocal weights 0.91, 0.045 and 0.045.
 
-| Term | Enters H | Device assumed | Gate area um² | Sigma of one % | Contribution % |
+| Term | Device built | Gate area um² | Sigma of one % | Equal inputs, contribution % | Skewed point, contribution % |
 |---|---|---|---|---|---|
-| fourth loop (M1 to M4 of translinear_divider_final) | fully | 8 fingers of 19.5/1.8 per loop device | 281 per device | 1.67 | 1.67 |
-| reciprocal loops, three | one third each | 4 fingers of 19.5/1.8, the core as built | 140 per device | 2.36 | 1.36 |
-| PMOS copy into in1 of the fourth divider | fully | pfet 1/20, 4 in series | 80 | 0.72 | 0.72 |
-| NMOS units into in2 of the fourth divider, three | as their mean | nfet 1/20, 3 in series | 60 each | 0.93 | 0.53 |
-| PMOS copies into in1 of the reciprocal dividers, three | one third each | pfet 1/20, 4 in series | 80 each | 0.72 | 0.42 |
-| NMOS copies out of in2 of the reciprocal dividers, three | one third each | nfet 1/20, 3 in series | 60 each | 0.93 | 0.53 |
-| references and the feed of the PMOS diode | cancel | the same stacks | 80 or 60 | | 0 |
-| current factor | not in the kit | | | 0 | 0 |
-| loops together | | | | | 2.16 |
-| copies together | | | | | 1.13 |
-| total (root-sum-square) | | | | | 2.43 |
+| fourth loop (M1 to M4 of translinear_core_final) | 12 fingers of 19.5/1.8 per device | 421 per device | 1.36 | 1.36 | 1.36 |
+| PMOS copy into in1 of the fourth divider | pfet 2/20, 6 in series | 240 | 0.51 | 0.51 | 0.51 |
+| NMOS units into in2 of the fourth divider, three | nfet 1/20, 8 in series | 160 each | 0.40 | 0.23 (their mean) | 0.23 |
+| reciprocal loops, three | 6 fingers of 19.5/1.8 per device | 211 per device | 1.93 | 1.11 (one third each) | 1.76 (0.91 of one) |
+| PMOS copies into in1 of the reciprocal dividers | pfet 2/20, 6 in series | 240 each | 0.51 | 0.29 | 0.46 |
+| NMOS copies out of in2 of the reciprocal dividers | nfet 1/20, 8 in series | 160 each | 0.40 | 0.23 | 0.36 |
+| the two reciprocal loops of weight 0.045 and their copies | | | | | 0.13 |
+| references and the feed of the PMOS diode | the same stacks | | | 0 (they cancel) | 0 |
+| total (root-sum-square) | | | | 1.88 | 2.37 |
 
-The total meets the aim with the loop constant of 28 %·um. With 29.6 %·um, which the 2.50 % of signoff's last 30 samples at 140 um² would imply (translinear_divider, Results after extraction), it is 2.54 %. With 300 um² loop devices in the fourth divider it is 2.40 %. The loops take 4.65 of the 5.92 %², so the copies are no longer the large term.
+The copies take 0.67 % together at equal inputs, against 1.30 % with the first landing's stacks (by the same 1,000-sample figures), which is the issue's aim of about 0.6 %. The PMOS stack keeps the 1.5/20 stack's W/L over twice its length, and the NMOS stack the 0.5/20 stack's W/L over twice its length, so each needs the same gate-source voltage and the current sigma halves (in strong inversion the current sigma of a stack of fixed W/L goes as one over its length). A wider PMOS unit (3/20) would have the same sigma for less voltage, but seven columns of it leave the middle of the array more than 15 um from the n-well's tap (LU.3), and Magic's check fails.
 
-Weak-inversion copies reach the same 1.13 % only with about 4,800 um² of gate. Filling the whole 1.60 %² that the loops leave under 2.5 % would still take about 3,800 um² (1,210 um² for the PMOS copy into in1 of the fourth divider, 400 um² for each other PMOS copy and 240 um² for each NMOS unit). The copies carry a fixed 30 nA, so their gate area costs no settling, only capacitance on bias nodes that are decoupled anyway.
+Before the first landing the copies had been weak-inversion devices, which need about 4,800 um² of gate for the same share; the copies carry a fixed 30 nA, so their gate area costs no settling, only capacitance on decoupled bias nodes and area (the bias array grows from 158 by 121 um to 175 by 223 um, and the filter's box from 152,093 um² to the figure in Area).
 
-### Sizes proposed in the budget
+The reciprocal loops grow from four to six units because the skewed point needs it: with four units the skewed column reads 2.67 % by the table's figures, and signoff's 30 fixed seeds read 3.35 % on the extracted filter (attempt 8 in Settling). The fourth loop keeps twelve units, since the bound in Settling shows that no size of it meets the settling row at this current.
 
-| Part | Kit device | Size | Count | Gate area um² |
-|---|---|---|---|---|
-| loop devices of the fourth divider | nfet_g5v0d10v5 | 8 fingers of 19.5/1.8 each | 4 | 1,123 |
-| PMOS copies into in1 | pfet_g5v0d10v5 | 4 units of 1/20 in series | 4 | 320 |
-| NMOS units out of in2 | nfet_g5v0d10v5 | 3 units of 1/20 in series | 6 | 360 |
-| PMOS diode | pfet_g5v0d10v5 | 4 units of 1/20 in series | 1 | 80 |
-| NMOS diode, NMOS feed of the PMOS diode | nfet_g5v0d10v5 | 3 units of 1/20 in series | 2 | 120 |
+### The mc check
 
-The reciprocal cores keep the divider's 140 um² loop devices (1,685 um² of gate for the three). The fourth divider uses the core's 19.5/1.8 finger, eight per device instead of four, and its tubs grow with them. The budget adds 1,123 um² of gate for the fourth loop and 880 um² for the copies and their references. Their drawn area, with tubs, wells and cascodes, comes with the layout. Among the stacks we ran, this is the least gate area that meets the aim. PMOS stacks of three units would give 2.55 %, so the PMOS copies keep four units.
-
-Points for the sizing:
-
-- Every copy repeats its reference's arrangement exactly. A larger copy made of the same units in another arrangement is not 1:1: two parallel stacks of eight against a diode stack of four read 2.5 % low at tt (nominal scratch run), and an error in the PMOS copy into in1 of the fourth divider enters H fully. The stack is therefore chosen once for each kind.
-- The stacks cost headroom. At 30 nA the PMOS stack needs VSG = 1.35 V at tt, 1.45 V at ss_cold and 1.25 V at ff_hot (against 0.89, 1.07 and 0.73 V for a pfet 10/2), and keeps its current within 1 % of the matched value down to 0.40 to 0.42 V of source-drain voltage. The NMOS stack needs VGS = 1.01, 1.09 and 0.93 V, and 0.28 to 0.32 V of drain-source voltage. The PMOS copy into in1 of the fourth divider feeds node b of the lifted divider, the highest of the in1 nodes, and must keep that 0.4 V plus its cascode under vq at ss_cold. The NMOS copies and their cascodes must fit under the in2 nodes at ff_hot. Both go into the operating-point table.
-- If the filter's first mc reads above 2.5 %, the cheapest steps are to lengthen the stacks of one kind together, not to enlarge the fourth loop. NMOS stacks of four units give 2.38 % (2.50 % at 29.6 %·um) for 160 um² more gate. Eight PMOS units in series then bring each PMOS copy to 0.40 % and the total to 2.28 % for 400 um² more, at 1.53 V of VSG (tt) and up to 0.52 V of source-drain voltage.
-
-### Sizes built and the mc check
-
-The schematic departs from the proposal in three places, each for a reason found in the operating points:
-
-- The fourth divider's loop devices have twelve fingers of 19.5/1.8 (421 um² each, 1.36 % by the loop constant) instead of eight, which takes the loops from 2.16 to 1.95 % and leaves the copies more room.
-- The PMOS copies and their diode are three units of 1.5/20 in series (90 um²) instead of four units of 1/20. The wider unit needs less source-drain voltage, and at the hot corners vq leaves the copy into in1 of the fourth divider only 0.32 V.
-- The NMOS copies, their reference and the three units into the fourth divider are four units of 0.5/20 in series (40 um²), which sit deeper in strong inversion than 1/20 units for less area.
-
-signoff's mc rows at tt over 30 samples read 1.91 % for 30, 5 and 100 nA (`signoff run signoff/hmean.toml`, schematic), and 2.44 % in an earlier run with three more RD segments, which drew other samples. An earlier draft with weak-inversion copies (PMOS 2/4, NMOS 1.2/10) read 9.8 %, which is what the copy terms above predict for 8 and 12 um² devices.
+signoff's mc rows at tt over 30 fixed seeds read 1.81 % at 30, 5 and 100 nA and 2.53 % at the skewed point on the extracted filter (`signoff run signoff/hmean.toml`). The 200 fresh seeds above read 2.06 % and 2.58 %, 9 % above the table's 1.88 % and 2.37 %; the first landing's draws read 2 to 9 % above its budget too, so the loop constant of 28 %·um or the stacks' 1,000-sample figures run a little low for this filter. Every one of those samples converged with source stepping (gminsteps=0, as How each term enters H describes) and no ngspice error (freshmc exit 0). In attempt 6 one of signoff's 30 samples did not: source stepping failed and ngspice's transient fallback settled on a non-physical state (ratio -0.14), which signoff reads as an outlier of the sample, not as a void. The bench has no guard against that, and a fresh draw at review may find such a seed.
 
 ## Operating points
 
-Schematic operating points at every corner, with x1 = x2 = x3 = 5 nA (S = 540 nA, H = 5 nA) and 100 nA, out at 1.5 V (throwaway decks with signoff's corner headers, `op` of the filter with the bench's sources). Voltages in V. The drain-source columns give the lower of the two points.
+Schematic operating points of the design built at every corner, with x1 = x2 = x3 = 5 nA (S = 540 nA, H = 5 nA) and out at 1.5 V (throwaway decks with signoff's corner headers and the dc bench's sources and tub diodes, `op` of the filter). Voltages in V.
 
-| Corner | vq | vdd - gq | vn | vl (recip.) | vr4 | vl4 | c4 at 5 nA | b4 | x pins |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 2.003 | 1.197 | 0.829 | 0.232 | 1.268 | 0.551 | 0.878 | 1.472 | 0.655 to 0.827 |
-| ss_cold | 2.498 | 0.225 | 0.942 | 0.187 | 1.308 | 0.453 | 0.998 | 1.750 | 0.806 to 0.940 |
-| ss_hot | 1.668 | 1.311 | 0.780 | 0.271 | 1.307 | 0.654 | 0.841 | 1.347 | 0.573 to 0.777 |
-| ff_cold | 2.389 | 1.020 | 0.890 | 0.187 | 1.229 | 0.433 | 0.925 | 1.625 | 0.754 to 0.888 |
-| ff_hot | 1.544 | 2.123 | 0.726 | 0.270 | 1.221 | 0.629 | 0.763 | 1.215 | 0.518 to 0.723 |
+| Corner | vq | vdd - gq | vdd - y2 | vn | vl (recip.) | vr4 | vl4 | c4 at 5 nA | b4 | vq - b1 | vq - b4 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 2.265 | 0.902 | 0.822 | 0.829 | 0.232 | 1.515 | 0.720 | 1.048 | 1.642 | 1.094 | 0.623 |
+| ss_cold | 2.329 | 0.415 | 0.348 | 0.942 | 0.187 | 1.516 | 0.596 | 1.141 | 1.893 | 0.832 | 0.437 |
+| ss_hot | 2.280 | 0.612 | 0.518 | 0.780 | 0.271 | 1.597 | 0.853 | 1.043 | 1.547 | 1.295 | 0.734 |
+| ff_cold | 2.250 | 1.176 | 1.111 | 0.890 | 0.187 | 1.429 | 0.570 | 1.062 | 1.762 | 0.857 | 0.488 |
+| ff_hot | 2.197 | 1.382 | 1.292 | 0.726 | 0.270 | 1.503 | 0.821 | 0.957 | 1.409 | 1.320 | 0.788 |
 
-| Corner | M2, M3, M4 (fourth) | MC4 (fourth) | MLF (fourth) | M2, M3, M4 (recip.) | MC4 (recip.) | vq - b1 | vq - b4 |
-|---|---|---|---|---|---|---|---|
-| tt | 0.758, 0.721, 0.593 | 0.267 | 0.475 | 0.654, 0.597, 0.490 | 0.155 | 0.787 | 0.531 |
-| ss_cold | 0.874, 0.846, 0.637 | 0.334 | 0.664 | 0.788, 0.744, 0.551 | 0.259 | 0.965 | 0.748 |
-| ss_hot | 0.702, 0.656, 0.539 | 0.205 | 0.370 | 0.597, 0.528, 0.424 | 0.146 | 0.628 | 0.321 |
-| ff_cold | 0.832, 0.803, 0.652 | 0.340 | 0.604 | 0.748, 0.704, 0.564 | 0.174 | 0.960 | 0.764 |
-| ff_hot | 0.689, 0.643, 0.554 | 0.216 | 0.310 | 0.606, 0.537, 0.431 | 0.062 | 0.612 | 0.328 |
+The headroom at ss_cold and 3.0 V is set by the quiet rail's feed and the reference y2: gq leaves MGO 0.415 V, y2 leaves MPOA 0.348 V, and vq leaves the PMOS copy into b4 0.437 V. At the hot corners vq now stays above 2.19 V, so the copy into b4 keeps 0.73 to 0.79 V, against 0.32 V with the weak-inversion diodes of the first landing, where it fell short of the 0.40 V at which the stack stays within 1 % of its matched current. The supply shift row shows the same change: 0.96 % at ss_hot in attempt 5 and 0.007 % since. The first landing's tables (vq 1.54 V, c4 0.76 V and vq - b4 0.33 V at ff_hot) are in the history of this note.
 
-The headroom at ss_cold and 3.0 V is set by the quiet rail. gq sits 0.225 V under vdd, which leaves its PMOS feed just in saturation, and vq = 2.50 V leaves the PMOS copy into b4 0.75 V. At the hot corners the same stack puts vq at 1.54 to 1.67 V, and the copy into b4 keeps only 0.32 V, under the 0.40 V at which the budget's PMOS stack stays within 1 % of its matched current. The reciprocal output cascodes keep 0.06 V at ff_hot with x = 5 nA and leave saturation there, while their M4 keeps 0.43 V. The error rows still hold at both points.
+The bias current at 30 nA inputs is 0.953 to 0.967 uA by the bias bench: the first landing's 0.90 uA, 60 nA more for the lift feed of three units, and a few nA in the larger replica of Xrb.
 
-The bias current at 30 nA inputs is 0.89 to 0.90 uA: 0.27 uA through the reciprocal cores (I2, I3 and the lift feed of each), 0.21 uA through the fourth divider, 0.15 uA in Xrb's feeds and the NMOS reference, 0.12 uA in Xfb, 0.15 uA on vq for the PMOS reference and copies, 0.06 uA for the gq feed and its reference, and 0.03 uA into ibias (estimated branch by branch from the design currents; the bias bench gives the total).
+## Sum headroom
+
+The reciprocal outputs sink S from node c4 through their output cascodes MC4, whose gate is vn. The headroom bench (`build/benches/hmean/headroom.sp`, from `templates/hmean/headroom.sp.j2`) takes every point of the dc grid (27 points of 5, 30 and 100 nA), reads c4 - d4 and d4 - vl of each of the three reciprocal cores, and prints the least of each (mc4_vds_min_v, m4_vds_min_v). The project row sum_headroom holds mc4_vds_min_v to 0.2 V at every corner. If a node of the bench is missing from the netlist, fewer than 81 readings are taken and both figures read -1 V, which fails the row; the bench's tests (`tests/test_benches.py`) check the least in both orders against resistor stand-ins, a case just past the row, and a misspelt node.
+
+The worst case is the core with x = 100 nA (rk = 9 nA, so MC4's gate-source voltage is least and d4 highest) while the other two inputs are 5 nA (S = 369 nA, so c4 is lowest). Three changes give MC4 its room, all three needed at ff_hot:
+
+| Design, schematic, ff_hot | c4 at x = (100, 5, 5) nA | c4 - d4 of the x = 100 core | d4 - vl of an x = 5 core | vq - b4 |
+|---|---|---|---|---|
+| first landing (one 1/0.9 native, gate vn) | 0.76 | 0.013 | 0.43 | 0.33 |
+| MC4 as five 0.7/0.9 natives in series (attempt 5) | 0.817 | 0.066 | 0.34 | 0.275 |
+| and vq on strong-inversion diodes | 0.819 | 0.069 | 0.35 | 0.92 |
+| and vr4 lifted (MA of three units, MBD of two, MF of eight): built | 0.983 | 0.225 | 0.35 | 0.79 |
+
+The stack alone gains little at the worst point, because at 9 nA the five natives are still in weak inversion, where their gate-source voltage is only 0.03 V above that of one native at ff_hot (the stack gains 0.13 V at 180 nA). Lifting c4 needs vq to rise with it, since b4 rises by the same amount and the PMOS copy into b4 must keep its 0.4 V. The quiet rail's new diodes and the taller reference do both. M4 of the x = 5 cores keeps 0.31 V or more at every corner (m4_vds_min_v).
+
+What saturation takes for this stack was measured in scratch decks with the kit's models: a stack with its gate and source held, the drain swept down from 0.5 V over the source, against a copy at 2 V of drain. Its current falls 1 % below the line through its values from 0.3 to 0.5 V at 0.20 to 0.23 V of drain-source voltage (9 and 180 nA, ss_cold, ss_hot and ff_hot), and it carries 8 to 12 % less current at 0.5 V than at 1.4 V, the channel-length modulation of 0.9 um natives. The row's 0.2 V is therefore at the knee by that measure, and the bench reads 0.228 V at worst (ff_hot; 0.297 to 0.399 V at the other corners), with M4 below keeping 0.318 V or more after extraction (`signoff run signoff/hmean.toml`). The current of the cascode is set by M4 below it, so what the margin protects is M4's drain voltage, which moves by the stack's output conductance, not the current itself; the error rows hold at the same points.
 
 ## Layout
 
@@ -169,14 +158,14 @@ The layout is built from source by one recipe for each Magic cell, and every siz
 
 | Instance | Cell | Recipe | Size um |
 |---|---|---|---|
-| xa | bias_array | `cells/bias_array.py` | 158.2 by 121.4 |
-| xrb | translinear_bias3 | `cells/translinear_bias3.py` | 105.6 by 94.3 |
-| xr1, xr2, xr3 | translinear_core_rail | `cells/translinear_core_rail.py`, the divider's core recipe on the reciprocal core's schematic | 137.4 by 80.1 |
-| xf | translinear_divider_final | `cells/translinear_divider_final.py`, which places the next two | 367.8 by 93.3 |
-| xf.xcore | translinear_core_final | `cells/translinear_core_final.py`, the core's recipe on the fourth divider's schematic | 198.3 by 80.1 |
-| xf.xbias | translinear_bias_final | `cells/translinear_bias_final.py` | 166.5 by 85.5 |
+| xa | bias_array | `cells/bias_array.py` | 175.2 by 222.8 |
+| xrb | translinear_bias3 | `cells/translinear_bias3.py` | 109.8 by 94.3 |
+| xr1, xr2, xr3 | translinear_core_rail | `cells/translinear_core_rail.py`, the divider's core recipe on the reciprocal core's schematic, with its own cascode column | 151.0 by 90.8 |
+| xf | translinear_divider_final | `cells/translinear_divider_final.py`, which places the next two | 379.1 by 93.3 |
+| xf.xcore | translinear_core_final | `cells/translinear_core_final.py`, the core's recipe on the fourth divider's schematic | 198.6 by 80.1 |
+| xf.xbias | translinear_bias_final | `cells/translinear_bias_final.py` | 177.5 by 85.5 |
 
-The three reciprocal dividers are three instances of one cell. All four cores are drawn by the divider's core recipe (the fourth with twelve fingers in each loop tub), so a change to the core's drawing reaches all four cores and the divider at once, while a change to the fourth divider's schematic reaches that cell alone. Node c4 joins the outputs of xr1 to xr3 and in3 of xf, so those four cells stand side by side and c4 runs in one met2 jog above them, away from every vdd and vq wire. vq never leaves the bias array.
+The three reciprocal dividers are three instances of one cell. All four cores are drawn by the divider's core recipe (the reciprocal cores with six fingers in each loop tub, the fourth with twelve), so a change to the core's drawing reaches all four cores and the divider at once, while a change to the fourth divider's schematic reaches that cell alone. The recipe draws every loop tub of a core with the outline of its largest device: a device with fewer fingers fills its strip with dummies at both ends, so the 2 x 2 centroid of the loop holds for unequal devices too (attempt 5 in Settling). A difference in finger count must be even, and the recipe refuses an odd one. The reciprocal core's cascode column holds the five natives of MC4 split round MC2 (MC4A to MC4C above it, MC4D and MC4E below), because a stub of the stack at the height of the loop's d4 stub ran into it, and in one order Magic found two met2 spacings of 0.085 um beside the d2 stub. Node c4 joins the outputs of xr1 to xr3 and in3 of xf, so those four cells stand side by side and c4 runs in one met2 jog above them, away from every vdd and vq wire. vq never leaves the bias array.
 
 ### Bias array
 
@@ -184,10 +173,10 @@ The Ir copies are series stacks of identical units (four 0.5/20 NMOS units, thre
 
 | Array | Stacks | Rows by columns, dummies included | Box um |
 |---|---|---|---|
-| NCOPY | MNR (reference, centre column), MN1, MN2, MN3, MN4A, MN4B, MN4C | 4 by 9 | 18.7 by 106.2 |
-| PCOPY | MQD (reference, centre column), MQO1 to MQO4, in one n-well on vq | 3 by 7 | 23.7 by 77.9 |
+| NCOPY | MNR (reference, centre column), MN1, MN2, MN3, MN4A, MN4B, MN4C | 8 by 9 | 23.2 by 207.6 |
+| PCOPY | MQD (reference, centre column), MQO1 to MQO4, in one n-well on vq | 6 by 7 | 27.2 by 150.3 |
 
-The rest of the array is drawn in columns as in the divider: NCOPY alone, the diode stack MG1 to MG3 with the followers MQ and MQC and the sinks MNG and MNQ, the gq feed mirror on vdd, CQ in a column of its own, and CQD on vq beside PCOPY. A 20 um MOS capacitor unit keeps its far edge within 15 um of a p+ tap (LU.2) only with no other device between it and the ring, so CQ stands alone and CY of the fourth divider sits in its narrowest column. The NMOS stack array has no taps of its own either, so the column refuses one whose middle lies 15 um or more from its p+ ring (LU.2): Magic's check passes at 26.7 um of array width (11 stacks of 0.5 um) and fails at 30.7 um (13 stacks), and NCOPY is 18.7 um wide.
+The rest of the array is drawn in columns as in the divider: NCOPY alone, the diode stack MG1, MG1B, MG2 and MG2B with the followers MQ and MQC and the sinks MNG and MNQ, the gq feed mirror on vdd, CQ in a column of its own, and CQD on vq beside PCOPY. A 20 um MOS capacitor unit keeps its far edge within 15 um of a p+ tap (LU.2) only with no other device between it and the ring, so CQ stands alone and CY of the fourth divider sits in its narrowest column. The NMOS stack array has no taps of its own either, so the column refuses one whose middle lies 15 um or more from its p+ ring (LU.2): Magic's check passes at 26.7 um of array width (11 stacks of 0.5 um) and fails at 30.7 um (13 stacks), and NCOPY is 23.2 um wide. PCOPY has the same limit against its n-well tap (LU.3): seven columns of 3 um units failed it, and the built 2 um units pass.
 
 ### Supply rejection in the layout
 
@@ -199,7 +188,7 @@ The rest of the array is drawn in columns as in the divider: NCOPY alone, the di
 
 ### Tubs
 
-The recipe writes each tub's deep n-well area and perimeter to build/tubs/harmonic_mean3.txt, which the dc-type benches read for the junction diodes. It replaces the estimates of the schematic stage. The reciprocal tubs are the divider's (442.02 um², 85.58 um). The fourth divider's loop tubs are 34.15 by 25.36 um (866.04 um², 119.02 um), 35 % smaller than the estimate from gate area, because the ring and the strip ends do not grow with the finger count. Its replica tub on vr is 654.03 um².
+The recipe writes each tub's deep n-well area and perimeter to build/tubs/harmonic_mean3.txt, which the dc-type benches read for the junction diodes. It replaces the estimates of the schematic stage. The reciprocal tubs hold six fingers (548.03 um², 93.94 um). The fourth divider's loop tubs are 34.15 by 25.36 um (866.04 um², 119.02 um), 35 % smaller than the estimate from gate area, because the ring and the strip ends do not grow with the finger count. Its replica tub on vr is 654.03 um².
 
 ### Checks
 
@@ -208,11 +197,11 @@ The recipe writes each tub's deep n-well area and perimeter to build/tubs/harmon
 | Magic full rules and the kit's KLayout deck | no error | `signoff run signoff/hmean.toml` |
 | LVS (Magic extraction, netgen) | match | same run |
 | ring check | 28 transistor groups, every one inside its rings | `make ringcheck-hmean` |
-| bounding box of harmonic_mean3 | 1,058.8 by 143.6 um, 152,093 um² | `signoff run signoff/hmean.toml` |
+| bounding box of harmonic_mean3 | 1,132.1 by 245.0 um, 277,370 um² | `signoff run signoff/hmean.toml` |
 
 ### Area
 
-The area is 6.1 times the 25,000 um² stretch row, and the row stays open in signoff/pending. The cells themselves take 96,504 um². The rest is the row's uneven height (the bias array is 121 um tall, the cores 80 um), the met2 jogs above the cells (about 23 um of height along the whole row) and the gaps between cells. Each periphery column pays about 13 um of width for its met3 channel and its own double guard ring, and every loop pays the deep n-well spacings.
+The area is 11.1 times the 25,000 um² stretch row, and the row stays open in signoff/pending (the floorplan in two dimensions is the next issue). The rest of this paragraph describes the first landing, where the cells themselves took 96,504 um². The rest is the row's uneven height (the bias array was 121 um tall, the cores 80 um), the met2 jogs above the cells (about 23 um of height along the whole row) and the gaps between cells. Each periphery column pays about 13 um of width for its met3 channel and its own double guard ring, and every loop pays the deep n-well spacings.
 
 | Attempt | Arrangement | Area um² |
 |---|---|---|
@@ -221,22 +210,23 @@ The area is 6.1 times the 25,000 um² stretch row, and the row stays open in sig
 | 3 | the cascode rails, the kick and CY added, one CQ unit, CY in the narrowest column of translinear_bias_final (in a 41 um wide column it failed LU.2) | 159,209 |
 | 4 | a third CP and a second CPC unit in both PMOS feeds | 161,538 |
 | 5 | MNG and MNQ moved from under NCOPY to the diode-stack column, so that the bias array, the tallest cell, loses 9 um | 152,090 |
+| 6 | the sizes of the fourth divider's speed work (attempt 9 in Settling): copy stacks twice as long, so the bias array is 223 um tall; six-unit reciprocal loops; the MC4 stacks in the cascode column | 277,370 |
 
 Stacking the cells in two rows (xa, xrb, xr1, xr2 over xr3, xf) would bring the box to about 135,000 um² by our estimate from the cell sizes (553 um wide, 245 um tall with the jogs), and packing all cores inside one double guard ring, as the plan suggests, would save the per-column rings and channels. Neither is built, and neither comes near 25,000 um².
 
 ## Results after extraction
 
-From `signoff run signoff/hmean.toml` on the layout of the commit that moves MNG and MNQ beside the diode stack (the run of this landing). Settling is the worst of the four edges.
+From `signoff run signoff/hmean.toml` on the layout of the design built (attempt 9 in Settling, the run of this landing). Settling is the worst of the four edges, and mc4_vds_min_v is the headroom bench's figure.
 
-| Corner | error_pct | ripple_pct | vq ripple mV | cb ripple mV | settle_us | shift_pct | idd_ua | vx_min_v | vout_min_v | ibias_v_max | startup_us |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | -0.76 to +1.09 | 0.63 | 6.76 | 0.48 | 19.33 | 0.001 | 0.902 | 0.655 | 1.013 | 1.37 | 149.2 |
-| ss_cold | -0.80 to +0.92 | 0.96 | 9.65 | 0.53 | 19.47 | 0.001 | 0.894 | 0.806 | 0.941 | 1.80 | 159.9 |
-| ss_hot | -1.71 to +1.45 | 0.61 | 6.99 | 0.51 | 18.45 | 0.129 | 0.897 | 0.572 | 1.081 | 1.18 | 162.5 |
-| ff_cold | -0.77 to +0.97 | 0.85 | 6.53 | 0.48 | 16.86 | 0.001 | 0.903 | 0.754 | 0.941 | 1.63 | 141.0 |
-| ff_hot | -1.50 to +1.73 | 0.60 | 6.11 | 0.51 | 19.56 | 0.121 | 0.904 | 0.518 | 1.078 | 1.06 | 144.0 |
+| Corner | error_pct | ripple_pct | vq ripple mV | cb ripple mV | settle_us | shift_pct | idd_ua | vx_min_v | vout_min_v | ibias_v_max | startup_us | mc4_vds_min_v |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | -0.37 to +1.93 | 0.31 | 6.60 | 0.50 | 18.44 | 0.002 | 0.963 | 0.632 | 1.209 | 1.34 | 192.3 | 0.312 |
+| ss_cold | -0.45 to +1.68 | 0.40 | 7.70 | 0.52 | 15.85 | 0.005 | 0.953 | 0.788 | 1.113 | 1.78 | 203.0 | 0.399 |
+| ss_hot | -0.64 to +3.41 | 1.34 | 7.68 | 0.55 | 17.30 | 0.007 | 0.960 | 0.546 | 1.306 | 1.15 | 211.8 | 0.335 |
+| ff_cold | -0.46 to +1.67 | 0.26 | 5.77 | 0.48 | 16.59 | 0.003 | 0.963 | 0.736 | 1.105 | 1.61 | 177.1 | 0.297 |
+| ff_hot | -0.66 to +3.38 | 0.90 | 6.05 | 0.54 | 18.24 | 0.001 | 0.967 | 0.491 | 1.294 | 1.03 | 188.3 | 0.228 |
 
-The mismatch rows read 2.47, 2.47 and 2.48 % at 30, 5 and 100 nA over signoff's 30 samples at tt (2.51 % and 2.41 % in the two runs before, which drew other samples, and 1.91 % on the schematic), and the lowest tub node sits at 0.187 V (ss_cold). Every row is met but settling, which misses at every corner and every edge but two (9.86 and 10.01 us, x1 alone at ss_hot and ff_hot), 9.9 to 19.6 us against 10 us, and stays in signoff/pending. The extracted netlist carries the tub and wiring capacitance that the schematic lacks, as review U2 foresaw, and the slow edge is a step of all three inputs.
+The mismatch rows read 1.81, 1.81 and 1.81 % at 30, 5 and 100 nA and 2.53 % at x = (5, 100, 100) nA over signoff's 30 samples at tt, and the lowest tub node sits at 0.187 V (ss_cold). Every row is met but settling, 10.7 to 18.4 us against 10 us, which stays in signoff/pending. The first landing read 2.47, 2.47, 2.48 and 2.68 % on the same seeds, 9.9 to 19.6 us of settling, -1.71 to +1.73 % of error, 0.60 to 0.96 % of ripple, 0.90 uA of bias and 141 to 163 us of start-up. The error grew at the hot corners with x = 5 nA, where the loops carry 180 to 540 nA and the copy into b4 no longer sits in triode: at ff_hot that copy read 3.8 % low at the first landing and had cancelled part of the loops' moderate-inversion error (schematic probes of the copies' currents). Start-up is longer because gq and y2 now charge to 2.2 to 2.6 V.
 
 The first layout, before the cascode rails and the kick, read 1.00 to 2.55 % of ripple (2.55 % at ss_cold, 2.29 % at ss_hot), 297 to 442 us of start-up and 11.0 to 19.6 us of settling on the same benches, with the mismatch rows at 2.38 %. With the rails and the kick but two CP units, it read 0.97 to 1.79 % of ripple and 134 to 159 us of start-up (Cascode rails and start-up kick), and with the third CP unit 0.68 to 1.04 % (Supply rejection after extraction).
 
@@ -286,7 +276,7 @@ Settling is the one row still missed after extraction. The slow edge is a step o
 | b4 held | 12.3, 11.2, 4.7, 4.9 |
 | vl and b4 held | 10.8, 5.1, 4.0, 4.2 |
 
-Attempts so far, each recorded with its figures:
+Attempts, each recorded with its figures. Edges are in the bench's order (all three inputs up, all down, x1 up, x1 down), worst of the five corners unless the corner is named. Attempts 5 to 9 are the issue on the fourth divider's speed; each built one is a whole `signoff run signoff/hmean.toml` of the layout drawn from that schematic, with the figures from its report.
 
 | Attempt | Change | Result |
 |---|---|---|
@@ -294,12 +284,39 @@ Attempts so far, each recorded with its figures:
 | 2 | lift feed of the fourth divider doubled or tripled (schematic, two corners) | 10.2 to 10.6 us when tripled, for about 60 nA more bias |
 | 3 | eight units per loop device in the fourth divider, CG removed, RD five segments, lift feed three units (built and extracted) | 9.0 (tt), 10.1 (ss_cold), 9.3 (ss_hot), 7.9 (ff_cold), 11.1 us (ff_hot), with bias 0.964 uA and error -1.46 to +2.69 % at the corners run, loop sigma up from about 1.36 to 1.67 % by the budget, and the lift loop left without compensation |
 | 4 | in the fourth divider M1 and M4 of four units (M4 19.6 um wide) and M2 and M3 of eight, RD five segments, lift feed three units, CG six units (built, extracted, whole run in a scratch copy) | settling met at every corner, worst 9.41 us at ss_cold, but mismatch 2.76 % against 3 %, ripple 1.69 % at ff_cold, error -2.49 % at ss_hot, bias 0.964 uA, and the loop tubs of unequal width break the centroid rule by the width difference (8.4 um); without CG it rang, and with four CG units the ripple missed |
+| 5 | attempt 4's loop, with M1 and M4 filling tubs of the eight-unit outline with dummies (the 2 x 2 centroid holds); the copies as six 2/20 PMOS and eight 1/20 NMOS units; MC4 of the reciprocal cores as five natives in series (built, extracted) | edges tt 8.4, 6.4, 5.4, 5.6; ss_cold 9.2, 9.5, 7.9, 6.1; ss_hot 8.1, 8.1, 6.4, 6.8; ff_cold 7.2, 9.3, 6.1, 5.9; ff_hot 8.4, 8.4, 6.8, 7.2 us: within 10 us everywhere, within 9 us but for ss_cold and ff_cold. Mismatch 2.61, 2.62, 2.62 % and 3.22 % at the skewed point (missed); error -5.22 % at ss_hot (missed: the PMOS copy into b4 has 0.275 V at the hot corners); supply shift 0.96 %; ripple 0.60 to 1.58 %; bias 0.953 to 0.964 uA; MC4 0.068 V at ff_hot |
+| 6 | attempt 5 with the reciprocal loops of six units (for the skewed point), the quiet rail's diodes in strong inversion (vq 2.2 V at the hot corners), vr4 lifted by MA and MBD of two units each and MLF of eight (built, extracted) | edges tt 15.6, 11.9, 10.1, 10.2; ss_cold 12.9, 12.8, 8.2, 8.1; ss_hot 13.8, 13.4, 11.0, 7.7; ff_cold 13.4, 13.1, 8.6, 8.8; ff_hot 14.7, 14.3, 11.7, 11.9 us. Skewed point 2.42 %; the three equal-input rows void, because one sample (seed 3) found a non-physical operating point (ratio -0.14) after source stepping failed and ngspice fell back to a transient; error -0.73 to +4.80 %; supply shift 0.007 %; ripple 0.50 to 1.20 %; bias 0.953 to 0.967 uA; MC4 0.226 V |
+| 7 | feed-forward of the c4 kick into b4 (lever 4): capacitors into b4 from each x pin, from d4 of the fourth divider, from d3 of each reciprocal core (which moves against c4 about 1 us ahead of it), and from the x pins through an RC low-pass, swept from 0.05 to 2 pF (ideal capacitors added to copies of signoff's extracted step decks of the first landing, 119 runs, not built) | best 0.9 pF from each reciprocal d3: worst edge 11.4 (tt), 8.7 (ss_cold), 14.1 (ss_hot), 8.8 (ff_cold), 14.4 us (ff_hot) against 19.6 us untouched; with 1 pF more from each d3 into the lift, 13.5 us at worst; as a kit MIM capacitor, whose corner moves against the circuit's need, 17.6 us. The useful window is narrow (0.75 to 0.8 pF at ff_hot, 0.9 to 1 pF at ss_cold), a single-input edge wants about 25 % less than a step of all three, and once b4 stops moving the pole of c4 itself sets the time, so the lever is not built |
+| 8 | the first landing's twelve-unit fourth loop with attempt 5's copies, damping, CG and lift feed; the quiet rail as in 6; vr4 lifted by MA of three units, MBD of two and MF of eight; reciprocal loops of four units (built, extracted) | edges tt 15.7, 15.1, 8.3, 8.4; ss_cold 12.5, 12.1, 10.4, 10.1; ss_hot 12.4, 16.5, 9.4, 9.4; ff_cold 13.6, 12.8, 10.8, 10.7; ff_hot 17.8, 17.3, 9.6, 9.7 us. Mismatch 2.75, 2.75, 2.76 % and 3.35 % at the skewed point (missed); error -0.71 to +2.78 %; ripple 0.30 to 1.36 %; bias 0.953 to 0.968 uA; MC4 0.228 V |
+| 9 | attempt 8 with the reciprocal loops of six units: the design built (built, extracted) | edges tt 15.6, 18.4, 12.9, 13.5; ss_cold 12.0, 15.8, 10.7, 11.1; ss_hot 17.3, 16.9, 14.0, 14.8; ff_cold 13.1, 16.6, 11.2, 11.6; ff_hot 18.2, 17.7, 14.8, 15.6 us (10.7 to 18.4 us). Mismatch 1.81, 1.81, 1.81 % and 2.53 % at the skewed point; error -0.66 to +3.41 %; ripple 0.26 to 1.34 %; supply shift 0.007 %; bias 0.953 to 0.967 uA; MC4 0.228 V; start-up 177 to 212 us |
 
-Removing CG was the largest single gain for the loop (MLS as 0.5/10 or two parallel units did the same), but it leaves the lift loop ringing and the ripple missing. Damping alone cannot close the gap, because the best RD and CD differ between the cold and the hot corners. A capacitance from each x pin to b4 helped at ss_cold and hurt at ff_hot, because x moves within about 0.3 us while c4 lags. Attempt 4 meets the row on the fixed seeds, and we keep it out of the schematic, because a fresh 30-sample draw would read above 3 % about one time in four at its 2.76 % (chi-square with 29 degrees of freedom, 0.23), its settling margin of 0.59 us is smaller than the 3 us that RD's temperature coefficient added to the cold edges at the crossings, and the unequal loop tubs break the loop's centroid rule. The row stays open. A larger in1 current for the fourth divider, which the bias row limits, and loop tubs padded to equal width are the levers still to try.
+Attempt 5 shows that the row can be met at the five corners with a fourth loop whose M3 and M4 carry a third of the gate of the first landing, and attempt 6 shows that the reciprocal loops must grow to hold the skewed point; together they do not meet the row (attempt 6 is slower than 5 by about 6 us, because S itself now settles more slowly). The design built keeps the twelve-unit fourth loop, which holds every mismatch row with margin, and leaves settling open with the figures of attempt 9. Attempt 8 to 9 shows the price of the six-unit reciprocal loops: the steps of x1 alone, which the reciprocal loop sets, went from 8.3 to 10.8 us to 10.7 to 15.6 us.
+
+### The bound
+
+A loop device of gate area A at current I settles with A·nUT/I and matches with 1/sqrt(A), so t·sigma² is fixed by the current. We measured the parts of the c4 pole on copies of signoff's extracted step decks of the first landing (tt, ss_cold and ff_hot, all inputs at 30 nA and at 60 nA, so S = 90 and 45 nA): every other net held by a large capacitor, a 1 A ac current into the node from 1 kHz to 1 MHz, C from the imaginary part of the admittance (flat within 1e-3 over the range), the split from the operating-point capacitances and the extracted capacitors, and gm/I from a ±0.5 % current step (it agrees with the op's gm/id within 0.2 %).
+
+| Corner, S = 45 nA | C(c4) fF | loop gates (M3, M4) fF | rest fF | nUT mV (M3) | τ = C·nUT/S us | 4.6 τ us |
+|---|---|---|---|---|---|---|
+| tt | 1717 | 1418 (578, 840) | 299 | 57.4 | 2.21 | 10.2 |
+| ss_cold | 1845 | 1544 (614, 930) | 301 | 44.6 | 1.87 | 8.6 |
+| ff_hot | 1635 | 1340 (560, 780) | 295 | 68.3 | 2.50 | 11.5 |
+
+The rest is the tub of M3 (104 fF, Magic's deep n-well capacitance, within 31 fF of the kit's junction diode at the op voltage), the c4 jog (162 fF, most of it to b4, vl, d4 and d3 of the fourth divider and to a reciprocal lift feed) and the junctions of the reciprocal output cascodes. With the loop-gate part k_g·A for a device of A um² (k_g = 3.18 fF/um² at ff_hot, 3.37 at tt, 3.67 at ss_cold, M3 and M4 together) and the rest C_fixed, the c4 pole alone needs
+
+t = 4.6·(k_g·A + C_fixed)·nUT/S ≤ 9 us, and σ4 = 28 %·um/sqrt(A),
+
+so t·σ4² = 4.6·nUT·28²·(k_g + C_fixed/A)/S. At ff_hot that is 17.5 us·%² + 1,621 us·%²·um²/A, and the largest A is 310 um² (8.8 units of 19.5/1.8), so σ4 ≥ 1.59 %. The bound is necessary, not sufficient: the b4 loop and the lift come on top of it. With the copies and reciprocal loops built now (Budget), a fourth loop at that bound gives 2.0 % at equal inputs and 2.5 % at the skewed point; with four-unit reciprocal loops the skewed point is 2.8 % by the table and read 3.22 % on signoff's 30 fixed seeds (attempt 5). More current in the fourth divider moves the bound as 1/k: raising S and in2 by k costs (k - 1)·180 nA at 30 nA inputs, and the bias row, at 0.968 uA now, leaves 32 nA, so k ≤ 1.18; at k = 1.2, just past it, the bound gives 391 um² and 1.42 %.
+
+So at this current the five-corner row and the skewed mismatch row can be met together only by a fourth loop near the bound together with reciprocal loops of six units, and attempt 6 shows that the larger reciprocal loops add several us of their own. Together with attempts 5 to 9 this is the analysis the issue asks for: the settling row is out of reach within the bias row with this architecture, and it stays in signoff/pending with its best figure, that of attempt 5 (9.47 us at ss_cold, every edge within 10 us) for a design that misses the skewed mismatch row, and 18.4 us (tt, all three inputs falling) for the design built, against 19.6 us at the first landing.
+
+### RD's temperature coefficient
+
+RD is xhigh_po, which ngspice holds flat over temperature. The crossing run with RD scaled by the kit's coefficients is in Crossings outside CI for the design built: its worst edge is 15.5 to 18.6 us over the 18 cases, and scaling RD moves an edge by at most 2.3 us (the fall of x1 alone at ss_cold). RD was not changed to res_high_po: the row is out of reach for reasons that RD does not touch (the c4 pole, The bound), and the crossing run covers the coefficient.
 
 ## Crossings outside CI
 
-The dc and step benches were run once on the extracted layout with the third CP unit (area attempt 4) at the crossings that the five corners leave out, with `python -m zamtranslinear.crossings --block hmean dc` and `python -m zamtranslinear.crossings --block hmean step` after the whole `signoff run signoff/hmean.toml` of commit af5074c. As for the divider (translinear_divider, Crossings outside CI), the script takes signoff's own corner decks and extracted netlist, changes their vdd and passive lines and reruns ngspice with signoff's start-up settings. At the five corners its figures match signoff's to every printed digit. The extracted netlist is flat, so the script names the inner tub nodes as signoff's decks do (xr1_vl for xr1.vl), and it stops if its tub diodes differ from those of signoff's deck. An earlier version left the inner tub diodes on floating nodes, which moved the divider's figures by less than the printed precision and the filter's tub_min_v to 0 V.
+The dc bench was run once on the extracted layout of the first landing with the third CP unit (area attempt 4) at the crossings that the five corners leave out, with `python -m zamtranslinear.crossings --block hmean dc` after the whole `signoff run signoff/hmean.toml` of commit af5074c. As for the divider (translinear_divider, Crossings outside CI), the script takes signoff's own corner decks and extracted netlist, changes their vdd and passive lines and reruns ngspice with signoff's start-up settings. At the five corners its figures match signoff's to every printed digit. The extracted netlist is flat, so the script names the inner tub nodes as signoff's decks do (xr1_vl for xr1.vl), and it stops if its tub diodes differ from those of signoff's deck. An earlier version left the inner tub diodes on floating nodes, which moved the divider's figures by less than the printed precision and the filter's tub_min_v to 0 V.
 
 The dc bench at 30/30/30 nA:
 
@@ -321,30 +338,30 @@ The dc bench at 30/30/30 nA:
 
 Every dc row holds at this point at every crossing. The passives do not move it, because RD carries no current and CD is open at dc, and vdd moves it only at 85 C (by up to 0.13 %).
 
-The step run repeats each case with the l of every RD segment scaled by its temperature coefficients, as in the divider's note. The scaling reaches all 42 RD segments of the extracted netlist (twelve in each reciprocal core, six in the fourth divider), and the script stops if the count differs from the schematic's.
+The step run repeats each case with the l of every RD segment scaled by its temperature coefficients, as in the divider's note. It was run on the design built (attempt 9 in Settling) after its whole `signoff run signoff/hmean.toml`, with `python -m zamtranslinear.crossings --block hmean step`; the dc run above is of the first landing and was not repeated. The scaling reaches all 41 RD segments of the extracted netlist (twelve in each reciprocal core, five in the fourth divider), and the script stops if the count differs from the schematic's.
 
 | Crossing | Process | vdd V | Temp C | Res, cap | RD factor | X1 X2 X3 rise us | X1 X2 X3 fall us | X1 rise us | X1 fall us | Worst us | At most 10 us |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | tt | 3.3 | 27 | nom, nom | 1.0000 | 16.78 | 19.36 | 13.16 | 13.19 | 19.36 | no |
-| tt_rd_tc | tt | 3.3 | 27 | nom, nom | 0.9951 | 16.80 | 19.37 | 13.18 | 13.20 | 19.37 | no |
-| ss_cold | ss | 3.0 | -40 | high, high | 1.0000 | 13.22 | 19.47 | 11.17 | 11.10 | 19.47 | no |
-| ss_cold_rd_tc | ss | 3.0 | -40 | high, high | 1.1817 | 12.55 | 19.83 | 10.91 | 14.31 | 19.83 | no |
-| ss_hot | ss | 3.0 | 85 | high, high | 1.0000 | 18.47 | 16.89 | 9.85 | 14.45 | 18.47 | no |
-| ss_hot_rd_tc | ss | 3.0 | 85 | high, high | 0.8525 | 19.44 | 17.39 | 14.28 | 14.90 | 19.44 | no |
-| ff_cold | ff | 3.6 | -40 | low, low | 1.0000 | 14.07 | 16.87 | 11.50 | 11.36 | 16.87 | no |
-| ff_cold_rd_tc | ff | 3.6 | -40 | low, low | 1.1622 | 13.52 | 16.53 | 11.22 | 11.09 | 16.53 | no |
-| ff_hot | ff | 3.6 | 85 | low, low | 1.0000 | 19.56 | 17.67 | 10.00 | 14.77 | 19.56 | no |
-| ff_hot_rd_tc | ff | 3.6 | 85 | low, low | 0.8705 | 20.02 | 17.98 | 14.65 | 15.14 | 20.02 | no |
-| ss_cold_rc_low | ss | 3.0 | -40 | low, low | 1.0000 | 14.34 | 17.27 | 11.75 | 11.61 | 17.27 | no |
-| ss_cold_rc_low_rd_tc | ss | 3.0 | -40 | low, low | 1.1622 | 13.83 | 16.91 | 11.46 | 11.35 | 16.91 | no |
-| ss_hot_rc_low | ss | 3.0 | 85 | low, low | 1.0000 | 20.01 | 17.76 | 14.95 | 15.27 | 20.01 | no |
-| ss_hot_rc_low_rd_tc | ss | 3.0 | 85 | low, low | 0.8705 | 20.41 | 18.06 | 15.43 | 15.59 | 20.41 | no |
-| ff_cold_rc_high | ff | 3.6 | -40 | high, high | 1.0000 | 12.87 | 16.24 | 10.95 | 10.84 | 16.24 | no |
-| ff_cold_rc_high_rd_tc | ff | 3.6 | -40 | high, high | 1.1817 | 12.23 | 19.11 | 10.72 | 10.60 | 19.11 | no |
-| ff_hot_rc_high | ff | 3.6 | 85 | high, high | 1.0000 | 17.53 | 16.73 | 9.71 | 13.77 | 17.53 | no |
-| ff_hot_rc_high_rd_tc | ff | 3.6 | 85 | high, high | 0.8525 | 18.89 | 17.27 | 9.88 | 14.32 | 18.89 | no |
+| tt | tt | 3.3 | 27 | nom, nom | 1.0000 | 15.62 | 18.44 | 12.94 | 13.54 | 18.44 | no |
+| tt_rd_tc | tt | 3.3 | 27 | nom, nom | 0.9951 | 15.64 | 18.47 | 12.95 | 13.55 | 18.47 | no |
+| ss_cold | ss | 3.0 | -40 | high, high | 1.0000 | 12.03 | 15.85 | 10.66 | 11.05 | 15.85 | no |
+| ss_cold_rd_tc | ss | 3.0 | -40 | high, high | 1.1817 | 11.38 | 15.53 | 10.41 | 13.35 | 15.53 | no |
+| ss_hot | ss | 3.0 | 85 | high, high | 1.0000 | 17.30 | 16.86 | 13.96 | 14.78 | 17.30 | no |
+| ss_hot_rd_tc | ss | 3.0 | 85 | high, high | 0.8525 | 17.99 | 17.33 | 14.48 | 15.27 | 17.99 | no |
+| ff_cold | ff | 3.6 | -40 | low, low | 1.0000 | 13.14 | 16.59 | 11.19 | 11.58 | 16.59 | no |
+| ff_cold_rd_tc | ff | 3.6 | -40 | low, low | 1.1622 | 12.61 | 16.14 | 10.89 | 11.29 | 16.14 | no |
+| ff_hot | ff | 3.6 | 85 | low, low | 1.0000 | 18.24 | 17.66 | 14.78 | 15.58 | 18.24 | no |
+| ff_hot_rd_tc | ff | 3.6 | 85 | low, low | 0.8705 | 18.52 | 17.89 | 15.12 | 15.88 | 18.52 | no |
+| ss_cold_rc_low | ss | 3.0 | -40 | low, low | 1.0000 | 13.24 | 16.69 | 11.26 | 11.63 | 16.69 | no |
+| ss_cold_rc_low_rd_tc | ss | 3.0 | -40 | low, low | 1.1622 | 12.70 | 16.24 | 10.95 | 11.34 | 16.24 | no |
+| ss_hot_rc_low | ss | 3.0 | 85 | low, low | 1.0000 | 18.37 | 17.64 | 14.89 | 15.63 | 18.37 | no |
+| ss_hot_rc_low_rd_tc | ss | 3.0 | 85 | low, low | 0.8705 | 18.64 | 17.87 | 15.22 | 15.92 | 18.64 | no |
+| ff_cold_rc_high | ff | 3.6 | -40 | high, high | 1.0000 | 11.96 | 15.75 | 10.60 | 10.99 | 15.75 | no |
+| ff_cold_rc_high_rd_tc | ff | 3.6 | -40 | high, high | 1.1817 | 11.33 | 15.46 | 10.35 | 10.71 | 15.46 | no |
+| ff_hot_rc_high | ff | 3.6 | 85 | high, high | 1.0000 | 17.12 | 16.87 | 13.83 | 14.70 | 17.12 | no |
+| ff_hot_rc_high_rd_tc | ff | 3.6 | 85 | high, high | 0.8525 | 17.84 | 17.35 | 14.36 | 15.20 | 17.84 | no |
 
-Settling misses at every crossing, with the worst edge from 16.24 to 20.41 us (ss_hot with low passives and RD scaled), and stays listed under the settling row. Scaling RD slows the hot cases by 0.4 to 1.0 us and, with high passives, the cold fall of all three inputs by about 3 us.
+Settling misses at every crossing, with the worst edge from 15.46 to 18.64 us (ss_hot with low passives and RD scaled), and stays listed under the settling row. At the five corners the script's figures match signoff's to the printed digit. Scaling RD slows the hot cases by 0.3 to 0.7 us and, at ss_cold, the fall of x1 alone by 2.3 us (from 11.05 to 13.35 us); the first landing's table showed the same pattern, with 16.2 to 20.4 us at worst.
 
 The psr bench was also run at the supply crossings nearest its worst corners, on the layout before MNG and MNQ moved (area attempt 4), from signoff's extracted decks with only the vdd parameter changed (ngspice in a scratch folder with signoff's start-up settings, measured by the psr post step). ss_cold reads 0.88 % at 3.6 V (1.04 % at 3.0 V), ff_cold 1.03 % at 3.0 V (0.91 % at 3.6 V), ss_hot 0.61 % at 3.6 V and ff_hot 0.75 % at 3.0 V, all within the 2 % row.
 
@@ -410,18 +427,17 @@ The mirrors double the settling time, add 1.2 % of mismatch and a gain error of 
 
 ## Open points
 
-- Settling misses after extraction at every corner (9.9 to 19.6 us) and at every crossing (16.2 to 20.4 us). The mode and three attempts are in Settling above.
-- Ripple holds with 0.96 % at ss_cold. The largest remaining couplings are vdd to d4 and out of the fourth divider and vc beside a4 above the cells.
-- The gq feed keeps about 0.125 V at the trough of the psr bench's sine at ss_cold (review V2), and the reciprocal output cascodes leave saturation at ff_hot (U5, V6).
-- With unequal inputs the mismatch is higher and the row is not met: 3.056 % and 3.255 % over two fresh draws of 200 seeds at x = (5, 100, 100) nA after extraction (2.94 % over 200 on the schematic), against 2.22 to 2.49 % at the equal points (review U7). Signoff's 30 fixed seeds read 2.68 %. The row is plan:hmean-mismatch-skew-fresh in signoff/pending.
-- A full-range step of all inputs from 5 to 100 nA takes the output first to near zero and then to about twice its final value, settling in 15.4 us up and 31.8 us down on the schematic (review U8). The supply current rises with S to 1.23 to 1.25 uA at x = 5 nA (U9). The datasheet generator does not print either yet.
-- The bias current is 0.90 uA against 1 uA, so a faster fourth loop cannot simply take more current.
+- Settling misses after extraction (10.7 to 18.4 us over the corners and edges) and at the crossings with RD scaled (Crossings outside CI). The bound and attempts 5 to 9 in Settling show the row out of reach within the bias row with this architecture; it stays in signoff/pending with its best figure.
+- Ripple holds with 1.34 % at ss_hot. The largest remaining couplings are vdd to d4 and out of the fourth divider and vc beside a4 above the cells.
+- The mc deck's operating points rest on source stepping (gminsteps=0). In attempt 6 one of signoff's 30 samples found a non-physical state after source stepping failed; the design built has not shown one in FRESH_COUNT samples, but nothing in the bench would tell such a sample from a true outlier other than its size.
+- A full-range step of all inputs from 5 to 100 nA takes the output first to near zero and then to about twice its final value, settling in 15.4 us up and 31.8 us down on the schematic of the first landing (review U8). The supply current rises with S to about 1.25 uA at x = 5 nA (U9). The datasheet generator does not print either yet.
+- The bias current is 0.953 to 0.967 uA against 1 uA, so a faster fourth loop cannot simply take more current (Settling, The bound).
 - The reciprocal core translinear_core_rail repeats the divider's core in the schematic, so a change to one must be copied to the other.
-- The area is 6.1 times the stretch row.
+- The area is 11.1 times the stretch row (277,370 um²); the longer copy stacks made the bias array the tallest cell (223 um).
 
 ## Rules from the second review
 
 - The quiet rail's gate reference must be fed by a current that does not come from vq. Every PMOS device sits on vq and ibias goes straight into the cascode-bias replica, so nothing else can lift the follower's gate above vq, and a reference fed from vq itself can stay at 0 V after power-up. One small PMOS mirror on vdd, driven from the ibias NMOS reference, may feed the decoupled gate reference alone. The filter gets a bench that ramps vdd from 0 V with ibias present and checks that vq and the output come up. The pin voltage of ibias is checked too, because an ideal bench source hides a pin that needs 2.8 V.
 - Node c of the fourth divider carries S, and it is lowest when S is largest (x1 = x2 = x3 = 5 nA, S = 540 nA, H = 5 nA). The reciprocal outputs sink S straight into it, so their output cascodes must stay in saturation down to node c at ff_hot. Before any lift, node c sits at 0.210 V with the standalone divider's loop devices and at 0.158 V with 300 um² loop devices, at ff, 85 C and 3.6 V with in1 = 30 nA, in2 = 90 nA and in3 = 540 nA (schematic operating points, Review of the filter plan after the first landing, T3), not at the 0.36 V first estimated. The joined sources and tubs of M1 and M4 of the fourth divider are therefore lifted by vl4, which cancels in the loop, and its cascode bias comes from a replica of its own that carries vl4.
 
-The first rule is met by the gq feed and checked by the startup bench. The second is met for the fourth divider's own devices and not yet for the reciprocal output cascodes at ff_hot, which stays a row in signoff/pending.
+The first rule is met by the gq feed and checked by the startup bench. The second is met for the fourth divider's own devices and, since the sum headroom work, for the reciprocal output cascodes at every corner and every point of the dc grid (Sum headroom).

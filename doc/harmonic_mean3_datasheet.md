@@ -10,21 +10,22 @@ The run that made these tables was `signoff run signoff/hmean.toml`, and its ver
 
 | Row | Limit | Worst | Unit | Corner | Status |
 |---|---|---|---|---|---|
-| output against the harmonic mean of x1, x2, x3, inputs 5 to 100 nA | at least -5, at most 5 | 1.7347 | % | ff_hot | met |
-| Monte Carlo sigma of output over ideal, 30 nA inputs | at most 0.03 | 0.024719 |  | tt, sigma/mean of 30 samples | met |
-| Monte Carlo sigma of output over ideal, 5 nA inputs | at most 0.03 | 0.02469 |  | tt, sigma/mean of 30 samples | met |
-| Monte Carlo sigma of output over ideal, 100 nA inputs | at most 0.03 | 0.024775 |  | tt, sigma/mean of 30 samples | met |
-| Monte Carlo sigma of output over ideal, inputs 5, 100 and 100 nA | at most 0.03 | 0.026772 |  | tt, sigma/mean of 30 samples | met |
-| output ripple peak-to-peak, 100 mV amplitude at 1 MHz on vdd | at most 2 | 0.96027 | % | ss_cold | met |
-| DC output shift over vdd from 3.0 to 3.6 V | at most 1 | 0.12888 | % | ss_hot | met |
-| 1 % settling for a 30 to 60 nA step and back | at most 10 | 19.562 | us | ff_hot | missed |
-| vdd current plus bias-pin current at 30 nA inputs | at most 1 | 0.9038 | uA | ff_hot | met |
-| area | at most 25000 | 1.5209e+05 | um2 | the bounding box of harmonic_mean3 | missed (stretch) |
-| lowest x pin voltage over the dc points, which a real current sink needs | at least 0.3 | 0.51792 | V | ff_hot | met |
-| lowest output voltage within 1 % of the output current, must be at most the 1.5 V at which the benches hold out | at most 1.5 | 1.0807 | V | ss_hot | met |
-| highest ibias pin voltage over the dc points, which a user's PMOS current source from vdd must reach | at most 2.6 | 1.7957 | V | ss_cold | met |
-| time from the start of a 10 us ramp of vdd and ibias until the output stays within 1 % of its final value | at most 300 | 162.53 | us | ss_hot | met |
+| output against the harmonic mean of x1, x2, x3, inputs 5 to 100 nA | at least -5, at most 5 | 3.4147 | % | ss_hot | met |
+| Monte Carlo sigma of output over ideal, 30 nA inputs | at most 0.03 | 0.018101 |  | tt, sigma/mean of 30 samples | met |
+| Monte Carlo sigma of output over ideal, 5 nA inputs | at most 0.03 | 0.018075 |  | tt, sigma/mean of 30 samples | met |
+| Monte Carlo sigma of output over ideal, 100 nA inputs | at most 0.03 | 0.018147 |  | tt, sigma/mean of 30 samples | met |
+| Monte Carlo sigma of output over ideal, inputs 5, 100 and 100 nA | at most 0.03 | 0.025321 |  | tt, sigma/mean of 30 samples | met |
+| output ripple peak-to-peak, 100 mV amplitude at 1 MHz on vdd | at most 2 | 1.3428 | % | ss_hot | met |
+| DC output shift over vdd from 3.0 to 3.6 V | at most 1 | 0.0070222 | % | ss_hot | met |
+| 1 % settling for a 30 to 60 nA step and back | at most 10 | 18.442 | us | tt | missed |
+| vdd current plus bias-pin current at 30 nA inputs | at most 1 | 0.96746 | uA | ff_hot | met |
+| area | at most 25000 | 2.7737e+05 | um2 | the bounding box of harmonic_mean3 | missed (stretch) |
+| lowest x pin voltage over the dc points, which a real current sink needs | at least 0.3 | 0.49142 | V | ff_hot | met |
+| lowest output voltage within 1 % of the output current, must be at most the 1.5 V at which the benches hold out | at most 1.5 | 1.3057 | V | ss_hot | met |
+| highest ibias pin voltage over the dc points, which a user's PMOS current source from vdd must reach | at most 2.6 | 1.7758 | V | ss_cold | met |
+| time from the start of a 10 us ramp of vdd and ibias until the output stays within 1 % of its final value | at most 300 | 211.75 | us | ss_hot | met |
 | lowest voltage of a tub node that carries a junction diode, over the dc points | at least 0.1 | 0.18676 | V | ss_cold | met |
+| lowest drain-source voltage of the reciprocal output cascodes MC4 under node c4, over the dc points | at least 0.2 | 0.22811 | V | ff_hot | met |
 
 ## Figures by corner
 
@@ -32,29 +33,30 @@ Each line is a row of the specification by its name. Where a bench prints a figu
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| error least (%) | -0.7566 | -0.7968 | -1.708 | -0.7676 | -1.497 |
-| error greatest (%) | 1.09 | 0.9201 | 1.45 | 0.9689 | 1.735 |
-| mismatch | 0.02472 | n/a | n/a | n/a | n/a |
-| mismatch_low | 0.02469 | n/a | n/a | n/a | n/a |
-| mismatch_high | 0.02477 | n/a | n/a | n/a | n/a |
-| mismatch_skew | 0.02677 | n/a | n/a | n/a | n/a |
-| ripple (%) | 0.6341 | 0.9603 | 0.6085 | 0.8503 | 0.5953 |
-| supply_shift (%) | 0.001222 | 0.001279 | 0.1289 | 0.001394 | 0.1205 |
-| settling least (us) | 13.14 | 11.1 | 9.857 | 11.35 | 10.01 |
-| settling greatest (us) | 19.33 | 19.47 | 18.45 | 16.86 | 19.56 |
-| bias (uA) | 0.9017 | 0.8935 | 0.8971 | 0.9032 | 0.9038 |
-| x_headroom (V) | 0.6552 | 0.8061 | 0.5722 | 0.754 | 0.5179 |
-| compliance (V) | 1.013 | 0.9407 | 1.081 | 0.9411 | 1.077 |
-| ibias_pin (V) | 1.369 | 1.796 | 1.181 | 1.627 | 1.061 |
-| startup (us) | 149.2 | 159.9 | 162.5 | 141 | 144 |
+| error least (%) | -0.3746 | -0.4534 | -0.6436 | -0.4628 | -0.6572 |
+| error greatest (%) | 1.933 | 1.682 | 3.415 | 1.667 | 3.375 |
+| mismatch | 0.0181 | n/a | n/a | n/a | n/a |
+| mismatch_low | 0.01808 | n/a | n/a | n/a | n/a |
+| mismatch_high | 0.01815 | n/a | n/a | n/a | n/a |
+| mismatch_skew | 0.02532 | n/a | n/a | n/a | n/a |
+| ripple (%) | 0.3128 | 0.4023 | 1.343 | 0.2573 | 0.9001 |
+| supply_shift (%) | 0.001583 | 0.005369 | 0.007022 | 0.002919 | 0.001289 |
+| settling least (us) | 12.94 | 10.66 | 13.96 | 11.19 | 14.78 |
+| settling greatest (us) | 18.44 | 15.85 | 17.3 | 16.59 | 18.24 |
+| bias (uA) | 0.9628 | 0.9526 | 0.9597 | 0.963 | 0.9675 |
+| x_headroom (V) | 0.6323 | 0.7878 | 0.5455 | 0.7358 | 0.4914 |
+| compliance (V) | 1.209 | 1.113 | 1.306 | 1.105 | 1.294 |
+| ibias_pin (V) | 1.344 | 1.776 | 1.152 | 1.607 | 1.033 |
+| startup (us) | 192.3 | 203 | 211.8 | 177.1 | 188.3 |
 | tub_bias (V) | 0.2321 | 0.1868 | 0.271 | 0.1869 | 0.2697 |
+| sum_headroom (V) | 0.3119 | 0.3989 | 0.3349 | 0.2975 | 0.2281 |
 
 ## Area
 
-The bounding box of harmonic_mean3 is 152,093 um2. Its row asks for at most 25000 um2 and is missed (stretch).
+The bounding box of harmonic_mean3 is 277,372 um2. Its row asks for at most 25000 um2 and is missed (stretch).
 
 ## Transfer
 
-The plot shows H against x1 from 5 to 100 nA for x2 = x3 of 5, 30, 100 nA, with 30 nA into the ibias pin and the output held at 1.5 V, on the extracted netlist at tt (`signoff sim signoff/hmean.toml transfer --corner tt`). The dashed lines are the ideal harmonic mean 3/(1/x1 + 1/x2 + 1/x3), and the lower panel gives the deviation from it. Each input is drawn from its pin by a cascoded NMOS mirror, as a user's sink would be, and the generator refuses a point where a pin sits below vss or a mirror's current lies more than 0.25 % off its set current. Over its 78 points the simulated output is -0.76 % to +1.10 % from the ideal.
+The plot shows H against x1 from 5 to 100 nA for x2 = x3 of 5, 30, 100 nA, with 30 nA into the ibias pin and the output held at 1.5 V, on the extracted netlist at tt (`signoff sim signoff/hmean.toml transfer --corner tt`). The dashed lines are the ideal harmonic mean 3/(1/x1 + 1/x2 + 1/x3), and the lower panel gives the deviation from it. Each input is drawn from its pin by a cascoded NMOS mirror, as a user's sink would be, and the generator refuses a point where a pin sits below vss or a mirror's current lies more than 0.25 % off its set current. Over its 78 points the simulated output is -0.38 % to +1.94 % from the ideal.
 
 ![H against x1 at tt](harmonic_mean3_transfer.png)
