@@ -565,18 +565,22 @@ def headroom_stand_in(cores):
     return "\n".join(subckts + lines + [".ends harmonic_mean3", ""])
 
 
-def headroom_figures(tmp_path, cores, rename=None):
+def run_hmean_stand_in(tmp_path, template, stand_in, rename=None):
+    """The filter's bench from template with stand_in for the filter, run by ngspice at tt; its log."""
     context = dict(benches.values(benches.HMEAN), **benches.tub_context([]))
-    title, _, body = benches.render(benches.environment(benches.HMEAN.templates), "headroom.sp.j2",
-                                    context).partition("\n")
+    title, _, body = benches.render(benches.environment(benches.HMEAN.templates), template, context).partition("\n")
     if rename:
         body = body.replace(*rename)
-    (tmp_path / "headroom.sp").write_text(f"{title}\n.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
-                                          f".param vdd=3.3\n{headroom_stand_in(cores)}{body}")
+    (tmp_path / "stand_in.sp").write_text(f"{title}\n.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
+                                          f".param vdd=3.3\n{stand_in}{body}")
     (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
-    result = subprocess.run(["ngspice", "-b", "headroom.sp"], cwd=tmp_path, capture_output=True, text=True,
+    result = subprocess.run(["ngspice", "-b", "stand_in.sp"], cwd=tmp_path, capture_output=True, text=True,
                             timeout=120)
-    log = result.stdout + result.stderr
+    return result.returncode, result.stdout + result.stderr
+
+
+def headroom_figures(tmp_path, cores, rename=None):
+    _, log = run_hmean_stand_in(tmp_path, "headroom.sp.j2", headroom_stand_in(cores), rename)
     figures = dict(re.findall(r"^(headroom_reads|mc4_vds_min_v|m4_vds_min_v) = (\S+)$", log, re.M))
     assert sorted(figures) == ["headroom_reads", "m4_vds_min_v", "mc4_vds_min_v"], log
     return {name: float(value) for name, value in figures.items()}
@@ -813,16 +817,8 @@ def stand_in_pins(x1, x23):
 
 
 def test_hmean_transfer_guards_by_hand(tmp_path):
-    context = dict(benches.values(benches.HMEAN), **benches.tub_context([]))
-    title, _, body = benches.render(benches.environment(benches.HMEAN.templates), "transfer.sp.j2",
-                                    context).partition("\n")
-    (tmp_path / "stand_in.sp").write_text(f"{title}\n.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
-                                          f".param vdd=3.3\n{HMEAN_FEED_STAND_IN}{body}")
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
-    result = subprocess.run(["ngspice", "-b", "stand_in.sp"], cwd=tmp_path, capture_output=True, text=True,
-                            timeout=120)
-    log = result.stdout + result.stderr
-    assert result.returncode == 0, log
+    status, log = run_hmean_stand_in(tmp_path, "transfer.sp.j2", HMEAN_FEED_STAND_IN)
+    assert status == 0, log
     assert re.findall(r"^(ibias_na|vout_v) = (\S+)$", log, re.M) == [("ibias_na", "30"), ("vout_v", "1.5")]
     names = ["x1_na", "x23_na", "h_na", "vpin_min_v", "feed_error_pct"]
     lines = re.findall(rf"^({'|'.join(names)}) = (\S+)$", log, re.M)
