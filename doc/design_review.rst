@@ -286,7 +286,7 @@ After the filter's first layout the plan gained its second part: the speed lever
 Review of the fourth divider's speed work and the sum headroom
 --------------------------------------------------------------
 
-The speed work changed the filter's quiet rail, the fourth divider's reference and the reciprocal output cascodes (the filter's note, Circuit, Sigma budget and Sum headroom). A fresh reviewer was given the plan, the locked specification and the schematic alone, and searched at schematic level in ngspice, with a bench of its own and the kit's models, for failures at start-up, in the headroom of the PMOS feeds at ss_cold, in operating-point convergence under mismatch, in supply rejection and in the output error. It reviewed the schematic with four-unit reciprocal loops (attempt 8) and reran the step bench, the dc grid and the cascode headroom on the six-unit loops built. Its bench has no tub diodes and no extraction.
+The speed work changed the filter's quiet rail, the fourth divider's reference and the reciprocal output cascodes (the filter's note, Circuit, Sigma budget and Sum headroom). A fresh reviewer was given the plan, the locked specification and the schematic alone, and searched at schematic level in ngspice, with a bench of its own and the kit's models, for failures at start-up, in the headroom of the PMOS feeds at ss_cold, in operating-point convergence under mismatch, in supply rejection and in the output error. It worked on the schematic with four-unit reciprocal loops (attempt 8) and reran the step bench, the dc grid and the cascode headroom on the six-unit loops built. Its bench has no tub diodes and no extraction.
 
 .. list-table:: Findings of the review of the speed work and the sum headroom
    :header-rows: 1

@@ -316,29 +316,29 @@ RD is xhigh_po, which ngspice holds flat over temperature. The crossing run with
 
 ## Crossings outside CI
 
-The dc bench was run once on the extracted layout of the first landing with the third CP unit (area attempt 4) at the crossings that the five corners leave out, with `python -m zamtranslinear.crossings --block hmean dc` after the whole `signoff run signoff/hmean.toml` of commit af5074c. As for the divider (translinear_divider, Crossings outside CI), the script takes signoff's own corner decks and extracted netlist, changes their vdd and passive lines and reruns ngspice with signoff's start-up settings. At the five corners its figures match signoff's to every printed digit. The extracted netlist is flat, so the script names the inner tub nodes as signoff's decks do (xr1_vl for xr1.vl), and it stops if its tub diodes differ from those of signoff's deck. An earlier version left the inner tub diodes on floating nodes, which moved the divider's figures by less than the printed precision and the filter's tub_min_v to 0 V.
+The dc and step benches were run on the extracted layout of the design built (attempt 9 in Settling) at the crossings that the five corners leave out, with `python -m zamtranslinear.crossings --block hmean dc` and `python -m zamtranslinear.crossings --block hmean step` after the whole `signoff run signoff/hmean.toml` of this landing. As for the divider (translinear_divider, Crossings outside CI), the script takes signoff's own corner decks and extracted netlist, changes their vdd and passive lines and reruns ngspice with signoff's start-up settings. At the five corners its figures match signoff's to every printed digit. The extracted netlist is flat, so the script names the inner tub nodes as signoff's decks do (xr1_vl for xr1.vl), and it stops if its tub diodes differ from those of signoff's deck. An earlier version left the inner tub diodes on floating nodes, which moved the divider's figures by less than the printed precision and the filter's tub_min_v to 0 V.
 
-The dc bench at 30/30/30 nA:
+The dc bench at 30/30/30 nA, on the design built:
 
 | Crossing | Process | vdd V | Temp C | Res, cap | error_pct at 30/30/30 nA | vx_min V |
 |---|---|---|---|---|---|---|
-| tt | tt | 3.3 | 27 | nom, nom | +0.153 | 0.724 |
-| ss_cold | ss | 3.0 | -40 | high, high | +0.055 | 0.860 |
-| ss_hot | ss | 3.0 | 85 | high, high | -0.283 | 0.654 |
-| ff_cold | ff | 3.6 | -40 | low, low | +0.086 | 0.808 |
-| ff_hot | ff | 3.6 | 85 | low, low | -0.063 | 0.600 |
-| ss_cold_3v6 | ss | 3.6 | -40 | high, high | +0.053 | 0.860 |
-| ss_hot_3v6 | ss | 3.6 | 85 | high, high | -0.154 | 0.654 |
-| ff_cold_3v0 | ff | 3.0 | -40 | low, low | +0.087 | 0.807 |
-| ff_hot_3v0 | ff | 3.0 | 85 | low, low | -0.183 | 0.600 |
-| ss_cold_rc_low | ss | 3.0 | -40 | low, low | +0.055 | 0.860 |
-| ss_hot_rc_low | ss | 3.0 | 85 | low, low | -0.283 | 0.654 |
-| ff_cold_rc_high | ff | 3.6 | -40 | high, high | +0.086 | 0.808 |
-| ff_hot_rc_high | ff | 3.6 | 85 | high, high | -0.063 | 0.600 |
+| tt | tt | 3.3 | 27 | nom, nom | +0.471 | 0.701 |
+| ss_cold | ss | 3.0 | -40 | high, high | +0.335 | 0.841 |
+| ss_hot | ss | 3.0 | 85 | high, high | +0.644 | 0.628 |
+| ff_cold | ff | 3.6 | -40 | low, low | +0.325 | 0.789 |
+| ff_hot | ff | 3.6 | 85 | low, low | +0.643 | 0.574 |
+| ss_cold_3v6 | ss | 3.6 | -40 | high, high | +0.340 | 0.842 |
+| ss_hot_3v6 | ss | 3.6 | 85 | high, high | +0.637 | 0.628 |
+| ff_cold_3v0 | ff | 3.0 | -40 | low, low | +0.322 | 0.789 |
+| ff_hot_3v0 | ff | 3.0 | 85 | low, low | +0.645 | 0.573 |
+| ss_cold_rc_low | ss | 3.0 | -40 | low, low | +0.335 | 0.841 |
+| ss_hot_rc_low | ss | 3.0 | 85 | low, low | +0.644 | 0.628 |
+| ff_cold_rc_high | ff | 3.6 | -40 | high, high | +0.325 | 0.789 |
+| ff_hot_rc_high | ff | 3.6 | 85 | high, high | +0.643 | 0.574 |
 
-Every dc row holds at this point at every crossing. The passives do not move it, because RD carries no current and CD is open at dc, and vdd moves it only at 85 C (by up to 0.13 %).
+Every dc row holds at this point at every crossing. The passives do not move it, because RD carries no current and CD is open at dc, and vdd moves it by 0.007 % at most (0.13 % at the first landing, before vq stopped falling with temperature).
 
-The step run repeats each case with the l of every RD segment scaled by its temperature coefficients, as in the divider's note. It was run on the design built (attempt 9 in Settling) after its whole `signoff run signoff/hmean.toml`, with `python -m zamtranslinear.crossings --block hmean step`; the dc run above is of the first landing and was not repeated. The scaling reaches all 41 RD segments of the extracted netlist (twelve in each reciprocal core, five in the fourth divider), and the script stops if the count differs from the schematic's.
+The step run repeats each case with the l of every RD segment scaled by its temperature coefficients, as in the divider's note. The scaling reaches all 41 RD segments of the extracted netlist (twelve in each reciprocal core, five in the fourth divider), and the script stops if the count differs from the schematic's.
 
 | Crossing | Process | vdd V | Temp C | Res, cap | RD factor | X1 X2 X3 rise us | X1 X2 X3 fall us | X1 rise us | X1 fall us | Worst us | At most 10 us |
 |---|---|---|---|---|---|---|---|---|---|---|---|
