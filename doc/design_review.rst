@@ -181,7 +181,7 @@ A fresh reviewer was given the filter's locked specification, its configuration,
      - With unequal inputs the mismatch is 2.94 % over 200 samples at x = (5, 100, 100) nA, against 2.23 % at 30 nA, and no row checks it.
      - low
      - Stated in the filter's note. The locked limits now hold the row mismatch_skew (3 % over 30 samples at x = 5, 100 and 100 nA).
-     - ``signoff run signoff/hmean.toml``, mc bench (row mismatch_skew), whose point is checked by ``tests/test_benches.py::test_hmean_mc_points_once`` and ``tests/test_benches.py::test_hmean_mc_ratios_by_hand``. The 30 fixed seeds read 2.68 % after extraction, but fresh draws of 200 seeds read 3.056 % (1001 to 1200) and 3.255 % (241201 to 241400) with ``python -m zamtranslinear.freshmc``, so the row was open as ``plan:hmean-mismatch-skew-fresh`` in signoff/pending. With the copies and reciprocal loops of the speed work the fixed seeds read 2.53 % and 200 fresh seeds (1001 to 1200) 2.58 % FRESH_SECOND_RST, and the pending row is gone (the filter's note, Sigma budget).
+     - ``signoff run signoff/hmean.toml``, mc bench (row mismatch_skew), whose point is checked by ``tests/test_benches.py::test_hmean_mc_points_once`` and ``tests/test_benches.py::test_hmean_mc_ratios_by_hand``. The 30 fixed seeds read 2.68 % after extraction, but fresh draws of 200 seeds read 3.056 % (1001 to 1200) and 3.255 % (241201 to 241400) with ``python -m zamtranslinear.freshmc``, so the row was open as ``plan:hmean-mismatch-skew-fresh`` in signoff/pending. With the copies and reciprocal loops of the speed work the fixed seeds read 2.53 % and 200 fresh seeds (1001 to 1200) 2.58 %, and seeds 241201 to 241400 2.37 %, so the pending row is gone (the filter's note, Sigma budget).
    * - U8
      - A step of all inputs from 5 to 100 nA takes the output near zero for 1.5 us and then to 202 nA, settling in 15.4 us (31.8 us down).
      - low
@@ -310,7 +310,7 @@ The speed work changed the filter's quiet rail, the fourth divider's reference a
    * - X3
      - Operating-point convergence under mismatch is marginal: 2 of 100 seeds at tt fell back to true gmin stepping on the schematic, with singular-matrix warnings at the damping nodes. With gmin stepping off, as the mc decks run, source stepping converged on 30 of 30 seeds. In attempt 6's extracted deck one sample (seed 3) found a non-physical state after source stepping failed.
      - low
-     - None in the design built: its 30 signoff samples and FRESH_DRAW fresh samples all converged (the filter's note, The mc check). A sample whose op lands on a non-physical state is read by signoff as an outlier, not a void; that stays a known weakness of the mc bench.
+     - None in the design built: its 30 signoff samples and 400 fresh samples all converged (the filter's note, The mc check). A sample whose op lands on a non-physical state is read by signoff as an outlier, not a void; that stays a known weakness of the mc bench.
      - ``signoff run signoff/hmean.toml``, mc bench, and ``python -m zamtranslinear.freshmc``, which voids a seed with an ngspice error or a missing figure.
    * - X4
      - The PMOS Ir copies have no cascode, and their source-drain voltage differs from the diode's by up to 0.85 V (copy into b4, ss_cold). The copies read -0.02 to -0.42 % into b1 and -0.22 to -0.70 % into b4, and the difference goes into H.

@@ -2,7 +2,7 @@
 
 The filter computes H = 3/(1/x1 + 1/x2 + 1/x3) from four translinear dividers, after Nonlinear Mean Analog Filters (Section 2, Table 1 and Fig. 2a). Three reciprocal dividers take in1 = in2 = Ir = 30 nA and in3 = xk, so each gives rk = Ir²/xk. Their outputs sink current and are wired straight to node c4 of a fourth divider, so S = r1 + r2 + r3 is summed there and no mirror sits in the S path. The fourth divider takes in1 = Ir and in2 = 3·Ir, and its output is H = 3·Ir²/S. Ir cancels out of H, and so does any error common to all its copies.
 
-The schematic is `cells/harmonic_mean3.spice`. Its reciprocal core translinear_core_rail is the divider's core from `cells/translinear_divider.spice` with the drains of MC2 and MC3 on a port of their own, so a change to the divider's core must be copied there by hand. The layout is built from it by `cells/harmonic_mean3.py` (Layout, below), and `signoff run signoff/hmean.toml` judges every row on the extracted layout.
+The schematic is `cells/harmonic_mean3.spice`. Its reciprocal core translinear_core_rail is the divider's core from `cells/translinear_divider.spice` with six units in each loop device, the drains of MC2 and MC3 on a port of their own and MC4 as a stack of five natives, so a change to the divider's core must be copied there by hand. The layout is built from it by `cells/harmonic_mean3.py` (Layout, below), and `signoff run signoff/hmean.toml` judges every row on the extracted layout.
 
 ## Circuit
 
@@ -55,7 +55,7 @@ and with equal inputs every rk/S is one third, so
 
 Cascodes, lifts and cascode-bias replicas move drain voltages only, and the lifts cancel around each loop, so they are not budgeted. The copies carry 30 nA at every input and the loop devices stay in weak inversion up to S = 540 nA, so to first order the budget is the same for the three rows.
 
-With one small input, the reciprocal divider of that input carries most of S. At x = (5, 100, 100) nA its weight is 0.91 and the other two weigh 0.045 each, so its loop and its two copies enter almost fully and the reciprocal terms are no longer divided by three. The mismatch_skew row checks this point. With the sizes of the first landing (four-unit reciprocal loops, three 1.5/20 PMOS units, four 0.5/20 NMOS units) the terms below give 2.99 % there (the fourth loop and its copies 1.73 %, the reciprocal terms 2.43 %), and two draws of 200 fresh seeds of the extracted filter read 3.056 % (seeds 1001 to 1200) and 3.255 % (241201 to 241400), against 2.68 % on signoff's 30 fixed seeds. The sizes built now take the copies to a third of their former share and the reciprocal loops to six units (Budget, below), and a draw of 200 fresh seeds of the extracted filter as built (seeds 1001 to 1200, `python -m zamtranslinear.freshmc build/signoff/hmean/spec/mc/tt_sample_1 WORK --first 1001 --count 200 --figure ratio_skew` and the other three figures, on the sample deck of the run of this landing) reads 2.58 % at the skewed point and 2.06 % at the equal points FRESH_SECOND. The row is met on the design's sigma as well as on signoff's 30 fixed seeds (2.53 %), and plan:hmean-mismatch-skew-fresh is gone from signoff/pending.
+With one small input, the reciprocal divider of that input carries most of S. At x = (5, 100, 100) nA its weight is 0.91 and the other two weigh 0.045 each, so its loop and its two copies enter almost fully and the reciprocal terms are no longer divided by three. The mismatch_skew row checks this point. With the sizes of the first landing (four-unit reciprocal loops, three 1.5/20 PMOS units, four 0.5/20 NMOS units) the terms below give 2.99 % there (the fourth loop and its copies 1.73 %, the reciprocal terms 2.43 %), and two draws of 200 fresh seeds of the extracted filter read 3.056 % (seeds 1001 to 1200) and 3.255 % (241201 to 241400), against 2.68 % on signoff's 30 fixed seeds. The sizes built now take the copies to a third of their former share and the reciprocal loops to six units (Budget, below), and a draw of 200 fresh seeds of the extracted filter as built (seeds 1001 to 1200, `python -m zamtranslinear.freshmc build/signoff/hmean/spec/mc/tt_sample_1 WORK --first 1001 --count 200 --figure ratio_skew` and the other three figures, on the sample deck of the run of this landing) reads 2.58 % at the skewed point and 2.06 % at the equal points, and a second draw (seeds 241201 to 241400) reads 2.37 % and 1.77 %. The row is met on the design's sigma as well as on signoff's 30 fixed seeds (2.53 %), and plan:hmean-mismatch-skew-fresh is gone from signoff/pending.
 
 The mc deck's op under mismatch does not converge by Newton alone at most points of this filter, so ngspice falls back to a homotopy. Its default, dynamic gmin stepping, drove the trial voltage across an xhigh_po body until the body's voltage term overflowed (`Error: ... out of range for ^` in `b.xdut.x361.x0.brbody` and others) in about one sample of 200, which voids the sample in signoff. True gmin stepping (gminsteps=20) was worse: it failed on every op and overflowed on 13 of seeds 1001 to 1200. Both mc decks now set gminsteps=0, so ngspice goes from Newton straight to source stepping. With it, seeds 1001 to 1200 and 241201 to 241400 of the filter's deck and of the divider's deck ran with no ngspice error (800 samples, freshmc exit 0), every op of the filter on source stepping. The operating points are the same: over seeds 1001 to 1200 every figure moved by at most 4.3e-5 of itself against the dynamic gmin runs, and signoff's fixed-seed figures moved in the fifth digit (2.472, 2.469, 2.477 and 2.677 %).
 
@@ -117,7 +117,7 @@ The reciprocal loops grow from four to six units because the skewed point needs 
 
 ### The mc check
 
-signoff's mc rows at tt over 30 fixed seeds read 1.81 % at 30, 5 and 100 nA and 2.53 % at the skewed point on the extracted filter (`signoff run signoff/hmean.toml`). The 200 fresh seeds above read 2.06 % and 2.58 %, 9 % above the table's 1.88 % and 2.37 %; the first landing's draws read 2 to 9 % above its budget too, so the loop constant of 28 %·um or the stacks' 1,000-sample figures run a little low for this filter. Every one of those samples converged with source stepping (gminsteps=0, as How each term enters H describes) and no ngspice error (freshmc exit 0). In attempt 6 one of signoff's 30 samples did not: source stepping failed and ngspice's transient fallback settled on a non-physical state (ratio -0.14), which signoff reads as an outlier of the sample, not as a void. The bench has no guard against that, and a fresh draw at review may find such a seed.
+signoff's mc rows at tt over 30 fixed seeds read 1.81 % at 30, 5 and 100 nA and 2.53 % at the skewed point on the extracted filter (`signoff run signoff/hmean.toml`). The two draws of 200 fresh seeds above read 2.06 and 1.77 % at the equal points and 2.58 and 2.37 % at the skewed point, against the table's 1.88 % and 2.37 %. They differ from each other by 14 %, about twice what two 200-sample estimates (5 % relative standard error each) usually show, and the first landing's two draws differed by 6 %; their mean sits 3 % (skewed) to 2 % (equal) above the table. Every one of those samples converged with source stepping (gminsteps=0, as How each term enters H describes) and no ngspice error (freshmc exit 0). In attempt 6 one of signoff's 30 samples did not: source stepping failed and ngspice's transient fallback settled on a non-physical state (ratio -0.14), which signoff reads as an outlier of the sample, not as a void. The bench has no guard against that, and a fresh draw at review may find such a seed.
 
 ## Operating points
 
@@ -377,7 +377,7 @@ Each fault rebuilds the filter alone (`make benches-hmean` or its GDS), and the 
 
 ## Sign-off in CI
 
-`bash .ci/run` on a clean clone of main (commit b448d15), with an empty HOME and CI=true, took 386 s in all on this 8-core machine, against the 60-minute budget that the plan sets for a 2-core machine: venv 19 s, make 2 s, make test 63 s (954 passed and one listed miss), the divider's signoff run 30 s, and the filter's 272 s (DRC and LVS of the seven cells of its hierarchy, extraction, nine benches at five corners with 30 mc samples, and the three faults, each of which rebuilds the filter alone). An earlier run on af5074c took 624 s under the load of parallel runs. The filter's last signoff line was SIGNOFF OPEN with the settling row listed in `signoff/pending`, and the divider's SIGNOFF PASS. The subcells carry port labels, which hierarchical extraction and LVS need, and only the top cell's labels are the block's pins.
+`bash .ci/run` on a clean clone of main (commit ebbfa11), with an empty HOME and CI=true, took 1,736 s in all on this 8-core machine while two Monte Carlo draws of four ngspice runs each shared it, against the 60-minute budget that the plan sets for a 2-core machine: venv 33 s, make 3 s, make test 165 s (963 passed and one listed miss), the divider's signoff run 68 s (SIGNOFF PASS), and the filter's 1,467 s (DRC and LVS of the seven cells of its hierarchy, extraction, ten benches at five corners with 30 mc samples, and the three faults, each of which rebuilds the filter alone). The filter's last signoff line was SIGNOFF OPEN with the settling row listed in `signoff/pending`. The first landing's run on b448d15 took 386 s with the machine to itself; the filter's spec stage grew with the headroom bench and the longer start-up, and most of the rest was the shared load. The subcells carry port labels, which hierarchical extraction and LVS need, and only the top cell's labels are the block's pins.
 
 ## Results at schematic level
 
@@ -429,7 +429,7 @@ The mirrors double the settling time, add 1.2 % of mismatch and a gain error of 
 
 - Settling misses after extraction (10.7 to 18.4 us over the corners and edges) and at the crossings with RD scaled (Crossings outside CI). The bound and attempts 5 to 9 in Settling show the row out of reach within the bias row with this architecture; it stays in signoff/pending with its best figure.
 - Ripple holds with 1.34 % at ss_hot. The largest remaining couplings are vdd to d4 and out of the fourth divider and vc beside a4 above the cells.
-- The mc deck's operating points rest on source stepping (gminsteps=0). In attempt 6 one of signoff's 30 samples found a non-physical state after source stepping failed; the design built has not shown one in FRESH_COUNT samples, but nothing in the bench would tell such a sample from a true outlier other than its size.
+- The mc deck's operating points rest on source stepping (gminsteps=0). In attempt 6 one of signoff's 30 samples found a non-physical state after source stepping failed; the design built has not shown one in 430 samples (signoff's 30 and two fresh draws of 200), but nothing in the bench would tell such a sample from a true outlier other than its size.
 - A full-range step of all inputs from 5 to 100 nA takes the output first to near zero and then to about twice its final value, settling in 15.4 us up and 31.8 us down on the schematic of the first landing (review U8). The supply current rises with S to about 1.25 uA at x = 5 nA (U9). The datasheet generator does not print either yet.
 - The bias current is 0.953 to 0.967 uA against 1 uA, so a faster fourth loop cannot simply take more current (Settling, The bound).
 - The reciprocal core translinear_core_rail repeats the divider's core in the schematic, so a change to one must be copied to the other.
