@@ -306,9 +306,9 @@ The rest is the tub of M3 (104 fF, Magic's deep n-well capacitance, within 31 fF
 
 t = 4.6·(k_g·A + C_fixed)·nUT/S ≤ 9 us, and σ4 = 28 %·um/sqrt(A),
 
-so t·σ4² = 4.6·nUT·28²·(k_g + C_fixed/A)/S. At ff_hot that is 17.5 us·%² + 1,621 us·%²·um²/A, and the largest A is 310 um² (8.8 units of 19.5/1.8), so σ4 ≥ 1.59 %. The bound is necessary, not sufficient: the b4 loop and the lift come on top of it. With the copies and reciprocal loops built now (Budget), a fourth loop at that bound gives 2.0 % at equal inputs and 2.5 % at the skewed point; with four-unit reciprocal loops the skewed point is 2.8 % by the table and read 3.22 % on signoff's 30 fixed seeds (attempt 5). More current in the fourth divider moves the bound as 1/k: raising S and in2 by k costs (k - 1)·180 nA at 30 nA inputs, and the bias row, at 0.968 uA now, leaves 32 nA, so k ≤ 1.18; at k = 1.2, just past it, the bound gives 391 um² and 1.42 %.
+so t·σ4² = 4.6·nUT·28²·(k_g + C_fixed/A)/S. At ff_hot that is 17.5 us·%² + 1,621 us·%²·um²/A, and the largest A is 310 um² (8.8 units of 19.5/1.8), so σ4 ≥ 1.59 %. The bound is necessary, not sufficient: the b4 loop and the lift come on top of it. With the copies and reciprocal loops built now (Budget), a fourth loop at that bound gives 2.0 % at equal inputs and 2.5 % at the skewed point; with four-unit reciprocal loops the skewed point is 2.8 % by the table (attempt 5, whose fourth loop came to 2.05 %, read 3.22 % there on signoff's 30 fixed seeds). More current in the fourth divider moves the bound as 1/k: raising S and in2 by k costs (k - 1)·180 nA at 30 nA inputs, and the bias row, at 0.967 uA now, leaves 33 nA, so k ≤ 1.18; at k = 1.2, just past it, the bound gives 391 um² and 1.42 %.
 
-So at this current the five-corner row and the skewed mismatch row can be met together only by a fourth loop near the bound together with reciprocal loops of six units, and attempt 6 shows that the larger reciprocal loops add several us of their own. Together with attempts 5 to 9 this is the analysis the issue asks for: the settling row is out of reach within the bias row with this architecture, and it stays in signoff/pending with its best figure, that of attempt 5 (9.47 us at ss_cold, every edge within 10 us) for a design that misses the skewed mismatch row, and 18.4 us (tt, all three inputs falling) for the design built, against 19.6 us at the first landing.
+So at this current the five-corner row and the skewed mismatch row can be met together only by a fourth loop near the bound together with reciprocal loops of six units, and attempt 6 shows that the larger reciprocal loops add several us of their own. Together with attempts 5 to 9 this is the analysis that the plan asks for (zamtranslinear architecture, Speed of the fourth divider): the settling row is out of reach within the bias row with this architecture, and it stays in signoff/pending with its best figure, that of attempt 5 (9.47 us at ss_cold, every edge within 10 us) for a design that misses the skewed mismatch row, and 18.4 us (tt, all three inputs falling) for the design built, against 19.6 us at the first landing.
 
 ### RD's temperature coefficient
 
