@@ -233,8 +233,8 @@ XCPC_2 vdd pc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 nf=1
 
 * REFERENCE
 * vr sits at VGS(MA) + VGS(MBD) - VGS(MF), where MA is three 0.5/20 units in series, MBD two, and MF with MF2
-* eight units of 19.5/1.8 in two columns; the long
-* units lift vr, and with it the lift and node c4, so that the reciprocal outputs keep their headroom
+* eight units of 19.5/1.8 in two columns. The long units lift vr, and with it the lift and node c4, so that the
+* reciprocal outputs keep their headroom.
 XMA_1 y1 y1 ya vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 nf=1
 XMA2_1 ya y1 yc vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 nf=1
 XMA3_1 yc y1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 nf=1
