@@ -10,9 +10,7 @@ ARRAYS = {"NCOPY": ["MNR", "MN1", "MN2", "MN3", "MN4A", "MN4B", "MN4C"],
 # CQ stands alone, because a 20 um unit leaves its middle over 15 um from the guard ring's p+ tap (LU.2) once
 # another device sits between it and the ring.
 COLUMNS = [["NCOPY"],
-           ["MG1", "MG1B", "MG2", "MG2B", "MQ", "MQC", "MNG", "MNQ"],
-           ["CQ"],
-           ["MGD", "MGE", "MGO", "CG", "CGC"],
+           ["MG1", "MG1B", "MG2", "MG2B", "MQ", "MQC", "MNG", "MNQ", "MGD", "MGE", "MGO", "CG", "CGC", "CQ"],
            ["PCOPY", "CQD"]]
 PINS = ["vn", "vf", "p1", "p2", "p3", "p4", "n1", "n2", "n3", "n4", "vq", "vc"]
 

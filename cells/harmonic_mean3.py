@@ -17,8 +17,13 @@ SUBCELLS = {"xa": "bias_array", "xrb": "translinear_bias3", "xr1": "translinear_
             "xr2": "translinear_core_rail", "xr3": "translinear_core_rail", "xf": "translinear_divider_final"}
 
 
+FLOORPLAN = [["xa", "xr1", "xr2"],
+             ["^", "xr3", "xrb"],
+             ["xf"]]
+
+
 def make():
-    return assemble_recipes(HERE, SCHEMATIC, NAME, SUBCELLS)
+    return assemble_recipes(HERE, SCHEMATIC, NAME, SUBCELLS, floorplan=FLOORPLAN)
 
 
 if __name__ == "__main__":

@@ -2,7 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from zamtranslinear.assembly import assemble, column_cell, load_recipe
+from zamtranslinear import rules as r
+from zamtranslinear.assembly import CELL_GAP, RISER_CLEAR, SPAN, assemble, column_cell, load_recipe
 from zamtranslinear.cell import RoutingError
 
 CELLS = Path(__file__).resolve().parent.parent / "cells"
@@ -37,6 +38,84 @@ def test_either_order_places_the_first_at_the_origin(divider_parts):
     places = {op[2]: (op[3], op[4]) for op in built.cell.layout.operations if op[0] == "use"}
     assert places["xbias"] == (0.0, 0.0)
     assert places["xcore"][0] > divider_parts["xbias"].box.x2
+
+
+# FLOORPLAN IN ROWS
+
+def boxes(built, parts):
+    places = {op[2]: (op[3], op[4]) for op in built.cell.layout.operations if op[0] == "use"}
+    return {name: parts[name].box.moved(*place) for name, place in places.items()}
+
+
+@pytest.mark.parametrize("plan", [[["xcore"], ["xbias"]], [["xbias"], ["xcore"]]])
+def test_two_rows_stack_top_row_first(divider_parts, plan):
+    built = assemble(DIVIDER, "translinear_divider", divider_parts, plan)
+    found = boxes(built, divider_parts)
+    upper, lower = found[plan[0][0]], found[plan[1][0]]
+    assert upper.y1 - lower.y2 == pytest.approx(CELL_GAP)
+    assert upper.x1 == pytest.approx(divider_parts[plan[0][0]].box.x1)
+
+
+@pytest.mark.parametrize("plan", [[["xcore"], ["xbias"]], [["xbias"], ["xcore"]]])
+def test_two_rows_keep_the_pins_on_the_outline(divider_parts, plan):
+    built = assemble(DIVIDER, "translinear_divider", divider_parts, plan)
+    top = built.box.y2
+    for net, (x, y) in built.cell.pin_places.items():
+        if net in ("vdd", "vss"):
+            assert y < top
+        else:
+            assert y + r.PIN_SIZE / 2 == pytest.approx(top)
+            assert built.box.x1 <= x <= built.box.x2
+
+
+def test_lower_row_pins_climb_in_met4(divider_parts):
+    built = assemble(DIVIDER, "translinear_divider", divider_parts, [["xcore"], ["xbias"]])
+    found = boxes(built, divider_parts)
+    risers = [rect for rect in built.cell.layout.rects("metal4") if rect.height > 2.0]
+    lower = divider_parts["xbias"]
+    assert len(risers) == len(lower.cell.pin_places)
+    for rect in risers:
+        assert rect.y1 < found["xbias"].y2 and rect.y2 > found["xcore"].y2
+
+
+def test_filter_floorplan_puts_each_cell_where_the_recipe_says(filter_built):
+    places = {op[2]: (op[3], op[4]) for op in filter_built.cell.layout.operations if op[0] == "use"}
+    # rows from the pin lines: xa, xr1 and xr2 share the top line; xr3 and xrb the second; xf the third
+    ys = {name: place[1] for name, place in places.items()}
+    assert ys["xr1"] == pytest.approx(ys["xr2"])
+    assert ys["xr3"] > ys["xf"] and ys["xr1"] > ys["xr3"]
+    xs = {name: place[0] for name, place in places.items()}
+    assert xs["xa"] < xs["xr1"] < xs["xr2"] and xs["xa"] < xs["xr3"] < xs["xrb"]
+    assert set(places) == {"xa", "xr1", "xr2", "xr3", "xrb", "xf"}
+
+
+def test_filter_risers_of_different_nets_clear_each_other(filter_built):
+    # every riser reaches the jogs above the top row as a met3 track of width 0.6
+    risers = [rect for rect in filter_built.cell.layout.rects("metal3") if rect.height > 2.0 and rect.width < 0.7]
+    assert len(risers) > 40
+    for index, rect in enumerate(risers):
+        for other in risers[index + 1:]:
+            if rect.y1 < other.y2 and other.y1 < rect.y2 and abs(rect.cx - other.cx) > 1e-6:
+                assert abs(rect.cx - other.cx) >= 0.6 + r.M3_SPACE - 1e-9
+
+
+@pytest.mark.parametrize("plan, message", [
+    ([["xcore"], ["xbias", "xcore"]], "twice"),
+    ([["xcore"]], "holds"),
+    ([["xcore"], [SPAN, SPAN, "xbias"]], "no cell above"),
+    ([["xcore"], []], "non-empty rows"),
+    ([], "empty floorplan"),
+])
+def test_floorplan_errors(divider_parts, plan, message):
+    with pytest.raises(ValueError, match=message):
+        assemble(DIVIDER, "translinear_divider", divider_parts, plan)
+
+
+def test_span_keeps_the_cell_above_and_packs_right_of_it(divider_parts):
+    built = assemble(DIVIDER, "translinear_divider", divider_parts, [["xcore"], [SPAN, "xbias"]])
+    found = boxes(built, divider_parts)
+    assert found["xbias"].x1 >= found["xcore"].x2 + CELL_GAP - 1e-9
+    assert found["xbias"].y2 <= found["xcore"].y2
 
 
 # PINS
@@ -135,14 +214,14 @@ def loads(script):
 
 def test_filter_draws_each_cell_once_before_its_parent(filter_built):
     order = loads(filter_built.script())
-    assert order == ["bias_array", "translinear_bias3", "translinear_core_rail", "translinear_core_final",
+    assert order == ["bias_array", "translinear_core_rail", "translinear_bias3", "translinear_core_final",
                      "translinear_bias_final", "translinear_divider_final", "harmonic_mean3"]
 
 
 def test_filter_places_every_instance_of_the_schematic(filter_built):
     places = [(op[1], op[2]) for op in filter_built.cell.layout.operations if op[0] == "use"]
-    assert places == [("bias_array", "xa"), ("translinear_bias3", "xrb"), ("translinear_core_rail", "xr1"),
-                      ("translinear_core_rail", "xr2"), ("translinear_core_rail", "xr3"),
+    assert places == [("bias_array", "xa"), ("translinear_core_rail", "xr1"), ("translinear_core_rail", "xr2"),
+                      ("translinear_core_rail", "xr3"), ("translinear_bias3", "xrb"),
                       ("translinear_divider_final", "xf")]
 
 
@@ -182,8 +261,9 @@ def test_vss_link_lands_on_both_p_rings(divider_parts, order):
     assert within(vias[0], left) and within(vias[1], right)
 
 
-def test_filter_links_land_on_every_p_ring(filter_built):
-    assert len(link_vias(filter_built)) == 2 * 5
+def test_filter_links_neighbours_in_each_row(filter_built):
+    # xa-xr1 and xr1-xr2 in the top row, xr3-xrb in the second; xa reaches down beside xr3 and is not linked again
+    assert len(link_vias(filter_built)) == 2 * 3
 
 
 def test_core_has_no_long_shield(divider_parts):

@@ -1,4 +1,4 @@
-"""Cells built from subcells placed in a row, their pins on one line and joined by met2 jogs above them."""
+"""Cells built from subcells placed in rows by a floorplan, their pins on one line and joined by met2 jogs above them."""
 import importlib.util
 import sys
 from dataclasses import dataclass, field
@@ -9,9 +9,14 @@ from zamtranslinear.cell import TRACK_WIDTH, CellRecipe, RoutingError
 from zamtranslinear.magic import Rect, bounding
 from zamtranslinear.netlist import read_subckt
 from zamtranslinear.periphery import DEVICE_GAP, CellDevices, Columns, free_y
+from zamtranslinear.primitives import point_via
 
 CELL_GAP = 3.0                  # n-well rings of neighbouring cells, nwell.8 with margin
 JOG_PITCH = 1.2
+SPAN = "^"                      # a floorplan entry: the cell above reaches down into this row
+RISER_CLEAR = 1.1               # risers on different nets, centre to centre: half a pin square, met3 space, half a track
+NUDGE_STEP = 0.25
+NUDGE_LIMIT = 40.0
 
 
 @dataclass
@@ -65,88 +70,200 @@ def connections(top, subcells):
     return found
 
 
+def floorplan_rows(order):
+    """The recipe's floorplan as rows, top row first; a plain list of instances is one row."""
+    if not order:
+        raise ValueError("empty floorplan")
+    if all(isinstance(entry, str) for entry in order):
+        return [list(order)]
+    if not all(isinstance(row, (list, tuple)) and row and all(isinstance(entry, str) for entry in row)
+               for row in order):
+        raise ValueError("a floorplan is a list of instances or a list of non-empty rows of instances")
+    return [list(row) for row in order]
+
+
+def pin_xs(sub, wiring, dx):
+    """(net, x) of every pin of a subcell, supply pins below its pin line included."""
+    return [(wiring.get(port, port), x + dx) for port, (x, y) in sub.cell.pin_places.items()]
+
+
+def nudge(sub, wiring, dx, taken):
+    """The least shift right, in NUDGE_STEP steps, at which no pin of the cell lies within RISER_CLEAR of a pin
+    on another net that is already placed."""
+    for step in range(int(NUDGE_LIMIT / NUDGE_STEP) + 1):
+        shift = dx + step * NUDGE_STEP
+        if all(abs(x - other_x) >= RISER_CLEAR for net, x in pin_xs(sub, wiring, shift)
+               for other_net, other_x in taken if other_net != net):
+            return shift
+    raise RoutingError(f"{sub.cell.name}: no shift within {NUDGE_LIMIT:g} um keeps its pins clear of the pins above")
+
+
+def place_rows(subcells, wiring, rows):
+    """Offsets of every instance and the instances of each row, spans resolved.
+
+    Rows are stacked downward, each cell's pin line on its row's line, cells left to right with CELL_GAP
+    between them. A SPAN entry keeps the place of the cell at the same position in the row above. A cell in a
+    lower row is nudged right until its pins clear every pin placed before it, because its pins rise past them.
+    """
+    listed = [entry for row in rows for entry in row if entry != SPAN]
+    twice = sorted({entry for entry in listed if listed.count(entry) > 1})
+    if twice:
+        raise ValueError(f"the floorplan places {', '.join(twice)} twice")
+    if set(listed) != set(subcells):
+        raise ValueError(f"the floorplan holds {sorted(set(listed))}, the schematic {sorted(subcells)}")
+    offsets, boxes, resolved_rows, taken = {}, {}, [], []
+    above, line = [], None
+    for index, row in enumerate(rows):
+        resolved, xs, right = [], {}, None
+        for position, entry in enumerate(row):
+            if entry == SPAN:
+                if position >= len(above):
+                    raise ValueError(f"floorplan row {index + 1}: the span at position {position + 1} "
+                                     f"has no cell above it")
+                entry = above[position]
+                if right is not None and right + CELL_GAP > boxes[entry].x1 + 1e-9:
+                    raise RoutingError(f"floorplan row {index + 1}: the cells left of {entry} run into it")
+                right = boxes[entry].x2
+            else:
+                sub = subcells[entry]
+                dx = 0.0 if right is None else right + CELL_GAP - sub.box.x1
+                if index > 0:
+                    dx = nudge(sub, wiring[entry], dx, taken)
+                xs[entry] = dx
+                right = sub.box.x2 + dx
+            resolved.append(entry)
+        fresh = list(xs)
+        if line is None:
+            line = subcells[fresh[0]].pin_y if fresh else 0.0
+        else:
+            # low enough that every new cell clears every box above it; one beside it is already CELL_GAP away
+            for entry in fresh:
+                sub = subcells[entry]
+                x1, x2 = sub.box.x1 + xs[entry], sub.box.x2 + xs[entry]
+                for box in boxes.values():
+                    if box.x1 < x2 and x1 < box.x2:
+                        line = min(line, box.y1 - CELL_GAP - (sub.box.y2 - sub.pin_y))
+        for entry in fresh:
+            sub = subcells[entry]
+            offsets[entry] = (xs[entry], line - sub.pin_y)
+            boxes[entry] = sub.box.moved(*offsets[entry])
+            taken += pin_xs(sub, wiring[entry], xs[entry])
+        resolved_rows.append(resolved)
+        above = resolved
+    names = list(boxes)
+    for first, entry in enumerate(names):
+        for other in names[first + 1:]:
+            if boxes[entry].grow(CELL_GAP - 1e-6).overlaps(boxes[other]):
+                raise RoutingError(f"the floorplan puts {entry} within {CELL_GAP:g} um of {other}")
+    return offsets, resolved_rows
+
+
 def assemble(schematic, name, subcells, order):
-    """Place the built subcells left to right in the given order, pins on one line, and wire them."""
+    """Place the built subcells by the floorplan order and wire them.
+
+    order is one row of instances, left to right, or a list of rows, top row first, where SPAN continues the
+    cell above. Every pin of the top row rises in met3 to the jogs above it; a pin of a lower row, supplies
+    included, rises in met4 over the cells above it and drops to met3 above the top row's pin line. Signal ports
+    leave on one line at the top; the supply pins stay on the top row's pin line.
+    """
     top = read_subckt(schematic, name)
     wiring = connections(top, subcells)
+    rows = floorplan_rows(order)
     cell = CellRecipe(name, top.ports)
     layout = cell.layout
 
     # PLACEMENT
-    pin_y = subcells[order[0]].pin_y
-    offsets = {}
-    right = None
-    for instance in order:
-        sub = subcells[instance]
-        dx = 0.0 if right is None else right + CELL_GAP - sub.box.x1
-        offsets[instance] = (dx, pin_y - sub.pin_y)
-        right = sub.box.x2 + dx
-        layout.place(sub.cell.name, instance, *offsets[instance])
+    offsets, resolved = place_rows(subcells, wiring, rows)
+    placed = [entry for row in rows for entry in row if entry != SPAN]
+    for instance in placed:
+        layout.place(subcells[instance].cell.name, instance, *offsets[instance])
+    pin_y = subcells[rows[0][0]].pin_y
+    top_row = set(resolved[0])
 
     def moved(instance, rect):
         return rect.moved(*offsets[instance])
 
     # RISERS AND JOGS
-    # Every subcell pin rises in met3; nets on two pins meet in a met2 jog above every cell.
+    # Every subcell pin rises to the common line; nets on two pins meet in a met2 jog above every cell.
     risers = {}
-    for instance in order:
+    lifted = []                          # (net, x, y) of each lower-row pin, which climbs in met4
+    for instance in placed:
         dx, dy = offsets[instance]
-        for port, (x, y) in subcells[instance].cell.pin_places.items():
+        sub = subcells[instance]
+        for port, (x, y) in sub.cell.pin_places.items():
             net = wiring[instance][port]
-            if abs(y + dy - pin_y) > 1e-6:
+            if instance not in top_row:
+                lifted.append((net, x + dx, y + dy))
+            elif abs(y - sub.pin_y) > 1e-6:
                 # an assembled subcell keeps its supply pins below its own jogs, and its rings carry them
                 if net in ("vdd", "vss"):
                     continue
-                raise RoutingError(f"{instance} pin {port} is not on the common pin line")
+                raise RoutingError(f"{instance} pin {port} is not on its cell's pin line")
             risers.setdefault(net, []).append(x + dx)
     ports = [port.lower() for port in top.ports]
     for net in ports:
         if net not in risers:
             raise RoutingError(f"{name}: port {net} reaches no subcell pin")
 
-    # Supplies join ring to ring across the gaps, not in long jogs beside the bias nets, and their pins stay on
-    # the pin line, so that no vdd riser crosses the jogs above.
-    supplies = {net: min(risers.pop(net)) for net in ("vdd", "vss")}
+    # A single row joins its supplies ring to ring across the gaps, not in long jogs beside the bias nets, and
+    # their pins stay on the pin line. Lower rows rise to supply jogs at the top, vss between the signals and vdd.
+    lower = {net: [x for lifted_net, x, _ in lifted if lifted_net == net] for net in ("vdd", "vss")}
+    supplies = {}
+    for net in ("vdd", "vss"):
+        xs = risers.pop(net)
+        supplies[net] = min(x for x in xs if x not in lower[net]) if len(xs) > len(lower[net]) else min(xs)
+        if lower[net]:
+            risers[net] = sorted(set(lower[net]) | {supplies[net]})
     risers = {net: sorted(xs) for net, xs in risers.items() if len(xs) > 1 or net in ports}
-    shared = [net for net, xs in risers.items() if len(xs) > 1]
+    shared = [net for net, xs in risers.items() if len(xs) > 1 and net not in supplies]
+    shared += [net for net in ("vss", "vdd") if net in risers]
     jog_y = {net: pin_y + 1.5 + index * JOG_PITCH for index, net in enumerate(shared)}
     top_y = pin_y + 1.5 + len(shared) * JOG_PITCH + 1.5
+    drop_y = pin_y + 0.8
+    for net, x, y in lifted:
+        point_via(layout, x, y, "m3", "m4")
+        point_via(layout, x, drop_y, "m3", "m4")
+        layout.paint("metal4", Rect(x - TRACK_WIDTH / 2, y - 0.3, x + TRACK_WIDTH / 2, drop_y + 0.3))
+    low = {(net, x): drop_y - 0.3 for net, x, _ in lifted}
     for net, xs in risers.items():
         for x in xs:
-            high = top_y if net in ports and x == xs[0] else jog_y[net] + 0.3
-            layout.paint("metal3", Rect(x - TRACK_WIDTH / 2, pin_y, x + TRACK_WIDTH / 2, high))
+            high = top_y if net in ports and x == xs[0] and net not in supplies else jog_y[net] + 0.3
+            layout.paint("metal3", Rect(x - TRACK_WIDTH / 2, low.get((net, x), pin_y), x + TRACK_WIDTH / 2, high))
         for x_from, x_to in zip(xs, xs[1:]):
             cell.jog_m2(net, x_from, x_to, jog_y[net])
     for net in ports:
-        if net in supplies:
-            cell.pin(net, supplies[net], pin_y)
-        else:
+        if net not in supplies:
             cell.pin(net, risers[net][0], top_y)
+        else:
+            cell.pin(net, supplies[net], pin_y)
 
     # SUPPLY LINKS
     inside, shields, landings = [], [], []
-    for instance in order:
+    for instance in placed:
         inside += [(net, moved(instance, rect)) for net, rect in subcells[instance].wires]
         shields += [moved(instance, rect) for rect in subcells[instance].shields]
         landings += [moved(instance, rect) for rect in subcells[instance].landings]
     wires = inside + cell.wires
-    for left, right in zip(order, order[1:]):
-        link_rings(cell, [moved(left, rect) for rect in subcells[left].right_ring],
-                   [moved(right, rect) for rect in subcells[right].left_ring], wires, shields, landings)
+    # neighbours in one row join ring to ring; a cell that reaches down from a row above joins nothing there
+    for row, plan in zip(resolved, rows):
+        for (left, right), (left_plan, right_plan) in zip(zip(row, row[1:]), zip(plan, plan[1:])):
+            if SPAN not in (left_plan, right_plan):
+                link_rings(cell, [moved(left, rect) for rect in subcells[left].right_ring],
+                           [moved(right, rect) for rect in subcells[right].left_ring], wires, shields, landings)
     cell.check_stubs()
 
     # TUBS OFF VSS
     tubs = []
-    for instance in order:
+    for instance in placed:
         for net, area, perimeter in subcells[instance].tubs:
             outer = wiring[instance].get(net)
             tubs.append((outer if outer is not None else f"{instance}.{net}", area, perimeter))
 
     inner = []
-    for instance in order:
+    for instance in placed:
         inner += subcells[instance].cells + [subcells[instance].cell]
-    box = bounding([moved(instance, subcells[instance].box) for instance in order] + [layout.extent()])
-    first, last = order[0], order[-1]
+    box = bounding([moved(instance, subcells[instance].box) for instance in placed] + [layout.extent()])
+    first, last = resolved[0][0], resolved[0][-1]
     return Built(cell, top_y, tuple(moved(first, rect) for rect in subcells[first].left_ring),
                  tuple(moved(last, rect) for rect in subcells[last].right_ring), box,
                  inside + cell.wires, shields + cell.shields, landings + cell.landings, tubs, inner)
@@ -205,8 +322,9 @@ def column_cell(schematic, name, columns_of, pins, **options):
     return from_columns(cell, columns)
 
 
-def assemble_recipes(folder, schematic, name, subcells, shared_schematic=False):
-    """Draw each subcell once by its recipe in folder and place the instances in the given order.
+def assemble_recipes(folder, schematic, name, subcells, shared_schematic=False, floorplan=None):
+    """Draw each subcell once by its recipe in folder and place the instances by the floorplan, or in one row
+    in the order of subcells.
 
     With shared_schematic, every subcell recipe reads the parent's schematic file.
     """
@@ -218,7 +336,7 @@ def assemble_recipes(folder, schematic, name, subcells, shared_schematic=False):
                 module.SCHEMATIC = schematic
             drawn[cell] = module.make()
         built[instance] = drawn[cell]
-    return assemble(schematic, name, built, list(subcells))
+    return assemble(schematic, name, built, floorplan or list(subcells))
 
 
 def load_recipe(folder, name):

@@ -8,10 +8,11 @@ from zamtranslinear.patterns import finger_row
 
 VIA_UP = {"li": ("viali", "locali", "metal1", r.LI_ENCLOSE_LICON, r.M1_ENCLOSE_MCON),
           "m1": ("via1", "metal1", "metal2", r.M1_ENCLOSE_VIA1, r.M2_ENCLOSE_VIA1),
-          "m2": ("via2", "metal2", "metal3", r.M2_ENCLOSE_VIA2, r.M3_ENCLOSE_VIA2)}
-CUT = {"li": r.MCON, "m1": r.VIA1, "m2": r.VIA2}
-METAL = {"li": "locali", "m1": "metal1", "m2": "metal2", "m3": "metal3"}
-ORDER = ["li", "m1", "m2", "m3"]
+          "m2": ("via2", "metal2", "metal3", r.M2_ENCLOSE_VIA2, r.M3_ENCLOSE_VIA2),
+          "m3": ("via3", "metal3", "metal4", r.M3_ENCLOSE_VIA3, r.M4_ENCLOSE_VIA3)}
+CUT = {"li": r.MCON, "m1": r.VIA1, "m2": r.VIA2, "m3": r.VIA3}
+METAL = {"li": "locali", "m1": "metal1", "m2": "metal2", "m3": "metal3", "m4": "metal4"}
+ORDER = ["li", "m1", "m2", "m3", "m4"]
 
 
 def via_stack(layout, rect, bottom, top):

@@ -26,6 +26,11 @@ M2_ENCLOSE_VIA2 = 0.05          # via2.5 beyond the via2.4 inside the via2 area,
 M3_ENCLOSE_VIA2 = 0.05          # m3.4 likewise
 M3_WIDTH = 0.30                 # m3.1
 M3_SPACE = 0.30                 # m3.2
+VIA3 = 0.32                     # via3.1 plus via3.4 on both sides, as Magic draws a via3 area
+M3_ENCLOSE_VIA3 = 0.05          # via3.5 beyond the via3.4 inside the via3 area, with margin
+M4_ENCLOSE_VIA3 = 0.05          # met4.3 likewise
+M4_WIDTH = 0.30                 # met4.1
+M4_SPACE = 0.30                 # met4.2
 
 # POLY
 POLY_SPACE = 0.21               # poly.2
