@@ -1,5 +1,5 @@
 """Layout recipe of harmonic_mean3: three reciprocal cores, their shared replica, the fourth divider and the bias
-array, placed in one row.
+array, placed in two rows.
 
 Writes one Magic Tcl script for every cell and the table of deep n-well tubs off vss.
 
@@ -12,18 +12,19 @@ from zamtranslinear.assembly import assemble_recipes, main
 NAME = "harmonic_mean3"
 HERE = Path(__file__).parent
 SCHEMATIC = HERE / "harmonic_mean3.spice"
-# Node c4 joins the reciprocal outputs to in3 of the fourth divider, so those cores stand beside it.
 SUBCELLS = {"xa": "bias_array", "xrb": "translinear_bias3", "xr1": "translinear_core_rail",
             "xr2": "translinear_core_rail", "xr3": "translinear_core_rail", "xf": "translinear_divider_final"}
-
-
-FLOORPLAN = [["xa", "xr1", "xr2"],
-             ["^", "xr3", "xrb"],
-             ["xf"]]
+# The bias array reaches down beside the fourth divider and the replica; the reciprocal cores, whose inputs and
+# outputs are the filter's most sensitive nodes, stand in the top row, and the lower row reaches its channel.
+FLOORPLAN = [["xa", "xr1", "xr2", "xr3"],
+             ["^", "xf", "xrb"]]
+# Nets of the lower row that carry a signal or bias current into a high-impedance node run between vss shields in
+# the channel, like the ports; vn and vf are gate voltages held by diodes.
+SHIELDED = ["c4", "a4", "b4", "ib1", "ib2", "ib3"]
 
 
 def make():
-    return assemble_recipes(HERE, SCHEMATIC, NAME, SUBCELLS, floorplan=FLOORPLAN)
+    return assemble_recipes(HERE, SCHEMATIC, NAME, SUBCELLS, floorplan=FLOORPLAN, shielded=SHIELDED)
 
 
 if __name__ == "__main__":

@@ -327,3 +327,43 @@ The speed work changed the filter's quiet rail, the fourth divider's reference a
      - low
      - None now; any new branch must be paid for from the copies or the lift feed (the filter's note, The bound).
      - ``signoff run signoff/hmean.toml``, bias bench (row bias, 0.953 to 0.967 uA).
+
+Findings of the floorplan work
+------------------------------
+
+The floorplan in rows changed the layout of both blocks' assembly routine, not the circuit, so no fresh review of the plan was run. These are the failures that the floorplan work itself found, by whole and partial signoff runs and by signoff's psr deck rerun on extracted netlists of each draft (the filter's note, Layout and Area).
+
+.. list-table:: Findings of the floorplan work
+   :header-rows: 1
+   :widths: 6 40 8 34 12
+
+   * - Label
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - Pins of a lower row that climb in met4 straight over the cells above them couple the filter's output to vdd and vq (0.76 fF and 4.9 fF where out crossed the bias array) and the lower row's vdd to the NCOPY gate and the loops above: ripple 8.2 to 9.4 % against 2 % (arrangement 7).
+     - high
+     - The lower rows' signal pins reach a channel right of all cells in met3 levels above their rows, so that no wire crosses a cell.
+     - ``signoff run signoff/hmean.toml`` (row ripple); ``test_filter_lower_row_wires_cross_no_cell_above`` in tests/test_assembly.py.
+   * - F2
+     - In the channel, a level runs beside its neighbours along the whole row: the out and vdd levels side by side gave 34 fF and 145 % of ripple; with out shielded, the vdd level crossing out's track still gave 0.34 fF and 3.10 %, and the unshielded current nets 2.75 %.
+     - high
+     - The ports and the nets that a recipe names (the filter: c4, a4, b4, ib1 to ib3) run between vss shield levels and shield tracks, and a lower row takes vdd and vss from the guard ring above its first cell, left of every level, instead of from the channel: 1.35 % at ss_hot on the psr deck.
+     - ``signoff run signoff/hmean.toml`` (row ripple); ``test_channel_puts_the_shielded_nets_between_shields`` and ``test_filter_out_track_lies_between_its_shields``.
+   * - F3
+     - A cell that is itself assembled in rows carries met4 of its own, and a pin of a row below it that climbs in met4 over it shorts to that met4 (arrangement 9: LVS merged vn and the fourth divider's vr).
+     - high
+     - Removed with F1: no wire of a parent crosses a subcell, so a subcell's own met4 and channel stay inside its box.
+     - ``test_filter_lower_row_wires_cross_no_cell_above``; arrangement 9 was not rebuilt with the channel.
+   * - F4
+     - The met3 pad of a via stack from li to met4 is 0.176 um², under met3.6 (0.24 um²).
+     - low
+     - The supply climb paints a 0.6 um met3 square at each stack.
+     - Magic's full rules in ``signoff run signoff/hmean.toml``.
+   * - F5
+     - A lower row's first cell needs a guard ring of the cell above over its supply pins; the divider with the core under the bias cell has none (the bias cell's first ring is narrower than the core and stands left of the core's pins).
+     - low
+     - The routine refuses such a floorplan with a RoutingError rather than leave the row unfed.
+     - ``test_lower_supply_pins_need_a_ring_above``.

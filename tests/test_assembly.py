@@ -3,12 +3,16 @@ from pathlib import Path
 import pytest
 
 from zamtranslinear import rules as r
-from zamtranslinear.assembly import CELL_GAP, RISER_CLEAR, SPAN, assemble, column_cell, load_recipe
+from zamtranslinear.assembly import (CELL_GAP, SPAN, assemble, channel_order, column_cell, connections, level_gap,
+                                     load_recipe, row_levels, shield)
 from zamtranslinear.cell import RoutingError
+from zamtranslinear.magic import Rect
+from zamtranslinear.netlist import read_subckt
 
 CELLS = Path(__file__).resolve().parent.parent / "cells"
 DIVIDER = CELLS / "translinear_divider.spice"
 FILTER = CELLS / "harmonic_mean3.spice"
+DIVIDER_PORTS = ["in1", "in2", "in3", "ibias", "out", "vdd", "vss"]
 
 
 @pytest.fixture(scope="module")
@@ -47,16 +51,30 @@ def boxes(built, parts):
     return {name: parts[name].box.moved(*place) for name, place in places.items()}
 
 
-@pytest.mark.parametrize("plan", [[["xcore"], ["xbias"]], [["xbias"], ["xcore"]]])
+def lower_levels(parts, plan):
+    wiring = connections(read_subckt(DIVIDER, "translinear_divider"), parts)
+    return row_levels(parts, wiring, plan[1], DIVIDER_PORTS)
+
+
+@pytest.mark.parametrize("plan", [[["xcore"], ["xbias"]]])
 def test_two_rows_stack_top_row_first(divider_parts, plan):
     built = assemble(DIVIDER, "translinear_divider", divider_parts, plan)
     found = boxes(built, divider_parts)
     upper, lower = found[plan[0][0]], found[plan[1][0]]
-    assert upper.y1 - lower.y2 == pytest.approx(CELL_GAP)
+    # the gap holds one met3 level for each net of the lower cell and a shield for each port among them
+    levels = lower_levels(divider_parts, plan)
+    assert upper.y1 - lower.y2 == pytest.approx(level_gap(len(levels)))
+    assert level_gap(len(levels)) > CELL_GAP
     assert upper.x1 == pytest.approx(divider_parts[plan[0][0]].box.x1)
 
 
-@pytest.mark.parametrize("plan", [[["xcore"], ["xbias"]], [["xbias"], ["xcore"]]])
+def test_lower_supply_pins_need_a_ring_above(divider_parts):
+    # the bias cell's first ring is narrower than the core and stands left of the core's supply pins
+    with pytest.raises(RoutingError, match="under no guard ring"):
+        assemble(DIVIDER, "translinear_divider", divider_parts, [["xbias"], ["xcore"]])
+
+
+@pytest.mark.parametrize("plan", [[["xcore"], ["xbias"]]])
 def test_two_rows_keep_the_pins_on_the_outline(divider_parts, plan):
     built = assemble(DIVIDER, "translinear_divider", divider_parts, plan)
     top = built.box.y2
@@ -68,35 +86,40 @@ def test_two_rows_keep_the_pins_on_the_outline(divider_parts, plan):
             assert built.box.x1 <= x <= built.box.x2
 
 
-def test_lower_row_pins_climb_in_met4(divider_parts):
-    built = assemble(DIVIDER, "translinear_divider", divider_parts, [["xcore"], ["xbias"]])
+def crossings(built, found, layer):
+    """Rects of a layer drawn in the top cell that reach into one of the given boxes, above the strip at its
+    bottom where the lower row's supplies land on its guard ring and below the pin strip at its top."""
+    return [(name, rect) for rect in built.cell.layout.rects(layer) for name, box in found.items()
+            if rect.overlaps(Rect(box.x1, box.y1 + 6.0, box.x2, box.y2 - 1.0))]
+
+
+@pytest.mark.parametrize("plan", [[["xcore"], ["xbias"]]])
+def test_lower_row_reaches_the_channel_without_crossing_a_cell(divider_parts, plan):
+    built = assemble(DIVIDER, "translinear_divider", divider_parts, plan)
     found = boxes(built, divider_parts)
-    risers = [rect for rect in built.cell.layout.rects("metal4") if rect.height > 2.0]
-    lower = divider_parts["xbias"]
-    assert len(risers) == len(lower.cell.pin_places)
-    for rect in risers:
-        assert rect.y1 < found["xbias"].y2 and rect.y2 > found["xcore"].y2
+    right = max(box.x2 for box in found.values())
+    tracks = [rect for rect in built.cell.layout.rects("metal4") if rect.height > 5.0 and rect.x1 > right]
+    # one track for each net on the lower cell's pins and one shield for each port among them
+    # and the vss track that the shields join
+    assert len(tracks) == len(lower_levels(divider_parts, plan)) + 1
+    upper = {plan[0][0]: found[plan[0][0]]}
+    assert not crossings(built, upper, "metal4")
+    assert not crossings(built, upper, "metal3")
 
 
-def test_filter_floorplan_puts_each_cell_where_the_recipe_says(filter_built):
-    places = {op[2]: (op[3], op[4]) for op in filter_built.cell.layout.operations if op[0] == "use"}
-    # rows from the pin lines: xa, xr1 and xr2 share the top line; xr3 and xrb the second; xf the third
-    ys = {name: place[1] for name, place in places.items()}
-    assert ys["xr1"] == pytest.approx(ys["xr2"])
-    assert ys["xr3"] > ys["xf"] and ys["xr1"] > ys["xr3"]
-    xs = {name: place[0] for name, place in places.items()}
-    assert xs["xa"] < xs["xr1"] < xs["xr2"] and xs["xa"] < xs["xr3"] < xs["xrb"]
-    assert set(places) == {"xa", "xr1", "xr2", "xr3", "xrb", "xf"}
-
-
-def test_filter_risers_of_different_nets_clear_each_other(filter_built):
-    # every riser reaches the jogs above the top row as a met3 track of width 0.6
-    risers = [rect for rect in filter_built.cell.layout.rects("metal3") if rect.height > 2.0 and rect.width < 0.7]
-    assert len(risers) > 40
-    for index, rect in enumerate(risers):
-        for other in risers[index + 1:]:
-            if rect.y1 < other.y2 and other.y1 < rect.y2 and abs(rect.cx - other.cx) > 1e-6:
-                assert abs(rect.cx - other.cx) >= 0.6 + r.M3_SPACE - 1e-9
+def test_filter_lower_row_wires_cross_no_cell_above(filter_built):
+    places = {op[2]: (op[1], op[3], op[4]) for op in filter_built.cell.layout.operations if op[0] == "use"}
+    recipes = {"bias_array": load_recipe(CELLS, "bias_array").make(),
+               "translinear_core_rail": load_recipe(CELLS, "translinear_core_rail").make(),
+               "translinear_bias3": load_recipe(CELLS, "translinear_bias3").make(),
+               "translinear_divider_final": load_recipe(CELLS, "translinear_divider_final").make()}
+    found = {name: recipes[cell].box.moved(x, y) for name, (cell, x, y) in places.items()
+             if name in ("xa", "xr1", "xr2", "xr3")}
+    # only the climbs of xf's supplies enter xr1, to its loop ring's bottom side
+    feeds = [recipes["translinear_divider_final"].cell.pin_places[net][0] + places["xf"][1] for net in ("vdd", "vss")]
+    entering = crossings(filter_built, found, "metal4")
+    assert {name for name, _ in entering} == {"xr1"}
+    assert all(any(abs(rect.cx - x) < 0.01 for x in feeds) for _, rect in entering)
 
 
 @pytest.mark.parametrize("plan, message", [
@@ -111,11 +134,39 @@ def test_floorplan_errors(divider_parts, plan, message):
         assemble(DIVIDER, "translinear_divider", divider_parts, plan)
 
 
-def test_span_keeps_the_cell_above_and_packs_right_of_it(divider_parts):
-    built = assemble(DIVIDER, "translinear_divider", divider_parts, [["xcore"], [SPAN, "xbias"]])
-    found = boxes(built, divider_parts)
-    assert found["xbias"].x1 >= found["xcore"].x2 + CELL_GAP - 1e-9
-    assert found["xbias"].y2 <= found["xcore"].y2
+@pytest.mark.parametrize("nets, expected", [
+    (["cb", "out"], [shield(0), "out", shield(1), "cb"]),
+    (["vn", "out", "in1", "vss"], [shield(0), "out", shield(1), "in1", shield(2), "vn", "vss"]),
+    (["vn", "vss"], ["vn", "vss"]),
+])
+def test_channel_puts_the_shielded_nets_between_shields(nets, expected):
+    assert channel_order(nets, DIVIDER_PORTS) == expected
+
+
+def test_filter_out_track_lies_between_its_shields(filter_built):
+    xs = sorted(rect.cx for rect in filter_built.cell.layout.rects("metal4") if rect.height > 50.0)
+    out_x = filter_built.cell.pin_places["out"][0]
+    index = min(range(len(xs)), key=lambda i: abs(xs[i] - out_x))
+    assert xs[index] == pytest.approx(out_x) and 0 < index < len(xs) - 1
+    assert xs[index] - xs[index - 1] == pytest.approx(xs[index + 1] - xs[index]) == pytest.approx(1.2)
+    # both neighbours are shields, which join the vss run above the cells
+    ends = {round(x, 6) for net, rect in filter_built.cell.wires if net == "vss" and rect.height < 1.0
+            for x in (rect.x1, rect.x2)}
+    assert all(any(abs(x - end) < 0.5 for end in ends) for x in (xs[index - 1], xs[index + 1]))
+    assert not any(abs(out_x - end) < 0.5 for end in ends)
+
+
+def test_row_with_nothing_above_fails(divider_parts):
+    with pytest.raises(RoutingError, match="nothing stands above"):
+        assemble(DIVIDER, "translinear_divider", divider_parts, [["xcore"], [SPAN, "xbias"]])
+
+
+def test_span_keeps_the_cell_above_and_packs_right_of_it(filter_built):
+    places = {op[2]: (op[1], op[3], op[4]) for op in filter_built.cell.layout.operations if op[0] == "use"}
+    xa = load_recipe(CELLS, "bias_array").make().box.moved(*places["xa"][1:])
+    xf = load_recipe(CELLS, "translinear_divider_final").make().box.moved(*places["xf"][1:])
+    assert xf.x1 == pytest.approx(xa.x2 + CELL_GAP)
+    assert xf.y2 < xa.y2 - 80.0 and xf.y1 > xa.y1 - 20.0
 
 
 # PINS
@@ -214,15 +265,15 @@ def loads(script):
 
 def test_filter_draws_each_cell_once_before_its_parent(filter_built):
     order = loads(filter_built.script())
-    assert order == ["bias_array", "translinear_core_rail", "translinear_bias3", "translinear_core_final",
-                     "translinear_bias_final", "translinear_divider_final", "harmonic_mean3"]
+    assert order == ["bias_array", "translinear_core_rail", "translinear_core_final", "translinear_bias_final",
+                     "translinear_divider_final", "translinear_bias3", "harmonic_mean3"]
 
 
 def test_filter_places_every_instance_of_the_schematic(filter_built):
     places = [(op[1], op[2]) for op in filter_built.cell.layout.operations if op[0] == "use"]
     assert places == [("bias_array", "xa"), ("translinear_core_rail", "xr1"), ("translinear_core_rail", "xr2"),
-                      ("translinear_core_rail", "xr3"), ("translinear_bias3", "xrb"),
-                      ("translinear_divider_final", "xf")]
+                      ("translinear_core_rail", "xr3"), ("translinear_divider_final", "xf"),
+                      ("translinear_bias3", "xrb")]
 
 
 def test_filter_labels_its_ports_only(filter_built):
@@ -262,8 +313,9 @@ def test_vss_link_lands_on_both_p_rings(divider_parts, order):
 
 
 def test_filter_links_neighbours_in_each_row(filter_built):
-    # xa-xr1 and xr1-xr2 in the top row, xr3-xrb in the second; xa reaches down beside xr3 and is not linked again
-    assert len(link_vias(filter_built)) == 2 * 3
+    # xa-xr1, xr1-xr2 and xr2-xr3 in the top row, xf-xrb in the second; xa reaches down beside xf and is not
+    # linked again. The second row's vdd and vss climb from xf to the ring of xr1, with one via1 each.
+    assert len(link_vias(filter_built)) == 2 * 4 + 2
 
 
 def test_core_has_no_long_shield(divider_parts):

@@ -14,9 +14,12 @@ from zamtranslinear.primitives import point_via
 CELL_GAP = 3.0                  # n-well rings of neighbouring cells, nwell.8 with margin
 JOG_PITCH = 1.2
 SPAN = "^"                      # a floorplan entry: the cell above reaches down into this row
-RISER_CLEAR = 1.1               # risers on different nets, centre to centre: half a pin square, met3 space, half a track
-NUDGE_STEP = 0.25
-NUDGE_LIMIT = 40.0
+RISER_WIDTH = 0.6               # met4 risers and tracks
+LEVEL_WIDTH = 0.4               # met3 levels of a lower row
+LEVEL_FIRST = 1.05              # first level above the row's pin line: half a pin square, met3 space, half a level
+LEVEL_PITCH = 0.9               # a via3 pad and met3 space
+CHANNEL_GAP = 1.5               # last box to the first channel track
+CHANNEL_PITCH = 1.2             # met4 tracks in the channel, 0.6 um apart
 
 
 @dataclass
@@ -82,28 +85,30 @@ def floorplan_rows(order):
     return [list(row) for row in order]
 
 
-def pin_xs(sub, wiring, dx):
-    """(net, x) of every pin of a subcell, supply pins below its pin line included."""
-    return [(wiring.get(port, port), x + dx) for port, (x, y) in sub.cell.pin_places.items()]
+def row_nets(subcells, wiring, row):
+    """Signal nets on the pins of the cells placed in one floorplan row, in order of first appearance."""
+    nets = []
+    for entry in row:
+        if entry == SPAN:
+            continue
+        for port in subcells[entry].cell.pin_places:
+            net = wiring[entry].get(port, port)
+            if net not in nets and net not in ("vdd", "vss"):
+                nets.append(net)
+    return nets
 
 
-def nudge(sub, wiring, dx, taken):
-    """The least shift right, in NUDGE_STEP steps, at which no pin of the cell lies within RISER_CLEAR of a pin
-    on another net that is already placed."""
-    for step in range(int(NUDGE_LIMIT / NUDGE_STEP) + 1):
-        shift = dx + step * NUDGE_STEP
-        if all(abs(x - other_x) >= RISER_CLEAR for net, x in pin_xs(sub, wiring, shift)
-               for other_net, other_x in taken if other_net != net):
-            return shift
-    raise RoutingError(f"{sub.cell.name}: no shift within {NUDGE_LIMIT:g} um keeps its pins clear of the pins above")
+def level_gap(count):
+    """Room between a lower row's box tops and the boxes above it for count met3 levels."""
+    return max(CELL_GAP, LEVEL_FIRST - 0.5 + (count - 1) * LEVEL_PITCH + LEVEL_WIDTH / 2 + 0.5)
 
 
-def place_rows(subcells, wiring, rows):
+def place_rows(subcells, wiring, rows, shielded=()):
     """Offsets of every instance and the instances of each row, spans resolved.
 
     Rows are stacked downward, each cell's pin line on its row's line, cells left to right with CELL_GAP
-    between them. A SPAN entry keeps the place of the cell at the same position in the row above. A cell in a
-    lower row is nudged right until its pins clear every pin placed before it, because its pins rise past them.
+    between them. A SPAN entry keeps the place of the cell at the same position in the row above. A lower row
+    stands low enough that its met3 levels pass under every box above it, from its first cell rightwards.
     """
     listed = [entry for row in rows for entry in row if entry != SPAN]
     twice = sorted({entry for entry in listed if listed.count(entry) > 1})
@@ -111,7 +116,7 @@ def place_rows(subcells, wiring, rows):
         raise ValueError(f"the floorplan places {', '.join(twice)} twice")
     if set(listed) != set(subcells):
         raise ValueError(f"the floorplan holds {sorted(set(listed))}, the schematic {sorted(subcells)}")
-    offsets, boxes, resolved_rows, taken = {}, {}, [], []
+    offsets, boxes, resolved_rows = {}, {}, []
     above, line = [], None
     for index, row in enumerate(rows):
         resolved, xs, right = [], {}, None
@@ -126,28 +131,26 @@ def place_rows(subcells, wiring, rows):
                 right = boxes[entry].x2
             else:
                 sub = subcells[entry]
-                dx = 0.0 if right is None else right + CELL_GAP - sub.box.x1
-                if index > 0:
-                    dx = nudge(sub, wiring[entry], dx, taken)
-                xs[entry] = dx
-                right = sub.box.x2 + dx
+                xs[entry] = 0.0 if right is None else right + CELL_GAP - sub.box.x1
+                right = sub.box.x2 + xs[entry]
             resolved.append(entry)
         fresh = list(xs)
         if line is None:
             line = subcells[fresh[0]].pin_y if fresh else 0.0
-        else:
-            # low enough that every new cell clears every box above it; one beside it is already CELL_GAP away
-            for entry in fresh:
-                sub = subcells[entry]
-                x1, x2 = sub.box.x1 + xs[entry], sub.box.x2 + xs[entry]
-                for box in boxes.values():
-                    if box.x1 < x2 and x1 < box.x2:
-                        line = min(line, box.y1 - CELL_GAP - (sub.box.y2 - sub.pin_y))
+        elif fresh:
+            # the levels run from the row's first cell to the channel on the right, under every box there
+            gap = level_gap(len(row_levels(subcells, wiring, row, shielded)))
+            start = min(subcells[entry].box.x1 + xs[entry] for entry in fresh)
+            top = max(subcells[entry].box.y2 - subcells[entry].pin_y for entry in fresh)
+            overhead = [box for box in boxes.values() if box.x2 > start]
+            if not overhead:
+                raise RoutingError(f"floorplan row {index + 1}: nothing stands above {', '.join(fresh)}, "
+                                   f"so it belongs in the row above")
+            line = min(line, min(box.y1 for box in overhead) - gap - top)
         for entry in fresh:
             sub = subcells[entry]
             offsets[entry] = (xs[entry], line - sub.pin_y)
             boxes[entry] = sub.box.moved(*offsets[entry])
-            taken += pin_xs(sub, wiring[entry], xs[entry])
         resolved_rows.append(resolved)
         above = resolved
     names = list(boxes)
@@ -155,16 +158,141 @@ def place_rows(subcells, wiring, rows):
         for other in names[first + 1:]:
             if boxes[entry].grow(CELL_GAP - 1e-6).overlaps(boxes[other]):
                 raise RoutingError(f"the floorplan puts {entry} within {CELL_GAP:g} um of {other}")
-    return offsets, resolved_rows
+    return offsets, resolved_rows, boxes
 
 
-def assemble(schematic, name, subcells, order):
+def shield(index):
+    """The name of the index-th vss shield of the channel."""
+    return f"vss shield {index}"
+
+
+def is_shield(name):
+    return name.startswith("vss shield ")
+
+
+def channel_order(nets, shielded):
+    """Levels bottom to top, or tracks left to right: the shielded signals, each between two vss shields, then
+    the other signals, then vss, which carries the shields."""
+    signals = [net for net in nets if net not in ("vss", "vdd")]
+    guarded = [net for net in signals if net in shielded]
+    order = [shield(0)] if guarded else []
+    for index, net in enumerate(guarded):
+        order += [net, shield(index + 1)]
+    order += [net for net in signals if net not in shielded]
+    return order + [net for net in ("vss", "vdd") if net in nets]
+
+
+def row_levels(subcells, wiring, row, shielded):
+    return channel_order(row_nets(subcells, wiring, row), shielded)
+
+
+def channel(cell, subcells, wiring, rows, offsets, boxes, drop_y, shielded):
+    """Carry every pin of the lower rows to the channel right of all cells, and up it to drop_y.
+
+    Each lower row has one met3 level for each of its nets, in the gap above the row, and each net one met4
+    track in the channel, in channel_order. A pin climbs in met4 to its level, the level runs in met3 to the net's
+    track, and the track climbs in met4. Shield levels run from the row's first pin to the vss track between the
+    levels of the shielded nets, and shield tracks between their tracks climb to the vss run. Nothing crosses a
+    cell.
+    Returns {net: [x of each of its tracks]}.
+    """
+    lower = [(index, row) for index, row in enumerate(rows) if index > 0 and any(e != SPAN for e in row)]
+    nets = []
+    for _, row in lower:
+        nets += [net for net in row_nets(subcells, wiring, row) if net not in nets]
+    if any(net in shielded for net in nets):
+        nets.append("vss")
+    start = max(box.x2 for box in boxes.values()) + CHANNEL_GAP
+    tracks = {net: start + index * CHANNEL_PITCH for index, net in enumerate(channel_order(nets, shielded))}
+    lowest = {}
+    layout = cell.layout
+    for index, row in lower:
+        fresh = [entry for entry in row if entry != SPAN]
+        line = offsets[fresh[0]][1] + subcells[fresh[0]].pin_y
+        pins = {}
+        for entry in fresh:
+            dx, dy = offsets[entry]
+            for port, (x, y) in subcells[entry].cell.pin_places.items():
+                pins.setdefault(wiring[entry].get(port, port), []).append((x + dx, y + dy))
+        first = min(x for net, found in pins.items() if net not in ("vdd", "vss") for x, _ in found)
+        for level, net in enumerate(row_levels(subcells, wiring, row, shielded) + ["vss"]):
+            if net == "vss":
+                # vss has no level of its own: the shields climb its track
+                break
+            y = line + LEVEL_FIRST + level * LEVEL_PITCH
+            xs = [first] if is_shield(net) else [x for x, _ in pins[net]]
+            end = tracks["vss"] if is_shield(net) else tracks[net]
+            run = Rect(min(xs) - 0.3, y - LEVEL_WIDTH / 2, end + 0.3, y + LEVEL_WIDTH / 2)
+            for name, box in boxes.items():
+                if box.overlaps(run):
+                    raise RoutingError(f"floorplan row {index + 1}: the level of {net} runs into {name}")
+            layout.paint("metal3", run)
+            point_via(layout, end, y, "m3", "m4")
+            lowest[net] = min(lowest.get(net, y), y)
+            if is_shield(net):
+                lowest["vss"] = min(lowest.get("vss", y), y)
+                continue
+            for x, pin_y in pins[net]:
+                point_via(layout, x, pin_y, "m3", "m4")
+                point_via(layout, x, y, "m3", "m4")
+                layout.paint("metal4", Rect(x - RISER_WIDTH / 2, pin_y - 0.3, x + RISER_WIDTH / 2, y + 0.3))
+    found = {}
+    for net, x in tracks.items():
+        if net == "vss" and net not in lowest:
+            lowest[net] = min(lowest.values())
+        bottom = min(lowest.values()) if is_shield(net) else lowest[net]
+        point_via(layout, x, drop_y, "m3", "m4")
+        layout.paint("metal4", Rect(x - RISER_WIDTH / 2, bottom - 0.3, x + RISER_WIDTH / 2, drop_y + 0.3))
+        found.setdefault("vss" if is_shield(net) else net, []).append(x)
+    return found
+
+
+def feed_lower_rows(cell, subcells, wiring, rows, offsets, boxes):
+    """Join the supplies of each lower row to the cell above its first cell.
+
+    The vdd and vss pins of the row's first cell climb in met4 to the bottom side of the guard ring above them, of
+    the cell whose box stands lowest over them, and drop there onto the n+ ring (vdd) and the p+ ring (vss). The
+    rest of the row is linked ring to ring. The pins lie left of every signal pin of the row, so the climb crosses
+    no level of the channel.
+    """
+    for index, row in enumerate(rows):
+        fresh = [entry for entry in row if entry != SPAN]
+        if index == 0 or not fresh:
+            continue
+        first = fresh[0]
+        dx, dy = offsets[first]
+        places = {wiring[first].get(port, port): (x + dx, y + dy)
+                  for port, (x, y) in subcells[first].cell.pin_places.items()}
+        for net, level in (("vdd", "li"), ("vss", "m1")):
+            if net not in places:
+                raise RoutingError(f"floorplan row {index + 1}: {first} has no {net} pin")
+            x, y = places[net]
+            over = [(box.y1, name) for name, box in boxes.items() if box.x1 < x < box.x2 and box.y1 > y]
+            if not over:
+                raise RoutingError(f"floorplan row {index + 1}: no cell stands above the {net} pin of {first}")
+            upper = min(over)[1]
+            sides = [subcells[upper].left_ring, subcells[upper].right_ring]
+            rings = [(vdd if net == "vdd" else vss).moved(*offsets[upper]) for vdd, vss in sides]
+            ring = next((ring for ring in rings if ring.x1 + 1.0 < x < ring.x2 - 1.0), None)
+            if ring is None:
+                raise RoutingError(f"floorplan row {index + 1}: the {net} pin of {first} lies under no guard ring "
+                                   f"of {upper}")
+            side = ring.y1 + (r.LICON / 2 if level == "li" else (r.LICON + 2 * r.M1_ENCLOSE_MCON) / 2)
+            point_via(cell.layout, x, y, "m3", "m4")
+            point_via(cell.layout, x, side, level, "m4")
+            # the stack's own met3 pad is smaller than met3.6 allows
+            cell.layout.paint("metal3", Rect(x - 0.3, side - 0.3, x + 0.3, side + 0.3))
+            cell.layout.paint("metal4", Rect(x - RISER_WIDTH / 2, y - 0.3, x + RISER_WIDTH / 2, side + 0.3))
+
+
+def assemble(schematic, name, subcells, order, shielded=()):
     """Place the built subcells by the floorplan order and wire them.
 
     order is one row of instances, left to right, or a list of rows, top row first, where SPAN continues the
-    cell above. Every pin of the top row rises in met3 to the jogs above it; a pin of a lower row, supplies
-    included, rises in met4 over the cells above it and drops to met3 above the top row's pin line. Signal ports
-    leave on one line at the top; the supply pins stay on the top row's pin line.
+    cell above. Every pin of the top row rises in met3 to the jogs above it. The signal pins of the lower rows reach
+    a channel right of all cells in met3 levels above their rows and climb it in met4, so that no wire crosses a
+    cell, and each lower row takes its supplies from the ring above its first cell. The ports and the nets in shielded run between vss shields there. Signal ports leave on one
+    line at the top; the supply pins stay on the top row's pin line.
     """
     top = read_subckt(schematic, name)
     wiring = connections(top, subcells)
@@ -173,62 +301,57 @@ def assemble(schematic, name, subcells, order):
     layout = cell.layout
 
     # PLACEMENT
-    offsets, resolved = place_rows(subcells, wiring, rows)
+    ports = [port.lower() for port in top.ports]
+    shielded = ports + [net for net in shielded if net not in ports]
+    offsets, resolved, boxes = place_rows(subcells, wiring, rows, shielded)
     placed = [entry for row in rows for entry in row if entry != SPAN]
     for instance in placed:
         layout.place(subcells[instance].cell.name, instance, *offsets[instance])
     pin_y = subcells[rows[0][0]].pin_y
-    top_row = set(resolved[0])
+    top_row = resolved[0]
 
     def moved(instance, rect):
         return rect.moved(*offsets[instance])
 
     # RISERS AND JOGS
-    # Every subcell pin rises to the common line; nets on two pins meet in a met2 jog above every cell.
+    # Every pin of the top row rises to the common line, and every net of the lower rows reaches it up its
+    # channel track; nets on two risers meet in a met2 jog above every cell.
     risers = {}
-    lifted = []                          # (net, x, y) of each lower-row pin, which climbs in met4
-    for instance in placed:
+    for instance in top_row:
         dx, dy = offsets[instance]
         sub = subcells[instance]
         for port, (x, y) in sub.cell.pin_places.items():
             net = wiring[instance][port]
-            if instance not in top_row:
-                lifted.append((net, x + dx, y + dy))
-            elif abs(y - sub.pin_y) > 1e-6:
+            if abs(y - sub.pin_y) > 1e-6:
                 # an assembled subcell keeps its supply pins below its own jogs, and its rings carry them
                 if net in ("vdd", "vss"):
                     continue
                 raise RoutingError(f"{instance} pin {port} is not on its cell's pin line")
             risers.setdefault(net, []).append(x + dx)
-    ports = [port.lower() for port in top.ports]
+    drop_y = pin_y + 0.8
+    tracks = channel(cell, subcells, wiring, rows, offsets, boxes, drop_y, shielded) if len(rows) > 1 else {}
     for net in ports:
-        if net not in risers:
+        if net not in risers and net not in tracks:
             raise RoutingError(f"{name}: port {net} reaches no subcell pin")
 
-    # A single row joins its supplies ring to ring across the gaps, not in long jogs beside the bias nets, and
-    # their pins stay on the pin line. Lower rows rise to supply jogs at the top, vss between the signals and vdd.
-    lower = {net: [x for lifted_net, x, _ in lifted if lifted_net == net] for net in ("vdd", "vss")}
-    supplies = {}
-    for net in ("vdd", "vss"):
-        xs = risers.pop(net)
-        supplies[net] = min(x for x in xs if x not in lower[net]) if len(xs) > len(lower[net]) else min(xs)
-        if lower[net]:
-            risers[net] = sorted(set(lower[net]) | {supplies[net]})
+    # The top row joins its supplies ring to ring across the gaps, not in long jogs beside the bias nets, and
+    # their pins stay on its pin line. The lower rows' supply tracks meet them in runs at the top of the jogs,
+    # vss between the signals and vdd.
+    supplies = {net: min(risers.pop(net)) for net in ("vdd", "vss")}
+    for net, xs in tracks.items():
+        risers[net] = sorted(risers.get(net, []) + xs + ([supplies[net]] if net in supplies else []))
+    if len(rows) > 1:
+        feed_lower_rows(cell, subcells, wiring, rows, offsets, boxes)
     risers = {net: sorted(xs) for net, xs in risers.items() if len(xs) > 1 or net in ports}
     shared = [net for net, xs in risers.items() if len(xs) > 1 and net not in supplies]
     shared += [net for net in ("vss", "vdd") if net in risers]
     jog_y = {net: pin_y + 1.5 + index * JOG_PITCH for index, net in enumerate(shared)}
     top_y = pin_y + 1.5 + len(shared) * JOG_PITCH + 1.5
-    drop_y = pin_y + 0.8
-    for net, x, y in lifted:
-        point_via(layout, x, y, "m3", "m4")
-        point_via(layout, x, drop_y, "m3", "m4")
-        layout.paint("metal4", Rect(x - TRACK_WIDTH / 2, y - 0.3, x + TRACK_WIDTH / 2, drop_y + 0.3))
-    low = {(net, x): drop_y - 0.3 for net, x, _ in lifted}
     for net, xs in risers.items():
         for x in xs:
             high = top_y if net in ports and x == xs[0] and net not in supplies else jog_y[net] + 0.3
-            layout.paint("metal3", Rect(x - TRACK_WIDTH / 2, low.get((net, x), pin_y), x + TRACK_WIDTH / 2, high))
+            low = drop_y - 0.3 if x in tracks.get(net, []) else pin_y
+            layout.paint("metal3", Rect(x - TRACK_WIDTH / 2, low, x + TRACK_WIDTH / 2, high))
         for x_from, x_to in zip(xs, xs[1:]):
             cell.jog_m2(net, x_from, x_to, jog_y[net])
     for net in ports:
@@ -322,7 +445,7 @@ def column_cell(schematic, name, columns_of, pins, **options):
     return from_columns(cell, columns)
 
 
-def assemble_recipes(folder, schematic, name, subcells, shared_schematic=False, floorplan=None):
+def assemble_recipes(folder, schematic, name, subcells, shared_schematic=False, floorplan=None, shielded=()):
     """Draw each subcell once by its recipe in folder and place the instances by the floorplan, or in one row
     in the order of subcells.
 
@@ -336,7 +459,7 @@ def assemble_recipes(folder, schematic, name, subcells, shared_schematic=False, 
                 module.SCHEMATIC = schematic
             drawn[cell] = module.make()
         built[instance] = drawn[cell]
-    return assemble(schematic, name, built, floorplan or list(subcells))
+    return assemble(schematic, name, built, floorplan or list(subcells), shielded)
 
 
 def load_recipe(folder, name):

@@ -32,14 +32,17 @@ Magic, Netgen, ngspice, `signoff` and the SKY130 PDK under `$PDK_ROOT` come with
 | `checks/` | the guard ring check |
 | `signoff/` | block configurations, copies of the locked limits, `pending` |
 | `tests/` | pytest, with `cases/` for inputs we write, `fixtures/` for files from elsewhere and `faults/` for fault patches |
-| `doc/` | design notes, sizing study, datasheets, design review |
+| `doc/` | design notes, sizing study, datasheets, design review, release notes |
+| `lef/` | LEF abstracts of both blocks, written by `make lef` from the built layouts and compared with a fresh build by signoff |
+| `xschem/` | xschem symbols of both blocks, pins in the schematics' port order |
 | `build/` | everything built (never committed) |
 
 ## Make targets
 
 | Target | Does |
 |---|---|
-| `make` | builds every schematic check, layout (`build/mag`, `build/gds`) and testbench from source |
+| `make` | builds every schematic check, layout (`build/mag`, `build/gds`), LEF abstract (`build/lef`) and testbench from source |
+| `make lef` | writes the LEF abstract of each block from its GDS into `build/lef`; copy them to `lef/` after a layout change |
 | `make test` | builds the layouts, runs the ring check on them, then pytest on the library, placement patterns, netlist reader, benches, measurements and the ring check |
 | `make ringcheck` | the guard-ring check on both built layouts (`ringcheck-divider`, `ringcheck-hmean` for one) |
 | `make signoff` | runs `signoff run` on each block configuration |

@@ -154,18 +154,24 @@ What saturation takes for this stack was measured in scratch decks with the kit'
 
 ## Layout
 
-The layout is built from source by one recipe for each Magic cell, and every size is read from the schematic. `zamtranslinear.assembly` places the subcells of a cell in one row, left to right, with their pins on one line at the top. Every pin rises in met3, nets on two or more pins meet in met2 runs above all the cells, and the ports of the cell sit above those runs. vdd and vss never run in those jogs. They pass from each cell's last guard ring to the next cell's first ring in met1 (vdd) and met2 (vss), across the gap only, at a height where no signal wire, vss shield or ring landing lies within reach, and the vdd and vss pins stay on the pin line. The divider is built by the same routine.
+The layout is built from source by one recipe for each Magic cell, and every size is read from the schematic. `zamtranslinear.assembly` places the subcells of a cell by the recipe's floorplan: a list of rows, top row first, each a list of instances left to right, where an entry `^` keeps the place of the cell at the same position in the row above (a cell that reaches down beside the next row). Each row's cells have their pins on one line at the top of the row. Every pin of the top row rises in met3, nets on two or more pins meet in met2 runs above all the cells, and the signal ports of the cell sit above those runs, on the top edge of its box.
+
+The signal pins of a lower row never cross a cell. Each climbs in met4 to a met3 level of its net in the gap above its row, the level runs right to the net's met4 track in a channel right of every cell, and the track climbs to the runs above the top row. The ports, and the nets that the recipe names as shielded, run between vss shields there: a shield level from the row's first signal pin to the vss track lies between each two of them, and a shield track between each two of their tracks, so that each such net has vss on both sides for its whole length. A lower row stands as far below the boxes above it as its levels need (0.9 um each), and at least 3 um. In each row vdd and vss never run in the jogs: they pass from each cell's last guard ring to the next cell's first ring in met1 (vdd) and met2 (vss), across the gap only, at a height where no signal wire, vss shield or ring landing lies within reach. The vdd and vss pins stay on the top row's pin line, and a lower row takes its supplies from the cell above its first cell: that cell's vdd and vss pins climb in met4 to the bottom side of the guard ring above them and drop onto the n+ ring and the p+ ring. Those pins lie left of every signal pin of the row, so the climb crosses no level. The divider is built by the same routine, in one row.
+
+The filter stands in two rows (arrangement 10 in Area). The bias array at the left reaches down beside the second row. The three reciprocal cores, whose inputs x1 to x3 and output c4 are with out the filter's most sensitive nodes, stand in the top row beside it. The fourth divider and the replica cell xrb stand in the second row, their nets reach the channel at the right, and the second row takes vdd and vss from the loop ring of xr1. The recipe shields c4, a4, b4 and ib1 to ib3 (each carries a current into a high-impedance node) besides the ports out and ibias; vn and vf, gate voltages held by diodes, run unshielded.
+
+Two drafts came first. In arrangement 7 the pins of the lower rows climbed in met4 straight over the cells above them, and the ripple row read 8.2 to 9.4 % against 2 %: the fourth divider's out riser ran over the bias array (0.76 fF to vdd and 4.9 fF to vq, which the bench's output source turns straight into output current), and the lower rows' vdd risers ran over the NCOPY array and the loops of the cores above them. In the first draft of the channel, vdd and vss took levels and tracks of their own and no net was shielded: the levels of out and vdd ran side by side along the whole row (34 fF between them) and the psr deck read 145 % of ripple. With out alone between shields it read 3.10 % at ss_hot (0.34 fF from out to vdd, where the vdd level crossed out's track), with the current nets shielded 2.75 %, and with the supplies taken from the ring above 1.35 % at ss_hot and 0.38 % at tt (the design built, but for the 0.6 um met3 pad that Magic's met3.6 then asked for on each supply climb), against 1.34 % at ss_hot for the layout of e5b7327 in one row. These psr figures come from signoff's psr deck rerun by hand on `signoff extract` netlists of each draft, measured by the psr post step; the figures of the design built are those of the whole run in Results after extraction.
 
 | Instance | Cell | Recipe | Size um |
 |---|---|---|---|
-| xa | bias_array | `cells/bias_array.py` | 175.2 by 222.8 |
+| xa | bias_array | `cells/bias_array.py` | 122.9 by 220.4 |
 | xrb | translinear_bias3 | `cells/translinear_bias3.py` | 109.8 by 94.3 |
 | xr1, xr2, xr3 | translinear_core_rail | `cells/translinear_core_rail.py`, the divider's core recipe on the reciprocal core's schematic, with its own cascode column | 151.0 by 90.8 |
 | xf | translinear_divider_final | `cells/translinear_divider_final.py`, which places the next two | 379.1 by 93.3 |
 | xf.xcore | translinear_core_final | `cells/translinear_core_final.py`, the core's recipe on the fourth divider's schematic | 198.6 by 80.1 |
 | xf.xbias | translinear_bias_final | `cells/translinear_bias_final.py` | 177.5 by 85.5 |
 
-The three reciprocal dividers are three instances of one cell. All four cores are drawn by the divider's core recipe (the reciprocal cores with six fingers in each loop tub, the fourth with twelve), so a change to the core's drawing reaches all four cores and the divider at once, while a change to the fourth divider's schematic reaches that cell alone. The recipe draws every loop tub of a core with the outline of its largest device: a device with fewer fingers fills its strip with dummies at both ends, so the 2 x 2 centroid of the loop holds for unequal devices too (attempt 5 in Settling). A difference in finger count must be even, and the recipe refuses an odd one. The reciprocal core's cascode column holds the five natives of MC4 split round MC2 (MC4A to MC4C above it, MC4D and MC4E below), because a stub of the stack at the height of the loop's d4 stub ran into it, and in one order Magic found two met2 spacings of 0.085 um beside the d2 stub. Node c4 joins the outputs of xr1 to xr3 and in3 of xf, so those four cells stand side by side and c4 runs in one met2 jog above them, away from every vdd and vq wire. vq never leaves the bias array.
+The three reciprocal dividers are three instances of one cell. All four cores are drawn by the divider's core recipe (the reciprocal cores with six fingers in each loop tub, the fourth with twelve), so a change to the core's drawing reaches all four cores and the divider at once, while a change to the fourth divider's schematic reaches that cell alone. The recipe draws every loop tub of a core with the outline of its largest device: a device with fewer fingers fills its strip with dummies at both ends, so the 2 x 2 centroid of the loop holds for unequal devices too (attempt 5 in Settling). A difference in finger count must be even, and the recipe refuses an odd one. The reciprocal core's cascode column holds the five natives of MC4 split round MC2 (MC4A to MC4C above it, MC4D and MC4E below), because a stub of the stack at the height of the loop's d4 stub ran into it, and in one order Magic found two met2 spacings of 0.085 um beside the d2 stub. Node c4 joins the outputs of xr1 to xr3 and in3 of xf in one met2 jog above the top row, which xf reaches by the channel, away from every vdd and vq wire. vq never leaves the bias array.
 
 ### Bias array
 
@@ -176,11 +182,12 @@ The Ir copies are series stacks of identical units (four 0.5/20 NMOS units, thre
 | NCOPY | MNR (reference, centre column), MN1, MN2, MN3, MN4A, MN4B, MN4C | 8 by 9 | 23.2 by 207.6 |
 | PCOPY | MQD (reference, centre column), MQO1 to MQO4, in one n-well on vq | 6 by 7 | 27.2 by 150.3 |
 
-The rest of the array is drawn in columns as in the divider: NCOPY alone, the diode stack MG1, MG1B, MG2 and MG2B with the followers MQ and MQC and the sinks MNG and MNQ, the gq feed mirror on vdd, CQ in a column of its own, and CQD on vq beside PCOPY. A 20 um MOS capacitor unit keeps its far edge within 15 um of a p+ tap (LU.2) only with no other device between it and the ring, so CQ stands alone and CY of the fourth divider sits in its narrowest column. The NMOS stack array has no taps of its own either, so the column refuses one whose middle lies 15 um or more from its p+ ring (LU.2): Magic's check passes at 26.7 um of array width (11 stacks of 0.5 um) and fails at 30.7 um (13 stacks), and NCOPY is 23.2 um wide. PCOPY has the same limit against its n-well tap (LU.3): seven columns of 3 um units failed it, and the built 2 um units pass.
+The rest of the array is drawn in columns as in the divider: NCOPY alone; one column with the diode stack MG1, MG1B, MG2 and MG2B, the followers MQ and MQC, the sinks MNG and MNQ, the gq feed mirror on vdd with CG and CGC, and CQ at its foot; and CQD on vq below PCOPY. Until arrangement 7 the diode stack, CQ and the feed mirror stood in three columns of their own. A 20 um MOS capacitor unit keeps its far edge within 15 um of a p+ tap (LU.2) only with no other device between it and the ring's side, so CQ sits at the foot of its column, in a column no wider than itself, and CY of the fourth divider sits in its narrowest column. The NMOS stack array has no taps of its own either, so the column refuses one whose middle lies 15 um or more from its p+ ring (LU.2): Magic's check passes at 26.7 um of array width (11 stacks of 0.5 um) and fails at 30.7 um (13 stacks), and NCOPY is 23.2 um wide. PCOPY has the same limit against its n-well tap (LU.3): seven columns of 3 um units failed it, and the built 2 um units pass.
 
 ### Supply rejection in the layout
 
-- No signal node runs beside a vdd strap. vdd reaches the cells only along their guard rings and across the gaps between them, and the supply pins stay below the signal jogs.
+- No signal node runs beside a vdd strap. In each row vdd reaches the cells along their guard rings and across the gaps between them, the lower row takes it from the ring above its first cell, and the supply pins stay below the signal jogs.
+- No signal wire crosses a cell: the lower row's nets reach the channel in the gap above the row, and the ports and the current nets among them run between vss shields there.
 - Every signal wire that crosses an n-well ring has a vss met1 shield under it. The track of d3, which climbs over the loop's p+ ring, is drawn beside the n-well band and not over it, so it needs no shield.
 - Only PCOPY and CQD sit on vq. The gq reference and each core's cb capacitor are decoupled on their own nets (CQ, and CB in every core), and so is y2 (CY).
 - vc runs from the bias array to the three reciprocal cores in one met2 jog above the cells, like every other net between cells.
@@ -201,7 +208,7 @@ The recipe writes each tub's deep n-well area and perimeter to build/tubs/harmon
 
 ### Area
 
-The area is 11.1 times the 25,000 um² stretch row, and the row stays open in signoff/pending (the floorplan in two dimensions is the next issue). The rest of this paragraph describes the first landing, where the cells themselves took 96,504 um². The rest is the row's uneven height (the bias array was 121 um tall, the cores 80 um), the met2 jogs above the cells (about 23 um of height along the whole row) and the gaps between cells. Each periphery column pays about 13 um of width for its met3 channel and its own double guard ring, and every loop pays the deep n-well spacings.
+The area is 6.3 times the 25,000 um² stretch row, and the row stays open in signoff/pending. The first landing's cells took 96,504 um², and the rest of its box was the row's uneven height, the met2 jogs above the cells (about 23 um of height along the whole row) and the gaps between cells. Each periphery column pays about 13 um of width for its met3 channel and its own double guard ring, and every loop pays the deep n-well spacings. Arrangements 7 to 10 place the cells in rows with the floorplan routine (Layout). The bias array, 220 um tall with the copy stacks of attempt 9 in Settling, sets the height of every arrangement tried, and the fourth divider, 379 um wide, the width of its row.
 
 | Attempt | Arrangement | Area um² |
 |---|---|---|
@@ -211,8 +218,67 @@ The area is 11.1 times the 25,000 um² stretch row, and the row stays open in si
 | 4 | a third CP and a second CPC unit in both PMOS feeds | 161,538 |
 | 5 | MNG and MNQ moved from under NCOPY to the diode-stack column, so that the bias array, the tallest cell, loses 9 um | 152,090 |
 | 6 | the sizes of the fourth divider's speed work (attempt 9 in Settling): copy stacks twice as long, so the bias array is 223 um tall; six-unit reciprocal loops; the MC4 stacks in the cascode column | 277,370 |
+| 7 | three rows (xa, xr1, xr2 over xa, xr3, xrb over xf), the bias array in three columns instead of five (122.9 by 220.4 um instead of 175.2 by 222.8), lower rows' pins climbing in met4 over the cells above and nudged clear of the pins above | 147,083; ripple 8.2 to 9.4 %, fails |
+| 8 | two rows (xa, xr1, xr2, xr3 over xa, xf, xrb), pins as in 7 | 152,049 (`--only drc,lvs` in a clone of 97dbfc0, DRC and LVS pass, not simulated) |
+| 9 | three rows (xa, xf, xr1 over xa, xf, xr2 over xa, xrb, xr3) with the fourth divider itself in two rows, pins as in 7 | LVS fails (same kind of run): a met4 riser of the third row ran into the fourth divider's own met4 |
+| 10 | as 8, the lower row's pins carried to a channel right of the cells, the ports and current nets between vss shields, its supplies taken from the ring of xr1 (built) | see Checks |
 
-Stacking the cells in two rows (xa, xrb, xr1, xr2 over xr3, xf) would bring the box to about 135,000 um² by our estimate from the cell sizes (553 um wide, 245 um tall with the jogs), and packing all cores inside one double guard ring, as the plan suggests, would save the per-column rings and channels. Neither is built, and neither comes near 25,000 um².
+Between 8 and 10 two drafts of the channel stood: with vdd and vss in the channel and nothing shielded, 155,051 um² by the recipe's box, and with the shields, 157,697 um²; neither went through signoff, and their psr figures are in Layout. Arrangement 7 with the first draft of the channel would have been 157,222 um² by the recipe's box. Below 147,000 um² the cells themselves stand in the way: the six instances take 114,000 um² as drawn (bias array 27,100, the three reciprocal cores 41,100, the fourth divider 35,400 and xrb 10,400), and each is seven to twelve times its gate and resistor area (the table under Area floor), because every periphery column pays a channel and a double guard ring of its own. An aim of 100,000 um² needs cells of another style, with several columns inside one ring, and none is built.
+
+### Area floor
+
+The floor sums the same five terms as the divider's, by the same rules (translinear_divider, Area floor), over every instance of the schematic, so the three reciprocal cores count three times. It is a lower bound on the area of the filter as designed, and it leaves out diffusion, dummies, tub taps, the resistor heads and all routing.
+
+| Term | How computed | um² |
+|---|---|---|
+| MOS gate area | W·L of the 383 units in the next table, MOS capacitors included | 13,717.6 |
+| xhigh_po bodies | 41 segments of 0.35 by 40 um, twelve in each reciprocal core and five in the fourth divider | 574.0 |
+| Deep n-well tubs, beyond the gates they hold | 13 tubs of six units at 566.2 less 210.6, four of twelve units at 874.5 less 421.2, and one of eight units at 669.0 less 280.8 | 6,824.5 |
+| PMOS n-wells, beyond the gates they hold | ten wells, on vdd (1,144 um² of gate), vq (1,280), pxc (24) and seven nets with a single 2/4 unit | 572.4 |
+| Double guard ring round the block | the 1.74 um band round a square of the 21,688.4 um² above | 1,037.1 |
+| Floor | | 22,725.6 |
+
+The gate area by cell, from `cells/harmonic_mean3.spice`, with unit sizes W/L in um:
+
+| Cell | Instances | nfet_g5v0d10v5 | nfet_03v3_nvt | pfet_g5v0d10v5 | Gate of one instance um² |
+|---|---|---|---|---|---|
+| translinear_core_rail | 3 | 28 of 19.5/1.8, 1 of 20/20, 2 of 10/10, 2 of 10/6, 1 of 10/2 | 6 of 10/0.9, 5 of 0.7/0.9 | | 1,779.95 |
+| translinear_core_final | 1 | 56 of 19.5/1.8, 1 of 20/20, 2 of 10/10, 4 of 10/6, 1 of 0.5/20 | 8 of 10/0.9, 1 of 1/0.9 | | 2,888.50 |
+| translinear_bias3 | 1 | 6 of 19.5/1.8, 1 of 10/2, 2 of 1.2/10 | 2 of 10/0.9 | 6 of 10/8, 10 of 2/4 | 832.60 |
+| translinear_bias_final | 1 | 16 of 19.5/1.8, 1 of 20/20, 5 of 0.5/20, 3 of 1.2/10 | 5 of 10/0.9 | 5 of 10/8, 10 of 2/4 | 1,572.60 |
+| bias_array | 1 | 56 of 1/20, 4 of 0.5/20, 2 of 1.2/10, 1 of 20/20 | 4 of 10/0.9 | 30 of 2/20, 3 of 10/8, 3 of 2/4 | 3,084.00 |
+| harmonic_mean3 | | 263 units, 10,870.20 | 53 units, 343.35 | 67 units, 2,504.00 | 13,717.55 |
+
+We checked the sum by a second route. By hand, one reciprocal core is the divider's core (1,496.9 um²) with 28 loop and MLF units of 35.1 um² instead of 20 (280.8 more) and five 0.7/0.9 natives in place of the 1/0.9 MC4 (2.25 more), 1,779.95 um². A plain text sum of w·l over the X lines of each subcircuit, made without `zamtranslinear.netlist` and weighted by the instance counts, gives the same five figures and the same total.
+
+Each tub is sized as in the divider. Its gates fill at least 19.5 um by 1.8 um for each unit, its n diffusion keeps 0.34 um from the n-well ring, the ring reaches 1.03 um inside the deep n-well edge, and half of the 6.3 um tub spacing belongs to it on every side. The isolated devices are the loop devices of all four cores and the replica diode MR1 of translinear_bias3 and of translinear_bias_final.
+
+| Tubs | Units each | Drawn deep n-well | Least deep n-well | Least with half the spacing |
+|---|---|---|---|---|
+| M1 to M4 of xr1, xr2 and xr3, MR1 of xrb (vn) | 6 | 21.61 by 25.36 um, 548.0 um² | 13.54 by 22.24 um, 301.1 um² | 19.84 by 28.54 um, 566.2 um² |
+| M1 to M4 of xf | 12 | 34.15 by 25.36 um, 866.0 um² | 24.34 by 22.24 um, 541.3 um² | 30.64 by 28.54 um, 874.5 um² |
+| MR1 of xf (vr) | 8 | 25.79 by 25.36 um, 654.0 um² | 17.14 by 22.24 um, 381.2 um² | 23.44 by 28.54 um, 669.0 um² |
+| All 18 | | 11,242.6 um² | 6,461.2 um² | 11,527.9 um² |
+
+The PMOS devices need wells on ten nets. They are vdd (the feed mirrors and their capacitors in xrb, xf and xa, 1,144 um² of gate), vq (the PMOS copies and CQD, 1,280 um²), pxc (the three MPCC units, 24 um²), and seven nets that each carry one 2/4 unit (pd of xrb and of xf, pdg, px1, px2, px3 and pxf). With (√A + 0.66 + 2.0)² for each, they take 1,331.0, 1,477.4, 57.1 and 7 × 30.1 um².
+
+Round a square of 21,688.4 um² (147.27 um a side) the 1.74 um band takes 4·1.74·147.27 + 4·1.74² = 1,037.1 um². The p+ ring on vss takes 172.0 um² of it and the n-well ring on vdd 569.2 um².
+
+The 25,000 um² stretch row does not lie below the floor either. It lies 2,274 um² above it, so the floor is 91 % of the row. With the primitive's default band (3.72 um) the floor is 23,935 um², 1,065 um² under the row, and with the 18 tubs in one double ring and the rest in a second it is 23,162 um². A layout at 25,000 um² would have to come within 10 % of the floor, while the divider as drawn is 4.2 times its own floor and the filter 12.2 times.
+
+For comparison, the drawn boxes, from each layout recipe at commit e5b7327, and the block's area from the last `signoff run signoff/hmean.toml` on that commit:
+
+| Cell | Box um | um² | Gate and resistor body um² |
+|---|---|---|---|
+| bias_array (xa) | 175.22 by 222.80 | 39,039 | 3,084.0 |
+| translinear_bias3 (xrb) | 109.81 by 94.30 | 10,355 | 832.6 |
+| translinear_core_rail (xr1 to xr3, each) | 150.99 by 90.78 | 13,707 | 1,948.0 |
+| translinear_divider_final (xf) | 379.13 by 93.34 | 35,388 | 4,531.1 |
+| translinear_core_final (xf.xcore) | 198.62 by 80.06 | 15,902 | 2,958.5 |
+| translinear_bias_final (xf.xbias) | 177.51 by 85.54 | 15,184 | 1,572.6 |
+| harmonic_mean3 | 1,132.13 by 245.00 | 277,370 | 14,291.6 |
+
+The six instances take 125,903 um², 45 % of the box. The rest is the row's uneven height, the jogs above the cells and the gaps between them.
 
 ## Results after extraction
 

@@ -214,8 +214,70 @@ The area is 3.6 times the 5,000 um² stretch row. The loop with its guard ring t
 | 2 | CD and CR each split into two parallel units of half the width, so that every core column fits beside the loop | 18,024 |
 | 3 | vdd and vss joined ring to ring between the cells instead of in runs above them | 17,538 |
 | 4 | CP doubled and CPC added for supply rejection, PMOS wells 2.4 um apart (kept) | 18,031 |
+| 5 | the bias cell left of the core, in one row | 18,031 (`signoff run signoff/divider.toml --only drc,lvs` in a clone of 97dbfc0; DRC and LVS pass) |
+| 6 | two rows, the core above the bias cell, whose pins climb in met4 over the core | 22,279 (same kind of run; DRC and LVS pass) |
+| 7 | two rows as 6, the bias cell's pins carried to a channel right of both cells (the routine the filter uses) | 23,623 by the recipe's bounding box, not run through signoff |
 
-We see no arrangement of this circuit near 5,000 um², and the row stays open in signoff/pending.
+The floorplan routine of the filter (harmonic_mean3, Layout) places the divider's two cells in rows too, but the bias cell is 69 by 72 um beside a core of 136 by 80 um, so a second row adds its whole height and saves only its width, and the channel adds width again. Packing the periphery columns does not help either: every pair of the core's three columns (55, 57 and 58 um tall) and of the bias cell's two (54 and 60 um) is taller than the loop together, so joining two columns would make the cell taller than the 80 um that the loop sets. The divider stays in one row (attempt 4). We see no arrangement of this circuit near 5,000 um², the area floor below lies at 4,307 um², and the row stays open in signoff/pending.
+
+### Area floor
+
+The floor is a lower bound on the area of this schematic under the kit's rules, with no layout style assumed beyond what those rules force. It sums five terms that no arrangement avoids, and it leaves out everything a layout adds on top of them, such as source and drain diffusion, dummies, tub taps, the resistor heads and all routing.
+
+| Term | How computed | um² |
+|---|---|---|
+| MOS gate area | W·L of the 47 units in the next table, MOS capacitors included | 1,942.3 |
+| xhigh_po bodies | the 12 segments of RD, each 0.35 um (the model's default w, which the schematic does not set) by 40 um | 168.0 |
+| Deep n-well tubs, beyond the gates they hold | five tubs (M1, M2, M3, M4 and MR1) of four 19.5/1.8 units, each 463.5 less 140.4 | 1,615.4 |
+| PMOS n-wells, beyond the gates they hold | three wells, on vdd (256 um² of gate), pd (8) and px (8) | 136.4 |
+| Double guard ring round the block | a band of 1.74 um round a square of the 3,862.2 um² above | 444.7 |
+| Floor | | 4,306.8 |
+
+The gate area by unit size, from `cells/translinear_divider.spice` (one instance each of translinear_core and translinear_bias):
+
+| Kit device | Unit W/L um | Units | Devices | um² |
+|---|---|---|---|---|
+| nfet_g5v0d10v5 | 19.5/1.8 | 24 | M1 to M4, MLF and MR1, four units each | 842.4 |
+| nfet_g5v0d10v5 | 20/20 | 1 | CB | 400.0 |
+| nfet_g5v0d10v5 | 10/10 | 2 | CR | 200.0 |
+| nfet_g5v0d10v5 | 10/6 | 2 | CD | 120.0 |
+| nfet_g5v0d10v5 | 10/2 | 1 | MLS | 20.0 |
+| nfet_g5v0d10v5 | 1.2/10 | 2 | MR2, MN | 24.0 |
+| nfet_03v3_nvt | 10/0.9 | 7 | MC2, MC3, MB and the four CG units | 63.0 |
+| nfet_03v3_nvt | 1/0.9 | 1 | MC4 | 0.9 |
+| pfet_g5v0d10v5 | 10/8 | 3 | CP (two units), CPC | 240.0 |
+| pfet_g5v0d10v5 | 2/4 | 4 | MPD, MPE, MPO, MPC | 32.0 |
+| Total | | 47 | | 1,942.3 |
+
+We checked the sum by a second route. Counted by hand from Devices and sizes, the core holds 20 units of 35.1 um² (the loop and MLF, 702.0), CB, CR, CD and MLS (740.0), six natives of 9 um² (MC2, MC3 and CG, 54.0) and MC4 (0.9), 1,496.9 um² in all, and the bias cell holds 445.4 um². A plain text sum of w·l over the X lines of each subcircuit, made without `zamtranslinear.netlist`, gives the same two figures.
+
+A tub must hold the gates of its device. The units are 19.5 um wide, so four of them fill at least 19.5 by 7.2 um. The device's n diffusion keeps 0.34 um from the n-well ring (difftap.9), and the ring reaches 1.03 um inside the deep n-well edge (nwell.7), so the deep n-well is at least 22.24 by 9.94 um (221.1 um²), well above the 3.0 um width of dnwell.2. In a packed array each tub owns half of the 6.3 um spacing of dnwell.3 on every side, which makes 28.54 by 16.24 um, or 463.5 um² for 140.4 um² of gate. The drawn tubs are those of the recipe's tub table (Junction leakage). They add the p+ tap ring and its spacings, the gate contacts, the two dummies and the contacted diffusion between fingers.
+
+| Tubs | Units each | Drawn deep n-well | Least deep n-well | Least with half the spacing |
+|---|---|---|---|---|
+| M1 and M4 (vl), M2 (in2), M3 (in3), MR1 (vr) | 4 | 17.43 by 25.36 um, 442.0 um² | 9.94 by 22.24 um, 221.1 um² | 16.24 by 28.54 um, 463.5 um² |
+| All five | | 2,210.1 um² | 1,105.4 um² | 2,317.4 um² |
+
+Every PMOS has its body on its source, so the six devices need wells on three nets, and wells on one net may merge. A well encloses its p diffusion by 0.33 um (difftap.17) and keeps 2.0 um from a thick-oxide well on another net (nwell.8). A packed well of gate area A therefore takes at least (√A + 0.66 + 2.0)², because a square needs the least margin for a given area. That is 348.2 um² for the 256 um² on vdd (MPD, MPO, CP and CPC) and 30.1 um² each for MPE and MPC.
+
+The guard ring's band follows `DoubleGuardRing` with every dimension at the kit's minimum. From the inside out it holds 0.37 um from the enclosed n diffusion to the p+ tap (difftap.15b), the contacted p+ tap of 0.29 um, 0.13 um from the tap to the n-well (difftap.11) and an n-well ring of 0.95 um, which is a 0.29 um n+ tap enclosed by 0.33 um (difftap.19). That makes 1.74 um a side, against 3.72 um with the primitive's defaults (gaps of 1.0 um and a 1.43 um n-well ring). Round a square of 3,862.2 um² (62.15 um a side) the band takes 4·1.74·62.15 + 4·1.74² = 444.7 um². The p+ ring on vss takes 73.3 um² of it and the n-well ring on vdd 245.8 um², and the two spacings take the rest.
+
+The 5,000 um² stretch row does not lie below the floor. It lies 693 um² above it, so the floor is 86 % of the row. Those 693 um² would have to hold everything the floor leaves out, including the 4.5 um from every tub to an n-well on another net (dnwell.5). The choices that the floor fixes move it little:
+
+- With the primitive's default band the ring takes 980.1 um² and the floor is 4,842 um², 158 um² under the row.
+- With the tubs in one double ring and the rest in a second, as the loop and the columns are drawn now, the floor is 4,495 um².
+- M1 and M4 in one tub on vl would take 258 um² off, but that breaks the loop's centroid (T5), so the floor keeps five tubs.
+- Each tub is charged half the tub spacing, as in a packed array. Along the outer edge of the array an n diffusion may stand 0.74 um from the deep n-well, so the floor may be high there by a few hundred um², which only widens the gap to the row.
+
+For comparison, the drawn boxes, from each layout recipe at commit e5b7327, and the block's area from the last `signoff run signoff/divider.toml` on that commit:
+
+| Cell | Box um | um² | Gate and resistor body um² |
+|---|---|---|---|
+| translinear_core | 136.13 by 80.06 | 10,899 | 1,664.9 |
+| translinear_bias | 68.94 by 71.60 | 4,936 | 445.4 |
+| translinear_divider | 208.07 by 86.66 | 18,031 | 2,110.3 |
+
+The drawn divider is 4.2 times its floor. The two cells take 15,835 um², and the gap between them and the runs above them take the other 2,196 um².
 
 ### Supply rejection after extraction
 
