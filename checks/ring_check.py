@@ -10,10 +10,12 @@ import klayout.db as db
 
 LAYERS = {"dnwell": (64, 18), "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "psdm": (94, 20),
           "nsdm": (93, 44), "poly": (66, 20), "licon": (66, 44), "li": (67, 20), "mcon": (67, 44),
-          "met1": (68, 20), "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20)}
-LABELS = {"met3": [(70, 5), (70, 16)], "met2": [(69, 5), (69, 16)], "met1": [(68, 5), (68, 16)],
+          "met1": (68, 20), "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
+          "via3": (70, 44), "met4": (71, 20)}
+LABELS = {"met4": [(71, 5), (71, 16)], "met3": [(70, 5), (70, 16)], "met2": [(69, 5), (69, 16)],
+          "met1": [(68, 5), (68, 16)],
           "li": [(67, 5), (67, 16)]}           # label and pin texts
-STACK = ["licon", "li", "mcon", "met1", "via", "met2", "via2", "met3"]
+STACK = ["licon", "li", "mcon", "met1", "via", "met2", "via2", "met3", "via3", "met4"]
 TAP_WIDTH = 0.15                                # difftap.1
 NWELL_WIDTH = 0.84                              # nwell.1
 JOIN = 10.0                                     # um between unenclosed transistors of one group

@@ -23,7 +23,7 @@ spec.loader.exec_module(ring_check)
 LAYER = {"dnwell": (64, 18), "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "psdm": (94, 20),
          "nsdm": (93, 44), "poly": (66, 20), "licon": (66, 44), "li": (67, 20), "mcon": (67, 44),
          "met1": (68, 20), "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
-         "label": (70, 5)}
+         "via3": (70, 44), "met4": (71, 20), "label": (70, 5)}
 TAP = 0.29
 WELL = 1.43
 GRID = 0.005
@@ -559,3 +559,18 @@ def test_divider_passes():
     done = run(DIVIDER)
     assert done.returncode == 0, done.stdout + done.stderr
     assert done.stdout == f"ring check: 6 transistor groups, {OK}\n"
+
+
+# SUPPLIES THROUGH MET4
+# A lower floorplan row takes vss from the ring above it through via3 and met4 alone.
+@pytest.mark.parametrize("via3, expected", [(True, []), (False, [ring_check.MISSING_P])])
+def test_vss_reaches_the_ring_through_met4_only_with_its_via3(tmp_path, via3, expected):
+    sketch = Sketch()
+    sketch.guarded()
+    x, y = VSS_CONTACT
+    if via3:
+        sketch.box("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    sketch.box("met4", x - 0.3, y - 0.3, 20.3, y + 0.3)
+    sketch.relabel(("vdd", (70, 5), VDD_CONTACT), ("vss", (71, 5), (20.0, y)))
+    found = problems(sketch.write(tmp_path))
+    assert [problem for _, problem in found] == expected if expected else found == []
