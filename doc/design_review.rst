@@ -367,3 +367,8 @@ The floorplan in rows changed the layout of both blocks' assembly routine, not t
      - low
      - The routine refuses such a floorplan with a RoutingError rather than leave the row unfed.
      - ``test_lower_supply_pins_need_a_ring_above``.
+   * - F6
+     - With the layout in two rows, fresh seed 1161 of 200 (seeds 1001 to 1200, extracted tt deck) read a ratio of -0.52 at x = 5 nA: the op, started from the default guess, landed on a state with the quiet rail vq at 1.23 V, gq at 1.21 V and the x pins 0.04 V below ground. A ramp of vdd and ibias from 0 V with the same seed and inputs reaches vq = 2.28 V and a ratio of 1.034 (signoff's startup deck with the seed and the inputs changed by hand). This is finding X3 again: the design built in one row had not shown such a seed in 430 samples.
+     - medium
+     - The filter's mc deck sets ``.nodeset v(xdut.vq)=2.2``, so Newton starts from the powered rail; with it the seed reads 1.034, as the ramp does. The startup bench keeps checking that power-up reaches that state. The bench still cannot tell a state that power-up does reach from an outlier, if such a sample exists.
+     - ``test_hmean_mc_points_once`` in tests/test_benches.py (the nodeset line); the fresh draw in the filter's note, The mc check.

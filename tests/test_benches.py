@@ -623,6 +623,9 @@ def test_hmean_mc_points_once(hmean_decks):
                 f"let point_ratio = -i(Vout)/(3/(1/{x1}e-9+1/{x2}e-9+1/{x3}e-9))\n") in block
     assert dict(benches.HMEAN_MC_POINTS)["ratio_skew"] == (5, 100, 100)
     assert re.findall(r"^I(x\d) \1 0 \{(x\d)\}$", text, re.M) == [("x1", "x1"), ("x2", "x2"), ("x3", "x3")]
+    # every op starts from the powered quiet rail, and the nodeset stands before the control block that runs them
+    assert re.findall(r"^\.nodeset .*$", text, re.M) == [".nodeset v(xdut.vq)=2.2"]
+    assert text.index(".nodeset") < text.index(".control")
 
 
 def test_hmean_compliance_points(hmean_decks):

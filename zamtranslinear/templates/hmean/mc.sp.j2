@@ -12,6 +12,11 @@ Ibias 0 ibias {{ ibias_na }}n
 Vout out 0 1.5
 Xdut x1 x2 x3 ibias out vdd 0 harmonic_mean3
 {{ tub_diodes }}
+* From its default guess the op can also land on a state with the quiet rail vq near 1.2 V and the x pins below
+* ground, which a ramp of vdd does not reach: fresh seed 1161 at 5 nA read a ratio of -0.52 there, and 1.034
+* both from a vdd ramp and with this nodeset. Newton starts from the powered rail instead; the startup bench
+* checks that power-up reaches it.
+.nodeset v(xdut.vq)=2.2
 
 .control
 {% for name, (x1, x2, x3) in mc_points %}

@@ -201,10 +201,11 @@ The recipe writes each tub's deep n-well area and perimeter to build/tubs/harmon
 
 | Figure | Value | Run |
 |---|---|---|
-| Magic full rules and the kit's KLayout deck | no error | `signoff run signoff/hmean.toml` |
+| Magic full rules and the kit's KLayout deck | no error | `signoff run signoff/hmean.toml` on dc54844 |
 | LVS (Magic extraction, netgen) | match | same run |
-| ring check | 28 transistor groups, every one inside its rings | `make ringcheck-hmean` |
-| bounding box of harmonic_mean3 | 1,132.1 by 245.0 um, 277,370 um² | `signoff run signoff/hmean.toml` |
+| LEF abstract (`lef/harmonic_mean3.lef`) | true of the layout, and equal to the one just built | same run, checks lef and rebuilt |
+| ring check | 26 transistor groups, every one inside its rings | `make ringcheck-hmean` on dc54844 with the ring check of the next commit, which follows via3 and met4 |
+| bounding box of harmonic_mean3 | 642.5 by 243.8 um, 156,632 um² | `signoff run signoff/hmean.toml` on dc54844 |
 
 ### Area
 
@@ -221,7 +222,7 @@ The area is 6.3 times the 25,000 um² stretch row, and the row stays open in sig
 | 7 | three rows (xa, xr1, xr2 over xa, xr3, xrb over xf), the bias array in three columns instead of five (122.9 by 220.4 um instead of 175.2 by 222.8), lower rows' pins climbing in met4 over the cells above and nudged clear of the pins above | 147,083; ripple 8.2 to 9.4 %, fails |
 | 8 | two rows (xa, xr1, xr2, xr3 over xa, xf, xrb), pins as in 7 | 152,049 (`--only drc,lvs` in a clone of 97dbfc0, DRC and LVS pass, not simulated) |
 | 9 | three rows (xa, xf, xr1 over xa, xf, xr2 over xa, xrb, xr3) with the fourth divider itself in two rows, pins as in 7 | LVS fails (same kind of run): a met4 riser of the third row ran into the fourth divider's own met4 |
-| 10 | as 8, the lower row's pins carried to a channel right of the cells, the ports and current nets between vss shields, its supplies taken from the ring of xr1 (built) | see Checks |
+| 10 | as 8, the lower row's pins carried to a channel right of the cells, the ports and current nets between vss shields, its supplies taken from the ring of xr1 (built) | 156,632 (`signoff run signoff/hmean.toml` on dc54844, every binding row but settling met) |
 
 Between 8 and 10 two drafts of the channel stood: with vdd and vss in the channel and nothing shielded, 155,051 um² by the recipe's box, and with the shields, 157,697 um²; neither went through signoff, and their psr figures are in Layout. Arrangement 7 with the first draft of the channel would have been 157,222 um² by the recipe's box. Below 147,000 um² the cells themselves stand in the way: the six instances take 114,000 um² as drawn (bias array 27,100, the three reciprocal cores 41,100, the fourth divider 35,400 and xrb 10,400), and each is seven to twelve times its gate and resistor area (the table under Area floor), because every periphery column pays a channel and a double guard ring of its own. An aim of 100,000 um² needs cells of another style, with several columns inside one ring, and none is built.
 
@@ -278,21 +279,21 @@ For comparison, the drawn boxes, from each layout recipe at commit e5b7327, and 
 | translinear_bias_final (xf.xbias) | 177.51 by 85.54 | 15,184 | 1,572.6 |
 | harmonic_mean3 | 1,132.13 by 245.00 | 277,370 | 14,291.6 |
 
-The six instances take 125,903 um², 45 % of the box. The rest is the row's uneven height, the jogs above the cells and the gaps between them.
+The six instances took 125,903 um² at that commit, 45 % of the box. The rest was the row's uneven height, the jogs above the cells and the gaps between them. In the two rows built (dc54844) the bias array is 122.9 by 220.4 um (27,088 um²), the six instances take 113,952 um², and the box is 156,632 um², 73 % of it cells.
 
 ## Results after extraction
 
-From `signoff run signoff/hmean.toml` on the layout of the design built (attempt 9 in Settling, the run of this landing). Settling is the worst of the four edges, and mc4_vds_min_v is the headroom bench's figure.
+From `signoff run signoff/hmean.toml` on dc54844, the layout in two rows (arrangement 10 in Area) of the design built (attempt 9 in Settling). Settling is the worst of the four edges, and mc4_vds_min_v is the headroom bench's figure.
 
 | Corner | error_pct | ripple_pct | vq ripple mV | cb ripple mV | settle_us | shift_pct | idd_ua | vx_min_v | vout_min_v | ibias_v_max | startup_us | mc4_vds_min_v |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | -0.37 to +1.93 | 0.31 | 6.60 | 0.50 | 18.44 | 0.002 | 0.963 | 0.632 | 1.209 | 1.34 | 192.3 | 0.312 |
-| ss_cold | -0.45 to +1.68 | 0.40 | 7.70 | 0.52 | 15.85 | 0.005 | 0.953 | 0.788 | 1.113 | 1.78 | 203.0 | 0.399 |
-| ss_hot | -0.64 to +3.41 | 1.34 | 7.68 | 0.55 | 17.30 | 0.007 | 0.960 | 0.546 | 1.306 | 1.15 | 211.8 | 0.335 |
-| ff_cold | -0.46 to +1.67 | 0.26 | 5.77 | 0.48 | 16.59 | 0.003 | 0.963 | 0.736 | 1.105 | 1.61 | 177.1 | 0.297 |
-| ff_hot | -0.66 to +3.38 | 0.90 | 6.05 | 0.54 | 18.24 | 0.001 | 0.967 | 0.491 | 1.294 | 1.03 | 188.3 | 0.228 |
+| tt | -0.37 to +1.93 | 0.38 | 6.10 | 0.44 | 15.91 | 0.002 | 0.963 | 0.632 | 1.209 | 1.34 | 193.2 | 0.312 |
+| ss_cold | -0.45 to +1.68 | 0.46 | 7.31 | 0.45 | 15.62 | 0.005 | 0.953 | 0.788 | 1.113 | 1.78 | 203.3 | 0.399 |
+| ss_hot | -0.64 to +3.41 | 1.35 | 7.15 | 0.48 | 17.42 | 0.007 | 0.960 | 0.546 | 1.306 | 1.15 | 213.4 | 0.335 |
+| ff_cold | -0.46 to +1.67 | 0.49 | 5.34 | 0.43 | 16.13 | 0.003 | 0.963 | 0.736 | 1.105 | 1.61 | 177.5 | 0.297 |
+| ff_hot | -0.66 to +3.38 | 0.82 | 5.42 | 0.48 | 18.44 | 0.001 | 0.968 | 0.491 | 1.294 | 1.03 | 189.5 | 0.228 |
 
-The mismatch rows read 1.81, 1.81 and 1.81 % at 30, 5 and 100 nA and 2.53 % at x = (5, 100, 100) nA over signoff's 30 samples at tt, and the lowest tub node sits at 0.187 V (ss_cold). Every row is met but settling, 10.7 to 18.4 us against 10 us, which stays in signoff/pending. The first landing read 2.47, 2.47, 2.48 and 2.68 % on the same seeds, 9.9 to 19.6 us of settling, -1.71 to +1.73 % of error, 0.60 to 0.96 % of ripple, 0.90 uA of bias and 141 to 163 us of start-up. The error grew at the hot corners with x = 5 nA, where the loops carry 180 to 540 nA and the copy into b4 no longer sits in triode: at ff_hot that copy read 3.8 % low at the first landing and had cancelled part of the loops' moderate-inversion error (schematic probes of the copies' currents). Start-up is longer because gq and y2 now charge to 2.2 to 2.6 V.
+The mismatch rows read 2.07, 2.06 and 2.08 % at 30, 5 and 100 nA and 1.92 % at x = (5, 100, 100) nA over signoff's 30 samples at tt, and the lowest tub node sits at 0.187 V (ss_cold). Every row is met but settling, 10.8 to 18.4 us against 10 us, which stays in signoff/pending. The layout in one row (e5b7327, the previous landing) read the same error, 0.26 to 1.34 % of ripple, 10.7 to 18.4 us of settling and 177 to 212 us of start-up; its mismatch rows read 1.81, 1.81, 1.81 and 2.53 % on the same seeds. The extracted netlists of the two layouts number their devices differently, so the same seeds draw other mismatch for each device, and the fixed-seed figures move by more than the layout does; the fresh draws of 200 samples in The mc check are the measure of the spread. The previous landing's own first landing read 2.47, 2.47, 2.48 and 2.68 % on the same seeds, 9.9 to 19.6 us of settling, -1.71 to +1.73 % of error, 0.60 to 0.96 % of ripple, 0.90 uA of bias and 141 to 163 us of start-up. The error grew at the hot corners with x = 5 nA, where the loops carry 180 to 540 nA and the copy into b4 no longer sits in triode: at ff_hot that copy read 3.8 % low at the first landing and had cancelled part of the loops' moderate-inversion error (schematic probes of the copies' currents). Start-up is longer because gq and y2 now charge to 2.2 to 2.6 V.
 
 The first layout, before the cascode rails and the kick, read 1.00 to 2.55 % of ripple (2.55 % at ss_cold, 2.29 % at ss_hot), 297 to 442 us of start-up and 11.0 to 19.6 us of settling on the same benches, with the mismatch rows at 2.38 %. With the rails and the kick but two CP units, it read 0.97 to 1.79 % of ripple and 134 to 159 us of start-up (Cascode rails and start-up kick), and with the third CP unit 0.68 to 1.04 % (Supply rejection after extraction).
 
@@ -493,13 +494,13 @@ The mirrors double the settling time, add 1.2 % of mismatch and a gain error of 
 
 ## Open points
 
-- Settling misses after extraction (10.7 to 18.4 us over the corners and edges) and at the crossings with RD scaled (Crossings outside CI). The bound and attempts 5 to 9 in Settling show the row out of reach within the bias row with this architecture; it stays in signoff/pending with its best figure.
-- Ripple holds with 1.34 % at ss_hot. The largest remaining couplings are vdd to d4 and out of the fourth divider and vc beside a4 above the cells.
+- Settling misses after extraction (10.8 to 18.4 us over the corners and edges) and at the crossings with RD scaled (Crossings outside CI). The bound and attempts 5 to 9 in Settling show the row out of reach within the bias row with this architecture; it stays in signoff/pending with its best figure.
+- Ripple holds with 1.35 % at ss_hot. The largest remaining couplings are vdd to d4 and out of the fourth divider and vc beside a4 above the cells. The floorplan in rows keeps that margin only because no wire crosses a cell and the lower row's current nets run between vss shields (Layout); a floorplan that lets a wire cross a cell must be checked against the ripple row again.
 - The mc deck's operating points rest on source stepping (gminsteps=0). In attempt 6 one of signoff's 30 samples found a non-physical state after source stepping failed; the design built has not shown one in 430 samples (signoff's 30 and two fresh draws of 200), but nothing in the bench would tell such a sample from a true outlier other than its size.
 - A full-range step of all inputs from 5 to 100 nA takes the output first to near zero and then to about twice its final value, settling in 15.4 us up and 31.8 us down on the schematic of the first landing (review U8). The supply current rises with S to about 1.25 uA at x = 5 nA (U9). The datasheet generator does not print either yet.
 - The bias current is 0.953 to 0.967 uA against 1 uA, so a faster fourth loop cannot simply take more current (Settling, The bound).
 - The reciprocal core translinear_core_rail repeats the divider's core in the schematic, so a change to one must be copied to the other.
-- The area is 11.1 times the stretch row (277,370 um²); the longer copy stacks made the bias array the tallest cell (223 um).
+- The area is 6.3 times the stretch row (156,632 um² in two rows); the bias array, 220 um tall with the longer copy stacks, sets the height, and each cell is 7 to 12 times its gate and resistor area (Area).
 
 ## Rules from the second review
 

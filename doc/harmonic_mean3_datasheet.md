@@ -10,22 +10,22 @@ The run that made these tables was `signoff run signoff/hmean.toml`, and its ver
 
 | Row | Limit | Worst | Unit | Corner | Status |
 |---|---|---|---|---|---|
-| output against the harmonic mean of x1, x2, x3, inputs 5 to 100 nA | at least -5, at most 5 | 3.4147 | % | ss_hot | met |
-| Monte Carlo sigma of output over ideal, 30 nA inputs | at most 0.03 | 0.018101 |  | tt, sigma/mean of 30 samples | met |
-| Monte Carlo sigma of output over ideal, 5 nA inputs | at most 0.03 | 0.018075 |  | tt, sigma/mean of 30 samples | met |
-| Monte Carlo sigma of output over ideal, 100 nA inputs | at most 0.03 | 0.018147 |  | tt, sigma/mean of 30 samples | met |
-| Monte Carlo sigma of output over ideal, inputs 5, 100 and 100 nA | at most 0.03 | 0.025321 |  | tt, sigma/mean of 30 samples | met |
-| output ripple peak-to-peak, 100 mV amplitude at 1 MHz on vdd | at most 2 | 1.3428 | % | ss_hot | met |
-| DC output shift over vdd from 3.0 to 3.6 V | at most 1 | 0.0070222 | % | ss_hot | met |
-| 1 % settling for a 30 to 60 nA step and back | at most 10 | 18.442 | us | tt | missed |
-| vdd current plus bias-pin current at 30 nA inputs | at most 1 | 0.96746 | uA | ff_hot | met |
-| area | at most 25000 | 2.7737e+05 | um2 | the bounding box of harmonic_mean3 | missed (stretch) |
+| output against the harmonic mean of x1, x2, x3, inputs 5 to 100 nA | at least -5, at most 5 | 3.415 | % | ss_hot | met |
+| Monte Carlo sigma of output over ideal, 30 nA inputs | at most 0.03 | 0.020712 |  | tt, sigma/mean of 30 samples | met |
+| Monte Carlo sigma of output over ideal, 5 nA inputs | at most 0.03 | 0.020648 |  | tt, sigma/mean of 30 samples | met |
+| Monte Carlo sigma of output over ideal, 100 nA inputs | at most 0.03 | 0.02077 |  | tt, sigma/mean of 30 samples | met |
+| Monte Carlo sigma of output over ideal, inputs 5, 100 and 100 nA | at most 0.03 | 0.019238 |  | tt, sigma/mean of 30 samples | met |
+| output ripple peak-to-peak, 100 mV amplitude at 1 MHz on vdd | at most 2 | 1.3516 | % | ss_hot | met |
+| DC output shift over vdd from 3.0 to 3.6 V | at most 1 | 0.0069955 | % | ss_hot | met |
+| 1 % settling for a 30 to 60 nA step and back | at most 10 | 18.443 | us | ff_hot | missed |
+| vdd current plus bias-pin current at 30 nA inputs | at most 1 | 0.96754 | uA | ff_hot | met |
+| area | at most 25000 | 1.5663e+05 | um2 | the bounding box of harmonic_mean3 | missed (stretch) |
 | lowest x pin voltage over the dc points, which a real current sink needs | at least 0.3 | 0.49142 | V | ff_hot | met |
 | lowest output voltage within 1 % of the output current, must be at most the 1.5 V at which the benches hold out | at most 1.5 | 1.3057 | V | ss_hot | met |
 | highest ibias pin voltage over the dc points, which a user's PMOS current source from vdd must reach | at most 2.6 | 1.7758 | V | ss_cold | met |
-| time from the start of a 10 us ramp of vdd and ibias until the output stays within 1 % of its final value | at most 300 | 211.75 | us | ss_hot | met |
+| time from the start of a 10 us ramp of vdd and ibias until the output stays within 1 % of its final value | at most 300 | 213.36 | us | ss_hot | met |
 | lowest voltage of a tub node that carries a junction diode, over the dc points | at least 0.1 | 0.18676 | V | ss_cold | met |
-| lowest drain-source voltage of the reciprocal output cascodes MC4 under node c4, over the dc points | at least 0.2 | 0.22811 | V | ff_hot | met |
+| lowest drain-source voltage of the reciprocal output cascodes MC4 under node c4, over the dc points | at least 0.2 | 0.22802 | V | ff_hot | met |
 
 ## Figures by corner
 
@@ -33,27 +33,27 @@ Each line is a row of the specification by its name. Where a bench prints a figu
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| error least (%) | -0.3746 | -0.4534 | -0.6436 | -0.4628 | -0.6572 |
-| error greatest (%) | 1.933 | 1.682 | 3.415 | 1.667 | 3.375 |
-| mismatch | 0.0181 | n/a | n/a | n/a | n/a |
-| mismatch_low | 0.01808 | n/a | n/a | n/a | n/a |
-| mismatch_high | 0.01815 | n/a | n/a | n/a | n/a |
-| mismatch_skew | 0.02532 | n/a | n/a | n/a | n/a |
-| ripple (%) | 0.3128 | 0.4023 | 1.343 | 0.2573 | 0.9001 |
-| supply_shift (%) | 0.001583 | 0.005369 | 0.007022 | 0.002919 | 0.001289 |
-| settling least (us) | 12.94 | 10.66 | 13.96 | 11.19 | 14.78 |
-| settling greatest (us) | 18.44 | 15.85 | 17.3 | 16.59 | 18.24 |
-| bias (uA) | 0.9628 | 0.9526 | 0.9597 | 0.963 | 0.9675 |
+| error least (%) | -0.3746 | -0.4535 | -0.6435 | -0.4628 | -0.6571 |
+| error greatest (%) | 1.933 | 1.682 | 3.415 | 1.667 | 3.376 |
+| mismatch | 0.02071 | n/a | n/a | n/a | n/a |
+| mismatch_low | 0.02065 | n/a | n/a | n/a | n/a |
+| mismatch_high | 0.02077 | n/a | n/a | n/a | n/a |
+| mismatch_skew | 0.01924 | n/a | n/a | n/a | n/a |
+| ripple (%) | 0.3841 | 0.4575 | 1.352 | 0.4891 | 0.8216 |
+| supply_shift (%) | 0.001582 | 0.005367 | 0.006995 | 0.002926 | 0.001275 |
+| settling least (us) | 12.94 | 10.77 | 13.54 | 11.33 | 14.61 |
+| settling greatest (us) | 15.91 | 15.62 | 17.42 | 16.13 | 18.44 |
+| bias (uA) | 0.9628 | 0.9526 | 0.9598 | 0.963 | 0.9675 |
 | x_headroom (V) | 0.6323 | 0.7878 | 0.5455 | 0.7358 | 0.4914 |
 | compliance (V) | 1.209 | 1.113 | 1.306 | 1.105 | 1.294 |
 | ibias_pin (V) | 1.344 | 1.776 | 1.152 | 1.607 | 1.033 |
-| startup (us) | 192.3 | 203 | 211.8 | 177.1 | 188.3 |
+| startup (us) | 193.2 | 203.3 | 213.4 | 177.5 | 189.5 |
 | tub_bias (V) | 0.2321 | 0.1868 | 0.271 | 0.1869 | 0.2697 |
-| sum_headroom (V) | 0.3119 | 0.3989 | 0.3349 | 0.2975 | 0.2281 |
+| sum_headroom (V) | 0.3119 | 0.3989 | 0.3348 | 0.2975 | 0.228 |
 
 ## Area
 
-The bounding box of harmonic_mean3 is 277,372 um2. Its row asks for at most 25000 um2 and is missed (stretch).
+The bounding box of harmonic_mean3 is 156,632 um2. Its row asks for at most 25000 um2 and is missed (stretch).
 
 ## Transfer
 

@@ -1,0 +1,105 @@
+# Release notes: first release
+
+The first release holds two blocks on SKY130 at 3.3 V: the translinear multiplier and divider `translinear_divider` and the three-input harmonic-mean filter `harmonic_mean3`. This file says what each block does, its pins, every row of the specification with its figure and the run that made it, and every row still open. The release is not cut: `signoff/pending` still holds rows that are neither met nor shown out of reach (Release run, below).
+
+## What the release holds
+
+| Block | Does | Schematic | Layout recipe | LEF abstract | xschem symbol | Design note | Datasheet |
+|---|---|---|---|---|---|---|---|
+| translinear_divider | Iout = I1·I2/I3, with I3 = 30 nA, in weak inversion | `cells/translinear_divider.spice` | `cells/translinear_divider.py` | `lef/translinear_divider.lef` | `xschem/translinear_divider.sym` | `doc/translinear_divider.md` | `doc/translinear_divider_datasheet.md` |
+| harmonic_mean3 | H = 3/(1/x1 + 1/x2 + 1/x3), from three reciprocal dividers, a summing node and a fourth divider (Nonlinear Mean Analog Filters, Section 2) | `cells/harmonic_mean3.spice` | `cells/harmonic_mean3.py` | `lef/harmonic_mean3.lef` | `xschem/harmonic_mean3.sym` | `doc/harmonic_mean3.md` | `doc/harmonic_mean3_datasheet.md` |
+
+The layouts, netlists and benches are built from source by `make`; the LEF abstracts are written by Magic from the built GDS (`make lef`) and compared with the committed ones by signoff's rebuilt check. No GDS is committed.
+
+## Pins
+
+The pins are in the schematics' port order, which the symbols and the LEF abstracts keep. A current "into pin" flows from the user's circuit into the block.
+
+translinear_divider:
+
+| Pin | Sense and range |
+|---|---|
+| in1 | 5 to 100 nA into the pin (I1) |
+| in2 | 5 to 100 nA out of the pin (I2); the pin stays at 0.3 V or more |
+| in3 | 30 nA out of the pin (I3); the pin stays at 0.3 V or more |
+| ibias | 30 nA into the pin |
+| out | I1·I2/I3, 0.8 to 333 nA into the pin, held within 1 % down to the compliance row's voltage |
+| vdd | 3.0 to 3.6 V |
+| vss | 0 V |
+
+harmonic_mean3:
+
+| Pin | Sense and range |
+|---|---|
+| x1, x2, x3 | 5 to 100 nA out of each pin; each pin stays at 0.3 V or more |
+| ibias | 30 nA into the pin, at 2.6 V or less |
+| out | H, 5 to 100 nA into the pin, held within 1 % down to the compliance row's voltage |
+| vdd | 3.0 to 3.6 V |
+| vss | 0 V |
+
+## translinear_divider: every row
+
+From `signoff run signoff/divider.toml` on 97dbfc0 (SIGNOFF PASS; the divider's layout is the same on every later commit of this release, whose Tcl the recipe writes byte for byte as before). The table is signoff's own table of that run, copied here.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Iout against I1*I2/I3 with I3 = 30 nA, inputs 5 to 100 nA | at least -5, at most 5 | -2.3638 | % | ss_cold | -2.3638 | 2.067 | met |
+| Monte Carlo sigma of output over ideal, 30 nA inputs | at most 0.03 | 0.024991 |  | tt, sigma/mean of 30 samples | 0.024991 | 0.024991 | met |
+| Monte Carlo sigma of output over ideal, 5 nA inputs | at most 0.03 | 0.024863 |  | tt, sigma/mean of 30 samples | 0.024863 | 0.024863 | met |
+| Monte Carlo sigma of output over ideal, 100 nA inputs | at most 0.03 | 0.025562 |  | tt, sigma/mean of 30 samples | 0.025562 | 0.025562 | met |
+| output ripple peak-to-peak, 100 mV amplitude at 1 MHz on vdd | at most 2 | 1.2651 | % | ss_hot | 0.87009 | 1.2651 | met |
+| DC output shift over vdd from 3.0 to 3.6 V | at most 1 | 0.0010177 | % | ss_hot | 0.00084596 | 0.0010177 | met |
+| 1 % settling for a 30 to 60 nA step and back | at most 10 | 9.0684 | us | ff_hot | 4.7663 | 9.0684 | met |
+| vdd current plus bias-pin current at 30 nA inputs | at most 1 | 0.15079 | uA | ff_hot | 0.14977 | 0.15079 | met |
+| area | at most 5000 | 18031 | um2 | the bounding box of translinear_divider | 18031 | 18031 | missed (stretch) |
+| lowest in2 pin voltage over the dc points | at least 0.3 | 0.47805 | V | ff_hot | 0.47805 | 0.77985 | met |
+| lowest in3 pin voltage over the dc points | at least 0.3 | 0.35716 | V | ff_hot | 0.35716 | 0.7 | met |
+| lowest voltage of a tub node that carries a junction diode, over the dc points | at least 0.1 | 0.18673 | V | ss_cold | 0.18673 | 0.27078 | met |
+| lowest output voltage within 1 % of the output current, must be at most the 1.5 V at which the dc and mc benches hold out | at most 1.5 | 0.77367 | V | ff_hot | 0.7182 | 0.77367 | met |
+
+DRC (Magic's full rules and the kit's KLayout deck), LVS, pex, the LEF check, the rebuilt check and the three planted faults (double_width caught by the error row, body_to_ground by LVS, ring_removed by the ring check) pass in the same run.
+
+## harmonic_mean3: every row
+
+From `signoff run signoff/hmean.toml` on 8a7af39 (SIGNOFF OPEN: settling is missed and stands in `signoff/pending`). The table is signoff's own table of that run, copied here; the run on dc54844, the same layout, gave the same table.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| output against the harmonic mean of x1, x2, x3, inputs 5 to 100 nA | at least -5, at most 5 | 3.415 | % | ss_hot | -0.65712 | 3.415 | met |
+| Monte Carlo sigma of output over ideal, 30 nA inputs | at most 0.03 | 0.020712 |  | tt, sigma/mean of 30 samples | 0.020712 | 0.020712 | met |
+| Monte Carlo sigma of output over ideal, 5 nA inputs | at most 0.03 | 0.020648 |  | tt, sigma/mean of 30 samples | 0.020648 | 0.020648 | met |
+| Monte Carlo sigma of output over ideal, 100 nA inputs | at most 0.03 | 0.02077 |  | tt, sigma/mean of 30 samples | 0.02077 | 0.02077 | met |
+| Monte Carlo sigma of output over ideal, inputs 5, 100 and 100 nA | at most 0.03 | 0.019238 |  | tt, sigma/mean of 30 samples | 0.019238 | 0.019238 | met |
+| output ripple peak-to-peak, 100 mV amplitude at 1 MHz on vdd | at most 2 | 1.3516 | % | ss_hot | 0.38412 | 1.3516 | met |
+| DC output shift over vdd from 3.0 to 3.6 V | at most 1 | 0.0069955 | % | ss_hot | 0.0012747 | 0.0069955 | met |
+| 1 % settling for a 30 to 60 nA step and back | at most 10 | 18.443 | us | ff_hot | 10.77 | 18.443 | missed |
+| vdd current plus bias-pin current at 30 nA inputs | at most 1 | 0.96754 | uA | ff_hot | 0.95263 | 0.96754 | met |
+| area | at most 25000 | 1.5663e+05 | um2 | the bounding box of harmonic_mean3 | 1.5663e+05 | 1.5663e+05 | missed (stretch) |
+| lowest x pin voltage over the dc points, which a real current sink needs | at least 0.3 | 0.49142 | V | ff_hot | 0.49142 | 0.7878 | met |
+| lowest output voltage within 1 % of the output current, must be at most the 1.5 V at which the benches hold out | at most 1.5 | 1.3057 | V | ss_hot | 1.1054 | 1.3057 | met |
+| highest ibias pin voltage over the dc points, which a user's PMOS current source from vdd must reach | at most 2.6 | 1.7758 | V | ss_cold | 1.0328 | 1.7758 | met |
+| time from the start of a 10 us ramp of vdd and ibias until the output stays within 1 % of its final value | at most 300 | 213.36 | us | ss_hot | 177.46 | 213.36 | met |
+| lowest voltage of a tub node that carries a junction diode, over the dc points | at least 0.1 | 0.18676 | V | ss_cold | 0.18676 | 0.27098 | met |
+| lowest drain-source voltage of the reciprocal output cascodes MC4 under node c4, over the dc points | at least 0.2 | 0.22802 | V | ff_hot | 0.22802 | 0.39892 | met |
+
+DRC, LVS, pex, the LEF check, the rebuilt check and the three planted faults (double_width in the fourth divider caught by the error row, body_to_ground by LVS, ring_removed by the ring check) pass in the same run. The run on dc54844 failed only its ring_removed fault, because the ring check of that commit did not yet follow the met4 that feeds the second row's supplies, so the check failed without the fault too; 8a7af39 taught it met4.
+
+## Rows still open
+
+| Row | Best figure | Run | Reason | Out of reach? |
+|---|---|---|---|---|
+| harmonic_mean3 settling (at most 10 us) | 9.47 us with every edge within 10 us (attempt 5 in the filter's note, Settling); the design built reads 10.8 to 18.4 us | attempt 5: its own signoff run, recorded in the note; the design built: `signoff run signoff/hmean.toml` on dc54844 | the bound t·sigma²·I from the measured capacitances and gm/I: within the 1 uA bias row the c4 pole alone needs a smaller fourth loop than the skewed mismatch row allows; attempt 5 met settling and missed mismatch_skew (3.22 %) and the error row; attempts 6 to 9 are recorded in the note | yes, by the bound and five recorded attempts; signoff's `out_of_reach` key cannot be given to it (see Release run) |
+| harmonic_mean3 area (stretch, at most 25,000 um²) | 147,083 um² (arrangement 7, which misses the ripple row); 156,632 um² for the design built (arrangement 10) | `signoff run signoff/hmean.toml` on the commits named in the filter's note, Area | the floor of 22,726 um² (the filter's note, Area floor) lies below the row, so analysis does not put it out of reach; every arrangement tried is 6 to 11 times the row, because each periphery column of each cell pays a channel and a double guard ring of its own | no |
+| translinear_divider area (stretch, at most 5,000 um²) | 18,031 um² | `signoff run signoff/divider.toml` on 97dbfc0 | the floor of 4,307 um² (the divider's note, Area floor) lies below the row; the two-row arrangements are larger (22,279 and 23,623 um²) | no |
+| The second release (log and antilog cells, geometric-mean filter, gm-C low-pass, and their faults) | not built | none | not built yet; each has its row in `signoff/pending` | no |
+
+## Release run
+
+`signoff run signoff/divider.toml --release` and `signoff run signoff/hmean.toml --release` were run on the working tree of 8a7af39 with the filter's mc deck of the next commit (its nodeset; the figures it prints are those of the tables above to four digits).
+
+| Configuration | Verdict | What failed |
+|---|---|---|
+| signoff/divider.toml | SIGNOFF PASS (release) | nothing: signoff's release bars hold for the divider; its area row is a stretch row, which gates nothing |
+| signoff/hmean.toml | SIGNOFF FAIL (release) | spec: settling, 10.8 to 18.4 us against 10 us. At a release an open row fails unless its row carries signoff's `out_of_reach` records, and the row is one of the locked limits file, which the configuration cannot give a key: a row of the same name in `signoff/hmean.toml` is refused by `signoff validate` ("needs a name of its own") |
+
+The release is not cut. Besides the filter's settling row, which the bound and five recorded attempts show out of reach but which cannot carry its records to signoff, `signoff/pending` holds rows that are not shown out of reach: the two stretch area rows, whose floors lie below their limits, and every block, row and fault of the second release, which are not built yet.
