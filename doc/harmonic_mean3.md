@@ -117,7 +117,9 @@ The reciprocal loops grow from four to six units because the skewed point needs 
 
 ### The mc check
 
-signoff's mc rows at tt over 30 fixed seeds read 1.81 % at 30, 5 and 100 nA and 2.53 % at the skewed point on the extracted filter (`signoff run signoff/hmean.toml`). The two draws of 200 fresh seeds above read 2.06 and 1.77 % at the equal points and 2.58 and 2.37 % at the skewed point, against the table's 1.88 % and 2.37 %. They differ from each other by 14 %, about twice what two 200-sample estimates (5 % relative standard error each) usually show, and the first landing's two draws differed by 6 %; their mean sits 3 % (skewed) to 2 % (equal) above the table. Every one of those samples converged with source stepping (gminsteps=0, as How each term enters H describes) and no ngspice error (freshmc exit 0). In attempt 6 one of signoff's 30 samples did not: source stepping failed and ngspice's transient fallback settled on a non-physical state (ratio -0.14), which signoff reads as an outlier of the sample, not as a void. The bench has no guard against that, and a fresh draw at review may find such a seed.
+signoff's mc rows at tt over 30 fixed seeds read 2.07, 2.06 and 2.08 % at 30, 5 and 100 nA and 1.92 % at the skewed point on the extracted filter in two rows (`signoff run signoff/hmean.toml --release` on 8a7af39 with the mc deck of 497b5e0; the run without the nodeset on 8a7af39 read the same to four digits). A fresh draw of 200 seeds on that extracted deck (`python -m zamtranslinear.freshmc`, seeds 1001 to 1200) reads 1.97, 1.96 and 1.98 % at the equal points and 2.51 % at the skewed point, against the table's 1.88 % and 2.37 %. On the layout in one row (e5b7327) the same seeds read 2.06 % and 2.58 %, and seeds 241201 to 241400 read 1.77 % and 2.37 %; those two draws differed by 14 %, about twice what two 200-sample estimates (5 % relative standard error each) usually show.
+
+The first fresh draw on the layout in two rows, before the nodeset, read 10.96 % at 5 nA: seed 1161 gave a ratio of -0.52 there. Its op had landed on a state with the quiet rail vq at 1.23 V, gq at 1.21 V and the x pins 0.04 V below ground, from the default initial guess, while signoff's startup deck with the same seed and 5 nA inputs, run by hand, ramps vq to 2.28 V and reads a ratio of 1.034. The mc deck now sets `.nodeset v(xdut.vq)=2.2`, with which the seed reads 1.034 as the ramp does, and the draw above is with it (review F6). The ops still rest on source stepping where Newton alone fails (gminsteps=0, as How each term enters H describes), and every sample of the draw converged with no ngspice error (freshmc voided none). In attempt 6 one of signoff's 30 samples found a non-physical state after source stepping failed (ratio -0.14), which signoff reads as an outlier of the sample, not as a void. The bench has no guard against a state that power-up does reach and is still an outlier, and a fresh draw at review may find such a seed.
 
 ## Operating points
 
@@ -379,11 +381,11 @@ So at this current the five-corner row and the skewed mismatch row can be met to
 
 ### RD's temperature coefficient
 
-RD is xhigh_po, which ngspice holds flat over temperature. The crossing run with RD scaled by the kit's coefficients is in Crossings outside CI for the design built: its worst edge is 15.5 to 18.6 us over the 18 cases, and scaling RD moves an edge by at most 2.3 us (the fall of x1 alone at ss_cold). RD was not changed to res_high_po: the row is out of reach for reasons that RD does not touch (the c4 pole, The bound), and the crossing run covers the coefficient.
+RD is xhigh_po, which ngspice holds flat over temperature. The crossing run with RD scaled by the kit's coefficients is in Crossings outside CI for the design built: its worst edge is 15.4 to 19.0 us over the 18 cases, and scaling RD moves an edge by at most 1.3 us. RD was not changed to res_high_po: the row is out of reach for reasons that RD does not touch (the c4 pole, The bound), and the crossing run covers the coefficient.
 
 ## Crossings outside CI
 
-The dc and step benches were run on the extracted layout of the design built (attempt 9 in Settling) at the crossings that the five corners leave out, with `python -m zamtranslinear.crossings --block hmean dc` and `python -m zamtranslinear.crossings --block hmean step` after the whole `signoff run signoff/hmean.toml` of this landing. As for the divider (translinear_divider, Crossings outside CI), the script takes signoff's own corner decks and extracted netlist, changes their vdd and passive lines and reruns ngspice with signoff's start-up settings. At the five corners its figures match signoff's to every printed digit. The extracted netlist is flat, so the script names the inner tub nodes as signoff's decks do (xr1_vl for xr1.vl), and it stops if its tub diodes differ from those of signoff's deck. An earlier version left the inner tub diodes on floating nodes, which moved the divider's figures by less than the printed precision and the filter's tub_min_v to 0 V.
+The dc and step benches were run on the extracted layout of the design built (attempt 9 in Settling) in two rows (arrangement 10 in Area) at the crossings that the five corners leave out, with `python -m zamtranslinear.crossings --block hmean dc` and `python -m zamtranslinear.crossings --block hmean step` on 8a7af39, after its whole `signoff run signoff/hmean.toml`. As for the divider (translinear_divider, Crossings outside CI), the script takes signoff's own corner decks and extracted netlist, changes their vdd and passive lines and reruns ngspice with signoff's start-up settings. At the five corners its figures match signoff's to every printed digit. The extracted netlist is flat, so the script names the inner tub nodes as signoff's decks do (xr1_vl for xr1.vl), and it stops if its tub diodes differ from those of signoff's deck. An earlier version left the inner tub diodes on floating nodes, which moved the divider's figures by less than the printed precision and the filter's tub_min_v to 0 V.
 
 The dc bench at 30/30/30 nA, on the design built:
 
@@ -409,26 +411,26 @@ The step run repeats each case with the l of every RD segment scaled by its temp
 
 | Crossing | Process | vdd V | Temp C | Res, cap | RD factor | X1 X2 X3 rise us | X1 X2 X3 fall us | X1 rise us | X1 fall us | Worst us | At most 10 us |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | tt | 3.3 | 27 | nom, nom | 1.0000 | 15.62 | 18.44 | 12.94 | 13.54 | 18.44 | no |
-| tt_rd_tc | tt | 3.3 | 27 | nom, nom | 0.9951 | 15.64 | 18.47 | 12.95 | 13.55 | 18.47 | no |
-| ss_cold | ss | 3.0 | -40 | high, high | 1.0000 | 12.03 | 15.85 | 10.66 | 11.05 | 15.85 | no |
-| ss_cold_rd_tc | ss | 3.0 | -40 | high, high | 1.1817 | 11.38 | 15.53 | 10.41 | 13.35 | 15.53 | no |
-| ss_hot | ss | 3.0 | 85 | high, high | 1.0000 | 17.30 | 16.86 | 13.96 | 14.78 | 17.30 | no |
-| ss_hot_rd_tc | ss | 3.0 | 85 | high, high | 0.8525 | 17.99 | 17.33 | 14.48 | 15.27 | 17.99 | no |
-| ff_cold | ff | 3.6 | -40 | low, low | 1.0000 | 13.14 | 16.59 | 11.19 | 11.58 | 16.59 | no |
-| ff_cold_rd_tc | ff | 3.6 | -40 | low, low | 1.1622 | 12.61 | 16.14 | 10.89 | 11.29 | 16.14 | no |
-| ff_hot | ff | 3.6 | 85 | low, low | 1.0000 | 18.24 | 17.66 | 14.78 | 15.58 | 18.24 | no |
-| ff_hot_rd_tc | ff | 3.6 | 85 | low, low | 0.8705 | 18.52 | 17.89 | 15.12 | 15.88 | 18.52 | no |
-| ss_cold_rc_low | ss | 3.0 | -40 | low, low | 1.0000 | 13.24 | 16.69 | 11.26 | 11.63 | 16.69 | no |
-| ss_cold_rc_low_rd_tc | ss | 3.0 | -40 | low, low | 1.1622 | 12.70 | 16.24 | 10.95 | 11.34 | 16.24 | no |
-| ss_hot_rc_low | ss | 3.0 | 85 | low, low | 1.0000 | 18.37 | 17.64 | 14.89 | 15.63 | 18.37 | no |
-| ss_hot_rc_low_rd_tc | ss | 3.0 | 85 | low, low | 0.8705 | 18.64 | 17.87 | 15.22 | 15.92 | 18.64 | no |
-| ff_cold_rc_high | ff | 3.6 | -40 | high, high | 1.0000 | 11.96 | 15.75 | 10.60 | 10.99 | 15.75 | no |
-| ff_cold_rc_high_rd_tc | ff | 3.6 | -40 | high, high | 1.1817 | 11.33 | 15.46 | 10.35 | 10.71 | 15.46 | no |
-| ff_hot_rc_high | ff | 3.6 | 85 | high, high | 1.0000 | 17.12 | 16.87 | 13.83 | 14.70 | 17.12 | no |
-| ff_hot_rc_high_rd_tc | ff | 3.6 | 85 | high, high | 0.8525 | 17.84 | 17.35 | 14.36 | 15.20 | 17.84 | no |
+| tt | tt | 3.3 | 27 | nom, nom | 1.0000 | 15.91 | 15.61 | 12.94 | 13.72 | 15.91 | no |
+| tt_rd_tc | tt | 3.3 | 27 | nom, nom | 0.9951 | 15.94 | 15.62 | 12.95 | 13.73 | 15.94 | no |
+| ss_cold | ss | 3.0 | -40 | high, high | 1.0000 | 12.06 | 15.62 | 10.77 | 11.26 | 15.62 | no |
+| ss_cold_rd_tc | ss | 3.0 | -40 | high, high | 1.1817 | 11.25 | 15.52 | 10.51 | 10.97 | 15.52 | no |
+| ss_hot | ss | 3.0 | 85 | high, high | 1.0000 | 16.95 | 17.42 | 13.54 | 14.84 | 17.42 | no |
+| ss_hot_rd_tc | ss | 3.0 | 85 | high, high | 0.8525 | 18.14 | 17.90 | 14.24 | 15.38 | 18.14 | no |
+| ff_cold | ff | 3.6 | -40 | low, low | 1.0000 | 13.67 | 16.13 | 11.33 | 11.80 | 16.13 | no |
+| ff_cold_rd_tc | ff | 3.6 | -40 | low, low | 1.1622 | 12.94 | 15.68 | 11.01 | 11.50 | 15.68 | no |
+| ff_hot | ff | 3.6 | 85 | low, low | 1.0000 | 18.44 | 18.21 | 14.61 | 15.70 | 18.44 | no |
+| ff_hot_rd_tc | ff | 3.6 | 85 | low, low | 0.8705 | 18.79 | 18.43 | 15.04 | 16.02 | 18.79 | no |
+| ss_cold_rc_low | ss | 3.0 | -40 | low, low | 1.0000 | 13.84 | 16.33 | 11.40 | 11.85 | 16.33 | no |
+| ss_cold_rc_low_rd_tc | ss | 3.0 | -40 | low, low | 1.1622 | 13.12 | 15.86 | 11.07 | 11.56 | 15.86 | no |
+| ss_hot_rc_low | ss | 3.0 | 85 | low, low | 1.0000 | 18.67 | 18.20 | 14.76 | 15.77 | 18.67 | no |
+| ss_hot_rc_low_rd_tc | ss | 3.0 | 85 | low, low | 0.8705 | 19.00 | 18.42 | 15.16 | 16.08 | 19.00 | no |
+| ff_cold_rc_high | ff | 3.6 | -40 | high, high | 1.0000 | 11.96 | 15.50 | 10.71 | 11.20 | 15.50 | no |
+| ff_cold_rc_high_rd_tc | ff | 3.6 | -40 | high, high | 1.1817 | 11.22 | 15.44 | 10.46 | 10.92 | 15.44 | no |
+| ff_hot_rc_high | ff | 3.6 | 85 | high, high | 1.0000 | 16.60 | 17.42 | 13.25 | 14.72 | 17.42 | no |
+| ff_hot_rc_high_rd_tc | ff | 3.6 | 85 | high, high | 0.8525 | 17.87 | 17.90 | 14.06 | 15.29 | 17.90 | no |
 
-Settling misses at every crossing, with the worst edge from 15.46 to 18.64 us (ss_hot with low passives and RD scaled), and stays listed under the settling row. At the five corners the script's figures match signoff's to the printed digit. Scaling RD slows the hot cases by 0.3 to 0.7 us and, at ss_cold, the fall of x1 alone by 2.3 us (from 11.05 to 13.35 us); the first landing's table showed the same pattern, with 16.2 to 20.4 us at worst.
+Settling misses at every crossing, with the worst edge from 15.44 to 19.00 us (ss_hot with low passives and RD scaled), and stays listed under the settling row. At the five corners the script's figures match signoff's to the printed digit. Scaling RD slows the hot cases by 0.3 to 1.3 us (the rise of all three inputs at ff_hot with high passives, from 16.60 to 17.87 us) and speeds the cold ones by up to 0.8 us. The layout in one row (e5b7327) read 15.46 to 18.64 us at worst, with the fall of x1 alone at ss_cold slowed by 2.3 us when RD was scaled, and the first landing's table 16.2 to 20.4 us.
 
 The psr bench was also run at the supply crossings nearest its worst corners, on the layout before MNG and MNQ moved (area attempt 4), from signoff's extracted decks with only the vdd parameter changed (ngspice in a scratch folder with signoff's start-up settings, measured by the psr post step). ss_cold reads 0.88 % at 3.6 V (1.04 % at 3.0 V), ff_cold 1.03 % at 3.0 V (0.91 % at 3.6 V), ss_hot 0.61 % at 3.6 V and ff_hot 0.75 % at 3.0 V, all within the 2 % row.
 
@@ -496,7 +498,7 @@ The mirrors double the settling time, add 1.2 % of mismatch and a gain error of 
 
 - Settling misses after extraction (10.8 to 18.4 us over the corners and edges) and at the crossings with RD scaled (Crossings outside CI). The bound and attempts 5 to 9 in Settling show the row out of reach within the bias row with this architecture; it stays in signoff/pending with its best figure.
 - Ripple holds with 1.35 % at ss_hot. The largest remaining couplings are vdd to d4 and out of the fourth divider and vc beside a4 above the cells. The floorplan in rows keeps that margin only because no wire crosses a cell and the lower row's current nets run between vss shields (Layout); a floorplan that lets a wire cross a cell must be checked against the ripple row again.
-- The mc deck's operating points rest on source stepping (gminsteps=0). In attempt 6 one of signoff's 30 samples found a non-physical state after source stepping failed; the design built has not shown one in 430 samples (signoff's 30 and two fresh draws of 200), but nothing in the bench would tell such a sample from a true outlier other than its size.
+- The mc deck's operating points rest on source stepping (gminsteps=0) and, since the layout in two rows, on a nodeset of the quiet rail. In attempt 6 one of signoff's 30 samples found a non-physical state after source stepping failed, and on the layout in two rows fresh seed 1161 found the low state of the quiet rail at 5 nA before the nodeset (The mc check); the draw of 200 with the nodeset showed none, but nothing in the bench would tell such a sample from a true outlier other than its size.
 - A full-range step of all inputs from 5 to 100 nA takes the output first to near zero and then to about twice its final value, settling in 15.4 us up and 31.8 us down on the schematic of the first landing (review U8). The supply current rises with S to about 1.25 uA at x = 5 nA (U9). The datasheet generator does not print either yet.
 - The bias current is 0.953 to 0.967 uA against 1 uA, so a faster fourth loop cannot simply take more current (Settling, The bound).
 - The reciprocal core translinear_core_rail repeats the divider's core in the schematic, so a change to one must be copied to the other.
