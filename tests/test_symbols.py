@@ -30,11 +30,10 @@ class Symbol:
 
 # READER
 
-def _braced(path, number, record, start):
-    """Text inside the braces that open at record[start], and the index after them."""
+def _depths(text):
+    """(index, char, brace depth after char) of each char; a backslash escapes the char after it."""
     depth, escaped = 0, False
-    for index in range(start, len(record)):
-        char = record[index]
+    for index, char in enumerate(text):
         if escaped:
             escaped = False
         elif char == "\\":
@@ -43,25 +42,23 @@ def _braced(path, number, record, start):
             depth += 1
         elif char == "}":
             depth -= 1
-            if depth == 0:
-                return record[start + 1:index], index + 1
+        yield index, char, depth
+
+
+def _braced(path, number, record, start):
+    """Text inside the braces that open at record[start], and the index after them."""
+    for index, char, depth in _depths(record[start:]):
+        if depth == 0 and char == "}":
+            return record[start + 1:start + index], start + index + 1
     raise SymbolError(f"{path}:{number}: braces are not closed")
 
 
 def _records(path, text):
     """Records as (line number, text). Braces may carry a record over several lines."""
-    records, chars, start, line, depth, escaped = [], [], 0, 1, 0, False
-    for char in text:
-        if escaped:
-            escaped = False
-        elif char == "\\":
-            escaped = True
-        elif char == "{":
-            depth += 1
-        elif char == "}":
-            depth -= 1
-            if depth < 0:
-                raise SymbolError(f"{path}:{line}: a closing brace without an opening one")
+    records, chars, start, line, depth = [], [], 0, 1, 0
+    for _, char, depth in _depths(text):
+        if depth < 0:
+            raise SymbolError(f"{path}:{line}: a closing brace without an opening one")
         if char == "\n" and depth == 0:
             if start:
                 records.append((start, "".join(chars).strip()))
