@@ -215,10 +215,8 @@ def channel(cell, subcells, wiring, rows, offsets, boxes, drop_y, shielded):
             for port, (x, y) in subcells[entry].cell.pin_places.items():
                 pins.setdefault(wiring[entry].get(port, port), []).append((x + dx, y + dy))
         first = min(x for net, found in pins.items() if net not in ("vdd", "vss") for x, _ in found)
-        for level, net in enumerate(row_levels(subcells, wiring, row, shielded) + ["vss"]):
-            if net == "vss":
-                # vss has no level of its own: the shields climb its track
-                break
+        # vss has no level of its own: the shields run to its track
+        for level, net in enumerate(row_levels(subcells, wiring, row, shielded)):
             y = line + LEVEL_FIRST + level * LEVEL_PITCH
             xs = [first] if is_shield(net) else [x for x, _ in pins[net]]
             end = tracks["vss"] if is_shield(net) else tracks[net]
