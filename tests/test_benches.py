@@ -136,9 +136,45 @@ def test_posts_read_what_the_decks_write(decks):
     config = tomllib.loads((Path(__file__).parents[1] / "signoff" / "divider.toml").read_text())
     posts = {bench["name"]: bench["post"] for bench in config["bench"] if "post" in bench}
     assert sorted(posts) == ["psr", "step", "supply"]
-    for name, post in posts.items():
-        assert post.endswith(f"zamtranslinear.measure {name} $SIGNOFF_DIR/{name}.txt")
+    for name in ("step", "supply"):
+        assert posts[name].endswith(f"zamtranslinear.measure {name} $SIGNOFF_DIR/{name}.txt")
         assert f"wrdata {name}.txt iout" in decks[f"{name}.sp"]
+    assert posts["psr"].endswith("zamtranslinear.measure psr $SIGNOFF_DIR")
+    for label, _ in benches.PSR_POINTS:
+        assert f"wrdata psr_{label}.txt iout\n" in decks["psr.sp"]
+
+
+def psr_runs(text, sources):
+    """(levels of the sources, file written) of each transient of a psr deck, in order."""
+    runs, levels = [], {}
+    for line in text.splitlines():
+        altered = re.fullmatch(r"alter @(\w+)\[dc\] = (\S+)n", line)
+        if altered:
+            levels[altered.group(1)] = float(altered.group(2))
+        elif line.startswith("tran "):
+            runs.append([tuple(levels.get(source) for source in sources), None])
+        elif line.startswith("wrdata "):
+            runs[-1][1] = line.split()[1]
+    return [tuple(run) for run in runs]
+
+
+def test_psr_runs_every_point_from_its_own_levels(decks):
+    runs = psr_runs(decks["psr.sp"], ("Iin1", "Iin2"))
+    assert runs == [(levels, f"psr_{label}.txt") for label, levels in benches.PSR_POINTS]
+    # I3 stays at 30 nA, the out pin at 1.5 V
+    assert re.search(r"^Iin3 in3 0 30n$", decks["psr.sp"], re.M)
+    assert re.search(r"^Vout out 0 1\.5$", decks["psr.sp"], re.M)
+
+
+@pytest.mark.parametrize("points, message", [
+    ((("a", (5, 5)), ("a", (30, 30))), "empty or repeated"),
+    ((), "empty or repeated"),
+    ((("a", (5, 5, 5)),), "3 levels for 2 inputs"),
+])
+def test_psr_points_refused(points, message):
+    block = dataclasses.replace(benches.DIVIDER, psr_points=points)
+    with pytest.raises(ValueError, match=message):
+        benches.psr_points(block)
 
 
 # TUB FILE
@@ -898,7 +934,13 @@ def test_hmean_psr_writes_what_measure_reads(hmean_decks):
     assert re.search(r"^tran 5n 40u 0 5n$", text, re.M)
     assert "let vq = v(xdut.vq)\nlet cb = v(ibias)\n" in text
     columns = " ".join(column for column, _ in benches.HMEAN.rails)
-    assert f"wrdata psr.txt iout {columns}\n" in text
+    for label, _ in benches.HMEAN_PSR_POINTS:
+        assert f"wrdata psr_{label}.txt iout {columns}\n" in text
+    runs = psr_runs(text, ("Ix1", "Ix2", "Ix3"))
+    assert runs == [(levels, f"psr_{label}.txt") for label, levels in benches.HMEAN_PSR_POINTS]
+    config = tomllib.loads((Path(__file__).parents[1] / "signoff" / "hmean.toml").read_text())
+    post = next(bench["post"] for bench in config["bench"] if bench["name"] == "psr")
+    assert post.endswith("zamtranslinear.measure --block hmean psr $SIGNOFF_DIR")
 
 
 def test_hmean_supply_sweep(hmean_decks):

@@ -258,7 +258,7 @@ def psr_case():
 
 
 def test_psr_figures_known_ripple():
-    assert measure.psr_figures(CASES / "measure_psr.txt") == [("ripple_pct", pytest.approx(2.0, rel=1e-6))]
+    assert measure.psr_point_figures(CASES / "measure_psr.txt") == [("ripple_pct", pytest.approx(2.0, rel=1e-6))]
 
 
 @pytest.mark.parametrize("dropped", [(2, 3), (3, 2)])
@@ -268,8 +268,85 @@ def test_psr_reports_the_widest_gap(tmp_path, dropped):
     keep[40:40 + dropped[0]] = False
     keep[120:120 + dropped[1]] = False
     path = write_table(tmp_path / "psr.txt", "time iout", [time[keep], value[keep]])
-    with pytest.raises(MeasureError, match="a 1e-07 s gap"):
-        measure.psr_figures(path)
+    with pytest.raises(MeasureError, match="psr.txt: a 1e-07 s gap"):
+        measure.psr_point_figures(path)
+
+
+# RIPPLE OVER THE INPUT RANGE
+def psr_folder(folder, amplitudes, block=benches.DIVIDER, columns="time iout"):
+    """One point file for each psr point, with the given ripple amplitude in nA on 30 nA."""
+    folder.mkdir(exist_ok=True)
+    time, _ = psr_case()
+    phase = 2 * math.pi * numpy.arange(len(time)) / 40
+    for (label, _), amplitude in zip(block.psr_points, amplitudes):
+        value = 30 * NA + amplitude * NA * numpy.sin(phase)
+        extra = [2.0 + 0.001 * numpy.sin(phase), 1.3 + 0.0005 * numpy.cos(phase)] if block.rails else []
+        write_table(folder / f"psr_{label}.txt", columns, [time, value, *extra])
+    return folder
+
+
+def test_psr_points_hold_both_ends_and_the_skewed_points():
+    levels = [levels for _, levels in benches.PSR_POINTS]
+    assert (5, 5) in levels and (100, 100) in levels and (5, 100) in levels and (100, 5) in levels
+    levels = [levels for _, levels in benches.HMEAN_PSR_POINTS]
+    assert (5, 5, 5) in levels and (100, 100, 100) in levels and (100, 5, 5) in levels and (5, 100, 100) in levels
+
+
+@pytest.mark.parametrize("amplitudes", [(0.3, 0.6, 0.15, 0.45, 0.75), (0.75, 0.45, 0.15, 0.6, 0.3)])
+def test_psr_figures_every_point_in_the_bench_order(tmp_path, amplitudes):
+    folder = psr_folder(tmp_path / "run", amplitudes)
+    figures = measure.psr_figures(folder)
+    assert [name for name, _ in figures] == ["ripple_pct"] * len(benches.PSR_POINTS)
+    # peak-to-peak over the 30 nA mean: 2 * amplitude / 30 nA
+    assert [value for _, value in figures] == [pytest.approx(200 * amplitude / 30, rel=1e-6) for amplitude in amplitudes]
+
+
+def test_psr_figures_just_past_the_row(tmp_path):
+    # 0.3 nA and 0.3015 nA of amplitude on 30 nA: 2 % and 2.01 % peak-to-peak
+    folder = psr_folder(tmp_path / "run", (0.3, 0.3015, 0.3, 0.3, 0.3))
+    values = [value for _, value in measure.psr_figures(folder)]
+    assert values[0] == pytest.approx(2.0, rel=1e-6)
+    assert values[1] == pytest.approx(2.01, rel=1e-6) and values[1] > 2
+
+
+def test_psr_figures_fail_on_a_missing_point(tmp_path):
+    folder = psr_folder(tmp_path / "run", (0.3,) * 5)
+    (folder / "psr_5_5.txt").unlink()
+    with pytest.raises(MeasureError, match="psr_5_5.txt: no such file"):
+        measure.psr_figures(folder)
+
+
+def test_psr_figures_fail_on_a_garbled_point(tmp_path):
+    folder = psr_folder(tmp_path / "run", (0.3,) * 5)
+    path = folder / "psr_100_5.txt"
+    path.write_text(path.read_text().replace("e-08", "e-O8", 1))
+    with pytest.raises(MeasureError, match="psr_100_5.txt:2: not a number"):
+        measure.psr_figures(folder)
+
+
+def test_psr_figures_fail_on_a_short_point(tmp_path):
+    folder = psr_folder(tmp_path / "run", (0.3,) * 5)
+    path = folder / "psr_100_100.txt"
+    path.write_text("\n".join(path.read_text().splitlines()[:100]) + "\n")
+    with pytest.raises(MeasureError, match="psr_100_100.txt: data span"):
+        measure.psr_figures(folder)
+
+
+def test_psr_figures_need_a_folder(tmp_path):
+    with pytest.raises(MeasureError, match="not a folder"):
+        measure.psr_figures(tmp_path / "missing")
+    with pytest.raises(MeasureError, match="not a folder"):
+        measure.psr_figures(CASES / "measure_psr.txt")
+
+
+def test_psr_command_prints_every_point(tmp_path, capsys):
+    folder = psr_folder(tmp_path / "run", (0.3, 0.6, 0.15, 0.45, 0.75))
+    assert measure.main(["psr", str(folder)]) == 0
+    assert capsys.readouterr().out == "ripple_pct = 2\nripple_pct = 4\nripple_pct = 1\nripple_pct = 3\nripple_pct = 5\n"
+    (folder / "psr_30_30.txt").unlink()
+    assert measure.main(["psr", str(folder)]) == 1
+    captured = capsys.readouterr()
+    assert "psr_30_30.txt: no such file" in captured.err and captured.out == ""
 
 
 def test_known_sine():
@@ -512,7 +589,7 @@ def hmean_psr_case(vq_mv=2.0, cb_mv=0.5):
 
 def test_hmean_psr_figures(tmp_path):
     path = write_table(tmp_path / "psr.txt", "time iout vq cb", hmean_psr_case())
-    assert measure.psr_figures(path, benches.HMEAN) == [
+    assert measure.psr_point_figures(path, benches.HMEAN) == [
         ("ripple_pct", pytest.approx(2.0, rel=1e-6)),
         ("vq_ripple_mv", pytest.approx(4.0, rel=1e-6)),
         ("cb_ripple_mv", pytest.approx(1.0, rel=1e-6)),
@@ -523,12 +600,26 @@ def test_hmean_psr_reads_the_columns_by_name(tmp_path):
     time, value, vq, cb = hmean_psr_case()
     path = write_table(tmp_path / "psr.txt", "time iout cb vq", [time, value, cb, vq])
     with pytest.raises(MeasureError, match="header"):
-        measure.psr_figures(path, benches.HMEAN)
+        measure.psr_point_figures(path, benches.HMEAN)
 
 
 def test_hmean_psr_on_a_divider_file_fails():
     with pytest.raises(MeasureError, match="header"):
-        measure.psr_figures(CASES / "measure_psr.txt", benches.HMEAN)
+        measure.psr_point_figures(CASES / "measure_psr.txt", benches.HMEAN)
+
+
+def test_hmean_psr_figures_every_point(tmp_path):
+    folder = psr_folder(tmp_path / "run", (0.3, 0.6, 0.15, 0.45, 0.75), benches.HMEAN, "time iout vq cb")
+    figures = measure.psr_figures(folder, benches.HMEAN)
+    assert [name for name, _ in figures] == ["ripple_pct", "vq_ripple_mv", "cb_ripple_mv"] * 5
+    assert [value for name, value in figures if name == "ripple_pct"] == [
+        pytest.approx(200 * amplitude / 30, rel=1e-6) for amplitude in (0.3, 0.6, 0.15, 0.45, 0.75)]
+    # a divider's point files lack the rail columns
+    divider = psr_folder(tmp_path / "divider", (0.3,) * 5)
+    for (label, _), (hmean_label, _) in zip(benches.PSR_POINTS, benches.HMEAN_PSR_POINTS):
+        (divider / f"psr_{label}.txt").rename(divider / f"psr_{hmean_label}.txt")
+    with pytest.raises(MeasureError, match="header"):
+        measure.psr_figures(divider, benches.HMEAN)
 
 
 @pytest.mark.parametrize("high, low", [(36 * US, 38 * US), (38 * US, 36 * US)])
@@ -726,10 +817,10 @@ def test_startup_command_fails(capsys, case, message):
 
 # BLOCK OPTION
 def test_block_option(tmp_path, capsys):
-    path = write_table(tmp_path / "psr.txt", "time iout vq cb", hmean_psr_case())
-    assert measure.main(["--block", "hmean", "psr", str(path)]) == 0
-    assert capsys.readouterr().out == "ripple_pct = 2\nvq_ripple_mv = 4\ncb_ripple_mv = 1\n"
-    assert measure.main(["psr", str(path)]) == 1
+    folder = psr_folder(tmp_path / "run", (0.3,) * 5, benches.HMEAN, "time iout vq cb")
+    assert measure.main(["--block", "hmean", "psr", str(folder)]) == 0
+    assert capsys.readouterr().out == "ripple_pct = 2\nvq_ripple_mv = 2\ncb_ripple_mv = 1\n" * 5
+    assert measure.main(["psr", str(folder)]) == 1
 
 
 @pytest.mark.parametrize("argv", [["--block"], ["--block", "nosuch", "psr", "file"], ["--block", "hmean"],

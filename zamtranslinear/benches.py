@@ -26,6 +26,12 @@ PSR_FREQUENCY_MHZ = 1
 PSR_STOP_US = 40
 PSR_WINDOW_US = 5
 PSR_STEP_NS = 5
+# The ripple row holds over the whole input range, and a small output takes the largest share of a given coupling,
+# so the bench runs the nominal point, both ends and both skewed points. Each is (label, level in nA of each input).
+PSR_POINTS = (("30_30", (30, 30)), ("5_5", (5, 5)), ("100_100", (100, 100)), ("5_100", (5, 100)),
+              ("100_5", (100, 5)))
+HMEAN_PSR_POINTS = (("30_30_30", (30, 30, 30)), ("5_5_5", (5, 5, 5)), ("100_100_100", (100, 100, 100)),
+                    ("100_5_5", (100, 5, 5)), ("5_100_100", (5, 100, 100)))
 
 # SUPPLY SWEEP
 SUPPLY_START_V = 3.0
@@ -85,6 +91,7 @@ class Block:
     steps: tuple  # (space-separated sources, level in nA) for each edge
     ideal: Callable  # output in nA from the input levels in nA
     without_tubs: tuple  # templates that leave the tub diodes out
+    psr_points: tuple  # (label, level in nA of each input) of each point of the psr bench
     rails: tuple = ()  # (column, figure) of each inner voltage whose supply ripple the psr bench writes
 
     @property
@@ -104,6 +111,7 @@ DIVIDER = Block(
     steps=STEP_ORDER,
     ideal=ideal_out_na,
     without_tubs=("psr.sp.j2", "step.sp.j2"),
+    psr_points=PSR_POINTS,
 )
 HMEAN = Block(
     name="hmean",
@@ -115,6 +123,7 @@ HMEAN = Block(
     steps=HMEAN_STEP_ORDER,
     ideal=harmonic_mean_na,
     without_tubs=("psr.sp.j2", "step.sp.j2", "startup.sp.j2"),
+    psr_points=HMEAN_PSR_POINTS,
     rails=(("vq", "vq_ripple_mv"), ("cb", "cb_ripple_mv")),
 )
 BLOCKS = {block.name: block for block in (DIVIDER, HMEAN)}
@@ -165,6 +174,17 @@ def pwl(source, edges, start_na):
     return " ".join(f"{time:g}u {level}n" for time, level in points)
 
 
+def psr_points(block=DIVIDER):
+    """Points of the psr bench as (label, level in nA of each input by name)."""
+    labels = [label for label, _ in block.psr_points]
+    if not labels or len(set(labels)) != len(labels):
+        raise ValueError(f"{block.name}: psr point labels {labels} are empty or repeated")
+    for label, levels in block.psr_points:
+        if len(levels) != len(block.inputs):
+            raise ValueError(f"{block.name}: psr point {label} has {len(levels)} levels for {len(block.inputs)} inputs")
+    return [(label, dict(zip(block.inputs, levels))) for label, levels in block.psr_points]
+
+
 def common_values(block):
     edges = step_edges(block)
     return {
@@ -173,6 +193,7 @@ def common_values(block):
         "psr_frequency_mhz": PSR_FREQUENCY_MHZ,
         "psr_stop_us": PSR_STOP_US,
         "psr_step_ns": PSR_STEP_NS,
+        "psr_points": psr_points(block),
         "supply_start_v": SUPPLY_START_V,
         "supply_stop_v": SUPPLY_STOP_V,
         "supply_step_v": SUPPLY_STEP_V,

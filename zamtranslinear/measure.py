@@ -162,14 +162,29 @@ def step_figures(path, block=benches.DIVIDER):
     return [("settle_us", settled * 1e6) for settled in times]
 
 
-def psr_figures(path, block=benches.DIVIDER):
+def psr_point_figures(path, block=benches.DIVIDER):
+    """Ripple of the output and of each rail in one point's waveform file."""
     time, value, *rails = read_table(path, ("time", "iout", *(column for column, _ in block.rails)))
     stop = benches.PSR_STOP_US * 1e-6
     start = stop - benches.PSR_WINDOW_US * 1e-6
     max_gap = 1e-6 / benches.PSR_FREQUENCY_MHZ / 20
-    figures = [("ripple_pct", ripple_pct(time, value, start, stop, max_gap))]
-    for (_, name), rail in zip(block.rails, rails):
-        figures.append((name, swing_mv(time, rail, start, stop, max_gap)))
+    try:
+        figures = [("ripple_pct", ripple_pct(time, value, start, stop, max_gap))]
+        for (_, name), rail in zip(block.rails, rails):
+            figures.append((name, swing_mv(time, rail, start, stop, max_gap)))
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    return figures
+
+
+def psr_figures(folder, block=benches.DIVIDER):
+    """The figures of every point of the psr bench, in the bench's point order, from psr_LABEL.txt in folder."""
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise MeasureError(f"{folder}: not a folder")
+    figures = []
+    for label, _ in benches.psr_points(block):
+        figures += psr_point_figures(folder / f"psr_{label}.txt", block)
     return figures
 
 
@@ -189,7 +204,8 @@ def startup_figures(path, block=benches.HMEAN):
 
 
 COMMANDS = {"step": step_figures, "psr": psr_figures, "supply": supply_figures, "startup": startup_figures}
-USAGE = f"usage: python -m zamtranslinear.measure [--block {'|'.join(benches.BLOCKS)}] {'|'.join(COMMANDS)} FILE"
+USAGE = (f"usage: python -m zamtranslinear.measure [--block {'|'.join(benches.BLOCKS)}] {'|'.join(COMMANDS)} FILE"
+         " (for psr, the folder of its point files)")
 
 
 def main(argv):

@@ -8,11 +8,16 @@ Vout out 0 1.5
 Xdut in1 in2 in3 ibias out vdd 0 translinear_divider
 
 .control
-tran {{ psr_step_ns }}n {{ psr_stop_us }}u 0 {{ psr_step_ns }}n
-let iout = -i(Vout)
 set wr_vecnames
 set wr_singlescale
-{# ngspice's meas returns 0 for a window past the data, so zamtranslinear.measure reads the waveform instead #}
-wrdata psr.txt iout
+{# One transient for each point of the input range, each from its own operating point. ngspice's meas returns 0
+   for a window past the data, so zamtranslinear.measure reads the waveforms instead. #}
+{% for label, levels in psr_points %}
+alter @Iin1[dc] = {{ levels.i1 }}n
+alter @Iin2[dc] = {{ levels.i2 }}n
+tran {{ psr_step_ns }}n {{ psr_stop_us }}u 0 {{ psr_step_ns }}n
+let iout = -i(Vout)
+wrdata psr_{{ label }}.txt iout
+{% endfor %}
 .endc
 .end
