@@ -372,3 +372,20 @@ The floorplan in rows changed the layout of both blocks' assembly routine, not t
      - medium
      - The filter's mc deck sets ``.nodeset v(xdut.vq)=2.2``, so Newton starts from the powered rail; with it the seed reads 1.034, as the ramp does. The startup bench keeps checking that power-up reaches that state. The bench still cannot tell a state that power-up does reach from an outlier, if such a sample exists.
      - ``test_hmean_mc_points_once`` in tests/test_benches.py (the nodeset line); the fresh draw in the filter's note, The mc check.
+
+The psr benches were judged over the whole input range after a reported miss; the finding is kept here, and the attempts at a mend are in the divider's note (Supply rejection over the input range).
+
+.. list-table:: Finding of the supply-rejection work
+   :header-rows: 1
+   :widths: 6 40 8 34 12
+
+   * - Label
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - Psr benches ran 30 nA inputs only; at 5/5 nA (0.83 nA out) the divider reads 11.2 to 13.6 %, the filter 2.9 to 11.2 % at 5, 5, 5 nA.
+     - high
+     - Benches judge both ends and skewed points; mend open.
+     - Ripple rows; signoff/pending.

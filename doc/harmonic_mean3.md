@@ -295,7 +295,17 @@ From `signoff run signoff/hmean.toml` on dc54844, the layout in two rows (arrang
 | ff_cold | -0.46 to +1.67 | 0.49 | 5.34 | 0.43 | 16.13 | 0.003 | 0.963 | 0.736 | 1.105 | 1.61 | 177.5 | 0.297 |
 | ff_hot | -0.66 to +3.38 | 0.82 | 5.42 | 0.48 | 18.44 | 0.001 | 0.968 | 0.491 | 1.294 | 1.03 | 189.5 | 0.228 |
 
-The mismatch rows read 2.07, 2.06 and 2.08 % at 30, 5 and 100 nA and 1.92 % at x = (5, 100, 100) nA over signoff's 30 samples at tt, and the lowest tub node sits at 0.187 V (ss_cold). Every row is met but settling, 10.8 to 18.4 us against 10 us, which stays in signoff/pending. The layout in one row (e5b7327, the previous landing) read the same error, 0.26 to 1.34 % of ripple, 10.7 to 18.4 us of settling and 177 to 212 us of start-up; its mismatch rows read 1.81, 1.81, 1.81 and 2.53 % on the same seeds. The extracted netlists of the two layouts number their devices differently, so the same seeds draw other mismatch for each device, and the fixed-seed figures move by more than the layout does; the fresh draws of 200 samples in The mc check are the measure of the spread. The previous landing's own first landing read 2.47, 2.47, 2.48 and 2.68 % on the same seeds, 9.9 to 19.6 us of settling, -1.71 to +1.73 % of error, 0.60 to 0.96 % of ripple, 0.90 uA of bias and 141 to 163 us of start-up. The error grew at the hot corners with x = 5 nA, where the loops carry 180 to 540 nA and the copy into b4 no longer sits in triode: at ff_hot that copy read 3.8 % low at the first landing and had cancelled part of the loops' moderate-inversion error (schematic probes of the copies' currents). Start-up is longer because gq and y2 now charge to 2.2 to 2.6 V.
+The mismatch rows read 2.07, 2.06 and 2.08 % at 30, 5 and 100 nA and 1.92 % at x = (5, 100, 100) nA over signoff's 30 samples at tt, and the lowest tub node sits at 0.187 V (ss_cold). Every row is met but settling, 10.8 to 18.4 us against 10 us, and ripple, which the table gives at 30, 30, 30 nA; both stay in signoff/pending. The psr bench also runs x = 5, 5, 5, 100, 100, 100, 100, 5, 5 and 5, 100, 100 nA, and there the row is missed at the low end of the input range and at the skewed points (`signoff run signoff/hmean.toml` on fea7be1, the same layout; ripple_pct in %):
+
+| Corner | 30,30,30 | 5,5,5 | 100,100,100 | 100,5,5 | 5,100,100 |
+|---|---|---|---|---|---|
+| tt | 0.38 | 2.92 | 0.42 | 1.68 | 0.99 |
+| ss_cold | 0.46 | 7.75 | 0.57 | 4.77 | 2.78 |
+| ss_hot | 1.35 | 11.24 | 0.21 | 6.83 | 3.48 |
+| ff_cold | 0.49 | 8.94 | 0.80 | 5.73 | 2.74 |
+| ff_hot | 0.82 | 8.26 | 0.29 | 4.93 | 2.40 |
+
+At 5, 5, 5 nA the output is 5 nA, and the fourth divider's output cascode MC4, whose gate is vr4, leaves d4 at 1.491 V (ss_hot), 1.486 V (ff_hot) and 1.439 V (tt) under the 1.5 V output (an op of signoff's psr decks on the extracted layout), so at the hot corners it runs in triode and no longer shields d4. The layout in one row (e5b7327, the previous landing) read the same error, 0.26 to 1.34 % of ripple, 10.7 to 18.4 us of settling and 177 to 212 us of start-up; its mismatch rows read 1.81, 1.81, 1.81 and 2.53 % on the same seeds. The extracted netlists of the two layouts number their devices differently, so the same seeds draw other mismatch for each device, and the fixed-seed figures move by more than the layout does; the fresh draws of 200 samples in The mc check are the measure of the spread. The previous landing's own first landing read 2.47, 2.47, 2.48 and 2.68 % on the same seeds, 9.9 to 19.6 us of settling, -1.71 to +1.73 % of error, 0.60 to 0.96 % of ripple, 0.90 uA of bias and 141 to 163 us of start-up. The error grew at the hot corners with x = 5 nA, where the loops carry 180 to 540 nA and the copy into b4 no longer sits in triode: at ff_hot that copy read 3.8 % low at the first landing and had cancelled part of the loops' moderate-inversion error (schematic probes of the copies' currents). Start-up is longer because gq and y2 now charge to 2.2 to 2.6 V.
 
 The first layout, before the cascode rails and the kick, read 1.00 to 2.55 % of ripple (2.55 % at ss_cold, 2.29 % at ss_hot), 297 to 442 us of start-up and 11.0 to 19.6 us of settling on the same benches, with the mismatch rows at 2.38 %. With the rails and the kick but two CP units, it read 0.97 to 1.79 % of ripple and 134 to 159 us of start-up (Cascode rails and start-up kick), and with the third CP unit 0.68 to 1.04 % (Supply rejection after extraction).
 
@@ -497,7 +507,7 @@ The mirrors double the settling time, add 1.2 % of mismatch and a gain error of 
 ## Open points
 
 - Settling misses after extraction (10.8 to 18.4 us over the corners and edges) and at the crossings with RD scaled (Crossings outside CI). The bound and attempts 5 to 9 in Settling show the row out of reach within the bias row with this architecture; it stays in signoff/pending with its best figure.
-- Ripple holds with 1.35 % at ss_hot. The largest remaining couplings are vdd to d4 and out of the fourth divider and vc beside a4 above the cells. The floorplan in rows keeps that margin only because no wire crosses a cell and the lower row's current nets run between vss shields (Layout); a floorplan that lets a wire cross a cell must be checked against the ripple row again.
+- Ripple is missed at x = 5, 5, 5 nA at every corner (2.92 to 11.24 %) and at the skewed points at the extreme corners (Results after extraction); at 30 nA inputs it reads 0.38 to 1.35 %, which the floorplan in rows keeps only because no wire crosses a cell and the lower row's current nets run between vss shields (Layout).
 - The mc deck's operating points rest on source stepping (gminsteps=0) and, since the layout in two rows, on a nodeset of the quiet rail. In attempt 6 one of signoff's 30 samples found a non-physical state after source stepping failed, and on the layout in two rows fresh seed 1161 found the low state of the quiet rail at 5 nA before the nodeset (The mc check); the draw of 200 with the nodeset showed none, but nothing in the bench would tell such a sample from a true outlier other than its size.
 - A full-range step of all inputs from 5 to 100 nA takes the output first to near zero and then to about twice its final value, settling in 15.4 us up and 31.8 us down on the schematic of the first landing (review U8). The supply current rises with S to about 1.25 uA at x = 5 nA (U9). The datasheet generator does not print either yet.
 - The bias current is 0.953 to 0.967 uA against 1 uA, so a faster fourth loop cannot simply take more current (Settling, The bound).

@@ -11,11 +11,11 @@ The run that made these tables was `signoff run signoff/hmean.toml`, and its ver
 | Row | Limit | Worst | Unit | Corner | Status |
 |---|---|---|---|---|---|
 | output against the harmonic mean of x1, x2, x3, inputs 5 to 100 nA | at least -5, at most 5 | 3.415 | % | ss_hot | met |
-| Monte Carlo sigma of output over ideal, 30 nA inputs | at most 0.03 | 0.020712 |  | tt, sigma/mean of 30 samples | met |
+| Monte Carlo sigma of output over ideal, 30 nA inputs | at most 0.03 | 0.020711 |  | tt, sigma/mean of 30 samples | met |
 | Monte Carlo sigma of output over ideal, 5 nA inputs | at most 0.03 | 0.020648 |  | tt, sigma/mean of 30 samples | met |
-| Monte Carlo sigma of output over ideal, 100 nA inputs | at most 0.03 | 0.02077 |  | tt, sigma/mean of 30 samples | met |
-| Monte Carlo sigma of output over ideal, inputs 5, 100 and 100 nA | at most 0.03 | 0.019238 |  | tt, sigma/mean of 30 samples | met |
-| output ripple peak-to-peak, 100 mV amplitude at 1 MHz on vdd | at most 2 | 1.3516 | % | ss_hot | met |
+| Monte Carlo sigma of output over ideal, 100 nA inputs | at most 0.03 | 0.020768 |  | tt, sigma/mean of 30 samples | met |
+| Monte Carlo sigma of output over ideal, inputs 5, 100 and 100 nA | at most 0.03 | 0.019239 |  | tt, sigma/mean of 30 samples | met |
+| output ripple peak-to-peak, 100 mV amplitude at 1 MHz on vdd | at most 2 | 11.24 | % | ss_hot | missed |
 | DC output shift over vdd from 3.0 to 3.6 V | at most 1 | 0.0069955 | % | ss_hot | met |
 | 1 % settling for a 30 to 60 nA step and back | at most 10 | 18.443 | us | ff_hot | missed |
 | vdd current plus bias-pin current at 30 nA inputs | at most 1 | 0.96754 | uA | ff_hot | met |
@@ -39,7 +39,8 @@ Each line is a row of the specification by its name. Where a bench prints a figu
 | mismatch_low | 0.02065 | n/a | n/a | n/a | n/a |
 | mismatch_high | 0.02077 | n/a | n/a | n/a | n/a |
 | mismatch_skew | 0.01924 | n/a | n/a | n/a | n/a |
-| ripple (%) | 0.3841 | 0.4575 | 1.352 | 0.4891 | 0.8216 |
+| ripple least (%) | 0.3841 | 0.4575 | 0.2057 | 0.4891 | 0.2916 |
+| ripple greatest (%) | 2.92 | 7.75 | 11.24 | 8.943 | 8.256 |
 | supply_shift (%) | 0.001582 | 0.005367 | 0.006995 | 0.002926 | 0.001275 |
 | settling least (us) | 12.94 | 10.77 | 13.54 | 11.33 | 14.61 |
 | settling greatest (us) | 15.91 | 15.62 | 17.42 | 16.13 | 18.44 |

@@ -39,7 +39,7 @@ harmonic_mean3:
 
 ## translinear_divider: every row
 
-From `signoff run signoff/divider.toml` on 97dbfc0 (SIGNOFF PASS; the divider's layout is the same on every later commit of this release, whose Tcl the recipe writes byte for byte as before). The table is signoff's own table of that run, copied here.
+From `signoff run signoff/divider.toml` on 97dbfc0 (SIGNOFF PASS; the divider's layout is the same on every later commit of this release, whose Tcl the recipe writes byte for byte as before). The table is signoff's own table of that run, copied here, but for the ripple row, which comes from the run on fea7be1, where the psr bench holds the ends of the input range too (SIGNOFF OPEN, every other row the same): the row is missed at the low end of the input range.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -47,7 +47,7 @@ From `signoff run signoff/divider.toml` on 97dbfc0 (SIGNOFF PASS; the divider's 
 | Monte Carlo sigma of output over ideal, 30 nA inputs | at most 0.03 | 0.024991 |  | tt, sigma/mean of 30 samples | 0.024991 | 0.024991 | met |
 | Monte Carlo sigma of output over ideal, 5 nA inputs | at most 0.03 | 0.024863 |  | tt, sigma/mean of 30 samples | 0.024863 | 0.024863 | met |
 | Monte Carlo sigma of output over ideal, 100 nA inputs | at most 0.03 | 0.025562 |  | tt, sigma/mean of 30 samples | 0.025562 | 0.025562 | met |
-| output ripple peak-to-peak, 100 mV amplitude at 1 MHz on vdd | at most 2 | 1.2651 | % | ss_hot | 0.87009 | 1.2651 | met |
+| output ripple peak-to-peak, 100 mV amplitude at 1 MHz on vdd | at most 2 | 13.558 | % | ff_cold | 0.80776 | 13.558 | missed |
 | DC output shift over vdd from 3.0 to 3.6 V | at most 1 | 0.0010177 | % | ss_hot | 0.00084596 | 0.0010177 | met |
 | 1 % settling for a 30 to 60 nA step and back | at most 10 | 9.0684 | us | ff_hot | 4.7663 | 9.0684 | met |
 | vdd current plus bias-pin current at 30 nA inputs | at most 1 | 0.15079 | uA | ff_hot | 0.14977 | 0.15079 | met |
@@ -61,7 +61,7 @@ DRC (Magic's full rules and the kit's KLayout deck), LVS, pex, the LEF check, th
 
 ## harmonic_mean3: every row
 
-From `signoff run signoff/hmean.toml` on 8a7af39 (SIGNOFF OPEN: settling is missed and stands in `signoff/pending`). The table is signoff's own table of that run, copied here; the run on dc54844, the same layout, gave the same table.
+From `signoff run signoff/hmean.toml` on 8a7af39 (SIGNOFF OPEN: settling is missed and stands in `signoff/pending`). The table is signoff's own table of that run, copied here; the run on dc54844, the same layout, gave the same table. The ripple row comes from the run on fea7be1, where the psr bench holds the ends of the input range too (SIGNOFF OPEN on settling and ripple, every other row the same): the row is missed at the low end of the input range and at the skewed points.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -70,7 +70,7 @@ From `signoff run signoff/hmean.toml` on 8a7af39 (SIGNOFF OPEN: settling is miss
 | Monte Carlo sigma of output over ideal, 5 nA inputs | at most 0.03 | 0.020648 |  | tt, sigma/mean of 30 samples | 0.020648 | 0.020648 | met |
 | Monte Carlo sigma of output over ideal, 100 nA inputs | at most 0.03 | 0.02077 |  | tt, sigma/mean of 30 samples | 0.02077 | 0.02077 | met |
 | Monte Carlo sigma of output over ideal, inputs 5, 100 and 100 nA | at most 0.03 | 0.019238 |  | tt, sigma/mean of 30 samples | 0.019238 | 0.019238 | met |
-| output ripple peak-to-peak, 100 mV amplitude at 1 MHz on vdd | at most 2 | 1.3516 | % | ss_hot | 0.38412 | 1.3516 | met |
+| output ripple peak-to-peak, 100 mV amplitude at 1 MHz on vdd | at most 2 | 11.24 | % | ss_hot | 0.20568 | 11.24 | missed |
 | DC output shift over vdd from 3.0 to 3.6 V | at most 1 | 0.0069955 | % | ss_hot | 0.0012747 | 0.0069955 | met |
 | 1 % settling for a 30 to 60 nA step and back | at most 10 | 18.443 | us | ff_hot | 10.77 | 18.443 | missed |
 | vdd current plus bias-pin current at 30 nA inputs | at most 1 | 0.96754 | uA | ff_hot | 0.95263 | 0.96754 | met |
@@ -90,6 +90,8 @@ DRC, LVS, pex, the LEF check, the rebuilt check and the three planted faults (do
 |---|---|---|---|---|
 | harmonic_mean3 settling (at most 10 us) | 9.47 us with every edge within 10 us (attempt 5 in the filter's note, Settling); the design built reads 10.8 to 18.4 us | attempt 5: its own signoff run, recorded in the note; the design built: `signoff run signoff/hmean.toml` on dc54844 | the bound t·sigma²·I from the measured capacitances and gm/I: within the 1 uA bias row the c4 pole alone needs a smaller fourth loop than the skewed mismatch row allows; attempt 5 met settling and missed mismatch_skew (3.22 %) and the error row; attempts 6 to 9 are recorded in the note | yes, by the bound and five recorded attempts; signoff's `out_of_reach` key cannot be given to it (see Release run) |
 | harmonic_mean3 area (stretch, at most 25,000 um²) | 147,083 um² (arrangement 7, which misses the ripple row); 156,632 um² for the design built (arrangement 10) | `signoff run signoff/hmean.toml` on the commits named in the filter's note, Area | the floor of 22,726 um² (the filter's note, Area floor) lies below the row, so analysis does not put it out of reach; every arrangement tried is 6 to 11 times the row, because each periphery column of each cell pays a channel and a double guard ring of its own | no |
+| translinear_divider ripple (at most 2 %) | 11.23 to 13.56 % at I1 = I2 = 5 nA, 3.57 and 3.67 % at 100/100 nA at -40 C, 0.81 to 2.98 % elsewhere | `signoff run signoff/divider.toml` on fea7be1 | supply charge reaches the output path through the cascode drains on vdd, the lift feed and the wiring's coupling to vdd, and at 0.83 nA out each aF is worth about 0.15 % (the divider's note, Supply rejection over the input range) | no |
+| harmonic_mean3 ripple (at most 2 %) | 2.92 to 11.24 % at x = 5, 5, 5 nA, 2.40 to 6.83 % at the skewed points at the extreme corners | `signoff run signoff/hmean.toml` on fea7be1 | as for the divider, and at the hot corners the fourth divider's output cascode runs in triode with out at 1.5 V | no |
 | translinear_divider area (stretch, at most 5,000 um²) | 18,031 um² | `signoff run signoff/divider.toml` on 97dbfc0 | the floor of 4,307 um² (the divider's note, Area floor) lies below the row; the two-row arrangements are larger (22,279 and 23,623 um²) | no |
 | The second release (log and antilog cells, geometric-mean filter, gm-C low-pass, and their faults) | not built | none | not built yet; each has its row in `signoff/pending` | no |
 
@@ -99,7 +101,7 @@ DRC, LVS, pex, the LEF check, the rebuilt check and the three planted faults (do
 
 | Configuration | Verdict | What failed |
 |---|---|---|
-| signoff/divider.toml | SIGNOFF PASS (release) | nothing: signoff's release bars hold for the divider; its area row is a stretch row, which gates nothing |
+| signoff/divider.toml | SIGNOFF PASS (release) | nothing: signoff's release bars held for the divider before its psr bench held the ends of the input range, where the ripple row is now missed; its area row is a stretch row, which gates nothing |
 | signoff/hmean.toml | SIGNOFF FAIL (release) | spec: settling, 10.8 to 18.4 us against 10 us. At a release an open row fails unless its row carries signoff's `out_of_reach` records, and the row is one of the locked limits file, which the configuration cannot give a key: a row of the same name in `signoff/hmean.toml` is refused by `signoff validate` ("needs a name of its own") |
 
-The release is not cut. Besides the filter's settling row, which the bound and five recorded attempts show out of reach but which cannot carry its records to signoff, `signoff/pending` holds rows that are not shown out of reach: the two stretch area rows, whose floors lie below their limits, and every block, row and fault of the second release, which are not built yet.
+The release is not cut. Besides both ripple rows, which are missed at the low end of the input range, and the filter's settling row, which the bound and five recorded attempts show out of reach but which cannot carry its records to signoff, `signoff/pending` holds rows that are not shown out of reach: the two stretch area rows, whose floors lie below their limits, and every block, row and fault of the second release, which are not built yet.

@@ -168,6 +168,7 @@ The bias current is I2 + I3 through MC2 and MC3, the 30 nA into ibias and the tw
 - The lift's feed node ib sits at a very high impedance, and ngspice's Newton steps often fail between the points of a dc sweep. Its gmin fallback can then land on a solution with in1 at kilovolts, which the ideal input source allows. The compliance bench therefore ramps the output in a transient, and the configuration allows 1,000 Newton steps for an operating point. The supply bench still sweeps vdd in 13 dc points and has met its row at every corner, but it is open to the same fault.
 - The loop sigma is 2.45 % over 300 samples against the 3 % row, so a fresh draw of 30 samples may land near the limit.
 - The settling row holds with 9 % margin at ff_hot after extraction (9.07 us), and with 6 % (9.41 us) once RD is scaled by its temperature coefficients (see Crossings outside CI).
+- The ripple row is missed at I1 = I2 = 5 nA at every corner, and at 100/100 nA and the skewed points at some (Supply rejection over the input range).
 
 ## Layout
 
@@ -311,13 +312,42 @@ The lifted divider met the row on the schematic again but read 2.80 to 4.72 % af
 
 The feed's gates pc and pd must follow vdd, and 10 to 13 fF of wiring and well to vss on each held them back against the one CP of about 0.24 pF. CP was doubled and CPC (10/8 from pc to vdd) added. The whole run then gives 0.88 to 1.25 % over the five corners, worst at ss_hot (0.87 to 1.27 % after the cells were placed by the filter's routine).
 
+### Supply rejection over the input range
+
+The figures above are at I1 = I2 = 30 nA. The psr bench now runs one transient at each of 30/30, 5/5, 100/100, 5/100 and 100/5 nA (I1/I2, I3 = 30 nA, out held at 1.5 V) and prints ripple_pct for each, and the ripple row holds every one of them. The layout of this note misses it at the low end (`signoff run signoff/divider.toml`, SIGNOFF OPEN):
+
+| Corner | 30/30 | 5/5 | 100/100 | 5/100 | 100/5 |
+|---|---|---|---|---|---|
+| tt | 1.12 | 11.56 | 1.66 | 2.39 | 2.15 |
+| ss_cold | 1.09 | 13.44 | 3.67 | 2.70 | 2.98 |
+| ss_hot | 1.27 | 11.23 | 0.81 | 2.33 | 2.02 |
+| ff_cold | 0.87 | 13.56 | 3.57 | 2.38 | 2.72 |
+| ff_hot | 1.11 | 11.31 | 0.85 | 2.14 | 1.87 |
+
+At 5/5 nA the output is 0.83 nA, so 2 % peak-to-peak is 17 pA, which 100 mV at 1 MHz drives through about 13 aF: each aF of effective coupling from vdd to the output is worth about 0.15 % there. The causes, traced with the 1 MHz AC transfer of signoff's psr decks (throwaway scripts that hold a node with 1 nF, move a drain to a quiet source or delete extracted capacitors, and rerun ngspice):
+
+- On the schematic (2.76 % at tt, 4.26 % at ss_cold at 5/5 nA), the drains of MC2 and MC3 on vdd carry ripple into d2 and d3 (1.2 to 1.8 mV) and, through their gate overlap, into cb; with those drains on an ideal quiet source the schematic reads 0.74 to 0.98 %. The rest comes from the lift feed: the PMOS output of the feed injects vdd charge into ib, which moves vl (0.16 mV) against in3, and with an ideal feed as well the schematic reads 0.07 to 0.15 %.
+- After extraction, the output wire's own coupling to vdd (34 aF) and d4's (0.17 fF) add the rest, with vr, in1, vl and ib at 0.5 to 1.3 fF each. At 100/100 nA at -40 C the PMOS gates pd and pc, which follow vdd, couple into vr, ibias and ib.
+
+Attempts, all in a scratch copy and none landed:
+
+| Attempt | Change | 5/5 nA | other points |
+|---|---|---|---|
+| 1 | MC2 and MC3 on a rail vc, a native follower MH of a reference gq (two strong-inversion diodes of two 0.5/20 units each, fed from vdd by a PMOS copy and decoupled by a 20/20 MOS capacitor); the lift feed a simple PMOS mirror on vc | schematic 0.06 to 0.09 %; extracted 9.0 to 10.7 % | extracted 1.1 to 3.6 % |
+| 2 | attempt 1 with the vdd mirror (MN, MPD, MGO, CP) in a column of its own, and vss met1 along the whole of every n-well band that faces a channel, along every ring's top and 1.5 um past every crossing wire | extracted 5.4 to 6.0 % | 0.10 to 1.03 % |
+| 3 | attempt 2 with a vss met1 floor under each channel between two rings, and the output's track first in its channel with d4 between it and vr | extracted 4.07 to 4.55 % | 0.03 to 0.95 % |
+
+Attempt 3 holds every other row at every corner (error, settling 9.07 us at ff_hot, supply shift, bias 0.21 uA, compliance, headroom, faults, DRC, LVS, 24,146 um²) except the fixed-seed mismatch rows: its extracted netlist holds 21 more devices, so the 30 seeds draw other numbers for the loop devices, and they read 3.31, 3.30 and 3.39 % at tt. Fresh seeds on the deck of attempt 1, which holds the same devices, read 2.30 % over seeds 1001 to 1200 and 1.99 to 2.68 % for each block of 30 seeds from 31 to 150 (`python -m zamtranslinear.freshmc`), and seeds 1 to 30 read 3.31 % there too, so the loop sigma did not change and the 30-sample figure is an unlucky block, but the row is a fixed-seed gate and would fail. The change therefore waits for loop margin against a fresh draw (more gate per loop device, with the damping retuned to keep settling).
+
+What is left at 5/5 nA after attempt 3, by the same deletion on its ss_hot deck (4.55 %): the output's coupling to vdd (13.5 to 16 aF, 2.4 points), to vr (1.6 fF, 0.5 points, since vr still moves 0.1 to 0.2 mV through its couplings to pd and vdd), to vc (0.5 points) and to d4 (0.3 points). In Magic's model a wire crossing the li strap of an n+ ring keeps about 2.5 aF to it through a full met1 shield, in any metal (single-crossing test cells), and the li and diffusion of MC4's drain couple to the n-well band within the 8 um fringe halo, which no met1 can shield. With every extracted coupling to vdd moved to vc instead (a scratch netlist edit that stands for guard rings whose n-wells sit on the quiet rail), the attempt-3 deck reads 0.92 to 1.20 % at 5/5 nA over the corners.
+
 ## Results after extraction
 
 The datasheet, with the specification table, the figures by corner and the transfer plot, is generated by `make datasheet` into a page of its own beside this note.
 
 The transfer bench feeds each input through a cascoded mirror of kit devices, PMOS from vdd into in1 and NMOS to vss out of in2 and in3, as a user's source would. Its cascode gates are held 0.4 V (PMOS) and 0.25 V (NMOS) beyond the diode's gate, because in3 sits as low as 0.36 V at ff_hot. With ideal sources, one op per point at I1 = 36.84 nA and I2 = 30 nA had landed on a solution with in1 at -1.38 V and 98 % too little output. With the mirrors and one op per point, I1 = 32.52 nA and I2 = 5 nA landed on another solution with in1 at 4.33 V, above vdd, so the bench now sweeps I1 with a dc analysis for each I2, and each point starts from the one before. `signoff sim signoff/divider.toml transfer` on the extracted netlist then gives every point of all five corners its pins at 0.357 V or more and its input currents within 0.097 % of their set values (worst at ff_hot), and the datasheet generator refuses a point that breaks either bound.
 
-Every figure below is from one `signoff run signoff/divider.toml` (SIGNOFF PASS) on the layout of this note (18,031 um²), rerun after the cells were placed by the routine that also builds the filter (supply pins on the core's pin line, ring links across the gaps only, d3 beside the loop ring's n-well band), which moved the ripple by 0.02 % at most, on the netlist that Magic extracts from the GDS, with the tub diodes in the dc-type benches. Settling lists the worst of the four edges, and mismatch is sigma/mean over 30 samples at tt.
+Every figure below is from one `signoff run signoff/divider.toml` (SIGNOFF PASS before the psr bench held the ends of the input range, SIGNOFF OPEN since, on the ripple row alone) on the layout of this note (18,031 um²), rerun after the cells were placed by the routine that also builds the filter (supply pins on the core's pin line, ring links across the gaps only, d3 beside the loop ring's n-well band), which moved the ripple by 0.02 % at most, on the netlist that Magic extracts from the GDS, with the tub diodes in the dc-type benches. Settling lists the worst of the four edges, ripple the 30/30 nA point (the other points are in the table above), and mismatch is sigma/mean over 30 samples at tt.
 
 | Corner | error_pct | ripple_pct | settle_us | shift_pct | idd_ua | vin2_min_v | vin3_min_v | tub_min_v |
 |---|---|---|---|---|---|---|---|---|
