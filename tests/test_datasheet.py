@@ -1,3 +1,4 @@
+import dataclasses
 import ast
 import json
 import operator
@@ -66,6 +67,28 @@ def test_good_pair(tmp_path):
     assert "](transfer.png)" in text
     assert "-0.58 % to +1.40 % from the ideal" in text
     assert plot.read_bytes().startswith(b"\x89PNG") and plot.stat().st_size < datasheet.PLOT_LIMIT_BYTES
+
+
+def test_conditions_stand_under_the_corner_table(tmp_path):
+    text = build(tmp_path)[0].read_text()
+    lines = text.splitlines()
+    where = lines.index(datasheet.DIVIDER.conditions)
+    # after the last line of the corner table, before the area
+    assert lines[where - 1] == "" and lines[where - 2].startswith("| ")
+    assert where < lines.index("## Area")
+    assert "PMOS mirror's diode on vdd" in datasheet.DIVIDER.conditions
+    assert "ideal input sources" in datasheet.DIVIDER.conditions
+
+
+def test_no_conditions_no_paragraph():
+    sheet = dataclasses.replace(datasheet.DIVIDER, conditions="")
+    values = [{"row": "error", "where": "tt", "value": 1.0, "unit": "%", "netlist": "layout"},
+              {"row": "area", "where": "the bounding box of translinear_divider", "value": 100.0, "unit": "um2",
+               "netlist": "layout"}]
+    table = [{"Row": "error", "Limit": "at most 5", "Worst": "1.0", "Unit": "%", "Where": "tt", "Status": "met"}]
+    transfer = {"curves": {30.0: [(5.0, 5.0), (100.0, 100.0)]}, "constants": {"i3_na": 30.0, "vout_v": 1.5}}
+    text = datasheet.compose({"verdict": "PASS", "checks": {}}, table, values, ["tt"], transfer, "plot.png", sheet)
+    assert "\n\n\n" not in text and datasheet.DIVIDER.conditions not in text
 
 
 def test_corner_extremes(tmp_path):
@@ -349,6 +372,7 @@ def test_hmean_good_pair(tmp_path):
     # 39.05 against 3/(1/100 + 2/30) = 39.13 is the least, 5.054 against 5 the greatest
     assert "Over its 6 points the simulated output is -0.21 % to +1.08 % from the ideal." in text
     assert "![H against x1 at tt](transfer.png)" in text
+    assert datasheet.HMEAN.conditions in text.splitlines() and "fixed voltage to vss" in datasheet.HMEAN.conditions
     assert plot.read_bytes().startswith(b"\x89PNG") and plot.stat().st_size < datasheet.PLOT_LIMIT_BYTES
 
 

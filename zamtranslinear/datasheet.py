@@ -50,6 +50,7 @@ class Sheet:
     deviation_panel: bool  # a lower panel shows the deviation from the ideal in percent
     pin_line: str = None  # transfer line of the lowest input pin voltage at each point
     feed_line: str = None  # transfer line of the worst input feed error at each point, in percent
+    conditions: str = ""  # what the ripple and settling figures assume of the load and the sources
 
     @property
     def config(self):
@@ -110,6 +111,11 @@ DIVIDER = Sheet(
     deviation_panel=False,
     pin_line="vpin_min_v",
     feed_line="feed_error_pct",
+    conditions="The ripple figures are for out held at a fixed voltage to vss, as every bench holds it (1.5 V); a "
+               "load whose voltage follows vdd, such as a PMOS mirror's diode on vdd, misses the ripple row. The "
+               "settling figures are for ideal input sources: a sink's own capacitance on in2 slows the I2 edges, and "
+               "a sink larger than a simple mirror, such as the transfer bench's cascoded mirror, can miss the "
+               "settling row.",
 )
 HMEAN = Sheet(
     name="hmean",
@@ -138,6 +144,8 @@ HMEAN = Sheet(
     deviation_panel=True,
     pin_line="vpin_min_v",
     feed_line="feed_error_pct",
+    conditions="The ripple figures are for out held at a fixed voltage to vss, as every bench holds it (1.5 V); a "
+               "load whose voltage follows vdd, such as a PMOS mirror's diode on vdd, misses the ripple row."
 )
 BLOCKS = {sheet.name: sheet for sheet in (DIVIDER, HMEAN)}
 
@@ -472,6 +480,8 @@ def compose(report, table, values, corners, transfer, plot_name, sheet=DIVIDER):
               "Each line is a row of the specification by its name. Where a bench prints a figure more than once "
               "at a corner, as the dc bench prints the error at every point, the least and greatest values are given.", ""]
     lines += corner_table(values, corners)
+    if sheet.conditions:
+        lines += ["", sheet.conditions]
     others = other_lines(values, corners)
     if others:
         lines += ["", "Figures that belong to no single corner:", ""] + others

@@ -17,13 +17,13 @@ The schematic is `cells/harmonic_mean3.spice`. Its reciprocal core translinear_c
 |---|---|---|---|
 | x1, x2, x3 | current out of the pin | 5 to 100 nA | in3 of a reciprocal divider |
 | ibias | current into the pin | 30 nA | cb of the reciprocal cores; not to be driven while vdd is down, when the kick's native passes it into vdd (review V4) |
-| out | current into the pin | 5 to 100 nA | out of the fourth divider |
+| out | current into the pin; the ripple figures are for out held at a fixed voltage to vss, and a load whose voltage follows vdd, such as a PMOS mirror's diode on vdd, misses the ripple row | 5 to 100 nA | out of the fourth divider |
 | vdd | | 3.0 to 3.6 V | |
 | vss | | 0 V | |
 
 Each reciprocal core keeps its own CB and CR on the shared cb and vn nets (T2), and its own lift, fed from Xrb. The reciprocal outputs take their cascode gate from vn, which sits one MLF gate-source voltage above their lift. Node c4 is their output, so it must stay high enough for their cascodes to saturate. Each output cascode MC4 is five 0.7/0.9 natives in series (MC4A to MC4E), which puts its source d4 lower under vn than one native would: at 180 nA by 0.13 V at ff_hot and 0.19 V at ss_cold (Sum headroom, below).
 
-The fourth divider has a lift vl4 of its own, because node c4 must clear the reciprocal outputs. Its MLF gate vr4 (net vr inside Xf) is VGS(MA) + VGS(MBD) - VGS(MF). MA is three 0.5/20 units in series and MBD two, both deep in strong inversion, and MF has eight units of 19.5/1.8 (MF and MF2, in two columns), so vr4 stays at 1.43 to 1.60 V over the corners. vl4 = vr4 - VGS(MLF), so it rises from 0.57 V at -40 C to 0.85 V at 85 C, and node c4 keeps 0.96 V or more at x = 5 nA. The output cascode MC4 of the fourth divider sits on vr4 too, and the filter's output complies down to 1.08 V at worst. MLS of the fourth divider is a 0.5/20 device, so that its gate stays above vl4 by enough to keep MLF saturated at the hot corners.
+The fourth divider has a lift vl4 of its own, because node c4 must clear the reciprocal outputs. Its MLF gate vr4 (net vr inside Xf) is VGS(MA) + VGS(MBD) - VGS(MF). MA is three 0.5/20 units in series and MBD two, both deep in strong inversion, and MF has eight units of 19.5/1.8 (MF and MF2, in two columns), so vr4 stays at 1.43 to 1.60 V over the corners. vl4 = vr4 - VGS(MLF), so it rises from 0.57 V at -40 C to 0.85 V at 85 C, and node c4 keeps 0.96 V or more at x = 5 nA. The output cascode MC4 of the fourth divider sits on vr4 too, and the filter's output complies down to 1.31 V at worst (ss_hot; 1.11 to 1.31 V over the corners, by the compliance row). MLS of the fourth divider is a 0.5/20 device, so that its gate stays above vl4 by enough to keep MLF saturated at the hot corners.
 
 The bias array makes the Ir copies in strong inversion, as the budget below asks. An NMOS stack of eight 1/20 units fed from vdd through Xrb is the reference for six NMOS copies out of the in2 nodes (one for each reciprocal divider and three for the fourth). A PMOS stack of six 2/20 units on vq, fed by an NMOS sink on vn, is the reference for four PMOS copies into the in1 nodes. The reference errors are common to every copy of a kind and cancel in H.
 

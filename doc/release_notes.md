@@ -20,10 +20,10 @@ translinear_divider:
 | Pin | Sense and range |
 |---|---|
 | in1 | 5 to 100 nA into the pin (I1) |
-| in2 | 5 to 100 nA out of the pin (I2); the pin stays at 0.3 V or more |
+| in2 | 5 to 100 nA out of the pin (I2); the pin stays at 0.3 V or more; the settling figures are for an ideal sink, and a larger sink than a simple mirror, such as the transfer bench's cascoded mirror, can miss the settling row |
 | in3 | 30 nA out of the pin (I3); the pin stays at 0.3 V or more |
 | ibias | 30 nA into the pin |
-| out | I1·I2/I3, 0.8 to 333 nA into the pin, held within 1 % down to the compliance row's voltage |
+| out | I1·I2/I3, 0.8 to 333 nA into the pin, held within 1 % down to the compliance row's voltage; the ripple figures are for out held at a fixed voltage to vss, and a load whose voltage follows vdd, such as a PMOS mirror's diode on vdd, misses the ripple row |
 | vdd | 3.0 to 3.6 V |
 | vss | 0 V |
 
@@ -33,7 +33,7 @@ harmonic_mean3:
 |---|---|
 | x1, x2, x3 | 5 to 100 nA out of each pin; each pin stays at 0.3 V or more |
 | ibias | 30 nA into the pin, at 2.6 V or less |
-| out | H, 5 to 100 nA into the pin, held within 1 % down to the compliance row's voltage |
+| out | H, 5 to 100 nA into the pin, held within 1 % down to the compliance row's voltage; the ripple figures are for out held at a fixed voltage to vss, and a load whose voltage follows vdd, such as a PMOS mirror's diode on vdd, misses the ripple row |
 | vdd | 3.0 to 3.6 V |
 | vss | 0 V |
 

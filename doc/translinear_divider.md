@@ -9,10 +9,10 @@ I1 is pushed into node b (pin in1), the drain of M1 and the gate of the two foll
 | Pin | Sense | Range | Node |
 |---|---|---|---|
 | in1 | current into the pin | 5 to 100 nA | b |
-| in2 | current out of the pin | 5 to 100 nA | a |
+| in2 | current out of the pin; the settling figures are for an ideal sink, and a sink's own capacitance on node a slows the I2 edges, so a larger sink than a simple mirror, such as the transfer bench's cascoded mirror, can miss the settling row | 5 to 100 nA | a |
 | in3 | current out of the pin | 30 nA | c |
 | ibias | current into the pin | 30 nA | cascode gate cb |
-| out | current into the pin | 0.8 to 333 nA | drain of MC4 |
+| out | current into the pin; the ripple figures are for out held at a fixed voltage to vss, and a load whose voltage follows vdd, such as a PMOS mirror's diode on vdd, misses the ripple row | 0.8 to 333 nA | drain of MC4 |
 | vdd | | 3.0 to 3.6 V | |
 | vss | | 0 V | substrate |
 
@@ -167,7 +167,7 @@ The bias current is I2 + I3 through MC2 and MC3, the 30 nA into ibias and the tw
 
 - The lift's feed node ib sits at a very high impedance, and ngspice's Newton steps often fail between the points of a dc sweep. Its gmin fallback can then land on a solution with in1 at kilovolts, which the ideal input source allows. The compliance bench therefore ramps the output in a transient, and the configuration allows 1,000 Newton steps for an operating point. The supply bench still sweeps vdd in 13 dc points and has met its row at every corner, but it is open to the same fault.
 - The loop sigma is 2.45 % over 300 samples against the 3 % row, so a fresh draw of 30 samples may land near the limit.
-- The settling row holds with 9 % margin at ff_hot after extraction (9.07 us), and with 6 % (9.41 us) once RD is scaled by its temperature coefficients (see Crossings outside CI).
+- The settling row holds with 9 % margin at ff_hot after extraction (9.07 us), and with 6 % (9.41 us) once RD is scaled by its temperature coefficients (see Crossings outside CI), both with the step bench's ideal sources.
 - The ripple row is missed at I1 = I2 = 5 nA at every corner, and at 100/100 nA and the skewed points at some (Supply rejection over the input range).
 
 ## Layout
