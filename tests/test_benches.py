@@ -662,6 +662,9 @@ def test_hmean_mc_points_once(hmean_decks):
     # every op starts from the powered quiet rail, and the nodeset stands before the control block that runs them
     assert re.findall(r"^\.nodeset .*$", text, re.M) == [".nodeset v(xdut.vq)=2.2"]
     assert text.index(".nodeset") < text.index(".control")
+    # an op that source stepping misses falls back to a 1 ms transient from zero, set before the first op
+    assert re.findall(r"^optran .*$", text, re.M) == ["optran 1 0 1 1u 1m 0"]
+    assert text.index(".control") < text.index("optran") < text.index("\nop\n")
 
 
 def test_hmean_compliance_points(hmean_decks):

@@ -19,6 +19,10 @@ Xdut x1 x2 x3 ibias out vdd 0 harmonic_mean3
 .nodeset v(xdut.vq)=2.2
 
 .control
+* Where source stepping fails too, ngspice falls back to a transient from zero, by default 10 us long, which at
+* -40 C left samples on states with the output reversed or doubled. A 1 ms transient, about five times the
+* start-up time that the startup bench measures, reaches the powered state.
+optran 1 0 1 1u 1m 0
 {% for name, (x1, x2, x3) in mc_points %}
 * POINT {{ x1 }} {{ x2 }} {{ x3 }}
 alterparam x1={{ x1 }}n

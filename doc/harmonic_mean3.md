@@ -121,6 +121,8 @@ signoff's mc rows at tt over 30 fixed seeds read 2.07, 2.06 and 2.08 % at 30, 5 
 
 The first fresh draw on the layout in two rows, before the nodeset, read 10.96 % at 5 nA: seed 1161 gave a ratio of -0.52 there. Its op had landed on a state with the quiet rail vq at 1.23 V, gq at 1.21 V and the x pins 0.04 V below ground, from the default initial guess, while signoff's startup deck with the same seed and 5 nA inputs, run by hand, ramps vq to 2.28 V and reads a ratio of 1.034. The mc deck now sets `.nodeset v(xdut.vq)=2.2`, with which the seed reads 1.034 as the ramp does, and the draw above is with it (review F6). The ops still rest on source stepping where Newton alone fails (gminsteps=0, as How each term enters H describes), and every sample of the draw converged with no ngspice error (freshmc voided none). In attempt 6 one of signoff's 30 samples found a non-physical state after source stepping failed (ratio -0.14), which signoff reads as an outlier of the sample, not as a void. The bench has no guard against a state that power-up does reach and is still an outlier, and a fresh draw at review may find such a seed.
 
+signoff/hmean.toml also holds each mismatch row at ss_cold and ff_cold (mismatch_cold, mismatch_low_cold, mismatch_high_cold, mismatch_skew_cold), since UT at -40 C is 233/300 of its tt value and every loop term grows by about 1.29. signoff's 30 samples read 2.58, 2.52, 2.62 and 2.38 % at ss_cold and 2.63, 2.86, 2.61 and 2.54 % at ff_cold, all met (`signoff run signoff/hmean.toml`). A fresh draw at ss_cold (`python -m zamtranslinear.freshmc` on signoff's ss_cold sample deck, seeds 1001 to 1100) reads 2.76, 2.84, 2.76 and 3.24 %, so the skewed point misses 3 % against a fresh draw at -40 C and the fixed seeds sit low; one seed of the hundred (1036) stopped with ngspice's error "Transient op failed, timestep too small" and was voided. Before the deck set `optran 1 0 1 1u 1m 0`, source stepping failed at -40 C in 2 of signoff's 30 samples at ss_cold and 12 at ff_cold, and ngspice's default 10 us transient op left those samples on states with ratios of -1.5 to 1.8, which read 23 to 157 %; the 1 ms transient op reaches the powered state (ff_cold sample 3: -0.239 before, 1.046 after, with 1.055 at 5 nA from source stepping in both).
+
 ## Operating points
 
 Schematic operating points of the design built at every corner, with x1 = x2 = x3 = 5 nA (S = 540 nA, H = 5 nA) and out at 1.5 V (throwaway decks with signoff's corner headers and the dc bench's sources and tub diodes, `op` of the filter). Voltages in V.
@@ -510,6 +512,7 @@ The mirrors double the settling time, add 1.2 % of mismatch and a gain error of 
 - Ripple is missed at x = 5, 5, 5 nA at every corner (2.92 to 11.24 %) and at the skewed points at the extreme corners (Results after extraction); at 30 nA inputs it reads 0.38 to 1.35 %, which the floorplan in rows keeps only because no wire crosses a cell and the lower row's current nets run between vss shields (Layout).
 - The mc deck's operating points rest on source stepping (gminsteps=0) and, since the layout in two rows, on a nodeset of the quiet rail. In attempt 6 one of signoff's 30 samples found a non-physical state after source stepping failed, and on the layout in two rows fresh seed 1161 found the low state of the quiet rail at 5 nA before the nodeset (The mc check); the draw of 200 with the nodeset showed none, but nothing in the bench would tell such a sample from a true outlier other than its size.
 - A full-range step of all inputs from 5 to 100 nA takes the output first to near zero and then to about twice its final value, settling in 15.4 us up and 31.8 us down on the schematic of the first landing (review U8). The supply current rises with S to about 1.25 uA at x = 5 nA (U9). The datasheet generator does not print either yet.
+- At -40 C the skewed point reads 3.24 % over 99 fresh seeds at ss_cold while signoff's 30 read 2.38 %, so mismatch_skew_cold holds on the fixed seeds only, and one fresh seed of 100 stopped on a failed transient op (The mc check).
 - The bias current is 0.953 to 0.967 uA against 1 uA, so a faster fourth loop cannot simply take more current (Settling, The bound).
 - The reciprocal core translinear_core_rail repeats the divider's core in the schematic, so a change to one must be copied to the other.
 - The area is 6.3 times the stretch row (156,632 um² in two rows); the bias array, 220 um tall with the longer copy stacks, sets the height, and each cell is 7 to 12 times its gate and resistor area (Area).

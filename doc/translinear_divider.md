@@ -166,7 +166,7 @@ The bias current is I2 + I3 through MC2 and MC3, the 30 nA into ibias and the tw
 ## Open points
 
 - The lift's feed node ib sits at a very high impedance, and ngspice's Newton steps often fail between the points of a dc sweep. Its gmin fallback can then land on a solution with in1 at kilovolts, which the ideal input source allows. The compliance bench therefore ramps the output in a transient, and the configuration allows 1,000 Newton steps for an operating point. The supply bench still sweeps vdd in 13 dc points and has met its row at every corner, but it is open to the same fault.
-- The loop sigma is 2.45 % over 300 samples against the 3 % row, so a fresh draw of 30 samples may land near the limit.
+- The loop sigma is 2.45 % over 300 samples against the 3 % row at tt, so a fresh draw of 30 samples may land near the limit, and it reads 3.11 % at -40 C, where the cold mismatch rows are missed (Mismatch at -40 C).
 - The settling row holds with 9 % margin at ff_hot after extraction (9.07 us), and with 6 % (9.41 us) once RD is scaled by its temperature coefficients (see Crossings outside CI), both with the step bench's ideal sources.
 - The ripple row is missed at I1 = I2 = 5 nA at every corner, and at 100/100 nA and the skewed points at some (Supply rejection over the input range).
 
@@ -364,6 +364,24 @@ Every figure below is from one `signoff run signoff/divider.toml` (SIGNOFF PASS 
 | ratio_high (100/100 nA) | 0.0256 |
 
 Both pin rows are met with margin: in3 keeps 0.357 V and in2 0.478 V at ff_hot against 0.3 V. The error range moved negative by about 1.3 % against the unlifted divider, from M4's lower drain-source voltage, and the tub leakage moves the hot 100/5 nA point up by 1.6 %. The loop sigma reads 2.5 %, against 2.1 % before. The loop devices are unchanged and the hand estimate for 140 um² of gate is 2.5 %, so we read the difference as the spread of a 30-sample estimate, whose standard error is about 13 %, now that more devices draw from the same random sequence. A run of 300 samples on the same extracted netlist (`signoff sim signoff/divider.toml mc --corner tt --samples 300`) gives 2.44, 2.43 and 2.49 %. Against that, a fresh 30-sample draw reads above 3 % about once in twenty for each row, so the rows hold with little margin. More margin needs larger loop devices, at the cost of area and settling. Two fresh draws of 200 seeds on the extracted divider's tt mc deck (`python -m zamtranslinear.freshmc build/signoff/divider/spec/mc/tt_sample_1 WORK --first N --count 200` with the three figures) read 2.42, 2.41 and 2.47 % for seeds 1001 to 1200 and 2.52, 2.51 and 2.58 % for seeds 241201 to 241400, with no ngspice error. The mc deck sets gminsteps=0, as the filter's does, so that an op that Newton alone misses (about one sample in four here) goes to source stepping and not to the gmin stepping that voided samples of the filter (the filter's design note, Sigma budget).
+
+### Mismatch at -40 C
+
+The locked mismatch rows run at tt alone. signoff/divider.toml holds a copy of each at ss_cold and ff_cold (mismatch_cold, mismatch_low_cold, mismatch_high_cold, 30 samples, sigma/mean at most 3 %), because in weak inversion a threshold shift moves a loop current by ΔVT/(n·UT) and UT falls by 233/300 from 27 to -40 C. On the layout of this note they are missed:
+
+| Figure | 30/30 nA | 5/5 nA | 100/100 nA | Run |
+|---|---|---|---|---|
+| signoff's 30 samples, ss_cold and ff_cold | 3.21 % | 3.18 % | 3.29 % | `signoff run signoff/divider.toml` |
+| fresh seeds 1001 to 1200, ss_cold | 3.11 % | 3.08 % | 3.19 % | `python -m zamtranslinear.freshmc` on signoff's ss_cold mc deck |
+
+The ratio to the tt figures (2.50 % on signoff's seeds, 2.42 % on the same fresh seeds) is 1.28 to 1.29, the 300/233 of UT. The loop sigma falls only with gate area, and the settling row holds at 9.07 us at ff_hot, so the two rows pull against each other. Attempts so far, in a scratch copy, none landed:
+
+| Attempt | Change | mismatch_cold (30 samples) | Worst settling over the corners |
+|---|---|---|---|
+| 1 | five units of 19.5/1.8 in each loop device instead of four (25 % more gate), damping as drawn | 2.41, 2.39, 2.46 % | 12.76 us at ff_hot (`signoff run signoff/divider.toml`) |
+| 2 | attempt 1 with RD scaled by 1.0, 1.3 and 1.6 and CD by 0.7, 1.0 and 1.3 in signoff's extracted step decks (a throwaway script that rescales the netlists and reruns ngspice, measured by the step post step) | as attempt 1 | 11.31 us at best (RD 1.0, CD 1.3: ss_hot 11.31, ff_hot 10.82 us) |
+
+At fixed currents the loop's settling grows with its capacitance and its sigma falls with the square root of its gate area, so a loop that reads 3 % with margin at -40 C (about 2.7 %, for the 13 % scatter of a 30-sample figure) needs about 1.3 times the gate, where attempt 2 shows the damping cannot hold 10 us.
 
 ## Output compliance
 

@@ -23,6 +23,9 @@ The run that made these tables was `signoff run signoff/divider.toml`, and its v
 | lowest in3 pin voltage over the dc points | at least 0.3 | 0.35716 | V | ff_hot | met |
 | lowest voltage of a tub node that carries a junction diode, over the dc points | at least 0.1 | 0.18673 | V | ss_cold | met |
 | lowest output voltage within 1 % of the output current, must be at most the 1.5 V at which the dc and mc benches hold out | at most 1.5 | 0.77367 | V | ff_hot | met |
+| Monte Carlo sigma of output over ideal, 30 nA inputs, at -40 C | at most 0.03 | 0.032076 |  | ss_cold, sigma/mean of 30 samples | missed |
+| Monte Carlo sigma of output over ideal, 5 nA inputs, at -40 C | at most 0.03 | 0.031792 |  | ss_cold, sigma/mean of 30 samples | missed |
+| Monte Carlo sigma of output over ideal, 100 nA inputs, at -40 C | at most 0.03 | 0.032874 |  | ss_cold, sigma/mean of 30 samples | missed |
 
 ## Figures by corner
 
@@ -45,6 +48,11 @@ Each line is a row of the specification by its name. Where a bench prints a figu
 | in3_headroom (V) | 0.5185 | 0.7 | 0.4119 | 0.6474 | 0.3572 |
 | tub_bias (V) | 0.232 | 0.1867 | 0.2708 | 0.1869 | 0.2694 |
 | compliance (V) | 0.7444 | 0.7182 | 0.7382 | 0.7551 | 0.7737 |
+| mismatch_cold | n/a | 0.03208 | n/a | 0.03207 | n/a |
+| mismatch_low_cold | n/a | 0.03179 | n/a | 0.03178 | n/a |
+| mismatch_high_cold | n/a | 0.03287 | n/a | 0.03285 | n/a |
+
+The ripple figures are for out held at a fixed voltage to vss, as every bench holds it (1.5 V); a load whose voltage follows vdd, such as a PMOS mirror's diode on vdd, misses the ripple row. The settling figures are for ideal input sources: a sink's own capacitance on in2 slows the I2 edges, and a sink larger than a simple mirror, such as the transfer bench's cascoded mirror, can miss the settling row.
 
 ## Area
 
