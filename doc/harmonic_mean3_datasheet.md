@@ -26,6 +26,10 @@ The run that made these tables was `signoff run signoff/hmean.toml`, and its ver
 | time from the start of a 10 us ramp of vdd and ibias until the output stays within 1 % of its final value | at most 300 | 213.36 | us | ss_hot | met |
 | lowest voltage of a tub node that carries a junction diode, over the dc points | at least 0.1 | 0.18676 | V | ss_cold | met |
 | lowest drain-source voltage of the reciprocal output cascodes MC4 under node c4, over the dc points | at least 0.2 | 0.22802 | V | ff_hot | met |
+| Monte Carlo sigma of output over ideal, 30 nA inputs, at -40 C | at most 0.03 | 0.026263 |  | ff_cold, sigma/mean of 30 samples | met |
+| Monte Carlo sigma of output over ideal, 5 nA inputs, at -40 C | at most 0.03 | 0.028564 |  | ff_cold, sigma/mean of 30 samples | met |
+| Monte Carlo sigma of output over ideal, 100 nA inputs, at -40 C | at most 0.03 | 0.026208 |  | ss_cold, sigma/mean of 30 samples | met |
+| Monte Carlo sigma of output over ideal, inputs 5, 100 and 100 nA, at -40 C | at most 0.03 | 0.025395 |  | ff_cold, sigma/mean of 30 samples | met |
 
 ## Figures by corner
 
@@ -51,6 +55,12 @@ Each line is a row of the specification by its name. Where a bench prints a figu
 | startup (us) | 193.2 | 203.3 | 213.4 | 177.5 | 189.5 |
 | tub_bias (V) | 0.2321 | 0.1868 | 0.271 | 0.1869 | 0.2697 |
 | sum_headroom (V) | 0.3119 | 0.3989 | 0.3348 | 0.2975 | 0.228 |
+| mismatch_cold | n/a | 0.02577 | n/a | 0.02626 | n/a |
+| mismatch_low_cold | n/a | 0.02522 | n/a | 0.02856 | n/a |
+| mismatch_high_cold | n/a | 0.02621 | n/a | 0.02615 | n/a |
+| mismatch_skew_cold | n/a | 0.02376 | n/a | 0.0254 | n/a |
+
+The ripple figures are for out held at a fixed voltage to vss, as every bench holds it (1.5 V); a load whose voltage follows vdd, such as a PMOS mirror's diode on vdd, misses the ripple row.
 
 ## Area
 
