@@ -92,7 +92,7 @@ DRC, LVS, pex, the LEF check, the rebuilt check and the three planted faults (do
 | harmonic_mean3 area (stretch, at most 25,000 um²) | 147,083 um² (arrangement 7, which misses the ripple row); 156,632 um² for the design built (arrangement 10) | `signoff run signoff/hmean.toml` on the commits named in the filter's note, Area | the floor of 22,726 um² (the filter's note, Area floor) lies below the row, so analysis does not put it out of reach; every arrangement tried is 6 to 11 times the row, because each periphery column of each cell pays a channel and a double guard ring of its own | no |
 | translinear_divider ripple (at most 2 %) | 11.23 to 13.56 % at I1 = I2 = 5 nA, 3.57 and 3.67 % at 100/100 nA at -40 C, 0.81 to 2.98 % elsewhere | `signoff run signoff/divider.toml` on fea7be1 | supply charge reaches the output path through the cascode drains on vdd, the lift feed and the wiring's coupling to vdd, and at 0.83 nA out each aF is worth about 0.15 % (the divider's note, Supply rejection over the input range) | no |
 | harmonic_mean3 ripple (at most 2 %) | 2.92 to 11.24 % at x = 5, 5, 5 nA, 2.40 to 6.83 % at the skewed points at the extreme corners | `signoff run signoff/hmean.toml` on fea7be1 | as for the divider, and at the hot corners the fourth divider's output cascode runs in triode with out at 1.5 V | no |
-| translinear_divider mismatch at -40 C (the project's copies of the three mismatch rows at ss_cold and ff_cold, at most 3 %) | 3.21, 3.18 and 3.29 % over signoff's 30 samples; 3.11, 3.08 and 3.19 % over 200 fresh seeds at ss_cold | `signoff run signoff/divider.toml` on the commit that added the rows; `python -m zamtranslinear.freshmc` | the loop ratio moves by 2·ΔVT·gm/I, and gm/I grows by the 300/233 of UT at -40 C; five units per loop device meet the rows but settle in 11.3 us at best (the divider's note, Mismatch at -40 C) | no |
+| translinear_divider mismatch at -40 C (the project's copies of the three mismatch rows at ss_cold and ff_cold, at most 3 %) | 3.21, 3.18 and 3.29 % over signoff's 30 samples; 3.11, 3.08 and 3.19 % over 200 fresh seeds at ss_cold | `signoff run signoff/divider.toml` on b4c702a; `python -m zamtranslinear.freshmc` | the loop ratio moves by 2·ΔVT·gm/I, and gm/I grows by the 300/233 of UT at -40 C; five units per loop device meet the rows but settle in 11.3 us at best (the divider's note, Mismatch at -40 C) | no |
 | translinear_divider area (stretch, at most 5,000 um²) | 18,031 um² | `signoff run signoff/divider.toml` on 97dbfc0 | the floor of 4,307 um² (the divider's note, Area floor) lies below the row; the two-row arrangements are larger (22,279 and 23,623 um²) | no |
 | The second release (log and antilog cells, geometric-mean filter, gm-C low-pass, and their faults) | not built | none | not built yet; each has its row in `signoff/pending` | no |
 

@@ -314,7 +314,7 @@ The feed's gates pc and pd must follow vdd, and 10 to 13 fF of wiring and well t
 
 ### Supply rejection over the input range
 
-The figures above are at I1 = I2 = 30 nA. The psr bench now runs one transient at each of 30/30, 5/5, 100/100, 5/100 and 100/5 nA (I1/I2, I3 = 30 nA, out held at 1.5 V) and prints ripple_pct for each, and the ripple row holds every one of them. The layout of this note misses it at the low end (`signoff run signoff/divider.toml`, SIGNOFF OPEN):
+The figures above are at I1 = I2 = 30 nA. The psr bench now runs one transient at each of 30/30, 5/5, 100/100, 5/100 and 100/5 nA (I1/I2, I3 = 30 nA, out held at 1.5 V) and prints ripple_pct for each, and the ripple row applies to every one of them. The layout of this note misses it at the low end (`signoff run signoff/divider.toml`, SIGNOFF OPEN):
 
 | Corner | 30/30 | 5/5 | 100/100 | 5/100 | 100/5 |
 |---|---|---|---|---|---|
