@@ -389,3 +389,20 @@ The psr benches were judged over the whole input range after a reported miss; th
      - high
      - Benches judge both ends and skewed points; mend open.
      - Ripple rows; signoff/pending.
+
+The mismatch rows were judged at -40 C after a reported miss; the attempts are in the divider's note (Mismatch at -40 C).
+
+.. list-table:: Finding of the mismatch work at -40 C
+   :header-rows: 1
+   :widths: 6 40 8 34 12
+
+   * - Label
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - Mismatch rows ran at tt only; the divider reads 3.21 % at ss_cold and ff_cold.
+     - medium
+     - Cold rows added; out of reach while settling holds (t·σ² near 87 us·%²).
+     - Cold mismatch rows; signoff/pending.

@@ -615,3 +615,91 @@ def test_hmean_guard_line_missing_refused(tmp_path, line):
 
 def test_hmean_guard_garbled_refused(tmp_path):
     assert "not a number" in fails_hmean(tmp_path, log=hmean_guard_case(tmp_path, "0.6.55", 0.0049))
+
+
+# MISSED ROWS
+SETTINGS = [{"name": "tt", "temp": 27}, {"name": "ss_cold", "temp": -40}, {"name": "ff_cold", "temp": -40}]
+POINTED = dataclasses.replace(datasheet.DIVIDER, points=(("ripple", ("low", "high")),))
+
+
+def value(row, where, number):
+    return {"row": row, "where": where, "value": number, "unit": "", "netlist": "layout"}
+
+
+def test_missed_just_past_each_bound():
+    specs = [{"name": "error", "min": -5, "max": 5, "unit": "%"}]
+    values = [value("error", "tt", 5.0), value("error", "ss_cold", -5.0), value("error", "ff_cold", 5.0001)]
+    assert datasheet.missed_lines(specs, values, SETTINGS) == [
+        "- error (at least -5 and at most 5 %): missed at ff_cold (-40 C)."]
+    values[1] = value("error", "ss_cold", -5.0001)
+    assert datasheet.missed_lines(specs, values, SETTINGS) == [
+        "- error (at least -5 and at most 5 %): missed at ss_cold and ff_cold (-40 C)."]
+    values = [value("error", "tt", 4.9), value("error", "ss_cold", -4.9), value("error", "ff_cold", 5.0)]
+    assert datasheet.missed_lines(specs, values, SETTINGS) == []
+
+
+def test_missed_points_follow_the_bench_order():
+    specs = [{"name": "ripple", "max": 2, "unit": "%"}]
+    both = [value("ripple", corner, number) for corner in ("tt", "ss_cold", "ff_cold") for number in (3.0, 1.0)]
+    assert datasheet.missed_lines(specs, both, SETTINGS, POINTED) == [
+        "- ripple (at most 2 %), missed:", "  - low, at every corner"]
+    swapped = [value("ripple", corner, number) for corner in ("tt", "ss_cold", "ff_cold") for number in (1.0, 3.0)]
+    assert datasheet.missed_lines(specs, swapped, SETTINGS, POINTED) == [
+        "- ripple (at most 2 %), missed:", "  - high, at every corner"]
+    mixed = [value("ripple", "tt", 3.0), value("ripple", "tt", 1.0), value("ripple", "ss_cold", 1.0),
+             value("ripple", "ss_cold", 3.0), value("ripple", "ff_cold", 1.0), value("ripple", "ff_cold", 1.0)]
+    assert datasheet.missed_lines(specs, mixed, SETTINGS, POINTED) == [
+        "- ripple (at most 2 %), missed:", "  - low, at tt (27 C)", "  - high, at ss_cold (-40 C)"]
+
+
+def test_missed_corner_named_once_and_stretch_left_out():
+    specs = [{"name": "settling", "max": 10, "unit": "us"}, {"name": "area", "max": 5000, "stretch": True}]
+    values = [value("settling", "tt", 11.0), value("settling", "tt", 12.0),
+              value("area", "the bounding box of translinear_divider", 9000.0)]
+    assert datasheet.missed_lines(specs, values, SETTINGS) == ["- settling (at most 10 us): missed at tt (27 C)."]
+
+
+def test_missed_point_count_must_match_the_bench():
+    specs = [{"name": "ripple", "max": 2, "unit": "%"}]
+    values = [value("ripple", "tt", 3.0), value("ripple", "tt", 1.0), value("ripple", "tt", 1.0)]
+    with pytest.raises(datasheet.DatasheetError, match="3 values of ripple at tt, but its bench has 2"):
+        datasheet.missed_lines(specs, values, SETTINGS, POINTED)
+
+
+def test_missed_limit_must_be_a_number(tmp_path):
+    config = tmp_path / "block.toml"
+    config.write_text('[[corner]]\nname = "tt"\n\n[[spec]]\nname = "ripple"\nmax = "two"\n')
+    with pytest.raises(datasheet.DatasheetError, match="max is not a number"):
+        datasheet.read_specs(config, tmp_path)
+
+
+def test_missed_paragraph_stands_under_the_specification():
+    values = [value("error", "tt", 1.0), value("area", "the bounding box of translinear_divider", 100.0)]
+    table = [{"Row": "error", "Limit": "at most 5", "Worst": "1.0", "Unit": "%", "Where": "tt", "Status": "met"}]
+    transfer = {"curves": {30.0: [(5.0, 5.0), (100.0, 100.0)]}, "constants": {"i3_na": 30.0, "vout_v": 1.5}}
+    line = "- settling (at most 10 us): missed at every corner."
+    text = datasheet.compose({"verdict": "OPEN", "checks": {}}, table, values, ["tt"], transfer, "plot.png",
+                             datasheet.DIVIDER, [line])
+    lines = text.splitlines()
+    assert lines.index(line) > lines.index("| error | at most 5 | 1.0 | % | tt | met |")
+    assert lines.index(line) < lines.index("## Figures by corner")
+    bare = datasheet.compose({"verdict": "OPEN", "checks": {}}, table, values, ["tt"], transfer, "plot.png",
+                             datasheet.DIVIDER)
+    assert "binding rows are missed" not in bare and "\n\n\n" not in bare
+
+
+def test_block_points_are_the_psr_points():
+    assert dict(datasheet.DIVIDER.points)["ripple"][:2] == ("I1/I2 = 30/30 nA",
+                                                            "I1/I2 = 5/5 nA (the low end of the input range)")
+    assert len(dict(datasheet.HMEAN.points)["ripple"]) == len(datasheet.benches.HMEAN_PSR_POINTS)
+    assert dict(datasheet.HMEAN.points)["ripple"][2:4] == ("x = 100, 100, 100 nA (the high end of the input range)",
+                                                           "x = 100, 5, 5 nA (a skewed point)")
+
+
+def test_point_labels_place_each_point_in_both_orders():
+    name = lambda point: "/".join(str(level) for level in point)
+    assert datasheet.point_labels((("a", (5, 5)), ("b", (100, 5)), ("c", (100, 100))), name) == (
+        "5/5 (the low end of the input range)", "100/5 (a skewed point)", "100/100 (the high end of the input range)")
+    assert datasheet.point_labels((("c", (100, 100)), ("a", (5, 5))), name) == (
+        "100/100 (the high end of the input range)", "5/5 (the low end of the input range)")
+    assert datasheet.point_labels((("m", (30, 30)), ("a", (5, 5)), ("c", (100, 100))), name)[0] == "30/30"

@@ -11,6 +11,8 @@ from collections.abc import Callable
 from dataclasses import dataclass
 from pathlib import Path
 
+from zamtranslinear import benches
+
 GENERATOR = "python -m zamtranslinear.datasheet"
 
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
@@ -29,6 +31,23 @@ class DatasheetError(Exception):
 
 
 # BLOCKS
+def point_labels(points, name):
+    """Labels of a bench's input points, each with its place in the input range."""
+    levels = [level for _, point in points for level in point]
+    low, high = min(levels), max(levels)
+    labels = []
+    for _, point in points:
+        text = name(point)
+        if len(set(point)) > 1:
+            text += " (a skewed point)"
+        elif point[0] == low:
+            text += " (the low end of the input range)"
+        elif point[0] == high:
+            text += " (the high end of the input range)"
+        labels.append(text)
+    return tuple(labels)
+
+
 @dataclass(frozen=True)
 class Sheet:
     name: str  # name of the signoff configuration and the --block choice
@@ -51,6 +70,7 @@ class Sheet:
     pin_line: str = None  # transfer line of the lowest input pin voltage at each point
     feed_line: str = None  # transfer line of the worst input feed error at each point, in percent
     conditions: str = ""  # what the ripple and settling figures assume of the load and the sources
+    points: tuple = ()  # (row, labels) of a row whose bench prints one value per input point, in the bench's order
 
     @property
     def config(self):
@@ -116,6 +136,7 @@ DIVIDER = Sheet(
                "settling figures are for ideal input sources: a sink's own capacitance on in2 slows the I2 edges, and "
                "a sink larger than a simple mirror, such as the transfer bench's cascoded mirror, can miss the "
                "settling row.",
+    points=(("ripple", point_labels(benches.PSR_POINTS, lambda point: f"I1/I2 = {point[0]}/{point[1]} nA")),),
 )
 HMEAN = Sheet(
     name="hmean",
@@ -145,7 +166,9 @@ HMEAN = Sheet(
     pin_line="vpin_min_v",
     feed_line="feed_error_pct",
     conditions="The ripple figures are for out held at a fixed voltage to vss, as every bench holds it (1.5 V); a "
-               "load whose voltage follows vdd, such as a PMOS mirror's diode on vdd, misses the ripple row."
+               "load whose voltage follows vdd, such as a PMOS mirror's diode on vdd, misses the ripple row.",
+    points=(("ripple", point_labels(benches.HMEAN_PSR_POINTS,
+                                    lambda point: f"x = {', '.join(str(x) for x in point)} nA")),),
 )
 BLOCKS = {sheet.name: sheet for sheet in (DIVIDER, HMEAN)}
 
@@ -254,27 +277,102 @@ def check_agree(table, values, path):
         raise DatasheetError(f"{path}: {names} rows hold values, but the table shows {measured} measured rows")
 
 
-def read_corners(config, root="."):
+def read_settings(config, root="."):
+    """The configuration and every file it includes, parsed, in the order signoff reads them."""
     root = Path(root)
     pending = [Path(config)]
-    corners = []
+    found = []
     while pending:
         path = existing(pending.pop(0))
         try:
             settings = tomllib.loads(path.read_text())
         except tomllib.TOMLDecodeError as error:
             raise DatasheetError(f"{path}: {error}") from None
-        corners += settings.get("corner", [])
+        found.append(settings)
         include = settings.get("include", [])
         pending += [root / name for name in ([include] if isinstance(include, str) else include)]
+    return found
+
+
+def read_corners(config, root="."):
+    corners = [corner for settings in read_settings(config, root) for corner in settings.get("corner", [])]
     if not corners or not all("name" in corner for corner in corners):
         raise DatasheetError(f"{config}: no [[corner]] entry, or one without a name")
     return corners
 
 
+def read_specs(config, root="."):
+    found = read_settings(config, root)
+    # the included limits first, as signoff's table gives them
+    specs = [row for settings in found[1:] + found[:1] for row in settings.get("spec", [])]
+    for row in specs:
+        if "name" not in row:
+            raise DatasheetError(f"{config}: a [[spec]] row without a name")
+        for bound in ("min", "max"):
+            if bound in row and not isinstance(row[bound], (int, float)):
+                raise DatasheetError(f"{config}: row {row['name']}: {bound} is not a number: {row[bound]!r}")
+    return specs
+
+
 def corner_of(where, corners):
     first = re.split(r"[ ,]", where, maxsplit=1)[0]
     return first if first in corners else None
+
+
+# MISSED ROWS
+def outside(value, row):
+    return ("min" in row and value < row["min"]) or ("max" in row and value > row["max"])
+
+
+def limit_text(row):
+    bounds = [f"{word} {row[bound]:g}" for bound, word in (("min", "at least"), ("max", "at most")) if bound in row]
+    return " and ".join(bounds) + (f" {row['unit']}" if row.get("unit") else "")
+
+
+def joined(words):
+    return words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
+
+
+def corner_words(names, settings):
+    if len(names) == len(settings):
+        return "every corner"
+    temps = {corner["name"]: corner.get("temp") for corner in settings}
+    shared = {temps[name] for name in names}
+    if len(shared) == 1 and None not in shared:
+        return f"{joined(names)} ({shared.pop():g} C)"
+    return joined([f"{name} ({temps[name]:g} C)" if temps[name] is not None else name for name in names])
+
+
+def missed_lines(specs, values, settings, sheet=DIVIDER):
+    """One line for each binding row that a value misses, naming the corners and, where the bench has input
+    points, the points at which it is missed."""
+    corners = [corner["name"] for corner in settings]
+    points = dict(sheet.points)
+    lines = []
+    for row in specs:
+        if row.get("stretch") or not ("min" in row or "max" in row):
+            continue
+        labels = points.get(row["name"])
+        misses = {}
+        for corner in corners:
+            found = [value["value"] for value in values
+                     if value["row"] == row["name"] and corner_of(value["where"], corners) == corner]
+            if labels is not None and found and len(found) != len(labels):
+                raise DatasheetError(f"values.csv: {len(found)} values of {row['name']} at {corner}, "
+                                     f"but its bench has {len(labels)} input points")
+            for index, value in enumerate(found):
+                where = misses.setdefault(labels[index] if labels else "", [])
+                if outside(value, row) and corner not in where:
+                    where.append(corner)
+        misses = {label: where for label, where in misses.items() if where}
+        if not misses:
+            continue
+        if not labels:
+            lines.append(f"- {row['name']} ({limit_text(row)}): missed at {corner_words(misses[''], settings)}.")
+            continue
+        lines.append(f"- {row['name']} ({limit_text(row)}), missed:")
+        lines += [f"  - {label}, at {corner_words(misses[label], settings)}" for label in labels if label in misses]
+    return lines
 
 
 # TRANSFER RUN
@@ -449,7 +547,7 @@ def verdict_causes(report):
     return f" ({', '.join(causes)})" if causes else ""
 
 
-def compose(report, table, values, corners, transfer, plot_name, sheet=DIVIDER):
+def compose(report, table, values, corners, transfer, plot_name, sheet=DIVIDER, missed=()):
     low, high = deviation_pct(transfer, sheet)
     points = sum(len(curve) for curve in transfer["curves"].values())
     levels = ", ".join(f"{level:g}" for level in sorted(transfer["curves"]))
@@ -475,6 +573,8 @@ def compose(report, table, values, corners, transfer, plot_name, sheet=DIVIDER):
     ]
     for row in table:
         lines.append("| " + " | ".join(cell(row[key]) for key in ("Row", "Limit", "Worst", "Unit", "Where", "Status")) + " |")
+    if missed:
+        lines += ["", "Where the binding rows are missed, by the values of the same run:", ""] + list(missed)
 
     lines += ["", "## Figures by corner", "",
               "Each line is a row of the specification by its name. Where a bench prints a figure more than once "
@@ -528,7 +628,8 @@ def build(run=None, transfer_run=None, config=None, datasheet=None, plot=None, r
     transfer = read_transfer(transfer_run, typical, sheet)
     same_extraction(run, transfer_run, sheet)
 
-    text = compose(report, table, values, corners, transfer, os.path.relpath(plot, datasheet.parent), sheet)
+    missed = missed_lines(read_specs(config, root), values, settings, sheet)
+    text = compose(report, table, values, corners, transfer, os.path.relpath(plot, datasheet.parent), sheet, missed)
     plot.parent.mkdir(parents=True, exist_ok=True)
     temporary = temporary_beside(plot)
     try:

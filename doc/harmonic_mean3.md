@@ -123,6 +123,8 @@ The first fresh draw on the layout in two rows, before the nodeset, read 10.96 %
 
 signoff/hmean.toml also holds each mismatch row at ss_cold and ff_cold (mismatch_cold, mismatch_low_cold, mismatch_high_cold, mismatch_skew_cold), since UT at -40 C is 233/300 of its tt value and every loop term grows by about 1.29. signoff's 30 samples read 2.58, 2.52, 2.62 and 2.38 % at ss_cold and 2.63, 2.86, 2.61 and 2.54 % at ff_cold, all met (`signoff run signoff/hmean.toml`). A fresh draw at ss_cold (`python -m zamtranslinear.freshmc` on signoff's ss_cold sample deck, seeds 1001 to 1100) reads 2.76, 2.84, 2.76 and 3.24 %, so the skewed point misses 3 % against a fresh draw at -40 C and the fixed seeds sit low; one seed of the hundred (1036) stopped with ngspice's error "Transient op failed, timestep too small" and was voided. Before the deck set `optran 1 0 1 1u 1m 0`, source stepping failed at -40 C in 2 of signoff's 30 samples at ss_cold and 12 at ff_cold, and ngspice's default 10 us transient op left those samples on states with ratios of -1.5 to 1.8, which read 23 to 157 %; the 1 ms transient op reaches the powered state (ff_cold sample 3: -0.239 before, 1.046 after, with 1.055 at 5 nA from source stepping in both).
 
+More gate in the reciprocal loops would lower the skewed point's sigma, and it slows the filter. With eight units per reciprocal loop device instead of six the run read 15.3 to 25.96 us of settling over the corners and edges, against 10.8 to 18.4 us (`signoff run signoff/hmean.toml` in a scratch copy, area unchanged at 156,632 um²). That worsens a listed miss by more than a tenth, so the change is left out. The worst edge grew by 1.41 for 1.33 times the gate, about the rate at which the divider's settling grows with its gate (the divider's note, Mismatch at -40 C).
+
 ## Operating points
 
 Schematic operating points of the design built at every corner, with x1 = x2 = x3 = 5 nA (S = 540 nA, H = 5 nA) and out at 1.5 V (throwaway decks with signoff's corner headers and the dc bench's sources and tub diodes, `op` of the filter). Voltages in V.
@@ -332,6 +334,19 @@ The shares do not add, because the vdd couplings and the feed gates' capacitance
 
 The remaining terms are vdd to d4 and out of the fourth divider, where they cross the ring of the cascode column (0.1 fF is worth about 0.4 %), and vc beside a4 in the jogs above the cells. Both are left as they are while the row holds with this margin.
 
+### Supply rejection over the input range
+
+At x = 5, 5, 5 nA the output ripple is not the fourth loop's current moving. On the schematic at ss_hot, c4 - vl4 moves by 0.083 mV at 1 MHz, which is 0.12 % of the 5 nA output, while the output reads 3.99 % (the 1 MHz AC transfer of signoff's psr deck, which gives the transient's 4.05 % within 1.5 %). The rest is charge. The lift node vl4 and node c4 ripple by about 0.3 mV, and through the drain junction of M4's twelve units to its tub on vl4, and M4's gate overlap, they drive d4, whose current MC4 passes to the output. We tried three changes in signoff's decks (ideal elements added to the netlist and rerun):
+
+| Change | Schematic, ss_hot, 5,5,5 nA | Extracted, 5,5,5 nA |
+|---|---|---|
+| none | 3.99 % | 2.83 % (tt), 7.80 % (ss_cold), 11.18 % (ss_hot), 8.98 % (ff_cold) |
+| 2 pF from vl4 to vss | 1.28 % (5 pF: 0.84 %, 1 nF: 0.60 %) | 2.24 %, 8.20 %, 8.57 %, 9.74 % |
+| MC4's gate 0.3 or 0.4 V under vr4, by an ideal level shift | 5.24 % (0.4 V) | 22.7 % at ss_hot, since d4 then stands still and the whole junction charge reaches the output |
+| 4 pF on each of the rails vc, vq and Xf's vc, which carry about 4 % of the supply ripple | 2.94 % | not run |
+
+After extraction vl4 ripples by 0.54 mV (ss_hot) to 1.21 mV (ff_cold), and the capacitor on vl4 helps at tt and the hot corners but not at -40 C. An AC sensitivity of the extracted ss_cold deck (ngspice `sens` of the output current to every extracted capacitor) ranks c4's 224 fF to vss first: more capacitance there lowers the ripple, so at -40 C the ripple arrives with the summed reciprocal currents on c4, and deleting c4's couplings to ibias, vc, d3 and d4 of the fourth divider moves the figure by less than 0.3 points. More capacitance on c4 slows its pole, which sets the settling row (Settling). With out at 1.8 V the extracted ss_hot deck reads 0.66 %, so MC4's low drain-source voltage at 1.5 V takes part at the hot corners, but a lower gate alone makes it worse. None of the three changes is drawn, and the ripple row stays missed at the low end of the input range and at the skewed points.
+
 ## Cascode rails and start-up kick
 
 The first layout missed ripple and start-up. A study at schematic level (whole `signoff run signoff/hmean.toml` runs in a scratch copy, schematic rows) found the changes that the Circuit section now describes, and they were then built into the layout.
@@ -512,7 +527,7 @@ The mirrors double the settling time, add 1.2 % of mismatch and a gain error of 
 - Ripple is missed at x = 5, 5, 5 nA at every corner (2.92 to 11.24 %) and at the skewed points at the extreme corners (Results after extraction); at 30 nA inputs it reads 0.38 to 1.35 %, which the floorplan in rows keeps only because no wire crosses a cell and the lower row's current nets run between vss shields (Layout).
 - The mc deck's operating points rest on source stepping (gminsteps=0) and, since the layout in two rows, on a nodeset of the quiet rail. In attempt 6 one of signoff's 30 samples found a non-physical state after source stepping failed, and on the layout in two rows fresh seed 1161 found the low state of the quiet rail at 5 nA before the nodeset (The mc check); the draw of 200 with the nodeset showed none, but nothing in the bench would tell such a sample from a true outlier other than its size.
 - A full-range step of all inputs from 5 to 100 nA takes the output first to near zero and then to about twice its final value, settling in 15.4 us up and 31.8 us down on the schematic of the first landing (review U8). The supply current rises with S to about 1.25 uA at x = 5 nA (U9). The datasheet generator does not print either yet.
-- At -40 C the skewed point reads 3.24 % over 99 fresh seeds at ss_cold while signoff's 30 read 2.38 %, so mismatch_skew_cold holds on the fixed seeds only, and one fresh seed of 100 stopped on a failed transient op (The mc check).
+- At -40 C the skewed point reads 3.24 % over 99 fresh seeds at ss_cold while signoff's 30 read 2.38 %, so mismatch_skew_cold holds on the fixed seeds only. More gate in the reciprocal loops slows the filter by more than it gains (The mc check), and one fresh seed of 100 stopped on a failed transient op.
 - The bias current is 0.953 to 0.967 uA against 1 uA, so a faster fourth loop cannot simply take more current (Settling, The bound).
 - The reciprocal core translinear_core_rail repeats the divider's core in the schematic, so a change to one must be copied to the other.
 - The area is 6.3 times the stretch row (156,632 um² in two rows); the bias array, 220 um tall with the longer copy stacks, sets the height, and each cell is 7 to 12 times its gate and resistor area (Area).

@@ -31,6 +31,14 @@ The run that made these tables was `signoff run signoff/hmean.toml`, and its ver
 | Monte Carlo sigma of output over ideal, 100 nA inputs, at -40 C | at most 0.03 | 0.026208 |  | ss_cold, sigma/mean of 30 samples | met |
 | Monte Carlo sigma of output over ideal, inputs 5, 100 and 100 nA, at -40 C | at most 0.03 | 0.025395 |  | ff_cold, sigma/mean of 30 samples | met |
 
+Where the binding rows are missed, by the values of the same run:
+
+- ripple (at most 2 %), missed:
+  - x = 5, 5, 5 nA (the low end of the input range), at every corner
+  - x = 100, 5, 5 nA (a skewed point), at ss_cold (-40 C), ss_hot (85 C), ff_cold (-40 C) and ff_hot (85 C)
+  - x = 5, 100, 100 nA (a skewed point), at ss_cold (-40 C), ss_hot (85 C), ff_cold (-40 C) and ff_hot (85 C)
+- settling (at most 10 us): missed at every corner.
+
 ## Figures by corner
 
 Each line is a row of the specification by its name. Where a bench prints a figure more than once at a corner, as the dc bench prints the error at every point, the least and greatest values are given.

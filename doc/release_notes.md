@@ -91,8 +91,8 @@ DRC, LVS, pex, the LEF check, the rebuilt check and the three planted faults (do
 | harmonic_mean3 settling (at most 10 us) | 9.47 us with every edge within 10 us (attempt 5 in the filter's note, Settling); the design built reads 10.8 to 18.4 us | attempt 5: its own signoff run, recorded in the note; the design built: `signoff run signoff/hmean.toml` on dc54844 | the bound t·sigma²·I from the measured capacitances and gm/I: within the 1 uA bias row the c4 pole alone needs a smaller fourth loop than the skewed mismatch row allows; attempt 5 met settling and missed mismatch_skew (3.22 %) and the error row; attempts 6 to 9 are recorded in the note | yes, by the bound and five recorded attempts; signoff's `out_of_reach` key cannot be given to it (see Release run) |
 | harmonic_mean3 area (stretch, at most 25,000 um²) | 147,083 um² (arrangement 7, which misses the ripple row); 156,632 um² for the design built (arrangement 10) | `signoff run signoff/hmean.toml` on the commits named in the filter's note, Area | the floor of 22,726 um² (the filter's note, Area floor) lies below the row, so analysis does not put it out of reach; every arrangement tried is 6 to 11 times the row, because each periphery column of each cell pays a channel and a double guard ring of its own | no |
 | translinear_divider ripple (at most 2 %) | 11.23 to 13.56 % at I1 = I2 = 5 nA, 3.57 and 3.67 % at 100/100 nA at -40 C, 0.81 to 2.98 % elsewhere | `signoff run signoff/divider.toml` on fea7be1 | supply charge reaches the output path through the cascode drains on vdd, the lift feed and the wiring's coupling to vdd, and at 0.83 nA out each aF is worth about 0.15 % (the divider's note, Supply rejection over the input range) | no |
-| harmonic_mean3 ripple (at most 2 %) | 2.92 to 11.24 % at x = 5, 5, 5 nA, 2.40 to 6.83 % at the skewed points at the extreme corners | `signoff run signoff/hmean.toml` on fea7be1 | as for the divider, and at the hot corners the fourth divider's output cascode runs in triode with out at 1.5 V | no |
-| translinear_divider mismatch at -40 C (the project's copies of the three mismatch rows at ss_cold and ff_cold, at most 3 %) | 3.21, 3.18 and 3.29 % over signoff's 30 samples; 3.11, 3.08 and 3.19 % over 200 fresh seeds at ss_cold | `signoff run signoff/divider.toml` on b4c702a; `python -m zamtranslinear.freshmc` | the loop ratio moves by 2·ΔVT·gm/I, and gm/I grows by the 300/233 of UT at -40 C; five units per loop device meet the rows but settle in 11.3 us at best (the divider's note, Mismatch at -40 C) | no |
+| harmonic_mean3 ripple (at most 2 %) | 2.92 to 11.24 % at x = 5, 5, 5 nA, 2.40 to 6.83 % at the skewed points at the extreme corners | `signoff run signoff/hmean.toml` on fea7be1 | the ripple of the fourth divider's lift node vl4 and of node c4 reaches the output as charge through M4's drain junction, and at -40 C it arrives on c4 with the summed reciprocal currents; three netlist changes (a capacitor on vl4, a lower gate for MC4, capacitors on the rails) mend no corner after extraction (the filter's note, Supply rejection over the input range) | no |
+| translinear_divider mismatch at -40 C (the project's copies of the three mismatch rows at ss_cold and ff_cold, at most 3 %) | 3.21, 3.18 and 3.29 % over signoff's 30 samples; 3.11, 3.08 and 3.19 % over 200 fresh seeds at ss_cold | `signoff run signoff/divider.toml` on b4c702a; `python -m zamtranslinear.freshmc` | the loop ratio moves by 2·ΔVT·gm/I, and gm/I grows by the 300/233 of UT at -40 C; settling grows with the loop's gate area and sigma falls with its root, and over three attempts (five units per loop device, then two damping grids) t·σ² stays near 87 us·%², so within 10 us σ is at least 2.96 % (the divider's note, Mismatch at -40 C) | yes, by the bound and three recorded attempts, which the rows carry as signoff's `out_of_reach` records |
 | translinear_divider area (stretch, at most 5,000 um²) | 18,031 um² | `signoff run signoff/divider.toml` on 97dbfc0 | the floor of 4,307 um² (the divider's note, Area floor) lies below the row; the two-row arrangements are larger (22,279 and 23,623 um²) | no |
 | The second release (log and antilog cells, geometric-mean filter, gm-C low-pass, and their faults) | not built | none | not built yet; each has its row in `signoff/pending` | no |
 
@@ -105,4 +105,6 @@ DRC, LVS, pex, the LEF check, the rebuilt check and the three planted faults (do
 | signoff/divider.toml | SIGNOFF PASS (release) | nothing: signoff's release bars held for the divider before its psr bench held the ends of the input range, where the ripple row is now missed; its area row is a stretch row, which gates nothing |
 | signoff/hmean.toml | SIGNOFF FAIL (release) | spec: settling, 10.8 to 18.4 us against 10 us. At a release an open row fails unless its row carries signoff's `out_of_reach` records, and the row is one of the locked limits file, which the configuration cannot give a key: a row of the same name in `signoff/hmean.toml` is refused by `signoff validate` ("needs a name of its own") |
 
-The release is not cut. Besides both ripple rows, which are missed at the low end of the input range, and the filter's settling row, which the bound and five recorded attempts show out of reach but which cannot carry its records to signoff, `signoff/pending` holds rows that are not shown out of reach: the two stretch area rows, whose floors lie below their limits, and every block, row and fault of the second release, which are not built yet.
+On the working tree of the change that recorded the divider's attempts at its mismatch at -40 C, `signoff run signoff/divider.toml --release` fails on the ripple row alone, and notes the three cold mismatch rows as unmet and recorded as out of reach.
+
+The release is not cut. Besides both ripple rows, which are missed at the low end of the input range, the divider's three mismatch rows at -40 C, which the bound and three recorded attempts show out of reach, and the filter's settling row, which the bound and five recorded attempts show out of reach but which cannot carry its records to signoff, `signoff/pending` holds rows that are not shown out of reach: the two stretch area rows, whose floors lie below their limits, and every block, row and fault of the second release, which are not built yet.

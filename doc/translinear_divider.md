@@ -166,7 +166,7 @@ The bias current is I2 + I3 through MC2 and MC3, the 30 nA into ibias and the tw
 ## Open points
 
 - The lift's feed node ib sits at a very high impedance, and ngspice's Newton steps often fail between the points of a dc sweep. Its gmin fallback can then land on a solution with in1 at kilovolts, which the ideal input source allows. The compliance bench therefore ramps the output in a transient, and the configuration allows 1,000 Newton steps for an operating point. The supply bench still sweeps vdd in 13 dc points and has met its row at every corner, but it is open to the same fault.
-- The loop sigma is 2.45 % over 300 samples against the 3 % row at tt, so a fresh draw of 30 samples may land near the limit, and it reads 3.11 % at -40 C, where the cold mismatch rows are missed (Mismatch at -40 C).
+- The loop sigma is 2.45 % over 300 samples against the 3 % row at tt, so a fresh draw of 30 samples may land near the limit, and it reads 3.11 % at -40 C, where the cold mismatch rows are missed and, with the settling row held, out of reach (Mismatch at -40 C).
 - The settling row holds with 9 % margin at ff_hot after extraction (9.07 us), and with 6 % (9.41 us) once RD is scaled by its temperature coefficients (see Crossings outside CI), both with the step bench's ideal sources.
 - The ripple row is missed at I1 = I2 = 5 nA at every corner, and at 100/100 nA and the skewed points at some (Supply rejection over the input range).
 
@@ -337,9 +337,11 @@ Attempts, all in a scratch copy and none landed:
 | 2 | attempt 1 with the vdd mirror (MN, MPD, MGO, CP) in a column of its own, and vss met1 along the whole of every n-well band that faces a channel, along every ring's top and 1.5 um past every crossing wire | extracted 5.4 to 6.0 % | 0.10 to 1.03 % |
 | 3 | attempt 2 with a vss met1 floor under each channel between two rings, and the output's track first in its channel with d4 between it and vr | extracted 4.07 to 4.55 % | 0.03 to 0.95 % |
 
-Attempt 3 holds every other row at every corner (error, settling 9.07 us at ff_hot, supply shift, bias 0.21 uA, compliance, headroom, faults, DRC, LVS, 24,146 um²) except the fixed-seed mismatch rows: its extracted netlist holds 21 more devices, so the 30 seeds draw other numbers for the loop devices, and they read 3.31, 3.30 and 3.39 % at tt. Fresh seeds on the deck of attempt 1, which holds the same devices, read 2.30 % over seeds 1001 to 1200 and 1.99 to 2.68 % for each block of 30 seeds from 31 to 150 (`python -m zamtranslinear.freshmc`), and seeds 1 to 30 read 3.31 % there too, so the loop sigma did not change and the 30-sample figure is an unlucky block, but the row is a fixed-seed gate and would fail. The change therefore waits for loop margin against a fresh draw (more gate per loop device, with the damping retuned to keep settling).
+Attempt 3 holds every other row at every corner (error, settling 9.07 us at ff_hot, supply shift, bias 0.21 uA, compliance, headroom, faults, DRC, LVS, 24,146 um²) except the fixed-seed mismatch rows: its extracted netlist holds 21 more devices, so the 30 seeds draw other numbers for the loop devices, and they read 3.31, 3.30 and 3.39 % at tt. Fresh seeds on the deck of attempt 1, which holds the same devices, read 2.30 % over seeds 1001 to 1200 and 1.99 to 2.68 % for each block of 30 seeds from 31 to 150 (`python -m zamtranslinear.freshmc`), and seeds 1 to 30 read 3.31 % there too, so the loop sigma did not change and the 30-sample figure is an unlucky block, but the row is a fixed-seed gate and would fail. The change needs loop margin against a fresh draw, and more gate per loop device costs the settling row (Mismatch at -40 C), so it does not land.
 
 What is left at 5/5 nA after attempt 3, by the same deletion on its ss_hot deck (4.55 %): the output's coupling to vdd (13.5 to 16 aF, 2.4 points), to vr (1.6 fF, 0.5 points, since vr still moves 0.1 to 0.2 mV through its couplings to pd and vdd), to vc (0.5 points) and to d4 (0.3 points). In Magic's model a wire crossing the li strap of an n+ ring keeps about 2.5 aF to it through a full met1 shield, in any metal (single-crossing test cells), and the li and diffusion of MC4's drain couple to the n-well band within the 8 um fringe halo, which no met1 can shield. With every extracted coupling to vdd moved to vc instead (a scratch netlist edit that stands for guard rings whose n-wells sit on the quiet rail), the attempt-3 deck reads 0.92 to 1.20 % at 5/5 nA over the corners.
+
+The lift node vl carries ripple of its own (0.39 to 0.65 mV at 5/5 nA, 1.9 to 3.1 mV at 100/100 nA after extraction), which reaches the output through M4's drain junction to its tub. A 2 pF capacitor from vl to vss, an ideal element added to signoff's extracted psr decks, takes 100/100 nA from 3.69 and 3.59 % to 0.64 and 0.74 % at ss_cold and ff_cold, but 5/5 nA only from 13.45 to 12.08 % (ss_cold), and 30/30 nA rises from 1.09 to 1.67 % there, because the paths reach the output at different phases. On the decks of attempt 3 it moves 5/5 nA from 4.06 to 3.73 % (tt). The capacitor alone therefore mends no point that decides the row, and it is not drawn.
 
 ## Results after extraction
 
@@ -374,14 +376,17 @@ The locked mismatch rows run at tt alone. signoff/divider.toml holds a copy of e
 | signoff's 30 samples, ss_cold and ff_cold | 3.21 % | 3.18 % | 3.29 % | `signoff run signoff/divider.toml` |
 | fresh seeds 1001 to 1200, ss_cold | 3.11 % | 3.08 % | 3.19 % | `python -m zamtranslinear.freshmc` on signoff's ss_cold mc deck |
 
-The ratio to the tt figures (2.50 % on signoff's seeds, 2.42 % on the same fresh seeds) is 1.28 to 1.29, the 300/233 of UT. The loop sigma falls only with gate area, and the settling row holds at 9.07 us at ff_hot, so the two rows pull against each other. Attempts so far, in a scratch copy, none landed:
+The ratio to the tt figures (2.50 % on signoff's seeds, 2.42 % on the same fresh seeds) is 1.28 to 1.29, the 300/233 of UT. The loop sigma falls only with gate area, and the settling row holds at 9.07 us at ff_hot, so the two rows pull against each other. Attempts, in a scratch copy, none landed:
 
 | Attempt | Change | mismatch_cold (30 samples) | Worst settling over the corners |
 |---|---|---|---|
 | 1 | five units of 19.5/1.8 in each loop device instead of four (25 % more gate), damping as drawn | 2.41, 2.39, 2.46 % | 12.76 us at ff_hot (`signoff run signoff/divider.toml`) |
 | 2 | attempt 1 with RD scaled by 1.0, 1.3 and 1.6 and CD by 0.7, 1.0 and 1.3 in signoff's extracted step decks (a throwaway script that rescales the netlists and reruns ngspice, measured by the step post step) | as attempt 1 | 11.31 us at best (RD 1.0, CD 1.3: ss_hot 11.31, ff_hot 10.82 us) |
+| 3 | attempt 1 with a second series RC from node c to vss (1 to 8 MΩ, 0.15 to 0.45 pF, ideal elements in the same decks) together with RD scaled by 1.0 or 1.3 and CD by 1.0 or 1.3 | as attempt 1 | 11.38 us at best (8 MΩ and 0.2 pF: ss_hot 11.38, ff_hot 10.71 us); 10.51 us at ff_hot alone with 4 MΩ, 0.2 pF and RD 1.3, which reads 11.50 us at ss_hot |
 
-At fixed currents the loop's settling grows with its capacitance and its sigma falls with the square root of its gate area, so a loop that reads 3 % with margin at -40 C (about 2.7 %, for the 13 % scatter of a 30-sample figure) needs about 1.3 times the gate, where attempt 2 shows the damping cannot hold 10 us.
+Two other shapes of the same gate area behave alike. Four units of 24.4/1.8 settle in 12.91 us at ff_hot, as five units of 19.5/1.8 do, and four units of 19.5/2.25 settle in 12.72 us and take the error row to -8.94 % at ss_hot, the channel-length effect of Loop length (`signoff run signoff/divider.toml` on each).
+
+What slows the loop is its gate capacitance. In signoff's step deck at ff_hot a 2:1 step of I1 moves node b by 47 mV, so n·UT is about 68 mV and n about 2.2 for these devices, and in weak inversion the gate then holds (n - 1)/n, about 55 %, of its oxide capacitance. M1's gate loads node a and M4's gate loads node c, the outputs of the two followers, and the response to an I1 step rings (the I1-to-Iout AC transfer of the same deck at 30/30 nA peaks by 1.08 at 75 kHz with four units and by 1.14 at 71 kHz with five). Attempts 2 and 3 find the damping that minimises the worst edge for a given gate area, and that edge grows with the area. Across the attempts the worst settling time t and the cold sigma σ of the loop obey t·σ² ≈ 87 us·%²: 9.07 us × (3.11 %)² with four units, and 11.31 us × (2.78 %)² with five, where 2.78 % is the fresh-seed figure scaled by the root of the gate area. Within 10 us the loop's sigma at -40 C is therefore at least 2.96 %, where a 30-sample figure, with its 13 % scatter, reads above 3 % nearly half the time. The three cold rows are out of reach with this loop and its RC damping, and they stay listed with the design's best figure (3.21, 3.18 and 3.29 % on signoff's seeds). Each attempt has a record of its own beside this note (Divider mismatch at -40 C, attempts 1 to 3), and the three cold rows carry those records as signoff's out_of_reach records.
 
 ## Output compliance
 

@@ -27,6 +27,17 @@ The run that made these tables was `signoff run signoff/divider.toml`, and its v
 | Monte Carlo sigma of output over ideal, 5 nA inputs, at -40 C | at most 0.03 | 0.031792 |  | ss_cold, sigma/mean of 30 samples | missed |
 | Monte Carlo sigma of output over ideal, 100 nA inputs, at -40 C | at most 0.03 | 0.032874 |  | ss_cold, sigma/mean of 30 samples | missed |
 
+Where the binding rows are missed, by the values of the same run:
+
+- ripple (at most 2 %), missed:
+  - I1/I2 = 5/5 nA (the low end of the input range), at every corner
+  - I1/I2 = 100/100 nA (the high end of the input range), at ss_cold and ff_cold (-40 C)
+  - I1/I2 = 5/100 nA (a skewed point), at every corner
+  - I1/I2 = 100/5 nA (a skewed point), at tt (27 C), ss_cold (-40 C), ss_hot (85 C) and ff_cold (-40 C)
+- mismatch_cold (at most 0.03): missed at ss_cold and ff_cold (-40 C).
+- mismatch_low_cold (at most 0.03): missed at ss_cold and ff_cold (-40 C).
+- mismatch_high_cold (at most 0.03): missed at ss_cold and ff_cold (-40 C).
+
 ## Figures by corner
 
 Each line is a row of the specification by its name. Where a bench prints a figure more than once at a corner, as the dc bench prints the error at every point, the least and greatest values are given.
