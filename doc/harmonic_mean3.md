@@ -336,7 +336,7 @@ The remaining terms are vdd to d4 and out of the fourth divider, where they cros
 
 ### Supply rejection over the input range
 
-At x = 5, 5, 5 nA the output ripple is not the fourth loop's current moving. On the schematic at ss_hot, c4 - vl4 moves by 0.083 mV at 1 MHz, which is 0.12 % of the 5 nA output, while the output reads 3.99 % (the 1 MHz AC transfer of signoff's psr deck, which gives the transient's 4.05 % within 1.5 %). The rest is charge. The lift node vl4 and node c4 ripple by about 0.3 mV, and through the drain junction of M4's twelve units to its tub on vl4, and M4's gate overlap, they drive d4, whose current MC4 passes to the output. We tried three changes in signoff's decks (ideal elements added to the netlist and rerun):
+At x = 5, 5, 5 nA the output ripple is not the fourth loop's current moving. On the schematic at ss_hot, c4 - vl4 moves by 0.083 mV at 1 MHz, which moves M4's current by 0.24 % peak to peak, while the output reads 3.99 % (the 1 MHz AC transfer of signoff's psr deck, which gives the transient's 4.05 % within 1.5 %). The rest is charge. The lift node vl4 and node c4 ripple by about 0.3 mV, and through the drain junction of M4's twelve units to its tub on vl4, and M4's gate overlap, they drive d4, whose current MC4 passes to the output. We tried three changes in signoff's decks (ideal elements added to the netlist and rerun):
 
 | Change | Schematic, ss_hot, 5,5,5 nA | Extracted, 5,5,5 nA |
 |---|---|---|

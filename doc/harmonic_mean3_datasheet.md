@@ -68,7 +68,7 @@ Each line is a row of the specification by its name. Where a bench prints a figu
 | mismatch_high_cold | n/a | 0.02621 | n/a | 0.02615 | n/a |
 | mismatch_skew_cold | n/a | 0.02376 | n/a | 0.0254 | n/a |
 
-The ripple figures are for out held at a fixed voltage to vss, as every bench holds it (1.5 V); a load whose voltage follows vdd, such as a PMOS mirror's diode on vdd, misses the ripple row.
+The ripple figures are for out held at a fixed voltage to vss, as every bench holds it (1.5 V); a load whose voltage follows vdd, such as a PMOS mirror's diode on vdd, misses the ripple row. The mismatch figures are over signoff's 30 fixed seeds. At -40 C a fresh draw of seeds reads above 3 % at the skewed point x = (5, 100, 100) nA, so the design misses the mismatch row there (the filter's design note, The mc check).
 
 ## Area
 

@@ -341,7 +341,7 @@ Attempt 3 holds every other row at every corner (error, settling 9.07 us at ff_h
 
 What is left at 5/5 nA after attempt 3, by the same deletion on its ss_hot deck (4.55 %): the output's coupling to vdd (13.5 to 16 aF, 2.4 points), to vr (1.6 fF, 0.5 points, since vr still moves 0.1 to 0.2 mV through its couplings to pd and vdd), to vc (0.5 points) and to d4 (0.3 points). In Magic's model a wire crossing the li strap of an n+ ring keeps about 2.5 aF to it through a full met1 shield, in any metal (single-crossing test cells), and the li and diffusion of MC4's drain couple to the n-well band within the 8 um fringe halo, which no met1 can shield. With every extracted coupling to vdd moved to vc instead (a scratch netlist edit that stands for guard rings whose n-wells sit on the quiet rail), the attempt-3 deck reads 0.92 to 1.20 % at 5/5 nA over the corners.
 
-The lift node vl carries ripple of its own (0.39 to 0.65 mV at 5/5 nA, 1.9 to 3.1 mV at 100/100 nA after extraction), which reaches the output through M4's drain junction to its tub. A 2 pF capacitor from vl to vss, an ideal element added to signoff's extracted psr decks, takes 100/100 nA from 3.69 and 3.59 % to 0.64 and 0.74 % at ss_cold and ff_cold, but 5/5 nA only from 13.45 to 12.08 % (ss_cold), and 30/30 nA rises from 1.09 to 1.67 % there, because the paths reach the output at different phases. On the decks of attempt 3 it moves 5/5 nA from 4.06 to 3.73 % (tt). The capacitor alone therefore mends no point that decides the row, and it is not drawn.
+The lift node vl carries ripple of its own (0.39 to 0.65 mV at 5/5 nA and 1.9 to 3.1 mV at 100/100 nA after extraction, at tt, ss_cold, ss_hot and ff_cold), which reaches the output through M4, whose source and tub it is. A 2 pF capacitor from vl to vss, an ideal element added to signoff's extracted psr decks, takes 100/100 nA from 3.69 and 3.59 % to 0.64 and 0.74 % at ss_cold and ff_cold, but 5/5 nA only from 13.45 to 12.08 % (ss_cold), and 30/30 nA rises from 1.09 to 1.67 % there, because the paths reach the output at different phases. On the decks of attempt 3 it moves 5/5 nA from 4.06 to 3.73 % (tt). The capacitor alone therefore mends no point that decides the row, and it is not drawn.
 
 ## Results after extraction
 
@@ -386,7 +386,7 @@ The ratio to the tt figures (2.50 % on signoff's seeds, 2.42 % on the same fresh
 
 Two other shapes of the same gate area behave alike. Four units of 24.4/1.8 settle in 12.91 us at ff_hot, as five units of 19.5/1.8 do, and four units of 19.5/2.25 settle in 12.72 us and take the error row to -8.94 % at ss_hot, the channel-length effect of Loop length (`signoff run signoff/divider.toml` on each).
 
-What slows the loop is its gate capacitance. In signoff's step deck at ff_hot a 2:1 step of I1 moves node b by 47 mV, so n·UT is about 68 mV and n about 2.2 for these devices, and in weak inversion the gate then holds (n - 1)/n, about 55 %, of its oxide capacitance. M1's gate loads node a and M4's gate loads node c, the outputs of the two followers, and the response to an I1 step rings (the I1-to-Iout AC transfer of the same deck at 30/30 nA peaks by 1.08 at 75 kHz with four units and by 1.14 at 71 kHz with five). Attempts 2 and 3 find the damping that minimises the worst edge for a given gate area, and that edge grows with the area. Across the attempts the worst settling time t and the cold sigma σ of the loop obey t·σ² ≈ 87 us·%²: 9.07 us × (3.11 %)² with four units, and 11.31 us × (2.78 %)² with five, where 2.78 % is the fresh-seed figure scaled by the root of the gate area. Within 10 us the loop's sigma at -40 C is therefore at least 2.96 %, where a 30-sample figure, with its 13 % scatter, reads above 3 % nearly half the time. The three cold rows are out of reach with this loop and its RC damping, and they stay listed with the design's best figure (3.21, 3.18 and 3.29 % on signoff's seeds). Each attempt has a record of its own beside this note (Divider mismatch at -40 C, attempts 1 to 3), and the three cold rows carry those records as signoff's out_of_reach records.
+What slows the loop is its gate capacitance. In signoff's step deck of five units at ff_hot a 2:1 step of I1 moves node b by 47 mV, so n·UT is about 68 mV and n about 2.2 for these devices, and in weak inversion the gate then holds (n - 1)/n, about 55 %, of its oxide capacitance. M1's gate loads node a and M4's gate loads node c, the outputs of the two followers, and the response to an I1 step rings (the I1-to-Iout AC transfer of the same deck at 30/30 nA peaks by 1.08 at 75 kHz with four units and by 1.14 at 71 kHz with five). Attempts 2 and 3 find the damping that minimises the worst edge for a given gate area, and that edge grows with the area. Across the attempts the worst settling time t and the cold sigma σ of the loop obey t·σ² ≈ 87 us·%²: 9.07 us × (3.11 %)² with four units, and 11.31 us × (2.78 %)² with five, where 2.78 % is the fresh-seed figure scaled by the root of the gate area. Within 10 us the loop's sigma at -40 C is therefore at least 2.96 %, where a 30-sample figure, with its 13 % scatter, reads above 3 % nearly half the time. The three cold rows are out of reach with this loop and its RC damping, and they stay listed with the design's best figure (3.21, 3.18 and 3.29 % on signoff's seeds). Each attempt has a record of its own beside this note (Divider mismatch at -40 C, attempts 1 to 3), and the three cold rows carry those records as signoff's out_of_reach records.
 
 ## Output compliance
 
