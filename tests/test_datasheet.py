@@ -703,3 +703,15 @@ def test_point_labels_place_each_point_in_both_orders():
     assert datasheet.point_labels((("c", (100, 100)), ("a", (5, 5))), name) == (
         "100/100 (the high end of the input range)", "5/5 (the low end of the input range)")
     assert datasheet.point_labels((("m", (30, 30)), ("a", (5, 5)), ("c", (100, 100))), name)[0] == "30/30"
+
+
+def test_missed_rows_agree_with_the_table():
+    specs = [{"name": "settling", "max": 10, "unit": "us", "about": "1 % settling"},
+             {"name": "bias", "max": 1, "unit": "uA", "about": "bias current"}]
+    table = [{"Row": "1 % settling", "Status": "missed"}, {"Row": "bias current", "Status": "met"}]
+    datasheet.check_missed(specs, table, ["- settling (at most 10 us): missed at every corner."])
+    with pytest.raises(datasheet.DatasheetError, match="row settling: the table gives it as missed, but its values meet"):
+        datasheet.check_missed(specs, table, [])
+    with pytest.raises(datasheet.DatasheetError, match="row bias: the table gives it as met, but its values miss"):
+        datasheet.check_missed(specs, table, ["- settling (at most 10 us): missed at every corner.",
+                                              "- bias (at most 1 uA): missed at tt (27 C)."])

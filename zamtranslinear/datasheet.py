@@ -378,6 +378,22 @@ def missed_lines(specs, values, settings, sheet=DIVIDER):
     return lines
 
 
+
+def check_missed(specs, table, missed):
+    """The rows that the values miss must be the rows that signoff's table gives as missed."""
+    named = {line.split(" ", 2)[1] for line in missed if line.startswith("- ")}
+    for row in specs:
+        if row.get("stretch") or not ("min" in row or "max" in row):
+            continue
+        shown = [entry for entry in table if entry["Row"] == row.get("about")]
+        if not shown:
+            continue
+        said = shown[0]["Status"].startswith("missed")
+        if said != (row["name"] in named):
+            raise DatasheetError(f"row {row['name']}: the table gives it as {shown[0]['Status']}, but its values "
+                                 f"{'miss' if row['name'] in named else 'meet'} the limit {limit_text(row)}")
+
+
 # TRANSFER RUN
 def read_transfer(folder, typical, sheet=DIVIDER):
     folder = Path(folder) / "spec" / "transfer" / "tt"
@@ -631,7 +647,9 @@ def build(run=None, transfer_run=None, config=None, datasheet=None, plot=None, r
     transfer = read_transfer(transfer_run, typical, sheet)
     same_extraction(run, transfer_run, sheet)
 
-    missed = missed_lines(read_specs(config, root), values, settings, sheet)
+    specs = read_specs(config, root)
+    missed = missed_lines(specs, values, settings, sheet)
+    check_missed(specs, table, missed)
     text = compose(report, table, values, corners, transfer, os.path.relpath(plot, datasheet.parent), sheet, missed)
     plot.parent.mkdir(parents=True, exist_ok=True)
     temporary = temporary_beside(plot)
