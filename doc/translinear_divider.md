@@ -466,4 +466,4 @@ With the ring_removed fault planted, the check names the loop group, and also th
 
 ## Sign-off in CI
 
-`bash .ci/run` on a clean clone of main, with an empty HOME, took 624 s in all on this 8-core machine once the filter was laid out: venv 25 s, make 3 s, make test 77 s (the ring check on both layouts and 830 tests), signoff run of the divider 54 s (DRC, LVS, extraction, its 13 rows at five corners and the three faults) and of the filter 465 s (the filter's note gives its share). Before the filter's layout it took 197 s. The divider's last signoff line was SIGNOFF PASS, and the filter's SIGNOFF OPEN, with every open item listed in `signoff/pending`.
+`bash .ci/run` on a clean clone of main (9cc9292), with an empty HOME and CI=true, exited 0 in 783 s on this 8-core machine: venv 17 s, make 14 s, make test 80 s (the ring check on both layouts, 1,029 tests passed and one listed miss), signoff run of the divider 46 s (DRC, LVS, extraction, its rows at five corners and the three faults) and of the filter 626 s (the filter's note gives its share). The divider's last signoff line was SIGNOFF OPEN, on the ripple row and the three cold mismatch rows, and the filter's SIGNOFF OPEN, with every open item listed in `signoff/pending`.
