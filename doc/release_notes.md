@@ -93,6 +93,7 @@ DRC, LVS, pex, the LEF check, the rebuilt check and the three planted faults (do
 | translinear_divider ripple (at most 2 %) | 11.23 to 13.56 % at I1 = I2 = 5 nA, 3.57 and 3.67 % at 100/100 nA at -40 C, 0.81 to 2.98 % elsewhere | `signoff run signoff/divider.toml` on fea7be1 | supply charge reaches the output path through the cascode drains on vdd, the lift feed and the wiring's coupling to vdd, and at 0.83 nA out each aF is worth about 0.15 % (the divider's note, Supply rejection over the input range) | no |
 | harmonic_mean3 ripple (at most 2 %) | 2.92 to 11.24 % at x = 5, 5, 5 nA, 2.40 to 6.83 % at the skewed points at the extreme corners | `signoff run signoff/hmean.toml` on fea7be1 | the ripple of the fourth divider's lift node vl4 and of node c4 reaches the output as charge through M4's drain junction, and at -40 C it arrives on c4 with the summed reciprocal currents; three netlist changes (a capacitor on vl4, a lower gate for MC4, capacitors on the rails) mend no corner after extraction (the filter's note, Supply rejection over the input range) | no |
 | translinear_divider mismatch at -40 C (the project's copies of the three mismatch rows at ss_cold and ff_cold, at most 3 %) | 3.21, 3.18 and 3.29 % over signoff's 30 samples; 3.11, 3.08 and 3.19 % over 200 fresh seeds at ss_cold | `signoff run signoff/divider.toml` on b4c702a; `python -m zamtranslinear.freshmc` | the loop ratio moves by 2·ΔVT·gm/I, and gm/I grows by the 300/233 of UT at -40 C; settling grows with the loop's gate area and sigma falls with its root, and over three attempts (five units per loop device, then two damping grids) t·σ² stays near 87 us·%², so within 10 us σ is at least 2.96 % (the divider's note, Mismatch at -40 C) | yes, by the bound and three recorded attempts, which the rows carry as signoff's `out_of_reach` records |
+| harmonic_mean3 mismatch at -40 C at the skewed point (the project's mismatch_skew_cold, at most 3 %) | met on signoff's 30 samples (2.38 % at ss_cold); 3.24 % over 99 fresh seeds at ss_cold | `signoff run signoff/hmean.toml` on b4c702a; `python -m zamtranslinear.freshmc` | the fixed seeds sit low; more gate in the reciprocal loops slows the filter by more than a tenth (eight units per loop device: 15.3 to 25.96 us of settling, against 10.8 to 18.4 us; the filter's note, The mc check) | no |
 | translinear_divider area (stretch, at most 5,000 um²) | 18,031 um² | `signoff run signoff/divider.toml` on 97dbfc0 | the floor of 4,307 um² (the divider's note, Area floor) lies below the row; the two-row arrangements are larger (22,279 and 23,623 um²) | no |
 | The second release (log and antilog cells, geometric-mean filter, gm-C low-pass, and their faults) | not built | none | not built yet; each has its row in `signoff/pending` | no |
 
