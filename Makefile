@@ -4,7 +4,7 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS = translinear_divider harmonic_mean3
 SOURCES = $(addprefix zamtranslinear/,magic.py rules.py primitives.py cell.py patterns.py devices.py netlist.py \
 	periphery.py mirror.py assembly.py)
-SUBCELLS = translinear_core translinear_bias translinear_core_rail translinear_core_final translinear_bias_final translinear_bias3 \
+SUBCELLS = translinear_core translinear_bias translinear_rail translinear_core_rail translinear_core_final translinear_bias_final translinear_bias3 \
 	translinear_divider_final bias_array
 export PYTHONPATH := $(CURDIR)
 
@@ -56,8 +56,9 @@ test: $(VENV) ringcheck
 
 ringcheck: ringcheck-divider ringcheck-hmean
 
+# The divider's guard rings carry the quiet rail vq, which its top cell labels.
 ringcheck-divider: build/gds/translinear_divider.gds
-	$(PYTHON) checks/ring_check.py $<
+	$(PYTHON) checks/ring_check.py --rail vq $<
 
 ringcheck-hmean: build/gds/harmonic_mean3.gds
 	$(PYTHON) checks/ring_check.py $<

@@ -11,11 +11,12 @@ from zamtranslinear.assembly import assemble_recipes, build as write, main
 NAME = "translinear_divider"
 HERE = Path(__file__).parent
 SCHEMATIC = HERE / "translinear_divider.spice"
-SUBCELLS = {"xcore": "translinear_core", "xbias": "translinear_bias"}
+SUBCELLS = {"xcore": "translinear_core", "xbias": "translinear_bias", "xrail": "translinear_rail"}
 
 
 def make():
-    return assemble_recipes(HERE, SCHEMATIC, NAME, SUBCELLS, shared_schematic=True)
+    # the ring check takes the quiet rail vq, which the core's and the bias cell's guard rings carry, by its label
+    return assemble_recipes(HERE, SCHEMATIC, NAME, SUBCELLS, shared_schematic=True, labels=("vq",))
 
 
 def build(build_dir):

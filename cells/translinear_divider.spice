@@ -83,9 +83,29 @@ XCPC_1 vdd pc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 nf=1
 
 .ends translinear_bias
 
+* SUPPLY LOW-PASS
+* The core and the bias cell draw from vq. RQA, RQB and RQC are PMOS devices in triode with their gates on vss,
+* 1.5 to 2.9 MOhm in series over the corners, and CQA and CQB, 4.6 pF of gate, hold vq to vss, so that at 1 MHz
+* vq carries about 2 % of the supply ripple.
+
+.subckt translinear_rail vsup vdd vss
+XRQA_1 rqa vss vsup vsup sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1
+XRQB_1 rqb vss rqa rqa sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1
+XRQC_1 vdd vss rqb rqb sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1
+XCQA_1 vss vdd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 nf=1
+XCQA_2 vss vdd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 nf=1
+XCQA_3 vss vdd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 nf=1
+XCQA_4 vss vdd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 nf=1
+XCQB_1 vss vdd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 nf=1
+XCQB_2 vss vdd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 nf=1
+XCQB_3 vss vdd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 nf=1
+XCQB_4 vss vdd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 nf=1
+.ends translinear_rail
+
 * translinear divider, Iout = I1*I2/I3
 
 .subckt translinear_divider in1 in2 in3 ibias out vdd vss
-Xcore in1 in2 in3 out ibias vr ib vdd vss translinear_core
-Xbias ibias vr ib vdd vss translinear_bias
+Xrail vdd vq vss translinear_rail
+Xcore in1 in2 in3 out ibias vr ib vq vss translinear_core
+Xbias ibias vr ib vq vss translinear_bias
 .ends translinear_divider

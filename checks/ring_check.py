@@ -67,6 +67,7 @@ class Group:
 @dataclass
 class Result:
     groups: list = field(default_factory=list)
+    n_supplies: tuple = ("vdd",)                # nets an n-well ring may carry: vdd and the rails named
 
     @property
     def bad(self):
@@ -76,7 +77,7 @@ class Result:
         if self.bad:
             return [group.line() for group in self.bad]
         return [f"ring check: {len(self.groups)} transistor groups, "
-                "each inside a p+ ring on vss inside an n-well ring on vdd"]
+                f"each inside a p+ ring on vss inside an n-well ring on {' or '.join(self.n_supplies)}"]
 
 
 # INPUT
@@ -143,8 +144,13 @@ def probe(l2n, layer, point):
     return None if net is None else net.cluster_id
 
 
-def supply_nets(l2n, layers, labels):
+def supply_nets(l2n, layers, labels, rails=()):
+    """Net of each supply label, and of each rail: a quiet supply that a label in the top cell names."""
     nets = {"vdd": set(), "vss": set()}
+    for rail in rails:
+        if rail in nets:
+            raise RingCheckError(f"rail {rail} is a supply already")
+        nets[rail] = set()
     for text, metal, point in labels:
         if text in nets:
             net = probe(l2n, layers[metal], point)
@@ -155,8 +161,9 @@ def supply_nets(l2n, layers, labels):
             raise RingCheckError(f"no {name} label on metal in the top cell")
         if len(found) > 1:
             raise RingCheckError(f"{name} labels name {len(found)} separate nets")
-    if nets["vdd"] == nets["vss"]:
-        raise RingCheckError("vdd and vss labels name the same net")
+    for name in ["vdd"] + list(rails):
+        if nets[name] == nets["vss"]:
+            raise RingCheckError(f"{name} and vss labels name the same net")
     return nets
 
 
@@ -202,7 +209,7 @@ def make_ring(polygon, net, contacted, dbu):
     return Ring(polygon, filled_holes(polygon), polygon.bbox().area(), contacted, net)
 
 
-def find_rings(layout, top, l2n, layers, nets):
+def find_rings(layout, top, l2n, layers, nets, rails=()):
     dbu = layout.dbu
     dnwell = region(layout, top, "dnwell")
     licon = region(layout, top, "licon")
@@ -225,13 +232,13 @@ def find_rings(layout, top, l2n, layers, nets):
         shape = db.Region(polygon)
         contacted = not (ntap & shape).interacting(licon).is_empty()
         ring = make_ring(polygon, probe(l2n, layers["nwell"], inner_point(polygon, dbu)), contacted, dbu)
-        ring.on_supply = contacted and ring.net in nets["vdd"]
+        ring.on_supply = contacted and any(ring.net in nets[name] for name in ["vdd"] + list(rails))
         n_rings.append(ring)
     return p_rings, n_rings
 
 
 # GROUPS
-def classify(device, p_rings, n_rings):
+def classify(device, p_rings, n_rings, missing_n=MISSING_N):
     """The innermost good ring pair round a transistor, or the reason there is none."""
     p_around = [ring for ring in p_rings if ring.encloses(device.body)]
     n_around = [ring for ring in n_rings if ring.encloses(device.body)]
@@ -242,7 +249,7 @@ def classify(device, p_rings, n_rings):
     if not any(ring.on_supply for ring in p_around):
         problem = MISSING_P
     elif not any(ring.on_supply for ring in n_around):
-        problem = MISSING_N
+        problem = missing_n
     else:
         problem = ORDER
     around = p_around + n_around
@@ -265,7 +272,7 @@ def clusters(devices, dnwell, dbu):
     return list(found.values())
 
 
-def check(path, top_name=None):
+def check(path, top_name=None, rails=()):
     layout, top = load(path, top_name)
     labels = top_labels(layout, top)
     layout.flatten(top.cell_index(), -1, True)
@@ -277,13 +284,15 @@ def check(path, top_name=None):
         raise RingCheckError(f"{path} has no transistor (poly over diff) in cell {top.name}")
     devices = [Transistor(gate, diff.interacting(db.Region(gate))) for gate in gates]
     l2n, layers = extract(layout, top)
-    nets = supply_nets(l2n, layers, labels)
-    p_rings, n_rings = find_rings(layout, top, l2n, layers, nets)
+    nets = supply_nets(l2n, layers, labels, rails)
+    p_rings, n_rings = find_rings(layout, top, l2n, layers, nets, rails)
+    n_supplies = ("vdd",) + tuple(rails)
+    missing_n = f"missing n-well ring on {' or '.join(n_supplies)}"
 
     # Good transistors group by their ring pair, the rest by their innermost ring and by distance.
     keyed, problems = {}, {}
     for index, device in enumerate(devices):
-        key, problem = classify(device, p_rings, n_rings)
+        key, problem = classify(device, p_rings, n_rings, missing_n)
         keyed.setdefault(key, []).append(index)
         problems[index] = problem
     dnwell = region(layout, top, "dnwell")
@@ -295,14 +304,14 @@ def check(path, top_name=None):
             near = clusters([devices[i] for i in indices], dnwell, dbu)
             members += [[indices[i] for i in cluster] for cluster in near]
 
-    result = Result()
+    result = Result(n_supplies=n_supplies)
     for indices in members:
         box = db.Box()
         for index in indices:
             box += gates[index].bbox()
         centre = box.to_dtype(dbu).center()
         found = {problems[index] for index in indices}
-        problem = next((p for p in (MISSING_P, MISSING_N, ORDER) if p in found), None)
+        problem = next((p for p in (MISSING_P, missing_n, ORDER) if p in found), None)
         result.groups.append(Group(len(indices), problem, (centre.x, centre.y)))
     return result
 
@@ -311,9 +320,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Guard-ring check on a GDS layout.")
     parser.add_argument("gds")
     parser.add_argument("--top", help="top cell, when the GDS has several")
+    parser.add_argument("--rail", action="append", default=[],
+                        help="a quiet supply, named by a label in the top cell, that an n-well ring may carry")
     args = parser.parse_args(argv)
     try:
-        result = check(args.gds, args.top)
+        result = check(args.gds, args.top, args.rail)
     except RingCheckError as error:
         print(f"ring check: {error}", file=sys.stderr)
         return 2

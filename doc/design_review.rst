@@ -385,9 +385,9 @@ The psr benches were judged over the whole input range after a reported miss; th
      - Fix
      - Covered by
    * - P1
-     - Psr benches ran 30 nA inputs only; at 5/5 nA (0.83 nA out) the divider reads 11.2 to 13.6 %, the filter 2.9 to 11.2 % at 5, 5, 5 nA.
+     - Psr benches ran 30 nA only; at 5/5 nA the divider read 11.2 to 13.6 %, the filter 2.9 to 11.2 % at 5, 5, 5 nA.
      - high
-     - Benches judge both ends and skewed points; mend open.
+     - Divider draws from a low-passed rail vq (0.91 % worst); filter mend open.
      - Ripple rows; signoff/pending.
 
 The mismatch rows were judged at -40 C after a reported miss; the attempts are in the divider's note (Mismatch at -40 C).
@@ -405,4 +405,4 @@ The mismatch rows were judged at -40 C after a reported miss; the attempts are i
      - Mismatch rows ran at tt only; the divider reads 3.21 % at ss_cold and ff_cold.
      - medium
      - Cold rows added; out of reach while settling holds (t·σ² near 87 us·%²).
-     - Cold mismatch rows; signoff/pending.
+     - Cold mismatch rows; fresh draws (divider's note).

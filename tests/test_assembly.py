@@ -10,7 +10,8 @@ from zamtranslinear.magic import Rect
 from zamtranslinear.netlist import read_subckt
 
 CELLS = Path(__file__).resolve().parent.parent / "cells"
-DIVIDER = CELLS / "translinear_divider.spice"
+# two of the divider's cells, placed by a top cell of their own (the divider adds its supply low-pass)
+DIVIDER = Path(__file__).resolve().parent / "cases" / "assembly_two_cells.spice"
 FILTER = CELLS / "harmonic_mean3.spice"
 DIVIDER_PORTS = ["in1", "in2", "in3", "ibias", "out", "vdd", "vss"]
 
@@ -185,6 +186,22 @@ def test_nested_cell_pins_are_signal_pins_only(final):
                if net not in ("vdd", "vss"))
 
 
+def test_inner_net_label_names_its_first_riser(divider_parts):
+    built = assemble(DIVIDER, "translinear_divider", divider_parts, ["xcore", "xbias"], labels=("vr",))
+    labels = [op for op in built.cell.layout.operations if op[0] == "label" and op[3] == "vr"]
+    assert len(labels) == 1
+    _, layer, rect, _, port = labels[0]
+    assert (layer, port) == ("metal3", None)
+    core_x = divider_parts["xcore"].cell.pin_places["vr"][0]
+    assert rect.cx == pytest.approx(core_x)
+
+
+@pytest.mark.parametrize("net", ["out", "nonet"])
+def test_label_on_a_port_or_an_unknown_net_fails(divider_parts, net):
+    with pytest.raises(RoutingError, match=f"label {net} names no inner net"):
+        assemble(DIVIDER, "translinear_divider", divider_parts, ["xcore", "xbias"], labels=(net,))
+
+
 def test_port_without_subcell_pin_fails(divider_parts, tmp_path):
     text = DIVIDER.read_text().replace(".subckt translinear_divider in1 in2 in3 ibias out vdd vss",
                                        ".subckt translinear_divider in1 in2 in3 ibias out spare vdd vss")
@@ -333,7 +350,7 @@ def test_core_has_no_long_shield(divider_parts):
 ])
 def test_column_cell_draws_every_device_once(columns, message):
     with pytest.raises(ValueError, match=message):
-        column_cell(DIVIDER, "translinear_bias", columns, ["cb", "vr", "ib"])
+        column_cell(CELLS / "translinear_divider.spice", "translinear_bias", columns, ["cb", "vr", "ib"])
 
 
 def test_core_recipe_draws_every_device_once():

@@ -128,8 +128,17 @@ def test_psr_resolves_the_sine(decks):
     assert float(step) <= 50 and float(maximum) <= 50
 
 
-def test_supply_sweep(decks):
-    assert re.search(r"^dc Vdd 3\.0 3\.6 0\.05$", decks["supply.sp"], re.M)
+def test_supply_staircase(decks):
+    text = decks["supply.sp"]
+    assert re.search(r"^tran 200u 2600u 0 2u$", text, re.M)
+    assert "linearize\n" in text and "wrdata supply.txt vdd_v iout\n" in text
+    values = re.search(r"^Vdd vdd 0 PWL\((.*)\)$", text, re.M).group(1).split()
+    assert values[:4] == ["0", "{vdd}", "20.0u", "3.0"]
+    pairs = list(zip(values[4::2], values[5::2]))
+    # level k from k*200 + 20 us, held until the next edge, so each read at (k + 1)*200 us falls on a level
+    assert [float(time[:-1]) for time, _ in pairs] == [t for k in range(1, 13) for t in (k * 200 + 20, k * 200 + 21)]
+    assert [float(level) for _, level in pairs] == pytest.approx(
+        [v for k in range(1, 13) for v in (3.0 + 0.05 * (k - 1), 3.0 + 0.05 * k)])
 
 
 def test_posts_read_what_the_decks_write(decks):
@@ -138,7 +147,8 @@ def test_posts_read_what_the_decks_write(decks):
     assert sorted(posts) == ["psr", "step", "supply"]
     for name in ("step", "supply"):
         assert posts[name].endswith(f"zamtranslinear.measure {name} $SIGNOFF_DIR/{name}.txt")
-        assert f"wrdata {name}.txt iout" in decks[f"{name}.sp"]
+    assert "wrdata step.txt iout" in decks["step.sp"]
+    assert "wrdata supply.txt vdd_v iout" in decks["supply.sp"]
     assert posts["psr"].endswith("zamtranslinear.measure psr $SIGNOFF_DIR")
     for label, _ in benches.PSR_POINTS:
         assert f"wrdata psr_{label}.txt iout\n" in decks["psr.sp"]
@@ -921,7 +931,7 @@ def test_divider_transfer_feeds_by_hand(tmp_path):
     lines = re.findall(rf"^({'|'.join(names)}) = (\S+)$", log, re.M)
     assert [name for name, _ in lines] == names * 195
     values = [float(value) for _, value in lines]
-    # one sweep of I1 from 5 to 100 nA in 2.5 nA steps for each I2
+    # one staircase of I1 from 5 to 100 nA in 2.5 nA steps for each I2
     assert values[0::5] == [5 + 2.5 * k for k in range(39)] * 5
     assert values[1::5] == [level for level in (5, 10, 30, 60, 100) for _ in range(39)]
     for i1, i2, iout, pin, feed in zip(*(values[k::5] for k in range(5))):

@@ -360,7 +360,9 @@ def recipe():
 
 CELL_PORTS = {"translinear_core": ["in1", "in2", "in3", "out", "cb", "vr", "ib", "vdd", "vss"],
               "translinear_bias": ["cb", "vr", "ib", "vdd", "vss"],
+              "translinear_rail": ["vsup", "vdd", "vss"],
               "translinear_divider": PORTS}
+INNER_LABELS = {"translinear_divider": ["vq"]}       # texts that name an inner net and make no port
 
 
 @pytest.fixture
@@ -383,7 +385,7 @@ def test_recipe_script_draws_subcells_first(script):
     assert [line.split()[1] for line in script if line.startswith("load ")] == list(CELL_PORTS)
     assert script[-2].startswith("gds write ")
     assert script[-1].startswith("quit")
-    for cell in ("translinear_core", "translinear_bias"):
+    for cell in ("translinear_core", "translinear_bias", "translinear_rail"):
         assert script.index(f"save {cell}") < script.index("load translinear_divider")
 
 
@@ -391,14 +393,14 @@ def test_recipe_places_each_subcell_once(script):
     top = sections(script)["translinear_divider"]
     placed = [line.split()[1] for line in top if line.startswith("getcell ")]
     named = [line.split()[1] for line in top if line.startswith("identify ")]
-    assert placed == ["translinear_core", "translinear_bias"]
-    assert named == ["xcore", "xbias"]
+    assert placed == ["translinear_core", "translinear_bias", "translinear_rail"]
+    assert named == ["xcore", "xbias", "xrail"]
 
 
 @pytest.mark.parametrize("cell", list(CELL_PORTS))
 def test_recipe_labels_each_port_once(script, cell):
     labels = [line.split()[1] for line in sections(script)[cell] if line.startswith("label ")]
-    assert sorted(labels) == sorted(CELL_PORTS[cell])
+    assert sorted(labels) == sorted(CELL_PORTS[cell] + INNER_LABELS.get(cell, []))
 
 
 @pytest.mark.parametrize("cell", list(CELL_PORTS))

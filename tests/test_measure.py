@@ -433,6 +433,59 @@ def test_supply_sweep_of_wrong_length_fails(name):
         measure.supply_figures(CASES / name)
 
 
+# STAIRCASE OF VDD
+def write_staircase(path, rows):
+    path.write_text(" time vdd_v iout\n" + "".join(f" {time:.10e} {vdd:.10e} {iout:.10e}\n" for time, vdd, iout in rows))
+    return path
+
+
+def staircase(rising=True, skip=None, off=None):
+    """A linearized transient on a 200 us grid: level k of vdd read at (k + 1)*200 us, iout 30 to 30.18 nA."""
+    rows = [(0.0, 3.3, 30 * NA)]
+    for k in range(13):
+        if k == skip:
+            continue
+        share = k / 12 if rising else 1 - k / 12
+        vdd = 3.0 + 0.05 * k + (off if k == 6 and off else 0.0)
+        rows.append(((k + 1) * 200e-6, vdd, 30 * NA * (1 + 0.006 * share)))
+    return rows
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_supply_staircase_known_shift(tmp_path, rising):
+    path = write_staircase(tmp_path / "supply.txt", staircase(rising))
+    nominal = 30 * (1 + 0.006 * (0.5 if rising else 0.5))
+    assert measure.supply_figures(path) == [("shift_pct", pytest.approx(100 * 0.006 * 30 / nominal))]
+
+
+def test_supply_staircase_missing_level_fails(tmp_path):
+    path = write_staircase(tmp_path / "supply.txt", staircase(skip=12))
+    with pytest.raises(MeasureError, match="no single row at 2600 us"):
+        measure.supply_figures(path)
+
+
+@pytest.mark.parametrize("off, fails", [(0.9e-6, False), (1.1e-6, True)])
+def test_supply_staircase_level_off_its_value(tmp_path, off, fails):
+    path = write_staircase(tmp_path / "supply.txt", staircase(off=off))
+    if fails:
+        with pytest.raises(MeasureError, match="is not"):
+            measure.supply_figures(path)
+    else:
+        measure.supply_figures(path)
+
+
+def test_supply_staircase_garbled_header_fails(tmp_path):
+    path = tmp_path / "supply.txt"
+    path.write_text(write_staircase(path, staircase()).read_text().replace("vdd_v", "vdd"))
+    with pytest.raises(MeasureError, match="header"):
+        measure.supply_figures(path)
+
+
+def test_supply_of_a_missing_file_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no such file"):
+        measure.supply_figures(tmp_path / "absent.txt")
+
+
 # print rounding of the sweep column
 @pytest.mark.parametrize("error, fails", [(0.9e-6, False), (-0.9e-6, False), (1.1e-6, True), (-1.1e-6, True)])
 def test_sweep_point_tolerance(error, fails):

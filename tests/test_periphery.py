@@ -85,6 +85,19 @@ def test_column_records_tubs_off_vss(devices):
     assert perimeter == pytest.approx(2 * (dnw.width + dnw.height))
 
 
+def test_pmos_terminal_on_vss_crosses_its_well_tap_in_met2():
+    devices = CellDevices(DEMO, "pmos_gate_on_vss")
+    cell = CellRecipe("pmos_gate_on_vss", ["a", "b", "vss"])
+    columns = Columns(cell, devices, 30.0)
+    ring = columns.column(["MR"], 0.0)
+    gate = columns.drawn["MR"].get("gate", "m1")
+    vss = [rect for net, rect in cell.wires if net == "vss"]
+    assert len(vss) == 1
+    assert vss[0].x1 < gate.x2 < vss[0].x2 - 1.0 < ring.x2
+    # no met1 bridge from the gate: the only landing is the via pad on the p+ ring
+    assert [round(landing.width, 3) for landing in cell.landings] == [0.4]
+
+
 # VDD LINKS BETWEEN RINGS
 
 def free(wires, stop=20.0):

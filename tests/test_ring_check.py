@@ -532,7 +532,7 @@ def test_two_top_cells_need_top(tmp_path):
 
 
 def test_crash_exits_2(tmp_path, monkeypatch, capsys):
-    def broken(path, top_name=None):
+    def broken(path, top_name=None, rails=()):
         raise ValueError("broken")
 
     monkeypatch.setattr(ring_check, "check", broken)
@@ -556,9 +556,67 @@ def test_missing_inner_ring_inside_outer_pair_is_named(tmp_path):
 def test_divider_passes():
     if not DIVIDER.exists():
         subprocess.run(["make", "layouts"], cwd=ROOT, check=True, capture_output=True, timeout=600)
-    done = run(DIVIDER)
+    done = run("--rail", "vq", DIVIDER)
     assert done.returncode == 0, done.stdout + done.stderr
-    assert done.stdout == f"ring check: 6 transistor groups, {OK}\n"
+    assert done.stdout == f"ring check: 8 transistor groups, {OK} or vq\n"
+    # without the rail named, the rings of the core, the bias cell and the supply low-pass carry no vdd
+    assert "missing n-well ring on vdd" in run(DIVIDER).stdout
+
+
+# QUIET RAILS
+def railed(net="vq", rail_label="vq"):
+    """A transistor whose n-well ring sits on net, with a pad labelled rail_label on the same net."""
+    sketch = Sketch()
+    sketch.transistor()
+    sketch.p_ring(3.0, "vss")
+    sketch.n_ring(6.0, net)
+    sketch.supplies()
+    if rail_label:
+        sketch.pad(rail_label, 36.0, 0.0)                        # joined to the ring's pad by the bus of its net
+    return sketch
+
+
+def test_n_well_ring_on_a_named_rail_passes(tmp_path):
+    path = railed().write(tmp_path)
+    assert ring_check.check(path, rails=["vq"]).bad == []
+    done = run("--rail", "vq", path)
+    assert done.returncode == 0
+    assert done.stdout == f"ring check: 1 transistor groups, {OK} or vq\n"
+
+
+def test_n_well_ring_on_a_rail_not_named_fails(tmp_path):
+    path = railed().write(tmp_path)
+    assert problems(path) == [(1, ring_check.MISSING_N)]
+    assert run(path).returncode == 1
+
+
+def test_n_well_ring_on_a_signal_fails_with_a_rail_named(tmp_path):
+    sketch = railed(net="in1", rail_label=None)
+    sketch.pad("vq", 36.0, 0.0)
+    path = sketch.write(tmp_path)
+    result = ring_check.check(path, rails=["vq"])
+    assert [(group.count, group.problem) for group in result.bad] == [(1, "missing n-well ring on vdd or vq")]
+
+
+def test_rail_without_its_label_exits_2(tmp_path):
+    path = railed().write(tmp_path)
+    with pytest.raises(ring_check.RingCheckError, match="no vx label"):
+        ring_check.check(path, rails=["vx"])
+    assert run("--rail", "vx", path).returncode == 2
+
+
+def test_rail_on_the_vss_net_exits_2(tmp_path):
+    sketch = railed(net="vdd", rail_label=None)
+    sketch.pad("vq", 30.0 + 2.0, 0.0)                            # on the vss pad of supplies()
+    with pytest.raises(ring_check.RingCheckError, match="^vq and vss labels name the same net$"):
+        ring_check.check(sketch.write(tmp_path), rails=["vq"])
+
+
+@pytest.mark.parametrize("rail", ["vdd", "vss"])
+def test_rail_named_as_a_supply_exits_2(tmp_path, rail):
+    path = railed().write(tmp_path)
+    with pytest.raises(ring_check.RingCheckError, match=f"rail {rail} is a supply already"):
+        ring_check.check(path, rails=[rail])
 
 
 # SUPPLIES THROUGH MET4

@@ -283,14 +283,15 @@ def feed_lower_rows(cell, subcells, wiring, rows, offsets, boxes):
             cell.layout.paint("metal4", Rect(x - RISER_WIDTH / 2, y - 0.3, x + RISER_WIDTH / 2, side + 0.3))
 
 
-def assemble(schematic, name, subcells, order, shielded=()):
+def assemble(schematic, name, subcells, order, shielded=(), labels=()):
     """Place the built subcells by the floorplan order and wire them.
 
     order is one row of instances, left to right, or a list of rows, top row first, where SPAN continues the
     cell above. Every pin of the top row rises in met3 to the jogs above it. The signal pins of the lower rows reach
     a channel right of all cells in met3 levels above their rows and climb it in met4, so that no wire crosses a
     cell, and each lower row takes its supplies from the ring above its first cell. The ports and the nets in shielded run between vss shields there. Signal ports leave on one
-    line at the top; the supply pins stay on the top row's pin line.
+    line at the top; the supply pins stay on the top row's pin line. Each inner net in labels gets a text on its
+    first riser, which names it for checks that read the top cell's labels, and no port.
     """
     top = read_subckt(schematic, name)
     wiring = connections(top, subcells)
@@ -357,6 +358,11 @@ def assemble(schematic, name, subcells, order, shielded=()):
             cell.pin(net, risers[net][0], top_y)
         else:
             cell.pin(net, supplies[net], pin_y)
+    for net in labels:
+        if net in ports or net not in risers:
+            raise RoutingError(f"{name}: label {net} names no inner net with a riser")
+        x, y = risers[net][0], pin_y + 0.75
+        layout.label(net, "metal3", Rect(x - 0.1, y - 0.1, x + 0.1, y + 0.1))
 
     # SUPPLY LINKS
     inside, shields, landings = [], [], []
@@ -443,7 +449,8 @@ def column_cell(schematic, name, columns_of, pins, **options):
     return from_columns(cell, columns)
 
 
-def assemble_recipes(folder, schematic, name, subcells, shared_schematic=False, floorplan=None, shielded=()):
+def assemble_recipes(folder, schematic, name, subcells, shared_schematic=False, floorplan=None, shielded=(),
+                     labels=()):
     """Draw each subcell once by its recipe in folder and place the instances by the floorplan, or in one row
     in the order of subcells.
 
@@ -457,7 +464,7 @@ def assemble_recipes(folder, schematic, name, subcells, shared_schematic=False, 
                 module.SCHEMATIC = schematic
             drawn[cell] = module.make()
         built[instance] = drawn[cell]
-    return assemble(schematic, name, built, floorplan or list(subcells), shielded)
+    return assemble(schematic, name, built, floorplan or list(subcells), shielded, labels)
 
 
 def load_recipe(folder, name):

@@ -38,6 +38,7 @@ SUPPLY_START_V = 3.0
 SUPPLY_STOP_V = 3.6
 SUPPLY_STEP_V = 0.05
 SUPPLY_NOMINAL_V = 3.3
+SUPPLY_HOLD_US = 200              # each vdd level of the divider's staircase, read 180 us after its edge
 
 # INPUT STEPS
 STEP_LOW_NA = 30
@@ -197,6 +198,7 @@ def common_values(block):
         "supply_start_v": SUPPLY_START_V,
         "supply_stop_v": SUPPLY_STOP_V,
         "supply_step_v": SUPPLY_STEP_V,
+        "supply_hold_us": SUPPLY_HOLD_US,
         "step_low_na": STEP_LOW_NA,
         "step_stop_us": step_stop_us(block),
         "step_max_step_ns": STEP_MAX_STEP_NS,

@@ -135,7 +135,9 @@ DIVIDER = Sheet(
                "load whose voltage follows vdd, such as a PMOS mirror's diode on vdd, misses the ripple row. The "
                "settling figures are for ideal input sources: a sink's own capacitance on in2 slows the I2 edges, and "
                "a sink larger than a simple mirror, such as the transfer bench's cascoded mirror, can miss the "
-               "settling row.",
+               "settling row. The mismatch figures are over signoff's 30 fixed seeds. At -40 C a fresh draw of seeds "
+               "reads 3.05 to 3.16 %, so the design misses the three mismatch rows at -40 C (the divider's design "
+               "note, Mismatch at -40 C).",
     points=(("ripple", point_labels(benches.PSR_POINTS, lambda point: f"I1/I2 = {point[0]}/{point[1]} nA")),),
 )
 HMEAN = Sheet(

@@ -188,10 +188,34 @@ def psr_figures(folder, block=benches.DIVIDER):
     return figures
 
 
+def first_column(path):
+    """Name of the first column of a table, or None where the file holds no line."""
+    path = Path(path)
+    lines = [line for line in path.read_text().splitlines() if line.strip()] if path.is_file() else []
+    return lines[0].split()[0] if lines else None
+
+
+def staircase_rows(time, count, hold):
+    """Row of each level of a staircase read at (k + 1)*hold, from a linearized transient."""
+    rows = []
+    for k in range(count):
+        at = numpy.flatnonzero(numpy.abs(time - (k + 1) * hold) < 1e-3 * hold)
+        if len(at) != 1:
+            raise MeasureError(f"no single row at {(k + 1) * hold * 1e6:g} us")
+        rows.append(at[0])
+    return rows
+
+
 def supply_figures(path, block=benches.DIVIDER):
-    sweep, value = read_table(path, ("v-sweep", "iout"))
+    """The shift from a dc sweep of vdd (v-sweep, iout) or a staircase of vdd in a transient (time, vdd_v, iout)."""
     count = round((benches.SUPPLY_STOP_V - benches.SUPPLY_START_V) / benches.SUPPLY_STEP_V) + 1
     expected = benches.SUPPLY_START_V + benches.SUPPLY_STEP_V * numpy.arange(count)
+    if first_column(path) == "time":
+        time, supply, value = read_table(path, ("time", "vdd_v", "iout"))
+        rows = staircase_rows(time, count, benches.SUPPLY_HOLD_US * 1e-6)
+        sweep, value = supply[rows], value[rows]
+    else:
+        sweep, value = read_table(path, ("v-sweep", "iout"))
     return [("shift_pct", shift_pct(sweep, value, expected, benches.SUPPLY_NOMINAL_V))]
 
 

@@ -306,7 +306,8 @@ class Columns:
             for terminal, level, net in device.terminals():
                 rect = terms.get(terminal, level)
                 if net == "vss":
-                    self.to_vss(rect, level, found)
+                    # a pmos terminal crosses its own well tap, which carries its body, in met2
+                    self.to_vss(rect, level, found, climb=isinstance(device.primitive, WellPfet))
                 elif net == "vdd":
                     self.to_vdd(rect, level, found)
                 elif terminal == "start":
@@ -319,9 +320,14 @@ class Columns:
                     self.cell.stub_m2(net, rect, "left", channel[net])
         return guard.outline
 
-    def to_vss(self, rect, level, found):
-        """Bridge a terminal rightwards onto the column's p+ ring."""
+    def to_vss(self, rect, level, found, climb=False):
+        """Bridge a terminal rightwards onto the column's p+ ring, in met2 where it must climb over other met1."""
         ring_vss = found.get("vss", "m1")
+        if level == "m1" and climb:
+            x = rect.x2 - 0.3
+            point_via(self.cell.layout, x, rect.cy, "m1", "m2")
+            width = r.VIA1 + 2 * r.M2_ENCLOSE_VIA1
+            rect, level = Rect(x - width / 2, rect.cy - width / 2, x + width / 2, rect.cy + width / 2), "m2"
         if level == "m1":
             bridge = Rect(rect.x2 - 0.3, rect.y1, ring_vss.x2, rect.y2)
             self.cell.layout.paint("metal1", bridge)

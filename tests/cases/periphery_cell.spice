@@ -19,3 +19,7 @@ XMP_1 a a vdd a sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1
 .subckt split_tub a b vss
 XMT_1 a a b a sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1.8 nf=1
 .ends split_tub
+
+.subckt pmos_gate_on_vss a b vss
+XMR_1 a vss b b sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1
+.ends pmos_gate_on_vss

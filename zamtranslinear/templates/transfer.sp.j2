@@ -13,7 +13,14 @@ Xdut in1 in2 in3 ibias out vdd 0 translinear_divider
 * which leaves the mirror devices about 0.17 V. in1 leaves the PMOS side more room, and its cascode gate sits 0.4 V
 * below. Each output device then has the drain voltage of its reference.
 * The ammeters Vf1 to Vf3 read the current that reaches the pin.
-Iref1 pa 0 30n
+{% set levels = points | map(attribute=1) | unique | sort | list %}
+{% set low = points | map(attribute=0) | min %}
+{% set high = points | map(attribute=0) | max %}
+{% set step = 2.5 %}
+{% set count = ((high - low) / step) | round | int + 1 %}
+{% set hold = 200 %}
+{#- I1 climbs a staircase: level k from k*hold + hold/10 us, read at (k + 1)*hold us, 180 us after its edge #}
+Iref1 pa 0 PWL(0 {{ low }}n{% for k in range(1, count) %} {{ k * hold + hold / 10 }}u {{ '%.6g' | format(low + step * (k - 1)) }}n {{ k * hold + hold / 10 + 1 }}u {{ '%.6g' | format(low + step * k) }}n{% endfor %})
 Bcas1 pb 0 V=v(pa)-0.4
 XMP1R pr pa vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=10
 XMP1C pa pb pr vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=10
@@ -31,19 +38,18 @@ Vf{{ pin }} in{{ pin }} f{{ pin }} 0
 {% endfor %}
 
 .control
-{% set levels = points | map(attribute=1) | unique | sort | list %}
-{% set low = levels | first %}
-{% set high = levels | last %}
-{% set step = 2.5 %}
-{% set count = ((high - low) / step) | round | int + 1 %}
 echo "i3_na = {{ i3_na }}"
 echo "vout_v = {{ vout_v }}"
-{# one sweep of I1 for each I2, so that each point starts from the solution of the point before #}
+{# one staircase of I1 for each I2 in a transient, which follows the powered state from the op at the lowest
+    I1. A dc sweep of I1 left it at tt: where Newton missed a step, dynamic gmin stepping landed on a state with in1,
+    ib and vl a volt below ground and no output, which the netlist allows since it holds no junction of those nodes
+    to the substrate (the divider's note, Results after extraction). #}
 {% for i2 in levels %}
 * CURVE {{ i2 }}
 alterparam i2={{ i2 }}n
 reset
-dc Iref1 {{ low }}n {{ high }}n {{ step }}n
+tran {{ hold }}u {{ count * hold }}u 0 2u
+linearize
 let out_na = -1e9*i(Vout)
 let fed1 = i(Vf1)
 let fed2 = i(Vf2)
@@ -54,20 +60,20 @@ let pin3 = v(in3)
 {% for k in range(count) %}
 {% set i1 = '%.6g' | format(low + step * k) %}
 * POINT {{ i1 }} {{ i2 }}
-let point_out = out_na[{{ k }}]
-let lowest_pin = pin1[{{ k }}]
-if pin2[{{ k }}] < lowest_pin
-  let lowest_pin = pin2[{{ k }}]
+let point_out = out_na[{{ k + 1 }}]
+let lowest_pin = pin1[{{ k + 1 }}]
+if pin2[{{ k + 1 }}] < lowest_pin
+  let lowest_pin = pin2[{{ k + 1 }}]
 end
-if pin3[{{ k }}] < lowest_pin
-  let lowest_pin = pin3[{{ k }}]
+if pin3[{{ k + 1 }}] < lowest_pin
+  let lowest_pin = pin3[{{ k + 1 }}]
 end
-let feed_worst = abs(fed1[{{ k }}]/{{ i1 }}e-9 - 1)
-if abs(fed2[{{ k }}]/{{ i2 }}e-9 - 1) > feed_worst
-  let feed_worst = abs(fed2[{{ k }}]/{{ i2 }}e-9 - 1)
+let feed_worst = abs(fed1[{{ k + 1 }}]/{{ i1 }}e-9 - 1)
+if abs(fed2[{{ k + 1 }}]/{{ i2 }}e-9 - 1) > feed_worst
+  let feed_worst = abs(fed2[{{ k + 1 }}]/{{ i2 }}e-9 - 1)
 end
-if abs(fed3[{{ k }}]/{{ i3_na }}e-9 - 1) > feed_worst
-  let feed_worst = abs(fed3[{{ k }}]/{{ i3_na }}e-9 - 1)
+if abs(fed3[{{ k + 1 }}]/{{ i3_na }}e-9 - 1) > feed_worst
+  let feed_worst = abs(fed3[{{ k + 1 }}]/{{ i3_na }}e-9 - 1)
 end
 let feed_worst = 100*feed_worst
 echo "i1_na = {{ i1 }}"

@@ -39,23 +39,26 @@ harmonic_mean3:
 
 ## translinear_divider: every row
 
-From `signoff run signoff/divider.toml` on 97dbfc0 (SIGNOFF PASS; the divider's layout is the same on every later commit of this release, whose Tcl the recipe writes byte for byte as before). The table is signoff's own table of that run, copied here, but for the ripple row, which comes from the run on fea7be1, where the psr bench holds the ends of the input range too (SIGNOFF OPEN, every other row the same): the row is missed at the low end of the input range.
+From `signoff run signoff/divider.toml` on the layout with the supply low-pass (SIGNOFF PASS). The table is signoff's own table of that run, copied here. The three rows at -40 C are met on signoff's 30 fixed seeds, while a fresh draw of 200 seeds reads 3.05 to 3.16 % (the divider's note, Mismatch at -40 C), so the design misses them against a fresh draw.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Iout against I1*I2/I3 with I3 = 30 nA, inputs 5 to 100 nA | at least -5, at most 5 | -2.3638 | % | ss_cold | -2.3638 | 2.067 | met |
-| Monte Carlo sigma of output over ideal, 30 nA inputs | at most 0.03 | 0.024991 |  | tt, sigma/mean of 30 samples | 0.024991 | 0.024991 | met |
-| Monte Carlo sigma of output over ideal, 5 nA inputs | at most 0.03 | 0.024863 |  | tt, sigma/mean of 30 samples | 0.024863 | 0.024863 | met |
-| Monte Carlo sigma of output over ideal, 100 nA inputs | at most 0.03 | 0.025562 |  | tt, sigma/mean of 30 samples | 0.025562 | 0.025562 | met |
-| output ripple peak-to-peak, 100 mV amplitude at 1 MHz on vdd | at most 2 | 13.558 | % | ff_cold | 0.80776 | 13.558 | missed |
-| DC output shift over vdd from 3.0 to 3.6 V | at most 1 | 0.0010177 | % | ss_hot | 0.00084596 | 0.0010177 | met |
-| 1 % settling for a 30 to 60 nA step and back | at most 10 | 9.0684 | us | ff_hot | 4.7663 | 9.0684 | met |
-| vdd current plus bias-pin current at 30 nA inputs | at most 1 | 0.15079 | uA | ff_hot | 0.14977 | 0.15079 | met |
-| area | at most 5000 | 18031 | um2 | the bounding box of translinear_divider | 18031 | 18031 | missed (stretch) |
-| lowest in2 pin voltage over the dc points | at least 0.3 | 0.47805 | V | ff_hot | 0.47805 | 0.77985 | met |
-| lowest in3 pin voltage over the dc points | at least 0.3 | 0.35716 | V | ff_hot | 0.35716 | 0.7 | met |
-| lowest voltage of a tub node that carries a junction diode, over the dc points | at least 0.1 | 0.18673 | V | ss_cold | 0.18673 | 0.27078 | met |
+| Iout against I1*I2/I3 with I3 = 30 nA, inputs 5 to 100 nA | at least -5, at most 5 | -2.3651 | % | ss_cold | -2.3651 | 2.068 | met |
+| Monte Carlo sigma of output over ideal, 30 nA inputs | at most 0.03 | 0.021619 |  | tt, sigma/mean of 30 samples | 0.021619 | 0.021619 | met |
+| Monte Carlo sigma of output over ideal, 5 nA inputs | at most 0.03 | 0.021513 |  | tt, sigma/mean of 30 samples | 0.021513 | 0.021513 | met |
+| Monte Carlo sigma of output over ideal, 100 nA inputs | at most 0.03 | 0.022107 |  | tt, sigma/mean of 30 samples | 0.022107 | 0.022107 | met |
+| output ripple peak-to-peak, 100 mV amplitude at 1 MHz on vdd | at most 2 | 0.90758 | % | ff_cold | 0.031278 | 0.90758 | met |
+| DC output shift over vdd from 3.0 to 3.6 V | at most 1 | 0.0014365 | % | ss_hot | 0.0010158 | 0.0014365 | met |
+| 1 % settling for a 30 to 60 nA step and back | at most 10 | 9.0997 | us | ff_hot | 4.7708 | 9.0997 | met |
+| vdd current plus bias-pin current at 30 nA inputs | at most 1 | 0.15066 | uA | ff_hot | 0.14943 | 0.15066 | met |
+| area | at most 5000 | 29386 | um2 | the bounding box of translinear_divider | 29386 | 29386 | missed (stretch) |
+| lowest in2 pin voltage over the dc points | at least 0.3 | 0.47817 | V | ff_hot | 0.47817 | 0.78007 | met |
+| lowest in3 pin voltage over the dc points | at least 0.3 | 0.35723 | V | ff_hot | 0.35723 | 0.70013 | met |
+| lowest voltage of a tub node that carries a junction diode, over the dc points | at least 0.1 | 0.18686 | V | ss_cold | 0.18686 | 0.27094 | met |
 | lowest output voltage within 1 % of the output current, must be at most the 1.5 V at which the dc and mc benches hold out | at most 1.5 | 0.77367 | V | ff_hot | 0.7182 | 0.77367 | met |
+| Monte Carlo sigma of output over ideal, 30 nA inputs, at -40 C | at most 0.03 | 0.027731 |  | ss_cold, sigma/mean of 30 samples | 0.027723 | 0.027731 | met |
+| Monte Carlo sigma of output over ideal, 5 nA inputs, at -40 C | at most 0.03 | 0.027489 |  | ss_cold, sigma/mean of 30 samples | 0.027479 | 0.027489 | met |
+| Monte Carlo sigma of output over ideal, 100 nA inputs, at -40 C | at most 0.03 | 0.028415 |  | ss_cold, sigma/mean of 30 samples | 0.028393 | 0.028415 | met |
 
 DRC (Magic's full rules and the kit's KLayout deck), LVS, pex, the LEF check, the rebuilt check and the three planted faults (double_width caught by the error row, body_to_ground by LVS, ring_removed by the ring check) pass in the same run.
 
@@ -90,22 +93,19 @@ DRC, LVS, pex, the LEF check, the rebuilt check and the three planted faults (do
 |---|---|---|---|---|
 | harmonic_mean3 settling (at most 10 us) | 9.47 us with every edge within 10 us (attempt 5 in the filter's note, Settling); the design built reads 10.8 to 18.4 us | attempt 5: its own signoff run, recorded in the note; the design built: `signoff run signoff/hmean.toml` on dc54844 | the bound t·sigma²·I from the measured capacitances and gm/I: within the 1 uA bias row the c4 pole alone needs a smaller fourth loop than the skewed mismatch row allows; attempt 5 met settling and missed mismatch_skew (3.22 %) and the error row; attempts 6 to 9 are recorded in the note | yes, by the bound and five recorded attempts; signoff's `out_of_reach` key cannot be given to it (see Release run) |
 | harmonic_mean3 area (stretch, at most 25,000 um²) | 147,083 um² (arrangement 7, which misses the ripple row); 156,632 um² for the design built (arrangement 10) | `signoff run signoff/hmean.toml` on the commits named in the filter's note, Area | the floor of 22,726 um² (the filter's note, Area floor) lies below the row, so analysis does not put it out of reach; every arrangement tried is 6 to 11 times the row, because each periphery column of each cell pays a channel and a double guard ring of its own | no |
-| translinear_divider ripple (at most 2 %) | 11.23 to 13.56 % at I1 = I2 = 5 nA, 3.57 and 3.67 % at 100/100 nA at -40 C, 0.81 to 2.98 % elsewhere | `signoff run signoff/divider.toml` on fea7be1 | supply charge reaches the output path through the cascode drains on vdd, the lift feed and the wiring's coupling to vdd, and at 0.83 nA out each aF is worth about 0.15 % (the divider's note, Supply rejection over the input range) | no |
-| harmonic_mean3 ripple (at most 2 %) | 2.92 to 11.24 % at x = 5, 5, 5 nA, 2.40 to 6.83 % at the skewed points at the extreme corners | `signoff run signoff/hmean.toml` on fea7be1 | the ripple of the fourth divider's lift node vl4 and of node c4 reaches the output as charge through M4's drain junction, and at -40 C it arrives on c4 with the summed reciprocal currents; three netlist changes (a capacitor on vl4, a lower gate for MC4, capacitors on the rails) mend no corner after extraction (the filter's note, Supply rejection over the input range) | no |
-| translinear_divider mismatch at -40 C (the project's copies of the three mismatch rows at ss_cold and ff_cold, at most 3 %) | 3.21, 3.18 and 3.29 % over signoff's 30 samples; 3.11, 3.08 and 3.19 % over 200 fresh seeds at ss_cold | `signoff run signoff/divider.toml` on b4c702a; `python -m zamtranslinear.freshmc` | the loop ratio moves by 2·ΔVT·gm/I, and gm/I grows by the 300/233 of UT at -40 C; settling grows with the loop's gate area and sigma falls with its root, and over three attempts (five units per loop device, then two damping grids) t·σ² stays near 87 us·%², so within 10 us σ is at least 2.96 % (the divider's note, Mismatch at -40 C) | yes, by the bound and three recorded attempts, which the rows carry as signoff's `out_of_reach` records |
+| harmonic_mean3 ripple (at most 2 %) | 2.92 to 11.24 % at x = 5, 5, 5 nA, 2.40 to 6.83 % at the skewed points at the extreme corners | `signoff run signoff/hmean.toml` on fea7be1 | the ripple of the fourth divider's lift node vl4 and of node c4 reaches the output as charge through M4's drain junction, and at -40 C it arrives on c4 with the summed reciprocal currents; three netlist changes (a capacitor on vl4, a lower gate for MC4, capacitors on the rails) mend no corner after extraction; the divider's supply low-pass, as an ideal 0.3 MΩ and 20 pF in the filter's extracted decks, reads 0.07 to 0.24 % at x = 5, 5, 5 nA, and it is not drawn in the filter yet (the filter's note, Supply rejection over the input range) | no |
+| translinear_divider mismatch at -40 C (the project's copies of the three mismatch rows at ss_cold and ff_cold, at most 3 %) | met on signoff's 30 samples (2.77, 2.75 and 2.84 % at ss_cold); 3.08, 3.05 and 3.16 % over 200 fresh seeds at ss_cold | `signoff run signoff/divider.toml` on the layout with the supply low-pass; `python -m zamtranslinear.freshmc` | the loop ratio moves by 2·ΔVT·gm/I, and gm/I grows by the 300/233 of UT at -40 C; settling grows with the loop's gate area and sigma falls with its root, and over three recorded attempts t·σ² stays near 87 us·%², so within 10 us σ is at least 2.96 % at -40 C (the divider's note, Mismatch at -40 C); signoff's fixed seeds sit low on this layout | yes, against a fresh draw |
 | harmonic_mean3 mismatch at -40 C at the skewed point (the project's mismatch_skew_cold, at most 3 %) | met on signoff's 30 samples (2.38 % at ss_cold); 3.24 % over 99 fresh seeds at ss_cold | `signoff run signoff/hmean.toml` on b4c702a; `python -m zamtranslinear.freshmc` | the fixed seeds sit low; more gate in the reciprocal loops slows the filter by more than a tenth (eight units per loop device: 15.3 to 25.96 us of settling, against 10.8 to 18.4 us; the filter's note, The mc check) | no |
-| translinear_divider area (stretch, at most 5,000 um²) | 18,031 um² | `signoff run signoff/divider.toml` on 97dbfc0 | the floor of 4,307 um² (the divider's note, Area floor) lies below the row; the two-row arrangements are larger (22,279 and 23,623 um²) | no |
+| translinear_divider area (stretch, at most 5,000 um²) | 29,386 um² with the supply low-pass (18,031 um² before it) | `signoff run signoff/divider.toml` on the layout with the supply low-pass | the floor of 6,086 um² (the divider's note, Area floor) lies above the row, because the low-pass capacitor holds 1,600 um² of gate | yes, by the floor |
 | The second release (log and antilog cells, geometric-mean filter, gm-C low-pass, and their faults) | not built | none | not built yet; each has its row in `signoff/pending` | no |
 
 ## Release run
 
-`signoff run signoff/divider.toml --release` and `signoff run signoff/hmean.toml --release` were run on the working tree of 8a7af39 with the filter's mc deck of the next commit (its nodeset; the figures it prints are those of the tables above to four digits).
+`signoff run signoff/divider.toml --release` was run on the working tree of the change that added the divider's supply low-pass, and `signoff run signoff/hmean.toml --release` on the working tree of 8a7af39 with the filter's mc deck of the next commit (its nodeset; the figures it prints are those of the tables above to four digits). The filter's layout and benches are the same since.
 
 | Configuration | Verdict | What failed |
 |---|---|---|
-| signoff/divider.toml | SIGNOFF PASS (release) | nothing: signoff's release bars held for the divider before its psr bench held the ends of the input range, where the ripple row is now missed; its area row is a stretch row, which gates nothing |
+| signoff/divider.toml | SIGNOFF PASS | nothing; its area row is a stretch row, which gates nothing, and its three mismatch rows at -40 C pass on signoff's fixed seeds |
 | signoff/hmean.toml | SIGNOFF FAIL (release) | spec: settling, 10.8 to 18.4 us against 10 us. At a release an open row fails unless its row carries signoff's `out_of_reach` records, and the row is one of the locked limits file, which the configuration cannot give a key: a row of the same name in `signoff/hmean.toml` is refused by `signoff validate` ("needs a name of its own") |
 
-On the working tree of the change that recorded the divider's attempts at its mismatch at -40 C, `signoff run signoff/divider.toml --release` fails on the ripple row alone, and notes the three cold mismatch rows as unmet and recorded as out of reach.
-
-The release is not cut. Besides both ripple rows, which are missed at the low end of the input range, the divider's three mismatch rows at -40 C, which the bound and three recorded attempts show out of reach, and the filter's settling row, which the bound and five recorded attempts show out of reach but which cannot carry its records to signoff, `signoff/pending` holds rows that are not shown out of reach: the two stretch area rows, whose floors lie below their limits, and every block, row and fault of the second release, which are not built yet.
+The release is not cut. The filter's ripple row is missed at the low end of the input range and at the skewed points, and its settling row, which the bound and five recorded attempts show out of reach, cannot carry its records to signoff. The divider's three mismatch rows at -40 C pass on signoff's fixed seeds but are missed against a fresh draw, which the bound and three recorded attempts show out of reach. `signoff/pending` also holds the filter's stretch area row, whose floor lies below its limit, the divider's stretch area row, whose floor lies above its limit and so shows it out of reach, and every block, row and fault of the second release, which are not built yet.

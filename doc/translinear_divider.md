@@ -4,7 +4,7 @@ The divider computes Iout = I1·I2/I3 with a stacked NMOS translinear loop, the 
 
 ## Circuit
 
-I1 is pushed into node b (pin in1), the drain of M1 and the gate of the two followers M2 and M3. M2 sinks I2 from node a (pin in2), which gates M1, so the feedback through M2 and M1 sets the gate voltage of M1 to carry I1. M3 carries I3 out of node c (pin in3), which gates M4, and M4 carries the output. The follower drains and the output drain go through native cascodes, so no loop node sits on vdd and the output voltage does not reach M4.
+I1 is pushed into node b (pin in1), the drain of M1 and the gate of the two followers M2 and M3. M2 sinks I2 from node a (pin in2), which gates M1, so the feedback through M2 and M1 sets the gate voltage of M1 to carry I1. M3 carries I3 out of node c (pin in3), which gates M4, and M4 carries the output. The follower drains and the output drain go through native cascodes, so no loop node sits on the supply and the output voltage does not reach M4.
 
 | Pin | Sense | Range | Node |
 |---|---|---|---|
@@ -18,11 +18,13 @@ I1 is pushed into node b (pin in1), the drain of M1 and the gate of the two foll
 
 The sources and tubs of M1 and M4 sit on a lift node vl instead of vss. VGS1 and VGS4 are both taken from vl, so the lift cancels around the loop and only raises nodes a, b and c. A flipped voltage follower holds vl: MLF carries a fixed feed current from vr to vl, and MLS, gated from MLF's drain ib, sinks I1 + Iout (5.8 to 433 nA) into vss. CG, a native capacitor from ib to vl, is the follower's Miller compensation. The level of vl is VGS(MR2) - VGS(MLF) at the same 30 nA, with MR2 a 1.2/10 diode and MLF four 19.5/1.8 units, so it is n·UT times the log of a 361:1 current-density ratio. It grows with temperature, which gives most lift at the hot corners where node c is lowest, and least at ss_cold where the output compliance is tightest.
 
-The divider is drawn as two cells. translinear_core holds the loop, the lift, the cascodes, CB, CR and the damping network. translinear_bias holds the replica and the feed:
+The divider is drawn as three cells. translinear_core holds the loop, the lift, the cascodes, CB, CR and the damping network, translinear_rail the supply low-pass, and translinear_bias the replica and the feed:
 
 - The bias current runs down a native diode MB and MR1 (four loop units in their own tub) into MR2. The cascode gate cb is then VGS(MB) + VGS(MR1) above vr, and vr is VGS(MLF) above vl, so the replica carries the lift and the cascode sources d2 and d3 follow node b over process, supply and temperature. MB has its body on vss, as the cascodes have, so its body effect cancels against theirs.
 - The output cascode MC4 takes its gate from vr rather than cb. That lowers d4 by the two diode drops, so MC4 keeps its saturation at 1.5 V at ss_cold with the lift in place.
-- MN copies the MR2 current, and a cascoded PMOS mirror (MPD, MPE, MPO, MPC) returns it to ib as the feed of MLF. CP and CPC tie the PMOS gates pd and pc to vdd, so that supply ripple leaves the feed current alone.
+- MN copies the MR2 current, and a cascoded PMOS mirror (MPD, MPE, MPO, MPC) returns it to ib as the feed of MLF. CP and CPC tie the PMOS gates pd and pc to vq, the mirror's supply, so that what ripple vq carries leaves the feed current alone.
+
+The core and the bias cell draw from a quiet rail vq instead of vdd. The third cell, translinear_rail, holds the supply low-pass: RQA, RQB and RQC, three 0.42/20 PMOS devices in series with their gates on vss, run in triode from vdd to vq, and CQA and CQB, eight 10/20 MOS capacitors, hold vq to vss. The cascode drains, the feed mirror, CP and CPC, and the n-well rings of every guard ring and tub of the core and the bias cell sit on vq, so supply ripple reaches no node of the divider except through the low-pass (Supply rejection over the input range).
 
 CB decouples cb and CR decouples vr, both inside the core, so that every core placed in the filter brings its own capacitors. The loop from b to a has two poles and rings when undamped. Node b carries a series RC to vss (RD from b to bd, CD from bd to vss), which adds a zero near the loop's crossover.
 
@@ -34,7 +36,7 @@ CB decouples cb and CR decouples vr, both inside the core, so that every core pl
 | M2 | core | nfet_g5v0d10v5 | 19.5/1.8 | 4 | d2 b a a (own tub) |
 | M3 | core | nfet_g5v0d10v5 | 19.5/1.8 | 4 | d3 b c c (own tub) |
 | M4 | core | nfet_g5v0d10v5 | 19.5/1.8 | 4 | d4 c vl vl (own tub) |
-| MC2, MC3 | core | nfet_03v3_nvt | 10/0.9 | 1 each | vdd cb d2/d3 vss |
+| MC2, MC3 | core | nfet_03v3_nvt | 10/0.9 | 1 each | vq cb d2/d3 vss |
 | MC4 | core | nfet_03v3_nvt | 1/0.9 | 1 | out vr d4 vss |
 | MLF | core | nfet_g5v0d10v5 | 19.5/1.8 | 4 | ib vr vl vss |
 | MLS | core | nfet_g5v0d10v5 | 10/2 | 1 | vl ib vss vss |
@@ -47,11 +49,13 @@ CB decouples cb and CR decouples vr, both inside the core, so that every core pl
 | MR1 | bias | nfet_g5v0d10v5 | 19.5/1.8 | 4 | r1 r1 vr vr (own tub) |
 | MR2 | bias | nfet_g5v0d10v5 | 1.2/10 | 1 | vr vr vss vss |
 | MN | bias | nfet_g5v0d10v5 | 1.2/10 | 1 | pc vr vss vss |
-| MPD, MPO | bias | pfet_g5v0d10v5 | 2/4 | 1 each | pd/px pd vdd vdd |
+| MPD, MPO | bias | pfet_g5v0d10v5 | 2/4 | 1 each | pd/px pd vq vq |
 | MPE | bias | pfet_g5v0d10v5 | 2/4 | 1 | pc pc pd pd |
 | MPC | bias | pfet_g5v0d10v5 | 2/4 | 1 | ib pc px px |
-| CP | bias | pfet_g5v0d10v5 | 10/8 | 2 | vdd pd vdd vdd |
-| CPC | bias | pfet_g5v0d10v5 | 10/8 | 1 | vdd pc vdd vdd |
+| CP | bias | pfet_g5v0d10v5 | 10/8 | 2 | vq pd vq vq |
+| CPC | bias | pfet_g5v0d10v5 | 10/8 | 1 | vq pc vq vq |
+| RQA, RQB, RQC | rail | pfet_g5v0d10v5 | 0.42/20 | 1 each | in series from vdd to vq, gates on vss, each body on its source |
+| CQA, CQB | rail | nfet_g5v0d10v5 | 10/20 | 4 each | vss vq vss vss |
 
 Sizes are in um (W/L). Each loop device is 78/1.8, with 140 um² of gate like the 70/2 starting point, so the mismatch estimate of about 2.5 % for the loop ratio is unchanged.
 
@@ -61,6 +65,8 @@ Sizes are in um (W/L). Each loop device is 78/1.8, with 140 um² of gate like th
 | CD | 0.25 to 0.34 pF | 120 um² of gate, node bd at 0.42 to 1.45 V |
 | CB | about 1.1 pF | 400 um² of gate, cb at 1.06 to 1.80 V |
 | CR | about 0.55 pF | 200 um² of gate, vr at 0.73 to 0.94 V |
+| RQA to RQC | 1.23 MΩ (ff_cold) to 3.25 MΩ (ss_hot), 2.05 MΩ at tt | the drop from vdd to vq over the vdd current of 190 nA at I1 = I2 = 100 nA, from an op of signoff's extracted psr netlists |
+| CQA, CQB | about 4.6 pF | 1,600 um² of gate, vq at 2.4 to 3.5 V |
 
 The MOS capacitors were measured with a 100 kHz .ac of a 20/20 nfet_g5v0d10v5 with its gate swept and drain, source and body on vss. The model gives 2.77 fF/um² at 0.9 V, 2.85 fF/um² at 1.5 V and 2.87 fF/um² at 1.8 V (tt), against 2.98 fF/um² from εox/toxe with toxe = 11.6 nm. It falls to 2.1 fF/um² at 0.45 V and 1.3 fF/um² at 0 V (depletion), and ss_cold and ff_hot agree within 0.1 fF/um² above 0.9 V. CD and CB stay above 0.4 V at every corner, so their gates sit in or near inversion. CR sits at 0.73 V or more, where the model still gives about 2.5 fF/um². CD and CR are each drawn as two parallel units of half the width, which LVS merges into the single device of the same gate area.
 
@@ -151,28 +157,28 @@ By hand from the model card (Js = 6.1049e-17 A/um², Jsw = 8.1115e-16 A/um, N = 
 
 ## Schematic results
 
-The figures come from `signoff sim signoff/divider.toml BENCH --schematic --corner CORNER` for each bench, with the benches rendered by `make benches` (which reads the tub table written by the layout recipe, so the dc-type benches carry the tub diodes at schematic level too). Settling is the worst of the four edges.
+The figures come from `signoff sim signoff/divider.toml BENCH --schematic` for each bench, with the benches rendered by `make benches` (which reads the tub table written by the layout recipe, so the dc-type benches carry the tub diodes at schematic level too). Settling is the worst of the four edges, and ripple spans the five points of the psr bench.
 
 | Corner | error_pct | vin2_min_v | vin3_min_v | tub_min_v | idd_ua | ripple_pct | settle_us | vout_min_v |
 |---|---|---|---|---|---|---|---|---|
-| tt | -1.60 to +0.31 | 0.621 | 0.518 | 0.232 | 0.150 | 0.68 | 6.96 | 0.744 |
-| ss_cold | -2.36 to -0.39 | 0.780 | 0.700 | 0.187 | 0.150 | 0.85 | 6.41 | 0.721 |
-| ss_hot | -1.47 to +1.65 | 0.533 | 0.412 | 0.271 | 0.150 | 0.72 | 8.07 | 0.741 |
-| ff_cold | -2.10 to -0.10 | 0.727 | 0.647 | 0.187 | 0.150 | 0.67 | 6.08 | 0.758 |
-| ff_hot | -1.15 to +2.06 | 0.478 | 0.357 | 0.269 | 0.151 | 0.59 | 7.02 | 0.774 |
+| tt | -1.61 to +0.31 | 0.621 | 0.519 | 0.232 | 0.150 | 0.012 to 0.052 | 6.97 | 0.744 |
+| ss_cold | -2.37 to -0.39 | 0.780 | 0.700 | 0.187 | 0.149 | 0.017 to 0.087 | 6.42 | 0.721 |
+| ss_hot | -1.47 to +1.65 | 0.533 | 0.412 | 0.271 | 0.150 | 0.008 to 0.034 | 8.10 | 0.741 |
+| ff_cold | -2.10 to -0.10 | 0.727 | 0.647 | 0.187 | 0.150 | 0.020 to 0.096 | 6.09 | 0.758 |
+| ff_hot | -1.16 to +2.06 | 0.478 | 0.357 | 0.269 | 0.151 | 0.010 to 0.039 | 7.02 | 0.774 |
 
-The bias current is I2 + I3 through MC2 and MC3, the 30 nA into ibias and the two 30 nA branches of the feed mirror (MPD with MN, MPO with MPC), 150 nA in all. The lowest in2 voltage is at I1 = 5 nA and the lowest in3 voltage at I1 = I2 = 5 nA, where node c is VGS4 at 0.83 nA above the lift. The supply shift is 0.0008 to 0.0010 %.
+The bias current is I2 + I3 through MC2 and MC3, the 30 nA into ibias and the two 30 nA branches of the feed mirror (MPD with MN, MPO with MPC), 150 nA in all, all of it through the low-pass. The lowest in2 voltage is at I1 = 5 nA and the lowest in3 voltage at I1 = I2 = 5 nA, where node c is VGS4 at 0.83 nA above the lift. The supply shift is 0.0010 to 0.0014 %.
 
 ## Open points
 
-- The lift's feed node ib sits at a very high impedance, and ngspice's Newton steps often fail between the points of a dc sweep. Its gmin fallback can then land on a solution with in1 at kilovolts, which the ideal input source allows. The compliance bench therefore ramps the output in a transient, and the configuration allows 1,000 Newton steps for an operating point. The supply bench still sweeps vdd in 13 dc points and has met its row at every corner, but it is open to the same fault.
-- The loop sigma is 2.45 % over 300 samples against the 3 % row at tt, so a fresh draw of 30 samples may land near the limit, and it reads 3.11 % at -40 C, where the cold mismatch rows are missed and, with the settling row held, out of reach (Mismatch at -40 C).
-- The settling row holds with 9 % margin at ff_hot after extraction (9.07 us), and with 6 % (9.41 us) once RD is scaled by its temperature coefficients (see Crossings outside CI), both with the step bench's ideal sources.
-- The ripple row is missed at I1 = I2 = 5 nA at every corner, and at 100/100 nA and the skewed points at some (Supply rejection over the input range).
+- The lift's feed node ib sits at a very high impedance, and ngspice's Newton steps often fail between the points of a dc sweep. Its gmin fallback can then land on a solution with in1 at kilovolts, which the ideal input source allows, or with in1, ib and vl a volt below ground. The compliance bench therefore ramps the output in a transient, the supply and transfer benches step vdd and I1 in staircases in a transient, and the configuration allows 1,000 Newton steps for an operating point.
+- The loop sigma is 2.40 % over 200 fresh seeds against the 3 % row at tt, so a fresh draw of 30 samples may land near the limit, and it reads 3.08 % at -40 C. signoff's 30 fixed seeds read 2.77 % there on the layout built, so the cold mismatch rows pass in signoff while the design misses them against a fresh draw, and with the settling row held they are out of reach (Mismatch at -40 C).
+- The settling row holds with 9 % margin at ff_hot after extraction (9.10 us), and with 6 % (9.44 us) once RD is scaled by its temperature coefficients (see Crossings outside CI), both with the step bench's ideal sources.
+- The ripple row holds at every point of the input range with a margin of 2.2 at its worst, ff_cold at I1 = I2 = 5 nA, where the low-pass resistance is lowest (Supply rejection over the input range).
 
 ## Layout
 
-The layout is built from source by three recipes. `cells/translinear_core.py` and `cells/translinear_bias.py` each draw one cell, reading every size from the schematic and checking each W and L against the kit's model bins. `cells/translinear_divider.py` places both as subcells (instances xcore and xbias), routes the nets between them and writes one Magic script for all three cells, together with the tub table build/tubs/translinear_divider.txt. `make` runs the script in Magic in batch and writes `build/mag` and `build/gds`. LVS flattens the hierarchy, and the schematic holds the same three subcircuits.
+The layout is built from source by four recipes. `cells/translinear_core.py`, `cells/translinear_bias.py` and `cells/translinear_rail.py` each draw one cell, reading every size from the schematic and checking each W and L against the kit's model bins. `cells/translinear_divider.py` places the three as subcells (instances xcore, xbias and xrail), routes the nets between them and writes one Magic script for all four cells, together with the tub table build/tubs/translinear_divider.txt. `make` runs the script in Magic in batch and writes `build/mag` and `build/gds`. LVS flattens the hierarchy, and the schematic holds the same four subcircuits.
 
 Each loop device is an `IsolatedNfet`: one diffusion strip with four fingers and a dummy finger at each end, the dummies' gates and outer diffusion on the source. The strip sits in a p-well tub inside its own deep n-well. The tub's p+ tap ring and the deep n-well's n-well ring are both strapped in met1 to the device source, so the body is tied to the source and the n-well to p-well junction is shorted. The n-well ring carries a thick-oxide n+ tap, which makes Magic treat the whole ring as a thick-oxide well and avoids the hvi.5 spacing fault that its own deep n-well helper draws.
 
@@ -183,9 +189,9 @@ Each loop device is an `IsolatedNfet`: one diffusion strip with four fingers and
 | bottom left | M3 | as drawn | centre channel (gate b, source c), left side (drain d3) |
 | bottom right | M2 | flipped top to bottom | centre channel (gate b, source a), side channel (drain d2) |
 
-The placement comes from `patterns.loop_2x2`, with the clockwise devices M1 and M2 on one diagonal, so a linear threshold gradient cancels in the loop. The tracks in the 5.5 um channel between the tubs run c, b, a and vl from left to right. M1 and M4 reach vl from the top side of their tubs' n+ rings, which are strapped in met1 and tied to their sources, so their met2 runs clear every gate and source connection of the row. The tubs are 6.3 um apart in deep n-well (dnwell.3), and the loop's double guard ring (p+ on vss inside an n-well ring on vdd) keeps its n-well 4.5 um from every deep n-well (dnwell.5).
+The placement comes from `patterns.loop_2x2`, with the clockwise devices M1 and M2 on one diagonal, so a linear threshold gradient cancels in the loop. The tracks in the 5.5 um channel between the tubs run c, b, a and vl from left to right. M1 and M4 reach vl from the top side of their tubs' n+ rings, which are strapped in met1 and tied to their sources, so their met2 runs clear every gate and source connection of the row. The tubs are 6.3 um apart in deep n-well (dnwell.3), and the loop's double guard ring (p+ on vss inside an n-well ring on the core's vdd port, which the top cell ties to vq) keeps its n-well 4.5 um from every deep n-well (dnwell.5).
 
-Every other device stands in a column beside the loop, inside the column's own double guard ring, drawn by `zamtranslinear.periphery`. A column stacks its devices top to bottom, and every gate, drain and source leaves to the left in met2, to a channel of met3 tracks between the column's ring and the ring before it. Terminals on vss bridge right onto the column's p+ ring, and terminals on vdd cross it in met2 onto the n+ ring. Nets that reach more than one channel are joined by met2 runs above the rings, and the rings of neighbouring columns are joined in met1 (vdd) and met2 (vss) at a height where no signal crosses.
+Every other device stands in a column beside the loop, inside the column's own double guard ring, drawn by `zamtranslinear.periphery`. A column stacks its devices top to bottom, and every gate, drain and source leaves to the left in met2, to a channel of met3 tracks between the column's ring and the ring before it. Terminals on vss bridge right onto the column's p+ ring, and terminals on vdd cross it in met2 onto the n+ ring. A PMOS terminal on vss climbs to met2 as well, because a met1 bridge would cross the PMOS's own well tap, which carries its body. Each cell's n+ rings carry its vdd port, which the top cell ties to vq for the core and the bias cell and which is vq inside the rail cell too. Nets that reach more than one channel are joined by met2 runs above the rings, and the rings of neighbouring columns are joined in met1 (vdd) and met2 (vss) at a height where no signal crosses.
 
 | Cell | Column | Devices |
 |---|---|---|
@@ -195,19 +201,22 @@ Every other device stands in a column beside the loop, inside the column's own d
 | translinear_core | 3 | RD (twelve 40 um bars joined in met1), CD |
 | translinear_bias | 1 | MR1 in its own tub, MB, MR2, MN |
 | translinear_bias | 2 | MPD, MPE, MPO, MPC, CP, CPC |
+| translinear_rail | 1 | CQA, CQB (four 10/20 units each) |
+| translinear_rail | 2 | RQA, RQB, RQC, each in a well of its own |
 
-Each PMOS is a `WellPfet`, a strip of thick-oxide p diffusion in an n-well of its own with an n+ tap ring tied to its source, because every PMOS here has its body on its source. Magic applies nwell.8 (2.0 um) between any two thick-oxide n-wells, whatever their nets, so the PMOS wells stand 2.4 um apart and 2.09 um from the column's n-well ring. MR1's tub keeps 2.7 um of keep-out, so that the column's ring clears its deep n-well by 4.5 um. The core's pins are met3 squares at its top edge, and vdd and vss are taken from the loop's guard ring. In the top cell every subcell pin rises in met3, the nets cb (the ibias pin), vr and ib meet in met2 runs above both cells, and the signal pins sit above those runs. The vdd and vss pins stay on the core's own pin line, so that no supply riser crosses the runs. vdd and vss pass from the core's last ring to the bias cell's first ring directly. An earlier draft joined them in long met2 runs beside cb, vr and ib, which gave 5.1 fF from vdd to ib and 4.72 % of ripple at ss_cold.
+Each PMOS is a `WellPfet`, a strip of thick-oxide p diffusion in an n-well of its own with an n+ tap ring tied to its source, because every PMOS here has its body on its source. Magic applies nwell.8 (2.0 um) between any two thick-oxide n-wells, whatever their nets, so the PMOS wells stand 2.4 um apart and 2.09 um from the column's n-well ring. MR1's tub keeps 2.7 um of keep-out, so that the column's ring clears its deep n-well by 4.5 um. The core's pins are met3 squares at its top edge, and vdd and vss are taken from the loop's guard ring. In the top cell every subcell pin rises in met3, the nets cb (the ibias pin), vr and ib meet in met2 runs above both cells, and the signal pins sit above those runs. The vdd and vss pins stay on the pin line of the cells, so that no supply riser crosses the runs: vss on the core's, and vdd on the rail cell's, where RQA's source takes it. vq joins the three cells in a met2 run above them and from ring to ring across the gaps, and vss passes from ring to ring too. The top cell labels vq on its first riser, and no port is made of it, so that the ring check can take vq by its label. The rail cell's CQ column stands first, because a column without channel tracks would bring its ring within 1.6 um of the next ring's n-well (nwell.8), and its 10 um units keep every n diffusion within 15 um of a p+ tap (LU.2), which 20 um units between the PMOS wells did not. An earlier draft joined them in long met2 runs beside cb, vr and ib, which gave 5.1 fF from vdd to ib and 4.72 % of ripple at ss_cold.
 
 | Figure | Value | Run |
 |---|---|---|
 | Magic full rules and the kit's KLayout deck | no error | `signoff run signoff/divider.toml` |
 | LVS (Magic extraction, netgen) | match | same run |
-| ring check | 6 transistor groups, every one inside its rings | `make ringcheck` |
+| ring check | 8 transistor groups, every one inside its rings | `make ringcheck` |
 | translinear_core | 136.1 by 80.1 um | layout recipe |
 | translinear_bias | 68.9 by 71.6 um | layout recipe |
-| bounding box of translinear_divider | 18,031 um² | `signoff run signoff/divider.toml` |
+| translinear_rail | 123.4 by 35.0 um | layout recipe |
+| bounding box of translinear_divider | 29,386 um² (334.5 by 87.9 um) | `signoff run signoff/divider.toml` |
 
-The area is 3.6 times the 5,000 um² stretch row. The loop with its guard ring takes 53 by 69 um, the deep n-well spacings take about a third of it, and each of the five periphery columns pays about 13 um of width for its channel and ring. Against the unlifted divider (12,523 um²) the layout gained the follower, its Miller capacitor, CR and a bias cell of its own with six PMOS devices in separate wells. The columns were packed so that none reaches below the loop:
+The area is 5.9 times the 5,000 um² stretch row. The rail cell adds 126 um of width to the row, and the 53 um under it are empty. Before the low-pass the divider took 18,031 um². The loop with its guard ring takes 53 by 69 um, the deep n-well spacings take about a third of it, and each of the five periphery columns pays about 13 um of width for its channel and ring. Against the unlifted divider (12,523 um²) the layout gained the follower, its Miller capacitor, CR and a bias cell of its own with six PMOS devices in separate wells. The columns were packed so that none reaches below the loop:
 
 | Attempt | Arrangement | Area um² |
 |---|---|---|
@@ -219,7 +228,7 @@ The area is 3.6 times the 5,000 um² stretch row. The loop with its guard ring t
 | 6 | two rows, the core above the bias cell, whose pins climb in met4 over the core | 22,279 (same kind of run; DRC and LVS pass) |
 | 7 | two rows as 6, the bias cell's pins carried to a channel right of both cells (the routine the filter uses) | 23,623 by the recipe's bounding box, not run through signoff |
 
-The floorplan routine of the filter (harmonic_mean3, Layout) places the divider's two cells in rows too, but the bias cell is 69 by 72 um beside a core of 136 by 80 um, so a second row adds its whole height and saves only its width, and the channel adds width again. Packing the periphery columns does not help either: every pair of the core's three columns (55, 57 and 58 um tall) and of the bias cell's two (54 and 60 um) is taller than the loop together, so joining two columns would make the cell taller than the 80 um that the loop sets. The divider stays in one row (attempt 4). We see no arrangement of this circuit near 5,000 um², the area floor below lies at 4,307 um², and the row stays open in signoff/pending.
+The floorplan routine of the filter (harmonic_mean3, Layout) places the divider's two cells in rows too, but the bias cell is 69 by 72 um beside a core of 136 by 80 um, so a second row adds its whole height and saves only its width, and the channel adds width again. Packing the periphery columns does not help either: every pair of the core's three columns (55, 57 and 58 um tall) and of the bias cell's two (54 and 60 um) is taller than the loop together, so joining two columns would make the cell taller than the 80 um that the loop sets. The divider stays in one row (attempt 4). These arrangements hold the core and the bias cell before the supply low-pass was added. With the low-pass, the area floor below lies at 6,086 um², above the row, because CQ alone holds 1,600 um² of gate, and the row stays listed in signoff/pending.
 
 ### Area floor
 
@@ -227,14 +236,14 @@ The floor is a lower bound on the area of this schematic under the kit's rules, 
 
 | Term | How computed | um² |
 |---|---|---|
-| MOS gate area | W·L of the 47 units in the next table, MOS capacitors included | 1,942.3 |
+| MOS gate area | W·L of the 58 units in the next table, MOS capacitors included | 3,567.5 |
 | xhigh_po bodies | the 12 segments of RD, each 0.35 um (the model's default w, which the schematic does not set) by 40 um | 168.0 |
 | Deep n-well tubs, beyond the gates they hold | five tubs (M1, M2, M3, M4 and MR1) of four 19.5/1.8 units, each 463.5 less 140.4 | 1,615.4 |
-| PMOS n-wells, beyond the gates they hold | three wells, on vdd (256 um² of gate), pd (8) and px (8) | 136.4 |
-| Double guard ring round the block | a band of 1.74 um round a square of the 3,862.2 um² above | 444.7 |
-| Floor | | 4,306.8 |
+| PMOS n-wells, beyond the gates they hold | six wells, on vq (256 um² of gate), pd (8), px (8), vdd (8.4), and the two nodes between RQA, RQB and RQC (8.4 each) | 203.9 |
+| Double guard ring round the block | a band of 1.74 um round a square of the 5,554.8 um² above | 530.8 |
+| Floor | | 6,085.6 |
 
-The gate area by unit size, from `cells/translinear_divider.spice` (one instance each of translinear_core and translinear_bias):
+The gate area by unit size, from `cells/translinear_divider.spice` (one instance each of translinear_core, translinear_bias and translinear_rail):
 
 | Kit device | Unit W/L um | Units | Devices | um² |
 |---|---|---|---|---|
@@ -248,9 +257,11 @@ The gate area by unit size, from `cells/translinear_divider.spice` (one instance
 | nfet_03v3_nvt | 1/0.9 | 1 | MC4 | 0.9 |
 | pfet_g5v0d10v5 | 10/8 | 3 | CP (two units), CPC | 240.0 |
 | pfet_g5v0d10v5 | 2/4 | 4 | MPD, MPE, MPO, MPC | 32.0 |
-| Total | | 47 | | 1,942.3 |
+| nfet_g5v0d10v5 | 10/20 | 8 | CQA, CQB | 1,600.0 |
+| pfet_g5v0d10v5 | 0.42/20 | 3 | RQA, RQB, RQC | 25.2 |
+| Total | | 58 | | 3,567.5 |
 
-We checked the sum by a second route. Counted by hand from Devices and sizes, the core holds 20 units of 35.1 um² (the loop and MLF, 702.0), CB, CR, CD and MLS (740.0), six natives of 9 um² (MC2, MC3 and CG, 54.0) and MC4 (0.9), 1,496.9 um² in all, and the bias cell holds 445.4 um². A plain text sum of w·l over the X lines of each subcircuit, made without `zamtranslinear.netlist`, gives the same two figures.
+We checked the sum by a second route. Counted by hand from Devices and sizes, the core holds 20 units of 35.1 um² (the loop and MLF, 702.0), CB, CR, CD and MLS (740.0), six natives of 9 um² (MC2, MC3 and CG, 54.0) and MC4 (0.9), 1,496.9 um² in all, the bias cell holds 445.4 um² and the rail cell 1,625.2 um². A plain text sum of w·l over the X lines of each subcircuit, made without `zamtranslinear.netlist`, gives the same three figures.
 
 A tub must hold the gates of its device. The units are 19.5 um wide, so four of them fill at least 19.5 by 7.2 um. The device's n diffusion keeps 0.34 um from the n-well ring (difftap.9), and the ring reaches 1.03 um inside the deep n-well edge (nwell.7), so the deep n-well is at least 22.24 by 9.94 um (221.1 um²), well above the 3.0 um width of dnwell.2. In a packed array each tub owns half of the 6.3 um spacing of dnwell.3 on every side, which makes 28.54 by 16.24 um, or 463.5 um² for 140.4 um² of gate. The drawn tubs are those of the recipe's tub table (Junction leakage). They add the p+ tap ring and its spacings, the gate contacts, the two dummies and the contacted diffusion between fingers.
 
@@ -259,26 +270,27 @@ A tub must hold the gates of its device. The units are 19.5 um wide, so four of 
 | M1 and M4 (vl), M2 (in2), M3 (in3), MR1 (vr) | 4 | 17.43 by 25.36 um, 442.0 um² | 9.94 by 22.24 um, 221.1 um² | 16.24 by 28.54 um, 463.5 um² |
 | All five | | 2,210.1 um² | 1,105.4 um² | 2,317.4 um² |
 
-Every PMOS has its body on its source, so the six devices need wells on three nets, and wells on one net may merge. A well encloses its p diffusion by 0.33 um (difftap.17) and keeps 2.0 um from a thick-oxide well on another net (nwell.8). A packed well of gate area A therefore takes at least (√A + 0.66 + 2.0)², because a square needs the least margin for a given area. That is 348.2 um² for the 256 um² on vdd (MPD, MPO, CP and CPC) and 30.1 um² each for MPE and MPC.
+Every PMOS has its body on its source, so the nine devices need wells on six nets, and wells on one net may merge. A well encloses its p diffusion by 0.33 um (difftap.17) and keeps 2.0 um from a thick-oxide well on another net (nwell.8). A packed well of gate area A therefore takes at least (√A + 0.66 + 2.0)², because a square needs the least margin for a given area. That is 348.2 um² for the 256 um² on vq (MPD, MPO, CP and CPC), 30.1 um² each for MPE and MPC and 30.9 um² each for RQA, RQB and RQC.
 
-The guard ring's band follows `DoubleGuardRing` with every dimension at the kit's minimum. From the inside out it holds 0.37 um from the enclosed n diffusion to the p+ tap (difftap.15b), the contacted p+ tap of 0.29 um, 0.13 um from the tap to the n-well (difftap.11) and an n-well ring of 0.95 um, which is a 0.29 um n+ tap enclosed by 0.33 um (difftap.19). That makes 1.74 um a side, against 3.72 um with the primitive's defaults (gaps of 1.0 um and a 1.43 um n-well ring). Round a square of 3,862.2 um² (62.15 um a side) the band takes 4·1.74·62.15 + 4·1.74² = 444.7 um². The p+ ring on vss takes 73.3 um² of it and the n-well ring on vdd 245.8 um², and the two spacings take the rest.
+The guard ring's band follows `DoubleGuardRing` with every dimension at the kit's minimum. From the inside out it holds 0.37 um from the enclosed n diffusion to the p+ tap (difftap.15b), the contacted p+ tap of 0.29 um, 0.13 um from the tap to the n-well (difftap.11) and an n-well ring of 0.95 um, which is a 0.29 um n+ tap enclosed by 0.33 um (difftap.19). That makes 1.74 um a side, against 3.72 um with the primitive's defaults (gaps of 1.0 um and a 1.43 um n-well ring). Round a square of 5,554.8 um² (74.53 um a side) the band takes 4·1.74·74.53 + 4·1.74² = 530.8 um².
 
-The 5,000 um² stretch row does not lie below the floor. It lies 693 um² above it, so the floor is 86 % of the row. Those 693 um² would have to hold everything the floor leaves out, including the 4.5 um from every tub to an n-well on another net (dnwell.5). The choices that the floor fixes move it little:
+The 5,000 um² stretch row lies 1,086 um² below the floor, so no arrangement of this schematic meets it. Without the supply low-pass the floor is 4,307 um², 693 um² under the row, and the 1,600 um² of CQ, which the ripple row needs (Supply rejection over the input range), put it above. The choices that the floor fixes do not bring it under the row:
 
-- With the primitive's default band the ring takes 980.1 um² and the floor is 4,842 um², 158 um² under the row.
-- With the tubs in one double ring and the rest in a second, as the loop and the columns are drawn now, the floor is 4,495 um².
-- M1 and M4 in one tub on vl would take 258 um² off, but that breaks the loop's centroid (T5), so the floor keeps five tubs.
-- Each tub is charged half the tub spacing, as in a packed array. Along the outer edge of the array an n diffusion may stand 0.74 um from the deep n-well, so the floor may be high there by a few hundred um², which only widens the gap to the row.
+- With the primitive's default band the ring takes 1,164.3 um² and the floor is 6,719 um².
+- With the tubs in one double ring and the rest in a second, as the loop and the columns are drawn now, the floor rises further.
+- M1 and M4 in one tub on vl would take 258 um² off, 5,828 um², but that breaks the loop's centroid (T5), so the floor keeps five tubs.
+- Each tub is charged half the tub spacing, as in a packed array. Along the outer edge of the array an n diffusion may stand 0.74 um from the deep n-well, so the floor may be high there by a few hundred um², less than its 1,086 um² above the row.
 
-For comparison, the drawn boxes, from each layout recipe at commit e5b7327, and the block's area from the last `signoff run signoff/divider.toml` on that commit:
+For comparison, the drawn boxes, from each layout recipe, and the block's area from `signoff run signoff/divider.toml` on the layout with the low-pass:
 
 | Cell | Box um | um² | Gate and resistor body um² |
 |---|---|---|---|
 | translinear_core | 136.13 by 80.06 | 10,899 | 1,664.9 |
 | translinear_bias | 68.94 by 71.60 | 4,936 | 445.4 |
-| translinear_divider | 208.07 by 86.66 | 18,031 | 2,110.3 |
+| translinear_rail | 123.39 by 34.96 | 4,314 | 1,625.2 |
+| translinear_divider | 334.46 by 87.86 | 29,386 | 3,735.5 |
 
-The drawn divider is 4.2 times its floor. The two cells take 15,835 um², and the gap between them and the runs above them take the other 2,196 um².
+The drawn divider is 4.8 times its floor. The three cells take 20,149 um², and the gaps between them, the empty space under the rail cell and the runs above them take the other 9,237 um².
 
 ### Supply rejection after extraction
 
@@ -314,69 +326,54 @@ The feed's gates pc and pd must follow vdd, and 10 to 13 fF of wiring and well t
 
 ### Supply rejection over the input range
 
-The figures above are at I1 = I2 = 30 nA. The psr bench now runs one transient at each of 30/30, 5/5, 100/100, 5/100 and 100/5 nA (I1/I2, I3 = 30 nA, out held at 1.5 V) and prints ripple_pct for each, and the ripple row applies to every one of them. The layout of this note misses it at the low end (`signoff run signoff/divider.toml`, SIGNOFF OPEN):
+The figures above are of the divider before its supply low-pass, at I1 = I2 = 30 nA. The psr bench runs one transient at each of 30/30, 5/5, 100/100, 5/100 and 100/5 nA (I1/I2, I3 = 30 nA, out held at 1.5 V) and prints ripple_pct for each, and the ripple row applies to every one of them. At 5/5 nA the output is 0.83 nA, so 2 % peak-to-peak is 17 pA, which 100 mV at 1 MHz drives through about 13 aF: each aF of effective coupling from the supply to the output path is worth about 0.15 % there. The supply reaches the circuit through the drains of MC2 and MC3, the PMOS feed of the lift, and the n-well rings and tubs, whose couplings reach the output wire, d4 and the loop nodes. Drawn straight on vdd, the divider read 11.2 to 13.6 % at 5/5 nA and 3.6 to 3.7 % at 100/100 nA at -40 C, and on the schematic alone 2.8 % at tt at 5/5 nA.
+
+The core and the bias cell therefore draw from vq behind the low-pass of translinear_rail (Circuit), so that every one of those paths starts from vq. At 1 MHz CQ is about 35 kΩ against 1.2 to 3.3 MΩ of RQ, so by hand vq carries 100 mV/(ωRQ·CQ), 2.8 mV at ff_cold and 1.7 mV at tt. The 1 MHz AC transfer of signoff's extracted psr decks (a throwaway script that adds an AC source on vdd and probes vq, and gives the transient's ripple_pct within 0.1 %) reads 2.5 mV at ff_cold and 1.0 to 1.6 mV at the other corners; the wells and the wiring add to CQ. vq then sits 0.23 V (ff_cold) to 0.62 V (ss_hot) under vdd at 100/100 nA, where the divider draws 190 nA, and the feed's cascode gate pc keeps 0.34 V at ss_cold, its least. The ripple row holds at every point and corner (`signoff run signoff/divider.toml`):
 
 | Corner | 30/30 | 5/5 | 100/100 | 5/100 | 100/5 |
 |---|---|---|---|---|---|
-| tt | 1.12 | 11.56 | 1.66 | 2.39 | 2.15 |
-| ss_cold | 1.09 | 13.44 | 3.67 | 2.70 | 2.98 |
-| ss_hot | 1.27 | 11.23 | 0.81 | 2.33 | 2.02 |
-| ff_cold | 0.87 | 13.56 | 3.57 | 2.38 | 2.72 |
-| ff_hot | 1.11 | 11.31 | 0.85 | 2.14 | 1.87 |
+| tt | 0.047 | 0.544 | 0.063 | 0.067 | 0.089 |
+| ss_cold | 0.060 | 0.589 | 0.103 | 0.076 | 0.122 |
+| ss_hot | 0.031 | 0.363 | 0.033 | 0.045 | 0.054 |
+| ff_cold | 0.084 | 0.908 | 0.151 | 0.106 | 0.177 |
+| ff_hot | 0.044 | 0.560 | 0.049 | 0.064 | 0.080 |
 
-At 5/5 nA the output is 0.83 nA, so 2 % peak-to-peak is 17 pA, which 100 mV at 1 MHz drives through about 13 aF: each aF of effective coupling from vdd to the output is worth about 0.15 % there. The causes, traced with the 1 MHz AC transfer of signoff's psr decks (throwaway scripts that hold a node with 1 nF, move a drain to a quiet source or delete extracted capacitors, and rerun ngspice):
-
-- On the schematic (2.76 % at tt, 4.26 % at ss_cold at 5/5 nA), the drains of MC2 and MC3 on vdd carry ripple into d2 and d3 (1.2 to 1.8 mV) and, through their gate overlap, into cb; with those drains on an ideal quiet source the schematic reads 0.74 to 0.98 %. The rest comes from the lift feed: the PMOS output of the feed injects vdd charge into ib, which moves vl (0.16 mV) against in3, and with an ideal feed as well the schematic reads 0.07 to 0.15 %.
-- After extraction, the output wire's own coupling to vdd (34 aF) and d4's (0.17 fF) add the rest, with vr, in1, vl and ib at 0.5 to 1.3 fF each. At 100/100 nA at -40 C the PMOS gates pd and pc, which follow vdd, couple into vr, ibias and ib.
-
-Attempts, all in a scratch copy and none landed:
-
-| Attempt | Change | 5/5 nA | other points |
-|---|---|---|---|
-| 1 | MC2 and MC3 on a rail vc, a native follower MH of a reference gq (two strong-inversion diodes of two 0.5/20 units each, fed from vdd by a PMOS copy and decoupled by a 20/20 MOS capacitor); the lift feed a simple PMOS mirror on vc | schematic 0.06 to 0.09 %; extracted 9.0 to 10.7 % | extracted 1.1 to 3.6 % |
-| 2 | attempt 1 with the vdd mirror (MN, MPD, MGO, CP) in a column of its own, and vss met1 along the whole of every n-well band that faces a channel, along every ring's top and 1.5 um past every crossing wire | extracted 5.4 to 6.0 % | 0.10 to 1.03 % |
-| 3 | attempt 2 with a vss met1 floor under each channel between two rings, and the output's track first in its channel with d4 between it and vr | extracted 4.07 to 4.55 % | 0.03 to 0.95 % |
-
-Attempt 3 holds every other row at every corner (error, settling 9.07 us at ff_hot, supply shift, bias 0.21 uA, compliance, headroom, faults, DRC, LVS, 24,146 um²) except the fixed-seed mismatch rows: its extracted netlist holds 21 more devices, so the 30 seeds draw other numbers for the loop devices, and they read 3.31, 3.30 and 3.39 % at tt. Fresh seeds on the deck of attempt 1, which holds the same devices, read 2.30 % over seeds 1001 to 1200 and 1.99 to 2.68 % for each block of 30 seeds from 31 to 150 (`python -m zamtranslinear.freshmc`), and seeds 1 to 30 read 3.31 % there too, so the loop sigma did not change and the 30-sample figure is an unlucky block, but the row is a fixed-seed gate and would fail. The change needs loop margin against a fresh draw, and more gate per loop device costs the settling row (Mismatch at -40 C), so it does not land.
-
-What is left at 5/5 nA after attempt 3, by the same deletion on its ss_hot deck (4.55 %): the output's coupling to vdd (13.5 to 16 aF, 2.4 points), to vr (1.6 fF, 0.5 points, since vr still moves 0.1 to 0.2 mV through its couplings to pd and vdd), to vc (0.5 points) and to d4 (0.3 points). In Magic's model a wire crossing the li strap of an n+ ring keeps about 2.5 aF to it through a full met1 shield, in any metal (single-crossing test cells), and the li and diffusion of MC4's drain couple to the n-well band within the 8 um fringe halo, which no met1 can shield. With every extracted coupling to vdd moved to vc instead (a scratch netlist edit that stands for guard rings whose n-wells sit on the quiet rail), the attempt-3 deck reads 0.92 to 1.20 % at 5/5 nA over the corners.
-
-The lift node vl carries ripple of its own (0.39 to 0.65 mV at 5/5 nA and 1.9 to 3.1 mV at 100/100 nA after extraction, at tt, ss_cold, ss_hot and ff_cold), which reaches the output through M4, whose source and tub it is. A 2 pF capacitor from vl to vss, an ideal element added to signoff's extracted psr decks, takes 100/100 nA from 3.69 and 3.59 % to 0.64 and 0.74 % at ss_cold and ff_cold, but 5/5 nA only from 13.45 to 12.08 % (ss_cold), and 30/30 nA rises from 1.09 to 1.67 % there, because the paths reach the output at different phases. On the decks of attempt 3 it moves 5/5 nA from 4.06 to 3.73 % (tt). The capacitor alone therefore mends no point that decides the row, and it is not drawn.
+The 5/5 nA point sets the figure, at about 0.36 % for each mV of ripple on vq, and ff_cold is worst because RQ is lowest there. The low-pass costs area (Area floor) and a start-up time constant RQ·CQ of 6 to 15 us, and it leaves the dc rows where they were: the error range moved by less than 0.01 points and the supply shift stays under 0.0015 %.
 
 ## Results after extraction
 
 The datasheet, with the specification table, the figures by corner and the transfer plot, is generated by `make datasheet` into a page of its own beside this note.
 
-The transfer bench feeds each input through a cascoded mirror of kit devices, PMOS from vdd into in1 and NMOS to vss out of in2 and in3, as a user's source would. Its cascode gates are held 0.4 V (PMOS) and 0.25 V (NMOS) beyond the diode's gate, because in3 sits as low as 0.36 V at ff_hot. With ideal sources, one op per point at I1 = 36.84 nA and I2 = 30 nA had landed on a solution with in1 at -1.38 V and 98 % too little output. With the mirrors and one op per point, I1 = 32.52 nA and I2 = 5 nA landed on another solution with in1 at 4.33 V, above vdd, so the bench now sweeps I1 with a dc analysis for each I2, and each point starts from the one before. `signoff sim signoff/divider.toml transfer` on the extracted netlist then gives every point of all five corners its pins at 0.357 V or more and its input currents within 0.097 % of their set values (worst at ff_hot), and the datasheet generator refuses a point that breaks either bound.
+The transfer bench feeds each input through a cascoded mirror of kit devices, PMOS from vdd into in1 and NMOS to vss out of in2 and in3, as a user's source would. Its cascode gates are held 0.4 V (PMOS) and 0.25 V (NMOS) beyond the diode's gate, because in3 sits as low as 0.36 V at ff_hot. With ideal sources, one op per point at I1 = 36.84 nA and I2 = 30 nA had landed on a solution with in1 at -1.38 V and 98 % too little output. With the mirrors and one op per point, I1 = 32.52 nA and I2 = 5 nA landed on another solution with in1 at 4.33 V, above vdd, and a dc sweep of I1 for each I2, each point starting from the one before, left the powered state at tt from I1 = 85 nA on at I2 = 30 nA (in1, ib and vl a volt below ground, no output). The bench therefore steps I1 in a staircase within a transient for each I2, each level held 200 us and read 180 us after its edge. Where the dc sweep held, the two agree within 2.3e-5 of the output at tt and 1.2e-5 at ss_hot. `signoff sim signoff/divider.toml transfer` on the extracted netlist gives every point of all five corners its pins at 0.357 V or more and its input currents within 0.097 % of their set values (worst at ff_hot), and the datasheet generator refuses a point that breaks either bound.
 
-Every figure below is from one `signoff run signoff/divider.toml` (SIGNOFF PASS before the psr bench held the ends of the input range, SIGNOFF OPEN since, on the ripple row alone) on the layout of this note (18,031 um²), rerun after the cells were placed by the routine that also builds the filter (supply pins on the core's pin line, ring links across the gaps only, d3 beside the loop ring's n-well band), which moved the ripple by 0.02 % at most, on the netlist that Magic extracts from the GDS, with the tub diodes in the dc-type benches. Settling lists the worst of the four edges, ripple the 30/30 nA point (the other points are in the table above), and mismatch is sigma/mean over 30 samples at tt.
+Every figure below is from one `signoff run signoff/divider.toml` (SIGNOFF PASS) on the layout of this note (29,386 um²), on the netlist that Magic extracts from the GDS, with the tub diodes in the dc-type benches. Settling lists the worst of the four edges, ripple the worst of the five points (Supply rejection over the input range gives each), and mismatch is sigma/mean over 30 samples at tt.
 
 | Corner | error_pct | ripple_pct | settle_us | shift_pct | idd_ua | vin2_min_v | vin3_min_v | tub_min_v |
 |---|---|---|---|---|---|---|---|---|
-| tt | -1.61 to +0.30 | 1.12 | 7.87 | 0.0009 | 0.150 | 0.621 | 0.518 | 0.232 |
-| ss_cold | -2.36 to -0.39 | 1.09 | 7.65 | 0.0010 | 0.150 | 0.780 | 0.700 | 0.187 |
-| ss_hot | -1.47 to +1.66 | 1.27 | 8.94 | 0.0010 | 0.150 | 0.533 | 0.412 | 0.271 |
-| ff_cold | -2.10 to -0.11 | 0.87 | 7.40 | 0.0008 | 0.150 | 0.727 | 0.647 | 0.187 |
-| ff_hot | -1.15 to +2.07 | 1.11 | 9.07 | 0.0010 | 0.151 | 0.478 | 0.357 | 0.269 |
+| tt | -1.61 to +0.30 | 0.54 | 7.85 | 0.0012 | 0.150 | 0.621 | 0.519 | 0.232 |
+| ss_cold | -2.37 to -0.39 | 0.59 | 7.67 | 0.0013 | 0.149 | 0.780 | 0.700 | 0.187 |
+| ss_hot | -1.47 to +1.66 | 0.36 | 8.98 | 0.0014 | 0.150 | 0.533 | 0.412 | 0.271 |
+| ff_cold | -2.10 to -0.10 | 0.91 | 7.34 | 0.0010 | 0.150 | 0.727 | 0.647 | 0.187 |
+| ff_hot | -1.16 to +2.07 | 0.56 | 9.10 | 0.0012 | 0.151 | 0.478 | 0.357 | 0.269 |
 
-| Mismatch figure | sigma/mean |
-|---|---|
-| ratio (30/30 nA) | 0.0250 |
-| ratio_low (5/5 nA) | 0.0249 |
-| ratio_high (100/100 nA) | 0.0256 |
+| Mismatch figure | signoff's 30 seeds | fresh seeds 1001 to 1200 |
+|---|---|---|
+| ratio (30/30 nA) | 0.0216 | 0.0240 |
+| ratio_low (5/5 nA) | 0.0215 | 0.0239 |
+| ratio_high (100/100 nA) | 0.0221 | 0.0246 |
 
-Both pin rows are met with margin: in3 keeps 0.357 V and in2 0.478 V at ff_hot against 0.3 V. The error range moved negative by about 1.3 % against the unlifted divider, from M4's lower drain-source voltage, and the tub leakage moves the hot 100/5 nA point up by 1.6 %. The loop sigma reads 2.5 %, against 2.1 % before. The loop devices are unchanged and the hand estimate for 140 um² of gate is 2.5 %, so we read the difference as the spread of a 30-sample estimate, whose standard error is about 13 %, now that more devices draw from the same random sequence. A run of 300 samples on the same extracted netlist (`signoff sim signoff/divider.toml mc --corner tt --samples 300`) gives 2.44, 2.43 and 2.49 %. Against that, a fresh 30-sample draw reads above 3 % about once in twenty for each row, so the rows hold with little margin. More margin needs larger loop devices, at the cost of area and settling. Two fresh draws of 200 seeds on the extracted divider's tt mc deck (`python -m zamtranslinear.freshmc build/signoff/divider/spec/mc/tt_sample_1 WORK --first N --count 200` with the three figures) read 2.42, 2.41 and 2.47 % for seeds 1001 to 1200 and 2.52, 2.51 and 2.58 % for seeds 241201 to 241400, with no ngspice error. The mc deck sets gminsteps=0, as the filter's does, so that an op that Newton alone misses (about one sample in four here) goes to source stepping and not to the gmin stepping that voided samples of the filter (the filter's design note, Sigma budget).
+Both pin rows are met with margin: in3 keeps 0.357 V and in2 0.478 V at ff_hot against 0.3 V. The error range is about 1.3 % lower than that of the unlifted divider, from M4's lower drain-source voltage, and the tub leakage moves the hot 100/5 nA point up by 1.6 %. The hand estimate of the loop sigma for 140 um² of gate is 2.5 %. signoff's 30 fixed seeds read 2.16 % at tt, and a fresh draw of 200 seeds on the extracted divider's tt mc deck (`python -m zamtranslinear.freshmc build/signoff/divider/spec/mc/tt_sample_1 WORK --first 1001 --count 200` with the three figures) reads 2.40, 2.39 and 2.46 %, with no ngspice error. A 30-sample estimate scatters by about 13 %, and each time the device list changes the fixed seeds draw other numbers for the loop devices: on the layout before the low-pass they read 2.50 %, against 2.42 % on the same fresh seeds. Against the fresh figure a 30-sample draw reads above 3 % about once in twenty for each row, so the rows hold with little margin. More margin needs larger loop devices, at the cost of area and settling. The mc deck sets gminsteps=0, as the filter's does, so that an op that Newton alone misses goes to source stepping and not to the gmin stepping that voided samples of the filter (the filter's design note, Sigma budget).
 
 ### Mismatch at -40 C
 
-The locked mismatch rows run at tt alone. signoff/divider.toml holds a copy of each at ss_cold and ff_cold (mismatch_cold, mismatch_low_cold, mismatch_high_cold, 30 samples, sigma/mean at most 3 %), because in weak inversion a threshold shift moves a loop current by ΔVT/(n·UT) and UT falls by 233/300 from 27 to -40 C. On the layout of this note they are missed:
+The locked mismatch rows run at tt alone. signoff/divider.toml holds a copy of each at ss_cold and ff_cold (mismatch_cold, mismatch_low_cold, mismatch_high_cold, 30 samples, sigma/mean at most 3 %), because in weak inversion a threshold shift moves a loop current by ΔVT/(n·UT) and UT falls by 233/300 from 27 to -40 C. On the layout of this note signoff's fixed seeds meet them, and a fresh draw misses them:
 
 | Figure | 30/30 nA | 5/5 nA | 100/100 nA | Run |
 |---|---|---|---|---|
-| signoff's 30 samples, ss_cold and ff_cold | 3.21 % | 3.18 % | 3.29 % | `signoff run signoff/divider.toml` |
-| fresh seeds 1001 to 1200, ss_cold | 3.11 % | 3.08 % | 3.19 % | `python -m zamtranslinear.freshmc` on signoff's ss_cold mc deck |
+| signoff's 30 samples, ss_cold and ff_cold | 2.77 % | 2.75 % | 2.84 % | `signoff run signoff/divider.toml` |
+| fresh seeds 1001 to 1200, ss_cold | 3.08 % | 3.05 % | 3.16 % | `python -m zamtranslinear.freshmc` on signoff's ss_cold mc deck |
 
-The ratio to the tt figures (2.50 % on signoff's seeds, 2.42 % on the same fresh seeds) is 1.28 to 1.29, the 300/233 of UT. The loop sigma falls only with gate area, and the settling row holds at 9.07 us at ff_hot, so the two rows pull against each other. Attempts, in a scratch copy, none landed:
+The ratio of the fresh figures to those at tt (2.40 %) is 1.28, the 300/233 of UT. On the layout before the low-pass signoff's seeds read 3.21, 3.18 and 3.29 %, and the same fresh seeds 3.11, 3.08 and 3.19 %. The loop sigma falls only with gate area, and the settling row holds at 9.07 us at ff_hot, so the two rows pull against each other. Attempts, in a scratch copy, none landed:
 
 | Attempt | Change | mismatch_cold (30 samples) | Worst settling over the corners |
 |---|---|---|---|
@@ -386,7 +383,7 @@ The ratio to the tt figures (2.50 % on signoff's seeds, 2.42 % on the same fresh
 
 Two other shapes of the same gate area behave alike. Four units of 24.4/1.8 settle in 12.91 us at ff_hot, as five units of 19.5/1.8 do, and four units of 19.5/2.25 settle in 12.72 us and take the error row to -8.94 % at ss_hot, the channel-length effect of Loop length (`signoff run signoff/divider.toml` on each).
 
-What slows the loop is its gate capacitance. In signoff's step deck of five units at ff_hot a 2:1 step of I1 moves node b by 47 mV, so n·UT is about 68 mV and n about 2.2 for these devices, and in weak inversion the gate then holds (n - 1)/n, about 55 %, of its oxide capacitance. M1's gate loads node a and M4's gate loads node c, the outputs of the two followers, and the response to an I1 step rings (the I1-to-Iout AC transfer of the same deck at 30/30 nA peaks by 1.08 at 75 kHz with four units and by 1.14 at 71 kHz with five). Attempts 2 and 3 find the damping that minimises the worst edge for a given gate area, and that edge grows with the area. Across the attempts the worst settling time t and the cold sigma σ of the loop obey t·σ² ≈ 87 us·%²: 9.07 us × (3.11 %)² with four units, and 11.31 us × (2.78 %)² with five, where 2.78 % is the fresh-seed figure scaled by the root of the gate area. Within 10 us the loop's sigma at -40 C is therefore at least 2.96 %, where a 30-sample figure, with its 13 % scatter, reads above 3 % nearly half the time. The three cold rows are out of reach with this loop and its RC damping, and they stay listed with the design's best figure (3.21, 3.18 and 3.29 % on signoff's seeds). Each attempt has a record of its own beside this note (Divider mismatch at -40 C, attempts 1 to 3), and the three cold rows carry those records as signoff's out_of_reach records.
+What slows the loop is its gate capacitance. In signoff's step deck of five units at ff_hot a 2:1 step of I1 moves node b by 47 mV, so n·UT is about 68 mV and n about 2.2 for these devices, and in weak inversion the gate then holds (n - 1)/n, about 55 %, of its oxide capacitance. M1's gate loads node a and M4's gate loads node c, the outputs of the two followers, and the response to an I1 step rings (the I1-to-Iout AC transfer of the same deck at 30/30 nA peaks by 1.08 at 75 kHz with four units and by 1.14 at 71 kHz with five). Attempts 2 and 3 find the damping that minimises the worst edge for a given gate area, and that edge grows with the area. Across the attempts the worst settling time t and the cold sigma σ of the loop obey t·σ² ≈ 87 us·%²: 9.07 us × (3.11 %)² with four units, and 11.31 us × (2.78 %)² with five, where 2.78 % is the fresh-seed figure scaled by the root of the gate area. Within 10 us the loop's sigma at -40 C is therefore at least 2.96 %, where a 30-sample figure, with its 13 % scatter, reads above 3 % nearly half the time. The three cold rows are out of reach with this loop and its RC damping against a fresh draw (3.05 to 3.16 %). signoff's seeds meet them on this layout, so signoff/pending cannot hold them, and the datasheet and the release notes say that they are missed against a fresh draw. Each attempt has a record of its own beside this note (Divider mismatch at -40 C, attempts 1 to 3), and the three cold rows carry those records as signoff's out_of_reach records.
 
 ## Output compliance
 
@@ -404,49 +401,49 @@ The 5/5 nA point sets the figure, because its 0.83 nA output needs the least gat
 
 ## Crossings outside CI
 
-The benches were run once at the crossings that the five corners leave out, on the extracted netlist, with `python -m zamtranslinear.crossings dc` and `python -m zamtranslinear.crossings step`. The script takes signoff's own decks and netlists of the corners, changes their vdd and passive lines and reruns ngspice with signoff's start-up settings, so that its figures at the corners themselves agree with signoff's (within 2e-5 for the dc error and 1e-4 us for settling).
+The benches were run once at the crossings that the five corners leave out, on the extracted netlist of the layout with the low-pass, with `python -m zamtranslinear.crossings dc` and `python -m zamtranslinear.crossings step`. The script takes signoff's own decks and netlists of the corners, changes their vdd and passive lines and reruns ngspice with signoff's start-up settings, so that its figures at the corners themselves agree with signoff's (within 2e-5 for the dc error and 1e-4 us for settling).
 
 The dc bench at 30/30 nA:
 
 | Crossing | Process | vdd V | Temp C | Res, cap | error_pct at 30/30 nA | in2 V | in3 V |
 |---|---|---|---|---|---|---|---|
-| ss_cold | ss | 3.0 | -40 | high, high | -1.758 | 0.860 | 0.860 |
-| ss_hot | ss | 3.0 | 85 | high, high | -0.716 | 0.655 | 0.655 |
-| ff_cold | ff | 3.6 | -40 | low, low | -1.508 | 0.807 | 0.807 |
-| ff_hot | ff | 3.6 | 85 | low, low | -0.379 | 0.601 | 0.601 |
+| ss_cold | ss | 3.0 | -40 | high, high | -1.759 | 0.860 | 0.860 |
+| ss_hot | ss | 3.0 | 85 | high, high | -0.717 | 0.656 | 0.656 |
+| ff_cold | ff | 3.6 | -40 | low, low | -1.509 | 0.807 | 0.807 |
+| ff_hot | ff | 3.6 | 85 | low, low | -0.380 | 0.601 | 0.601 |
 | ss_cold_3v6 | ss | 3.6 | -40 | high, high | -1.757 | 0.860 | 0.860 |
-| ss_hot_3v6 | ss | 3.6 | 85 | high, high | -0.715 | 0.655 | 0.655 |
-| ff_cold_3v0 | ff | 3.0 | -40 | low, low | -1.509 | 0.808 | 0.808 |
-| ff_hot_3v0 | ff | 3.0 | 85 | low, low | -0.380 | 0.601 | 0.601 |
-| ss_cold_rc_low | ss | 3.0 | -40 | low, low | -1.758 | 0.860 | 0.860 |
-| ss_hot_rc_low | ss | 3.0 | 85 | low, low | -0.716 | 0.655 | 0.655 |
-| ff_cold_rc_high | ff | 3.6 | -40 | high, high | -1.508 | 0.807 | 0.807 |
-| ff_hot_rc_high | ff | 3.6 | 85 | high, high | -0.379 | 0.601 | 0.601 |
+| ss_hot_3v6 | ss | 3.6 | 85 | high, high | -0.716 | 0.655 | 0.655 |
+| ff_cold_3v0 | ff | 3.0 | -40 | low, low | -1.510 | 0.808 | 0.808 |
+| ff_hot_3v0 | ff | 3.0 | 85 | low, low | -0.381 | 0.601 | 0.601 |
+| ss_cold_rc_low | ss | 3.0 | -40 | low, low | -1.759 | 0.860 | 0.860 |
+| ss_hot_rc_low | ss | 3.0 | 85 | low, low | -0.717 | 0.656 | 0.656 |
+| ff_cold_rc_high | ff | 3.6 | -40 | high, high | -1.509 | 0.807 | 0.807 |
+| ff_hot_rc_high | ff | 3.6 | 85 | high, high | -0.380 | 0.601 | 0.601 |
 
 The dc point is nearly blind to vdd and to the passives, since RD carries no current and CD is open at dc. The passives set the damping instead. The kit's xhigh_po body is an expression resistor, for which ngspice ignores the model's tc1 and tc2, so a 40 um segment simulates at 294.8 kOhm at -40, 27 and 85 C. The step run therefore repeats each case with the l of every RD segment scaled by 1 + tc1·dT + tc2·dT², with tc1 = -1.47e-3 - 5e-7·rs and tc2 = 2.7e-6 from the model and rs the corner's sheet resistance. The factor is 0.853 (high passives) to 0.871 (low) at 85 C and 1.162 to 1.182 at -40 C, so RD is about 14 % lower at 85 C than the corners simulate. A one-segment ngspice run with l scaled by the 85 C factor gives 253,952 Ohm against 253,976 Ohm from 294.8 kOhm times the factor (`tests/test_crossings.py`).
 
 | Crossing | Process | vdd V | Temp C | Passives | RD factor | Worst edge us |
 |---|---|---|---|---|---|---|
-| tt | tt | 3.3 | 27 | nominal | 1 | 7.87 |
-| tt, RD scaled | tt | 3.3 | 27 | nominal | 0.995 | 7.87 |
-| ss_cold | ss | 3.0 | -40 | high | 1 | 7.65 |
-| ss_cold, RD scaled | ss | 3.0 | -40 | high | 1.182 | 7.70 |
-| ss_hot | ss | 3.0 | 85 | high | 1 | 8.94 |
-| ss_hot, RD scaled | ss | 3.0 | 85 | high | 0.853 | 8.45 |
-| ff_cold | ff | 3.6 | -40 | low | 1 | 7.40 |
-| ff_cold, RD scaled | ff | 3.6 | -40 | low | 1.162 | 7.61 |
-| ff_hot | ff | 3.6 | 85 | low | 1 | 9.07 |
-| ff_hot, RD scaled | ff | 3.6 | 85 | low | 0.871 | 9.41 |
-| ss_cold_rc_low | ss | 3.0 | -40 | low | 1 | 7.44 |
-| ss_cold_rc_low, RD scaled | ss | 3.0 | -40 | low | 1.162 | 7.58 |
-| ss_hot_rc_low | ss | 3.0 | 85 | low | 1 | 8.98 |
-| ss_hot_rc_low, RD scaled | ss | 3.0 | 85 | low | 0.871 | 9.33 |
-| ff_cold_rc_high | ff | 3.6 | -40 | high | 1 | 7.69 |
+| tt | tt | 3.3 | 27 | nominal | 1 | 7.85 |
+| tt, RD scaled | tt | 3.3 | 27 | nominal | 0.995 | 7.84 |
+| ss_cold | ss | 3.0 | -40 | high | 1 | 7.67 |
+| ss_cold, RD scaled | ss | 3.0 | -40 | high | 1.182 | 7.72 |
+| ss_hot | ss | 3.0 | 85 | high | 1 | 8.98 |
+| ss_hot, RD scaled | ss | 3.0 | 85 | high | 0.853 | 8.46 |
+| ff_cold | ff | 3.6 | -40 | low | 1 | 7.34 |
+| ff_cold, RD scaled | ff | 3.6 | -40 | low | 1.162 | 7.60 |
+| ff_hot | ff | 3.6 | 85 | low | 1 | 9.10 |
+| ff_hot, RD scaled | ff | 3.6 | 85 | low | 0.871 | 9.44 |
+| ss_cold_rc_low | ss | 3.0 | -40 | low | 1 | 7.45 |
+| ss_cold_rc_low, RD scaled | ss | 3.0 | -40 | low | 1.162 | 7.60 |
+| ss_hot_rc_low | ss | 3.0 | 85 | low | 1 | 9.00 |
+| ss_hot_rc_low, RD scaled | ss | 3.0 | 85 | low | 0.871 | 9.35 |
+| ff_cold_rc_high | ff | 3.6 | -40 | high | 1 | 7.70 |
 | ff_cold_rc_high, RD scaled | ff | 3.6 | -40 | high | 1.182 | 7.76 |
 | ff_hot_rc_high | ff | 3.6 | 85 | high | 1 | 8.97 |
-| ff_hot_rc_high, RD scaled | ff | 3.6 | 85 | high | 0.853 | 8.54 |
+| ff_hot_rc_high, RD scaled | ff | 3.6 | 85 | high | 0.853 | 8.56 |
 
-Every case meets the settling row. The worst is ff_hot with low passives and RD scaled, 9.41 us against 10 us. At the hot corners a lower RD slows the low-passive cases and speeds the high-passive ones, in line with the grid in Damping.
+Every case meets the settling row. The worst is ff_hot with low passives and RD scaled, 9.44 us against 10 us. At the hot corners a lower RD slows the low-passive cases and speeds the high-passive ones, in line with the grid in Damping.
 
 ## Planted faults
 
@@ -460,7 +457,7 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 
 ## Ring check
 
-`checks/ring_check.py` reads the GDS with KLayout, extracts the nets through tap, licon, li, the metals and the n-well, and names them from the supply labels on li, met1, met2 or met3. Every transistor must sit inside a closed, contacted p+ ring on vss, which must sit inside a closed n-well ring on vdd. A ring is closed when the merged layer keeps a hole after necks below the minimum width are cut, so a gap of one 5 nm grid step opens it. The shapes are trimmed on a grid of half a database unit, so that a neck one unit under the minimum width opens the ring and a neck at the minimum keeps it closed, whatever the unit of the GDS. A p+ ring that touches deep n-well and an n-well ring over a deep n-well edge belong to a tub and never count. The check flattens the hierarchy first. `make test` runs it on the built divider, which gives 6 transistor groups (the loop, the three core columns and the two bias columns), and its own tests draw small layouts in a temporary folder.
+`checks/ring_check.py` reads the GDS with KLayout, extracts the nets through tap, licon, li, the metals and the n-well, and names them from the supply labels on li, met1, met2 or met3. Every transistor must sit inside a closed, contacted p+ ring on vss, which must sit inside a closed n-well ring on vdd or on a quiet rail that the command names by a label in the top cell (`--rail vq`). A ring is closed when the merged layer keeps a hole after necks below the minimum width are cut, so a gap of one 5 nm grid step opens it. The shapes are trimmed on a grid of half a database unit, so that a neck one unit under the minimum width opens the ring and a neck at the minimum keeps it closed, whatever the unit of the GDS. A p+ ring that touches deep n-well and an n-well ring over a deep n-well edge belong to a tub and never count. The check flattens the hierarchy first. `make test` runs it on the built divider with `--rail vq`, which gives 8 transistor groups (the loop, the three core columns, the two bias columns and the two rail columns), and its own tests draw small layouts in a temporary folder. Without the rail named, every group reads as missing its n-well ring on vdd, since only RQA's source and its well sit on vdd.
 
 With the ring_removed fault planted, the check names the loop group, and also the three core columns, because the core's vdd and vss pins and the ties between its rings sit on the loop's guard ring. The bias cell's rings stay good, because the top cell joins them to the core's last ring and to the top pins. The check has one known miss, kept as an expected failure in its tests: a good outer ring pair hides a group inside it that lacks its own rings, since the check cannot tell which rings a group was meant to have. A filter that wraps its dividers in one outer double ring would need the fault planted on that outer ring.
 
