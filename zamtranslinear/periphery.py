@@ -320,14 +320,18 @@ class Columns:
                     self.cell.stub_m2(net, rect, "left", channel[net])
         return guard.outline
 
+    def climb(self, rect):
+        """A via from a met1 terminal to met2 near its right end, and the met2 pad round it."""
+        x = rect.x2 - 0.3
+        point_via(self.cell.layout, x, rect.cy, "m1", "m2")
+        width = r.VIA1 + 2 * r.M2_ENCLOSE_VIA1
+        return Rect(x - width / 2, rect.cy - width / 2, x + width / 2, rect.cy + width / 2)
+
     def to_vss(self, rect, level, found, climb=False):
         """Bridge a terminal rightwards onto the column's p+ ring, in met2 where it must climb over other met1."""
         ring_vss = found.get("vss", "m1")
         if level == "m1" and climb:
-            x = rect.x2 - 0.3
-            point_via(self.cell.layout, x, rect.cy, "m1", "m2")
-            width = r.VIA1 + 2 * r.M2_ENCLOSE_VIA1
-            rect, level = Rect(x - width / 2, rect.cy - width / 2, x + width / 2, rect.cy + width / 2), "m2"
+            rect, level = self.climb(rect), "m2"
         if level == "m1":
             bridge = Rect(rect.x2 - 0.3, rect.y1, ring_vss.x2, rect.y2)
             self.cell.layout.paint("metal1", bridge)
@@ -341,10 +345,7 @@ class Columns:
         """Carry a terminal rightwards in met2 over the p+ ring onto the n+ ring."""
         ring_vdd = found.get("vdd", "li")
         if level == "m1":
-            x = rect.x2 - 0.3
-            point_via(self.cell.layout, x, rect.cy, "m1", "m2")
-            width = r.VIA1 + 2 * r.M2_ENCLOSE_VIA1
-            rect = Rect(x - width / 2, rect.cy - width / 2, x + width / 2, rect.cy + width / 2)
+            rect = self.climb(rect)
         self.cell.m2("vdd", Rect(rect.x1, rect.y1, ring_vdd.x2, rect.y2))
         self.cell.tie_vdd(ring_vdd, ring_vdd.x2 - r.LICON / 2, rect.cy, top="m2")
 

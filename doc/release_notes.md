@@ -108,4 +108,4 @@ DRC, LVS, pex, the LEF check, the rebuilt check and the three planted faults (do
 | signoff/divider.toml | SIGNOFF PASS | nothing; its area row is a stretch row, which gates nothing, and its three mismatch rows at -40 C pass on signoff's fixed seeds |
 | signoff/hmean.toml | SIGNOFF FAIL (release) | spec: settling, 10.8 to 18.4 us against 10 us. At a release an open row fails unless its row carries signoff's `out_of_reach` records, and the row is one of the locked limits file, which the configuration cannot give a key: a row of the same name in `signoff/hmean.toml` is refused by `signoff validate` ("needs a name of its own") |
 
-The release is not cut. The filter's ripple row is missed at the low end of the input range and at the skewed points, and its settling row, which the bound and five recorded attempts show out of reach, cannot carry its records to signoff. The divider's three mismatch rows at -40 C pass on signoff's fixed seeds but are missed against a fresh draw, which the bound and three recorded attempts show out of reach. `signoff/pending` also holds the filter's stretch area row, whose floor lies below its limit, the divider's stretch area row, whose floor lies above its limit and so shows it out of reach, and every block, row and fault of the second release, which are not built yet.
+The release is not cut. The filter's ripple row is missed at the low end of the input range and at the skewed points, and its settling row, which the bound and five recorded attempts show out of reach, cannot carry its records to signoff. The divider's three mismatch rows at -40 C pass on signoff's fixed seeds but are missed against a fresh draw, which the bound and three recorded attempts show out of reach, and the filter's skewed mismatch row at -40 C likewise passes on the fixed seeds and misses against a fresh draw; `signoff/pending` holds both as rows whose reasons start with 'tool:', since signoff refuses a pending row that nothing fails. `signoff/pending` also holds the filter's stretch area row, whose floor lies below its limit, the divider's stretch area row, whose floor lies above its limit and so shows it out of reach, and every block, row and fault of the second release, which are not built yet.

@@ -383,7 +383,7 @@ The ratio of the fresh figures to those at tt (2.40 %) is 1.28, the 300/233 of U
 
 Two other shapes of the same gate area behave alike. Four units of 24.4/1.8 settle in 12.91 us at ff_hot, as five units of 19.5/1.8 do, and four units of 19.5/2.25 settle in 12.72 us and take the error row to -8.94 % at ss_hot, the channel-length effect of Loop length (`signoff run signoff/divider.toml` on each).
 
-What slows the loop is its gate capacitance. In signoff's step deck of five units at ff_hot a 2:1 step of I1 moves node b by 47 mV, so n·UT is about 68 mV and n about 2.2 for these devices, and in weak inversion the gate then holds (n - 1)/n, about 55 %, of its oxide capacitance. M1's gate loads node a and M4's gate loads node c, the outputs of the two followers, and the response to an I1 step rings (the I1-to-Iout AC transfer of the same deck at 30/30 nA peaks by 1.08 at 75 kHz with four units and by 1.14 at 71 kHz with five). Attempts 2 and 3 find the damping that minimises the worst edge for a given gate area, and that edge grows with the area. Across the attempts the worst settling time t and the cold sigma σ of the loop obey t·σ² ≈ 87 us·%²: 9.07 us × (3.11 %)² with four units, and 11.31 us × (2.78 %)² with five, where 2.78 % is the fresh-seed figure scaled by the root of the gate area. Within 10 us the loop's sigma at -40 C is therefore at least 2.96 %, where a 30-sample figure, with its 13 % scatter, reads above 3 % nearly half the time. The three cold rows are out of reach with this loop and its RC damping against a fresh draw (3.05 to 3.16 %). signoff's seeds meet them on this layout, so signoff/pending cannot hold them, and the datasheet and the release notes say that they are missed against a fresh draw. Each attempt has a record of its own beside this note (Divider mismatch at -40 C, attempts 1 to 3), and the three cold rows carry those records as signoff's out_of_reach records.
+What slows the loop is its gate capacitance. In signoff's step deck of five units at ff_hot a 2:1 step of I1 moves node b by 47 mV, so n·UT is about 68 mV and n about 2.2 for these devices, and in weak inversion the gate then holds (n - 1)/n, about 55 %, of its oxide capacitance. M1's gate loads node a and M4's gate loads node c, the outputs of the two followers, and the response to an I1 step rings (the I1-to-Iout AC transfer of the same deck at 30/30 nA peaks by 1.08 at 75 kHz with four units and by 1.14 at 71 kHz with five). Attempts 2 and 3 find the damping that minimises the worst edge for a given gate area, and that edge grows with the area. Across the attempts the worst settling time t and the cold sigma σ of the loop obey t·σ² ≈ 87 us·%²: 9.07 us × (3.11 %)² with four units, and 11.31 us × (2.78 %)² with five, where 2.78 % is the fresh-seed figure scaled by the root of the gate area. Within 10 us the loop's sigma at -40 C is therefore at least 2.96 %, where a 30-sample figure, with its 13 % scatter, reads above 3 % nearly half the time. The three cold rows are out of reach with this loop and its RC damping against a fresh draw (3.05 to 3.16 %). signoff's seeds meet them on this layout, and signoff refuses a pending row that nothing fails, so signoff/pending holds the miss as plan:divider-mismatch-cold-fresh, a row whose reason starts with 'tool:', with the fresh draw standing in; the datasheet and the release notes say that the rows are missed against a fresh draw. Each attempt has a record of its own beside this note (Divider mismatch at -40 C, attempts 1 to 3), and the three cold rows carry those records as signoff's out_of_reach records.
 
 ## Output compliance
 
