@@ -85,7 +85,7 @@ XCPC_1 vdd pc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 nf=1
 
 * SUPPLY LOW-PASS
 * The core and the bias cell draw from vq. RQA, RQB and RQC are PMOS devices in triode with their gates on vss,
-* 1.5 to 2.9 MOhm in series over the corners, and CQA and CQB, 4.6 pF of gate, hold vq to vss, so that at 1 MHz
+* 1.2 to 3.3 MOhm in series over the corners, and CQA and CQB, 4.6 pF of gate, hold vq to vss, so that at 1 MHz
 * vq carries about 2 % of the supply ripple.
 
 .subckt translinear_rail vsup vdd vss

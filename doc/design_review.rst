@@ -406,3 +406,43 @@ The mismatch rows were judged at -40 C after a reported miss; the attempts are i
      - medium
      - Cold rows added; out of reach while settling holds (t·σ² near 87 us·%²).
      - Cold mismatch rows; fresh draws (divider's note).
+
+Review of the divider's supply low-pass
+---------------------------------------
+
+A fresh reviewer was given the divider's locked specification, the plan, the earlier review findings, the schematic and a description of the change (the core and the bias cell on a rail vq behind three triode PMOS devices and 4.6 pF, with every guard ring's n-well on vq), and searched it with throwaway ngspice decks of the schematic beside a copy wired straight to vdd. It found no row that fails at schematic level. Start-up from ramps of 1 and 100 us, supply steps of 0.3 V, settling, dc error at 25 points, noise and leakage were checked with no failure. The extracted layout, Monte Carlo and the layout's latch-up behaviour were not in its runs.
+
+.. list-table:: Findings of the review of the divider's supply low-pass
+   :header-rows: 1
+   :widths: 6 40 8 34 12
+
+   * - Label
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - vq has little spare current: at ss_hot with 100/100 nA, an extra 210 nA drawn from vq moves the error by 1 % and 250 nA stops the divider (340 nA at ss_cold). Substrate current that the n-well rings collect from a neighbour loads vq.
+     - medium
+     - Not fixed. Within the block nothing draws from vq but the divider itself; the release notes and the divider's note say that vq is not to be loaded and that an injecting neighbour needs a guard ring of its own on vdd.
+     - The reviewer's dc sweep of a sink on vq; no bench of ours.
+   * - N2
+     - In a 5 us dip of vdd to 1.5 V, vq stays above vdd and forward-biases RQA's drain junction by up to 0.76 V, 0.67 uA at its peak (ff_hot, 5/5 nA).
+     - low
+     - Not fixed: the current is below a microampere, limited by RQ, and the output recovers faster than on vdd (0 to 21 us against 9 to 51 us).
+     - The reviewer's dip transient at five corners.
+   * - N3
+     - The schematic's comment gave RQ as 1.5 to 2.9 MΩ, against 1.23 to 3.26 MΩ measured; the plan still puts the guard rings' n-wells on vdd.
+     - low
+     - The comment gives 1.2 to 3.3 MΩ. The plan is not the project's to edit; the divider's note gives the rings on vq.
+     - Read.
+   * - N4
+     - vq moves by 1.04 to 1.34 times vdd at 1 kHz, because the triode resistance falls as vdd rises.
+     - low
+     - None needed: the supply shift reads 0.0010 to 0.0014 % after extraction against 1 %.
+     - supply_shift row in ``signoff run signoff/divider.toml``.
+   * - N5
+     - CQ adds 1,600 um² of gate to a block already 3.6 times its 5,000 um² stretch row.
+     - low
+     - Accepted: the area floor rises to 6,086 um², above the row, which the pending list and the release notes give.
+     - Area row (stretch) in ``signoff run signoff/divider.toml``.

@@ -24,7 +24,7 @@ translinear_divider:
 | in3 | 30 nA out of the pin (I3); the pin stays at 0.3 V or more |
 | ibias | 30 nA into the pin |
 | out | I1·I2/I3, 0.8 to 333 nA into the pin, held within 1 % down to the compliance row's voltage; the ripple figures are for out held at a fixed voltage to vss, and a load whose voltage follows vdd, such as a PMOS mirror's diode on vdd, misses the ripple row |
-| vdd | 3.0 to 3.6 V |
+| vdd | 3.0 to 3.6 V; the block draws it through its own low-pass onto an inner rail vq, which carries every guard ring's n-well and has about 0.2 uA to spare, so a neighbour that injects into the substrate needs a guard ring of its own on vdd |
 | vss | 0 V |
 
 harmonic_mean3:

@@ -338,7 +338,7 @@ The core and the bias cell therefore draw from vq behind the low-pass of transli
 | ff_cold | 0.084 | 0.908 | 0.151 | 0.106 | 0.177 |
 | ff_hot | 0.044 | 0.560 | 0.049 | 0.064 | 0.080 |
 
-The 5/5 nA point sets the figure, at about 0.36 % for each mV of ripple on vq, and ff_cold is worst because RQ is lowest there. The low-pass costs area (Area floor) and a start-up time constant RQ·CQ of 6 to 15 us, and it leaves the dc rows where they were: the error range moved by less than 0.01 points and the supply shift stays under 0.0015 %.
+The 5/5 nA point sets the figure, at about 0.36 % for each mV of ripple on vq, and ff_cold is worst because RQ is lowest there. vq has little current to spare: a fresh review of the change found that 210 nA more drawn from vq moves the error by 1 % at ss_hot with 100/100 nA, and 250 nA stops the divider. Nothing outside the block may load vq, and since every guard ring's n-well sits on vq, a neighbour that injects into the substrate needs a guard ring of its own on vdd. The low-pass costs area (Area floor) and a start-up time constant RQ·CQ of 6 to 15 us, and it leaves the dc rows where they were: the error range moved by less than 0.01 points and the supply shift stays under 0.0015 %.
 
 ## Results after extraction
 
