@@ -475,7 +475,7 @@ Each fault rebuilds the filter alone (`make benches-hmean` or its GDS), and the 
 
 ## Sign-off in CI
 
-`bash .ci/run` on a clean clone of main (9cc9292), with an empty HOME and CI=true, exited 0 in 783 s on this 8-core machine with nothing else running, against the 60-minute budget that the plan sets for a 2-core machine: venv 17 s, make 14 s, make test 80 s (1,029 passed and one listed miss), the divider's signoff run 46 s, and the filter's 626 s (DRC and LVS of the seven cells of its hierarchy, extraction, the LEF and rebuilt checks, the benches at five corners with 30 mc samples at tt, ss_cold and ff_cold, and the three faults, each of which rebuilds the filter alone). The filter's last signoff line was SIGNOFF OPEN with the ripple and settling rows listed in `signoff/pending`. The subcells carry port labels, which hierarchical extraction and LVS need, and only the top cell's labels are the block's pins.
+`bash .ci/run` on a clean clone of main (669e83d), with an empty HOME and CI=true, exited 0 in 719 s on this 8-core machine with nothing else running, against the 60-minute budget that the plan sets for a 2-core machine: venv 15 s, make 14 s, make test 73 s (1,049 passed and one listed miss), the divider's signoff run 58 s, and the filter's 559 s (DRC and LVS of the seven cells of its hierarchy, extraction, the LEF and rebuilt checks, the benches at five corners with 30 mc samples at tt, ss_cold and ff_cold, and the three faults, each of which rebuilds the filter alone). The filter's last signoff line was SIGNOFF OPEN with the ripple and settling rows listed in `signoff/pending`. The subcells carry port labels, which hierarchical extraction and LVS need, and only the top cell's labels are the block's pins.
 
 ## Results at schematic level
 
