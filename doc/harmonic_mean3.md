@@ -347,7 +347,7 @@ At x = 5, 5, 5 nA the output ripple is not the fourth loop's current moving. On 
 
 After extraction vl4 ripples by 0.54 mV (ss_hot) to 1.21 mV (ff_cold), and the capacitor on vl4 helps at tt and the hot corners but not at -40 C. An AC sensitivity of the extracted ss_cold deck (ngspice `sens` of the output current to every extracted capacitor) ranks c4's 224 fF to vss first: more capacitance there lowers the ripple, so at -40 C the ripple arrives with the summed reciprocal currents on c4, and deleting c4's couplings to ibias, vc, d3 and d4 of the fourth divider moves the figure by less than 0.3 points. More capacitance on c4 slows its pole, which sets the settling row (Settling). With out at 1.8 V the extracted ss_hot deck reads 0.66 %, so MC4's low drain-source voltage at 1.5 V takes part at the hot corners, but a lower gate alone makes it worse. None of the three changes is drawn, and the ripple row stays missed at the low end of the input range and at the skewed points.
 
-The divider's mend, a low-pass between vdd and a rail that every other device draws from (the divider's note, Supply rejection over the input range), also mends the filter in its extracted decks. With every extracted net and device on vdd moved to a rail behind an ideal 0.3 MΩ and 20 pF (the same AC transfer of signoff's psr decks), the ripple reads 0.18 % at ss_cold, 0.24 % at ss_hot, 0.21 % at ff_cold and 0.07 % at tt at x = 5, 5, 5 nA, and 0.10 % or less at the other points run (ss_cold and tt at all five points, ss_hot and ff_cold at 5, 5, 5, 100, 5, 5 and 5, 100, 100 nA). The rail then carries about 2.4 mV of the 100 mV, and it sits 0.28 V under vdd at the filter's 0.94 uA, where the ss_cold op still gives H within 0.01 % of its value on vdd at 5, 5, 5 and 100, 100, 100 nA. A 0.1 MΩ and 50 pF low-pass reads 0.24 % at ss_cold. Drawn in a scratch copy, a low-pass of one 1/20 PMOS in triode and 21 pF met the ripple row at every point and corner after extraction (0.06 to 0.41 %), with DRC and LVS clean, but at -40 C the mc deck's op failed on most samples, Newton, source stepping and the transient op alike, so the cold mismatch rows could not be measured, and it is not landed (Filter ripple over the input range, attempt 1, beside this note).
+The divider's mend, a low-pass between vdd and a rail that every other device draws from (the divider's note, Supply rejection over the input range), also mends the filter in its extracted decks. With every extracted net and device on vdd moved to a rail behind an ideal 0.3 MΩ and 20 pF (the same AC transfer of signoff's psr decks), the ripple reads 0.18 % at ss_cold, 0.24 % at ss_hot, 0.21 % at ff_cold and 0.07 % at tt at x = 5, 5, 5 nA, and 0.10 % or less at the other points run (ss_cold and tt at all five points, ss_hot and ff_cold at 5, 5, 5, 100, 5, 5 and 5, 100, 100 nA). The rail then carries about 2.4 mV of the 100 mV, and it sits 0.28 V under vdd at the filter's 0.94 uA, where the ss_cold op still gives H within 0.01 % of its value on vdd at 5, 5, 5 and 100, 100, 100 nA. A 0.1 MΩ and 50 pF low-pass reads 0.24 % at ss_cold. Drawn in a scratch copy, a low-pass of one 1/20 PMOS in triode and 21 pF met the ripple row at every point and corner after extraction (0.06 to 0.41 %), with DRC and LVS clean, but at -40 C the mc deck's op failed on most samples, Newton, source stepping and the transient op alike, so the cold mismatch rows could not be measured. With one xhigh_po bar in place of the PMOS, source stepping reached the op at -40 C, but at tt one sample landed on a state with the rail at -8 V and 1.84 A through the bar, which the kit's voltage term allows. Neither is landed (Filter ripple over the input range, attempt 1, beside this note).
 
 ## Cascode rails and start-up kick
 

@@ -93,7 +93,7 @@ DRC, LVS, pex, the LEF check, the rebuilt check and the three planted faults (do
 |---|---|---|---|---|
 | harmonic_mean3 settling (at most 10 us) | 9.47 us with every edge within 10 us (attempt 5 in the filter's note, Settling); the design built reads 10.8 to 18.4 us | attempt 5: its own signoff run, recorded in the note; the design built: `signoff run signoff/hmean.toml` on dc54844 | the bound t·sigma²·I from the measured capacitances and gm/I: within the 1 uA bias row the c4 pole alone needs a smaller fourth loop than the skewed mismatch row allows; attempt 5 met settling and missed mismatch_skew (3.22 %) and the error row; attempts 6 to 9 are recorded in the note | yes, by the bound and five recorded attempts; signoff's `out_of_reach` key cannot be given to it (see Release run) |
 | harmonic_mean3 area (stretch, at most 25,000 um²) | 147,083 um² (arrangement 7, which misses the ripple row); 156,632 um² for the design built (arrangement 10) | `signoff run signoff/hmean.toml` on the commits named in the filter's note, Area | the floor of 22,726 um² (the filter's note, Area floor) lies below the row, so analysis does not put it out of reach; every arrangement tried is 6 to 11 times the row, because each periphery column of each cell pays a channel and a double guard ring of its own | no |
-| harmonic_mean3 ripple (at most 2 %) | 2.92 to 11.24 % at x = 5, 5, 5 nA, 2.40 to 6.83 % at the skewed points at the extreme corners | `signoff run signoff/hmean.toml` on fea7be1 | the ripple of the fourth divider's lift node vl4 and of node c4 reaches the output as charge through M4's drain junction, and at -40 C it arrives on c4 with the summed reciprocal currents; three netlist changes (a capacitor on vl4, a lower gate for MC4, capacitors on the rails) mend no corner after extraction; the divider's supply low-pass, as an ideal 0.3 MΩ and 20 pF in the filter's extracted decks, reads 0.07 to 0.24 % at x = 5, 5, 5 nA; drawn in a scratch copy it met the row at every point and corner (0.06 to 0.41 %), but the mc deck's op failed at -40 C on most samples, so it is not landed (the filter's note, Supply rejection over the input range; Filter ripple over the input range, attempt 1) | no |
+| harmonic_mean3 ripple (at most 2 %) | 2.92 to 11.24 % at x = 5, 5, 5 nA, 2.40 to 6.83 % at the skewed points at the extreme corners | `signoff run signoff/hmean.toml` on fea7be1 | the ripple of the fourth divider's lift node vl4 and of node c4 reaches the output as charge through M4's drain junction, and at -40 C it arrives on c4 with the summed reciprocal currents; three netlist changes (a capacitor on vl4, a lower gate for MC4, capacitors on the rails) mend no corner after extraction; the divider's supply low-pass, as an ideal 0.3 MΩ and 20 pF in the filter's extracted decks, reads 0.07 to 0.24 % at x = 5, 5, 5 nA; drawn in a scratch copy it met the row at every point and corner (0.06 to 0.41 %), but the mc deck's op failed at -40 C on most samples with a PMOS rail resistor, and with an xhigh_po bar one sample at tt found a non-physical state with the rail at -8 V, so neither is landed (the filter's note, Supply rejection over the input range; Filter ripple over the input range, attempt 1) | no |
 | translinear_divider mismatch at -40 C (the project's copies of the three mismatch rows at ss_cold and ff_cold, at most 3 %) | met on signoff's 30 samples (2.77, 2.75 and 2.84 % at ss_cold); 3.08, 3.05 and 3.16 % over 200 fresh seeds at ss_cold | `signoff run signoff/divider.toml` on the layout with the supply low-pass; `python -m zamtranslinear.freshmc` | the loop ratio moves by 2·ΔVT·gm/I, and gm/I grows by the 300/233 of UT at -40 C; settling grows with the loop's gate area and sigma falls with its root, and over three recorded attempts t·σ² stays near 87 us·%², so within 10 us σ is at least 2.96 % at -40 C (the divider's note, Mismatch at -40 C); signoff's fixed seeds sit low on this layout | yes, against a fresh draw |
 | harmonic_mean3 mismatch at -40 C at the skewed point (the project's mismatch_skew_cold, at most 3 %) | met on signoff's 30 samples (2.38 % at ss_cold); 3.24 % over 99 fresh seeds at ss_cold | `signoff run signoff/hmean.toml` on b4c702a; `python -m zamtranslinear.freshmc` | the fixed seeds sit low; more gate in the reciprocal loops slows the filter by more than a tenth (eight units per loop device: 15.3 to 25.96 us of settling, against 10.8 to 18.4 us; the filter's note, The mc check) | no |
 | translinear_divider area (stretch, at most 5,000 um²) | 29,386 um² with the supply low-pass (18,031 um² before it) | `signoff run signoff/divider.toml` on the layout with the supply low-pass | the floor of 6,086 um² (the divider's note, Area floor) lies above the row, because the low-pass capacitor holds 1,600 um² of gate | yes, by the floor |

@@ -19,3 +19,5 @@ Change: a fifth cell in the filter's top row, hmean_rail, holds one 1/20 PMOS in
 The corners run tt, ss_cold, ss_hot, ff_cold, ff_hot. At ss_cold the mc deck's op failed on most of signoff's samples: Newton from the nodeset on vq, then source stepping, failed, and the 1 ms transient op of `optran 1 0 1 1u 1m 0` stopped with "Transient op failed, timestep too small" at node vout#branch. On the deck of ss_cold sample 24, a 100 us supply ramp in the transient op (`optran 1 0 1 1u 1m 100u` and `optran 1 0 0 1u 1m 100u`) and a nodeset of 2.75 V on vs failed the same way. The startup bench, a 10 us ramp of vdd and ibias in a transient with a fine step, reached the powered state at every corner, so the failure is the mc deck's route to its operating point, not power-up. With the op failing at -40 C the three cold mismatch rows and the skewed one read no value, and the run cannot pass.
 
 Result: the ripple row is met at every point and corner, and the mismatch rows at -40 C cannot be measured by the mc deck as it stands. Not landed.
+
+A second try replaced the PMOS by one 40 um xhigh_po bar (about 0.3 MΩ), with the same 21 pF. On the deck of ss_cold sample 24, source stepping then reached the op where the PMOS had failed, and so it did for seeds 1 to 8 at 30 nA. DRC, LVS and the ring check passed (194,130 um²). signoff's run, stopped in its mc bench, found tt sample 7 at 100, 100, 100 nA on a state with vs at -8.0 V and 1.84 A through the bar, which the bar's voltage term allows and no supply could give, after source stepping reported success: ratio_high read 0.106 there and the row 16.9 %. That layout is not landed either.
