@@ -38,7 +38,22 @@ SUPPLY_START_V = 3.0
 SUPPLY_STOP_V = 3.6
 SUPPLY_STEP_V = 0.05
 SUPPLY_NOMINAL_V = 3.3
-SUPPLY_HOLD_US = 200              # each vdd level of the divider's staircase, read 180 us after its edge
+
+# STAIRCASES
+# The divider's supply and transfer benches step a source through its levels inside a transient instead of
+# sweeping it in dc, and read each level 180 us after its edge.
+STAIR_HOLD_US = 200
+TRANSFER_STEP_NA = 2.5
+
+
+def staircase(levels, unit="", hold=STAIR_HOLD_US):
+    """PWL pairs that take a source on from levels[0]: level k from k*hold + hold/10 us, after a 1 us edge."""
+    pairs = []
+    for k in range(1, len(levels)):
+        edge = k * hold + hold / 10
+        pairs += [f"{edge}u {levels[k - 1]:.6g}{unit}", f"{edge + 1}u {levels[k]:.6g}{unit}"]
+    return "".join(f" {pair}" for pair in pairs)
+
 
 # INPUT STEPS
 STEP_LOW_NA = 30
@@ -198,7 +213,10 @@ def common_values(block):
         "supply_start_v": SUPPLY_START_V,
         "supply_stop_v": SUPPLY_STOP_V,
         "supply_step_v": SUPPLY_STEP_V,
-        "supply_hold_us": SUPPLY_HOLD_US,
+        "stair_hold_us": STAIR_HOLD_US,
+        "staircase": staircase,
+        "supply_levels": [SUPPLY_START_V + SUPPLY_STEP_V * k
+                          for k in range(round((SUPPLY_STOP_V - SUPPLY_START_V) / SUPPLY_STEP_V) + 1)],
         "step_low_na": STEP_LOW_NA,
         "step_stop_us": step_stop_us(block),
         "step_max_step_ns": STEP_MAX_STEP_NS,
@@ -209,6 +227,9 @@ def common_values(block):
 BLOCK_VALUES = {
     "divider": {
         "points": [(i1, i2) for i1 in LEVELS_NA for i2 in LEVELS_NA],
+        # the transfer bench's I1 levels, 2.5 nA apart over the input range
+        "transfer_i1_na": [min(LEVELS_NA) + TRANSFER_STEP_NA * k
+                           for k in range(round((max(LEVELS_NA) - min(LEVELS_NA)) / TRANSFER_STEP_NA) + 1)],
         "i3_na": I3_NA,
         "mc_points": MC_POINTS,
     },

@@ -212,7 +212,7 @@ def supply_figures(path, block=benches.DIVIDER):
     expected = benches.SUPPLY_START_V + benches.SUPPLY_STEP_V * numpy.arange(count)
     if first_column(path) == "time":
         time, supply, value = read_table(path, ("time", "vdd_v", "iout"))
-        rows = staircase_rows(time, count, benches.SUPPLY_HOLD_US * 1e-6)
+        rows = staircase_rows(time, count, benches.STAIR_HOLD_US * 1e-6)
         sweep, value = supply[rows], value[rows]
     else:
         sweep, value = read_table(path, ("v-sweep", "iout"))

@@ -1,10 +1,10 @@
 supply bench of translinear_divider
-{% set count = ((supply_stop_v - supply_start_v) / supply_step_v) | round | int + 1 %}
-{% set hold = supply_hold_us %}
+{% set count = supply_levels | length %}
+{% set hold = stair_hold_us %}
 * From the op at the corner's vdd, vdd falls to the first level by hold/10 and climbs a staircase in a transient,
 * level k from k*hold + hold/10 and read at (k + 1)*hold, so that the output follows the powered state. A dc sweep
 * of vdd jumped after its first point on the schematic at tt to a state with no output.
-Vdd vdd 0 PWL(0 {vdd} {{ hold / 10 }}u {{ supply_start_v }}{% for k in range(1, count) %} {{ k * hold + hold / 10 }}u {{ '%.6g' | format(supply_start_v + supply_step_v * (k - 1)) }} {{ k * hold + hold / 10 + 1 }}u {{ '%.6g' | format(supply_start_v + supply_step_v * k) }}{% endfor %})
+Vdd vdd 0 PWL(0 {vdd} {{ hold / 10 }}u {{ supply_start_v }}{{ staircase(supply_levels) }})
 Iin1 0 in1 {{ i3_na }}n
 Iin2 in2 0 {{ i3_na }}n
 Iin3 in3 0 {{ i3_na }}n

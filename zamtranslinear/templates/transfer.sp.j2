@@ -14,13 +14,10 @@ Xdut in1 in2 in3 ibias out vdd 0 translinear_divider
 * below. Each output device then has the drain voltage of its reference.
 * The ammeters Vf1 to Vf3 read the current that reaches the pin.
 {% set levels = points | map(attribute=1) | unique | sort | list %}
-{% set low = points | map(attribute=0) | min %}
-{% set high = points | map(attribute=0) | max %}
-{% set step = 2.5 %}
-{% set count = ((high - low) / step) | round | int + 1 %}
-{% set hold = 200 %}
+{% set count = transfer_i1_na | length %}
+{% set hold = stair_hold_us %}
 {#- I1 climbs a staircase: level k from k*hold + hold/10 us, read at (k + 1)*hold us, 180 us after its edge #}
-Iref1 pa 0 PWL(0 {{ low }}n{% for k in range(1, count) %} {{ k * hold + hold / 10 }}u {{ '%.6g' | format(low + step * (k - 1)) }}n {{ k * hold + hold / 10 + 1 }}u {{ '%.6g' | format(low + step * k) }}n{% endfor %})
+Iref1 pa 0 PWL(0 {{ '%.6g' | format(transfer_i1_na | first) }}n{{ staircase(transfer_i1_na, 'n') }})
 Bcas1 pb 0 V=v(pa)-0.4
 XMP1R pr pa vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=10
 XMP1C pa pb pr vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=10
@@ -58,7 +55,7 @@ let pin1 = v(in1)
 let pin2 = v(in2)
 let pin3 = v(in3)
 {% for k in range(count) %}
-{% set i1 = '%.6g' | format(low + step * k) %}
+{% set i1 = '%.6g' | format(transfer_i1_na[k]) %}
 * POINT {{ i1 }} {{ i2 }}
 let point_out = out_na[{{ k + 1 }}]
 let lowest_pin = pin1[{{ k + 1 }}]
