@@ -5,7 +5,7 @@ CELLS = translinear_divider harmonic_mean3
 SOURCES = $(addprefix zamtranslinear/,magic.py rules.py primitives.py cell.py patterns.py devices.py netlist.py \
 	periphery.py mirror.py assembly.py)
 SUBCELLS = translinear_core translinear_bias translinear_rail translinear_core_rail translinear_core_final translinear_bias_final translinear_bias3 \
-	translinear_divider_final bias_array
+	translinear_divider_final bias_array hmean_rail
 export PYTHONPATH := $(CURDIR)
 
 .PHONY: all layouts lef benches benches-divider benches-hmean test ringcheck ringcheck-divider ringcheck-hmean signoff datasheet clean
@@ -60,8 +60,9 @@ ringcheck: ringcheck-divider ringcheck-hmean
 ringcheck-divider: build/gds/translinear_divider.gds
 	$(PYTHON) checks/ring_check.py --rail vq $<
 
+# The filter's guard rings carry the supply low-pass's rail vs, which its top cell labels.
 ringcheck-hmean: build/gds/harmonic_mean3.gds
-	$(PYTHON) checks/ring_check.py $<
+	$(PYTHON) checks/ring_check.py --rail vs $<
 
 signoff: all
 	signoff run signoff/divider.toml

@@ -399,13 +399,39 @@ XMQO4_6 mqo4s5 pdq vq vq sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 nf=1
 XCQD_1 vq pdq vq vq sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 nf=1
 .ends bias_array
 
+* SUPPLY LOW-PASS
+* Every other cell draws from the rail vs. RQ is a PMOS device in triode with its gate on vss, 0.10 to 0.22 MOhm
+* over the corners, and CQA to CQD, 16 units of 10/20 gate, about 9 pF, hold vs to vss, so that at 1 MHz vs
+* carries a few percent of the supply ripple.
+
+.subckt hmean_rail vsup vdd vss
+XRQ_1 vdd vss vsup vsup sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 nf=1
+XCQA_1 vss vdd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 nf=1
+XCQA_2 vss vdd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 nf=1
+XCQA_3 vss vdd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 nf=1
+XCQA_4 vss vdd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 nf=1
+XCQB_1 vss vdd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 nf=1
+XCQB_2 vss vdd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 nf=1
+XCQB_3 vss vdd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 nf=1
+XCQB_4 vss vdd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 nf=1
+XCQC_1 vss vdd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 nf=1
+XCQC_2 vss vdd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 nf=1
+XCQC_3 vss vdd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 nf=1
+XCQC_4 vss vdd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 nf=1
+XCQD_1 vss vdd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 nf=1
+XCQD_2 vss vdd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 nf=1
+XCQD_3 vss vdd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 nf=1
+XCQD_4 vss vdd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 nf=1
+.ends hmean_rail
+
 * harmonic-mean filter, H = 3/(1/x1 + 1/x2 + 1/x3)
 
 .subckt harmonic_mean3 x1 x2 x3 ibias out vdd vss
-Xr1 b1 a1 x1 c4 ibias vn ib1 vc vdd vss translinear_core_rail
-Xr2 b2 a2 x2 c4 ibias vn ib2 vc vdd vss translinear_core_rail
-Xr3 b3 a3 x3 c4 ibias vn ib3 vc vdd vss translinear_core_rail
-Xrb ibias vn ib1 ib2 ib3 vf vdd vss translinear_bias3
-Xf b4 a4 c4 vn out vdd vss translinear_divider_final
-Xa vn vf b1 b2 b3 b4 a1 a2 a3 a4 vq vc vdd vss bias_array
+Xrail vdd vs vss hmean_rail
+Xr1 b1 a1 x1 c4 ibias vn ib1 vc vs vss translinear_core_rail
+Xr2 b2 a2 x2 c4 ibias vn ib2 vc vs vss translinear_core_rail
+Xr3 b3 a3 x3 c4 ibias vn ib3 vc vs vss translinear_core_rail
+Xrb ibias vn ib1 ib2 ib3 vf vs vss translinear_bias3
+Xf b4 a4 c4 vn out vs vss translinear_divider_final
+Xa vn vf b1 b2 b3 b4 a1 a2 a3 a4 vq vc vs vss bias_array
 .ends harmonic_mean3

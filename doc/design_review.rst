@@ -387,8 +387,8 @@ The psr benches were judged over the whole input range after a reported miss; th
    * - P1
      - Psr benches ran 30 nA only; at 5/5 nA the divider read 11.2 to 13.6 %, the filter 2.9 to 11.2 % at 5, 5, 5 nA.
      - high
-     - Divider draws from a low-passed rail vq (0.91 % worst); filter mend open.
-     - Ripple rows; signoff/pending.
+     - Both blocks draw from a low-passed rail: divider vq (0.91 % worst), filter vs (0.50 % worst); the filter's mc bench became a transient.
+     - Ripple rows at five points and corners.
 
 The mismatch rows were judged at -40 C after a reported miss; the attempts are in the divider's note (Mismatch at -40 C).
 
@@ -446,3 +446,50 @@ A fresh reviewer was given the divider's locked specification, the plan, the ear
      - low
      - Accepted: the area floor rises to 6,086 um², above the row, which the pending list and the release notes give.
      - Area row (stretch) in ``signoff run signoff/divider.toml``.
+
+A fresh reviewer, given the requirements, the plan and the change, reviewed the filter's supply low-pass and its transient mc bench with throwaway decks built from signoff's extracted sample decks and nominal decks at four corners (start-up variants, brown-outs, supply ramps, longer holds, the tub diodes added, the rail shorted, the op method of the earlier bench). It ran no fresh-seed draw, no schematic deck and no noise analysis. The reviewer's labels R1 to R7 are Y1 to Y7 here.
+
+.. list-table:: Findings of the review of the filter's supply low-pass
+   :header-rows: 1
+   :widths: 6 40 8 34 12
+
+   * - Label
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Y1
+     - With a 1/20 RQ, mismatch_skew_cold read 3.64 % (ss_cold) and 3.65 % (ff_cold) on signoff's fixed seeds, and mismatch_skew 2.87 % at tt, against 2.38, 2.54 and 1.92 % before. Shorting vs to vdd in the same decks moves each sample by 0.05 % or less: the 17 new devices reorder the mismatch draws.
+     - high
+     - Not a change of the circuit's spread: the fixed seeds draw anew with every change of the extracted device list (with RQ of 2/20 they read 2.59 and 2.60 % at -40 C and 2.04 % at tt). The fresh draw of 200 seeds, FRESH_FIGURES, is the measure, and the miss at -40 C stays listed as before.
+     - The fresh draws in the filter's note, The mc check; ``plan:hmean-mismatch-skew-cold-fresh`` in signoff/pending.
+   * - Y2
+     - At x = 5, 5, 5 nA the filter draws 1.25 to 1.29 uA and a 1/20 RQ dropped 0.47 V at tt, 0.38 V at ss_cold and 0.63 V at ss_hot; at ss_hot vq fell from 2.285 to 2.186 V, and a 0.5 V/ms ramp of vdd down moved the output at 5 nA by up to 1.07 %.
+     - low
+     - RQ is 2/20: the drop is 0.13 to 0.28 V at 5 nA (schematic ops), gq's feed keeps 0.24 V and y2's 0.17 V at ss_cold, and the ripple reads 0.50 % at worst. The note gives the drop at 5 nA.
+     - The filter's note, Operating points; supply_shift row (0.0075 % at worst).
+   * - Y3
+     - The mc transient with the tub diodes added stops with "timestep too small" (at 94 us at tt, 11 to 13 us at ss_cold), while the inputs, ramped with vdd, pull x1 to -0.68 V (tt) and -1.04 V (ss_cold).
+     - low
+     - The bench's comment and the note say that the run fails with the diodes and why; by dc op at tt the diodes move the ratios by 0.016 % at most. The release notes say that inputs drawn while vdd is down pull the x pins below vss.
+     - ``test_hmean_diodes_in_static_decks`` (mc.sp among the transients); the note, The mc check.
+   * - Y4
+     - The area grows from 156,632 to 201,001 um², because the low-pass cell ends the top row and widens the whole box.
+     - low
+     - Accepted: the floor, 26,122 um², now lies above the stretch row, which stays listed.
+     - Area row (stretch); signoff/pending.
+   * - Y5
+     - In ``feed_lower_rows`` the new ``ring`` argument was overwritten by the ring rectangle inside the loop, so a second lower row would look for a pin named by a rectangle.
+     - low
+     - The rectangle has a name of its own (``band``).
+     - ``test_filter_in_three_rows_feeds_each_lower_row_from_the_rings_net`` in tests/test_assembly.py.
+   * - Y6
+     - The unfiltered vdd riser of the low-pass now runs beside the shielded channel: 0.12 to 0.14 fF from it to b4, vn, a4, vf, c4, ib1 to ib3 and ibias each.
+     - low
+     - Accepted: the ripple row reads 0.50 % at worst with it.
+     - Ripple row.
+   * - Y7
+     - When vdd falls in 1 us, vs stays 0.94 to 1.14 V above vdd for about 1 us and forward-biases RQ's drain junction (about 25 pC from CQ); a 20 us dip to 1 V takes the output to 126 to 203 nA and back within 1 % 117 to 129 us after vdd returns.
+     - low
+     - Accepted: the charge is bounded by CQ and nothing sustains it. The note's open points give the glitch.
+     - The reviewer's dip transients at four corners.

@@ -3,8 +3,8 @@ from pathlib import Path
 import pytest
 
 from zamtranslinear import rules as r
-from zamtranslinear.assembly import (CELL_GAP, SPAN, assemble, channel_order, column_cell, connections, level_gap,
-                                     load_recipe, row_levels, shield)
+from zamtranslinear.assembly import (CELL_GAP, SPAN, assemble, assemble_recipes, channel_order, column_cell,
+                                     connections, level_gap, load_recipe, row_levels, shield)
 from zamtranslinear.cell import RoutingError
 from zamtranslinear.magic import Rect
 from zamtranslinear.netlist import read_subckt
@@ -202,6 +202,11 @@ def test_label_on_a_port_or_an_unknown_net_fails(divider_parts, net):
         assemble(DIVIDER, "translinear_divider", divider_parts, ["xcore", "xbias"], labels=(net,))
 
 
+def test_rings_on_a_net_that_no_pin_carries_fails(divider_parts):
+    with pytest.raises(RoutingError, match="no cell of the top row has a pin on the supply nonet"):
+        assemble(DIVIDER, "translinear_divider", divider_parts, ["xcore", "xbias"], ring="nonet")
+
+
 def test_port_without_subcell_pin_fails(divider_parts, tmp_path):
     text = DIVIDER.read_text().replace(".subckt translinear_divider in1 in2 in3 ibias out vdd vss",
                                        ".subckt translinear_divider in1 in2 in3 ibias out spare vdd vss")
@@ -282,20 +287,55 @@ def loads(script):
 
 def test_filter_draws_each_cell_once_before_its_parent(filter_built):
     order = loads(filter_built.script())
-    assert order == ["bias_array", "translinear_core_rail", "translinear_core_final", "translinear_bias_final",
-                     "translinear_divider_final", "translinear_bias3", "harmonic_mean3"]
+    assert order == ["bias_array", "translinear_core_rail", "hmean_rail", "translinear_core_final",
+                     "translinear_bias_final", "translinear_divider_final", "translinear_bias3", "harmonic_mean3"]
 
 
 def test_filter_places_every_instance_of_the_schematic(filter_built):
     places = [(op[1], op[2]) for op in filter_built.cell.layout.operations if op[0] == "use"]
     assert places == [("bias_array", "xa"), ("translinear_core_rail", "xr1"), ("translinear_core_rail", "xr2"),
-                      ("translinear_core_rail", "xr3"), ("translinear_divider_final", "xf"),
+                      ("translinear_core_rail", "xr3"), ("hmean_rail", "xrail"), ("translinear_divider_final", "xf"),
                       ("translinear_bias3", "xrb")]
 
 
-def test_filter_labels_its_ports_only(filter_built):
-    labels = [op[3] for op in filter_built.cell.layout.operations if op[0] == "label"]
-    assert sorted(labels) == sorted(["x1", "x2", "x3", "ibias", "out", "vdd", "vss"])
+def test_filter_labels_its_ports_and_its_rail(filter_built):
+    labels = {op[3]: op[4] for op in filter_built.cell.layout.operations if op[0] == "label"}
+    assert sorted(labels) == sorted(["x1", "x2", "x3", "ibias", "out", "vdd", "vss", "vs"])
+    assert labels["vs"] is None and None not in [labels[net] for net in labels if net != "vs"]
+
+
+def test_filter_rail_label_sits_on_the_first_cells_ring_pin(filter_built):
+    # vs is the rings' net, so its label goes on the supply pin of the leftmost cell of the top row, over a
+    # met3 square of its own
+    (rect,) = [op[2] for op in filter_built.cell.layout.operations if op[0] == "label" and op[3] == "vs"]
+    x, y = load_recipe(CELLS, "bias_array").make().cell.pin_places["vdd"]
+    assert (rect.cx, rect.cy) == pytest.approx((x, y))
+    squares = [op[2] for op in filter_built.cell.layout.operations if op[0] == "paint" and op[1] == "metal3"
+               and op[2].width == pytest.approx(0.3) and op[2].cx == pytest.approx(x)]
+    assert len(squares) == 1
+
+
+def test_filter_vdd_reaches_the_low_pass_only(filter_built):
+    # vdd is a signal port of the top cell: one riser from the low-pass cell's vsup pin to the pin line
+    rail = load_recipe(CELLS, "hmean_rail").make()
+    places = {op[2]: (op[3], op[4]) for op in filter_built.cell.layout.operations if op[0] == "use"}
+    vsup_x = rail.cell.pin_places["vsup"][0] + places["xrail"][0]
+    risers = [rect for op in filter_built.cell.layout.operations if op[0] == "paint" and op[1] == "metal3"
+              for rect in [op[2]] if rect.height > 2.0 and abs(rect.cx - vsup_x) < 1e-6]
+    assert len(risers) == 1
+    (pin,) = [op[2] for op in filter_built.cell.layout.operations if op[0] == "label" and op[3] == "vdd"]
+    assert pin.cx == pytest.approx(vsup_x) and pin.cy == pytest.approx(filter_built.pin_y)
+
+
+def test_filter_in_three_rows_feeds_each_lower_row_from_the_rings_net():
+    # each lower row's first cell climbs to the ring above it on vs and on vss; the second lower row once found
+    # the rings' net replaced by the ring of the row above
+    recipe = load_recipe(CELLS, "harmonic_mean3")
+    built = assemble_recipes(CELLS, recipe.SCHEMATIC, recipe.NAME, recipe.SUBCELLS,
+                             floorplan=[["xa", "xr1", "xr2", "xr3", "xrail"], ["^", "xf"], ["^", "xrb"]],
+                             shielded=recipe.SHIELDED, labels=("vs",), ring="vs")
+    places = {op[2]: op[4] for op in built.cell.layout.operations if op[0] == "use"}
+    assert places["xrb"] < places["xf"] < places["xr1"]
 
 
 def test_filter_sum_node_joins_three_outputs_and_in3(filter_built):
@@ -330,9 +370,9 @@ def test_vss_link_lands_on_both_p_rings(divider_parts, order):
 
 
 def test_filter_links_neighbours_in_each_row(filter_built):
-    # xa-xr1, xr1-xr2 and xr2-xr3 in the top row, xf-xrb in the second; xa reaches down beside xf and is not
-    # linked again. The second row's vdd and vss climb from xf to the ring of xr1, with one via1 each.
-    assert len(link_vias(filter_built)) == 2 * 4 + 2
+    # xa-xr1, xr1-xr2, xr2-xr3 and xr3-xrail in the top row, xf-xrb in the second; xa reaches down beside xf and
+    # is not linked again. The second row's vs and vss climb from xf to the ring of xr1, with one via1 each.
+    assert len(link_vias(filter_built)) == 2 * 5 + 2
 
 
 def test_core_has_no_long_shield(divider_parts):

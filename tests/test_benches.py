@@ -90,12 +90,13 @@ def test_mc_points_pinned(decks):
 
 
 def test_mc_decks_skip_gmin_stepping(decks, hmean_decks):
-    # the only decks that run under mismatch; the others keep ngspice's own fallbacks
+    # the divider's is the only op deck that runs under mismatch; the others keep ngspice's own fallbacks, and the
+    # filter's mc bench is a transient
+    options = re.findall(r"^\.option.*$", decks["mc.sp"], re.M | re.I)
+    assert options == [".option gminsteps=0"]
     for name, deck in (("divider", decks), ("hmean", hmean_decks)):
-        options = re.findall(r"^\.option.*$", deck["mc.sp"], re.M | re.I)
-        assert options == [".option gminsteps=0"], name
         for other, text in deck.items():
-            if other != "mc.sp":
+            if other != "mc.sp" or name == "hmean":
                 assert "gminsteps" not in text, (name, other)
 
 
@@ -443,7 +444,7 @@ def test_guard_shows_a_misspelt_node(tmp_path):
 HMEAN_NODES = ["xdut.xr1.vl", "xdut.a1", "x2", "xdut.vn", "xdut.xf.xcore.vl", "xdut.c4"]
 HMEAN_DECKS = ["bias.sp", "compliance.sp", "dc.sp", "headroom.sp", "mc.sp", "psr.sp", "startup.sp", "step.sp",
                "supply.sp", "transfer.sp"]
-HMEAN_TRANSIENTS = ("psr.sp", "startup.sp", "step.sp")
+HMEAN_TRANSIENTS = ("mc.sp", "psr.sp", "startup.sp", "step.sp")
 
 
 @pytest.fixture
@@ -662,19 +663,66 @@ def test_headroom_missing_node_fails(tmp_path):
 def test_hmean_mc_points_once(hmean_decks):
     text = hmean_decks["mc.sp"]
     assert [name for name, _ in benches.HMEAN_MC_POINTS] == ["ratio", "ratio_low", "ratio_high", "ratio_skew"]
-    for name, (x1, x2, x3) in benches.HMEAN_MC_POINTS:
-        assert text.count(f'echo "{name} = ') == 1
-        block = text.split(f"* POINT {x1} {x2} {x3}\n")[1].split("destroy all")[0]
-        assert (f"alterparam x1={x1}n\nalterparam x2={x2}n\nalterparam x3={x3}n\nreset\nop\n"
-                f"let point_ratio = -i(Vout)/(3/(1/{x1}e-9+1/{x2}e-9+1/{x3}e-9))\n") in block
     assert dict(benches.HMEAN_MC_POINTS)["ratio_skew"] == (5, 100, 100)
-    assert re.findall(r"^I(x\d) \1 0 \{(x\d)\}$", text, re.M) == [("x1", "x1"), ("x2", "x2"), ("x3", "x3")]
-    # every op starts from the powered quiet rail, and the nodeset stands before the control block that runs them
-    assert re.findall(r"^\.nodeset .*$", text, re.M) == [".nodeset v(xdut.vq)=2.2"]
-    assert text.index(".nodeset") < text.index(".control")
-    # an op that source stepping misses falls back to a 1 ms transient from zero, set before the first op
-    assert re.findall(r"^optran .*$", text, re.M) == ["optran 1 0 1 1u 1m 0"]
-    assert text.index(".control") < text.index("optran") < text.index("\nop\n")
+    ends = [600, 850, 1000, 1200]
+    for (name, (x1, x2, x3)), end in zip(benches.HMEAN_MC_POINTS, ends):
+        assert text.count(f'echo "{name} = ') == 1
+        block = text.split(f"* POINT {x1} {x2} {x3}\n")[1].split("echo")[0]
+        assert (f"meas tran iout_{name} avg i(Vout) from={end - 5}u to={end}u\n"
+                f"let point_ratio = -iout_{name}/(3/(1/{x1}e-9+1/{x2}e-9+1/{x3}e-9))/reached\n") in block
+    # one transient to the end of the last hold, no op of its own: no nodeset, no optran, no alterparam
+    assert re.findall(r"^tran .*$", text, re.M) == ["tran 100n 1200u 0 500n"]
+    assert "let reached = time[length(time)-1] ge 1200e-6\n" in text
+    for absent in (".nodeset", "optran", "alterparam", "\nop\n"):
+        assert absent not in text
+    assert text.index("\ntran ") < text.index("let reached") < text.index("* POINT")
+
+
+def test_hmean_mc_inputs_step_at_the_ends_of_the_holds(hmean_decks):
+    text = hmean_decks["mc.sp"]
+    # ramped with the supply to the first point, then an edge of 1 us after each hold
+    assert pwl_points(text, "Ix1") == [(0, 0), (10, 30), (600, 30), (601, 5), (850, 5), (851, 100), (1000, 100),
+                                       (1001, 5)]
+    for source in ("Ix2", "Ix3"):
+        assert pwl_points(text, source) == [(0, 0), (10, 30), (600, 30), (601, 5), (850, 5), (851, 100),
+                                            (1000, 100), (1001, 100)]
+    assert "Vdd vdd 0 pwl(0 0 10u {vdd})" in text and "Ibias 0 ibias pwl(0 0 10u 30n)" in text
+
+
+POINTS2 = (("a", (30, 5)), ("b", (100, 5)))
+
+
+def test_mc_staircase_reads_each_hold():
+    ends, pairs = benches.mc_staircase(POINTS2, (100, 50), ("x1", "x2"), 10)
+    assert ends == [100, 150]
+    assert pairs == {"x1": "0u 0n 10u 30n 100u 30n 101u 100n", "x2": "0u 0n 10u 5n 100u 5n 101u 5n"}
+
+
+@pytest.mark.parametrize("holds, message", [
+    ((100,), "2 mc points for 1 hold times"),
+    ((100, 50, 50), "2 mc points for 3 hold times"),
+    ((100, 10), "must exceed the window and the supply ramp"),
+    ((10, 100), "must exceed the window and the supply ramp"),
+    ((100, 5), "must exceed the window and the supply ramp"),
+])
+def test_mc_staircase_bad_holds_fail(holds, message):
+    with pytest.raises(ValueError, match=message):
+        benches.mc_staircase(POINTS2, holds, ("x1", "x2"), 10)
+
+
+def test_mc_staircase_hold_just_past_the_ramp_passes():
+    ends, _ = benches.mc_staircase(POINTS2, (10.5, 10.5), ("x1", "x2"), 10)
+    assert ends == [10.5, 21.0]
+
+
+def test_mc_staircase_point_without_a_level_fails():
+    with pytest.raises(ValueError, match="mc point b has 1 levels for 2 inputs"):
+        benches.mc_staircase((("a", (30, 5)), ("b", (100,))), (100, 50), ("x1", "x2"), 10)
+
+
+def test_mc_staircase_no_points_fails():
+    with pytest.raises(ValueError, match="0 mc points for 0 hold times"):
+        benches.mc_staircase((), (), ("x1", "x2"), 10)
 
 
 def test_hmean_compliance_points(hmean_decks):

@@ -2,6 +2,7 @@ from pathlib import Path
 
 import pytest
 
+from zamtranslinear import rules as r
 from zamtranslinear.cell import CellRecipe, RoutingError
 from zamtranslinear.magic import Layout, Rect
 from zamtranslinear.mirror import MirrorArray
@@ -96,6 +97,36 @@ def test_pmos_terminal_on_vss_crosses_its_well_tap_in_met2():
     assert vss[0].x1 < gate.x2 < vss[0].x2 - 1.0 < ring.x2
     # no met1 bridge from the gate: the only landing is the via pad on the p+ ring
     assert [round(landing.width, 3) for landing in cell.landings] == [0.4]
+
+
+def ring_gaps(names_of):
+    devices = CellDevices(DEMO, "caps_only")
+    columns = Columns(CellRecipe("caps_only", ["a", "vdd", "vss"]), devices, 30.0)
+    left = 0.0
+    for names in names_of:
+        left = columns.column(names, left).x2
+    outlines = [found.get("outline") for found in columns.rings]
+    return [right.x1 - left.x2 for left, right in zip(outlines, outlines[1:])]
+
+
+@pytest.mark.parametrize("second", ["CB", "CS"])
+def test_column_without_tracks_keeps_the_room_of_one(second):
+    # CB has no signal net and CS one: after a ring, both start as far from it, which keeps the n-wells of the
+    # two rings nwell.8 apart (without that room the gap was 1.5 um smaller)
+    gap, = ring_gaps([["CA"], [second]])
+    assert gap == pytest.approx(ring_gaps([["CA"], ["CS"]])[0])
+    assert gap - 1.5 < r.MV_NWELL_SPACE < gap
+
+
+def test_first_column_without_tracks_starts_at_its_left():
+    # with no ring on its left, a column without tracks takes no room for one: its ring starts 1.5 um further
+    # left than that of a column with one track
+    devices = CellDevices(DEMO, "caps_only")
+
+    def first(names):
+        return Columns(CellRecipe("caps_only", ["a", "vdd", "vss"]), devices, 30.0).column(names, 0.0)
+
+    assert first(["CA"]).x1 == pytest.approx(first(["CS"]).x1 - 1.5)
 
 
 # VDD LINKS BETWEEN RINGS

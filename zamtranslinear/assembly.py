@@ -85,15 +85,16 @@ def floorplan_rows(order):
     return [list(row) for row in order]
 
 
-def row_nets(subcells, wiring, row):
-    """Signal nets on the pins of the cells placed in one floorplan row, in order of first appearance."""
+def row_nets(subcells, wiring, row, ring="vdd"):
+    """Signal nets on the pins of the cells placed in one floorplan row, in order of first appearance; ring is the
+    net that the guard rings carry."""
     nets = []
     for entry in row:
         if entry == SPAN:
             continue
         for port in subcells[entry].cell.pin_places:
             net = wiring[entry].get(port, port)
-            if net not in nets and net not in ("vdd", "vss"):
+            if net not in nets and net not in (ring, "vss"):
                 nets.append(net)
     return nets
 
@@ -103,7 +104,7 @@ def level_gap(count):
     return max(CELL_GAP, LEVEL_FIRST - 0.5 + (count - 1) * LEVEL_PITCH + LEVEL_WIDTH / 2 + 0.5)
 
 
-def place_rows(subcells, wiring, rows, shielded=()):
+def place_rows(subcells, wiring, rows, shielded=(), ring="vdd"):
     """Offsets of every instance and the instances of each row, spans resolved.
 
     Rows are stacked downward, each cell's pin line on its row's line, cells left to right with CELL_GAP
@@ -139,7 +140,7 @@ def place_rows(subcells, wiring, rows, shielded=()):
             line = subcells[fresh[0]].pin_y if fresh else 0.0
         elif fresh:
             # the levels run from the row's first cell to the channel on the right, under every box there
-            gap = level_gap(len(row_levels(subcells, wiring, row, shielded)))
+            gap = level_gap(len(row_levels(subcells, wiring, row, shielded, ring)))
             start = min(subcells[entry].box.x1 + xs[entry] for entry in fresh)
             top = max(subcells[entry].box.y2 - subcells[entry].pin_y for entry in fresh)
             overhead = [box for box in boxes.values() if box.x2 > start]
@@ -170,23 +171,23 @@ def is_shield(name):
     return name.startswith("vss shield ")
 
 
-def channel_order(nets, shielded):
+def channel_order(nets, shielded, ring="vdd"):
     """Levels bottom to top, or tracks left to right: the shielded signals, each between two vss shields, then
     the other signals, then vss, which carries the shields."""
-    signals = [net for net in nets if net not in ("vss", "vdd")]
+    signals = [net for net in nets if net not in ("vss", ring)]
     guarded = [net for net in signals if net in shielded]
     order = [shield(0)] if guarded else []
     for index, net in enumerate(guarded):
         order += [net, shield(index + 1)]
     order += [net for net in signals if net not in shielded]
-    return order + [net for net in ("vss", "vdd") if net in nets]
+    return order + [net for net in ("vss", ring) if net in nets]
 
 
-def row_levels(subcells, wiring, row, shielded):
-    return channel_order(row_nets(subcells, wiring, row), shielded)
+def row_levels(subcells, wiring, row, shielded, ring="vdd"):
+    return channel_order(row_nets(subcells, wiring, row, ring), shielded, ring)
 
 
-def channel(cell, subcells, wiring, rows, offsets, boxes, drop_y, shielded):
+def channel(cell, subcells, wiring, rows, offsets, boxes, drop_y, shielded, ring="vdd"):
     """Carry every pin of the lower rows to the channel right of all cells, and up it to drop_y.
 
     Each lower row has one met3 level for each of its nets, in the gap above the row, and each net one met4
@@ -199,11 +200,11 @@ def channel(cell, subcells, wiring, rows, offsets, boxes, drop_y, shielded):
     lower = [(index, row) for index, row in enumerate(rows) if index > 0 and any(e != SPAN for e in row)]
     nets = []
     for _, row in lower:
-        nets += [net for net in row_nets(subcells, wiring, row) if net not in nets]
+        nets += [net for net in row_nets(subcells, wiring, row, ring) if net not in nets]
     if any(net in shielded for net in nets):
         nets.append("vss")
     start = max(box.x2 for box in boxes.values()) + CHANNEL_GAP
-    tracks = {net: start + index * CHANNEL_PITCH for index, net in enumerate(channel_order(nets, shielded))}
+    tracks = {net: start + index * CHANNEL_PITCH for index, net in enumerate(channel_order(nets, shielded, ring))}
     lowest = {}
     layout = cell.layout
     for index, row in lower:
@@ -214,9 +215,9 @@ def channel(cell, subcells, wiring, rows, offsets, boxes, drop_y, shielded):
             dx, dy = offsets[entry]
             for port, (x, y) in subcells[entry].cell.pin_places.items():
                 pins.setdefault(wiring[entry].get(port, port), []).append((x + dx, y + dy))
-        first = min(x for net, found in pins.items() if net not in ("vdd", "vss") for x, _ in found)
+        first = min(x for net, found in pins.items() if net not in (ring, "vss") for x, _ in found)
         # vss has no level of its own: the shields run to its track
-        for level, net in enumerate(row_levels(subcells, wiring, row, shielded)):
+        for level, net in enumerate(row_levels(subcells, wiring, row, shielded, ring)):
             y = line + LEVEL_FIRST + level * LEVEL_PITCH
             xs = [first] if is_shield(net) else [x for x, _ in pins[net]]
             end = tracks["vss"] if is_shield(net) else tracks[net]
@@ -245,10 +246,10 @@ def channel(cell, subcells, wiring, rows, offsets, boxes, drop_y, shielded):
     return found
 
 
-def feed_lower_rows(cell, subcells, wiring, rows, offsets, boxes):
+def feed_lower_rows(cell, subcells, wiring, rows, offsets, boxes, ring="vdd"):
     """Join the supplies of each lower row to the cell above its first cell.
 
-    The vdd and vss pins of the row's first cell climb in met4 to the bottom side of the guard ring above them, of
+    The pins of the rings' net (vdd) and vss of the row's first cell climb in met4 to the bottom side of the guard ring above them, of
     the cell whose box stands lowest over them, and drop there onto the n+ ring (vdd) and the p+ ring (vss). The
     rest of the row is linked ring to ring. The pins lie left of every signal pin of the row, so the climb crosses
     no level of the channel.
@@ -261,7 +262,7 @@ def feed_lower_rows(cell, subcells, wiring, rows, offsets, boxes):
         dx, dy = offsets[first]
         places = {wiring[first].get(port, port): (x + dx, y + dy)
                   for port, (x, y) in subcells[first].cell.pin_places.items()}
-        for net, level in (("vdd", "li"), ("vss", "m1")):
+        for net, level in ((ring, "li"), ("vss", "m1")):
             if net not in places:
                 raise RoutingError(f"floorplan row {index + 1}: {first} has no {net} pin")
             x, y = places[net]
@@ -270,12 +271,12 @@ def feed_lower_rows(cell, subcells, wiring, rows, offsets, boxes):
                 raise RoutingError(f"floorplan row {index + 1}: no cell stands above the {net} pin of {first}")
             upper = min(over)[1]
             sides = [subcells[upper].left_ring, subcells[upper].right_ring]
-            rings = [(vdd if net == "vdd" else vss).moved(*offsets[upper]) for vdd, vss in sides]
-            ring = next((ring for ring in rings if ring.x1 + 1.0 < x < ring.x2 - 1.0), None)
-            if ring is None:
+            rings = [(vdd if net == ring else vss).moved(*offsets[upper]) for vdd, vss in sides]
+            band = next((band for band in rings if band.x1 + 1.0 < x < band.x2 - 1.0), None)
+            if band is None:
                 raise RoutingError(f"floorplan row {index + 1}: the {net} pin of {first} lies under no guard ring "
                                    f"of {upper}")
-            side = ring.y1 + (r.LICON / 2 if level == "li" else (r.LICON + 2 * r.M1_ENCLOSE_MCON) / 2)
+            side = band.y1 + (r.LICON / 2 if level == "li" else (r.LICON + 2 * r.M1_ENCLOSE_MCON) / 2)
             point_via(cell.layout, x, y, "m3", "m4")
             point_via(cell.layout, x, side, level, "m4")
             # the stack's own met3 pad is smaller than met3.6 allows
@@ -283,7 +284,7 @@ def feed_lower_rows(cell, subcells, wiring, rows, offsets, boxes):
             cell.layout.paint("metal4", Rect(x - RISER_WIDTH / 2, y - 0.3, x + RISER_WIDTH / 2, side + 0.3))
 
 
-def assemble(schematic, name, subcells, order, shielded=(), labels=()):
+def assemble(schematic, name, subcells, order, shielded=(), labels=(), ring="vdd"):
     """Place the built subcells by the floorplan order and wire them.
 
     order is one row of instances, left to right, or a list of rows, top row first, where SPAN continues the
@@ -291,7 +292,9 @@ def assemble(schematic, name, subcells, order, shielded=(), labels=()):
     a channel right of all cells in met3 levels above their rows and climb it in met4, so that no wire crosses a
     cell, and each lower row takes its supplies from the ring above its first cell. The ports and the nets in shielded run between vss shields there. Signal ports leave on one
     line at the top; the supply pins stay on the top row's pin line. Each inner net in labels gets a text on its
-    first riser, which names it for checks that read the top cell's labels, and no port.
+    first riser, or on its supply pin, which names it for checks that read the top cell's labels, and no port.
+    ring is the net that the subcells' guard rings carry: vdd, unless a subcell stands between vdd and the rest,
+    and vdd is then a signal port.
     """
     top = read_subckt(schematic, name)
     wiring = connections(top, subcells)
@@ -302,7 +305,7 @@ def assemble(schematic, name, subcells, order, shielded=(), labels=()):
     # PLACEMENT
     ports = [port.lower() for port in top.ports]
     shielded = ports + [net for net in shielded if net not in ports]
-    offsets, resolved, boxes = place_rows(subcells, wiring, rows, shielded)
+    offsets, resolved, boxes = place_rows(subcells, wiring, rows, shielded, ring)
     placed = [entry for row in rows for entry in row if entry != SPAN]
     for instance in placed:
         layout.place(subcells[instance].cell.name, instance, *offsets[instance])
@@ -323,12 +326,12 @@ def assemble(schematic, name, subcells, order, shielded=(), labels=()):
             net = wiring[instance][port]
             if abs(y - sub.pin_y) > 1e-6:
                 # an assembled subcell keeps its supply pins below its own jogs, and its rings carry them
-                if net in ("vdd", "vss"):
+                if net in (ring, "vss"):
                     continue
                 raise RoutingError(f"{instance} pin {port} is not on its cell's pin line")
             risers.setdefault(net, []).append(x + dx)
     drop_y = pin_y + 0.8
-    tracks = channel(cell, subcells, wiring, rows, offsets, boxes, drop_y, shielded) if len(rows) > 1 else {}
+    tracks = channel(cell, subcells, wiring, rows, offsets, boxes, drop_y, shielded, ring) if len(rows) > 1 else {}
     for net in ports:
         if net not in risers and net not in tracks:
             raise RoutingError(f"{name}: port {net} reaches no subcell pin")
@@ -336,14 +339,17 @@ def assemble(schematic, name, subcells, order, shielded=(), labels=()):
     # The top row joins its supplies ring to ring across the gaps, not in long jogs beside the bias nets, and
     # their pins stay on its pin line. The lower rows' supply tracks meet them in runs at the top of the jogs,
     # vss between the signals and vdd.
-    supplies = {net: min(risers.pop(net)) for net in ("vdd", "vss")}
+    for net in (ring, "vss"):
+        if net not in risers:
+            raise RoutingError(f"{name}: no cell of the top row has a pin on the supply {net}")
+    supplies = {net: min(risers.pop(net)) for net in (ring, "vss")}
     for net, xs in tracks.items():
         risers[net] = sorted(risers.get(net, []) + xs + ([supplies[net]] if net in supplies else []))
     if len(rows) > 1:
-        feed_lower_rows(cell, subcells, wiring, rows, offsets, boxes)
+        feed_lower_rows(cell, subcells, wiring, rows, offsets, boxes, ring)
     risers = {net: sorted(xs) for net, xs in risers.items() if len(xs) > 1 or net in ports}
     shared = [net for net, xs in risers.items() if len(xs) > 1 and net not in supplies]
-    shared += [net for net in ("vss", "vdd") if net in risers]
+    shared += [net for net in ("vss", ring) if net in risers]
     jog_y = {net: pin_y + 1.5 + index * JOG_PITCH for index, net in enumerate(shared)}
     top_y = pin_y + 1.5 + len(shared) * JOG_PITCH + 1.5
     for net, xs in risers.items():
@@ -359,9 +365,14 @@ def assemble(schematic, name, subcells, order, shielded=(), labels=()):
         else:
             cell.pin(net, supplies[net], pin_y)
     for net in labels:
-        if net in ports or net not in risers:
-            raise RoutingError(f"{name}: label {net} names no inner net with a riser")
-        x, y = risers[net][0], pin_y + 0.75
+        if net in ports or (net not in risers and net not in supplies):
+            raise RoutingError(f"{name}: label {net} names no inner net with a riser or a supply pin")
+        if net in risers:
+            x, y = risers[net][0], pin_y + 0.75
+        else:
+            # on the supply pin of the leftmost cell, under a square of the label's own
+            x, y = supplies[net], pin_y
+            layout.paint("metal3", Rect(x - 0.15, y - 0.15, x + 0.15, y + 0.15))
         layout.label(net, "metal3", Rect(x - 0.1, y - 0.1, x + 0.1, y + 0.1))
 
     # SUPPLY LINKS
@@ -450,7 +461,7 @@ def column_cell(schematic, name, columns_of, pins, **options):
 
 
 def assemble_recipes(folder, schematic, name, subcells, shared_schematic=False, floorplan=None, shielded=(),
-                     labels=()):
+                     labels=(), ring="vdd"):
     """Draw each subcell once by its recipe in folder and place the instances by the floorplan, or in one row
     in the order of subcells.
 
@@ -464,7 +475,7 @@ def assemble_recipes(folder, schematic, name, subcells, shared_schematic=False, 
                 module.SCHEMATIC = schematic
             drawn[cell] = module.make()
         built[instance] = drawn[cell]
-    return assemble(schematic, name, built, floorplan or list(subcells), shielded, labels)
+    return assemble(schematic, name, built, floorplan or list(subcells), shielded, labels, ring)
 
 
 def load_recipe(folder, name):

@@ -73,6 +73,13 @@ HMEAN_RECIPROCAL_CORES = ("xr1", "xr2", "xr3")
 # not averaged by three
 HMEAN_MC_POINTS = (("ratio", (30, 30, 30)), ("ratio_low", (5, 5, 5)), ("ratio_high", (100, 100, 100)),
                    ("ratio_skew", (5, 100, 100)))
+# The filter's mc bench powers the block up in a transient and steps the inputs through the points, because its
+# op can land on a state with no output (the bench's note). Each point holds for its time, the first from the
+# start of the supply ramp, and is read as the mean output over the window that ends its hold.
+HMEAN_MC_HOLDS_US = (600, 250, 150, 200)
+HMEAN_MC_WINDOW_US = 5
+HMEAN_MC_EDGE_US = 1
+HMEAN_MC_MAX_STEP_NS = 500
 HMEAN_COMPLIANCE_NA = (30, 100, 5)
 HMEAN_INPUT_NA = 30  # each input in the bias, psr, supply and start-up benches
 
@@ -138,7 +145,7 @@ HMEAN = Block(
     inputs=("x1", "x2", "x3"),
     steps=HMEAN_STEP_ORDER,
     ideal=harmonic_mean_na,
-    without_tubs=("psr.sp.j2", "step.sp.j2", "startup.sp.j2"),
+    without_tubs=("mc.sp.j2", "psr.sp.j2", "step.sp.j2", "startup.sp.j2"),
     psr_points=HMEAN_PSR_POINTS,
     rails=(("vq", "vq_ripple_mv"), ("cb", "cb_ripple_mv")),
 )
@@ -188,6 +195,25 @@ def pwl(source, edges, start_na):
         points.append((edge["time_us"], edge["before"][source]))
         points.append((edge["time_us"] + STEP_EDGE_NS / 1000, edge["after"][source]))
     return " ".join(f"{time:g}u {level}n" for time, level in points)
+
+
+def mc_staircase(points, holds, inputs, ramp_us):
+    """End of each point's hold in us, and the PWL pairs of each input: up with the supply ramp to the first
+    point's level, then to each next point's level over an edge at the end of the hold before it."""
+    if len(points) != len(holds) or not points:
+        raise ValueError(f"{len(points)} mc points for {len(holds)} hold times")
+    if any(hold <= max(HMEAN_MC_WINDOW_US, ramp_us) for hold in holds):
+        raise ValueError(f"mc hold times {holds} us must exceed the window and the supply ramp")
+    for name, levels in points:
+        if len(levels) != len(inputs):
+            raise ValueError(f"mc point {name} has {len(levels)} levels for {len(inputs)} inputs")
+    ends = list(itertools.accumulate(holds))
+    pairs = {source: [(0, 0), (ramp_us, points[0][1][k])] for k, source in enumerate(inputs)}
+    for end, (_, before), (_, after) in zip(ends, points, points[1:]):
+        for k, source in enumerate(inputs):
+            pairs[source] += [(end, before[k]), (end + HMEAN_MC_EDGE_US, after[k])]
+    return ends, {source: " ".join(f"{time:g}u {level:g}n" for time, level in found)
+                  for source, found in pairs.items()}
 
 
 def psr_points(block=DIVIDER):
@@ -242,6 +268,10 @@ BLOCK_VALUES = {
         "startup_ramp_us": STARTUP_RAMP_US,
         "startup_stop_us": STARTUP_STOP_US,
         "startup_max_step_ns": STARTUP_MAX_STEP_NS,
+        "mc_window_us": HMEAN_MC_WINDOW_US,
+        "mc_max_step_ns": HMEAN_MC_MAX_STEP_NS,
+        "mc_ends_us": mc_staircase(HMEAN_MC_POINTS, HMEAN_MC_HOLDS_US, HMEAN.inputs, STARTUP_RAMP_US)[0],
+        "mc_pwl": mc_staircase(HMEAN_MC_POINTS, HMEAN_MC_HOLDS_US, HMEAN.inputs, STARTUP_RAMP_US)[1],
     },
 }
 

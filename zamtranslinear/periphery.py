@@ -273,7 +273,10 @@ class Columns:
         channel = {net: left + 1.5 + index * TRACK_PITCH for index, net in enumerate(nets)}
         for net, x in channel.items():
             self.add_spot(net, x)
-        column_x = (max(channel.values()) if channel else left) + 1.5 + 3.4
+        # a column without tracks keeps the room of one from the ring on its left, whose n-well it must clear
+        # (nwell.8)
+        start = left + 1.5 if self.rings else left
+        column_x = (max(channel.values()) if channel else start) + 1.5 + 3.4
         for name in names:
             device = self.devices[name]
             # An nmos array has no taps of its own, so the middle of its width must reach the column's p+ ring.

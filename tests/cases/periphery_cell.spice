@@ -23,3 +23,9 @@ XMT_1 a a b a sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1.8 nf=1
 .subckt pmos_gate_on_vss a b vss
 XMR_1 a vss b b sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1
 .ends pmos_gate_on_vss
+
+.subckt caps_only a vdd vss
+XCA_1 vss vdd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 nf=1
+XCB_1 vss vdd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 nf=1
+XCS_1 vss a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 nf=1
+.ends caps_only

@@ -1,39 +1,29 @@
 mc bench of harmonic_mean3
-* Gmin stepping can drive the trial voltage across an xhigh_po body until its voltage term overflows, and
-* ngspice logs an error that voids the sample. An op that Newton alone does not reach goes to source
-* stepping instead, which converged on every sample tried.
-.option gminsteps=0
-.param x1=30n x2=30n x3=30n
-Vdd vdd 0 {vdd}
-Ix1 x1 0 {x1}
-Ix2 x2 0 {x2}
-Ix3 x3 0 {x3}
-Ibias 0 ibias {{ ibias_na }}n
+* Behind the supply low-pass the op of a mismatch sample is not found reliably: at -40 C after extraction source
+* stepping failed on most samples and the transient from zero stopped on a time step too small, and on the
+* schematic an op could land on a state with no output. The bench therefore powers the block up as the startup
+* bench does, vdd, ibias and the inputs ramped together, and steps the inputs through the points in one
+* transient. Each point is the mean output over the window that ends its hold. The tub diodes stay out, as in
+* the other transient benches: with them the transient stops on a time step too small while the ramp pulls the
+* x pins below ground, and in a dc op at tt they move the ratios by 0.016 % at most.
+Vdd vdd 0 pwl(0 0 {{ startup_ramp_us }}u {vdd})
+Ix1 x1 0 pwl({{ mc_pwl["x1"] }})
+Ix2 x2 0 pwl({{ mc_pwl["x2"] }})
+Ix3 x3 0 pwl({{ mc_pwl["x3"] }})
+Ibias 0 ibias pwl(0 0 {{ startup_ramp_us }}u {{ ibias_na }}n)
 Vout out 0 1.5
 Xdut x1 x2 x3 ibias out vdd 0 harmonic_mean3
-{{ tub_diodes }}
-* From its default guess the op can also land on a state with the quiet rail vq near 1.2 V and the x pins below
-* ground, which a ramp of vdd does not reach: fresh seed 1161 at 5 nA read a ratio of -0.52 there, and 1.034
-* both from a vdd ramp and with this nodeset. Newton starts from the powered rail instead; the startup bench
-* checks that power-up reaches it.
-.nodeset v(xdut.vq)=2.2
 
 .control
-* Where source stepping fails too, ngspice falls back to a transient from zero, by default 10 us long, which at
-* -40 C left samples on states with the output reversed or doubled. A 1 ms transient, about five times the
-* start-up time that the startup bench measures, reaches the powered state.
-optran 1 0 1 1u 1m 0
+tran 100n {{ mc_ends_us[-1] }}u 0 {{ mc_max_step_ns }}n
+{# a transient that stops early divides by zero below, an ngspice error that voids the sample #}
+let reached = time[length(time)-1] ge {{ mc_ends_us[-1] }}e-6
 {% for name, (x1, x2, x3) in mc_points %}
+{% set end = mc_ends_us[loop.index0] %}
 * POINT {{ x1 }} {{ x2 }} {{ x3 }}
-alterparam x1={{ x1 }}n
-alterparam x2={{ x2 }}n
-alterparam x3={{ x3 }}n
-reset
-op
-let point_ratio = -i(Vout)/(3/(1/{{ x1 }}e-9+1/{{ x2 }}e-9+1/{{ x3 }}e-9))
+meas tran iout_{{ name }} avg i(Vout) from={{ end - mc_window_us }}u to={{ end }}u
+let point_ratio = -iout_{{ name }}/(3/(1/{{ x1 }}e-9+1/{{ x2 }}e-9+1/{{ x3 }}e-9))/reached
 echo "{{ name }} = $&point_ratio"
-{# a failed op leaves no new plot, so the next read fails instead of reusing this one #}
-destroy all
 {% endfor %}
 .endc
 .end

@@ -12,26 +12,29 @@ The schematic is `cells/harmonic_mean3.spice`. Its reciprocal core translinear_c
 | Xrb | translinear_bias3 | their shared replica (cb on the ibias pin, vr = vn), one lift feed each, the feed vf of the NMOS reference, and the start-up kick on cb |
 | Xf | translinear_divider_final | the fourth divider: translinear_core_final (the divider's core with twelve units in each loop device) and translinear_bias_final (its replica and lift reference) |
 | Xa | bias_array | the Ir copies, the quiet rail vq and the cascode rail vc |
+| Xrail | hmean_rail | the supply low-pass between the vdd pin and the rail vs, from which every other cell draws |
 
 | Pin | Sense | Range | Node |
 |---|---|---|---|
 | x1, x2, x3 | current out of the pin | 5 to 100 nA | in3 of a reciprocal divider |
-| ibias | current into the pin | 30 nA | cb of the reciprocal cores; not to be driven while vdd is down, when the kick's native passes it into vdd (review V4) |
+| ibias | current into the pin | 30 nA | cb of the reciprocal cores; not to be driven while vdd is down, when the kick's native passes it into vs (review V4) |
 | out | current into the pin; the ripple figures are for out held at a fixed voltage to vss, and a load whose voltage follows vdd, such as a PMOS mirror's diode on vdd, misses the ripple row | 5 to 100 nA | out of the fourth divider |
-| vdd | | 3.0 to 3.6 V | |
+| vdd | | 3.0 to 3.6 V | the supply low-pass alone; the rest of the filter draws from its rail vs |
 | vss | | 0 V | |
+
+The supply low-pass Xrail stands between the vdd pin and the rail vs. RQ, a 2/20 PMOS device in triode with its gate on vss, carries the filter's whole supply current, and CQ, 16 units of 10/20 MOS capacitance (about 9 pF), holds vs to vss. RQ is 0.10 to 0.22 MΩ over the corners, so at x = 5, 5, 5 nA, where the filter draws most (1.28 to 1.30 uA), vs sits 0.13 to 0.28 V under vdd (Operating points), and at 1 MHz vs carries 6 to 13 % of the supply ripple (Supply rejection over the input range). Every other device of the filter, every PMOS feed and n-well among them, draws from vs, and so does every guard ring's n-well. The divider's low-pass is the same circuit (the divider's note, Supply rejection over the input range).
 
 Each reciprocal core keeps its own CB and CR on the shared cb and vn nets (T2), and its own lift, fed from Xrb. The reciprocal outputs take their cascode gate from vn, which sits one MLF gate-source voltage above their lift. Node c4 is their output, so it must stay high enough for their cascodes to saturate. Each output cascode MC4 is five 0.7/0.9 natives in series (MC4A to MC4E), which puts its source d4 lower under vn than one native would: at 180 nA by 0.13 V at ff_hot and 0.19 V at ss_cold (Sum headroom, below).
 
 The fourth divider has a lift vl4 of its own, because node c4 must clear the reciprocal outputs. Its MLF gate vr4 (net vr inside Xf) is VGS(MA) + VGS(MBD) - VGS(MF). MA is three 0.5/20 units in series and MBD two, both deep in strong inversion, and MF has eight units of 19.5/1.8 (MF and MF2, in two columns), so vr4 stays at 1.43 to 1.60 V over the corners. vl4 = vr4 - VGS(MLF), so it rises from 0.57 V at -40 C to 0.85 V at 85 C, and node c4 keeps 0.96 V or more at x = 5 nA. The output cascode MC4 of the fourth divider sits on vr4 too, and the filter's output complies down to 1.31 V at worst (ss_hot; 1.11 to 1.31 V over the corners, by the compliance row). MLS of the fourth divider is a 0.5/20 device, so that its gate stays above vl4 by enough to keep MLF saturated at the hot corners.
 
-The bias array makes the Ir copies in strong inversion, as the budget below asks. An NMOS stack of eight 1/20 units fed from vdd through Xrb is the reference for six NMOS copies out of the in2 nodes (one for each reciprocal divider and three for the fourth). A PMOS stack of six 2/20 units on vq, fed by an NMOS sink on vn, is the reference for four PMOS copies into the in1 nodes. The reference errors are common to every copy of a kind and cancel in H.
+The bias array makes the Ir copies in strong inversion, as the budget below asks. An NMOS stack of eight 1/20 units fed from vs through Xrb is the reference for six NMOS copies out of the in2 nodes (one for each reciprocal divider and three for the fourth). A PMOS stack of six 2/20 units on vq, fed by an NMOS sink on vn, is the reference for four PMOS copies into the in1 nodes. The reference errors are common to every copy of a kind and cancel in H.
 
-The quiet rail vq is the source of a native follower MQ, whose gate gq sits on a stack of two diodes decoupled by 400 um² of MOS capacitance (CQ). Each diode is two 0.5/20 units in series (MG1 and MG1B, MG2 and MG2B), deep in strong inversion, where the gate-source voltage moves little with temperature: vq is 2.20 to 2.33 V at every corner, against 1.54 V at ff_hot with the three weak-inversion diodes before, and gq leaves its feed MGO 0.415 V at ss_cold. gq is fed from vdd by its own PMOS mirror, driven from vn, so vq does not depend on itself to start (S1).
+The quiet rail vq is the source of a native follower MQ, whose gate gq sits on a stack of two diodes decoupled by 400 um² of MOS capacitance (CQ). Each diode is two 0.5/20 units in series (MG1 and MG1B, MG2 and MG2B), deep in strong inversion, where the gate-source voltage moves little with temperature: vq is 2.20 to 2.33 V at every corner, against 1.54 V at ff_hot with the three weak-inversion diodes before, and gq leaves its feed MGO 0.415 V at ss_cold. gq is fed from vs by its own PMOS mirror, driven from vn, so vq does not depend on itself to start (S1).
 
-No drain of a core's cascode sits on vdd. MC2 and MC3 of the three reciprocal cores draw from the rail vc, the source of a second native follower MQC on gq. In the fourth divider MC2, MC3 and the reference follower MF draw from a rail of its own (vc inside Xf), the source of the native follower MH, whose gate is the reference y2, decoupled by CY. The PMOS feeds of y2 and cb4 (MPOA, MPOB) have no cascode, because at ss_cold y2 and cb4 sit close under vdd (y2 by 0.35 V since MA and MBD grew), where a cascode falls into triode and couples pc into them. Rule R2 (a copy matches its diode's voltage within 50 mV or is cascoded) covers the Ir copies. MPOA carries 2.6 % less than the cascoded lift feed at ss_cold, and y2 is a decoupled reference whose error the lift cancels (review V3).
+No drain of a core's cascode sits on vdd. MC2 and MC3 of the three reciprocal cores draw from the rail vc, the source of a second native follower MQC on gq. In the fourth divider MC2, MC3 and the reference follower MF draw from a rail of its own (vc inside Xf), the source of the native follower MH, whose gate is the reference y2, decoupled by CY. The PMOS feeds of y2 and cb4 (MPOA, MPOB) have no cascode, because at ss_cold y2 and cb4 sit close under vs (y2 by 0.17 V at x = 5 nA), where a cascode falls into triode and couples pc into them. Rule R2 (a copy matches its diode's voltage within 50 mV or is cascoded) covers the Ir copies. MPOA carries 2.6 % less than the cascoded lift feed at ss_cold, and y2 is a decoupled reference whose error the lift cancels (review V3).
 
-The start-up kick in Xrb lifts node kick through the PMOS capacitor CK while vdd ramps, and the native MKU then pulls cb (the ibias pin) up from vdd. MKR, gated from vn, holds kick at vss once the replica is up, so the kick draws no current in operation. With vdd up and no ibias the kick lifts cb to 1.26 V, and the charge bleeds away over some hundreds of us, so the output reads about 0.9 nA at 290 us instead of zero. Once ibias arrives the output settles in 133 to 148 us (review V5).
+The start-up kick in Xrb lifts node kick through the PMOS capacitor CK while vdd ramps, and the native MKU then pulls cb (the ibias pin) up from vs. MKR, gated from vn, holds kick at vss once the replica is up, so the kick draws no current in operation. With vdd up and no ibias the kick lifts cb to 1.26 V, and the charge bleeds away over some hundreds of us, so the output reads about 0.9 nA at 290 us instead of zero. Once ibias arrives the output settles in 133 to 148 us (review V5).
 
 ## Sigma budget
 
@@ -57,7 +60,7 @@ Cascodes, lifts and cascode-bias replicas move drain voltages only, and the lift
 
 With one small input, the reciprocal divider of that input carries most of S. At x = (5, 100, 100) nA its weight is 0.91 and the other two weigh 0.045 each, so its loop and its two copies enter almost fully and the reciprocal terms are no longer divided by three. The mismatch_skew row checks this point. With the sizes of the first landing (four-unit reciprocal loops, three 1.5/20 PMOS units, four 0.5/20 NMOS units) the terms below give 2.99 % there (the fourth loop and its copies 1.73 %, the reciprocal terms 2.43 %), and two draws of 200 fresh seeds of the extracted filter read 3.056 % (seeds 1001 to 1200) and 3.255 % (241201 to 241400), against 2.68 % on signoff's 30 fixed seeds. The sizes built now take the copies to a third of their former share and the reciprocal loops to six units (Budget, below), and a draw of 200 fresh seeds of the extracted filter as built (seeds 1001 to 1200, `python -m zamtranslinear.freshmc build/signoff/hmean/spec/mc/tt_sample_1 WORK --first 1001 --count 200 --figure ratio_skew` and the other three figures, on the sample deck of the run of this landing) reads 2.58 % at the skewed point and 2.06 % at the equal points, and a second draw (seeds 241201 to 241400) reads 2.37 % and 1.77 %. The row is met on the design's sigma as well as on signoff's 30 fixed seeds (2.53 %), and plan:hmean-mismatch-skew-fresh is gone from signoff/pending.
 
-The mc deck's op under mismatch does not converge by Newton alone at most points of this filter, so ngspice falls back to a homotopy. Its default, dynamic gmin stepping, drove the trial voltage across an xhigh_po body until the body's voltage term overflowed (`Error: ... out of range for ^` in `b.xdut.x361.x0.brbody` and others) in about one sample of 200, which voids the sample in signoff. True gmin stepping (gminsteps=20) was worse: it failed on every op and overflowed on 13 of seeds 1001 to 1200. Both mc decks now set gminsteps=0, so ngspice goes from Newton straight to source stepping. With it, seeds 1001 to 1200 and 241201 to 241400 of the filter's deck and of the divider's deck ran with no ngspice error (800 samples, freshmc exit 0), every op of the filter on source stepping. The operating points are the same: over seeds 1001 to 1200 every figure moved by at most 4.3e-5 of itself against the dynamic gmin runs, and signoff's fixed-seed figures moved in the fifth digit (2.472, 2.469, 2.477 and 2.677 %).
+The mc deck's op under mismatch does not converge by Newton alone at most points of this filter, so ngspice falls back to a homotopy. Its default, dynamic gmin stepping, drove the trial voltage across an xhigh_po body until the body's voltage term overflowed (`Error: ... out of range for ^` in `b.xdut.x361.x0.brbody` and others) in about one sample of 200, which voids the sample in signoff. True gmin stepping (gminsteps=20) was worse: it failed on every op and overflowed on 13 of seeds 1001 to 1200. Both mc decks then set gminsteps=0, so ngspice went from Newton straight to source stepping; the divider's still does, and the filter's is a transient since its supply low-pass (The mc check). With it, seeds 1001 to 1200 and 241201 to 241400 of the filter's deck and of the divider's deck ran with no ngspice error (800 samples, freshmc exit 0), every op of the filter on source stepping. The operating points are the same: over seeds 1001 to 1200 every figure moved by at most 4.3e-5 of itself against the dynamic gmin runs, and signoff's fixed-seed figures moved in the fifth digit (2.472, 2.469, 2.477 and 2.677 %).
 
 ### Copy mismatch
 
@@ -117,29 +120,37 @@ The reciprocal loops grow from four to six units because the skewed point needs 
 
 ### The mc check
 
-signoff's mc rows at tt over 30 fixed seeds read 2.07, 2.06 and 2.08 % at 30, 5 and 100 nA and 1.92 % at the skewed point on the extracted filter in two rows (`signoff run signoff/hmean.toml --release` on 8a7af39 with the mc deck of 497b5e0; the run without the nodeset on 8a7af39 read the same to four digits). A fresh draw of 200 seeds on that extracted deck (`python -m zamtranslinear.freshmc`, seeds 1001 to 1200) reads 1.97, 1.96 and 1.98 % at the equal points and 2.51 % at the skewed point, against the table's 1.88 % and 2.37 %. On the layout in one row (e5b7327) the same seeds read 2.06 % and 2.58 %, and seeds 241201 to 241400 read 1.77 % and 2.37 %; those two draws differed by 14 %, about twice what two 200-sample estimates (5 % relative standard error each) usually show.
+signoff's mc bench of the filter (`templates/hmean/mc.sp.j2`) is one transient per sample. vdd, ibias and the three inputs ramp up together over 10 us, as in the startup bench, and the inputs then step through the four points, 30, 30, 30, then 5, 5, 5, then 100, 100, 100 and last 5, 100, 100 nA, held 600, 250, 150 and 200 us. Each point reads the mean output over the last 5 us of its hold, and a transient that stops early divides by zero, an ngspice error that voids the sample. The bench left operating points behind with the supply low-pass: on signoff's extracted ss_cold decks with a 1/20 RQ, source stepping failed at every point of the samples tried and the 1 ms transient op from zero stopped on "timestep too small" in 11 of 27 points, and on the schematic an op at ff_cold (sample 4) landed on a state with 0.0002 of the ideal output. An xhigh_po chain beside RQ carried source stepping through the low supplies, but then ops landed on states with its bodies at hundreds of volts, which the resistor's voltage term allows. The tub diodes stay out of the bench, as out of the other transient benches, because with them the transient stops on a time step too small while the ramp pulls the x pins below ground; their leakage is 1.6 pA per tub at 27 C (an op of one 866 um² tub at 1.5 V), and in a dc op at tt they move the ratios by 0.016 % at most (the review of the low-pass, Y3).
 
-The first fresh draw on the layout in two rows, before the nodeset, read 10.96 % at 5 nA: seed 1161 gave a ratio of -0.52 there. Its op had landed on a state with the quiet rail vq at 1.23 V, gq at 1.21 V and the x pins 0.04 V below ground, from the default initial guess, while signoff's startup deck with the same seed and 5 nA inputs, run by hand, ramps vq to 2.28 V and reads a ratio of 1.034. The mc deck now sets `.nodeset v(xdut.vq)=2.2`, with which the seed reads 1.034 as the ramp does, and the draw above is with it (review F6). The ops still rest on source stepping where Newton alone fails (gminsteps=0, as How each term enters H describes), and every sample of the draw converged with no ngspice error (freshmc voided none). In attempt 6 one of signoff's 30 samples found a non-physical state after source stepping failed (ratio -0.14), which signoff reads as an outlier of the sample, not as a void. The bench has no guard against a state that power-up does reach and is still an outlier, and a fresh draw at review may find such a seed.
+The bench was checked against a second simulation. Where source stepping did reach the op on the same extracted ss_cold decks (the op bench, tub diodes included), the transient reads the same within 0.017 %: sample 3 at 100 nA 0.986557 against 0.986509, and sample 6 at 5 nA 1.07366 against 1.07384. The 1 ms transient op from zero, which the op bench fell back to, read up to 0.7 % apart (sample 7 at the skewed point, 1.03954 against 1.03248), because it had not settled. Samples 1 and 7 held at the skewed point to 2,400 us read within 2e-5 of the bench's figure, and a maximum step of 100 ns, 500 ns or 1 us gave the same four figures to six digits (ss_cold sample 1). The reviewer found the same at tt against the op bench (within 4e-5) and with holds of 1,200, 1,000, 600 and 800 us (within 1e-5).
 
-signoff/hmean.toml also holds each mismatch row at ss_cold and ff_cold (mismatch_cold, mismatch_low_cold, mismatch_high_cold, mismatch_skew_cold), since UT at -40 C is 233/300 of its tt value and every loop term grows by about 1.29. signoff's 30 samples read 2.58, 2.52, 2.62 and 2.38 % at ss_cold and 2.63, 2.86, 2.61 and 2.54 % at ff_cold, all met (`signoff run signoff/hmean.toml`). A fresh draw at ss_cold (`python -m zamtranslinear.freshmc` on signoff's ss_cold sample deck, seeds 1001 to 1100) reads 2.76, 2.84, 2.76 and 3.24 %, so the skewed point misses 3 % against a fresh draw at -40 C and the fixed seeds sit low; one seed of the hundred (1036) stopped with ngspice's error "Transient op failed, timestep too small" and was voided. Before the deck set `optran 1 0 1 1u 1m 0`, source stepping failed at -40 C in 2 of signoff's 30 samples at ss_cold and 12 at ff_cold, and ngspice's default 10 us transient op left those samples on states with ratios of -1.5 to 1.8, which read 23 to 157 %; the 1 ms transient op reaches the powered state (ff_cold sample 3: -0.239 before, 1.046 after, with 1.055 at 5 nA from source stepping in both).
+signoff's 30 fixed seeds read 1.80, 1.80, 1.80 and 2.04 % at tt, 2.27, 2.27, 2.28 and 2.59 % at ss_cold and 2.29, 2.28, 2.29 and 2.60 % at ff_cold, at 30, 5 and 100 nA and the skewed point (`signoff run signoff/hmean.toml` on the working tree of the change that added the low-pass). These seeds draw anew whenever the extracted device list changes: with a 1/20 RQ the same seeds read 2.87 % at the skewed point at tt and 3.65 % at ff_cold, and before the low-pass 1.92 and 2.54 %. Shorting vs to vdd in those decks moved no figure by more than 0.05 %, so the low-pass itself leaves the spread as it was (review Y1). A fresh draw of 200 seeds on signoff's sample decks (`python -m zamtranslinear.freshmc`, seeds 1001 to 1200, no seed voided) is the measure:
+
+| Corner | 30 nA | 5 nA | 100 nA | 5, 100, 100 nA |
+|---|---|---|---|---|
+| tt | 1.93 | 1.93 | 1.93 | 2.36 |
+| ss_cold | 2.44 | 2.44 | 2.45 | 2.99 |
+| ff_cold | 2.45 | 2.45 | 2.46 | 3.00 |
+
+A 200-sample estimate of sigma has a relative standard error of 5 %, so the skewed point sits at the 3 % limit at -40 C. Before the low-pass the skewed point read 3.24 % over 99 fresh seeds at ss_cold (seeds 1001 to 1100, one voided) and 3.04 % over 400 at ff_cold (seeds 1 to 400), so mismatch_skew_cold stays listed as missed against a fresh draw while the fixed seeds pass. At tt the same seeds read 1.97 % at equal inputs and 2.51 % at the skewed point before the low-pass, with the op bench of that time, and 2.06 and 2.58 % on the layout in one row (e5b7327).
 
 More gate in the reciprocal loops would lower the skewed point's sigma, and it slows the filter. With eight units per reciprocal loop device instead of six the run read 15.3 to 25.96 us of settling over the corners and edges, against 10.8 to 18.4 us (`signoff run signoff/hmean.toml` in a scratch copy, area unchanged at 156,632 um²). That worsens a listed miss by more than a tenth, so the change is left out. The worst edge grew by 1.41 for 1.33 times the gate, about the rate at which the divider's settling grows with its gate (the divider's note, Mismatch at -40 C).
 
 ## Operating points
 
-Schematic operating points of the design built at every corner, with x1 = x2 = x3 = 5 nA (S = 540 nA, H = 5 nA) and out at 1.5 V (throwaway decks with signoff's corner headers and the dc bench's sources and tub diodes, `op` of the filter). Voltages in V.
+Schematic operating points of the design built at every corner, with x1 = x2 = x3 = 5 nA (S = 540 nA, H = 5 nA), where the filter draws the most current and the rail vs sits lowest, and out at 1.5 V (throwaway decks with the corner headers of `signoff sim signoff/hmean.toml bias --schematic` and the bias bench's sources and tub diodes, inputs at 5 nA, `op` of the filter). Voltages in V.
 
-| Corner | vq | vdd - gq | vdd - y2 | vn | vl (recip.) | vr4 | vl4 | c4 at 5 nA | b4 | vq - b1 | vq - b4 |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 2.265 | 0.902 | 0.822 | 0.829 | 0.232 | 1.515 | 0.720 | 1.048 | 1.642 | 1.094 | 0.623 |
-| ss_cold | 2.329 | 0.415 | 0.348 | 0.942 | 0.187 | 1.516 | 0.596 | 1.141 | 1.893 | 0.832 | 0.437 |
-| ss_hot | 2.280 | 0.612 | 0.518 | 0.780 | 0.271 | 1.597 | 0.853 | 1.043 | 1.547 | 1.295 | 0.734 |
-| ff_cold | 2.250 | 1.176 | 1.111 | 0.890 | 0.187 | 1.429 | 0.570 | 1.062 | 1.762 | 0.857 | 0.488 |
-| ff_hot | 2.197 | 1.382 | 1.292 | 0.726 | 0.270 | 1.503 | 0.821 | 0.957 | 1.409 | 1.320 | 0.788 |
+| Corner | vq | vdd - vs | vs - gq | vs - y2 | vn | vl (recip.) | vr4 | vl4 | c4 at 5 nA | b4 | vq - b1 | vq - b4 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 2.257 | 0.201 | 0.704 | 0.624 | 0.829 | 0.232 | 1.512 | 0.718 | 1.045 | 1.639 | 1.087 | 0.618 |
+| ss_cold | 2.320 | 0.179 | 0.240 | 0.174 | 0.942 | 0.187 | 1.511 | 0.592 | 1.137 | 1.889 | 0.823 | 0.431 |
+| ss_hot | 2.265 | 0.280 | 0.338 | 0.246 | 0.780 | 0.271 | 1.590 | 0.848 | 1.038 | 1.541 | 1.280 | 0.724 |
+| ff_cold | 2.246 | 0.132 | 1.045 | 0.981 | 0.890 | 0.187 | 1.427 | 0.568 | 1.061 | 1.760 | 0.854 | 0.486 |
+| ff_hot | 2.190 | 0.205 | 1.179 | 1.090 | 0.726 | 0.270 | 1.499 | 0.819 | 0.955 | 1.406 | 1.313 | 0.784 |
 
-The headroom at ss_cold and 3.0 V is set by the quiet rail's feed and the reference y2: gq leaves MGO 0.415 V, y2 leaves MPOA 0.348 V, and vq leaves the PMOS copy into b4 0.437 V. At the hot corners vq now stays above 2.19 V, so the copy into b4 keeps 0.73 to 0.79 V, against 0.32 V with the weak-inversion diodes of the first landing, where it fell short of the 0.40 V at which the stack stays within 1 % of its matched current. The supply shift row shows the same change: 0.96 % at ss_hot in attempt 5 and 0.007 % since. The first landing's tables (vq 1.54 V, c4 0.76 V and vq - b4 0.33 V at ff_hot) are in the history of this note.
+The headroom at ss_cold and ss_hot, at 3.0 V, is set by the rail's drop and the feeds of the references gq and y2: gq leaves MGO 0.240 V and y2 leaves MPOA 0.174 V at ss_cold, and vq leaves the PMOS copy into b4 0.431 V. The PMOS feeds run in weak inversion, where 0.1 V keeps them in saturation at -40 C. With a 1/20 RQ (0.2 to 0.5 MΩ) the drop was 0.38 V at ss_cold and 0.63 V at ss_hot, gq's feed kept 0.065 and 0.061 V and vq fell to 2.186 V at ss_hot, so RQ is 2/20. At the hot corners vq stays above 2.19 V, so the copy into b4 keeps 0.72 to 0.78 V, against 0.32 V with the weak-inversion diodes of the first landing, where it fell short of the 0.40 V at which the stack stays within 1 % of its matched current. The first landing's tables (vq 1.54 V, c4 0.76 V and vq - b4 0.33 V at ff_hot) are in the history of this note.
 
-The bias current at 30 nA inputs is 0.953 to 0.967 uA by the bias bench: the first landing's 0.90 uA, 60 nA more for the lift feed of three units, and a few nA in the larger replica of Xrb.
+The bias current at 30 nA inputs is 0.946 to 0.965 uA by the bias bench: the first landing's 0.90 uA, 60 nA more for the lift feed of three units, and a few nA in the larger replica of Xrb.
 
 ## Sum headroom
 
@@ -162,9 +173,9 @@ What saturation takes for this stack was measured in scratch decks with the kit'
 
 The layout is built from source by one recipe for each Magic cell, and every size is read from the schematic. `zamtranslinear.assembly` places the subcells of a cell by the recipe's floorplan: a list of rows, top row first, each a list of instances left to right, where an entry `^` keeps the place of the cell at the same position in the row above (a cell that reaches down beside the next row). Each row's cells have their pins on one line at the top of the row. Every pin of the top row rises in met3, nets on two or more pins meet in met2 runs above all the cells, and the signal ports of the cell sit above those runs, on the top edge of its box.
 
-The signal pins of a lower row never cross a cell. Each climbs in met4 to a met3 level of its net in the gap above its row, the level runs right to the net's met4 track in a channel right of every cell, and the track climbs to the runs above the top row. The ports, and the nets that the recipe names as shielded, run between vss shields there: a shield level from the row's first signal pin to the vss track lies between each two of them, and a shield track between each two of their tracks, so that each such net has vss on both sides for its whole length. A lower row stands as far below the boxes above it as its levels need (0.9 um each), and at least 3 um. In each row vdd and vss never run in the jogs: they pass from each cell's last guard ring to the next cell's first ring in met1 (vdd) and met2 (vss), across the gap only, at a height where no signal wire, vss shield or ring landing lies within reach. The vdd and vss pins stay on the top row's pin line, and a lower row takes its supplies from the cell above its first cell: that cell's vdd and vss pins climb in met4 to the bottom side of the guard ring above them and drop onto the n+ ring and the p+ ring. Those pins lie left of every signal pin of the row, so the climb crosses no level. The divider is built by the same routine, in one row.
+The signal pins of a lower row never cross a cell. Each climbs in met4 to a met3 level of its net in the gap above its row, the level runs right to the net's met4 track in a channel right of every cell, and the track climbs to the runs above the top row. The ports, and the nets that the recipe names as shielded, run between vss shields there: a shield level from the row's first signal pin to the vss track lies between each two of them, and a shield track between each two of their tracks, so that each such net has vss on both sides for its whole length. A lower row stands as far below the boxes above it as its levels need (0.9 um each), and at least 3 um. In each row the rings' supply (vdd in the divider, vs in the filter) and vss never run in the jogs: they pass from each cell's last guard ring to the next cell's first ring in met1 (the rings' supply) and met2 (vss), across the gap only, at a height where no signal wire, vss shield or ring landing lies within reach. Their pins stay on the top row's pin line, and a lower row takes its supplies from the cell above its first cell: that cell's supply pins climb in met4 to the bottom side of the guard ring above them and drop onto the n+ ring and the p+ ring. Those pins lie left of every signal pin of the row, so the climb crosses no level. The divider is built by the same routine, in one row.
 
-The filter stands in two rows (arrangement 10 in Area). The bias array at the left reaches down beside the second row. The three reciprocal cores, whose inputs x1 to x3 and output c4 are with out the filter's most sensitive nodes, stand in the top row beside it. The fourth divider and the replica cell xrb stand in the second row, their nets reach the channel at the right, and the second row takes vdd and vss from the loop ring of xr1. The recipe shields c4, a4, b4 and ib1 to ib3 (each carries a current into a high-impedance node) besides the ports out and ibias; vn and vf, gate voltages held by diodes, run unshielded.
+The filter stands in two rows (arrangement 10 in Area). The bias array at the left reaches down beside the second row. The three reciprocal cores, whose inputs x1 to x3 and output c4 are with out the filter's most sensitive nodes, stand in the top row beside it. The supply low-pass xrail ends the top row, lower than the cores. Every guard ring of the filter carries vs, the rail that xrail makes, and xrail's vsup pin is the only place that vdd reaches: the vdd port rises from it to the top edge like a signal port, and a label names vs on the supply pin of the bias array, for the ring check. The fourth divider and the replica cell xrb stand in the second row, their nets reach the channel at the right, and the second row takes vs and vss from the loop ring of xr1. The recipe shields c4, a4, b4 and ib1 to ib3 (each carries a current into a high-impedance node) besides the ports out and ibias; vn and vf, gate voltages held by diodes, run unshielded.
 
 Two drafts came first. In arrangement 7 the pins of the lower rows climbed in met4 straight over the cells above them, and the ripple row read 8.2 to 9.4 % against 2 %: the fourth divider's out riser ran over the bias array (0.76 fF to vdd and 4.9 fF to vq, which the bench's output source turns straight into output current), and the lower rows' vdd risers ran over the NCOPY array and the loops of the cores above them. In the first draft of the channel, vdd and vss took levels and tracks of their own and no net was shielded: the levels of out and vdd ran side by side along the whole row (34 fF between them) and the psr deck read 145 % of ripple. With out alone between shields it read 3.10 % at ss_hot (0.34 fF from out to vdd, where the vdd level crossed out's track), with the current nets shielded 2.75 %, and with the supplies taken from the ring above 1.35 % at ss_hot and 0.38 % at tt (the design built, but for the 0.6 um met3 pad that Magic's met3.6 then asked for on each supply climb), against 1.34 % at ss_hot for the layout of e5b7327 in one row. These psr figures come from signoff's psr deck rerun by hand on `signoff extract` netlists of each draft, measured by the psr post step; the figures of the design built are those of the whole run in Results after extraction.
 
@@ -176,6 +187,7 @@ Two drafts came first. In arrangement 7 the pins of the lower rows climbed in me
 | xf | translinear_divider_final | `cells/translinear_divider_final.py`, which places the next two | 379.1 by 93.3 |
 | xf.xcore | translinear_core_final | `cells/translinear_core_final.py`, the core's recipe on the fourth divider's schematic | 198.6 by 80.1 |
 | xf.xbias | translinear_bias_final | `cells/translinear_bias_final.py` | 177.5 by 85.5 |
+| xrail | hmean_rail | `cells/hmean_rail.py`: CQA and CQB, CQC and CQD, and RQ, each column in its own double guard ring | 212.0 by 35.0 |
 
 The three reciprocal dividers are three instances of one cell. All four cores are drawn by the divider's core recipe (the reciprocal cores with six fingers in each loop tub, the fourth with twelve), so a change to the core's drawing reaches all four cores and the divider at once, while a change to the fourth divider's schematic reaches that cell alone. The recipe draws every loop tub of a core with the outline of its largest device: a device with fewer fingers fills its strip with dummies at both ends, so the 2 x 2 centroid of the loop holds for unequal devices too (attempt 5 in Settling). A difference in finger count must be even, and the recipe refuses an odd one. The reciprocal core's cascode column holds the five natives of MC4 split round MC2 (MC4A to MC4C above it, MC4D and MC4E below), because a stub of the stack at the height of the loop's d4 stub ran into it, and in one order Magic found two met2 spacings of 0.085 um beside the d2 stub. Node c4 joins the outputs of xr1 to xr3 and in3 of xf in one met2 jog above the top row, which xf reaches by the channel, away from every vdd and vq wire. vq never leaves the bias array.
 
@@ -188,11 +200,12 @@ The Ir copies are series stacks of identical units (four 0.5/20 NMOS units, thre
 | NCOPY | MNR (reference, centre column), MN1, MN2, MN3, MN4A, MN4B, MN4C | 8 by 9 | 23.2 by 207.6 |
 | PCOPY | MQD (reference, centre column), MQO1 to MQO4, in one n-well on vq | 6 by 7 | 27.2 by 150.3 |
 
-The rest of the array is drawn in columns as in the divider: NCOPY alone; one column with the diode stack MG1, MG1B, MG2 and MG2B, the followers MQ and MQC, the sinks MNG and MNQ, the gq feed mirror on vdd with CG and CGC, and CQ at its foot; and CQD on vq below PCOPY. Until arrangement 7 the diode stack, CQ and the feed mirror stood in three columns of their own. A 20 um MOS capacitor unit keeps its far edge within 15 um of a p+ tap (LU.2) only with no other device between it and the ring's side, so CQ sits at the foot of its column, in a column no wider than itself, and CY of the fourth divider sits in its narrowest column. The NMOS stack array has no taps of its own either, so the column refuses one whose middle lies 15 um or more from its p+ ring (LU.2): Magic's check passes at 26.7 um of array width (11 stacks of 0.5 um) and fails at 30.7 um (13 stacks), and NCOPY is 23.2 um wide. PCOPY has the same limit against its n-well tap (LU.3): seven columns of 3 um units failed it, and the built 2 um units pass.
+The rest of the array is drawn in columns as in the divider: NCOPY alone; one column with the diode stack MG1, MG1B, MG2 and MG2B, the followers MQ and MQC, the sinks MNG and MNQ, the gq feed mirror on vs with CG and CGC, and CQ at its foot; and CQD on vq below PCOPY. Until arrangement 7 the diode stack, CQ and the feed mirror stood in three columns of their own. A 20 um MOS capacitor unit keeps its far edge within 15 um of a p+ tap (LU.2) only with no other device between it and the ring's side, so CQ sits at the foot of its column, in a column no wider than itself, and CY of the fourth divider sits in its narrowest column. The NMOS stack array has no taps of its own either, so the column refuses one whose middle lies 15 um or more from its p+ ring (LU.2): Magic's check passes at 26.7 um of array width (11 stacks of 0.5 um) and fails at 30.7 um (13 stacks), and NCOPY is 23.2 um wide. PCOPY has the same limit against its n-well tap (LU.3): seven columns of 3 um units failed it, and the built 2 um units pass.
 
 ### Supply rejection in the layout
 
-- No signal node runs beside a vdd strap. In each row vdd reaches the cells along their guard rings and across the gaps between them, the lower row takes it from the ring above its first cell, and the supply pins stay below the signal jogs.
+- Only the supply low-pass and the vdd port's riser sit on vdd; every other cell and every guard ring is on vs. In each row vs reaches the cells along their guard rings and across the gaps between them, the lower row takes it from the ring above its first cell, and the supply pins stay below the signal jogs.
+- A column of the low-pass without routing tracks (the capacitor columns) still keeps the room of one track from the ring on its left, which holds the two rings' n-wells 2 um apart (nwell.8).
 - No signal wire crosses a cell: the lower row's nets reach the channel in the gap above the row, and the ports and the current nets among them run between vss shields there.
 - Every signal wire that crosses an n-well ring has a vss met1 shield under it. The track of d3, which climbs over the loop's p+ ring, is drawn beside the n-well band and not over it, so it needs no shield.
 - Only PCOPY and CQD sit on vq. The gq reference and each core's cb capacitor are decoupled on their own nets (CQ, and CB in every core), and so is y2 (CY).
@@ -207,15 +220,15 @@ The recipe writes each tub's deep n-well area and perimeter to build/tubs/harmon
 
 | Figure | Value | Run |
 |---|---|---|
-| Magic full rules and the kit's KLayout deck | no error | `signoff run signoff/hmean.toml` on dc54844 |
+| Magic full rules and the kit's KLayout deck | no error | `signoff run signoff/hmean.toml` on the working tree of the change that added the supply low-pass |
 | LVS (Magic extraction, netgen) | match | same run |
 | LEF abstract (`lef/harmonic_mean3.lef`) | true of the layout, and equal to the one just built | same run, checks lef and rebuilt |
-| ring check | 26 transistor groups, every one inside its rings | `make ringcheck-hmean` on dc54844 with the ring check of the next commit, which follows via3 and met4 |
-| bounding box of harmonic_mean3 | 642.5 by 243.8 um, 156,632 um² | `signoff run signoff/hmean.toml` on dc54844 |
+| ring check | 29 transistor groups, each inside a p+ ring on vss inside an n-well ring on vdd or on the labelled rail vs | `make ringcheck-hmean` on the same tree |
+| bounding box of harmonic_mean3 | 824.5 by 243.8 um, 201,001 um² | the signoff run above |
 
 ### Area
 
-The area is 6.3 times the 25,000 um² stretch row, and the row stays open in signoff/pending. The first landing's cells took 96,504 um², and the rest of its box was the row's uneven height, the met2 jogs above the cells (about 23 um of height along the whole row) and the gaps between cells. Each periphery column pays about 13 um of width for its met3 channel and its own double guard ring, and every loop pays the deep n-well spacings. Arrangements 7 to 10 place the cells in rows with the floorplan routine (Layout). The bias array, 220 um tall with the copy stacks of attempt 9 in Settling, sets the height of every arrangement tried, and the fourth divider, 379 um wide, the width of its row.
+The area is 8.0 times the 25,000 um² stretch row, and the row stays open in signoff/pending; the area floor now lies above it (Area floor). The first landing's cells took 96,504 um², and the rest of its box was the row's uneven height, the met2 jogs above the cells (about 23 um of height along the whole row) and the gaps between cells. Each periphery column pays about 13 um of width for its met3 channel and its own double guard ring, and every loop pays the deep n-well spacings. Arrangements 7 to 10 place the cells in rows with the floorplan routine (Layout). The bias array, 220 um tall with the copy stacks of attempt 9 in Settling, sets the height of every arrangement tried, and the fourth divider, 379 um wide, the width of its row.
 
 | Attempt | Arrangement | Area um² |
 |---|---|---|
@@ -228,7 +241,8 @@ The area is 6.3 times the 25,000 um² stretch row, and the row stays open in sig
 | 7 | three rows (xa, xr1, xr2 over xa, xr3, xrb over xf), the bias array in three columns instead of five (122.9 by 220.4 um instead of 175.2 by 222.8), lower rows' pins climbing in met4 over the cells above and nudged clear of the pins above | 147,083; ripple 8.2 to 9.4 %, fails |
 | 8 | two rows (xa, xr1, xr2, xr3 over xa, xf, xrb), pins as in 7 | 152,049 (`--only drc,lvs` in a clone of 97dbfc0, DRC and LVS pass, not simulated) |
 | 9 | three rows (xa, xf, xr1 over xa, xf, xr2 over xa, xrb, xr3) with the fourth divider itself in two rows, pins as in 7 | LVS fails (same kind of run): a met4 riser of the third row ran into the fourth divider's own met4 |
-| 10 | as 8, the lower row's pins carried to a channel right of the cells, the ports and current nets between vss shields, its supplies taken from the ring of xr1 (built) | 156,632 (`signoff run signoff/hmean.toml` on dc54844, every binding row but settling met) |
+| 10 | as 8, the lower row's pins carried to a channel right of the cells, the ports and current nets between vss shields, its supplies taken from the ring of xr1 | 156,632 (`signoff run signoff/hmean.toml` on dc54844, every binding row but settling met) |
+| 11 | as 10, with the supply low-pass xrail (212.0 by 35.0 um) at the end of the top row, which widens the box by 182 um to 824.5 by 243.8 um (built) | 201,001 (`signoff run signoff/hmean.toml` on the working tree of the change that added the low-pass, every binding row but settling met) |
 
 Between 8 and 10 two drafts of the channel stood: with vdd and vss in the channel and nothing shielded, 155,051 um² by the recipe's box, and with the shields, 157,697 um²; neither went through signoff, and their psr figures are in Layout. Arrangement 7 with the first draft of the channel would have been 157,222 um² by the recipe's box. Below 147,000 um² the cells themselves stand in the way: the six instances take 114,000 um² as drawn (bias array 27,100, the three reciprocal cores 41,100, the fourth divider 35,400 and xrb 10,400), and each is seven to twelve times its gate and resistor area (the table under Area floor), because every periphery column pays a channel and a double guard ring of its own. An aim of 100,000 um² needs cells of another style, with several columns inside one ring, and none is built.
 
@@ -238,12 +252,12 @@ The floor sums the same five terms as the divider's, by the same rules (translin
 
 | Term | How computed | um² |
 |---|---|---|
-| MOS gate area | W·L of the 383 units in the next table, MOS capacitors included | 13,717.6 |
+| MOS gate area | W·L of the 400 units in the next table, MOS capacitors included | 16,957.6 |
 | xhigh_po bodies | 41 segments of 0.35 by 40 um, twelve in each reciprocal core and five in the fourth divider | 574.0 |
 | Deep n-well tubs, beyond the gates they hold | 13 tubs of six units at 566.2 less 210.6, four of twelve units at 874.5 less 421.2, and one of eight units at 669.0 less 280.8 | 6,824.5 |
-| PMOS n-wells, beyond the gates they hold | ten wells, on vdd (1,144 um² of gate), vq (1,280), pxc (24) and seven nets with a single 2/4 unit | 572.4 |
-| Double guard ring round the block | the 1.74 um band round a square of the 21,688.4 um² above | 1,037.1 |
-| Floor | | 22,725.6 |
+| PMOS n-wells, beyond the gates they hold | eleven wells, on vs (1,144 um² of gate), vq (1,280), pxc (24), vdd (RQ, 40) and seven nets with a single 2/4 unit | 653.1 |
+| Double guard ring round the block | the 1.74 um band round a square of the 25,009.2 um² above | 1,112.8 |
+| Floor | | 26,122.0 |
 
 The gate area by cell, from `cells/harmonic_mean3.spice`, with unit sizes W/L in um:
 
@@ -254,7 +268,8 @@ The gate area by cell, from `cells/harmonic_mean3.spice`, with unit sizes W/L in
 | translinear_bias3 | 1 | 6 of 19.5/1.8, 1 of 10/2, 2 of 1.2/10 | 2 of 10/0.9 | 6 of 10/8, 10 of 2/4 | 832.60 |
 | translinear_bias_final | 1 | 16 of 19.5/1.8, 1 of 20/20, 5 of 0.5/20, 3 of 1.2/10 | 5 of 10/0.9 | 5 of 10/8, 10 of 2/4 | 1,572.60 |
 | bias_array | 1 | 56 of 1/20, 4 of 0.5/20, 2 of 1.2/10, 1 of 20/20 | 4 of 10/0.9 | 30 of 2/20, 3 of 10/8, 3 of 2/4 | 3,084.00 |
-| harmonic_mean3 | | 263 units, 10,870.20 | 53 units, 343.35 | 67 units, 2,504.00 | 13,717.55 |
+| hmean_rail | 1 | 16 of 10/20 | | 1 of 2/20 | 3,240.00 |
+| harmonic_mean3 | | 279 units, 14,070.20 | 53 units, 343.35 | 68 units, 2,544.00 | 16,957.55 |
 
 We checked the sum by a second route. By hand, one reciprocal core is the divider's core (1,496.9 um²) with 28 loop and MLF units of 35.1 um² instead of 20 (280.8 more) and five 0.7/0.9 natives in place of the 1/0.9 MC4 (2.25 more), 1,779.95 um². A plain text sum of w·l over the X lines of each subcircuit, made without `zamtranslinear.netlist` and weighted by the instance counts, gives the same five figures and the same total.
 
@@ -267,11 +282,11 @@ Each tub is sized as in the divider. Its gates fill at least 19.5 um by 1.8 um f
 | MR1 of xf (vr) | 8 | 25.79 by 25.36 um, 654.0 um² | 17.14 by 22.24 um, 381.2 um² | 23.44 by 28.54 um, 669.0 um² |
 | All 18 | | 11,242.6 um² | 6,461.2 um² | 11,527.9 um² |
 
-The PMOS devices need wells on ten nets. They are vdd (the feed mirrors and their capacitors in xrb, xf and xa, 1,144 um² of gate), vq (the PMOS copies and CQD, 1,280 um²), pxc (the three MPCC units, 24 um²), and seven nets that each carry one 2/4 unit (pd of xrb and of xf, pdg, px1, px2, px3 and pxf). With (√A + 0.66 + 2.0)² for each, they take 1,331.0, 1,477.4, 57.1 and 7 × 30.1 um².
+The PMOS devices need wells on eleven nets. They are vs (the feed mirrors and their capacitors in xrb, xf and xa, 1,144 um² of gate), vq (the PMOS copies and CQD, 1,280 um²), pxc (the three MPCC units, 24 um²), vdd (RQ of the supply low-pass, 40 um²), and seven nets that each carry one 2/4 unit (pd of xrb and of xf, pdg, px1, px2, px3 and pxf). With (√A + 0.66 + 2.0)² for each, they take 1,331.0, 1,477.4, 57.1, 80.7 and 7 × 30.1 um².
 
-Round a square of 21,688.4 um² (147.27 um a side) the 1.74 um band takes 4·1.74·147.27 + 4·1.74² = 1,037.1 um². The p+ ring on vss takes 172.0 um² of it and the n-well ring on vdd 569.2 um².
+Round a square of 25,009.2 um² (158.14 um a side) the 1.74 um band takes 4·1.74·158.14 + 4·1.74² = 1,112.8 um².
 
-The 25,000 um² stretch row does not lie below the floor either. It lies 2,274 um² above it, so the floor is 91 % of the row. With the primitive's default band (3.72 um) the floor is 23,935 um², 1,065 um² under the row, and with the 18 tubs in one double ring and the rest in a second it is 23,162 um². A layout at 25,000 um² would have to come within 10 % of the floor, while the divider as drawn is 4.2 times its own floor and the filter 12.2 times.
+The floor lies 1,122 um² above the 25,000 um² stretch row, so the row is out of reach for this schematic: the supply low-pass's capacitor alone holds 3,200 um² of gate. Before the low-pass the floor was 22,726 um², 2,274 um² under the row. The filter as drawn is 7.7 times its floor (Area), and the divider 4.8 times its own.
 
 For comparison, the drawn boxes, from each layout recipe at commit e5b7327, and the block's area from the last `signoff run signoff/hmean.toml` on that commit:
 
@@ -289,33 +304,35 @@ The six instances took 125,903 um² at that commit, 45 % of the box. The rest wa
 
 ## Results after extraction
 
-From `signoff run signoff/hmean.toml` on dc54844, the layout in two rows (arrangement 10 in Area) of the design built (attempt 9 in Settling). Settling is the worst of the four edges, and mc4_vds_min_v is the headroom bench's figure.
+From `signoff run signoff/hmean.toml` on the working tree of the change that added the supply low-pass (RQ of 2/20), the layout in two rows (arrangement 11 in Area) of the design built (attempt 9 in Settling). Settling is the worst of the four edges, ripple and the vq and cb ripple the worst of the psr bench's five points, and mc4_vds_min_v is the headroom bench's figure.
 
 | Corner | error_pct | ripple_pct | vq ripple mV | cb ripple mV | settle_us | shift_pct | idd_ua | vx_min_v | vout_min_v | ibias_v_max | startup_us | mc4_vds_min_v |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | -0.37 to +1.93 | 0.38 | 6.10 | 0.44 | 15.91 | 0.002 | 0.963 | 0.632 | 1.209 | 1.34 | 193.2 | 0.312 |
-| ss_cold | -0.45 to +1.68 | 0.46 | 7.31 | 0.45 | 15.62 | 0.005 | 0.953 | 0.788 | 1.113 | 1.78 | 203.3 | 0.399 |
-| ss_hot | -0.64 to +3.41 | 1.35 | 7.15 | 0.48 | 17.42 | 0.007 | 0.960 | 0.546 | 1.306 | 1.15 | 213.4 | 0.335 |
-| ff_cold | -0.46 to +1.67 | 0.49 | 5.34 | 0.43 | 16.13 | 0.003 | 0.963 | 0.736 | 1.105 | 1.61 | 177.5 | 0.297 |
-| ff_hot | -0.66 to +3.38 | 0.82 | 5.42 | 0.48 | 18.44 | 0.001 | 0.968 | 0.491 | 1.294 | 1.03 | 189.5 | 0.228 |
+| tt | -0.38 to +1.93 | 0.21 | 0.59 | 0.040 | 15.92 | 0.002 | 0.961 | 0.632 | 1.206 | 1.34 | 180.4 | 0.310 |
+| ss_cold | -0.46 to +1.68 | 0.27 | 0.81 | 0.047 | 15.17 | 0.007 | 0.950 | 0.788 | 1.106 | 1.78 | 201.0 | 0.396 |
+| ss_hot | -0.65 to +3.42 | 0.50 | 0.55 | 0.032 | 17.73 | 0.008 | 0.958 | 0.545 | 1.301 | 1.15 | 216.6 | 0.330 |
+| ff_cold | -0.46 to +1.67 | 0.47 | 0.73 | 0.062 | 14.00 | 0.003 | 0.962 | 0.736 | 1.105 | 1.61 | 160.4 | 0.296 |
+| ff_hot | -0.66 to +3.38 | 0.44 | 0.50 | 0.042 | 18.51 | 0.001 | 0.966 | 0.491 | 1.291 | 1.03 | 180.6 | 0.226 |
 
-The mismatch rows read 2.07, 2.06 and 2.08 % at 30, 5 and 100 nA and 1.92 % at x = (5, 100, 100) nA over signoff's 30 samples at tt, and the lowest tub node sits at 0.187 V (ss_cold). Every row is met but settling, 10.8 to 18.4 us against 10 us, and ripple, which the table gives at 30, 30, 30 nA; both stay in signoff/pending. The psr bench also runs x = 5, 5, 5, 100, 100, 100, 100, 5, 5 and 5, 100, 100 nA, and there the row is missed at the low end of the input range and at the skewed points (`signoff run signoff/hmean.toml` on fea7be1, the same layout; ripple_pct in %):
+The ripple at each point of the psr bench, in %:
 
 | Corner | 30,30,30 | 5,5,5 | 100,100,100 | 100,5,5 | 5,100,100 |
 |---|---|---|---|---|---|
-| tt | 0.38 | 2.92 | 0.42 | 1.68 | 0.99 |
-| ss_cold | 0.46 | 7.75 | 0.57 | 4.77 | 2.78 |
-| ss_hot | 1.35 | 11.24 | 0.21 | 6.83 | 3.48 |
-| ff_cold | 0.49 | 8.94 | 0.80 | 5.73 | 2.74 |
-| ff_hot | 0.82 | 8.26 | 0.29 | 4.93 | 2.40 |
+| tt | 0.15 | 0.21 | 0.09 | 0.20 | 0.18 |
+| ss_cold | 0.19 | 0.27 | 0.12 | 0.17 | 0.17 |
+| ss_hot | 0.12 | 0.50 | 0.07 | 0.38 | 0.22 |
+| ff_cold | 0.24 | 0.47 | 0.16 | 0.18 | 0.15 |
+| ff_hot | 0.12 | 0.44 | 0.08 | 0.32 | 0.20 |
 
-At 5, 5, 5 nA the output is 5 nA, and the fourth divider's output cascode MC4, whose gate is vr4, leaves d4 at 1.491 V (ss_hot), 1.486 V (ff_hot) and 1.439 V (tt) under the 1.5 V output (an op of signoff's psr decks on the extracted layout), so at the hot corners it runs in triode and no longer shields d4. The layout in one row (e5b7327, the previous landing) read the same error, 0.26 to 1.34 % of ripple, 10.7 to 18.4 us of settling and 177 to 212 us of start-up; its mismatch rows read 1.81, 1.81, 1.81 and 2.53 % on the same seeds. The extracted netlists of the two layouts number their devices differently, so the same seeds draw other mismatch for each device, and the fixed-seed figures move by more than the layout does; the fresh draws of 200 samples in The mc check are the measure of the spread. The previous landing's own first landing read 2.47, 2.47, 2.48 and 2.68 % on the same seeds, 9.9 to 19.6 us of settling, -1.71 to +1.73 % of error, 0.60 to 0.96 % of ripple, 0.90 uA of bias and 141 to 163 us of start-up. The error grew at the hot corners with x = 5 nA, where the loops carry 180 to 540 nA and the copy into b4 no longer sits in triode: at ff_hot that copy read 3.8 % low at the first landing and had cancelled part of the loops' moderate-inversion error (schematic probes of the copies' currents). Start-up is longer because gq and y2 now charge to 2.2 to 2.6 V.
+The mismatch rows read 1.80, 1.80 and 1.80 % at 30, 5 and 100 nA and 2.04 % at x = (5, 100, 100) nA over signoff's 30 samples at tt, and 2.27 to 2.29 % and 2.59 to 2.60 % at ss_cold and ff_cold (The mc check gives the fresh draws). The lowest tub node sits at 0.187 V (ss_cold). Every row is met but settling, 10.1 to 18.5 us against 10 us, which stays in signoff/pending; without the low-pass the same benches read 10.8 to 18.4 us. The extracted netlists of each layout number their devices differently, so the same seeds draw other mismatch for each device, and the fixed-seed figures move by more than the layout does: the same layout with a 1/20 RQ read 2.09 and 2.87 % at tt and 2.65 and 3.65 % at ff_cold on the same seeds, and the layout without the low-pass 2.07 and 1.92 % and 2.63 and 2.54 %. The fresh draws of The mc check are the measure of the spread.
+
+The layout in one row (e5b7327, an earlier landing) read the same error, 0.26 to 1.34 % of ripple at 30 nA inputs, 10.7 to 18.4 us of settling and 177 to 212 us of start-up. Its own first landing read -1.71 to +1.73 % of error, 9.9 to 19.6 us of settling, 0.90 uA of bias and 141 to 163 us of start-up. The error grew at the hot corners with x = 5 nA, where the loops carry 180 to 540 nA and the copy into b4 no longer sits in triode: at ff_hot that copy read 3.8 % low at the first landing and had cancelled part of the loops' moderate-inversion error (schematic probes of the copies' currents). Start-up is longer because gq and y2 now charge to 2.2 to 2.6 V.
 
 The first layout, before the cascode rails and the kick, read 1.00 to 2.55 % of ripple (2.55 % at ss_cold, 2.29 % at ss_hot), 297 to 442 us of start-up and 11.0 to 19.6 us of settling on the same benches, with the mismatch rows at 2.38 %. With the rails and the kick but two CP units, it read 0.97 to 1.79 % of ripple and 134 to 159 us of start-up (Cascode rails and start-up kick), and with the third CP unit 0.68 to 1.04 % (Supply rejection after extraction).
 
 ## Supply rejection after extraction
 
-With the cascode rails in place the first extracted run read 0.97 to 1.79 % of ripple against 0.38 to 0.47 % on the schematic. We traced the difference at ss_cold and ff_cold as for the divider, deleting groups of extracted capacitors from copies of signoff's psr deck and rerunning it (ngspice with signoff's start-up settings, measured by the psr post step). The untouched copies reproduce signoff's 1.792 % and 1.665 %, and with every extracted capacitor deleted they read 0.487 % and 0.414 %, so the whole excess comes from the extracted capacitance.
+This section traces the layout before the supply low-pass, at 30 nA inputs. With the cascode rails in place the first extracted run read 0.97 to 1.79 % of ripple against 0.38 to 0.47 % on the schematic. We traced the difference at ss_cold and ff_cold as for the divider, deleting groups of extracted capacitors from copies of signoff's psr deck and rerunning it (ngspice with signoff's start-up settings, measured by the psr post step). The untouched copies reproduce signoff's 1.792 % and 1.665 %, and with every extracted capacitor deleted they read 0.487 % and 0.414 %, so the whole excess comes from the extracted capacitance.
 
 | Group deleted, ss_cold | Count, fF | ripple_pct |
 |---|---|---|
@@ -336,18 +353,9 @@ The remaining terms are vdd to d4 and out of the fourth divider, where they cros
 
 ### Supply rejection over the input range
 
-At x = 5, 5, 5 nA the output ripple is not the fourth loop's current moving. On the schematic at ss_hot, c4 - vl4 moves by 0.083 mV at 1 MHz, which moves M4's current by 0.24 % peak to peak, while the output reads 3.99 % (the 1 MHz AC transfer of signoff's psr deck, which gives the transient's 4.05 % within 1.5 %). The rest is charge. The lift node vl4 and node c4 ripple by about 0.3 mV, and through the drain junction of M4's twelve units to its tub on vl4, and M4's gate overlap, they drive d4, whose current MC4 passes to the output. We tried three changes in signoff's decks (ideal elements added to the netlist and rerun):
+Without the supply low-pass the psr bench, which holds the ends of the input range too, read 2.92 % at x = 5, 5, 5 nA at tt and 7.75 to 11.24 % at the other corners, and 2.40 to 6.83 % at the skewed points at the extreme corners, after extraction. At 5, 5, 5 nA the output ripple is not the fourth loop's current moving: on the schematic at ss_hot, c4 - vl4 moves by 0.083 mV at 1 MHz, which moves M4's current by 0.24 % peak to peak, while the output read 3.99 %. The rest is charge. The lift node vl4 and node c4 ripple, and through the drain junction of M4's twelve units to its tub on vl4, and M4's gate overlap, they drive d4, whose current MC4 passes to the output. At -40 C the ripple arrives with the summed reciprocal currents on c4 (an AC sensitivity of the extracted ss_cold deck ranks c4's 224 fF to vss first), and at the hot corners MC4, its gate on vr4, runs in triode with out at 1.5 V. A capacitor on vl4, a lower gate for MC4 and capacitors on the rails, tried in signoff's extracted decks, mended no corner at -40 C.
 
-| Change | Schematic, ss_hot, 5,5,5 nA | Extracted, 5,5,5 nA |
-|---|---|---|
-| none | 3.99 % | 2.83 % (tt), 7.80 % (ss_cold), 11.18 % (ss_hot), 8.98 % (ff_cold) |
-| 2 pF from vl4 to vss | 1.28 % (5 pF: 0.84 %, 1 nF: 0.60 %) | 2.24 %, 8.20 %, 8.57 %, 9.74 % |
-| MC4's gate 0.3 or 0.4 V under vr4, by an ideal level shift | 5.24 % (0.4 V) | 22.7 % at ss_hot, since d4 then stands still and the whole junction charge reaches the output |
-| 4 pF on each of the rails vc, vq and Xf's vc, which carry about 4 % of the supply ripple | 2.94 % | not run |
-
-After extraction vl4 ripples by 0.54 mV (ss_hot) to 1.21 mV (ff_cold), and the capacitor on vl4 helps at tt and the hot corners but not at -40 C. An AC sensitivity of the extracted ss_cold deck (ngspice `sens` of the output current to every extracted capacitor) ranks c4's 224 fF to vss first: more capacitance there lowers the ripple, so at -40 C the ripple arrives with the summed reciprocal currents on c4, and deleting c4's couplings to ibias, vc, d3 and d4 of the fourth divider moves the figure by less than 0.3 points. More capacitance on c4 slows its pole, which sets the settling row (Settling). With out at 1.8 V the extracted ss_hot deck reads 0.66 %, so MC4's low drain-source voltage at 1.5 V takes part at the hot corners, but a lower gate alone makes it worse. None of the three changes is drawn, and the ripple row stays missed at the low end of the input range and at the skewed points.
-
-The divider's mend, a low-pass between vdd and a rail that every other device draws from (the divider's note, Supply rejection over the input range), also mends the filter in its extracted decks. With every extracted net and device on vdd moved to a rail behind an ideal 0.3 MΩ and 20 pF (the same AC transfer of signoff's psr decks), the ripple reads 0.18 % at ss_cold, 0.24 % at ss_hot, 0.21 % at ff_cold and 0.07 % at tt at x = 5, 5, 5 nA, and 0.10 % or less at the other points run (ss_cold and tt at all five points, ss_hot and ff_cold at 5, 5, 5, 100, 5, 5 and 5, 100, 100 nA). The rail then carries about 2.4 mV of the 100 mV, and it sits 0.28 V under vdd at the filter's 0.94 uA, where the ss_cold op still gives H within 0.01 % of its value on vdd at 5, 5, 5 and 100, 100, 100 nA. A 0.1 MΩ and 50 pF low-pass reads 0.24 % at ss_cold. Drawn in a scratch copy, a low-pass of one 1/20 PMOS in triode and 21 pF met the ripple row at every point and corner after extraction (0.06 to 0.41 %), with DRC and LVS clean, but at -40 C the mc deck's op failed on most samples, Newton, source stepping and the transient op alike, so the cold mismatch rows could not be measured. With one xhigh_po bar in place of the PMOS, source stepping reached the op at -40 C, but at tt one sample landed on a state with the rail at -8 V and 1.84 A through the bar, which the kit's voltage term allows. Neither is landed (Filter ripple over the input range, attempt 1, beside this note).
+The low-pass keeps the ripple off every node instead. With RQ and CQ between vdd and vs (Circuit) the psr bench reads 0.07 to 0.50 % at every point and corner (Results after extraction), worst at 5, 5, 5 nA at ss_hot, where RQ is highest, and vq carries 0.50 to 0.81 mV of the 100 mV. vs itself carries 8.9 % of the supply ripple at tt, 13.3 % at ff_cold and 6.4 % at ss_hot at 30 nA inputs (signoff's extracted psr decks of that run, rerun by hand with a measure of v(xdut.vs) peak to peak). By hand, 1/(ωRC) with RQ from the schematic ops (0.154, 0.101 and 0.219 MΩ) and CQ's 9.2 pF alone gives 11.2, 17.1 and 7.9 %; the measured figures are 0.78 to 0.82 of those at all three corners, which about 2.4 pF of the filter's own capacitance on vs accounts for. With a 1/20 RQ, twice the resistance, the same layout read 0.06 to 0.36 %, but the rail then fell 0.38 to 0.63 V at 3.0 V (Operating points). The mc bench had to change with it, because behind the rail the op of a mismatch sample is not found reliably (The mc check). An attempt with a larger capacitor and an xhigh_po bar as the resistor is recorded in Filter ripple over the input range, attempt 1, beside this note.
 
 ## Cascode rails and start-up kick
 
@@ -525,14 +533,14 @@ The mirrors double the settling time, add 1.2 % of mismatch and a gain error of 
 
 ## Open points
 
-- Settling misses after extraction (10.8 to 18.4 us over the corners and edges) and at the crossings with RD scaled (Crossings outside CI). The bound and attempts 5 to 9 in Settling show the row out of reach within the bias row with this architecture; it stays in signoff/pending with its best figure.
-- Ripple is missed at x = 5, 5, 5 nA at every corner (2.92 to 11.24 %) and at the skewed points at the extreme corners (Results after extraction); at 30 nA inputs it reads 0.38 to 1.35 %, which the floorplan in rows keeps only because no wire crosses a cell and the lower row's current nets run between vss shields (Layout).
-- The mc deck's operating points rest on source stepping (gminsteps=0) and, since the layout in two rows, on a nodeset of the quiet rail. In attempt 6 one of signoff's 30 samples found a non-physical state after source stepping failed, and on the layout in two rows fresh seed 1161 found the low state of the quiet rail at 5 nA before the nodeset (The mc check); the draw of 200 with the nodeset showed none, but nothing in the bench would tell such a sample from a true outlier other than its size.
-- A full-range step of all inputs from 5 to 100 nA takes the output first to near zero and then to about twice its final value, settling in 15.4 us up and 31.8 us down on the schematic of the first landing (review U8). The supply current rises with S to about 1.25 uA at x = 5 nA (U9). The datasheet generator does not print either yet.
-- At -40 C the skewed point reads 3.24 % over 99 fresh seeds at ss_cold while signoff's 30 read 2.38 %, so mismatch_skew_cold holds on the fixed seeds only. More gate in the reciprocal loops slows the filter by more than it gains (The mc check), and one fresh seed of 100 stopped on a failed transient op.
-- The bias current is 0.953 to 0.967 uA against 1 uA, so a faster fourth loop cannot simply take more current (Settling, The bound).
+- Settling misses after extraction (10.1 to 18.5 us over the corners and edges) and at the crossings with RD scaled (Crossings outside CI, run before the low-pass). The bound and attempts 5 to 9 in Settling show the row out of reach within the bias row with this architecture; it stays in signoff/pending with its best figure.
+- At -40 C the skewed point misses 3 % against a fresh draw while signoff's 30 fixed seeds pass (The mc check), so mismatch_skew_cold holds on the fixed seeds only. More gate in the reciprocal loops slows the filter by more than it gains.
+- The mc bench powers the filter up in a transient and leaves the tub diodes out, because with them the transient stops on a time step too small while the x pins sit below ground during the ramp (The mc check). A sample whose power-up landed on a wrong state would read as an outlier of the sample, not as a void.
+- vs carries the whole filter's current, so a neighbour that injects into the substrate loads it through the n-well rings; at x = 5, 5, 5 nA and ss_hot it already sits 0.28 V under vdd (Operating points). A fall of vdd in 1 us leaves vs up to 1.1 V above vdd for about 1 us, which forward-biases RQ's drain junction, and a 20 us dip to 1 V takes the output to 126 to 203 nA and back within 1 % 117 to 129 us after vdd returns (the review of the low-pass, R7).
+- A full-range step of all inputs from 5 to 100 nA takes the output first to near zero and then to about twice its final value, settling in 15.4 us up and 31.8 us down on the schematic of the first landing (review U8). The supply current rises with S to about 1.3 uA at x = 5 nA (U9). The datasheet generator does not print either yet.
+- The bias current is 0.950 to 0.966 uA against 1 uA, so a faster fourth loop cannot simply take more current (Settling, The bound).
 - The reciprocal core translinear_core_rail repeats the divider's core in the schematic, so a change to one must be copied to the other.
-- The area is 6.3 times the stretch row (156,632 um² in two rows); the bias array, 220 um tall with the longer copy stacks, sets the height, and each cell is 7 to 12 times its gate and resistor area (Area).
+- The area is 8.0 times the stretch row (201,001 um² in two rows with the low-pass), and the area floor, 26,122 um², lies above the row (Area floor).
 
 ## Rules from the second review
 

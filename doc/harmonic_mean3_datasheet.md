@@ -10,33 +10,29 @@ The run that made these tables was `signoff run signoff/hmean.toml`, and its ver
 
 | Row | Limit | Worst | Unit | Corner | Status |
 |---|---|---|---|---|---|
-| output against the harmonic mean of x1, x2, x3, inputs 5 to 100 nA | at least -5, at most 5 | 3.415 | % | ss_hot | met |
-| Monte Carlo sigma of output over ideal, 30 nA inputs | at most 0.03 | 0.020711 |  | tt, sigma/mean of 30 samples | met |
-| Monte Carlo sigma of output over ideal, 5 nA inputs | at most 0.03 | 0.020648 |  | tt, sigma/mean of 30 samples | met |
-| Monte Carlo sigma of output over ideal, 100 nA inputs | at most 0.03 | 0.020768 |  | tt, sigma/mean of 30 samples | met |
-| Monte Carlo sigma of output over ideal, inputs 5, 100 and 100 nA | at most 0.03 | 0.019239 |  | tt, sigma/mean of 30 samples | met |
-| output ripple peak-to-peak, 100 mV amplitude at 1 MHz on vdd | at most 2 | 11.24 | % | ss_hot | missed |
-| DC output shift over vdd from 3.0 to 3.6 V | at most 1 | 0.0069955 | % | ss_hot | met |
-| 1 % settling for a 30 to 60 nA step and back | at most 10 | 18.443 | us | ff_hot | missed |
-| vdd current plus bias-pin current at 30 nA inputs | at most 1 | 0.96754 | uA | ff_hot | met |
-| area | at most 25000 | 1.5663e+05 | um2 | the bounding box of harmonic_mean3 | missed (stretch) |
-| lowest x pin voltage over the dc points, which a real current sink needs | at least 0.3 | 0.49142 | V | ff_hot | met |
-| lowest output voltage within 1 % of the output current, must be at most the 1.5 V at which the benches hold out | at most 1.5 | 1.3057 | V | ss_hot | met |
+| output against the harmonic mean of x1, x2, x3, inputs 5 to 100 nA | at least -5, at most 5 | 3.4245 | % | ss_hot | met |
+| Monte Carlo sigma of output over ideal, 30 nA inputs | at most 0.03 | 0.017986 |  | tt, sigma/mean of 30 samples | met |
+| Monte Carlo sigma of output over ideal, 5 nA inputs | at most 0.03 | 0.018007 |  | tt, sigma/mean of 30 samples | met |
+| Monte Carlo sigma of output over ideal, 100 nA inputs | at most 0.03 | 0.018025 |  | tt, sigma/mean of 30 samples | met |
+| Monte Carlo sigma of output over ideal, inputs 5, 100 and 100 nA | at most 0.03 | 0.020434 |  | tt, sigma/mean of 30 samples | met |
+| output ripple peak-to-peak, 100 mV amplitude at 1 MHz on vdd | at most 2 | 0.50184 | % | ss_hot | met |
+| DC output shift over vdd from 3.0 to 3.6 V | at most 1 | 0.0075264 | % | ss_hot | met |
+| 1 % settling for a 30 to 60 nA step and back | at most 10 | 18.505 | us | ff_hot | missed |
+| vdd current plus bias-pin current at 30 nA inputs | at most 1 | 0.96647 | uA | ff_hot | met |
+| area | at most 25000 | 2.01e+05 | um2 | the bounding box of harmonic_mean3 | missed (stretch) |
+| lowest x pin voltage over the dc points, which a real current sink needs | at least 0.3 | 0.49138 | V | ff_hot | met |
+| lowest output voltage within 1 % of the output current, must be at most the 1.5 V at which the benches hold out | at most 1.5 | 1.3007 | V | ss_hot | met |
 | highest ibias pin voltage over the dc points, which a user's PMOS current source from vdd must reach | at most 2.6 | 1.7758 | V | ss_cold | met |
-| time from the start of a 10 us ramp of vdd and ibias until the output stays within 1 % of its final value | at most 300 | 213.36 | us | ss_hot | met |
-| lowest voltage of a tub node that carries a junction diode, over the dc points | at least 0.1 | 0.18676 | V | ss_cold | met |
-| lowest drain-source voltage of the reciprocal output cascodes MC4 under node c4, over the dc points | at least 0.2 | 0.22802 | V | ff_hot | met |
-| Monte Carlo sigma of output over ideal, 30 nA inputs, at -40 C | at most 0.03 | 0.026263 |  | ff_cold, sigma/mean of 30 samples | met |
-| Monte Carlo sigma of output over ideal, 5 nA inputs, at -40 C | at most 0.03 | 0.028564 |  | ff_cold, sigma/mean of 30 samples | met |
-| Monte Carlo sigma of output over ideal, 100 nA inputs, at -40 C | at most 0.03 | 0.026208 |  | ss_cold, sigma/mean of 30 samples | met |
-| Monte Carlo sigma of output over ideal, inputs 5, 100 and 100 nA, at -40 C | at most 0.03 | 0.025395 |  | ff_cold, sigma/mean of 30 samples | met |
+| time from the start of a 10 us ramp of vdd and ibias until the output stays within 1 % of its final value | at most 300 | 216.56 | us | ss_hot | met |
+| lowest voltage of a tub node that carries a junction diode, over the dc points | at least 0.1 | 0.18685 | V | ss_cold | met |
+| lowest drain-source voltage of the reciprocal output cascodes MC4 under node c4, over the dc points | at least 0.2 | 0.22599 | V | ff_hot | met |
+| Monte Carlo sigma of output over ideal, 30 nA inputs, at -40 C | at most 0.03 | 0.022853 |  | ff_cold, sigma/mean of 30 samples | met |
+| Monte Carlo sigma of output over ideal, 5 nA inputs, at -40 C | at most 0.03 | 0.022839 |  | ff_cold, sigma/mean of 30 samples | met |
+| Monte Carlo sigma of output over ideal, 100 nA inputs, at -40 C | at most 0.03 | 0.022908 |  | ff_cold, sigma/mean of 30 samples | met |
+| Monte Carlo sigma of output over ideal, inputs 5, 100 and 100 nA, at -40 C | at most 0.03 | 0.026033 |  | ff_cold, sigma/mean of 30 samples | met |
 
 Where the binding rows are missed, by the values of the same run:
 
-- ripple (at most 2 %), missed:
-  - x = 5, 5, 5 nA (the low end of the input range), at every corner
-  - x = 100, 5, 5 nA (a skewed point), at ss_cold (-40 C), ss_hot (85 C), ff_cold (-40 C) and ff_hot (85 C)
-  - x = 5, 100, 100 nA (a skewed point), at ss_cold (-40 C), ss_hot (85 C), ff_cold (-40 C) and ff_hot (85 C)
 - settling (at most 10 us): missed at every corner.
 
 ## Figures by corner
@@ -45,34 +41,34 @@ Each line is a row of the specification by its name. Where a bench prints a figu
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| error least (%) | -0.3746 | -0.4535 | -0.6435 | -0.4628 | -0.6571 |
-| error greatest (%) | 1.933 | 1.682 | 3.415 | 1.667 | 3.376 |
-| mismatch | 0.02071 | n/a | n/a | n/a | n/a |
-| mismatch_low | 0.02065 | n/a | n/a | n/a | n/a |
-| mismatch_high | 0.02077 | n/a | n/a | n/a | n/a |
-| mismatch_skew | 0.01924 | n/a | n/a | n/a | n/a |
-| ripple least (%) | 0.3841 | 0.4575 | 0.2057 | 0.4891 | 0.2916 |
-| ripple greatest (%) | 2.92 | 7.75 | 11.24 | 8.943 | 8.256 |
-| supply_shift (%) | 0.001582 | 0.005367 | 0.006995 | 0.002926 | 0.001275 |
-| settling least (us) | 12.94 | 10.77 | 13.54 | 11.33 | 14.61 |
-| settling greatest (us) | 15.91 | 15.62 | 17.42 | 16.13 | 18.44 |
-| bias (uA) | 0.9628 | 0.9526 | 0.9598 | 0.963 | 0.9675 |
-| x_headroom (V) | 0.6323 | 0.7878 | 0.5455 | 0.7358 | 0.4914 |
-| compliance (V) | 1.209 | 1.113 | 1.306 | 1.105 | 1.294 |
+| error least (%) | -0.3753 | -0.4556 | -0.645 | -0.4633 | -0.6583 |
+| error greatest (%) | 1.932 | 1.678 | 3.424 | 1.666 | 3.379 |
+| mismatch | 0.01799 | n/a | n/a | n/a | n/a |
+| mismatch_low | 0.01801 | n/a | n/a | n/a | n/a |
+| mismatch_high | 0.01802 | n/a | n/a | n/a | n/a |
+| mismatch_skew | 0.02043 | n/a | n/a | n/a | n/a |
+| ripple least (%) | 0.09303 | 0.1162 | 0.06612 | 0.154 | 0.07735 |
+| ripple greatest (%) | 0.21 | 0.2683 | 0.5018 | 0.4714 | 0.4352 |
+| supply_shift (%) | 0.002004 | 0.006508 | 0.007526 | 0.003404 | 0.0009137 |
+| settling least (us) | 12.91 | 10.83 | 10.12 | 11.41 | 14.39 |
+| settling greatest (us) | 15.92 | 15.17 | 17.73 | 14 | 18.51 |
+| bias (uA) | 0.9614 | 0.9503 | 0.9576 | 0.9621 | 0.9665 |
+| x_headroom (V) | 0.6322 | 0.7877 | 0.5454 | 0.7358 | 0.4914 |
+| compliance (V) | 1.206 | 1.106 | 1.301 | 1.105 | 1.291 |
 | ibias_pin (V) | 1.344 | 1.776 | 1.152 | 1.607 | 1.033 |
-| startup (us) | 193.2 | 203.3 | 213.4 | 177.5 | 189.5 |
-| tub_bias (V) | 0.2321 | 0.1868 | 0.271 | 0.1869 | 0.2697 |
-| sum_headroom (V) | 0.3119 | 0.3989 | 0.3348 | 0.2975 | 0.228 |
-| mismatch_cold | n/a | 0.02577 | n/a | 0.02626 | n/a |
-| mismatch_low_cold | n/a | 0.02522 | n/a | 0.02856 | n/a |
-| mismatch_high_cold | n/a | 0.02621 | n/a | 0.02615 | n/a |
-| mismatch_skew_cold | n/a | 0.02376 | n/a | 0.0254 | n/a |
+| startup (us) | 180.4 | 201 | 216.6 | 160.4 | 180.6 |
+| tub_bias (V) | 0.2321 | 0.1869 | 0.2711 | 0.187 | 0.2698 |
+| sum_headroom (V) | 0.3096 | 0.3957 | 0.3301 | 0.2962 | 0.226 |
+| mismatch_cold | n/a | 0.02274 | n/a | 0.02285 | n/a |
+| mismatch_low_cold | n/a | 0.02272 | n/a | 0.02284 | n/a |
+| mismatch_high_cold | n/a | 0.02279 | n/a | 0.02291 | n/a |
+| mismatch_skew_cold | n/a | 0.02591 | n/a | 0.02603 | n/a |
 
 The ripple figures are for out held at a fixed voltage to vss, as every bench holds it (1.5 V); a load whose voltage follows vdd, such as a PMOS mirror's diode on vdd, misses the ripple row. The mismatch figures are over signoff's 30 fixed seeds. At -40 C a fresh draw of seeds reads above 3 % at the skewed point x = (5, 100, 100) nA, so the design misses the mismatch row there (the filter's design note, The mc check).
 
 ## Area
 
-The bounding box of harmonic_mean3 is 156,632 um2. Its row asks for at most 25000 um2 and is missed (stretch).
+The bounding box of harmonic_mean3 is 201,001 um2. Its row asks for at most 25000 um2 and is missed (stretch).
 
 ## Transfer
 
