@@ -664,15 +664,15 @@ def test_hmean_mc_points_once(hmean_decks):
     text = hmean_decks["mc.sp"]
     assert [name for name, _ in benches.HMEAN_MC_POINTS] == ["ratio", "ratio_low", "ratio_high", "ratio_skew"]
     assert dict(benches.HMEAN_MC_POINTS)["ratio_skew"] == (5, 100, 100)
-    ends = [600, 850, 1000, 1200]
+    ends = [400, 600, 720, 870]
     for (name, (x1, x2, x3)), end in zip(benches.HMEAN_MC_POINTS, ends):
         assert text.count(f'echo "{name} = ') == 1
         block = text.split(f"* POINT {x1} {x2} {x3}\n")[1].split("echo")[0]
         assert (f"meas tran iout_{name} avg i(Vout) from={end - 5}u to={end}u\n"
                 f"let point_ratio = -iout_{name}/(3/(1/{x1}e-9+1/{x2}e-9+1/{x3}e-9))/reached\n") in block
     # one transient to the end of the last hold, no op of its own: no nodeset, no optran, no alterparam
-    assert re.findall(r"^tran .*$", text, re.M) == ["tran 100n 1200u 0 500n"]
-    assert "let reached = time[length(time)-1] ge 1200e-6\n" in text
+    assert re.findall(r"^tran .*$", text, re.M) == ["tran 100n 870u 0 1000n"]
+    assert "let reached = time[length(time)-1] ge 870e-6\n" in text
     for absent in (".nodeset", "optran", "alterparam", "\nop\n"):
         assert absent not in text
     assert text.index("\ntran ") < text.index("let reached") < text.index("* POINT")
@@ -681,11 +681,11 @@ def test_hmean_mc_points_once(hmean_decks):
 def test_hmean_mc_inputs_step_at_the_ends_of_the_holds(hmean_decks):
     text = hmean_decks["mc.sp"]
     # ramped with the supply to the first point, then an edge of 1 us after each hold
-    assert pwl_points(text, "Ix1") == [(0, 0), (10, 30), (600, 30), (601, 5), (850, 5), (851, 100), (1000, 100),
-                                       (1001, 5)]
+    assert pwl_points(text, "Ix1") == [(0, 0), (10, 30), (400, 30), (401, 5), (600, 5), (601, 100), (720, 100),
+                                       (721, 5)]
     for source in ("Ix2", "Ix3"):
-        assert pwl_points(text, source) == [(0, 0), (10, 30), (600, 30), (601, 5), (850, 5), (851, 100),
-                                            (1000, 100), (1001, 100)]
+        assert pwl_points(text, source) == [(0, 0), (10, 30), (400, 30), (401, 5), (600, 5), (601, 100),
+                                            (720, 100), (721, 100)]
     assert "Vdd vdd 0 pwl(0 0 10u {vdd})" in text and "Ibias 0 ibias pwl(0 0 10u 30n)" in text
 
 

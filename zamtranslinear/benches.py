@@ -76,10 +76,10 @@ HMEAN_MC_POINTS = (("ratio", (30, 30, 30)), ("ratio_low", (5, 5, 5)), ("ratio_hi
 # The filter's mc bench powers the block up in a transient and steps the inputs through the points, because its
 # op can land on a state with no output (the bench's note). Each point holds for its time, the first from the
 # start of the supply ramp, and is read as the mean output over the window that ends its hold.
-HMEAN_MC_HOLDS_US = (600, 250, 150, 200)
+HMEAN_MC_HOLDS_US = (400, 200, 120, 150)
 HMEAN_MC_WINDOW_US = 5
 HMEAN_MC_EDGE_US = 1
-HMEAN_MC_MAX_STEP_NS = 500
+HMEAN_MC_MAX_STEP_NS = 1000
 HMEAN_COMPLIANCE_NA = (30, 100, 5)
 HMEAN_INPUT_NA = 30  # each input in the bias, psr, supply and start-up benches
 

@@ -120,11 +120,11 @@ The reciprocal loops grow from four to six units because the skewed point needs 
 
 ### The mc check
 
-signoff's mc bench of the filter (`templates/hmean/mc.sp.j2`) is one transient per sample. vdd, ibias and the three inputs ramp up together over 10 us, as in the startup bench, and the inputs then step through the four points, 30, 30, 30, then 5, 5, 5, then 100, 100, 100 and last 5, 100, 100 nA, held 600, 250, 150 and 200 us. Each point reads the mean output over the last 5 us of its hold, and a transient that stops early divides by zero, an ngspice error that voids the sample. The bench left operating points behind with the supply low-pass: on signoff's extracted ss_cold decks with a 1/20 RQ, source stepping failed at every point of the samples tried and the 1 ms transient op from zero stopped on "timestep too small" in 11 of 27 points, and on the schematic an op at ff_cold (sample 4) landed on a state with 0.0002 of the ideal output. An xhigh_po chain beside RQ carried source stepping through the low supplies, but then ops landed on states with its bodies at hundreds of volts, which the resistor's voltage term allows. The tub diodes stay out of the bench, as out of the other transient benches, because with them the transient stops on a time step too small while the ramp pulls the x pins below ground; their leakage is 1.6 pA per tub at 27 C (an op of one 866 um² tub at 1.5 V), and in a dc op at tt they move the ratios by 0.016 % at most (the review of the low-pass, Y3).
+signoff's mc bench of the filter (`templates/hmean/mc.sp.j2`) is one transient per sample. vdd, ibias and the three inputs ramp up together over 10 us, as in the startup bench, and the inputs then step through the four points, 30, 30, 30, then 5, 5, 5, then 100, 100, 100 and last 5, 100, 100 nA, held 400, 200, 120 and 150 us with a maximum step of 1 us. Each point reads the mean output over the last 5 us of its hold, and a transient that stops early divides by zero, an ngspice error that voids the sample. The bench left operating points behind with the supply low-pass: on signoff's extracted ss_cold decks with a 1/20 RQ, source stepping failed at every point of the samples tried and the 1 ms transient op from zero stopped on "timestep too small" in 11 of 27 points, and on the schematic an op at ff_cold (sample 4) landed on a state with 0.0002 of the ideal output. An xhigh_po chain beside RQ carried source stepping through the low supplies, but then ops landed on states with its bodies at hundreds of volts, which the resistor's voltage term allows. The tub diodes stay out of the bench, as out of the other transient benches, because with them the transient stops on a time step too small while the ramp pulls the x pins below ground; their leakage is 1.6 pA per tub at 27 C (an op of one 866 um² tub at 1.5 V), and in a dc op at tt they move the ratios by 0.016 % at most (the review of the low-pass, Y3).
 
-The bench was checked against a second simulation. Where source stepping did reach the op on the same extracted ss_cold decks (the op bench, tub diodes included), the transient reads the same within 0.017 %: sample 3 at 100 nA 0.986557 against 0.986509, and sample 6 at 5 nA 1.07366 against 1.07384. The 1 ms transient op from zero, which the op bench fell back to, read up to 0.7 % apart (sample 7 at the skewed point, 1.03954 against 1.03248), because it had not settled. Samples 1 and 7 held at the skewed point to 2,400 us read within 2e-5 of the bench's figure, and a maximum step of 100 ns, 500 ns or 1 us gave the same four figures to six digits (ss_cold sample 1). The reviewer found the same at tt against the op bench (within 4e-5) and with holds of 1,200, 1,000, 600 and 800 us (within 1e-5).
+The bench was checked against a second simulation. Where source stepping did reach the op on the same extracted ss_cold decks (the op bench, tub diodes included), the transient reads the same within 0.017 %: sample 3 at 100 nA 0.986557 against 0.986509, and sample 6 at 5 nA 1.07366 against 1.07384. The 1 ms transient op from zero, which the op bench fell back to, read up to 0.7 % apart (sample 7 at the skewed point, 1.03954 against 1.03248), because it had not settled. The first version of the bench held the points 600, 250, 150 and 200 us with a maximum step of 500 ns. On it, samples 1 and 7 held at the skewed point to 2,400 us read within 2e-5 of the bench's figure, a maximum step of 100 ns, 500 ns or 1 us gave the same four figures to six digits (ss_cold sample 1), and the reviewer found the same at tt against the op bench (within 4e-5) and with holds of 1,200, 1,000, 600 and 800 us (within 1e-5). The bench as built reads within 2e-5 of that version on tt sample 1, ss_cold samples 1 and 7 and ff_cold sample 3 (the CI run's sample decks, rerun by hand), at about a third of the time steps.
 
-signoff's 30 fixed seeds read 1.80, 1.80, 1.80 and 2.04 % at tt, 2.27, 2.27, 2.28 and 2.59 % at ss_cold and 2.29, 2.28, 2.29 and 2.60 % at ff_cold, at 30, 5 and 100 nA and the skewed point (`signoff run signoff/hmean.toml` on the working tree of the change that added the low-pass). These seeds draw anew whenever the extracted device list changes: with a 1/20 RQ the same seeds read 2.87 % at the skewed point at tt and 3.65 % at ff_cold, and before the low-pass 1.92 and 2.54 %. Shorting vs to vdd in those decks moved no figure by more than 0.05 %, so the low-pass itself leaves the spread as it was (review Y1). A fresh draw of 200 seeds on signoff's sample decks (`python -m zamtranslinear.freshmc`, seeds 1001 to 1200, no seed voided) is the measure:
+signoff's 30 fixed seeds read 1.80, 1.80, 1.80 and 2.04 % at tt, 2.27, 2.27, 2.28 and 2.59 % at ss_cold and 2.29, 2.28, 2.29 and 2.60 % at ff_cold, at 30, 5 and 100 nA and the skewed point (`signoff run signoff/hmean.toml` on 53d9d61). These seeds draw anew whenever the extracted device list changes: with a 1/20 RQ the same seeds read 2.87 % at the skewed point at tt and 3.65 % at ff_cold, and before the low-pass 1.92 and 2.54 %. Shorting vs to vdd in those decks moved no figure by more than 0.05 %, so the low-pass itself leaves the spread as it was (review Y1). A fresh draw of 200 seeds on signoff's sample decks (`python -m zamtranslinear.freshmc`, seeds 1001 to 1200, no seed voided) is the measure:
 
 | Corner | 30 nA | 5 nA | 100 nA | 5, 100, 100 nA |
 |---|---|---|---|---|
@@ -134,7 +134,7 @@ signoff's 30 fixed seeds read 1.80, 1.80, 1.80 and 2.04 % at tt, 2.27, 2.27, 2.2
 
 A 200-sample estimate of sigma has a relative standard error of 5 %, so the skewed point sits at the 3 % limit at -40 C. Before the low-pass the skewed point read 3.24 % over 99 fresh seeds at ss_cold (seeds 1001 to 1100, one voided) and 3.04 % over 400 at ff_cold (seeds 1 to 400), so mismatch_skew_cold stays listed as missed against a fresh draw while the fixed seeds pass. At tt the same seeds read 1.97 % at equal inputs and 2.51 % at the skewed point before the low-pass, with the op bench of that time, and 2.06 and 2.58 % on the layout in one row (e5b7327).
 
-More gate in the reciprocal loops would lower the skewed point's sigma, and it slows the filter. With eight units per reciprocal loop device instead of six the run read 15.3 to 25.96 us of settling over the corners and edges, against 10.8 to 18.4 us (`signoff run signoff/hmean.toml` in a scratch copy, area unchanged at 156,632 um²). That worsens a listed miss by more than a tenth, so the change is left out. The worst edge grew by 1.41 for 1.33 times the gate, about the rate at which the divider's settling grows with its gate (the divider's note, Mismatch at -40 C).
+More gate in the reciprocal loops would lower the skewed point's sigma, and it slows the filter. With eight units per reciprocal loop device instead of six the run read 15.3 to 25.96 us of settling over the corners and edges, against 10.8 to 18.4 us (`signoff run signoff/hmean.toml` in a scratch copy, area unchanged at 156,632 um²). That worsens a listed miss by more than a tenth, so the change is left out. A second attempt gave M1 and M2 of each reciprocal loop twelve units, since their gates do not move when an input steps: the skewed point read 2.96 % over the same fresh seeds at ss_cold, settling 35.4 us at worst, and at ff_cold the filter came up at four times its output, so it is left out too (Filter skewed mismatch at -40 C, attempt 2, beside this note). The worst edge grew by 1.41 for 1.33 times the gate, about the rate at which the divider's settling grows with its gate (the divider's note, Mismatch at -40 C).
 
 ## Operating points
 
@@ -220,7 +220,7 @@ The recipe writes each tub's deep n-well area and perimeter to build/tubs/harmon
 
 | Figure | Value | Run |
 |---|---|---|
-| Magic full rules and the kit's KLayout deck | no error | `signoff run signoff/hmean.toml` on the working tree of the change that added the supply low-pass |
+| Magic full rules and the kit's KLayout deck | no error | `signoff run signoff/hmean.toml` on 53d9d61 |
 | LVS (Magic extraction, netgen) | match | same run |
 | LEF abstract (`lef/harmonic_mean3.lef`) | true of the layout, and equal to the one just built | same run, checks lef and rebuilt |
 | ring check | 29 transistor groups, each inside a p+ ring on vss inside an n-well ring on vdd or on the labelled rail vs | `make ringcheck-hmean` on the same tree |
@@ -242,7 +242,7 @@ The area is 8.0 times the 25,000 um² stretch row, and the row stays open in sig
 | 8 | two rows (xa, xr1, xr2, xr3 over xa, xf, xrb), pins as in 7 | 152,049 (`--only drc,lvs` in a clone of 97dbfc0, DRC and LVS pass, not simulated) |
 | 9 | three rows (xa, xf, xr1 over xa, xf, xr2 over xa, xrb, xr3) with the fourth divider itself in two rows, pins as in 7 | LVS fails (same kind of run): a met4 riser of the third row ran into the fourth divider's own met4 |
 | 10 | as 8, the lower row's pins carried to a channel right of the cells, the ports and current nets between vss shields, its supplies taken from the ring of xr1 | 156,632 (`signoff run signoff/hmean.toml` on dc54844, every binding row but settling met) |
-| 11 | as 10, with the supply low-pass xrail (212.0 by 35.0 um) at the end of the top row, which widens the box by 182 um to 824.5 by 243.8 um (built) | 201,001 (`signoff run signoff/hmean.toml` on the working tree of the change that added the low-pass, every binding row but settling met) |
+| 11 | as 10, with the supply low-pass xrail (212.0 by 35.0 um) at the end of the top row, which widens the box by 182 um to 824.5 by 243.8 um (built) | 201,001 (`signoff run signoff/hmean.toml` on 53d9d61, every binding row but settling met) |
 
 Between 8 and 10 two drafts of the channel stood: with vdd and vss in the channel and nothing shielded, 155,051 um² by the recipe's box, and with the shields, 157,697 um²; neither went through signoff, and their psr figures are in Layout. Arrangement 7 with the first draft of the channel would have been 157,222 um² by the recipe's box. Below 147,000 um² the cells themselves stand in the way: the six instances take 114,000 um² as drawn (bias array 27,100, the three reciprocal cores 41,100, the fourth divider 35,400 and xrb 10,400), and each is seven to twelve times its gate and resistor area (the table under Area floor), because every periphery column pays a channel and a double guard ring of its own. An aim of 100,000 um² needs cells of another style, with several columns inside one ring, and none is built.
 
@@ -304,7 +304,7 @@ The six instances took 125,903 um² at that commit, 45 % of the box. The rest wa
 
 ## Results after extraction
 
-From `signoff run signoff/hmean.toml` on the working tree of the change that added the supply low-pass (RQ of 2/20), the layout in two rows (arrangement 11 in Area) of the design built (attempt 9 in Settling). Settling is the worst of the four edges, ripple and the vq and cb ripple the worst of the psr bench's five points, and mc4_vds_min_v is the headroom bench's figure.
+From `signoff run signoff/hmean.toml` on 53d9d61 (RQ of 2/20), the layout in two rows (arrangement 11 in Area) of the design built (attempt 9 in Settling). Settling is the worst of the four edges, ripple and the vq and cb ripple the worst of the psr bench's five points, and mc4_vds_min_v is the headroom bench's figure.
 
 | Corner | error_pct | ripple_pct | vq ripple mV | cb ripple mV | settle_us | shift_pct | idd_ua | vx_min_v | vout_min_v | ibias_v_max | startup_us | mc4_vds_min_v |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -483,7 +483,7 @@ Each fault rebuilds the filter alone (`make benches-hmean` or its GDS), and the 
 
 ## Sign-off in CI
 
-`bash .ci/run` on a clean clone of main (669e83d), with an empty HOME and CI=true, exited 0 in 719 s on this 8-core machine with nothing else running, against the 60-minute budget that the plan sets for a 2-core machine: venv 15 s, make 14 s, make test 73 s (1,049 passed and one listed miss), the divider's signoff run 58 s, and the filter's 559 s (DRC and LVS of the seven cells of its hierarchy, extraction, the LEF and rebuilt checks, the benches at five corners with 30 mc samples at tt, ss_cold and ff_cold, and the three faults, each of which rebuilds the filter alone). The filter's last signoff line was SIGNOFF OPEN with the ripple and settling rows listed in `signoff/pending`. The subcells carry port labels, which hierarchical extraction and LVS need, and only the top cell's labels are the block's pins.
+`bash .ci/run` on a clean clone of main (53d9d61), with an empty HOME and CI=true, exited 0 in 1,588 s on this 8-core machine with nothing else running: venv 24 s, make 16 s, make test 148 s (1,066 passed and one listed miss), the divider's signoff run 79 s, and the filter's 1,321 s (DRC and LVS of the eight cells of its hierarchy, extraction, the LEF and rebuilt checks, the benches at five corners with 30 mc samples at tt, ss_cold and ff_cold, and the three faults, each of which rebuilds the filter alone). Its benches took about 7,100 s of ngspice time, of which psr 1,850 s and mc 2,370 s; the next commit cut the mc bench's holds and time steps, and the mc bench then ran its 90 samples in 117 s on 8 cores (`signoff sim signoff/hmean.toml mc`, same figures to four digits). The plan's 60-minute budget is set for a 2-core machine, where the benches alone would take about an hour. The filter's last signoff line was SIGNOFF OPEN with the settling row listed in `signoff/pending`. The subcells carry port labels, which hierarchical extraction and LVS need, and only the top cell's labels are the block's pins.
 
 ## Results at schematic level
 

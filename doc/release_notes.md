@@ -64,7 +64,7 @@ DRC (Magic's full rules and the kit's KLayout deck), LVS, pex, the LEF check, th
 
 ## harmonic_mean3: every row
 
-From `signoff run signoff/hmean.toml` on the working tree of the change that added the filter's supply low-pass (SIGNOFF OPEN: settling is missed and stands in `signoff/pending`). The table is signoff's own table of that run, copied here. The psr bench holds the ends of the input range (x = 5, 5, 5, 100, 100, 100, 100, 5, 5 and 5, 100, 100 nA) beside 30, 30, 30 nA.
+From `signoff run signoff/hmean.toml` on 53d9d61 (SIGNOFF OPEN: settling is missed and stands in `signoff/pending`). The table is signoff's own table of that run, copied here. The psr bench holds the ends of the input range (x = 5, 5, 5, 100, 100, 100, 100, 5, 5 and 5, 100, 100 nA) beside 30, 30, 30 nA.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -95,20 +95,20 @@ DRC, LVS, pex, the LEF check, the rebuilt check and the three planted faults (do
 
 | Row | Best figure | Run | Reason | Out of reach? |
 |---|---|---|---|---|
-| harmonic_mean3 settling (at most 10 us) | 9.47 us with every edge within 10 us (attempt 5 in the filter's note, Settling); the design built reads 10.1 to 18.5 us | attempt 5: its own signoff run, recorded in the note; the design built: `signoff run signoff/hmean.toml` on the working tree of the change that added the filter's supply low-pass | the bound t·sigma²·I from the measured capacitances and gm/I: within the 1 uA bias row the c4 pole alone needs a smaller fourth loop than the skewed mismatch row allows; attempt 5 met settling and missed mismatch_skew (3.22 %) and the error row; attempts 6 to 9 are recorded in the note | yes, by the bound and five recorded attempts; signoff's `out_of_reach` key cannot be given to it (see Release run) |
+| harmonic_mean3 settling (at most 10 us) | 9.47 us with every edge within 10 us (attempt 5 in the filter's note, Settling); the design built reads 10.1 to 18.5 us | attempt 5: its own signoff run, recorded in the note; the design built: `signoff run signoff/hmean.toml` on 53d9d61 | the bound t·sigma²·I from the measured capacitances and gm/I: within the 1 uA bias row the c4 pole alone needs a smaller fourth loop than the skewed mismatch row allows; attempt 5 met settling and missed mismatch_skew (3.22 %) and the error row; attempts 6 to 9 are recorded in the note | yes, by the bound and five recorded attempts; signoff's `out_of_reach` key cannot be given to it (see Release run) |
 | harmonic_mean3 area (stretch, at most 25,000 um²) | 201,001 um² for the design built (arrangement 11), 156,632 um² before the supply low-pass | `signoff run signoff/hmean.toml` on the commits named in the filter's note, Area | the floor of 26,122 um² (the filter's note, Area floor) lies above the row, because the low-pass capacitor holds 3,200 um² of gate | yes, by the floor |
 | translinear_divider mismatch at -40 C (the project's copies of the three mismatch rows at ss_cold and ff_cold, at most 3 %) | met on signoff's 30 samples (2.77, 2.75 and 2.84 % at ss_cold); 3.08, 3.05 and 3.16 % over 200 fresh seeds at ss_cold | `signoff run signoff/divider.toml` on the layout with the supply low-pass; `python -m zamtranslinear.freshmc` | the loop ratio moves by 2·ΔVT·gm/I, and gm/I grows by the 300/233 of UT at -40 C; settling grows with the loop's gate area and sigma falls with its root, and over three recorded attempts t·σ² stays near 87 us·%², so within 10 us σ is at least 2.96 % at -40 C (the divider's note, Mismatch at -40 C); signoff's fixed seeds sit low on this layout | yes, against a fresh draw |
-| harmonic_mean3 mismatch at -40 C at the skewed point (the project's mismatch_skew_cold, at most 3 %) | met on signoff's 30 samples (2.59 % at ss_cold, 2.60 % at ff_cold); 2.99 % at ss_cold and 3.00 % at ff_cold over 200 fresh seeds, at the limit within their 5 % standard error (3.04 % over 400 fresh seeds at ff_cold before the supply low-pass) | `signoff run signoff/hmean.toml` on the working tree of the change that added the filter's supply low-pass; `python -m zamtranslinear.freshmc` | the fixed seeds draw anew with every change of the device list and sit low on this layout; more gate in the reciprocal loops slows the filter by more than a tenth (eight units per loop device: 15.3 to 25.96 us of settling, against 10.8 to 18.4 us; the filter's note, The mc check) | no |
+| harmonic_mean3 mismatch at -40 C at the skewed point (the project's mismatch_skew_cold, at most 3 %) | met on signoff's 30 samples (2.59 % at ss_cold, 2.60 % at ff_cold); 2.99 % at ss_cold and 3.00 % at ff_cold over 200 fresh seeds, at the limit within their 5 % standard error (3.04 % over 400 fresh seeds at ff_cold before the supply low-pass) | `signoff run signoff/hmean.toml` on 53d9d61; `python -m zamtranslinear.freshmc` | the fixed seeds draw anew with every change of the device list and sit low on this layout; more gate in the reciprocal loops slows the filter by more than a tenth (eight units per loop device: 15.3 to 25.96 us of settling, against 10.8 to 18.4 us), and twelve units in M1 and M2 alone read 2.96 % fresh at ss_cold with 35.4 us of settling and a false state at ff_cold (the filter's note, The mc check; Filter skewed mismatch at -40 C, attempt 2); two of three attempts are recorded | no |
 | translinear_divider area (stretch, at most 5,000 um²) | 29,386 um² with the supply low-pass (18,031 um² before it) | `signoff run signoff/divider.toml` on the layout with the supply low-pass | the floor of 6,086 um² (the divider's note, Area floor) lies above the row, because the low-pass capacitor holds 1,600 um² of gate | yes, by the floor |
 | The second release (log and antilog cells, geometric-mean filter, gm-C low-pass, and their faults) | not built | none | not built yet; each has its row in `signoff/pending` | no |
 
 ## Release run
 
-`signoff run signoff/divider.toml --release` was run on the working tree of the change that added the divider's supply low-pass, and `signoff run signoff/hmean.toml --release` on the working tree of the change that added the filter's supply low-pass.
+`signoff run signoff/divider.toml --release` was run on the working tree of the change that added the divider's supply low-pass, and `signoff run signoff/hmean.toml --release` on 53d9d61.
 
 | Configuration | Verdict | What failed |
 |---|---|---|
 | signoff/divider.toml | SIGNOFF PASS | nothing; its area row is a stretch row, which gates nothing, and its three mismatch rows at -40 C pass on signoff's fixed seeds |
-| signoff/hmean.toml | SIGNOFF FAIL (release) | RELEASE_FAILED |
+| signoff/hmean.toml | SIGNOFF FAIL (release) | spec: settling, 10.1 to 18.5 us against 10 us. At a release an open row fails unless its row carries signoff's `out_of_reach` records, and the row is one of the locked limits file, which the configuration cannot give a key: a row of the same name in `signoff/hmean.toml` is refused by `signoff validate` ("needs a name of its own") |
 
 The release is not cut. The filter's settling row, which the bound and five recorded attempts show out of reach, cannot carry its records to signoff. The divider's three mismatch rows at -40 C pass on signoff's fixed seeds but are missed against a fresh draw, which the bound and three recorded attempts show out of reach, and the filter's skewed mismatch row at -40 C passes on the fixed seeds and sits at its limit against a fresh draw; `signoff/pending` holds both as rows whose reasons start with 'tool:', since signoff refuses a pending row that nothing fails. `signoff/pending` also holds both stretch area rows, whose floors lie above their limits and so show them out of reach, and every block, row and fault of the second release, which are not built yet.
