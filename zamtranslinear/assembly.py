@@ -249,10 +249,10 @@ def channel(cell, subcells, wiring, rows, offsets, boxes, drop_y, shielded, ring
 def feed_lower_rows(cell, subcells, wiring, rows, offsets, boxes, ring="vdd"):
     """Join the supplies of each lower row to the cell above its first cell.
 
-    The pins of the rings' net (vdd) and vss of the row's first cell climb in met4 to the bottom side of the guard ring above them, of
-    the cell whose box stands lowest over them, and drop there onto the n+ ring (vdd) and the p+ ring (vss). The
-    rest of the row is linked ring to ring. The pins lie left of every signal pin of the row, so the climb crosses
-    no level of the channel.
+    The pins of the row's first cell on the rings' net (vdd, or ring) and on vss climb in met4 to the bottom side
+    of the guard ring above them, of the cell whose box stands lowest over them, and drop there onto the n+ ring
+    (the rings' net) and the p+ ring (vss). The rest of the row is linked ring to ring. The pins lie left of every
+    signal pin of the row, so the climb crosses no level of the channel.
     """
     for index, row in enumerate(rows):
         fresh = [entry for entry in row if entry != SPAN]

@@ -270,8 +270,8 @@ BLOCK_VALUES = {
         "startup_max_step_ns": STARTUP_MAX_STEP_NS,
         "mc_window_us": HMEAN_MC_WINDOW_US,
         "mc_max_step_ns": HMEAN_MC_MAX_STEP_NS,
-        "mc_ends_us": mc_staircase(HMEAN_MC_POINTS, HMEAN_MC_HOLDS_US, HMEAN.inputs, STARTUP_RAMP_US)[0],
-        "mc_pwl": mc_staircase(HMEAN_MC_POINTS, HMEAN_MC_HOLDS_US, HMEAN.inputs, STARTUP_RAMP_US)[1],
+        **dict(zip(("mc_ends_us", "mc_pwl"),
+                   mc_staircase(HMEAN_MC_POINTS, HMEAN_MC_HOLDS_US, HMEAN.inputs, STARTUP_RAMP_US))),
     },
 }
 
