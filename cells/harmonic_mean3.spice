@@ -402,7 +402,7 @@ XCQD_1 vq pdq vq vq sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 nf=1
 * SUPPLY LOW-PASS
 * Every other cell draws from the rail vs. RQ is a PMOS device in triode with its gate on vss, 0.10 to 0.22 MOhm
 * over the corners, and CQA to CQD, 16 units of 10/20 gate, about 9 pF, hold vs to vss, so that at 1 MHz vs
-* carries a few percent of the supply ripple.
+* carries 6 to 13 % of the supply ripple.
 
 .subckt hmean_rail vsup vdd vss
 XRQ_1 vdd vss vsup vsup sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 nf=1
