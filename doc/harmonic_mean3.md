@@ -483,7 +483,7 @@ Each fault rebuilds the filter alone (`make benches-hmean` or its GDS), and the 
 
 ## Sign-off in CI
 
-`bash .ci/run` on a clean clone of main (53d9d61), with an empty HOME and CI=true, exited 0 in 1,588 s on this 8-core machine with nothing else running: venv 24 s, make 16 s, make test 148 s (1,066 passed and one listed miss), the divider's signoff run 79 s, and the filter's 1,321 s (DRC and LVS of the eight cells of its hierarchy, extraction, the LEF and rebuilt checks, the benches at five corners with 30 mc samples at tt, ss_cold and ff_cold, and the three faults, each of which rebuilds the filter alone). Its benches took about 7,100 s of ngspice time, of which psr 1,850 s and mc 2,370 s; the next commit cut the mc bench's holds and time steps, and the mc bench then ran its 90 samples in 117 s on 8 cores (`signoff sim signoff/hmean.toml mc`, same figures to four digits). The plan's 60-minute budget is set for a 2-core machine, where the benches alone would take about an hour. The filter's last signoff line was SIGNOFF OPEN with the settling row listed in `signoff/pending`. The subcells carry port labels, which hierarchical extraction and LVS need, and only the top cell's labels are the block's pins.
+`bash .ci/run` on a clean clone of main (36dd562), with an empty HOME and CI=true, exited 0 in 793 s on this 8-core machine with nothing else running: venv 19 s, make 11 s, make test 76 s (1,066 passed and one listed miss), the divider's signoff run 56 s, and the filter's 630 s (DRC and LVS of the eight cells of its hierarchy, extraction, the LEF and rebuilt checks, the benches at five corners with 30 mc samples at tt, ss_cold and ff_cold, and the three faults, each of which rebuilds the filter alone). Its benches took about 3,250 s of ngspice time, of which psr 1,000 s and mc 730 s, so on a 2-core machine, for which the plan sets its 60-minute budget, they alone would take about 27 minutes. The run on 53d9d61, with the first version of the mc bench (holds of 600, 250, 150 and 200 us at a 500 ns step) and other runs beside it, took 1,588 s. The filter's last signoff line was SIGNOFF OPEN with the settling row listed in `signoff/pending`. The subcells carry port labels, which hierarchical extraction and LVS need, and only the top cell's labels are the block's pins.
 
 ## Results at schematic level
 
