@@ -132,9 +132,17 @@ signoff's 30 fixed seeds read 1.80, 1.80, 1.80 and 2.04 % at tt, 2.27, 2.27, 2.2
 | ss_cold | 2.44 | 2.44 | 2.45 | 2.99 |
 | ff_cold | 2.45 | 2.45 | 2.46 | 3.00 |
 
-A 200-sample estimate of sigma has a relative standard error of 5 %, so the skewed point sits at the 3 % limit at -40 C. Before the low-pass the skewed point read 3.24 % over 99 fresh seeds at ss_cold (seeds 1001 to 1100, one voided) and 3.04 % over 400 at ff_cold (seeds 1 to 400), so mismatch_skew_cold stays listed as missed against a fresh draw while the fixed seeds pass. At tt the same seeds read 1.97 % at equal inputs and 2.51 % at the skewed point before the low-pass, with the op bench of that time, and 2.06 and 2.58 % on the layout in one row (e5b7327).
+A 200-sample estimate of sigma has a relative standard error of 5 %, against 13 % for 30 samples, so the skewed point sits at the 3 % limit at -40 C. The project row mismatch_skew_cold_200 judges that point over signoff's seeds 1 to 200 at ss_cold and ff_cold, where it reads 3.08 and 3.09 % (`signoff run signoff/hmean.toml` with the row, on the layout of 53d9d61) and is missed; `python -m zamtranslinear.freshmc` on the same sample decks with seeds 1 to 200 reads the same figures. It stays in signoff/pending, out of reach with four records beside this note (Filter skewed mismatch at -40 C, attempts 1 to 4):
 
-More gate in the reciprocal loops would lower the skewed point's sigma, and it slows the filter. With eight units per reciprocal loop device instead of six the run read 15.3 to 25.96 us of settling over the corners and edges, against 10.8 to 18.4 us (`signoff run signoff/hmean.toml` in a scratch copy, area unchanged at 156,632 um²). That worsens a listed miss by more than a tenth, so the change is left out. A second attempt gave M1 and M2 of each reciprocal loop twelve units, since their gates do not move when an input steps: the skewed point read 2.96 % over the same fresh seeds at ss_cold, settling 35.4 us at worst, and at ff_cold the filter came up at four times its output, so it is left out too (Filter skewed mismatch at -40 C, attempt 2, beside this note). The worst edge grew by 1.41 for 1.33 times the gate, about the rate at which the divider's settling grows with its gate (the divider's note, Mismatch at -40 C).
+| Attempt | Change | Skewed point at -40 C, seeds 1001 to 1200 | Settling, worst edge | Result |
+|---|---|---|---|---|
+| design built | six units in each reciprocal loop device | 2.99 % (ss_cold), 3.00 % (ff_cold) | 18.51 us | |
+| 1 | eight units in every reciprocal loop device | not run | 25.96 us, against 18.4 us then | left out |
+| 2 | twelve units in M1 and M2 of the reciprocal loops | 2.96 % (ss_cold) | 35.4 us | left out: a loop needs W1·W2 = W3·W4, so H read four times its value, and the attempt does not test its idea |
+| 3 | eight units in M2 and M3 of the reciprocal loops | 3.00 %, 3.01 % | 20.94 us | left out |
+| 4 | the copies and references without mismatch, a bound and not a circuit | 2.79 %, 2.79 % | 18.51 us | no copy that fits the bias row, its headroom and a tenth of area gains 0.1 point |
+
+Every pair of loop devices that keeps a reciprocal output at Ir²/x holds M3 or M4, whose source or gate is the input node, so more gate in the loops slows the input steps, and the edges of all three inputs with them; by the bound in Settling the same holds for the fourth loop. The loops give about 2.8 % of the skewed point at -40 C by attempt 4, so the row is out of reach while settling is not made worse by more than a tenth.
 
 ## Operating points
 
@@ -534,7 +542,7 @@ The mirrors double the settling time, add 1.2 % of mismatch and a gain error of 
 ## Open points
 
 - Settling misses after extraction (10.1 to 18.5 us over the corners and edges) and at the crossings with RD scaled (Crossings outside CI, run before the low-pass). The bound and attempts 5 to 9 in Settling show the row out of reach within the bias row with this architecture; it stays in signoff/pending with its best figure.
-- At -40 C the skewed point misses 3 % against a fresh draw while signoff's 30 fixed seeds pass (The mc check), so mismatch_skew_cold holds on the fixed seeds only. More gate in the reciprocal loops slows the filter by more than it gains.
+- At -40 C the skewed point misses 3 % over 200 samples (mismatch_skew_cold_200) while signoff's 30 fixed seeds pass mismatch_skew_cold; four recorded attempts show it out of reach while settling holds (The mc check).
 - The mc bench powers the filter up in a transient and leaves the tub diodes out, because with them the transient stops on a time step too small while the x pins sit below ground during the ramp (The mc check). A sample whose power-up landed on a wrong state would read as an outlier of the sample, not as a void.
 - vs carries the whole filter's current, so a neighbour that injects into the substrate loads it through the n-well rings; at x = 5, 5, 5 nA and ss_hot it already sits 0.28 V under vdd (Operating points). A fall of vdd in 1 us leaves vs up to 1.1 V above vdd for about 1 us, which forward-biases RQ's drain junction, and a 20 us dip to 1 V takes the output to 126 to 203 nA and back within 1 % 117 to 129 us after vdd returns (the review of the low-pass, R7).
 - A full-range step of all inputs from 5 to 100 nA takes the output first to near zero and then to about twice its final value, settling in 15.4 us up and 31.8 us down on the schematic of the first landing (review U8). The supply current rises with S to about 1.3 uA at x = 5 nA (U9). The datasheet generator does not print either yet.

@@ -17,6 +17,8 @@ Change: XM1_7 to XM1_12 and XM2_7 to XM2_12 added to translinear_core_rail in `c
 | ripple | 0.07 to 0.50 % | 0.05 to 0.31 % |
 | area | 201,001 um² | 219,344 um² (reciprocal core 176.1 by 90.8 um instead of 151.0) |
 
-At ff_cold the filter settled on a state with about four times the ideal output, both in the dc bench's operating points (error +300 %) and in the mc bench's power-up (ratios 3.97 to 4.07 on sample 1), so the wider M1 and M2 give the reciprocal loops a second state that power-up reaches; it was not traced further. The skewed point at ss_cold gained 0.03 points for the equal points' 0.10, so it is not set by M1 and M2 of the x1 loop as the budget supposed, and settling worsened by almost twice.
+The filter read about four times the ideal output: the dc bench's error row read +300 %, its worst figure, and the mc bench's power-up at ff_cold read ratios of 3.97 to 4.07 on sample 1. This is not a second state. Around a loop the gate-source voltages give I1·I2/(W1·W2) = I3·I4/(W3·W4) in weak inversion, so with M1 and M2 twice as wide as M3 and M4 each reciprocal output is a quarter of Ir²/x, S a quarter of its value and H four times the harmonic mean, at every operating point. The attempt was drawn wrong: M1 and M2 cannot grow alone, and a loop keeps W1·W2 = W3·W4 only if M3 or M4, whose gate or source is on the moving input node, grows with them. Its figures are those of a filter with the reciprocal outputs at a quarter of their current, so they do not measure the lever.
 
-Result: the skewed point stays at 3 % against a fresh draw, settling and the error row fail, and the change is left out.
+The skewed point at ss_cold read 0.03 points less and the equal points 0.10 less. Two independent draws of 200 seeds each differ with a standard error of about 0.2 points at 3 %, so these figures neither confirm nor refute the 0.2 points that the budget gave for the lever.
+
+Result: the change breaks the filter's transfer (error +300 %), settling worsened by almost twice, and the change is left out. It does not test its idea, which the loop's size ratio rules out.
