@@ -142,7 +142,7 @@ A 200-sample estimate of sigma has a relative standard error of 5 %, against 13 
 | 3 | eight units in M2 and M3 of the reciprocal loops | 3.00 %, 3.01 % | 20.94 us | left out |
 | 4 | the copies and references without mismatch, a bound and not a circuit | 2.79 %, 2.79 % | 18.51 us | no copy that fits the bias row, its headroom and a tenth of area gains 0.1 point |
 
-Every pair of loop devices that keeps a reciprocal output at Ir²/x holds M3 or M4, whose source or gate is the input node, so more gate in the loops slows the input steps, and the edges of all three inputs with them; by the bound in Settling the same holds for the fourth loop. The loops give about 2.8 % of the skewed point at -40 C by attempt 4, so the row is out of reach while settling is not made worse by more than a tenth.
+Every pair of loop devices that keeps a reciprocal output at Ir²/x holds M3 or M4, whose source or gate is the input node, so more gate in the loops slows the input steps, and the edges of all three inputs with them; by the bound in Settling the same holds for the fourth loop. The loops give about 2.8 % of the skewed point at -40 C by attempt 4, so by these attempts the row is out of reach unless settling is made worse by more than a tenth.
 
 ## Operating points
 

@@ -14,7 +14,7 @@ The run that made these tables was `signoff run signoff/hmean.toml`, and its ver
 | Monte Carlo sigma of output over ideal, 30 nA inputs | at most 0.03 | 0.017986 |  | tt, sigma/mean of 30 samples | met |
 | Monte Carlo sigma of output over ideal, 5 nA inputs | at most 0.03 | 0.018007 |  | tt, sigma/mean of 30 samples | met |
 | Monte Carlo sigma of output over ideal, 100 nA inputs | at most 0.03 | 0.018025 |  | tt, sigma/mean of 30 samples | met |
-| Monte Carlo sigma of output over ideal, inputs 5, 100 and 100 nA | at most 0.03 | 0.020434 |  | tt, sigma/mean of 30 samples | met |
+| Monte Carlo sigma of output over ideal, inputs 5, 100 and 100 nA | at most 0.03 | 0.020435 |  | tt, sigma/mean of 30 samples | met |
 | output ripple peak-to-peak, 100 mV amplitude at 1 MHz on vdd | at most 2 | 0.50184 | % | ss_hot | met |
 | DC output shift over vdd from 3.0 to 3.6 V | at most 1 | 0.0075264 | % | ss_hot | met |
 | 1 % settling for a 30 to 60 nA step and back | at most 10 | 18.505 | us | ff_hot | missed |
@@ -29,11 +29,13 @@ The run that made these tables was `signoff run signoff/hmean.toml`, and its ver
 | Monte Carlo sigma of output over ideal, 30 nA inputs, at -40 C | at most 0.03 | 0.022853 |  | ff_cold, sigma/mean of 30 samples | met |
 | Monte Carlo sigma of output over ideal, 5 nA inputs, at -40 C | at most 0.03 | 0.022839 |  | ff_cold, sigma/mean of 30 samples | met |
 | Monte Carlo sigma of output over ideal, 100 nA inputs, at -40 C | at most 0.03 | 0.022908 |  | ff_cold, sigma/mean of 30 samples | met |
-| Monte Carlo sigma of output over ideal, inputs 5, 100 and 100 nA, at -40 C | at most 0.03 | 0.026033 |  | ff_cold, sigma/mean of 30 samples | met |
+| Monte Carlo sigma of output over ideal, inputs 5, 100 and 100 nA, at -40 C | at most 0.03 | 0.026034 |  | ff_cold, sigma/mean of 30 samples | met |
+| Monte Carlo sigma of output over ideal, inputs 5, 100 and 100 nA, at -40 C, over 200 samples | at most 0.03 | 0.030939 |  | ff_cold, sigma/mean of 200 samples | missed |
 
 Where the binding rows are missed, by the values of the same run:
 
 - settling (at most 10 us): missed at every corner.
+- mismatch_skew_cold_200 (at most 0.03): missed at ss_cold and ff_cold (-40 C).
 
 ## Figures by corner
 
@@ -45,7 +47,7 @@ Each line is a row of the specification by its name. Where a bench prints a figu
 | error greatest (%) | 1.932 | 1.678 | 3.424 | 1.666 | 3.379 |
 | mismatch | 0.01799 | n/a | n/a | n/a | n/a |
 | mismatch_low | 0.01801 | n/a | n/a | n/a | n/a |
-| mismatch_high | 0.01802 | n/a | n/a | n/a | n/a |
+| mismatch_high | 0.01803 | n/a | n/a | n/a | n/a |
 | mismatch_skew | 0.02043 | n/a | n/a | n/a | n/a |
 | ripple least (%) | 0.09303 | 0.1162 | 0.06612 | 0.154 | 0.07735 |
 | ripple greatest (%) | 0.21 | 0.2683 | 0.5018 | 0.4714 | 0.4352 |
@@ -63,8 +65,9 @@ Each line is a row of the specification by its name. Where a bench prints a figu
 | mismatch_low_cold | n/a | 0.02272 | n/a | 0.02284 | n/a |
 | mismatch_high_cold | n/a | 0.02279 | n/a | 0.02291 | n/a |
 | mismatch_skew_cold | n/a | 0.02591 | n/a | 0.02603 | n/a |
+| mismatch_skew_cold_200 | n/a | 0.03083 | n/a | 0.03094 | n/a |
 
-The ripple figures are for out held at a fixed voltage to vss, as every bench holds it (1.5 V); a load whose voltage follows vdd, such as a PMOS mirror's diode on vdd, misses the ripple row. The mismatch figures are over signoff's 30 fixed seeds. At -40 C a fresh draw of seeds reads above 3 % at the skewed point x = (5, 100, 100) nA, so the design misses the mismatch row there (the filter's design note, The mc check).
+The ripple figures are for out held at a fixed voltage to vss, as every bench holds it (1.5 V); a load whose voltage follows vdd, such as a PMOS mirror's diode on vdd, misses the ripple row. The mismatch figures are over signoff's 30 fixed seeds, but for mismatch_skew_cold_200, which is over 200 of them. At -40 C that row reads above 3 % at the skewed point x = (5, 100, 100) nA, so the design misses the mismatch row there (the filter's design note, The mc check).
 
 ## Area
 

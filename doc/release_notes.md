@@ -64,7 +64,7 @@ DRC (Magic's full rules and the kit's KLayout deck), LVS, pex, the LEF check, th
 
 ## harmonic_mean3: every row
 
-From `signoff run signoff/hmean.toml` on 53d9d61 (SIGNOFF OPEN: settling is missed and stands in `signoff/pending`). The table is signoff's own table of that run, copied here. The psr bench holds the ends of the input range (x = 5, 5, 5, 100, 100, 100, 100, 5, 5 and 5, 100, 100 nA) beside 30, 30, 30 nA.
+From `signoff run signoff/hmean.toml` in the clean-clone CI run on 7b77fcc, on the layout of 53d9d61 (SIGNOFF OPEN: settling and mismatch_skew_cold_200 are missed and stand in `signoff/pending`). The table is signoff's own table of that run, copied here. The psr bench holds the ends of the input range (x = 5, 5, 5, 100, 100, 100, 100, 5, 5 and 5, 100, 100 nA) beside 30, 30, 30 nA.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -72,7 +72,7 @@ From `signoff run signoff/hmean.toml` on 53d9d61 (SIGNOFF OPEN: settling is miss
 | Monte Carlo sigma of output over ideal, 30 nA inputs | at most 0.03 | 0.017986 |  | tt, sigma/mean of 30 samples | 0.017986 | 0.017986 | met |
 | Monte Carlo sigma of output over ideal, 5 nA inputs | at most 0.03 | 0.018007 |  | tt, sigma/mean of 30 samples | 0.018007 | 0.018007 | met |
 | Monte Carlo sigma of output over ideal, 100 nA inputs | at most 0.03 | 0.018025 |  | tt, sigma/mean of 30 samples | 0.018025 | 0.018025 | met |
-| Monte Carlo sigma of output over ideal, inputs 5, 100 and 100 nA | at most 0.03 | 0.020434 |  | tt, sigma/mean of 30 samples | 0.020434 | 0.020434 | met |
+| Monte Carlo sigma of output over ideal, inputs 5, 100 and 100 nA | at most 0.03 | 0.020435 |  | tt, sigma/mean of 30 samples | 0.020435 | 0.020435 | met |
 | output ripple peak-to-peak, 100 mV amplitude at 1 MHz on vdd | at most 2 | 0.50184 | % | ss_hot | 0.066117 | 0.50184 | met |
 | DC output shift over vdd from 3.0 to 3.6 V | at most 1 | 0.0075264 | % | ss_hot | 0.00091373 | 0.0075264 | met |
 | 1 % settling for a 30 to 60 nA step and back | at most 10 | 18.505 | us | ff_hot | 10.124 | 18.505 | missed |
@@ -86,8 +86,9 @@ From `signoff run signoff/hmean.toml` on 53d9d61 (SIGNOFF OPEN: settling is miss
 | lowest drain-source voltage of the reciprocal output cascodes MC4 under node c4, over the dc points | at least 0.2 | 0.22599 | V | ff_hot | 0.22599 | 0.39567 | met |
 | Monte Carlo sigma of output over ideal, 30 nA inputs, at -40 C | at most 0.03 | 0.022853 |  | ff_cold, sigma/mean of 30 samples | 0.022735 | 0.022853 | met |
 | Monte Carlo sigma of output over ideal, 5 nA inputs, at -40 C | at most 0.03 | 0.022839 |  | ff_cold, sigma/mean of 30 samples | 0.02272 | 0.022839 | met |
-| Monte Carlo sigma of output over ideal, 100 nA inputs, at -40 C | at most 0.03 | 0.022908 |  | ff_cold, sigma/mean of 30 samples | 0.022789 | 0.022908 | met |
-| Monte Carlo sigma of output over ideal, inputs 5, 100 and 100 nA, at -40 C | at most 0.03 | 0.026033 |  | ff_cold, sigma/mean of 30 samples | 0.025913 | 0.026033 | met |
+| Monte Carlo sigma of output over ideal, 100 nA inputs, at -40 C | at most 0.03 | 0.022908 |  | ff_cold, sigma/mean of 30 samples | 0.02279 | 0.022908 | met |
+| Monte Carlo sigma of output over ideal, inputs 5, 100 and 100 nA, at -40 C | at most 0.03 | 0.026034 |  | ff_cold, sigma/mean of 30 samples | 0.025912 | 0.026034 | met |
+| Monte Carlo sigma of output over ideal, inputs 5, 100 and 100 nA, at -40 C, over 200 samples | at most 0.03 | 0.030939 |  | ff_cold, sigma/mean of 200 samples | 0.030828 | 0.030939 | missed |
 
 DRC, LVS, pex, the LEF check, the rebuilt check and the three planted faults (double_width in the fourth divider caught by the error row, body_to_ground by LVS, ring_removed by the ring check) pass in the same run.
 
