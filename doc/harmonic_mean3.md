@@ -132,7 +132,7 @@ signoff's 30 fixed seeds read 1.80, 1.80, 1.80 and 2.04 % at tt, 2.27, 2.27, 2.2
 | ss_cold | 2.44 | 2.44 | 2.45 | 2.99 |
 | ff_cold | 2.45 | 2.45 | 2.46 | 3.00 |
 
-A 200-sample estimate of sigma has a relative standard error of 5 %, against 13 % for 30 samples, so the skewed point sits at the 3 % limit at -40 C. The project row mismatch_skew_cold_200 judges that point over signoff's seeds 1 to 200 at ss_cold and ff_cold, where it reads 3.08 and 3.09 % (`signoff run signoff/hmean.toml` with the row, on the layout of 53d9d61) and is missed; `python -m zamtranslinear.freshmc` on the same sample decks with seeds 1 to 200 reads the same figures. It stays in signoff/pending, out of reach with four records beside this note (Filter skewed mismatch at -40 C, attempts 1 to 4):
+A 200-sample estimate of sigma has a relative standard error of 5 %, against 13 % for 30 samples, so the skewed point sits at the 3 % limit at -40 C. The project row mismatch_skew_cold_200 judges that point over signoff's seeds 1 to 200 at ff_cold, where it reads 3.09 %, and is missed. With the row also at ss_cold it read 3.08 % there (`signoff run signoff/hmean.toml` in the clean-clone CI run on 7b77fcc, on the layout of 53d9d61), and `python -m zamtranslinear.freshmc` on the same sample decks with seeds 1 to 200 reads the same figures. The same seeds draw the same offsets at both cold corners, so the row runs at ff_cold alone, which keeps the CI run on two cores within the plan's 60 minutes (Sign-off in CI). It stays in signoff/pending, out of reach with four records beside this note (Filter skewed mismatch at -40 C, attempts 1 to 4):
 
 | Attempt | Change | Skewed point at -40 C, seeds 1001 to 1200 | Settling, worst edge | Result |
 |---|---|---|---|---|
