@@ -30,12 +30,12 @@ The run that made these tables was `signoff run signoff/hmean.toml`, and its ver
 | Monte Carlo sigma of output over ideal, 5 nA inputs, at -40 C | at most 0.03 | 0.022839 |  | ff_cold, sigma/mean of 30 samples | met |
 | Monte Carlo sigma of output over ideal, 100 nA inputs, at -40 C | at most 0.03 | 0.022908 |  | ff_cold, sigma/mean of 30 samples | met |
 | Monte Carlo sigma of output over ideal, inputs 5, 100 and 100 nA, at -40 C | at most 0.03 | 0.026034 |  | ff_cold, sigma/mean of 30 samples | met |
-| Monte Carlo sigma of output over ideal, inputs 5, 100 and 100 nA, at -40 C, over 200 samples | at most 0.03 | 0.030939 |  | ff_cold, sigma/mean of 200 samples | missed |
+| Monte Carlo sigma of output over ideal, inputs 5, 100 and 100 nA, at ff_cold, over 200 samples | at most 0.03 | 0.030939 |  | ff_cold, sigma/mean of 200 samples | missed |
 
 Where the binding rows are missed, by the values of the same run:
 
 - settling (at most 10 us): missed at every corner.
-- mismatch_skew_cold_200 (at most 0.03): missed at ss_cold and ff_cold (-40 C).
+- mismatch_skew_cold_200 (at most 0.03): missed at ff_cold (-40 C).
 
 ## Figures by corner
 
@@ -65,7 +65,7 @@ Each line is a row of the specification by its name. Where a bench prints a figu
 | mismatch_low_cold | n/a | 0.02272 | n/a | 0.02284 | n/a |
 | mismatch_high_cold | n/a | 0.02279 | n/a | 0.02291 | n/a |
 | mismatch_skew_cold | n/a | 0.02591 | n/a | 0.02603 | n/a |
-| mismatch_skew_cold_200 | n/a | 0.03083 | n/a | 0.03094 | n/a |
+| mismatch_skew_cold_200 | n/a | n/a | n/a | 0.03094 | n/a |
 
 The ripple figures are for out held at a fixed voltage to vss, as every bench holds it (1.5 V); a load whose voltage follows vdd, such as a PMOS mirror's diode on vdd, misses the ripple row. The mismatch figures are over signoff's 30 fixed seeds, but for mismatch_skew_cold_200, which is over 200 of them. At -40 C that row reads above 3 % at the skewed point x = (5, 100, 100) nA, so the design misses the mismatch row there (the filter's design note, The mc check).
 

@@ -64,7 +64,7 @@ DRC (Magic's full rules and the kit's KLayout deck), LVS, pex, the LEF check, th
 
 ## harmonic_mean3: every row
 
-From `signoff run signoff/hmean.toml` in the clean-clone CI run on 7b77fcc, on the layout of 53d9d61 (SIGNOFF OPEN: settling and mismatch_skew_cold_200 are missed and stand in `signoff/pending`). The table is signoff's own table of that run, copied here. The psr bench holds the ends of the input range (x = 5, 5, 5, 100, 100, 100, 100, 5, 5 and 5, 100, 100 nA) beside 30, 30, 30 nA.
+From `signoff run signoff/hmean.toml` in the clean-clone CI run on ad456f6, on the layout of 53d9d61 (SIGNOFF OPEN: settling and mismatch_skew_cold_200 are missed and stand in `signoff/pending`). The table is signoff's own table of that run, copied here. The psr bench holds the ends of the input range (x = 5, 5, 5, 100, 100, 100, 100, 5, 5 and 5, 100, 100 nA) beside 30, 30, 30 nA.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -88,7 +88,7 @@ From `signoff run signoff/hmean.toml` in the clean-clone CI run on 7b77fcc, on t
 | Monte Carlo sigma of output over ideal, 5 nA inputs, at -40 C | at most 0.03 | 0.022839 |  | ff_cold, sigma/mean of 30 samples | 0.02272 | 0.022839 | met |
 | Monte Carlo sigma of output over ideal, 100 nA inputs, at -40 C | at most 0.03 | 0.022908 |  | ff_cold, sigma/mean of 30 samples | 0.02279 | 0.022908 | met |
 | Monte Carlo sigma of output over ideal, inputs 5, 100 and 100 nA, at -40 C | at most 0.03 | 0.026034 |  | ff_cold, sigma/mean of 30 samples | 0.025912 | 0.026034 | met |
-| Monte Carlo sigma of output over ideal, inputs 5, 100 and 100 nA, at -40 C, over 200 samples | at most 0.03 | 0.030939 |  | ff_cold, sigma/mean of 200 samples | 0.030828 | 0.030939 | missed |
+| Monte Carlo sigma of output over ideal, inputs 5, 100 and 100 nA, at ff_cold, over 200 samples | at most 0.03 | 0.030939 |  | ff_cold, sigma/mean of 200 samples | 0.030939 | 0.030939 | missed |
 
 DRC, LVS, pex, the LEF check, the rebuilt check and the three planted faults (double_width in the fourth divider caught by the error row, body_to_ground by LVS, ring_removed by the ring check) pass in the same run.
 
