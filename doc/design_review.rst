@@ -410,7 +410,7 @@ The mismatch rows were judged at -40 C after a reported miss; the attempts are i
      - Filter's skewed point at -40 C: 3.08 and 3.09 % over 200 samples; 30 fixed seeds pass.
      - medium
      - 200-sample row added; out of reach: loop gate slows settling over a tenth, mismatch-free copies leave 2.79 %.
-     - mismatch_skew_cold_200; attempts 1 to 4.
+     - mismatch_skew_cold; attempts 1 to 4.
 
 Review of the divider's supply low-pass
 ---------------------------------------
@@ -464,10 +464,10 @@ A fresh reviewer, given the requirements, the plan and the change, reviewed the 
      - Fix
      - Covered by
    * - Y1
-     - With a 1/20 RQ, mismatch_skew_cold read 3.64 % (ss_cold) and 3.65 % (ff_cold) on signoff's fixed seeds, and mismatch_skew 2.87 % at tt, against 2.38, 2.54 and 1.92 % before. Shorting vs to vdd in the same decks moves each sample by 0.05 % or less: the 17 new devices reorder the mismatch draws.
+     - With a 1/20 RQ, mismatch_skew_cold_30 read 3.64 % (ss_cold) and 3.65 % (ff_cold) on signoff's fixed seeds, and mismatch_skew 2.87 % at tt, against 2.38, 2.54 and 1.92 % before. Shorting vs to vdd in the same decks moves each sample by 0.05 % or less: the 17 new devices reorder the mismatch draws.
      - high
      - Not a change of the circuit's spread: the fixed seeds draw anew with every change of the extracted device list (with RQ of 2/20 they read 2.59 and 2.60 % at -40 C and 2.04 % at tt). The fresh draw of 200 seeds (1001 to 1200) is the measure: 2.99 % at ss_cold and 3.00 % at ff_cold at the skewed point.
-     - The fresh draws in the filter's note, The mc check; row mismatch_skew_cold_200 in ``signoff run signoff/hmean.toml``.
+     - The fresh draws in the filter's note, The mc check; row mismatch_skew_cold in ``signoff run signoff/hmean.toml``.
    * - Y2
      - At x = 5, 5, 5 nA the filter draws 1.25 to 1.29 uA and a 1/20 RQ dropped 0.47 V at tt, 0.38 V at ss_cold and 0.63 V at ss_hot; at ss_hot vq fell from 2.285 to 2.186 V, and a 0.5 V/ms ramp of vdd down moved the output at 5 nA by up to 1.07 %.
      - low

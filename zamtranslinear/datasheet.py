@@ -169,7 +169,7 @@ HMEAN = Sheet(
     feed_line="feed_error_pct",
     conditions="The ripple figures are for out held at a fixed voltage to vss, as every bench holds it (1.5 V); a "
                "load whose voltage follows vdd, such as a PMOS mirror's diode on vdd, misses the ripple row. The "
-               "mismatch figures are over signoff's 30 fixed seeds, but for mismatch_skew_cold_200, which is over 200 "
+               "mismatch figures are over signoff's 30 fixed seeds, but for mismatch_skew_cold, which is over 200 "
                "of them. At -40 C that row reads above 3 % at the skewed point x = (5, 100, 100) nA, so the design "
                "misses the mismatch row there (the filter's design note, The mc check).",
     points=(("ripple", point_labels(benches.HMEAN_PSR_POINTS,

@@ -132,7 +132,7 @@ signoff's 30 fixed seeds read 1.80, 1.80, 1.80 and 2.04 % at tt, 2.27, 2.27, 2.2
 | ss_cold | 2.44 | 2.44 | 2.45 | 2.99 |
 | ff_cold | 2.45 | 2.45 | 2.46 | 3.00 |
 
-A 200-sample estimate of sigma has a relative standard error of 5 %, against 13 % for 30 samples, so the skewed point sits at the 3 % limit at -40 C. The project row mismatch_skew_cold_200 judges that point over signoff's seeds 1 to 200 at ff_cold, where it reads 3.09 %, and is missed. With the row also at ss_cold it read 3.08 % there (`signoff run signoff/hmean.toml` in the clean-clone CI run on 7b77fcc, on the layout of 53d9d61), and `python -m zamtranslinear.freshmc` on the same sample decks with seeds 1 to 200 reads the same figures. The same seeds draw the same offsets at both cold corners, so the row runs at ff_cold alone, which keeps the CI run on two cores within the plan's 60 minutes (Sign-off in CI). It stays in signoff/pending, out of reach with four records beside this note (Filter skewed mismatch at -40 C, attempts 1 to 4):
+A 200-sample estimate of sigma has a relative standard error of 5 %, against 13 % for 30 samples, so the skewed point sits at the 3 % limit at -40 C. The project row mismatch_skew_cold judges that point over signoff's seeds 1 to 200 at ff_cold, where it reads 3.09 %, and is missed. With the row also at ss_cold it read 3.08 % there (`signoff run signoff/hmean.toml` in the clean-clone CI run on 7b77fcc, on the layout of 53d9d61), and `python -m zamtranslinear.freshmc` on the same sample decks with seeds 1 to 200 reads the same figures. The same seeds draw the same offsets at both cold corners, so the row runs at ff_cold alone, which keeps the CI run on two cores within the plan's 60 minutes (Sign-off in CI). It stays in signoff/pending, out of reach with four records beside this note (Filter skewed mismatch at -40 C, attempts 1 to 4):
 
 | Attempt | Change | Skewed point at -40 C, seeds 1001 to 1200 | Settling, worst edge | Result |
 |---|---|---|---|---|
@@ -491,7 +491,7 @@ Each fault rebuilds the filter alone (`make benches-hmean` or its GDS), and the 
 
 ## Sign-off in CI
 
-`bash .ci/run` on a clean clone of main (ad456f6), with an empty HOME and CI=true, pinned to two cores (`taskset -c 0,1`) as on the plan's 2-core machine, exited 0 in 3,364 s: venv 17 s, make 14 s, make test 96 s (1,066 passed and one listed miss), the divider's signoff run 212 s, and the filter's 3,025 s, of which spec 2,622 s. A second clean clone of the same commit ran on the other six cores over the first 22 minutes of it and exited 0 in 1,322 s (make test 97 s, the divider 86 s, the filter 1,109 s), so the two-core figure is, if anything, high. The filter's run holds DRC and LVS of the eight cells of its hierarchy, extraction, the LEF and rebuilt checks, the benches at five corners with 30 mc samples at tt and ss_cold and 200 at ff_cold, and the three faults, each of which rebuilds the filter alone. An mc sample is about 6 s of ngspice time on one core, about 2 s of it in reading the deck and the kit's models and most of the rest in the power-up, so the 170 samples past 30 at ff_cold take about 17 minutes of one core. With 200 samples at ss_cold as well, the run on two cores took 3,764 s (7b77fcc), over the plan's 60 minutes, so the 200-sample row runs at ff_cold alone (The mc check). The filter's last signoff line was SIGNOFF OPEN, with settling and mismatch_skew_cold_200 listed in `signoff/pending`. The subcells carry port labels, which hierarchical extraction and LVS need, and only the top cell's labels are the block's pins.
+`bash .ci/run` on a clean clone of main (ad456f6), with an empty HOME and CI=true, pinned to two cores (`taskset -c 0,1`) as on the plan's 2-core machine, exited 0 in 3,364 s: venv 17 s, make 14 s, make test 96 s (1,066 passed and one listed miss), the divider's signoff run 212 s, and the filter's 3,025 s, of which spec 2,622 s. A second clean clone of the same commit ran on the other six cores over the first 22 minutes of it and exited 0 in 1,322 s (make test 97 s, the divider 86 s, the filter 1,109 s), so the two-core figure is, if anything, high. The filter's run holds DRC and LVS of the eight cells of its hierarchy, extraction, the LEF and rebuilt checks, the benches at five corners with 30 mc samples at tt and ss_cold and 200 at ff_cold, and the three faults, each of which rebuilds the filter alone. An mc sample is about 6 s of ngspice time on one core, about 2 s of it in reading the deck and the kit's models and most of the rest in the power-up, so the 170 samples past 30 at ff_cold take about 17 minutes of one core. With 200 samples at ss_cold as well, the run on two cores took 3,764 s (7b77fcc), over the plan's 60 minutes, so the 200-sample row runs at ff_cold alone (The mc check). The filter's last signoff line was SIGNOFF OPEN, with settling and mismatch_skew_cold listed in `signoff/pending`. The subcells carry port labels, which hierarchical extraction and LVS need, and only the top cell's labels are the block's pins.
 
 ## Results at schematic level
 
@@ -542,7 +542,7 @@ The mirrors double the settling time, add 1.2 % of mismatch and a gain error of 
 ## Open points
 
 - Settling misses after extraction (10.1 to 18.5 us over the corners and edges) and at the crossings with RD scaled (Crossings outside CI, run before the low-pass). The bound and attempts 5 to 9 in Settling show the row out of reach within the bias row with this architecture; it stays in signoff/pending with its best figure.
-- At -40 C the skewed point misses 3 % over 200 samples (mismatch_skew_cold_200) while signoff's 30 fixed seeds pass mismatch_skew_cold; four recorded attempts show it out of reach while settling holds (The mc check).
+- At -40 C the skewed point misses 3 % over 200 samples (mismatch_skew_cold) while signoff's 30 fixed seeds pass mismatch_skew_cold_30; four recorded attempts show it out of reach while settling holds (The mc check).
 - The mc bench powers the filter up in a transient and leaves the tub diodes out, because with them the transient stops on a time step too small while the x pins sit below ground during the ramp (The mc check). A sample whose power-up landed on a wrong state would read as an outlier of the sample, not as a void.
 - vs carries the whole filter's current, so a neighbour that injects into the substrate loads it through the n-well rings; at x = 5, 5, 5 nA and ss_hot it already sits 0.28 V under vdd (Operating points). A fall of vdd in 1 us leaves vs up to 1.1 V above vdd for about 1 us, which forward-biases RQ's drain junction, and a 20 us dip to 1 V takes the output to 126 to 203 nA and back within 1 % 117 to 129 us after vdd returns (the review of the low-pass, R7).
 - A full-range step of all inputs from 5 to 100 nA takes the output first to near zero and then to about twice its final value, settling in 15.4 us up and 31.8 us down on the schematic of the first landing (review U8). The supply current rises with S to about 1.3 uA at x = 5 nA (U9). The datasheet generator does not print either yet.

@@ -64,7 +64,7 @@ DRC (Magic's full rules and the kit's KLayout deck), LVS, pex, the LEF check, th
 
 ## harmonic_mean3: every row
 
-From `signoff run signoff/hmean.toml` in the clean-clone CI run on ad456f6, on the layout of 53d9d61 (SIGNOFF OPEN: settling and mismatch_skew_cold_200 are missed and stand in `signoff/pending`). The table is signoff's own table of that run, copied here. The psr bench holds the ends of the input range (x = 5, 5, 5, 100, 100, 100, 100, 5, 5 and 5, 100, 100 nA) beside 30, 30, 30 nA.
+From `signoff run signoff/hmean.toml` in the clean-clone CI run on ad456f6, on the layout of 53d9d61 (SIGNOFF OPEN: settling and mismatch_skew_cold are missed and stand in `signoff/pending`). The table is signoff's own table of that run, copied here. The psr bench holds the ends of the input range (x = 5, 5, 5, 100, 100, 100, 100, 5, 5 and 5, 100, 100 nA) beside 30, 30, 30 nA.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -99,7 +99,7 @@ DRC, LVS, pex, the LEF check, the rebuilt check and the three planted faults (do
 | harmonic_mean3 settling (at most 10 us) | 9.47 us with every edge within 10 us (attempt 5 in the filter's note, Settling); the design built reads 10.1 to 18.5 us | attempt 5: its own signoff run, recorded in the note; the design built: `signoff run signoff/hmean.toml` on 53d9d61 | the bound t·sigma²·I from the measured capacitances and gm/I: within the 1 uA bias row the c4 pole alone needs a smaller fourth loop than the skewed mismatch row allows; attempt 5 met settling and missed mismatch_skew (3.22 %) and the error row; attempts 6 to 9 are recorded in the note | yes, by the bound and five recorded attempts; signoff's `out_of_reach` key cannot be given to it (see Release run) |
 | harmonic_mean3 area (stretch, at most 25,000 um²) | 201,001 um² for the design built (arrangement 11), 156,632 um² before the supply low-pass | `signoff run signoff/hmean.toml` on the commits named in the filter's note, Area | the floor of 26,122 um² (the filter's note, Area floor) lies above the row, because the low-pass capacitor holds 3,200 um² of gate | yes, by the floor |
 | translinear_divider mismatch at -40 C (the project's copies of the three mismatch rows at ss_cold and ff_cold, at most 3 %) | met on signoff's 30 samples (2.77, 2.75 and 2.84 % at ss_cold); 3.08, 3.05 and 3.16 % over 200 fresh seeds at ss_cold | `signoff run signoff/divider.toml` on the layout with the supply low-pass; `python -m zamtranslinear.freshmc` | the loop ratio moves by 2·ΔVT·gm/I, and gm/I grows by the 300/233 of UT at -40 C; settling grows with the loop's gate area and sigma falls with its root, and over three recorded attempts t·σ² stays near 87 us·%², so within 10 us σ is at least 2.96 % at -40 C (the divider's note, Mismatch at -40 C); signoff's fixed seeds sit low on this layout | yes, against a fresh draw |
-| harmonic_mean3 mismatch at -40 C at the skewed point (the project's mismatch_skew_cold_200, at most 3 % over 200 samples at ff_cold) | 3.09 % at ff_cold over signoff's seeds 1 to 200 for the design built (3.08 % at ss_cold on the same seeds); 2.99 and 3.00 % over fresh seeds 1001 to 1200; signoff's 30 seeds pass mismatch_skew_cold (2.59 and 2.60 %) | `signoff run signoff/hmean.toml` with the row, on the layout of 53d9d61; `python -m zamtranslinear.freshmc` | the reciprocal loop of the smallest input and the fourth loop set the point; every pair of loop devices that keeps a reciprocal output at Ir²/x holds one on the input node, so more loop gate slows settling by more than a tenth (attempts 1 and 3), twelve units in M1 and M2 break the loop's size ratio (attempt 2), and copies without mismatch still leave 2.79 % (attempt 4) | yes, by four recorded attempts, which the row carries as `out_of_reach` |
+| harmonic_mean3 mismatch at -40 C at the skewed point (the project's mismatch_skew_cold, at most 3 % over 200 samples at ff_cold) | 3.09 % at ff_cold over signoff's seeds 1 to 200 for the design built (3.08 % at ss_cold on the same seeds); 2.99 and 3.00 % over fresh seeds 1001 to 1200; signoff's 30 seeds pass mismatch_skew_cold_30 (2.59 and 2.60 %) | `signoff run signoff/hmean.toml` with the row, on the layout of 53d9d61; `python -m zamtranslinear.freshmc` | the reciprocal loop of the smallest input and the fourth loop set the point; every pair of loop devices that keeps a reciprocal output at Ir²/x holds one on the input node, so more loop gate slows settling by more than a tenth (attempts 1 and 3), twelve units in M1 and M2 break the loop's size ratio (attempt 2), and copies without mismatch still leave 2.79 % (attempt 4) | yes, by four recorded attempts, which the row carries as `out_of_reach` |
 | translinear_divider area (stretch, at most 5,000 um²) | 29,386 um² with the supply low-pass (18,031 um² before it) | `signoff run signoff/divider.toml` on the layout with the supply low-pass | the floor of 6,086 um² (the divider's note, Area floor) lies above the row, because the low-pass capacitor holds 1,600 um² of gate | yes, by the floor |
 | The second release (log and antilog cells, geometric-mean filter, gm-C low-pass, and their faults) | not built | none | not built yet; each has its row in `signoff/pending` | no |
 
@@ -110,6 +110,6 @@ DRC, LVS, pex, the LEF check, the rebuilt check and the three planted faults (do
 | Configuration | Verdict | What failed |
 |---|---|---|
 | signoff/divider.toml | SIGNOFF PASS | nothing; its area row is a stretch row, which gates nothing, and its three mismatch rows at -40 C pass on signoff's fixed seeds |
-| signoff/hmean.toml | SIGNOFF FAIL (release) | spec: settling, 10.1 to 18.5 us against 10 us. mismatch_skew_cold_200 (3.08 % at ss_cold and 3.09 % at ff_cold, when the row still ran at both) fails too, but the report marks it as one that may stand, by its `out_of_reach` records. At a release an open row fails unless its row carries signoff's `out_of_reach` records, and the row is one of the locked limits file, which the configuration cannot give a key: a row of the same name in `signoff/hmean.toml` is refused by `signoff validate` ("needs a name of its own") |
+| signoff/hmean.toml | SIGNOFF FAIL (release) | spec: settling, 10.1 to 18.5 us against 10 us. mismatch_skew_cold (named mismatch_skew_cold_200 on that commit; 3.08 % at ss_cold and 3.09 % at ff_cold, when the row still ran at both) fails too, but the report marks it as one that may stand, by its `out_of_reach` records. At a release an open row fails unless its row carries signoff's `out_of_reach` records, and the row is one of the locked limits file, which the configuration cannot give a key: a row of the same name in `signoff/hmean.toml` is refused by `signoff validate` ("needs a name of its own") |
 
-The release is not cut. The filter's settling row, which the bound and five recorded attempts show out of reach, cannot carry its records to signoff. The divider's three mismatch rows at -40 C pass on signoff's fixed seeds but are missed against a fresh draw, which the bound and three recorded attempts show out of reach, and `signoff/pending` holds them as a row whose reason starts with 'tool:', since signoff refuses a pending row that nothing fails. The filter's skewed point at -40 C misses over 200 samples (mismatch_skew_cold_200), which four recorded attempts show out of reach; that row is the project's own and carries the records as `out_of_reach`. `signoff/pending` also holds both stretch area rows, whose floors lie above their limits and so show them out of reach, and every block, row and fault of the second release, which are not built yet.
+The release is not cut. The filter's settling row, which the bound and five recorded attempts show out of reach, cannot carry its records to signoff. The divider's three mismatch rows at -40 C pass on signoff's fixed seeds but are missed against a fresh draw, which the bound and three recorded attempts show out of reach, and `signoff/pending` holds them as a row whose reason starts with 'tool:', since signoff refuses a pending row that nothing fails. The filter's skewed point at -40 C misses over 200 samples (mismatch_skew_cold), which four recorded attempts show out of reach; that row is the project's own and carries the records as `out_of_reach`. `signoff/pending` also holds both stretch area rows, whose floors lie above their limits and so show them out of reach, and every block, row and fault of the second release, which are not built yet.

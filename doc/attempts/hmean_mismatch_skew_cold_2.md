@@ -9,7 +9,7 @@ Change: XM1_7 to XM1_12 and XM2_7 to XM2_12 added to translinear_core_rail in `c
 | Figure | 53d9d61 | Attempt 2 |
 |---|---|---|
 | DRC, LVS | pass | pass |
-| mismatch_skew_cold, signoff's 30 seeds | 2.59 % (ss_cold), 2.60 % (ff_cold) | 3.30 % (ff_cold), missed |
+| mismatch_skew_cold_30, signoff's 30 seeds | 2.59 % (ss_cold), 2.60 % (ff_cold) | 3.30 % (ff_cold), missed |
 | fresh seeds at ss_cold, equal points and skewed point | 2.44 to 2.45 %, 2.99 % | 2.33 to 2.35 %, 2.96 % |
 | fresh seeds at ff_cold | 2.45 to 2.46 %, 3.00 % | not run: every sample read about four times the ideal output (below) |
 | settling | 10.1 to 18.5 us | 8.0 to 35.4 us (worst ss_hot) |

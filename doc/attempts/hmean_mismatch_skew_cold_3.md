@@ -16,7 +16,7 @@ Change: XM2_7, XM2_8, XM3_7 and XM3_8 added to translinear_core_rail in `cells/h
 |---|---|---|
 | DRC, LVS, planted faults | pass | pass |
 | mismatch rows at tt, signoff's 30 seeds | 1.80, 1.80, 1.80 %, skewed 2.04 % | 1.66, 1.66, 1.66 %, skewed 2.03 % |
-| mismatch_skew_cold, signoff's 30 seeds | 2.59 % (ss_cold), 2.60 % (ff_cold) | 2.59 % (ss_cold), 2.60 % (ff_cold) |
+| mismatch_skew_cold_30, signoff's 30 seeds | 2.59 % (ss_cold), 2.60 % (ff_cold) | 2.59 % (ss_cold), 2.60 % (ff_cold) |
 | fresh seeds at ss_cold, equal points and skewed point | 2.44 to 2.45 %, 2.99 % | 2.24 to 2.26 %, 3.00 % |
 | fresh seeds at ff_cold | 2.45 to 2.46 %, 3.00 % | 2.25 to 2.27 %, 3.01 % |
 | settling, worst edge | 18.51 us (ff_hot) | 20.94 us (tt), 13 % worse |
