@@ -35,7 +35,7 @@ The run that made these tables was `signoff run signoff/hmean.toml`, and its ver
 Where the binding rows are missed, by the values of the same run:
 
 - settling (at most 10 us): missed at every corner.
-- mismatch_skew_cold_200 (at most 0.03): missed at ff_cold (-40 C).
+- mismatch_skew_cold (at most 0.03): missed at ff_cold (-40 C).
 
 ## Figures by corner
 
@@ -64,10 +64,10 @@ Each line is a row of the specification by its name. Where a bench prints a figu
 | mismatch_cold | n/a | 0.02274 | n/a | 0.02285 | n/a |
 | mismatch_low_cold | n/a | 0.02272 | n/a | 0.02284 | n/a |
 | mismatch_high_cold | n/a | 0.02279 | n/a | 0.02291 | n/a |
-| mismatch_skew_cold | n/a | 0.02591 | n/a | 0.02603 | n/a |
-| mismatch_skew_cold_200 | n/a | n/a | n/a | 0.03094 | n/a |
+| mismatch_skew_cold_30 | n/a | 0.02591 | n/a | 0.02603 | n/a |
+| mismatch_skew_cold | n/a | n/a | n/a | 0.03094 | n/a |
 
-The ripple figures are for out held at a fixed voltage to vss, as every bench holds it (1.5 V); a load whose voltage follows vdd, such as a PMOS mirror's diode on vdd, misses the ripple row. The mismatch figures are over signoff's 30 fixed seeds, but for mismatch_skew_cold_200, which is over 200 of them. At -40 C that row reads above 3 % at the skewed point x = (5, 100, 100) nA, so the design misses the mismatch row there (the filter's design note, The mc check).
+The ripple figures are for out held at a fixed voltage to vss, as every bench holds it (1.5 V); a load whose voltage follows vdd, such as a PMOS mirror's diode on vdd, misses the ripple row. The mismatch figures are over signoff's 30 fixed seeds, but for mismatch_skew_cold, which is over 200 of them. At -40 C that row reads above 3 % at the skewed point x = (5, 100, 100) nA, so the design misses the mismatch row there (the filter's design note, The mc check).
 
 ## Area
 

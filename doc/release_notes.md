@@ -64,7 +64,7 @@ DRC (Magic's full rules and the kit's KLayout deck), LVS, pex, the LEF check, th
 
 ## harmonic_mean3: every row
 
-From `signoff run signoff/hmean.toml` in the clean-clone CI run on ad456f6, on the layout of 53d9d61 (SIGNOFF OPEN: settling and mismatch_skew_cold are missed and stand in `signoff/pending`). The table is signoff's own table of that run, copied here. The psr bench holds the ends of the input range (x = 5, 5, 5, 100, 100, 100, 100, 5, 5 and 5, 100, 100 nA) beside 30, 30, 30 nA.
+From `signoff run signoff/hmean.toml` in the clean-clone CI run on 0e2b8cc, on the layout of 53d9d61 (SIGNOFF OPEN: settling and mismatch_skew_cold are missed and stand in `signoff/pending`). The table is signoff's own table of that run, copied here. The psr bench holds the ends of the input range (x = 5, 5, 5, 100, 100, 100, 100, 5, 5 and 5, 100, 100 nA) beside 30, 30, 30 nA.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
