@@ -491,7 +491,7 @@ Each fault rebuilds the filter alone (`make benches-hmean` or its GDS), and the 
 
 ## Sign-off in CI
 
-`bash .ci/run` on a clean clone of main (ad456f6), with an empty HOME and CI=true, pinned to two cores (`taskset -c 0,1`) as on the plan's 2-core machine, exited 0 in 3,364 s: venv 17 s, make 14 s, make test 96 s (1,066 passed and one listed miss), the divider's signoff run 212 s, and the filter's 3,025 s, of which spec 2,622 s. A second clean clone of the same commit ran on the other six cores over the first 22 minutes of it and exited 0 in 1,322 s (make test 97 s, the divider 86 s, the filter 1,109 s), so the two-core figure is, if anything, high. The filter's run holds DRC and LVS of the eight cells of its hierarchy, extraction, the LEF and rebuilt checks, the benches at five corners with 30 mc samples at tt and ss_cold and 200 at ff_cold, and the three faults, each of which rebuilds the filter alone. An mc sample is about 6 s of ngspice time on one core, about 2 s of it in reading the deck and the kit's models and most of the rest in the power-up, so the 170 samples past 30 at ff_cold take about 17 minutes of one core. With 200 samples at ss_cold as well, the run on two cores took 3,764 s (7b77fcc), over the plan's 60 minutes, so the 200-sample row runs at ff_cold alone (The mc check). The filter's last signoff line was SIGNOFF OPEN, with settling and the 200-sample row listed in `signoff/pending`. On 0e2b8cc, where that row takes the name mismatch_skew_cold, a clean-clone CI run on eight cores exited 0 in 1,102 s with the same figures (the filter's signoff 938 s). The subcells carry port labels, which hierarchical extraction and LVS need, and only the top cell's labels are the block's pins.
+`bash .ci/run` on a clean clone of main (ad456f6), with an empty HOME and CI=true, pinned to two cores (`taskset -c 0,1`) as on the plan's 2-core machine, exited 0 in 3,364 s: venv 17 s, make 14 s, make test 96 s (1,066 passed and one listed miss), the divider's signoff run 212 s, and the filter's 3,025 s, of which spec 2,622 s. A second clean clone of the same commit ran on the other six cores over the first 22 minutes of it and exited 0 in 1,322 s (make test 97 s, the divider 86 s, the filter 1,109 s), so the two-core figure is, if anything, high. The filter's run holds DRC and LVS of the eight cells of its hierarchy, extraction, the LEF and rebuilt checks, the benches at five corners with 30 mc samples at tt and ss_cold and 200 at ff_cold, and the three faults, each of which rebuilds the filter alone. An mc sample is about 6 s of ngspice time on one core, about 2 s of it in reading the deck and the kit's models and most of the rest in the power-up, so the 170 samples past 30 at ff_cold take about 17 minutes of one core. With 200 samples at ss_cold as well, the run on two cores took 3,764 s (7b77fcc), over the plan's 60 minutes, so the 200-sample row runs at ff_cold alone (The mc check). The filter's last signoff line was SIGNOFF OPEN, with settling and the 200-sample row listed in `signoff/pending`. On 0e2b8cc, where that row takes the name mismatch_skew_cold, a clean-clone CI run on eight cores exited 0 in 1,102 s with the same figures (the filter's signoff 938 s). These clones had no ../shared beside them, so signoff's lock check read N/A in them; on 49451b0, with the lock beside the clone, the lock check passed in both signoff runs and CI exited 0 in 1,237 s on eight cores. The subcells carry port labels, which hierarchical extraction and LVS need, and only the top cell's labels are the block's pins.
 
 ## Results at schematic level
 

@@ -463,4 +463,4 @@ With the ring_removed fault planted, the check names the loop group, and also th
 
 ## Sign-off in CI
 
-`bash .ci/run` on a clean clone of main (ad456f6), with an empty HOME and CI=true, exited 0 in 3,364 s pinned to two cores (`taskset -c 0,1`), as on the plan's 2-core machine: venv 17 s, make 14 s, make test 96 s (the ring check on both layouts, 1,066 tests passed and one listed miss), signoff run of the divider 212 s (DRC, LVS, extraction, its rows at five corners and the three faults) and of the filter 3,025 s (the filter's note gives its share). A clean clone of the same commit on the other six cores exited 0 in 1,322 s, with the divider's run 86 s. The divider's last signoff line was SIGNOFF PASS, and the filter's SIGNOFF OPEN, with every open item listed in `signoff/pending`.
+`bash .ci/run` on a clean clone of main (ad456f6), with an empty HOME and CI=true, exited 0 in 3,364 s pinned to two cores (`taskset -c 0,1`), as on the plan's 2-core machine: venv 17 s, make 14 s, make test 96 s (the ring check on both layouts, 1,066 tests passed and one listed miss), signoff run of the divider 212 s (DRC, LVS, extraction, its rows at five corners and the three faults) and of the filter 3,025 s (the filter's note gives its share). A clean clone of the same commit on the other six cores exited 0 in 1,322 s, with the divider's run 86 s. The divider's last signoff line was SIGNOFF PASS, and the filter's SIGNOFF OPEN, with every open item listed in `signoff/pending`. These clones had no ../shared beside them, so signoff's lock check read N/A in them; on 49451b0, with the lock beside the clone, the lock check passed in both signoff runs and CI exited 0 in 1,237 s on eight cores.
